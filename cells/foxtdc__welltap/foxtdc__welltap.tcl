@@ -1,0 +1,3 @@
+draw::begin foxtdc__welltap $slice::site_width {}
+draw::template
+draw::end

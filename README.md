@@ -1,0 +1,68 @@
+# foxtdc
+
+foxtdc is a library of on-die timing monitors for a SKY130 shuttle slot. It is
+made of pitch-matched full-custom slices (delay taps, a sampling flop,
+encoders, oscillator stages) and the arrays tiled from them: a 16-tap
+delay-line TDC in Release 1 and a bank of trimmed ring oscillators in
+Release 2. Every slice shares one template (doc/slice_template.rst), is painted
+by a Magic Tcl script on the sky130A tech file, and has a SPICE schematic
+written from its circuit, apart from the layout.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, and extracts build/extracted with `signoff extract` |
+| `make test` | runs `make`, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
+
+`make views` copies rebuilt LEF over the committed views after a layout change.
+
+## Sign-off
+
+The library is signed off by the command `signoff`, which is installed on the
+build machine and configured in signoff/foxtdc.toml. The corners and limits of
+the specification are in signoff/foxtdc.limits.toml, a locked copy that is
+never edited. Only a run whose last line reads SIGNOFF PASS is signed off. A
+run that ends SIGNOFF OPEN has failed only on the items listed in
+signoff/pending, which also lists the parts of the plan not built yet.
+
+## Cells
+
+| cell | function | size (um) | state |
+|---|---|---|---|
+| foxtdc__dlytap_1 | inverter-pair delay tap, Y = A | 10.88 x 4.08 | drawn, LVS and DRC clean |
+| foxtdc__welltap | well and substrate taps, row end and filler | 1.36 x 4.08 | drawn, LVS and DRC clean |
+| foxtdc__tie | constant HI and LO outputs | 2.72 x 4.08 | drawn, LVS and DRC clean |
+
+The remaining cells, arrays, benches and faults are listed in signoff/pending.
+
+## Tools
+
+The build expects these tools on the PATH, at the versions found on the build
+machine, and the sky130A PDK in `$PDK_ROOT`.
+
+| tool | version | used for |
+|---|---|---|
+| Magic | 8.3.629 | painting, GDS, extraction (through signoff) |
+| Netgen | 1.5.321 | LVS (through signoff) |
+| ngspice | 45 | characterisation and benches |
+| KLayout | 0.30.8 | the PDK's DRC deck (through signoff) |
+| Icarus Verilog | 13.0 | Verilog models |
+| tclsh | 8.6.16, with tcltest 2.5.9 | view writers and tests |
+| GNU Make | 4.4.1 | build |
+| signoff | 1.6c | sign-off |
+
+Every package named in the requirements is served on the build machine. The
+EDA tools and the PDK come with the machine image, and `.ci/run` installs the
+Debian packages make, tcl8.6, patch and git.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| tech/ | slice template (slice.tcl) and the site LEF |
+| tcl/ | drawing procedures, Magic painter, LEF recorder |
+| cells/NAME/ | cell script, schematic and LEF |
+| signoff/ | sign-off configuration, locked limits, open items |
+| tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
+| doc/ | slice template and design review |
