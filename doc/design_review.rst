@@ -108,7 +108,7 @@ Findings
      - Wn + Wp is at most 2.29 um in a column with two gate-contact
        channels. The device rows are recorded in the slice template.
      - signoff drc of foxtdc__dlytap_1, whose second inverter has
-       Wn = 0.84 um and Wp = 1.26 um with one gate-contact channel.
+       Wn = 1.0 um and Wp = 1.46 um with one gate-contact channel.
    * - 12
      - Mirroring in x maps track 1.5 P onto 2.5 P, so 0.26 um straps of a
        mirrored neighbour sit 0.08 um apart.

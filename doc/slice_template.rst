@@ -172,8 +172,8 @@ Release 1 slices
      - A on met1 track 5 at the left edge. Y labelled on a met2 stub at
        x = 9.69 um (group 7, 0.5 P) on the bottom edge, with a second shape
        on met1 track 5 at the right edge.
-     - first inverter nfet_01v8 0.42, pfet_01v8 0.84; second inverter
-       nfet_01v8 0.84, pfet_01v8 1.26
+     - first inverter nfet_01v8 0.65, pfet_01v8 1.0; second inverter
+       nfet_01v8 1.0, pfet_01v8 1.46
    * - foxtdc__welltap
      - 4 P
      - VPWR, VGND
@@ -183,15 +183,16 @@ Release 1 slices
      - HI on met1 track 5 and LO on met1 track 3, both at the left edge
      - nfet_01v8 0.42 (LO, gate on HI), pfet_01v8_hvt 0.42 (HI, gate on LO)
 
-The delay tap is sized for the TDC line. Its first inverter is at the
-minimum nfet width, so each tap loads the one before it with little more than
-a minimum gate, which keeps the tap delay and the TDC bin small. The second
-inverter drives the next tap's A, the flop's D and about 10 um of met1, and is
-made twice as strong. The pfets are 1.5 to 2 times the nfet width, so the
-rising and falling outputs of each inverter are of similar speed. The tap's
-inverters sit at the right of the slice, so the Y stub lies next to the
-second inverter. The stub track is where the sampling flop, placed MX below
-the tap row, must put its D stub.
+The delay tap is sized for the TDC line, where each tap drives the next
+tap's A, the flop's D and about 10 um of met1 across the bit pitch. That wire
+is a large share of the load, so a wider tap is a faster tap, and a faster tap
+is a finer TDC bin. The first inverter is close to the kit's inv_1 in size, so
+the load that one tap puts on the one before it stays near a unit gate. The
+second inverter is 1.5 times stronger, with its pfet as wide as the pfet row
+allows (1.46 um). The pfets are about 1.5 times the nfet width, so the rising
+and falling outputs of each inverter are of similar speed. The tap's inverters
+sit at the right of the slice, next to the Y stub. The stub track is where the
+sampling flop, placed MX below the tap row, must put its D stub.
 
 The tie's LO pin is on track 3, where foxtdc__th2oh_1 must put its TN pin, so
 the last one-hot slice of the TDC reads LO by abutment.

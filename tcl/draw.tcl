@@ -18,7 +18,6 @@ namespace eval draw {
         ndiffc 0.17 pdiffc 0.17 ptapc 0.17 ntapc 0.17 polycont 0.17
         mcon 0.17 via1 0.26
     }
-    variable spacing {li1 0.17 met1 0.14 met2 0.14}
     variable masks {nsdm psdm hvtp}
 }
 
@@ -146,7 +145,6 @@ proc draw::check_edges {} {
     variable width
     variable shapes
     variable metals
-    variable spacing
     set height $slice::height
     foreach shape $shapes {
         dict with shape {}
@@ -160,7 +158,7 @@ proc draw::check_edges {} {
             }
             continue
         }
-        set space [dict get $spacing $layer]
+        set space [dict get $slice::edge_spacing $layer]
         set gaps [list $x1 [expr {$width - $x2}]]
         if {$layer eq "met2"} {
             lappend gaps $y1 [expr {$height - $y2}]

@@ -26,6 +26,9 @@ namespace eval slice {
     variable pad_low 0.265
     variable pad_high 0.585
 
+    # metal that does not reach an edge keeps its full spacing from it
+    variable edge_spacing {li1 0.17 met1 0.14 met2 0.14}
+
     # wells and implants
     variable well_edge [expr {6 * 0.34}]
     variable well_over_top 0.31

@@ -103,14 +103,14 @@ MACRO foxtdc__dlytap_1
   OBS
     LAYER li1 ;
       RECT 7.065 1.785 7.395 1.955 ;
-      RECT 7.255 0.100 7.425 0.775 ;
-      RECT 7.255 2.925 7.425 3.980 ;
-      RECT 7.685 0.445 7.855 3.595 ;
+      RECT 7.255 0.100 7.425 1.060 ;
+      RECT 7.255 2.675 7.425 3.980 ;
+      RECT 7.685 0.390 7.855 3.685 ;
       RECT 7.685 1.785 8.385 1.955 ;
       RECT 8.055 1.785 8.385 1.955 ;
-      RECT 8.245 0.100 8.415 1.155 ;
-      RECT 8.245 2.545 8.415 3.980 ;
-      RECT 8.675 0.485 8.845 3.555 ;
+      RECT 8.245 0.100 8.415 1.405 ;
+      RECT 8.245 2.275 8.415 3.980 ;
+      RECT 8.675 0.395 8.845 3.625 ;
   END
 END foxtdc__dlytap_1
 END LIBRARY

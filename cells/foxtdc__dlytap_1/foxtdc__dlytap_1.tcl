@@ -5,16 +5,16 @@ set half_track 0.07
 draw::begin foxtdc__dlytap_1 $width {A input Y output}
 draw::template {0 1 2 3 4 5 6 7}
 
-# first inverter, small to keep the load on the previous tap low
+# first inverter
 set gate1 7.48
-set drain1 [draw::inverter $gate1 0.42 0.84]
+set drain1 [draw::inverter $gate1 0.65 1.0]
 set contact1 [expr {$gate1 - 0.25}]
 draw::poly_contact $contact1 $channel
 draw::rect poly [expr {$contact1 + 0.165}] [expr {$channel - 0.135}] $gate1 [expr {$channel + 0.135}]
 
-# second inverter drives the next tap and the flop
+# second inverter, pfet as wide as its row allows
 set gate2 [expr {$gate1 + 0.99}]
-set drain2 [draw::inverter $gate2 0.84 1.26]
+set drain2 [draw::inverter $gate2 1.0 1.46]
 set contact2 [expr {$gate2 - 0.25}]
 draw::poly_contact $contact2 $channel
 draw::rect poly [expr {$contact2 + 0.165}] [expr {$channel - 0.135}] $gate2 [expr {$channel + 0.135}]
