@@ -6,7 +6,6 @@ namespace eval draw {
     variable ports {}
     variable shapes {}
     variable labels {}
-    variable hints {}
 
     variable metals {li1 met1 met2}
     variable layers {
@@ -64,7 +63,6 @@ proc draw::begin {name cell_width port_list} {
     variable ports {}
     variable shapes {}
     variable labels {}
-    variable hints {}
 
     check_grid $cell_width
     set sites [expr {$cell_width / $slice::site_width}]
@@ -236,12 +234,10 @@ proc draw::mos {type x y w {l 0.15}} {
 
 proc draw::hint {mask x1 y1 x2 y2} {
     variable masks
-    variable hints
     if {$mask ni $masks} {
         fail "unknown mask '$mask'"
     }
     check_grid $x1 $y1 $x2 $y2
-    lappend hints [list $mask $x1 $y1 $x2 $y2]
     backend::hint $mask $x1 $y1 $x2 $y2
 }
 
