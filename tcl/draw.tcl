@@ -218,18 +218,25 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     backend::label $name $layer $x1 $y1 $x2 $y2
 }
 
-# gate of length l over diffusion from y to y + w, poly end caps included
-proc draw::mos {type x y w {l 0.15}} {
-    array set diffusion {nfet ndiff pfet pdiff pfethvt pdiff}
-    if {![info exists diffusion($type)]} {
+# gate over diffusion from y to y + w, poly end caps included
+proc draw::mos {type x y w} {
+    array set row {nfet {nfet_low nfet_high} pfet {pfet_low pfet_high} pfethvt {pfet_low pfet_high}}
+    if {![info exists row($type)]} {
         fail "unknown device '$type'"
     }
     if {[nm $w] < [nm $slice::min_width]} {
         fail "$type W = $w um is under $slice::min_width um"
     }
+    lassign $row($type) low high
+    set top [expr {$y + $w}]
+    if {[nm $y] < [nm [set slice::$low]] || [nm $top] > [nm [set slice::$high]]} {
+        fail "$type from y = $y to [format %.3f $top] um leaves its row\
+            ([set slice::$low] to [set slice::$high] um)"
+    }
+    set length $slice::gate_length
     set endcap 0.13
-    rect poly $x [expr {$y - $endcap}] [expr {$x + $l}] [expr {$y + $w + $endcap}]
-    rect $type $x $y [expr {$x + $l}] [expr {$y + $w}]
+    rect poly $x [expr {$y - $endcap}] [expr {$x + $length}] [expr {$top + $endcap}]
+    rect $type $x $y [expr {$x + $length}] $top
 }
 
 proc draw::hint {mask x1 y1 x2 y2} {
@@ -382,6 +389,14 @@ proc draw::half {type xg w {source_rail 1}} {
         }
     }
     return [cuts $cut $drain $low $high]
+}
+
+# poly contact in the channel left of a gate, bridged to it
+proc draw::gate_contact {xg yc} {
+    set xc [expr {$xg - 0.25}]
+    poly_contact $xc $yc
+    rect poly [expr {$xc + 0.165}] [expr {$yc - 0.135}] $xg [expr {$yc + 0.135}]
+    return $xc
 }
 
 # inverter column: gate poly from the nfet to the pfet, drain strip joined

@@ -167,6 +167,22 @@ test mos-minimum "a device of 0.42 um is taken" -body {
     lindex $draw::shapes end
 } -result {layer pfethvt x1 0.6 y1 3.26 x2 0.75 y2 3.68 pin {}}
 
+test mos-row-top "an nfet reaching 5 nm past the top of its row fails" -body {
+    blank
+    failure {draw::mos nfet 0.6 1.25 0.425}
+} -result {test_cell: nfet from y = 1.25 to 1.675 um leaves its row (0.40 to 1.67 um)}
+
+test mos-row-full "an nfet filling its row is taken" -body {
+    blank
+    draw::mos nfet 0.6 0.40 1.27
+    dict get [lindex $draw::shapes end] y2
+} -result 1.67
+
+test mos-row-bottom "a pfet starting 5 nm under its row fails" -body {
+    blank
+    failure {draw::mos pfet 0.6 2.215 0.42}
+} -result {test_cell: pfet from y = 2.215 to 2.635 um leaves its row (2.22 to 3.68 um)}
+
 # every slice through the recorder
 foreach script [lsort [glob cells/*/*.tcl]] {
     set name [file rootname [file tail $script]]

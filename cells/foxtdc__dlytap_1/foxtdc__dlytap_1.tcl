@@ -8,16 +8,12 @@ draw::template {0 1 2 3 4 5 6 7}
 # first inverter
 set gate1 7.48
 set drain1 [draw::inverter $gate1 0.65 1.0]
-set contact1 [expr {$gate1 - 0.25}]
-draw::poly_contact $contact1 $channel
-draw::rect poly [expr {$contact1 + 0.165}] [expr {$channel - 0.135}] $gate1 [expr {$channel + 0.135}]
+set contact1 [draw::gate_contact $gate1 $channel]
 
 # second inverter, pfet as wide as its row allows
 set gate2 [expr {$gate1 + 0.99}]
 set drain2 [draw::inverter $gate2 1.0 1.46]
-set contact2 [expr {$gate2 - 0.25}]
-draw::poly_contact $contact2 $channel
-draw::rect poly [expr {$contact2 + 0.165}] [expr {$channel - 0.135}] $gate2 [expr {$channel + 0.135}]
+set contact2 [draw::gate_contact $gate2 $channel]
 draw::rect li1 [expr {$drain1 - 0.085}] [expr {$channel - 0.085}] [expr {$contact2 + 0.165}] [expr {$channel + 0.085}]
 
 # A from the left edge
