@@ -7,10 +7,22 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/site/foxtdc_slice.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract views test unit signoff clean
+# characterisation: one job a group of arcs of a cell at a corner
+CORNERS := $(shell tclsh tech/corners.tcl)
+JOBS := $(shell tclsh char/cells.tcl)
+MODEL_CORNER := tt_027C_1v80
+CHAR := char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
+	tech/corners.tcl signoff/foxtdc.limits.toml
+EDGES := $(CORNERS:%=build/edges/%.data)
+RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))
+LIBERTY := $(CORNERS:%=build/lib/foxtdc__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt)
+
+.PHONY: all gds lef extract char liberty verilog reports check-drift views test unit signoff clean
 .SECONDEXPANSION:
 
-all: gds lef extract
+all: gds lef extract liberty verilog reports
 
 gds: $(GDS)
 lef: $(LEF)
@@ -32,10 +44,41 @@ build/lef/%.lef: cells/$$*/$$*.tcl tcl/lef.tcl $(DRAW)
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS)
 
+char: $(RESULTS)
+liberty: $(LIBERTY)
+verilog: $(VERILOG)
+
+# the tap's own output edges at each corner, input edges of that corner's decks
+$(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl $(EXTRACTED)
+	tclsh char/waveform.tcl $* $@
+
+$(RESULTS): build/char/%: $(CHAR) $(EXTRACTED) build/edges/$$(firstword $$(subst /, ,$$*)).data
+	tclsh char/run.tcl $(basename $(notdir $@)) $(subst .,,$(suffix $@)) $(notdir $(patsubst %/,%,$(dir $@))) $@
+
+build/lib/foxtdc__%.lib: $$(addprefix build/char/$$*/,$(JOBS)) build/edges/%.data char/liberty.tcl $(CHAR) $(DRAW) \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
+	tclsh char/liberty.tcl $* build/char/$* $@
+
+$(VERILOG) &: build/lib/foxtdc__$(MODEL_CORNER).lib char/verilog.tcl char/libread.tcl char/cells.tcl
+	tclsh char/verilog.tcl $< build/verilog
+
+# a tap in a chain against its own table, at every corner
+reports: $(REPORTS)
+
+build/reports/tap_drift_%.txt: build/lib/foxtdc__%.lib char/drift.tcl char/libread.tcl $(CHAR)
+	tclsh char/drift.tcl $* $< $@ > /dev/null
+
+# the built tables against a chained tap, within 5 %
+check-drift: build/lib/foxtdc__$(MODEL_CORNER).lib
+	tclsh char/drift.tcl $(MODEL_CORNER) $< build/reports/check_drift.txt 0.05
+
 # copy rebuilt views over the committed ones
-views: lef
+views: lef liberty verilog $(EDGES)
 	cp build/site/foxtdc_slice.lef tech/foxtdc_slice.lef
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	mkdir -p lib && cp $(LIBERTY) lib/
+	mkdir -p char/edges && cp $(EDGES) char/edges/
 
 unit:
 	tclsh tests/all.tcl

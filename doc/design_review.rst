@@ -178,3 +178,88 @@ lands.
      - EN is a met1 feed-through on one common track in foxtdc__dcotap_1 and
        foxtdc__div2_1, and the ring's return track is a dcotap pin.
      - signoff lvs of foxtdc__osc, Release 2. Not built yet.
+
+Characterisation review
+-----------------------
+
+Finding C1 was found when the first Liberty files were checked against a tap
+in a chain of taps. It changed the plan, which stated one tap-shaped edge as
+``[models] waveform``. The changed plan was then examined in the same way as
+the architecture, by a reviewer who had no part in it and got the
+requirements, the plan and the change, and who worked cases on a copy of the
+characteriser. C2 to C5 are that reviewer's findings, and the cases that held
+are listed below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - signoff mirrors the one rising shape of ``[models] waveform`` for
+       every falling edge, but a tap's falling output (23 ps at tt) has no
+       long upper tail. Tables made that way put the fall delay of a
+       chained tap 4.2 ps to 9.3 ps slow, against a budget of 2.3 ps to
+       3.6 ps (half a tap over 16 taps).
+     - major
+     - The rising and the falling shape are stored apart and written into
+       each Liberty file as ``normalized_driver_waveform`` groups named by
+       ``driver_waveform_rise`` and ``driver_waveform_fall``, which signoff
+       re-simulates with. ``[models] waveform`` is not set.
+     - ``budget-*`` and ``chain-against-table`` in tests/drift.test, and the
+       [[fault]] fall_edge_from_rise_shape, which ``make check-drift``
+       catches.
+   * - C2
+     - With the typical shapes at every corner, the rise drift at
+       ss_n40C_1v60 was 3.30 ps of 3.63 ps, of which 1.49 ps came from the
+       shape and 1.84 ps from the lumped pin capacitance.
+     - minor
+     - Each corner's decks and Liberty file use that corner's own tap
+       edges. The rise drift at ss_n40C_1v60 is now 2.42 ps.
+     - ``budget-ss_n40C_1v60`` and the drift reports of every corner.
+   * - C3
+     - Nothing failed on a wrong or stale shape. The drift report said "no"
+       and exited 0, the shapes were committed with no rule to rebuild
+       them, and signoff's arcs passed with a mirrored falling shape,
+       because it re-simulates with whatever the Liberty states.
+     - major
+     - ``make`` rebuilds the edges of every corner from the extracted tap,
+       [[rebuilt]] holds the committed copies, and a test fails when any
+       corner's drift is past its budget.
+     - ``budget-*``, ``chain-against-edges``, the [[rebuilt]] entry of
+       char/edges and the [[fault]] fall_edge_from_rise_shape.
+   * - C4
+     - A cell naming a waveform that its library lacks is silently driven
+       by a straight ramp in signoff, and OpenSTA and Yosys print nothing.
+     - minor
+     - The Liberty writer refuses a waveform name that the library does not
+       define.
+     - ``driver-waveform-names`` and ``driver-waveform-names-typo`` in
+       tests/views.test.
+   * - C5
+     - With the kit's dfrtp_1 standing in for the sampling flop, a
+       tap-shaped CLK moved the D-to-CLK flip point by up to 2.7 ps at
+       ss_n40C_1v60 against a ramp of equal slew, and a CLK slew of 150 ps
+       in place of 53 ps moved it by 22 ps there. A function bench that drives STOP with another shape
+       than Liberty's would add that to every case.
+     - minor
+     - None yet. The function bench must drive START and STOP with the
+       library's edge shapes, or find the flip point with STOP as it
+       arrives in the extracted column, at the slews of the array.
+     - tdc_onehot_match with foxtdc__sampff_1 and the function bench. Not
+       built yet.
+
+Four cases held:
+
+- signoff reads a falling Liberty waveform as the fraction of the transition
+  completed, as the decks do, and its arcs check passed with every table
+  within 0.1 ps of ngspice.
+- OpenSTA 3.1.0 and Yosys 0.69 read normalized_driver_waveform groups of 15
+  voltage points with no message.
+- Two runs of the characteriser gave byte-identical Liberty files.
+- The delays of the one-hot slice enter no proof, because its code is
+  compared once it has settled.

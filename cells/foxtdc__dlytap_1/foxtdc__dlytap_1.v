@@ -1,0 +1,23 @@
+// written by char/verilog.tcl from the Liberty of tt_027C_1v80
+`timescale 1ns / 1ps
+`celldefine
+module foxtdc__dlytap_1 (A, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
+
+    assign Y = A;
+
+    // cell_rise and cell_fall of tt_027C_1v80 at slew index 2, load index 2, counted from 0
+    specify
+        (A +=> Y) = (0.083783, 0.088706);
+    endspecify
+endmodule
+`endcelldefine

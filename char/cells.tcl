@@ -1,0 +1,166 @@
+# cells that the characteriser knows, their functions and table indexes
+
+namespace eval cells {
+    # input slew, ns: geometric from 0.01 to 1.5
+    variable slews {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
+
+    # loads are geometric from 0.5 fF to the greatest load of each output,
+    # which is set from its drive; ohms is a rough output resistance that
+    # sizes the time left for the output to settle
+    variable table {
+        foxtdc__dlytap_1 {
+            inputs {A}
+            outputs {
+                Y {function A max_load 0.25 ohms 4000}
+            }
+            groups {delay leakage}
+            model_point {2 2}
+        }
+        foxtdc__tie {
+            inputs {}
+            outputs {
+                HI {function 1}
+                LO {function 0}
+            }
+            groups {leakage}
+        }
+        foxtdc__welltap {
+            inputs {}
+            outputs {}
+            groups {}
+            reason "well and substrate taps only, no device and no signal pin"
+        }
+    }
+}
+
+proc cells::fail {message} {
+    return -code error -errorcode {CELLS} $message
+}
+
+proc cells::names {} {
+    variable table
+    return [dict keys $table]
+}
+
+proc cells::get {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        fail "the characteriser knows no cell '$cell'"
+    }
+    return [dict get $table $cell]
+}
+
+proc cells::loads {max_load} {
+    set least 0.0005
+    if {$max_load <= $least} {
+        fail "greatest load $max_load pF is not above $least pF"
+    }
+    set ratio [expr {pow($max_load / $least, 1.0 / 6)}]
+    set loads {}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend loads [format %.4g [expr {$least * pow($ratio, $i)}]]
+    }
+    lset loads end $max_load
+    return $loads
+}
+
+# a Liberty function of 0/1 pin values; operators ! & | ^ and parentheses
+proc cells::evaluate {function values} {
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!&|^()]|\S} $function] {
+        switch -regexp -- $token {
+            {^[A-Za-z_]} {
+                if {![dict exists $values $token]} {
+                    fail "function '$function' names '$token', which has no value"
+                }
+                append expression "([dict get $values $token] ? 1 : 0)"
+            }
+            {^[01]$} { append expression $token }
+            {^!$} { append expression "!" }
+            {^&$} { append expression " && " }
+            {^\|$} { append expression " || " }
+            {^\^$} { append expression " ^ " }
+            {^[()]$} { append expression $token }
+            default { fail "function '$function' holds '$token'" }
+        }
+    }
+    if {$expression eq ""} {
+        fail "empty function"
+    }
+    if {[catch {expr $expression} result]} {
+        fail "function '$function' cannot be evaluated"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# every assignment of 0/1 to the pins, first pin the most significant
+proc cells::states {pins} {
+    set states {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        for {set i 0} {$i < $count} {incr i} {
+            dict set state [lindex $pins $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# Liberty 'when' text of a state
+proc cells::when {state} {
+    set terms {}
+    dict for {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# arcs from each input to each output that it can switch: the side states
+# that let it, and the sense
+proc cells::arcs {cell} {
+    set description [get $cell]
+    set inputs [dict get $description inputs]
+    set arcs {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $input]
+        dict for {output properties} [dict get $description outputs] {
+            set function [dict get $properties function]
+            set sides {}
+            set senses {}
+            foreach side [states $others] {
+                set low [evaluate $function [dict merge $side [list $input 0]]]
+                set high [evaluate $function [dict merge $side [list $input 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                lappend sides $side
+                lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+            }
+            if {![llength $sides]} {
+                continue
+            }
+            set sense [lsort -unique $senses]
+            if {[llength $sense] != 1} {
+                fail "$cell: $input to $output is not unate, which the characteriser does not handle"
+            }
+            lappend arcs [dict create input $input output $output sense $sense sides $sides]
+        }
+    }
+    return $arcs
+}
+
+# the make jobs: CELL.GROUP for every group of every cell
+proc cells::jobs {} {
+    set jobs {}
+    foreach cell [names] {
+        foreach group [dict get [get $cell] groups] {
+            lappend jobs $cell.$group
+        }
+    }
+    return $jobs
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    puts [join [cells::jobs] " "]
+}

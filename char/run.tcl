@@ -1,0 +1,416 @@
+#!/usr/bin/env tclsh
+# one group of arcs of one cell at one corner: tclsh char/run.tcl CELL GROUP CORNER OUT
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] cells.tcl]
+
+namespace eval char {
+    variable gap 50e-12
+    variable settle_floor 0.5e-9
+    variable settle_time_constants 6
+    variable settle_tolerance 0.01
+    variable leakage_floor 1e-15
+}
+
+proc char::fail {message} {
+    return -code error -errorcode {CHAR} $message
+}
+
+# port order of the extracted subcircuit
+proc char::ports {cell} {
+    set path [spice::netlist $cell]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        fail "$cell: no .subckt line in [file tail $path]"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+proc char::node {port} {
+    return [string tolower $port]
+}
+
+# a control line that holds an input source at volts
+proc char::hold {pin volts} {
+    return "alter @v[node $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
+}
+
+# circuit around the cell: supplies, a source on every input, a load on
+# every output; sources and loads are altered run by run
+proc char::circuit {cell corner title} {
+    set vdd [dict get $corner vdd]
+    set description [cells::get $cell]
+    set ports [ports $cell]
+    foreach port [concat [dict get $description inputs] [dict keys [dict get $description outputs]] VPWR VGND] {
+        if {$port ni $ports} {
+            fail "$cell: port $port is not in the extracted netlist"
+        }
+    }
+    if {[llength $ports] != [llength [dict get $description inputs]] + [dict size [dict get $description outputs]] + 2} {
+        fail "$cell: the extracted netlist has ports [join $ports { }], the characteriser knows others"
+    }
+    set lines [list "* $title" [spice::header $corner] ".include [spice::netlist $cell]"]
+    lappend lines "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
+    foreach input [dict get $description inputs] {
+        lappend lines "v[node $input] [node $input] 0 pwl(0 0 1 0)"
+    }
+    foreach output [dict keys [dict get $description outputs]] {
+        lappend lines "c[node $output] [node $output] 0 1f"
+    }
+    set instance "xdut"
+    foreach port $ports {
+        append instance " [node $port]"
+    }
+    lappend lines "$instance $cell"
+    return $lines
+}
+
+# the runs of one arc and side state: input up then down, at every slew
+# and load; returns {runs plan} where plan says what each run file holds
+proc char::delay_runs {cell corner shapes arc side prefix} {
+    variable gap
+    variable settle_floor
+    variable settle_time_constants
+    set vdd [dict get $corner vdd]
+    set description [cells::get $cell]
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set properties [dict get $description outputs $output]
+    set loads [cells::loads [dict get $properties max_load]]
+    set commands {}
+    set plan {}
+    foreach pin [dict keys $side] {
+        lappend commands [hold $pin [expr {[dict get $side $pin] ? $vdd : 0}]]
+    }
+    set s 0
+    foreach slew $cells::slews {
+        set slew_s [expr {$slew * 1e-9}]
+        lassign [waveform::lead [dict get $shapes rise] $slew_s] lead_rise tail_rise
+        lassign [waveform::lead [dict get $shapes fall] $slew_s] lead_fall tail_fall
+        set l 0
+        foreach load $loads {
+            set load_f [expr {$load * 1e-12}]
+            set settle [expr {$settle_floor + $settle_time_constants * [dict get $properties ohms] * $load_f}]
+            set first [expr {$gap + $lead_rise}]
+            set second [expr {$first + $tail_rise + $settle + $gap + $lead_fall}]
+            set stop [expr {$second + $tail_fall + $settle}]
+            foreach name {first second stop} {
+                set $name [expr {round([set $name] * 1e15) * 1e-15}]
+            }
+            set source [waveform::pwl $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
+            set file "${prefix}_${s}_${l}.txt"
+            lappend commands "alter @v[node $input]\[pwl\] = \[ [string range $source 4 end-1] \]"
+            foreach other [dict keys [dict get $description outputs]] {
+                lappend commands "alter c[node $other] = $load_f"
+            }
+            lappend commands "tran 1p [format %.15g $stop] 0 [format %.6g $spice::max_step]"
+            lappend commands "wrdata $file v([node $input]) v([node $output]) i(vvpwr) i(v[node $input])"
+            lappend commands "destroy all"
+            lappend plan [dict create file $file slew $s load $l first $first second $second stop $stop \
+                lead_rise $lead_rise lead_fall $lead_fall load_f $load_f]
+            incr l
+        }
+        incr s
+    }
+    return [list $commands $plan]
+}
+
+# measure one run file of an arc
+proc char::delay_point {folder run sense vdd} {
+    variable settle_tolerance
+    variable gap
+    lassign [measure::read_wrdata [file join $folder [dict get $run file]] 4] time input output supply source
+    dict with run {}
+    if {[lindex $time end] < $stop - 1e-12} {
+        fail "the run ends at [format %.4g [lindex $time end]] s, before [format %.4g $stop] s"
+    }
+    set stop [lindex $time end]
+    set in_rise [measure::cross $time $input [expr {0.5 * $vdd}] rise 0]
+    set in_fall [measure::cross $time $input [expr {0.5 * $vdd}] fall $in_rise]
+    set out_first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+    set out_second [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+    set start_level [expr {$sense eq "positive_unate" ? 0.0 : $vdd}]
+    set end_first [expr {$second - $lead_fall}]
+    set tolerance [expr {$settle_tolerance * $vdd}]
+
+    measure::settled $time $output $start_level $tolerance 0 [expr {$first - $lead_rise}]
+    set one [measure::edge $time $output 0 $vdd $out_first [expr {$first - $lead_rise}]]
+    measure::settled $time $output [expr {$vdd - $start_level}] $tolerance [expr {$end_first - $gap}] $end_first
+    set two [measure::edge $time $output 0 $vdd $out_second $end_first]
+    measure::settled $time $output $start_level $tolerance [expr {$stop - $gap}] $stop
+
+    # supply energy of each edge, less what stays flowing once settled
+    set window_one [list [expr {$first - $lead_rise}] $end_first]
+    set window_two [list $end_first $stop]
+    set energy {}
+    set charge {}
+    foreach window [list $window_one $window_two] {
+        lassign $window t1 t2
+        set standing [measure::at $time $supply $t2]
+        set drawn [expr {-$vdd * ([measure::integral $time $supply $t1 $t2] - $standing * ($t2 - $t1))}]
+        lappend energy $drawn
+        lappend charge [expr {-[measure::integral $time $source $t1 $t2]}]
+    }
+    set load_energy [expr {$load_f * $vdd * $vdd}]
+    if {$out_first eq "rise"} {
+        set rise_energy [expr {[lindex $energy 0] - $load_energy}]
+        set fall_energy [lindex $energy 1]
+    } else {
+        set rise_energy [expr {[lindex $energy 1] - $load_energy}]
+        set fall_energy [lindex $energy 0]
+    }
+    set result [dict create]
+    dict set result [expr {$out_first eq "rise" ? "cell_rise" : "cell_fall"}] [expr {[dict get $one middle] - $in_rise}]
+    dict set result [expr {$out_first eq "rise" ? "rise_transition" : "fall_transition"}] [dict get $one transition]
+    dict set result [expr {$out_second eq "rise" ? "cell_rise" : "cell_fall"}] [expr {[dict get $two middle] - $in_fall}]
+    dict set result [expr {$out_second eq "rise" ? "rise_transition" : "fall_transition"}] [dict get $two transition]
+    dict set result rise_power $rise_energy
+    dict set result fall_power $fall_energy
+    dict set result rise_capacitance [expr {[lindex $charge 0] / $vdd}]
+    dict set result fall_capacitance [expr {-[lindex $charge 1] / $vdd}]
+    return $result
+}
+
+# per table entry, the side state with the greatest delay; its slew and
+# energy go with it
+proc char::slowest {by_side} {
+    if {![llength $by_side]} {
+        fail "no side state to choose from"
+    }
+    set merged [lindex $by_side 0]
+    foreach tables [lrange $by_side 1 end] {
+        foreach {delay companions} {cell_rise {rise_transition rise_power} cell_fall {fall_transition fall_power}} {
+            set rows [llength [dict get $merged $delay]]
+            for {set i 0} {$i < $rows} {incr i} {
+                set columns [llength [lindex [dict get $merged $delay] $i]]
+                for {set j 0} {$j < $columns} {incr j} {
+                    if {[lindex [dict get $tables $delay] $i $j] > [lindex [dict get $merged $delay] $i $j]} {
+                        foreach key [list $delay {*}$companions] {
+                            set table [dict get $merged $key]
+                            lset table $i $j [lindex [dict get $tables $key] $i $j]
+                            dict set merged $key $table
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $merged
+}
+
+proc char::delay_group {cell corner folder} {
+    set vdd [dict get $corner vdd]
+    set shapes [waveform::shapes [waveform::built [dict get $corner name]]]
+    set lines [circuit $cell $corner "foxtdc characterisation: $cell delay at [dict get $corner name]"]
+    set arcs [cells::arcs $cell]
+    if {![llength $arcs]} {
+        fail "$cell has no arc for a delay group"
+    }
+    set plans {}
+    lappend lines ".control"
+    set index 0
+    foreach arc $arcs {
+        foreach side [dict get $arc sides] {
+            lassign [delay_runs $cell $corner $shapes $arc $side arc$index] commands plan
+            lappend lines {*}$commands
+            lappend plans [list $arc $side $plan]
+            incr index
+        }
+    }
+    lappend lines "echo foxtdc run complete" ".endc" ".end"
+    spice::run $folder [join $lines \n]
+    return [delay_tables $cell $corner $folder $arcs $plans]
+}
+
+# tables of every arc from the run files; plans are {arc side runs}
+proc char::delay_tables {cell corner folder arcs plans} {
+    set vdd [dict get $corner vdd]
+    set result [dict create cell $cell corner [dict get $corner name] group delay slews $cells::slews arcs {}]
+    set tables_of {}
+    foreach entry $plans {
+        lassign $entry arc side plan
+        set key [list [dict get $arc input] [dict get $arc output]]
+        set tables [dict create]
+        foreach run $plan {
+            if {[catch {delay_point $folder $run [dict get $arc sense] $vdd} point]} {
+                fail "$cell [dict get $corner name] [dict get $arc input] to [dict get $arc output] ([cells::when $side]),\
+                    slew [lindex $cells::slews [dict get $run slew]] ns, load index [dict get $run load]: $point"
+            }
+            dict for {name value} $point {
+                dict lappend tables $name $value
+            }
+        }
+        dict lappend tables_of $key $tables
+    }
+    dict for {key list_of_tables} $tables_of {
+        lassign $key input output
+        set shaped {}
+        foreach tables $list_of_tables {
+            set square [dict create]
+            dict for {name values} $tables {
+                set rows {}
+                for {set i 0} {$i < 7} {incr i} {
+                    lappend rows [lrange $values [expr {7 * $i}] [expr {7 * $i + 6}]]
+                }
+                dict set square $name $rows
+            }
+            lappend shaped $square
+        }
+        set chosen [slowest $shaped]
+        set arc_result [dict create input $input output $output]
+        foreach arc $arcs {
+            if {[dict get $arc input] eq $input && [dict get $arc output] eq $output} {
+                dict set arc_result sense [dict get $arc sense]
+            }
+        }
+        dict set arc_result loads [cells::loads [dict get [cells::get $cell] outputs $output max_load]]
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            dict set arc_result $name [scale [dict get $chosen $name] 1e9]
+        }
+        foreach name {rise_power fall_power} {
+            dict set arc_result $name [scale [dict get $chosen $name] 1e12]
+        }
+        # pin capacitance from the fastest edge into the lightest load
+        foreach name {rise_capacitance fall_capacitance} {
+            dict set arc_result $name [expr {[lindex [dict get $chosen $name] 0 0] * 1e12}]
+        }
+        dict lappend result arcs $arc_result
+    }
+    return $result
+}
+
+proc char::scale {rows factor} {
+    set scaled {}
+    foreach row $rows {
+        set line {}
+        foreach value $row {
+            lappend line [expr {$value * $factor}]
+        }
+        lappend scaled $line
+    }
+    return $scaled
+}
+
+# static power from VPWR in every input state, at a gmin far below the
+# leakage; outputs are checked against the function
+proc char::leakage_group {cell corner folder} {
+    set vdd [dict get $corner vdd]
+    set description [cells::get $cell]
+    set inputs [dict get $description inputs]
+    set outputs [dict get $description outputs]
+    set lines [circuit $cell $corner "foxtdc characterisation: $cell leakage at [dict get $corner name]"]
+    lappend lines ".option gmin=1e-15 abstol=1e-18"
+    set states [cells::states $inputs]
+
+    # a cell with no input holds its outputs by feedback, so the operating
+    # point starts from the levels of its function
+    if {![llength $inputs]} {
+        set nodeset {}
+        dict for {output properties} $outputs {
+            set level [cells::evaluate [dict get $properties function] {}]
+            lappend nodeset "v([node $output])=[expr {$level ? $vdd : 0}]"
+        }
+        if {[llength $nodeset]} {
+            lappend lines ".nodeset [join $nodeset { }]"
+        }
+    }
+
+    lappend lines ".control"
+    set index 0
+    foreach state $states {
+        dict for {pin value} $state {
+            lappend lines [hold $pin [expr {$value ? $vdd : 0}]]
+        }
+        lappend lines "op" "let leak$index = -$vdd*i(vvpwr)" "print leak$index"
+        set k 0
+        dict for {output properties} $outputs {
+            lappend lines "let out${index}_$k = v([node $output])" "print out${index}_$k"
+            incr k
+        }
+        lappend lines "destroy all"
+        incr index
+    }
+    lappend lines "echo foxtdc run complete" ".endc" ".end"
+    set log [spice::run $folder [join $lines \n]]
+    return [leakage_tables $cell $corner [spice::check_log $log]]
+}
+
+# leakage of every state from the log, with the outputs checked
+proc char::leakage_tables {cell corner text} {
+    set vdd [dict get $corner vdd]
+    set description [cells::get $cell]
+    set outputs [dict get $description outputs]
+    set states [cells::states [dict get $description inputs]]
+    set result [dict create cell $cell corner [dict get $corner name] group leakage states {}]
+    set index 0
+    foreach state $states {
+        set names [list leak$index]
+        for {set k 0} {$k < [dict size $outputs]} {incr k} {
+            lappend names out${index}_$k
+        }
+        if {[catch {spice::values $text $names} values]} {
+            fail "$cell [dict get $corner name] leakage in state [cells::when $state]: $values"
+        }
+        set k 0
+        dict for {output properties} $outputs {
+            set want [cells::evaluate [dict get $properties function] $state]
+            set level [dict get $values out${index}_$k]
+            if {abs($level - ($want ? $vdd : 0)) > 0.1 * $vdd} {
+                fail "$cell [dict get $corner name]: $output is [format %.3f $level] V in state [cells::when $state], the function gives $want"
+            }
+            incr k
+        }
+        set watts [leakage_value [dict get $values leak$index] "$cell [dict get $corner name] state [cells::when $state]"]
+        dict lappend result states [dict create when [cells::when $state] value [expr {$watts * 1e9}]]
+        incr index
+    }
+    return $result
+}
+
+# a cell with no path between its rails leaks less than the solver can
+# resolve, so values within the floor of zero are written as zero
+proc char::leakage_value {watts where} {
+    variable leakage_floor
+    if {![string is double -strict $watts]} {
+        fail "$where: leakage '$watts' is no number"
+    }
+    if {$watts < -$leakage_floor} {
+        fail "$where: leakage is negative ([format %.3g $watts] W)"
+    }
+    if {$watts < $leakage_floor} {
+        return 0.0
+    }
+    return $watts
+}
+
+proc char::run_group {cell group corner_name out} {
+    set corner [corners::get $corner_name]
+    set folder [file join $spice::root build char run $corner_name $cell.$group]
+    file delete -force $folder
+    switch -- $group {
+        delay { set result [delay_group $cell $corner $folder] }
+        leakage { set result [leakage_group $cell $corner $folder] }
+        default { fail "unknown group '$group'" }
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out.part w]
+    puts $channel $result
+    close $channel
+    file rename -force $out.part $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh char/run.tcl CELL GROUP CORNER OUT"
+        exit 2
+    }
+    lassign $argv cell group corner out
+    if {[catch {char::run_group $cell $group $corner $out} message]} {
+        puts stderr "char: $cell $group $corner: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,139 @@
+# ngspice runs of the characteriser and the benches
+
+source [file join [file dirname [info script]] .. tech corners.tcl]
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable options "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1"
+    variable max_step 5e-12
+    variable init {
+        "set num_threads=1"
+        "set ng_nomodcheck"
+        "set ngbehavior=hsa"
+        "set numdgt=10"
+    }
+    variable errors {
+        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*error:}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {Timestep too small}
+        {no such command}
+        {is not a valid .* line, ignored}
+        {^Undefined parameter}
+        {Unable to open input file}
+        {could not find a valid modelname}
+        {^Too (few|many) parameters for subcircuit}
+        {singular matrix}
+        {is not available or has zero length}
+        {^\s*Warning: .*not found}
+    }
+}
+
+proc spice::fail {message} {
+    return -code error -errorcode {SPICE} $message
+}
+
+proc spice::pdk_root {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
+        fail "PDK_ROOT does not hold sky130A"
+    }
+    return $env(PDK_ROOT)
+}
+
+# model library, temperature and supply of a corner
+proc spice::header {corner} {
+    variable options
+    set models [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        fail "no model library $models"
+    }
+    set lines {}
+    lappend lines ".lib $models [dict get $corner process]"
+    lappend lines ".option seed=1 $options"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+proc spice::netlist {cell} {
+    variable root
+    set path [file join $root build extracted $cell.spice]
+    if {![file readable $path]} {
+        fail "no extracted netlist $path (run make extract)"
+    }
+    return $path
+}
+
+# lines of a log that make its results worthless
+proc spice::log_errors {text} {
+    variable errors
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $errors {
+            if {[regexp -nocase -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# run deck in folder with one thread; the log must be free of errors and
+# end with the word that the deck echoes last
+proc spice::run {folder deck {limit_steps ""}} {
+    variable init
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $init \n]
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $deck
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    check_log $log
+    if {$status} {
+        fail "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    }
+    return $log
+}
+
+proc spice::check_log {log} {
+    if {![file readable $log]} {
+        fail "no ngspice log $log"
+    }
+    set name [file join {*}[lrange [file split $log] end-2 end]]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set bad [log_errors $text]
+    if {[llength $bad]} {
+        fail "$name: [lindex $bad 0]"
+    }
+    if {![regexp {(?m)^\s*foxtdc run complete\s*$} $text]} {
+        fail "$name ends before the run is complete"
+    }
+    return $text
+}
+
+# values printed by 'print' or 'meas' as name = number
+proc spice::values {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $text] -> value]} {
+            fail "no value of $name in the log"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "$name = '$value' is not a finite number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}

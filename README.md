@@ -12,10 +12,13 @@ written from its circuit, apart from the layout.
 
 | command | does |
 |---|---|
-| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, and extracts build/extracted with `signoff extract` |
+| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
 | `make test` | runs `make`, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
 
-`make views` copies rebuilt LEF over the committed views after a layout change.
+`make views` copies rebuilt LEF, Liberty and Verilog over the committed views
+after a layout or characterisation change. Run `make -j8` to spread the
+characterisation jobs over the cores. doc/characterisation.rst describes the
+corners, input edges, tables and measurements.
 
 ## Sign-off
 
@@ -30,9 +33,9 @@ signoff/pending, which also lists the parts of the plan not built yet.
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| foxtdc__dlytap_1 | inverter-pair delay tap, Y = A | 10.88 x 4.08 | drawn, LVS and DRC clean |
-| foxtdc__welltap | well and substrate taps, row end and filler | 1.36 x 4.08 | drawn, LVS and DRC clean |
-| foxtdc__tie | constant HI and LO outputs | 2.72 x 4.08 | drawn, LVS and DRC clean |
+| foxtdc__dlytap_1 | inverter-pair delay tap, Y = A | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
+| foxtdc__welltap | well and substrate taps, row end and filler | 1.36 x 4.08 | drawn, LVS and DRC clean, in Liberty with its area only |
+| foxtdc__tie | constant HI and LO outputs | 2.72 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
 
 The remaining cells, arrays, benches and faults are listed in signoff/pending.
 
@@ -60,9 +63,11 @@ Debian packages make, tcl8.6, patch and git.
 
 | path | holds |
 |---|---|
-| tech/ | slice template (slice.tcl) and the site LEF |
+| tech/ | slice template (slice.tcl), the site LEF, and corners.tcl, which reads the corners of the locked limits file |
 | tcl/ | drawing procedures, Magic painter, LEF recorder |
-| cells/NAME/ | cell script, schematic and LEF |
+| char/ | characteriser, tap edge data, Liberty and Verilog writers, per-tap drift check |
+| lib/ | Liberty, one file a corner |
+| cells/NAME/ | cell script, schematic, LEF and Verilog model |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
-| doc/ | slice template and design review |
+| doc/ | slice template, characterisation and design review |
