@@ -101,9 +101,9 @@ proc char::delay_runs {cell corner shapes arc side prefix} {
             foreach name {first second stop} {
                 set $name [expr {round([set $name] * 1e15) * 1e-15}]
             }
-            set source [waveform::pwl $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
+            set pairs [waveform::pairs $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
             set file "${prefix}_${s}_${l}.txt"
-            lappend commands "alter @v[node $input]\[pwl\] = \[ [string range $source 4 end-1] \]"
+            lappend commands "alter @v[node $input]\[pwl\] = \[ $pairs \]"
             foreach other [dict keys [dict get $description outputs]] {
                 lappend commands "alter c[node $other] = $load_f"
             }

@@ -135,6 +135,11 @@ proc waveform::lead {points slew} {
 
 # a PWL source from a start level and a list of edges {sense middle slew}
 proc waveform::pwl {shapes low high start edges} {
+    return "pwl([pairs $shapes $low $high $start $edges])"
+}
+
+# the time and volts pairs of such a source, as ngspice takes them
+proc waveform::pairs {shapes low high start edges} {
     set level $start
     set pairs [list [list 0 [expr {$level ? $high : $low}]]]
     foreach edge $edges {
@@ -154,7 +159,7 @@ proc waveform::pwl {shapes low high start edges} {
     foreach pair $pairs {
         lappend text [format "%.9g %.6g" {*}$pair]
     }
-    return "pwl([join $text])"
+    return [join $text]
 }
 
 # sample a measured edge, given as completion from 0 to 1 of the swing,

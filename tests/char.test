@@ -124,16 +124,16 @@ test wrdata-backwards "time that runs backwards fails" -body {
 
 # ngspice logs
 test log-error "an error line in a log fails with the run named" -body {
-    failure {spice::check_log [file join $cases error.log]}
-} -result {cases/char/error.log: Error: no such vector v(yy)}
+    failure {spice::check_log [file join $cases error.out]}
+} -result {cases/char/error.out: Error: no such vector v(yy)}
 
 test log-cut "a log that ends before its last line fails" -body {
-    failure {spice::check_log [file join $cases cut.log]}
-} -result {cases/char/cut.log ends before the run is complete}
+    failure {spice::check_log [file join $cases cut.out]}
+} -result {cases/char/cut.out ends before the run is complete}
 
 test log-missing "a missing log fails" -body {
-    failure {spice::check_log [file join $cases none.log]}
-} -match glob -result {no ngspice log *none.log}
+    failure {spice::check_log [file join $cases none.out]}
+} -match glob -result {no ngspice log *none.out}
 
 test log-meas-failed "a failed measure is an error" -body {
     spice::log_errors "tran_delay            failed!\nError: measure  tran_delay failed"
@@ -141,17 +141,17 @@ test log-meas-failed "a failed measure is an error" -body {
 
 # leakage from a log
 test leakage-garbled "a garbled leakage value fails with cell, corner and state" -body {
-    set text [read [open [file join $cases garbled.log]]]
+    set text [read [open [file join $cases garbled.out]]]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80 leakage in state : leak0 = '1.2e-1x' is not a finite number}
 
 test leakage-missing "a missing leakage value fails" -body {
-    set text [read [open [file join $cases missing.log]]]
+    set text [read [open [file join $cases missing.out]]]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80 leakage in state : no value of leak0 in the log}
 
 test leakage-wrong-level "an output off its function's level fails" -body {
-    set text [read [open [file join $cases wrong_level.log]]]
+    set text [read [open [file join $cases wrong_level.out]]]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80: LO is 1.500 V in state , the function gives 0}
 

@@ -83,8 +83,9 @@ test edges-missing "a missing data file fails" -body {
     failure {waveform::shapes [file join $cases absent.data]}
 } -match glob -result {no edge data *absent.data}
 
-# by hand: on the knee share 0.2 falls at 4, 0.5 at 10 and 0.8 at 22, so a
-# 36 ps slew scales time by 2 and puts the points at -20, 0 and +40 ps
+# expected from the arithmetic of the knee: share 0.2 falls at 4, 0.5 at 10
+# and 0.8 at 22, so a 36 ps slew scales time by 2 and puts the points at
+# -20, 0 and +40 ps
 test edge-knee-rise "a rising edge is scaled to its slew around its middle" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
     rounded [waveform::edge [dict get $shapes rise] 36e-12 rise 100e-12 0 1.8]

@@ -63,7 +63,7 @@ test libread-unended "a group that never ends fails" -body {
     failure {libread::parse "library (x) \{ cell (y) \{ area : 1; \}"}
 } -result {group library (x) never ends}
 
-# interpolation by hand: entry (i, j) is 0.1 + 0.01 i + 0.001 j
+# interpolation against the arithmetic: entry (i, j) is 0.1 + 0.01 i + 0.001 j
 test interpolate-grid "a grid point gives its entry" -body {
     set table [libread::table [lindex [libread::children [timing_of [file join $cases entries.lib]] cell_rise] 0]]
     format %.6f [libread::interpolate $table 0.1225 0.01118]
@@ -132,7 +132,7 @@ test liberty-area "the committed Liberty gives the drawn area of every cell" -bo
 } -result {}
 
 # the tie holds each output through a device whose drain and source are
-# on the same rail, so by hand its leakage is zero at every corner
+# on the same rail, so it carries no static current at any corner
 test tie-leakage "the tie leaks nothing at any corner" -body {
     set found {}
     foreach corner [corners::names] {
@@ -142,8 +142,9 @@ test tie-leakage "the tie leaks nothing at any corner" -body {
     lsort -unique $found
 } -result 0
 
-# by hand: the knee rise makes 20 to 80 % in 18 units, so at 0.01 ns its
-# three points lie at 0, 10 and 30 units of 0.01 / 18 ns
+# expected from the arithmetic of the knee: its rise makes 20 to 80 % in
+# 18 units, so at 0.01 ns its three points lie at 0, 10 and 30 units of
+# 0.01 / 18 ns
 test driver-waveform-rows "a driver waveform row is the shape scaled to its slew" -body {
     set text [liberty::driver_waveforms [waveform::shapes tests/cases/setup/edges_knee.data]]
     regexp {driver_waveform_name : "foxtdc_tap_rise";\n\s*index_1\([^)]*\);\n\s*index_2\(("[^"]*")\);\n\s*values\(("[^"]*")} $text -> shares first
