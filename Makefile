@@ -11,7 +11,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := $(shell tclsh tech/corners.tcl)
 JOBS := $(shell tclsh char/cells.tcl)
 MODEL_CORNER := tt_027C_1v80
-CHAR := char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
+CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
 EDGES := $(CORNERS:%=build/edges/%.data)
 RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))
@@ -34,10 +34,10 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(DRAW) tcl/paint.tcl
 		../../../tcl/paint.tcl > paint.log 2>&1 || { cat paint.log; exit 1; }
 	@grep -h "^painted\|^magic drc" build/run/$*/paint.log
 
-build/site/foxtdc_slice.lef: tcl/lef.tcl $(DRAW)
+build/site/foxtdc_slice.lef: tcl/lef.tcl tcl/files.tcl $(DRAW)
 	tclsh tcl/lef.tcl -site $@
 
-build/lef/%.lef: cells/$$*/$$*.tcl tcl/lef.tcl $(DRAW)
+build/lef/%.lef: cells/$$*/$$*.tcl tcl/lef.tcl tcl/files.tcl $(DRAW)
 	tclsh tcl/lef.tcl $< $@
 
 # one extraction for every cell, so make -j runs it once
@@ -49,17 +49,17 @@ liberty: $(LIBERTY)
 verilog: $(VERILOG)
 
 # the tap's own output edges at each corner, input edges of that corner's decks
-$(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl $(EXTRACTED)
+$(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl tcl/files.tcl $(EXTRACTED)
 	tclsh char/waveform.tcl $* $@
 
 $(RESULTS): build/char/%: $(CHAR) $(EXTRACTED) build/edges/$$(firstword $$(subst /, ,$$*)).data
 	tclsh char/run.tcl $(basename $(notdir $@)) $(subst .,,$(suffix $@)) $(notdir $(patsubst %/,%,$(dir $@))) $@
 
-build/lib/foxtdc__%.lib: $$(addprefix build/char/$$*/,$(JOBS)) build/edges/%.data char/liberty.tcl $(CHAR) $(DRAW) \
+build/lib/foxtdc__%.lib: $$(addprefix build/char/$$*/,$(JOBS)) build/edges/%.data char/liberty.tcl char/libread.tcl $(CHAR) $(DRAW) \
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
 	tclsh char/liberty.tcl $* build/char/$* $@
 
-$(VERILOG) &: build/lib/foxtdc__$(MODEL_CORNER).lib char/verilog.tcl char/libread.tcl char/cells.tcl
+$(VERILOG) &: build/lib/foxtdc__$(MODEL_CORNER).lib char/verilog.tcl char/libread.tcl char/cells.tcl tcl/files.tcl
 	tclsh char/verilog.tcl $< build/verilog
 
 # a tap in a chain against its own table, at every corner

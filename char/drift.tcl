@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # a tap in a chain of taps against its Liberty table:
-#   tclsh char/drift.tcl CORNER LIB REPORT
+#   tclsh char/drift.tcl CORNER LIB REPORT ?TOLERANCE?
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] libread.tcl]
+source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval drift {
     variable cell foxtdc__dlytap_1
@@ -19,21 +20,10 @@ proc drift::fail {message} {
 
 # delay and slews of the probed tap for an input rise and an input fall
 proc drift::chain {corner folder} {
-    variable cell
     variable length
     variable probe
     set vdd [dict get $corner vdd]
-    set lines [list "* foxtdc chain of $length taps at [dict get $corner name]" [spice::header $corner]]
-    lappend lines ".include [spice::netlist $cell]"
-    lappend lines "vpwr vpwr 0 $vdd"
-    lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"
-    for {set i 1} {$i <= $length} {incr i} {
-        lappend lines "x$i n[expr {$i - 1}] n$i vpwr 0 $cell"
-    }
-    lappend lines ".control" "tran 1p 6n 0 $spice::max_step" \
-        "wrdata chain.txt v(n[expr {$probe - 1}]) v(n$probe)" "echo foxtdc run complete" ".endc" ".end"
-    spice::run $folder [join $lines \n]
-    lassign [measure::read_wrdata [file join $folder chain.txt] 2] time input output
+    lassign [waveform::tap_chain $corner $folder $length [list [expr {$probe - 1}] $probe] $spice::max_step] time input output
     set found {}
     foreach {edge start} {rise 0 fall 2.9e-9} {
         set in [measure::edge $time $input 0 $vdd $edge $start]
@@ -128,12 +118,7 @@ proc drift::within {comparison} {
 
 # worst drift and budget, in ps, of a written report
 proc drift::read_report {path} {
-    if {![file readable $path]} {
-        fail "no drift report $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "drift report"]
     if {![regexp -line {^worst delay drift (-?[0-9.]+) ps \((rise|fall)\); half a tap over [0-9]+ taps is ([0-9.]+) ps$} $text -> worst edge budget]} {
         fail "[file tail $path] gives no worst drift and budget"
     }
@@ -166,10 +151,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "drift: $corner: $message"
         exit 1
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel $text
-    close $channel
+    files::write $out $text\n
     puts $text
     if {$tolerance ne ""} {
         set outside [drift::outside $comparison $tolerance]

@@ -81,12 +81,7 @@ proc liberty::drawn {cell} {
 }
 
 proc liberty::read_result {path} {
-    if {![file readable $path]} {
-        fail "no characterisation result $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "characterisation result"]
     if {[catch {dict size $text}] || ![dict exists $text group]} {
         fail "[file tail $path] is not a result"
     }
@@ -375,8 +370,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "liberty: $text"
         exit 1
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write $out $text
 }

@@ -1,5 +1,7 @@
 # a small Liberty reader: groups, attributes and tables
 
+source [file join [file dirname [info script]] .. tcl files.tcl]
+
 namespace eval libread {}
 
 proc libread::fail {message} {
@@ -156,12 +158,7 @@ proc libread::statement {} {
 }
 
 proc libread::read_file {path} {
-    if {![file readable $path]} {
-        fail "no Liberty file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "Liberty file"]
     if {[catch {parse $text} tree]} {
         fail "[file tail $path]: $tree"
     }

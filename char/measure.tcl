@@ -1,5 +1,7 @@
 # waveform measurements on ngspice wrdata output
 
+source [file join [file dirname [info script]] .. tcl files.tcl]
+
 namespace eval measure {}
 
 proc measure::fail {message} {
@@ -9,12 +11,7 @@ proc measure::fail {message} {
 # wrdata writes a time column before every vector; the columns are
 # returned as {time {v1 ...} {v2 ...} ...} with one shared time list
 proc measure::read_wrdata {path count} {
-    if {![file readable $path]} {
-        fail "no wrdata file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "wrdata file"]
     set time {}
     set columns [lrepeat $count {}]
     set number 0

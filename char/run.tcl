@@ -21,9 +21,7 @@ proc char::fail {message} {
 # port order of the extracted subcircuit
 proc char::ports {cell} {
     set path [spice::netlist $cell]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "extracted netlist"]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         fail "$cell: no .subckt line in [file tail $path]"
     }
@@ -396,11 +394,7 @@ proc char::run_group {cell group corner_name out} {
         leakage { set result [leakage_group $cell $corner $folder] }
         default { fail "unknown group '$group'" }
     }
-    file mkdir [file dirname $out]
-    set channel [open $out.part w]
-    puts $channel $result
-    close $channel
-    file rename -force $out.part $out
+    files::write $out $result\n
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

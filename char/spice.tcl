@@ -1,6 +1,7 @@
 # ngspice runs of the characteriser and the benches
 
 source [file join [file dirname [info script]] .. tech corners.tcl]
+source [file join [file dirname [info script]] .. tcl files.tcl]
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -83,15 +84,10 @@ proc spice::log_errors {text} {
 
 # run deck in folder with one thread; the log must be free of errors and
 # end with the word that the deck echoes last
-proc spice::run {folder deck {limit_steps ""}} {
+proc spice::run {folder deck} {
     variable init
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $init \n]
-    close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $deck
-    close $channel
+    files::write [file join $folder .spiceinit] [join $init \n]\n
+    files::write [file join $folder run.sp] $deck\n
 
     set log [file join $folder run.log]
     set here [pwd]
@@ -106,13 +102,8 @@ proc spice::run {folder deck {limit_steps ""}} {
 }
 
 proc spice::check_log {log} {
-    if {![file readable $log]} {
-        fail "no ngspice log $log"
-    }
+    set text [files::read $log "ngspice log"]
     set name [file join {*}[lrange [file split $log] end-2 end]]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
     set bad [log_errors $text]
     if {[llength $bad]} {
         fail "$name: [lindex $bad 0]"

@@ -123,10 +123,7 @@ proc verilog::write_all {lib folder} {
         if {[catch {module $cell_group} text]} {
             fail "[file tail $lib]: $name: $text"
         }
-        file mkdir $folder
-        set channel [open [file join $folder $name.v] w]
-        puts -nonewline $channel $text
-        close $channel
+        files::write [file join $folder $name.v] $text
         lappend written $name
     }
     if {![llength $written]} {

@@ -17,12 +17,7 @@ proc waveform::fail {message} {
 
 # the shapes of a data file, as {rise POINTS fall POINTS}
 proc waveform::shapes {path} {
-    if {![file readable $path]} {
-        fail "no edge data $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::read $path "edge data"]
     set found {}
     set number 0
     foreach line [split $text \n] {
@@ -199,16 +194,7 @@ proc waveform::built {corner_name} {
 # drives a tap, gives both edges
 proc waveform::measure_chain {corner folder} {
     set vdd [dict get $corner vdd]
-    set lines [list "* foxtdc input edges from a chain of delay taps" [spice::header $corner]]
-    lappend lines ".include [spice::netlist foxtdc__dlytap_1]"
-    lappend lines "vpwr vpwr 0 $vdd"
-    lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"
-    for {set i 1} {$i <= 6} {incr i} {
-        lappend lines "x$i n[expr {$i - 1}] n$i vpwr 0 foxtdc__dlytap_1"
-    }
-    lappend lines ".control" "tran 1p 6n 0 1p" "wrdata edge.txt v(n3)" "echo foxtdc run complete" ".endc" ".end"
-    spice::run $folder [join $lines \n]
-    lassign [measure::read_wrdata [file join $folder edge.txt] 1] time wave
+    lassign [tap_chain $corner $folder 6 {3} 1e-12] time wave
 
     set shapes {}
     foreach {sense from to} {rise 0 2.9e-9 fall 2.9e-9 6e-9} {
@@ -223,6 +209,24 @@ proc waveform::measure_chain {corner folder} {
         dict set shapes $sense [sample $part_time $part]
     }
     return $shapes
+}
+
+# extracted delay taps in a chain, driven by a fast rise at 0.5 ns and a
+# fast fall at 3 ns; returns the time and the waves at the given tap outputs
+proc waveform::tap_chain {corner folder length outputs max_step} {
+    set vdd [dict get $corner vdd]
+    set lines [list "* foxtdc chain of $length delay taps at [dict get $corner name]" [spice::header $corner]]
+    lappend lines ".include [spice::netlist foxtdc__dlytap_1]"
+    lappend lines "vpwr vpwr 0 $vdd"
+    lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"
+    for {set i 1} {$i <= $length} {incr i} {
+        lappend lines "x$i n[expr {$i - 1}] n$i vpwr 0 foxtdc__dlytap_1"
+    }
+    set probes [lmap output $outputs {string cat v(n $output )}]
+    lappend lines ".control" "tran 1p 6n 0 $max_step" "wrdata chain.txt [join $probes]" \
+        "echo foxtdc run complete" ".endc" ".end"
+    spice::run $folder [join $lines \n]
+    return [measure::read_wrdata [file join $folder chain.txt] [llength $outputs]]
 }
 
 proc waveform::data_text {corner_name shapes} {
@@ -245,8 +249,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "waveform: $corner_name: $text"
         exit 1
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write $out $text
 }

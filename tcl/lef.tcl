@@ -4,6 +4,7 @@
 #   tclsh tcl/lef.tcl -site OUT.lef
 
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] files.tcl]
 
 namespace eval backend {
     variable name ""
@@ -102,13 +103,6 @@ proc lef::macro {} {
     return $text
 }
 
-proc lef::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh tcl/lef.tcl CELL_SCRIPT|-site OUT.lef"
@@ -116,9 +110,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv script out
     if {$script eq "-site"} {
-        lef::write $out [lef::site]
+        files::write $out [lef::site]
     } else {
         source $script
-        lef::write $out [lef::macro]
+        files::write $out [lef::macro]
     }
 }

@@ -1,5 +1,7 @@
 # corners of the locked limits file, read by the characteriser and the benches
 
+source [file join [file dirname [info script]] .. tcl files.tcl]
+
 namespace eval corners {
     variable file [file normalize [file join [file dirname [info script]] .. signoff foxtdc.limits.toml]]
     variable keys {name process vdd temp}
@@ -16,12 +18,7 @@ proc corners::read {{path ""}} {
     if {$path eq ""} {
         set path $file
     }
-    if {![file readable $path]} {
-        return -code error -errorcode {CORNERS} "corner file $path cannot be read"
-    }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [files::read $path "corner file"] \n]
 
     set found {}
     set corner {}

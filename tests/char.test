@@ -141,17 +141,17 @@ test log-meas-failed "a failed measure is an error" -body {
 
 # leakage from a log
 test leakage-garbled "a garbled leakage value fails with cell, corner and state" -body {
-    set text [read [open [file join $cases garbled.out]]]
+    set text [files::read [file join $cases garbled.out] log]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80 leakage in state : leak0 = '1.2e-1x' is not a finite number}
 
 test leakage-missing "a missing leakage value fails" -body {
-    set text [read [open [file join $cases missing.out]]]
+    set text [files::read [file join $cases missing.out] log]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80 leakage in state : no value of leak0 in the log}
 
 test leakage-wrong-level "an output off its function's level fails" -body {
-    set text [read [open [file join $cases wrong_level.out]]]
+    set text [files::read [file join $cases wrong_level.out] log]
     failure {char::leakage_tables foxtdc__tie $tt $text}
 } -result {foxtdc__tie tt_027C_1v80: LO is 1.500 V in state , the function gives 0}
 

@@ -100,9 +100,17 @@ test table-missing "a missing Liberty file fails" -body {
 
 # second simulation: the fourth of eight chained extracted taps against the
 # committed table at the typical corner
+# one chain run serves both tests below
+proc typical_chain {} {
+    global typical_comparison
+    if {![info exists typical_comparison]} {
+        set typical_comparison [drift::run tt_027C_1v80 lib/foxtdc__tt_027C_1v80.lib [file join build test drift_tt]]
+    }
+    return $typical_comparison
+}
+
 test chain-against-table "the tap in a chain lies within 5 % of its table" -body {
-    set folder [file join build test drift_tt]
-    set comparison [drift::run tt_027C_1v80 lib/foxtdc__tt_027C_1v80.lib $folder]
+    set comparison [typical_chain]
     puts [drift::report tt_027C_1v80 $comparison]
     drift::outside $comparison 0.05
 } -result {}
@@ -110,7 +118,7 @@ test chain-against-table "the tap in a chain lies within 5 % of its table" -body
 # the stored edges came from this chain at this corner, so their 20 to 80 %
 # times must be the chained tap's own transitions
 test chain-against-edges "each stored edge has the chained tap's transition within 0.5 ps" -body {
-    set comparison [drift::run tt_027C_1v80 lib/foxtdc__tt_027C_1v80.lib [file join build test drift_tt]]
+    set comparison [typical_chain]
     set shapes [waveform::shapes char/edges/tt_027C_1v80.data]
     set found {}
     foreach sense {rise fall} {

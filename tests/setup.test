@@ -32,7 +32,7 @@ test corners-values "a corner carries its process, supply and temperature" -body
 
 test corners-missing-file "a missing corner file fails" -body {
     failure {corners::read [file join $cases absent.toml]}
-} -match glob -result {corner file *absent.toml cannot be read}
+} -match glob -result {no corner file *absent.toml}
 
 test corners-garbled "a line with no equals sign fails" -body {
     failure {corners::read [file join $cases corners_garbled.toml]}
