@@ -13,6 +13,7 @@ namespace eval spice {
         "set ngbehavior=hsa"
         "set numdgt=10"
     }
+    variable sessions
     variable errors {
         {^\s*(Error|ERROR|Fatal|FATAL)\b}
         {^\s*error:}
@@ -127,4 +128,92 @@ proc spice::values {text names} {
         dict set found $name $value
     }
     return $found
+}
+
+# an ngspice session in pipe mode: the deck and its models are loaded once,
+# then each ask runs commands and returns what ngspice printed
+proc spice::open_session {folder deck} {
+    variable init
+    variable sessions
+    files::write [file join $folder .spiceinit] [join $init \n]\n
+    files::write [file join $folder run.sp] $deck\n
+    set log [open [file join $folder run.log] w]
+    set here [pwd]
+    cd $folder
+    set status [catch {open "|ngspice -p run.sp 2>@1" r+} channel]
+    cd $here
+    if {$status} {
+        close $log
+        fail "cannot start ngspice in $folder: $channel"
+    }
+    fconfigure $channel -buffering line
+    set sessions($channel) [dict create log $log count 0 name [file join {*}[lrange [file split $folder] end-1 end]]]
+    if {[catch {ask $channel {}} message]} {
+        close_session $channel
+        fail $message
+    }
+    return $channel
+}
+
+# run commands, then read up to a marker that ngspice echoes on a line of
+# its own; the command echo "ngspice N -> echo MARKER" holds it too, so only
+# a whole line counts
+proc spice::ask {session commands} {
+    variable sessions
+    dict incr sessions($session) count
+    set marker "foxtdc_marker_[dict get $sessions($session) count]"
+    foreach command $commands {
+        puts $session $command
+    }
+    puts $session "echo $marker"
+    return [read_until $session $marker [dict get $sessions($session) name] [dict get $sessions($session) log]]
+}
+
+# lines of channel up to the marker; every line is logged and checked
+proc spice::read_until {channel marker name {log ""}} {
+    set lines {}
+    set found 0
+    while {[gets $channel line] >= 0} {
+        if {$log ne ""} {
+            puts $log $line
+        }
+        if {[string trim $line] eq $marker} {
+            set found 1
+            break
+        }
+        lappend lines $line
+    }
+    set bad [log_errors [join $lines \n]]
+    if {[llength $bad]} {
+        fail "$name: [lindex $bad 0]"
+    }
+    if {!$found} {
+        fail "$name: the session output ends before $marker"
+    }
+    return $lines
+}
+
+proc spice::close_session {session} {
+    variable sessions
+    set log [dict get $sessions($session) log]
+    set name [dict get $sessions($session) name]
+    unset sessions($session)
+    catch {
+        puts $session quit
+        chan close $session write
+    }
+    set rest {}
+    while {[gets $session line] >= 0} {
+        puts $log $line
+        lappend rest $line
+    }
+    close $log
+    set status [catch {close $session} message]
+    set bad [log_errors [join $rest \n]]
+    if {[llength $bad]} {
+        fail "$name: [lindex $bad 0]"
+    }
+    if {$status} {
+        fail "$name: ngspice ended with '[lindex [split $message \n] 0]'"
+    }
 }

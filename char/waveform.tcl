@@ -157,6 +157,60 @@ proc waveform::pairs {shapes low high start edges} {
     return [join $text]
 }
 
+# the pairs of a source whose edges may overlap, as in a short pulse: each
+# edge adds its share of the swing (a falling one takes it away), and the
+# sum is held between the rails
+proc waveform::summed {shapes low high start edges} {
+    set level $start
+    set parts {}
+    set times [list 0.0]
+    foreach edge $edges {
+        lassign $edge sense middle slew
+        if {($sense eq "rise") == $level} {
+            fail "edge $sense at $middle does not change the level"
+        }
+        set points {}
+        foreach at [scaled [dict get $shapes $sense] $slew $middle] point [dict get $shapes $sense] {
+            set at [expr {round($at * 1e16) * 1e-16}]
+            lappend points [list $at [lindex $point 1]]
+            lappend times $at
+        }
+        lappend parts [list [expr {$sense eq "rise" ? 1 : -1}] $points]
+        set level [expr {!$level}]
+    }
+    set text {}
+    foreach time [lsort -real -unique $times] {
+        if {$time < 0} {
+            fail "an edge starts before time zero, at $time"
+        }
+        set share [expr {$start ? 1.0 : 0.0}]
+        foreach part $parts {
+            lassign $part sign points
+            set share [expr {$share + $sign * [share_at $points $time]}]
+        }
+        set share [expr {min(1.0, max(0.0, $share))}]
+        lappend text [format "%.9g %.6g" $time [expr {$low + $share * ($high - $low)}]]
+    }
+    return [join $text]
+}
+
+# the share that an edge of time and share points has made at time
+proc waveform::share_at {points time} {
+    if {$time <= [lindex $points 0 0]} {
+        return 0.0
+    }
+    set previous ""
+    foreach point $points {
+        lassign $point at share
+        if {$time <= $at} {
+            lassign $previous t0 s0
+            return [expr {$s0 + ($share - $s0) * ($time - $t0) / ($at - $t0)}]
+        }
+        set previous $point
+    }
+    return 1.0
+}
+
 # sample a measured edge, given as completion from 0 to 1 of the swing,
 # at the shares of the data file
 proc waveform::sample {time completion} {

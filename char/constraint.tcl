@@ -1,0 +1,141 @@
+# setup, hold, recovery, removal and pulse width by bisection on the
+# criterion of the architecture
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval constraint {
+    # Q reaches 50 % within the settled delay plus this share of it
+    variable push_out 0.1
+    # an output must end, and a standing one stay, this near its rail
+    variable band 0.1
+    variable resolution 1e-12
+    variable steps 16
+}
+
+proc constraint::fail {message} {
+    return -code error -errorcode {CONSTRAINT} $message
+}
+
+proc constraint::ps {seconds} {
+    return "[format %.1f [expr {$seconds * 1e12}]] ps"
+}
+
+# the least value that passes, to within resolution, between low (which
+# must fail) and high (which must pass); probe is a command prefix that
+# takes a value and returns 1 for a pass and 0 for a fail
+proc constraint::bisect {probe low high where {resolution ""} {steps ""}} {
+    if {$resolution eq ""} {
+        set resolution $constraint::resolution
+    }
+    if {$steps eq ""} {
+        set steps $constraint::steps
+    }
+    if {$low >= $high} {
+        fail "$where: the bracket [ps $low] to [ps $high] is empty"
+    }
+    if {![verdict $probe $high $where]} {
+        fail "$where: the bracket [ps $low] to [ps $high] holds no pass, since its upper end fails"
+    }
+    if {[verdict $probe $low $where]} {
+        fail "$where: the bracket [ps $low] to [ps $high] holds no fail, since its lower end passes"
+    }
+    set count 0
+    while {$high - $low > $resolution} {
+        if {$count >= $steps} {
+            fail "$where: no convergence to [ps $resolution] in $steps steps, still between [ps $low] and [ps $high]"
+        }
+        incr count
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[verdict $probe $middle $where]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+proc constraint::verdict {probe value where} {
+    set result [{*}$probe $value]
+    if {$result ni {0 1}} {
+        fail "$where: the probe at [ps $value] gave '$result', neither a pass nor a fail"
+    }
+    return $result
+}
+
+# whether Q meets the criterion in a trial; Q starts at the other rail
+# from expected, or at expected where it must stand (timed is then empty),
+# and is watched from the start of the first edge of the trial; timed is
+# the 50 % time of the edge that Q is timed from and settled the delay of
+# the same edge with the inputs long settled, which is empty in the run
+# that measures it
+proc constraint::judge {time wave vdd expected watch {timed ""} {settled ""}} {
+    variable push_out
+    variable band
+    if {$expected ni {0 1}} {
+        fail "expected level '$expected' is neither 0 nor 1"
+    }
+    set rail [expr {$expected ? $vdd : 0.0}]
+    set start_rail [expr {$timed eq "" ? $rail : $vdd - $rail}]
+    set tolerance [expr {$band * $vdd}]
+    if {$watch <= [lindex $time 0] || $watch >= [lindex $time end]} {
+        fail "the watch from [ps $watch] lies outside the run"
+    }
+
+    # the trial starts from the state it was set up for
+    foreach t $time v $wave {
+        if {$t > $watch} {
+            break
+        }
+        if {abs($v - $start_rail) > $tolerance} {
+            fail "Q stands at [format %.3f $v] V at [ps $t], before the trial, not at [format %.3g $start_rail] V"
+        }
+    }
+
+    set end [lindex $wave end]
+    if {$timed eq ""} {
+        set glitch 0.0
+        foreach t $time v $wave {
+            if {$t >= $watch} {
+                set glitch [expr {max($glitch, abs($v - $rail) / $vdd)}]
+            }
+        }
+        return [dict create pass [expr {$glitch <= $band}] glitch $glitch end $end]
+    }
+
+    if {$settled ne "" && (![string is double -strict $settled] || $settled <= 0)} {
+        fail "the settled delay '$settled' is not a positive time"
+    }
+    set crossing [last_crossing $time $wave [expr {0.5 * $vdd}] [expr {$expected ? "rise" : "fall"}] $watch]
+    set ends [expr {abs($end - $rail) <= $tolerance}]
+    if {$crossing eq ""} {
+        return [dict create pass 0 delay "" end $end]
+    }
+    set delay [expr {$crossing - $timed}]
+    set pass [expr {$ends && ($settled eq "" || $delay <= (1 + $push_out) * $settled)}]
+    return [dict create pass $pass delay $delay end $end]
+}
+
+# the last time after start that the wave passes level in the given sense,
+# or empty
+proc constraint::last_crossing {time wave level sense start} {
+    set found ""
+    set previous_time [lindex $time 0]
+    set previous [lindex $wave 0]
+    foreach now [lrange $time 1 end] value [lrange $wave 1 end] {
+        if {$sense eq "rise"} {
+            set hit [expr {$previous < $level && $value >= $level}]
+        } else {
+            set hit [expr {$previous > $level && $value <= $level}]
+        }
+        if {$hit} {
+            set at [expr {$previous_time + ($level - $previous) * ($now - $previous_time) / double($value - $previous)}]
+            if {$at >= $start} {
+                set found $at
+            }
+        }
+        set previous_time $now
+        set previous $value
+    }
+    return $found
+}

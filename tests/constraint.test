@@ -1,0 +1,264 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+
+source [file join [file dirname [info script]] .. char spice.tcl]
+source [file join [file dirname [info script]] .. char waveform.tcl]
+source [file join [file dirname [info script]] .. char constraint.tcl]
+
+set cases [file join [file dirname [info script]] cases char]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# bisection on a probe that passes at and above a step
+proc above {step value} {
+    return [expr {$value >= $step}]
+}
+
+proc counted {step value} {
+    incr ::probes
+    return [expr {$value >= $step}]
+}
+
+set where "foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns"
+
+test bisect-step "a step at 37.4 ps is found within 1 ps, on its passing side" -body {
+    set found [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]
+    list [expr {$found >= 37.4e-12}] [expr {$found - 37.4e-12 <= 1e-12}]
+} -result {1 1}
+
+test bisect-step-negative "a step at -12.6 ps is found within 1 ps, on its passing side" -body {
+    set found [constraint::bisect {above -12.6e-12} -500e-12 1000e-12 $where]
+    list [expr {$found >= -12.6e-12}] [expr {$found + 12.6e-12 <= 1e-12}]
+} -result {1 1}
+
+# 1.5 ns down to 1 ps takes 11 halvings, and the two ends are probed first
+test bisect-count "the search probes both ends and then halves 11 times" -body {
+    set ::probes 0
+    constraint::bisect {counted 37.4e-12} -500e-12 1000e-12 $where
+    set ::probes
+} -result 13
+
+test bisect-just-enough "11 steps are enough for a bracket of 1.5 ns" -body {
+    set found [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where 1e-12 11]
+    expr {$found - 37.4e-12 <= 1e-12 && $found >= 37.4e-12}
+} -result 1
+
+test bisect-too-few "10 steps are not, and the arc, point and corner are named" -body {
+    failure {constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where 1e-12 10}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no convergence to 1.0 ps in 10 steps, still between 36.1 ps and 37.6 ps}
+
+test bisect-no-pass "a bracket whose upper end fails holds no pass" -body {
+    failure {constraint::bisect {above 2e-9} -500e-12 1000e-12 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no pass, since its upper end fails}
+
+test bisect-no-fail "a bracket whose lower end passes holds no fail" -body {
+    failure {constraint::bisect {above -1e-9} -500e-12 1000e-12 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no fail, since its lower end passes}
+
+test bisect-empty "a bracket whose ends are exchanged fails" -body {
+    failure {constraint::bisect {above 37.4e-12} 1000e-12 -500e-12 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket 1000.0 ps to -500.0 ps is empty}
+
+proc undecided {value} {
+    return ""
+}
+
+test bisect-undecided "a probe that gives neither a pass nor a fail stops the search" -body {
+    failure {constraint::bisect undecided -500e-12 1000e-12 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the probe at 1000.0 ps gave '', neither a pass nor a fail}
+
+test bisect-probe-error "an error of the probe stops the search" -body {
+    failure {constraint::bisect {error "ngspice gave up"} -500e-12 1000e-12 $where}
+} -result {ngspice gave up}
+
+# the criterion on the waveforms of tests/cases/char/criterion.tcl: edge at
+# 1 ns, settled delay 180 ps, so Q must reach 50 % by 198 ps
+proc judged {name expected {timed 1e-9} {settled 180e-12}} {
+    lassign [measure::read_wrdata [file join $::cases criterion_$name.txt] 1] time wave
+    return [constraint::judge $time $wave 1.8 $expected 0.9e-9 $timed $settled]
+}
+
+proc rounded {result} {
+    set out {}
+    dict for {key value} $result {
+        lappend out $key [expr {$value eq "" ? "" : [format %.4g $value]}]
+    }
+    return $out
+}
+
+test judge-rise-inside "Q rising at 197.5 ps passes" -body {
+    rounded [judged rise_inside 1]
+} -result {pass 1 delay 1.975e-10 end 1.8}
+
+test judge-rise-outside "Q rising at 198.5 ps fails" -body {
+    rounded [judged rise_outside 1]
+} -result {pass 0 delay 1.985e-10 end 1.8}
+
+test judge-fall-inside "Q falling at 197.5 ps passes" -body {
+    rounded [judged fall_inside 0]
+} -result {pass 1 delay 1.975e-10 end 0}
+
+test judge-fall-outside "Q falling at 198.5 ps fails" -body {
+    rounded [judged fall_outside 0]
+} -result {pass 0 delay 1.985e-10 end 0}
+
+test judge-end-inside "Q ending 9.5 % below its rail passes" -body {
+    dict get [judged end_inside 1] pass
+} -result 1
+
+test judge-end-outside "Q ending 10.5 % below its rail fails" -body {
+    dict get [judged end_outside 1] pass
+} -result 0
+
+# the second rise runs from 0.2 V at 1.45 ns to 1.8 V at 1.55 ns, so it
+# passes 0.9 V at 1.45 + 0.1 * 0.7 / 1.6 ns
+test judge-back "Q that returns past 50 % is timed by its last crossing" -body {
+    rounded [judged back 1]
+} -result {pass 0 delay 4.937e-10 end 1.8}
+
+test judge-dip "Q that dips to 61 % keeps its first crossing" -body {
+    rounded [judged dip 1]
+} -result {pass 1 delay 1.5e-10 end 1.8}
+
+test judge-never "Q that never moves fails" -body {
+    rounded [judged never 1]
+} -result {pass 0 delay {} end 0}
+
+test judge-wrong-sense "a rising Q does not meet a falling expectation" -body {
+    failure {judged rise_inside 0}
+} -result {Q stands at 0.000 V at 0.0 ps, before the trial, not at 1.8 V}
+
+test judge-stand-inside "a standing Q that moves 9.9 % of the swing passes" -body {
+    rounded [judged stand_inside 0 {} {}]
+} -result {pass 1 glitch 0.099 end 0}
+
+test judge-stand-outside "a standing Q that moves 10.1 % of the swing fails" -body {
+    rounded [judged stand_outside 0 {} {}]
+} -result {pass 0 glitch 0.101 end 0}
+
+test judge-unset "Q off its starting level before the trial is an error, not a fail" -body {
+    failure {judged unset 1}
+} -result {Q stands at 0.540 V at 0.0 ps, before the trial, not at 0 V}
+
+test judge-settled-run "with no settled delay the run gives its own delay" -body {
+    rounded [judged end_inside 1 1e-9 {}]
+} -result {pass 1 delay 1.5e-10 end 1.629}
+
+test judge-settled-garbled "a settled delay that is no time fails" -body {
+    failure {judged rise_inside 1 1e-9 -180e-12}
+} -result {the settled delay '-180e-12' is not a positive time}
+
+test judge-watch-outside "a watch past the run fails" -body {
+    lassign [measure::read_wrdata [file join $cases criterion_rise_inside.txt] 1] time wave
+    failure {constraint::judge $time $wave 1.8 1 4e-9 1e-9 180e-12}
+} -result {the watch from 4000.0 ps lies outside the run}
+
+# session output, read up to the marker
+proc session_file {name marker} {
+    set channel [open [file join $::cases $name]]
+    set status [catch {spice::read_until $channel $marker session} result]
+    close $channel
+    return [expr {$status ? "error: $result" : [llength $result]}]
+}
+
+test session-good "the lines up to the marker line are returned" -body {
+    session_file session_good.out foxtdc_marker_2
+} -result 8
+
+test session-cut "a marker only inside the command echo is no marker" -body {
+    session_file session_cut.out foxtdc_marker_2
+} -result {error: session: the session output ends before foxtdc_marker_2}
+
+test session-missing "output that never gives the marker fails" -body {
+    session_file session_good.out foxtdc_marker_3
+} -result {error: session: the session output ends before foxtdc_marker_3}
+
+test session-aborted "an aborted analysis before the marker fails" -body {
+    session_file session_aborted.out foxtdc_marker_2
+} -result {error: session: doAnalyses: TRAN:  Timestep too small; time = 1.02e-09, timestep = 1.25e-22: trouble with node "xdut.m"}
+
+test session-stale "an earlier marker does not end the read" -body {
+    session_file session_stale.out foxtdc_marker_2
+} -result 6
+
+# a live session on a deck with no device models, which loads at once
+set rc_folder [file join build test session]
+set rc_deck [join {
+    "* foxtdc session test"
+    "vin in 0 pwl(0 0 100p 0 110p 1)"
+    "r1 in out 1k"
+    "c1 out 0 100f"
+    ".end"
+} \n]
+
+test session-steps "a session runs two steps and closes" -body {
+    set session [spice::open_session $rc_folder $rc_deck]
+    set ends {}
+    foreach stop {1n 2n} {
+        file delete [file join $rc_folder step.txt]
+        spice::ask $session [list "tran 1p $stop" "wrdata step.txt v(out)" "destroy all"]
+        lassign [measure::read_wrdata [file join $rc_folder step.txt] 1] time wave
+        lappend ends [format %.3g [lindex $time end]] [expr {[lindex $wave end] > 0.99}]
+    }
+    spice::close_session $session
+    set ends
+} -result {1e-09 1 2e-09 1}
+
+test session-refused "a command that ngspice refuses fails with its line" -body {
+    set session [spice::open_session $rc_folder $rc_deck]
+    set message [failure {spice::ask $session {"alter @vnone[pwl] = [ 0 0 1n 1 ]"}}]
+    spice::close_session $session
+    set message
+} -result {test/session: Error: no such device or model name vnone}
+
+test session-ended "ngspice that quits before the marker fails" -body {
+    set session [spice::open_session $rc_folder $rc_deck]
+    set message [failure {spice::ask $session {quit}}]
+    catch {spice::close_session $session}
+    set message
+} -result {test/session: the session output ends before foxtdc_marker_2}
+
+test session-bad-deck "a deck that ngspice cannot read fails as the session opens" -body {
+    failure {spice::open_session $rc_folder "* foxtdc session test\nr1 in\n.end"}
+} -match glob -result {test/session: *}
+
+# sources whose edges may overlap
+set knee [waveform::shapes [file join [file dirname [info script]] cases setup edges_knee.data]]
+
+proc levels {text} {
+    set values {}
+    foreach {time volts} $text {
+        lappend values [format %.4g $time] [format %.4g $volts]
+    }
+    return $values
+}
+
+test summed-apart "edges far apart give the same source as pairs" -body {
+    set edges {{rise 1e-9 18e-12} {fall 2e-9 18e-12}}
+    expr {[levels [waveform::summed $knee 0 1.8 0 $edges]] eq [levels [waveform::pairs $knee 0 1.8 0 $edges]]}
+} -result 1
+
+# at 18 ps the knee rise has its points at 90, 100 and 120 ps (shares 0,
+# 0.5 and 1) and the straight fall runs from 90 to 120 ps, so at 100 ps the
+# sum is 0.5 - 1/3
+test summed-overlap "a pulse shorter than its edges is their sum" -body {
+    levels [waveform::summed $knee 0 1 0 {{rise 100e-12 18e-12} {fall 105e-12 18e-12}}]
+} -result {0 0 9e-11 0 1e-10 0.1667 1.2e-10 0}
+
+test summed-clipped "a sum is held between the rails" -body {
+    set values [levels [waveform::summed $knee 0 1 1 {{fall 100e-12 18e-12} {rise 101e-12 18e-12}}]]
+    expr {max(0, [tcl::mathfunc::max {*}[dict values $values]]) <= 1}
+} -result 1
+
+test summed-same-sense "two rising edges in a row fail" -body {
+    failure {waveform::summed $knee 0 1 0 {{rise 100e-12 18e-12} {rise 300e-12 18e-12}}}
+} -result {edge rise at 300e-12 does not change the level}
+
+test summed-before-zero "an edge that would start before time zero fails" -body {
+    failure {waveform::summed $knee 0 1 0 {{rise 5e-12 18e-12}}}
+} -match glob -result {an edge starts before time zero, at *}
