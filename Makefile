@@ -12,6 +12,7 @@ CORNERS := $(shell tclsh tech/corners.tcl)
 JOBS := $(shell tclsh char/cells.tcl)
 MODEL_CORNER := tt_027C_1v80
 CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
+	char/constraint.tcl char/flop.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
 EDGES := $(CORNERS:%=build/edges/%.data)
 RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))

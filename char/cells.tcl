@@ -4,6 +4,10 @@ namespace eval cells {
     # input slew, ns: geometric from 0.01 to 1.5
     variable slews {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
 
+    # data and clock slew of the constraint tables, ns: three of the index
+    # that bracket the edges of the TDC array, about 50 to 150 ps
+    variable constraint_slews {0.02305 0.1225 0.2823}
+
     # loads are geometric from 0.5 fF to the greatest load of each output,
     # which is set from its drive; ohms is a rough output resistance that
     # sizes the time left for the output to settle
@@ -15,6 +19,18 @@ namespace eval cells {
             }
             groups {delay leakage}
             model_point {2 2}
+        }
+        foxtdc__sampff_1 {
+            inputs {CLK D RESET_B}
+            outputs {
+                Q {function IQ max_load 0.17 ohms 7000}
+            }
+            storage {clock CLK data D clear RESET_B output Q}
+            groups {
+                delay leakage setup_rise setup_fall hold_rise hold_fall
+                recovery removal clock_high clock_low reset_low
+            }
+            model_point {3 2}
         }
         foxtdc__tie {
             inputs {}

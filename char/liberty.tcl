@@ -69,6 +69,22 @@ proc liberty::table {indent kind template index_1 index_2 rows where} {
     return $text
 }
 
+# a table of one index
+proc liberty::vector {indent kind template index values where} {
+    check_index "$where index_1" $index
+    if {[llength $values] != [llength $index]} {
+        fail "$where $kind has [llength $values] values for [llength $index] slews"
+    }
+    if {[catch {quoted_list $values} line]} {
+        fail "$where $kind: $line"
+    }
+    set text "$indent$kind (\"$template\") \{\n"
+    append text "$indent    index_1([quoted_list $index]);\n"
+    append text "$indent    values($line);\n"
+    append text "$indent\}\n"
+    return $text
+}
+
 # area and ports from the cell script, through the recorder
 proc liberty::drawn {cell} {
     variable root
@@ -137,6 +153,16 @@ proc liberty::header {corner shapes} {
     append text "        variable_2 : normalized_voltage;\n"
     append text "        index_1 (\"1, 2\");\n"
     append text "        index_2 (\"1, 2\");\n"
+    append text "    \}\n"
+    append text "    lu_table_template (\"constraint_3x3\") \{\n"
+    append text "        variable_1 : constrained_pin_transition;\n"
+    append text "        variable_2 : related_pin_transition;\n"
+    append text "        index_1 (\"1, 2, 3\");\n"
+    append text "        index_2 (\"1, 2, 3\");\n"
+    append text "    \}\n"
+    append text "    lu_table_template (\"pulse_3\") \{\n"
+    append text "        variable_1 : related_pin_transition;\n"
+    append text "        index_1 (\"1, 2, 3\");\n"
     append text "    \}\n"
     append text "    power_lut_template (\"energy_7x7\") \{\n"
     append text "        variable_1 : input_transition_time;\n"
@@ -264,6 +290,11 @@ proc liberty::cell {cell corner results} {
         }
     }
     append text [pg_pins]
+    if {[dict exists $description storage]} {
+        append text [storage $cell $description $results $where]
+        append text "    \}\n"
+        return $text
+    }
 
     # arcs by output
     set arcs {}
@@ -318,6 +349,112 @@ proc liberty::cell {cell corner results} {
         append text "        \}\n"
     }
     append text "    \}\n"
+    return $text
+}
+
+# the ff group, the constraints of each input and the arcs of the output of
+# a flip-flop with a clear; results holds every group of the cell
+proc liberty::storage {cell description results where} {
+    set clock [dict get $description storage clock]
+    set data [dict get $description storage data]
+    set clear [dict get $description storage clear]
+    set output [dict get $description storage output]
+    set delay [dict get $results delay]
+    set slews [dict get $delay slews]
+
+    # constraint tables: {pin related timing_type {kind group ...}}
+    set checks [list \
+        [list $clock $clock min_pulse_width {rise_constraint clock_high fall_constraint clock_low}] \
+        [list $data $clock setup_rising {rise_constraint setup_rise fall_constraint setup_fall}] \
+        [list $data $clock hold_rising {rise_constraint hold_rise fall_constraint hold_fall}] \
+        [list $clear $clock recovery_rising {rise_constraint recovery}] \
+        [list $clear $clock removal_rising {rise_constraint removal}] \
+        [list $clear $clear min_pulse_width {fall_constraint reset_low}]]
+
+    set text "        ff (IQ, IQN) \{\n"
+    append text "            clocked_on : \"$clock\";\n"
+    append text "            next_state : \"$data\";\n"
+    append text "            clear : \"!$clear\";\n"
+    append text "        \}\n"
+
+    foreach input [dict get $description inputs] {
+        if {![dict exists $delay pins $input]} {
+            fail "$where input $input has no capacitance"
+        }
+        set rise [dict get $delay pins $input rise]
+        set fall [dict get $delay pins $input fall]
+        foreach edge {rise fall} {
+            set value [set $edge]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "$where $input has a $edge capacitance of '$value'"
+            }
+        }
+        append text "        pin ($input) \{\n"
+        append text "            direction : input;\n"
+        if {$input eq $clock} {
+            append text "            clock : true;\n"
+        }
+        append text "            related_power_pin : VPWR;\n"
+        append text "            related_ground_pin : VGND;\n"
+        append text "            capacitance : [number [expr {max($rise, $fall)}]];\n"
+        append text "            rise_capacitance : [number $rise];\n"
+        append text "            fall_capacitance : [number $fall];\n"
+        append text "            max_transition : [lindex $cells::slews end];\n"
+        foreach check $checks {
+            lassign $check pin related type tables
+            if {$pin ne $input} {
+                continue
+            }
+            append text "            timing () \{\n"
+            append text "                related_pin : \"$related\";\n"
+            append text "                timing_type : $type;\n"
+            foreach {kind group} $tables {
+                if {![dict exists $results $group]} {
+                    fail "$where no result of $group"
+                }
+                set found [dict get $results $group]
+                set label "$where $group"
+                if {$type eq "min_pulse_width"} {
+                    append text [vector "                " $kind pulse_3 [dict get $found slews] [dict get $found values] $label]
+                } else {
+                    append text [table "                " $kind constraint_3x3 [dict get $found slews] [dict get $found slews] [dict get $found values] $label]
+                }
+            }
+            append text "            \}\n"
+        }
+        append text "        \}\n"
+    }
+
+    set properties [dict get $description outputs $output]
+    append text "        pin ($output) \{\n"
+    append text "            direction : output;\n"
+    append text "            function : \"[dict get $properties function]\";\n"
+    append text "            related_power_pin : VPWR;\n"
+    append text "            related_ground_pin : VGND;\n"
+    append text "            max_capacitance : [number [dict get $properties max_load]];\n"
+    foreach arc [dict get $delay arcs] {
+        set loads [dict get $arc loads]
+        set label "$where [dict get $arc input] to $output"
+        append text "            timing () \{\n"
+        append text "                related_pin : \"[dict get $arc input]\";\n"
+        append text "                timing_sense : [dict get $arc sense];\n"
+        append text "                timing_type : [dict get $arc type];\n"
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict exists $arc $kind]} {
+                append text [table "                " $kind delay_7x7 $slews $loads [dict get $arc $kind] $label]
+            }
+        }
+        append text "            \}\n"
+        append text "            internal_power () \{\n"
+        append text "                related_pin : \"[dict get $arc input]\";\n"
+        foreach kind {rise_power fall_power} {
+            if {[dict exists $arc $kind]} {
+                append text [table "                " $kind energy_7x7 $slews $loads [dict get $arc $kind] $label]
+            }
+        }
+        append text "            \}\n"
+    }
+    append text "        \}\n"
     return $text
 }
 

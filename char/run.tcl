@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] flop.tcl]
 
 namespace eval char {
     variable gap 50e-12
@@ -389,10 +390,21 @@ proc char::run_group {cell group corner_name out} {
     set corner [corners::get $corner_name]
     set folder [file join $spice::root build char run $corner_name $cell.$group]
     file delete -force $folder
-    switch -- $group {
-        delay { set result [delay_group $cell $corner $folder] }
-        leakage { set result [leakage_group $cell $corner $folder] }
-        default { fail "unknown group '$group'" }
+    if {$group ni [dict get [cells::get $cell] groups]} {
+        fail "$cell has no group '$group'"
+    }
+    if {[dict exists [cells::get $cell] storage]} {
+        switch -- $group {
+            delay { set result [flop::delay_group $cell $corner $folder] }
+            leakage { set result [flop::leakage_group $cell $corner $folder] }
+            default { set result [flop::constraint_group $cell $group $corner $folder] }
+        }
+    } else {
+        switch -- $group {
+            delay { set result [delay_group $cell $corner $folder] }
+            leakage { set result [leakage_group $cell $corner $folder] }
+            default { fail "unknown group '$group'" }
+        }
     }
     files::write $out $result\n
 }

@@ -7,6 +7,9 @@ source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval verilog {
     variable corner tt_027C_1v80
+    # slews, ns, at which a flop's constraints are read: D comes from a tap
+    # output (the tap's own model slew) and CLK is STOP along sixteen flops
+    variable array_slews {data 0.05313 clock 0.1225}
 }
 
 proc verilog::fail {message} {
@@ -51,8 +54,170 @@ proc verilog::delays {timing point} {
     return $found
 }
 
-proc verilog::module {cell_group} {
+# a constraint table read at the slews of the array; its template must put
+# the constrained pin's slew first
+proc verilog::constraint {tree timing kind} {
+    set groups [libread::children $timing $kind]
+    set type [libread::attribute $timing timing_type]
+    if {[llength $groups] != 1} {
+        fail "$type of [libread::attribute $timing related_pin] has [llength $groups] $kind tables"
+    }
+    set group [lindex $groups 0]
+    set template [libread::child $tree lu_table_template [lindex [dict get $group args] 0]]
+    foreach {variable wanted} {variable_1 constrained_pin_transition variable_2 related_pin_transition} {
+        if {[libread::attribute $template $variable] ne $wanted} {
+            fail "the $kind of $type has $variable [libread::attribute $template $variable], not $wanted"
+        }
+    }
+    if {[catch {libread::interpolate [libread::table $group] [dict get $verilog::array_slews data] [dict get $verilog::array_slews clock]} value]} {
+        fail "the $kind of $type: $value"
+    }
+    return $value
+}
+
+# the one timing group of pin related to a pin, of a type
+proc verilog::timing_of {pin related type} {
+    set found {}
+    foreach timing [libread::children $pin timing] {
+        if {[libread::attribute $timing related_pin] eq $related && [libread::attribute $timing timing_type] eq $type} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "pin [lindex [dict get $pin args] 0] has [llength $found] $type timing groups from $related"
+    }
+    return [lindex $found 0]
+}
+
+# the delay of D to the sampling point, rise and fall: the centre of the
+# setup and hold window, (setup - hold) / 2, before the clock edge
+proc verilog::sampling_delays {tree data clock} {
+    set setup [timing_of $data $clock setup_rising]
+    set hold [timing_of $data $clock hold_rising]
+    set found {}
+    foreach edge {rise fall} {
+        set centre [expr {0.5 * ([constraint $tree $setup ${edge}_constraint] - [constraint $tree $hold ${edge}_constraint])}]
+        if {$centre < 0} {
+            fail "the window of a D $edge is centred [format %.1f [expr {-$centre * 1e3}]] ps after the clock, which no delay of D can model"
+        }
+        lappend found [format %.6f $centre]
+    }
+    return $found
+}
+
+# the greatest of a constraint's rise and fall, for $setuphold
+proc verilog::limit {tree timing} {
+    set values {}
+    foreach edge {rise fall} {
+        lappend values [constraint $tree $timing ${edge}_constraint]
+    }
+    return [format %.6f [tcl::mathfunc::max {*}$values]]
+}
+
+proc verilog::cell_delay {timing kind point} {
+    lassign $point i j
+    set groups [libread::children $timing $kind]
+    if {[llength $groups] != 1} {
+        fail "timing from [libread::attribute $timing related_pin] has [llength $groups] $kind tables"
+    }
+    lassign [libread::table [lindex $groups 0]] index_1 index_2 rows
+    if {$i >= [llength $index_1] || $j >= [llength $index_2]} {
+        fail "model point $point lies outside the $kind table"
+    }
+    return [format %.6f [lindex $rows $i $j]]
+}
+
+# a flip-flop with an active-low clear, from its ff group
+proc verilog::flop {cell_group tree} {
     set name [lindex [dict get $cell_group args] 0]
+    set description [cells::get $name]
+    if {![dict exists $description model_point]} {
+        fail "$name has an arc but no model point"
+    }
+    set point [dict get $description model_point]
+    set ffs [libread::children $cell_group ff]
+    if {[llength $ffs] != 1} {
+        fail "$name has [llength $ffs] ff groups"
+    }
+    set ff [lindex $ffs 0]
+    lassign [dict get $ff args] state inverse
+    set clock [libread::attribute $ff clocked_on]
+    set data [libread::attribute $ff next_state]
+    if {![regexp {^!([A-Za-z_][A-Za-z0-9_]*)$} [libread::attribute $ff clear] -> clear]} {
+        fail "$name: the clear '[libread::attribute $ff clear]' is not an active-low pin"
+    }
+    foreach pin [list $clock $data] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $pin]} {
+            fail "$name: '$pin' is not a pin"
+        }
+    }
+
+    set inputs {}
+    set outputs {}
+    set assigns {}
+    set paths {}
+    foreach pin [libread::children $cell_group pin] {
+        set pin_name [lindex [dict get $pin args] 0]
+        switch -- [libread::attribute $pin direction] {
+            input { lappend inputs $pin_name }
+            output {
+                lappend outputs $pin_name
+                lappend assigns "    assign $pin_name = [expression [libread::attribute $pin function]];"
+                set timing [timing_of $pin $clock rising_edge]
+                lappend paths "        ($clock => $pin_name) = ([cell_delay $timing cell_rise $point], [cell_delay $timing cell_fall $point]);"
+                set timing [timing_of $pin $clear clear]
+                set fall [cell_delay $timing cell_fall $point]
+                lappend paths "        ($clear => $pin_name) = ($fall, $fall);"
+            }
+            default { fail "$name: pin $pin_name has a direction the writer does not handle" }
+        }
+    }
+    set data_pin [libread::child $cell_group pin $data]
+    lassign [sampling_delays $tree $data_pin $clock] rise fall
+    set setup [limit $tree [timing_of $data_pin $clock setup_rising]]
+    set hold [limit $tree [timing_of $data_pin $clock hold_rising]]
+    lappend paths "        \$setuphold(posedge $clock, $data, $setup, $hold);"
+
+    set ports [concat $inputs $outputs]
+    set text "// written by char/verilog.tcl from the Liberty of $verilog::corner\n"
+    append text "`timescale 1ns / 1ps\n"
+    append text "`celldefine\n"
+    append text "module $name ([join $ports ", "]\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n`endif\n);\n"
+    foreach input $inputs {
+        append text "    input $input;\n"
+    }
+    foreach output $outputs {
+        append text "    output $output;\n"
+    }
+    append text "`ifdef USE_POWER_PINS\n    inout VPWR;\n    inout VGND;\n`endif\n\n"
+    append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point at the centre\n"
+    append text "    // of its setup and hold window, read at $data slew [dict get $verilog::array_slews data] ns and $clock slew [dict get $verilog::array_slews clock] ns\n"
+    append text "    wire sampled;\n"
+    append text "    reg $state;\n"
+    if {[regexp "\\m$inverse\\M" $assigns]} {
+        append text "    wire $inverse = ~$state;\n"
+    }
+    append text "    assign #($rise, $fall) sampled = $data;\n\n"
+    append text "    always @(posedge $clock or negedge $clear)\n"
+    append text "        if (!$clear)\n"
+    append text "            $state <= 1'b0;\n"
+    append text "        else\n"
+    append text "            $state <= sampled;\n\n"
+    append text "[join $assigns \n]\n\n"
+    append text "    // cell_rise and cell_fall of $verilog::corner at slew index [lindex $point 0], load index [lindex $point 1], counted from 0\n"
+    append text "    specify\n[join $paths \n]\n    endspecify\n"
+    append text "endmodule\n`endcelldefine\n"
+    return $text
+}
+
+proc verilog::module {cell_group {tree ""}} {
+    set name [lindex [dict get $cell_group args] 0]
+    if {[llength [libread::children $cell_group ff]]} {
+        if {$tree eq ""} {
+            fail "$name: a flop's model needs its library's templates"
+        }
+        return [flop $cell_group $tree]
+    }
     set description [cells::get $name]
     set point ""
     if {[dict exists $description model_point]} {
@@ -120,7 +285,7 @@ proc verilog::write_all {lib folder} {
     set written {}
     foreach cell_group [libread::children $tree cell] {
         set name [lindex [dict get $cell_group args] 0]
-        if {[catch {module $cell_group} text]} {
+        if {[catch {module $cell_group $tree} text]} {
             fail "[file tail $lib]: $name: $text"
         }
         files::write [file join $folder $name.v] $text

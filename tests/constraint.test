@@ -262,3 +262,134 @@ test summed-same-sense "two rising edges in a row fail" -body {
 test summed-before-zero "an edge that would start before time zero fails" -body {
     failure {waveform::summed $knee 0 1 0 {{rise 5e-12 18e-12}}}
 } -match glob -result {an edge starts before time zero, at *}
+
+# the flop's groups
+source [file join [file dirname [info script]] .. char run.tcl]
+
+test greatest-first "the greater case wins when it comes first" -body {
+    flop::greatest {80e-12 75e-12}
+} -result 80e-12
+
+test greatest-second "the greater case wins when it comes second" -body {
+    flop::greatest {75e-12 80e-12}
+} -result 80e-12
+
+test greatest-negative "the greater of two negative values is the nearer to zero" -body {
+    flop::greatest {-40e-12 -35e-12}
+} -result -35e-12
+
+test greatest-none "no case to choose from fails" -body {
+    failure {flop::greatest {}}
+} -result {no value to choose from}
+
+set tt [dict create name tt_027C_1v80 process tt vdd 1.8 temp 27]
+set slews [dict create constrained 18e-12 related 36e-12]
+
+# middles of the edges of a pin in a PWL: the times where it passes 50 %
+proc middles {pairs} {
+    set found {}
+    set times {}
+    set volts {}
+    foreach {t v} $pairs {
+        lappend times $t
+        lappend volts $v
+    }
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set a [lindex $volts [expr {$i - 1}]]
+        set b [lindex $volts $i]
+        if {($a - 0.9) * ($b - 0.9) < 0 || ($b == 0.9 && $a != 0.9)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend found [format %.1f [expr {1e12 * ($t0 + (0.9 - $a) * ($t1 - $t0) / ($b - $a))}]]
+        }
+    }
+    return $found
+}
+
+test trial-setup "a setup trial puts the clock the setup after the data, by their 50 % points" -body {
+    set kind [flop::kind setup_rise]
+    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 30e-12]
+    set d [middles [dict get $trial sources D]]
+    set clk [middles [dict get $trial sources CLK]]
+    list [format %.1f [expr {[lindex $clk 0] - [lindex $d 0]}]] [format %.1f [expr {1e12 * [dict get $trial timed]}]] $clk
+} -result {30.0 840.0 840.0}
+
+# three set-up edges 0.4 ns apart put the watch at 1.6 ns; the data's knee
+# rise begins 10 ps before its middle at 18 ps, 40 ps before the clock's
+test trial-hold-negative "a negative hold puts the data first, and the watch at its start" -body {
+    set kind [flop::kind hold_rise]
+    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews -30e-12]
+    set d [middles [dict get $trial sources D]]
+    set clk [middles [dict get $trial sources CLK]]
+    list [format %.1f [expr {[lindex $d end] - [lindex $clk end]}]] [format %.1f [expr {1e12 * [dict get $trial watch]}]] \
+        [format %.1f [lindex $clk end]] [format %.1f [expr {1e12 * [dict get $trial timed]}]]
+} -result {-30.0 1600.0 1640.0 1640.0}
+
+test trial-removal "a removal trial watches a standing Q" -body {
+    set kind [flop::kind removal]
+    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 100e-12]
+    list [middles [dict get $trial sources CLK]] [middles [dict get $trial sources RESET_B]] [dict get $trial timed]
+} -result {420.0 520.0 {}}
+
+test trial-pulse "a pulse of 5 ps is the sum of its edges and never reaches 50 %" -body {
+    set kind [flop::kind clock_high]
+    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 5e-12]
+    set volts {}
+    foreach {time level} [dict get $trial sources CLK] {
+        lappend volts $level
+    }
+    list [llength [middles [dict get $trial sources CLK]]] [expr {[tcl::mathfunc::max {*}$volts] > 0}]
+} -result {0 1}
+
+test kind-unknown "an unknown constraint group fails" -body {
+    failure {flop::kind setup_sideways}
+} -result {unknown constraint group 'setup_sideways'}
+
+test run-unknown-group "a group that the cell does not have fails" -body {
+    failure {char::run_group foxtdc__sampff_1 setup_sideways tt_027C_1v80 build/test/none}
+} -result {foxtdc__sampff_1 has no group 'setup_sideways'}
+
+test constraint-load "constraints are found at the least load of Q's index" -body {
+    format %.3g [flop::constraint_load foxtdc__sampff_1]
+} -result 5e-16
+
+test points-table "a 3 by 3 table runs over data slew, then clock slew" -body {
+    lrange [flop::points setup_rise] 0 3
+} -result {{0.02305 0.02305} {0.02305 0.1225} {0.02305 0.2823} {0.1225 0.02305}}
+
+test points-pulse "a pulse width runs over the slews of its own pin" -body {
+    flop::points clock_low
+} -result {{0.02305 0.02305} {0.1225 0.1225} {0.2823 0.2823}}
+
+# leakage states and the edges that reach them
+test leakage-states "a clear that is asserted allows only Q at 0" -body {
+    set states [flop::leakage_states foxtdc__sampff_1]
+    list [llength $states] [cells::when [lindex $states 0]] [cells::when [lindex $states end]]
+} -result {12 !CLK&!D&!RESET_B&!Q CLK&D&RESET_B&Q}
+
+test leakage-edges "Q is clocked in, then data and clear move to the state" -body {
+    set plan [flop::leakage_edges foxtdc__sampff_1 {CLK 0 D 0 RESET_B 0 Q 0}]
+    list [dict get $plan start] [lmap edge [dict get $plan edges] {lrange $edge 0 1}]
+} -result {{CLK 0 D 0 RESET_B 1} {{CLK rise} {CLK fall} {RESET_B fall}}}
+
+test leakage-edges-data "data that differs from Q moves after the clock" -body {
+    set plan [flop::leakage_edges foxtdc__sampff_1 {CLK 1 D 0 RESET_B 1 Q 1}]
+    list [dict get $plan start] [lmap edge [dict get $plan edges] {lrange $edge 0 1}]
+} -result {{CLK 0 D 1 RESET_B 1} {{CLK rise} {D fall}}}
+
+test leakage-flop-garbled "a garbled leakage of a state fails with cell, corner and state" -body {
+    failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 0 D 0 RESET_B 0 Q 0}} "leak0 = 1.2e-1x\nout0 = 0.0"}
+} -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state !CLK&!D&!RESET_B&!Q: leak0 = '1.2e-1x' is not a finite number}
+
+test leakage-flop-state-lost "a Q that the operating point lost fails" -body {
+    failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.52"}
+} -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state CLK&D&RESET_B&Q: Q is 1.520 V, the state holds 1}
+
+test leakage-flop-level-inside "a Q 0.17 V off its rail is the state" -body {
+    dict get [lindex [dict get [flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.63"] states] 0] when
+} -result {CLK&D&RESET_B&Q}
+
+test delay-flop-missing "a missing run file of the flop fails with cell, corner, slew and load" -body {
+    set run [dict create file absent.txt slew 2 load 4 layout {windows {} stop 1e-9} load_f 1e-15]
+    failure {flop::delay_tables foxtdc__sampff_1 $tt $cases [list $run]}
+} -match glob -result {foxtdc__sampff_1 tt_027C_1v80, slew 0.05313 ns, load index 4: no wrdata file *absent.txt}

@@ -165,3 +165,195 @@ test driver-waveform-names-typo "a misspelt waveform name on a pin is found" -bo
     liberty::unknown_waveforms [libread::parse "library (x) \{ normalized_driver_waveform (t) \{ driver_waveform_name : \"foxtdc_tap_fall\"; \}
         cell (c) \{ pin (A) \{ driver_waveform_fall : \"foxtdc_tap_fal\"; \} \} \}"]
 } -result {{c foxtdc_tap_fal}}
+
+# the flop as Liberty, from results written here
+proc square {base} {
+    set rows {}
+    for {set i 0} {$i < 7} {incr i} {
+        set row {}
+        for {set j 0} {$j < 7} {incr j} {
+            lappend row [expr {$base + 0.01 * $i + 0.001 * $j}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc flop_results {} {
+    set loads {0.0005 0.001321 0.00349 0.00922 0.02436 0.06435 0.17}
+    set clocked [dict create input CLK output Q type rising_edge sense non_unate loads $loads \
+        cell_rise [square 0.1] rise_transition [square 0.01] cell_fall [square 0.2] fall_transition [square 0.02] \
+        rise_power [square 0.018] fall_power [square 0.019]]
+    set cleared [dict create input RESET_B output Q type clear sense positive_unate loads $loads \
+        cell_fall [square 0.3] fall_transition [square 0.03] fall_power [square 0.026]]
+    set results [dict create delay [dict create slews $cells::slews arcs [list $clocked $cleared] \
+        pins {CLK {rise 0.0014 fall 0.0013} D {rise 0.0012 fall 0.0011} RESET_B {rise 0.0023 fall 0.0024}}]]
+    dict set results leakage [dict create states {{when !CLK&!D&!RESET_B&!Q value 1.0} {when CLK&D&RESET_B&Q value 0.5}}]
+    set base 0.01
+    foreach group {setup_rise setup_fall hold_rise hold_fall recovery removal} {
+        dict set results $group [dict create slews $cells::constraint_slews \
+            values [list [list $base 0.02 0.03] {0.04 0.05 0.06} {0.07 0.08 0.09}]]
+        set base [expr {$base + 0.001}]
+    }
+    foreach group {clock_high clock_low reset_low} value {0.075 0.092 0.154} {
+        dict set results $group [dict create slews $cells::constraint_slews values [list $value 0.15 0.3]]
+    }
+    return $results
+}
+
+# the flop's layout is drawn apart from its characterisation
+proc drawn_flop {} {
+    rename liberty::drawn liberty::drawn_from_script
+    proc liberty::drawn {cell} {
+        if {$cell eq "foxtdc__sampff_1"} {
+            return {width 10.88 height 4.08 ports {CLK input D input RESET_B input Q output VPWR power VGND ground}}
+        }
+        return [liberty::drawn_from_script $cell]
+    }
+}
+
+proc drawn_restored {} {
+    rename liberty::drawn {}
+    rename liberty::drawn_from_script liberty::drawn
+}
+
+proc flop_cell {results} {
+    set text [liberty::cell foxtdc__sampff_1 [dict create name tt_027C_1v80 vdd 1.8 temp 27] $results]
+    return [libread::child [libread::parse "library (x) \{\n$text\}\n"] cell foxtdc__sampff_1]
+}
+
+test liberty-flop-ff "the flop has an ff group clocked on CLK with an active-low clear" -setup drawn_flop -cleanup drawn_restored -body {
+    set ff [libread::children [flop_cell [flop_results]] ff]
+    list [dict get [lindex $ff 0] args] [libread::attribute [lindex $ff 0] clocked_on] \
+        [libread::attribute [lindex $ff 0] next_state] [libread::attribute [lindex $ff 0] clear]
+} -result {{IQ IQN} CLK D !RESET_B}
+
+test liberty-flop-types "every pin carries its timing types" -setup drawn_flop -cleanup drawn_restored -body {
+    set cell [flop_cell [flop_results]]
+    set found {}
+    foreach pin [libread::children $cell pin] {
+        set types {}
+        foreach timing [libread::children $pin timing] {
+            lappend types "[libread::attribute $timing timing_type] [libread::attribute $timing related_pin]"
+        }
+        lappend found [lindex [dict get $pin args] 0] $types
+    }
+    set found
+} -result {CLK {{min_pulse_width CLK}} D {{setup_rising CLK} {hold_rising CLK}} RESET_B {{recovery_rising CLK} {removal_rising CLK} {min_pulse_width RESET_B}} Q {{rising_edge CLK} {clear RESET_B}}}
+
+test liberty-flop-tables "setup, hold, recovery and removal are 3 by 3, each from its own group" -setup drawn_flop -cleanup drawn_restored -body {
+    set cell [flop_cell [flop_results]]
+    set found {}
+    foreach {pin index kind} {D 0 rise_constraint D 0 fall_constraint D 1 rise_constraint D 1 fall_constraint RESET_B 0 rise_constraint RESET_B 1 rise_constraint} {
+        set timing [lindex [libread::children [libread::child $cell pin $pin] timing] $index]
+        lassign [libread::table [libread::child $timing $kind constraint_3x3]] index_1 index_2 rows
+        lappend found [llength $index_1] [llength $index_2] [lindex $rows 0 0]
+    }
+    set found
+} -result {3 3 0.01 3 3 0.011 3 3 0.012 3 3 0.013 3 3 0.014 3 3 0.015}
+
+test liberty-flop-pulses "pulse widths are tables of the pin's own slew, high and low" -setup drawn_flop -cleanup drawn_restored -body {
+    set cell [flop_cell [flop_results]]
+    set found {}
+    foreach {pin kind} {CLK rise_constraint CLK fall_constraint RESET_B fall_constraint} {
+        foreach timing [libread::children [libread::child $cell pin $pin] timing] {
+            if {[libread::attribute $timing timing_type] eq "min_pulse_width"} {
+                set group [libread::child $timing $kind pulse_3]
+                lappend found [join [libread::attribute $group index_1]] [join [libread::attribute $group values]]
+            }
+        }
+    }
+    set found
+} -result {{0.02305, 0.1225, 0.2823} {0.075, 0.15, 0.3} {0.02305, 0.1225, 0.2823} {0.092, 0.15, 0.3} {0.02305, 0.1225, 0.2823} {0.154, 0.15, 0.3}}
+
+test liberty-flop-clear "the clear arc has falling tables only" -setup drawn_flop -cleanup drawn_restored -body {
+    set timing [lindex [libread::children [libread::child [flop_cell [flop_results]] pin Q] timing] 1]
+    list [libread::attribute $timing timing_sense] [lmap group [dict get $timing groups] {dict get $group type}]
+} -result {positive_unate {cell_fall fall_transition}}
+
+test liberty-flop-nan "a NaN in a constraint fails with the group named" -setup drawn_flop -cleanup drawn_restored -body {
+    set results [flop_results]
+    dict set results hold_fall values {{0.01 0.02 0.03} {0.04 NaN 0.06} {0.07 0.08 0.09}}
+    failure {flop_cell $results}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: hold_fall fall_constraint: 'NaN' is not a finite number}
+
+test liberty-flop-short-pulse "a pulse table of two values for three slews fails" -setup drawn_flop -cleanup drawn_restored -body {
+    set results [flop_results]
+    dict set results clock_low values {0.09 0.15}
+    failure {flop_cell $results}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: clock_low fall_constraint has 2 values for 3 slews}
+
+test liberty-flop-missing "a constraint group with no result fails" -setup drawn_flop -cleanup drawn_restored -body {
+    failure {flop_cell [dict remove [flop_results] removal]}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: no result of removal}
+
+test liberty-flop-no-capacitance "an input with no capacitance fails" -setup drawn_flop -cleanup drawn_restored -body {
+    set results [flop_results]
+    dict set results delay pins D rise 0
+    failure {flop_cell $results}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: D has a rise capacitance of '0'}
+
+# the flop's model from tests/cases/char/sampff.tcl: windows centred 30 ps
+# (D rise) and 22 ps (D fall) before the clock
+test verilog-flop-delay "D reaches the sampling point through the centre of each window" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    regexp -inline {assign #\([^)]*\) sampled = D;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+} -result {{assign #(0.030000, 0.022000) sampled = D;}}
+
+test verilog-flop-specify "the clock and clear paths and the limits come from Liberty" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    set text [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+    regexp -all -inline {\([A-Z_]+ => Q\) = \([^)]*\);|\$setuphold\([^;]*;} $text
+} -result {{(CLK => Q) = (0.132000, 0.232000);} {(RESET_B => Q) = (0.332000, 0.332000);} {$setuphold(posedge CLK, D, 0.052000, 0.008000);}}
+
+test verilog-flop-axes "a constraint template with exchanged axes fails" -body {
+    set tree [libread::read_file [file join $cases sampff_axes.lib]]
+    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
+} -result {the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
+
+test verilog-flop-late "a window centred after the clock fails" -body {
+    set tree [libread::read_file [file join $cases sampff_late.lib]]
+    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
+} -result {the window of a D fall is centred 1.0 ps after the clock, which no delay of D can model}
+
+test verilog-flop-outside "array slews outside the constraint index fail" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    set saved $verilog::array_slews
+    set verilog::array_slews {data 0.3 clock 0.1225}
+    set message [failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}]
+    set verilog::array_slews $saved
+    set message
+} -result {the rise_constraint of setup_rising: 0.3 lies outside the index 0.02305 to 0.2823}
+
+test verilog-flop-no-library "a flop's model without its library fails" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1]}
+} -result {foxtdc__sampff_1: a flop's model needs its library's templates}
+
+# in Icarus a D edge 1 ps before CLK less the delay is taken, and one 1 ps
+# after it is not
+test verilog-flop-capture "the model takes D just inside its delay and not just outside" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    set folder [file join build test verilog]
+    file mkdir $folder
+    files::write [file join $folder foxtdc__sampff_1.v] [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+    files::write [file join $folder bench.v] [join {
+        "`timescale 1ns / 1ps"
+        "module bench;"
+        "    reg clk = 0, reset_b = 0, early = 0, late = 0;"
+        "    wire q_early, q_late;"
+        "    foxtdc__sampff_1 first (.CLK(clk), .D(early), .RESET_B(reset_b), .Q(q_early));"
+        "    foxtdc__sampff_1 second (.CLK(clk), .D(late), .RESET_B(reset_b), .Q(q_late));"
+        "    initial begin"
+        "        #1 reset_b = 1;"
+        "        #8.969 early = 1; #0.002 late = 1; #0.029 clk = 1;"
+        "        #1 $display(\"rise %b %b\", q_early, q_late);"
+        "        #4 clk = 0; #4.977 early = 0; #0.002 late = 0; #0.021 clk = 1;"
+        "        #1 $display(\"fall %b %b\", q_early, q_late);"
+        "        $finish;"
+        "    end"
+        "endmodule"
+    } \n]\n
+    exec iverilog -g2012 -o [file join $folder bench.vvp] [file join $folder bench.v] [file join $folder foxtdc__sampff_1.v]
+    regexp -all -inline -line {^(?:rise|fall) [01x] [01x]$} [exec vvp -n [file join $folder bench.vvp]]
+} -result {{rise 1 0} {fall 0 1}}

@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+# writes the test Liberty files of the flop in this folder (sampff*.lib):
+# tclsh sampff.tcl
+#
+# The constraint index holds the slews of the array (0.05313 ns of data,
+# 0.1225 ns of clock) as entry (1, 1), so the window of a D rise is
+# setup 0.041 ns and hold -0.019 ns there, centred 0.030 ns before the
+# clock, and that of a D fall 0.052 and 0.008 ns, centred 0.022 ns before.
+
+# entry (i, j) is base + step_1 i + step_2 j
+proc constraint {kind template base step_1 step_2} {
+    set rows {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row {}
+        for {set j 0} {$j < 3} {incr j} {
+            lappend row [format %.4f [expr {$base + $step_1 * ($i - 1) + $step_2 * ($j - 1)}]]
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    set text "                $kind (\"$template\") \{\n"
+    append text "                    index_1(\"0.02305, 0.05313, 0.2823\");\n"
+    append text "                    index_2(\"0.02305, 0.1225, 0.2823\");\n"
+    append text "                    values([join $rows ", \\\n                        "]);\n"
+    append text "                \}\n"
+    return $text
+}
+
+# cell_rise entry (i, j) is 0.1ij and cell_fall 0.2ij, clear 0.3ij
+proc delay {kind base} {
+    set rows {}
+    for {set i 0} {$i < 7} {incr i} {
+        set row {}
+        for {set j 0} {$j < 7} {incr j} {
+            lappend row [format %.3f [expr {$base + 0.01 * $i + 0.001 * $j}]]
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    set text "                $kind (\"delay_7x7\") \{\n"
+    append text "                    index_1(\"0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5\");\n"
+    append text "                    index_2(\"0.0005, 0.001321, 0.00349, 0.00922, 0.02436, 0.06435, 0.17\");\n"
+    append text "                    values([join $rows ", \\\n                        "]);\n"
+    append text "                \}\n"
+    return $text
+}
+
+proc library {comment variables {setup_fall 0.052}} {
+    lassign $variables first second
+    set text "/* written by sampff.tcl, $comment */\n"
+    append text "library (\"foxtdc__tt_027C_1v80\") \{\n    time_unit : \"1ns\";\n"
+    append text "    lu_table_template (\"constraint_3x3\") \{\n"
+    append text "        variable_1 : $first;\n        variable_2 : $second;\n"
+    append text "        index_1 (\"1, 2, 3\");\n        index_2 (\"1, 2, 3\");\n    \}\n"
+    append text "    cell (\"foxtdc__sampff_1\") \{\n        area : 44.3904;\n"
+    append text "        ff (IQ, IQN) \{\n            clocked_on : \"CLK\";\n            next_state : \"D\";\n            clear : \"!RESET_B\";\n        \}\n"
+    append text "        pin (CLK) \{\n            direction : input;\n            clock : true;\n        \}\n"
+    append text "        pin (D) \{\n            direction : input;\n"
+    append text "            timing () \{\n                related_pin : \"CLK\";\n                timing_type : setup_rising;\n"
+    append text [constraint rise_constraint constraint_3x3 0.041 0.010 0.001]
+    append text [constraint fall_constraint constraint_3x3 $setup_fall 0.020 0.002]
+    append text "            \}\n"
+    append text "            timing () \{\n                related_pin : \"CLK\";\n                timing_type : hold_rising;\n"
+    append text [constraint rise_constraint constraint_3x3 -0.019 -0.010 0.001]
+    append text [constraint fall_constraint constraint_3x3 0.008 -0.020 0.002]
+    append text "            \}\n        \}\n"
+    append text "        pin (RESET_B) \{\n            direction : input;\n        \}\n"
+    append text "        pin (Q) \{\n            direction : output;\n            function : \"IQ\";\n"
+    append text "            timing () \{\n                related_pin : \"CLK\";\n                timing_sense : non_unate;\n                timing_type : rising_edge;\n"
+    append text [delay cell_rise 0.1] [delay cell_fall 0.2]
+    append text "            \}\n"
+    append text "            timing () \{\n                related_pin : \"RESET_B\";\n                timing_sense : positive_unate;\n                timing_type : clear;\n"
+    append text [delay cell_fall 0.3]
+    append text "            \}\n        \}\n    \}\n\}\n"
+    return $text
+}
+
+proc write {file text} {
+    set channel [open [file join [file dirname [info script]] $file] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set axes {constrained_pin_transition related_pin_transition}
+write sampff.lib [library "windows centred 0.030 ns (D rise) and 0.022 ns (D fall) before the clock" $axes]
+write sampff_axes.lib [library "the same with the axes of the constraint template exchanged" [lreverse $axes]]
+write sampff_late.lib [library "a D fall window centred 0.001 ns after the clock" $axes 0.006]
