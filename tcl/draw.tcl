@@ -409,3 +409,56 @@ proc draw::inverter {xg wn wp} {
         [expr {$drain + 0.085}] [expr {[lindex $p_span 1] + 0.08}]
     return $drain
 }
+
+# devices in strips: rows, diffusion, gates and contact slots by centre x
+proc draw::row_span {type w} {
+    switch -- $type {
+        nfet { return [list $slice::nfet_low [expr {$slice::nfet_low + $w}]] }
+        pfet - pfethvt { return [list [expr {$slice::pfet_high - $w}] $slice::pfet_high] }
+        default { fail "unknown device '$type'" }
+    }
+}
+
+proc draw::strip {type w x1 x2} {
+    lassign [row_span $type $w] low high
+    rect [expr {$type eq "nfet" ? "ndiff" : "pdiff"}] $x1 $low $x2 $high
+}
+
+proc draw::gate {type xc w} {
+    lassign [row_span $type $w] low high
+    mos $type [expr {$xc - $slice::gate_length / 2.0}] $low $w
+}
+
+# diffusion contact; reach is rail, a y the li1 runs on to, or empty
+proc draw::slot {type xc w {reach ""}} {
+    lassign [row_span $type $w] low high
+    set span [cuts [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}] $xc $low $high]
+    set bottom [expr {[lindex $span 0] - 0.08}]
+    set top [expr {[lindex $span 1] + 0.08}]
+    if {$reach eq "rail"} {
+        if {$type eq "nfet"} {
+            set bottom 0.1
+        } else {
+            set top [expr {$slice::height - 0.1}]
+        }
+    } elseif {$reach ne ""} {
+        set bottom [expr {min($bottom, $reach - 0.085)}]
+        set top [expr {max($top, $reach + 0.085)}]
+    }
+    rect li1 [expr {$xc - 0.085}] $bottom [expr {$xc + 0.085}] $top
+}
+
+# poly contact with its poly and li1 long in y, to fit between columns
+proc draw::gate_pad {xc yc} {
+    contact polycont $xc $yc
+    rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
+    rect li1 [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
+}
+
+proc draw::li1_column {xc y1 y2} {
+    rect li1 [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+}
+
+proc draw::met1_line {y x1 x2 args} {
+    rect met1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] {*}$args
+}

@@ -21,6 +21,11 @@ namespace eval slice {
     variable stub_tracks [list [expr {0.5 * 0.34}] [expr {3.5 * 0.34}]]
     variable stub_width 0.14
 
+    # stubs that the TDC column joins across its rows: tap Y meets flop D
+    # across VGND, flop Q meets one-hot T across VPWR
+    variable tap_flop_stub [expr {7 * 4 * 0.34 + 0.5 * 0.34}]
+    variable flop_onehot_stub [expr {2 * 4 * 0.34 + 3.5 * 0.34}]
+
     # bus via: met2 pad over a met1 tab, inside the slice
     variable pad_width 0.26
     variable pad_low 0.265

@@ -21,7 +21,7 @@ draw::pin A met1 0 [expr {$channel - $half_track}] [expr {$contact1 + 0.145}] [e
 draw::mcon_pad $contact1 $channel -pin A
 
 # Y to the right edge and down to the flop on a stub
-set stub [expr {7 * $slice::site_width + [lindex $slice::stub_tracks 0]}]
+set stub $slice::tap_flop_stub
 draw::mcon_pad $drain2 $channel -pin Y
 draw::rect met1 [expr {$drain2 - 0.145}] [expr {$channel - $half_track}] $width [expr {$channel + $half_track}] -pin Y
 draw::via_pad $stub $channel -pin Y
