@@ -24,7 +24,7 @@ namespace eval slice {
     # stubs that the TDC column joins across its rows: tap Y meets flop D
     # across VGND, flop Q meets one-hot T across VPWR
     variable tap_flop_stub [expr {7 * 4 * 0.34 + 0.5 * 0.34}]
-    variable flop_onehot_stub [expr {2 * 4 * 0.34 + 3.5 * 0.34}]
+    variable flop_onehot_stub [expr {3 * 4 * 0.34 + 0.5 * 0.34}]
 
     # bus via: met2 pad over a met1 tab, inside the slice
     variable pad_width 0.26

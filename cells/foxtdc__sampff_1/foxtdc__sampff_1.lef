@@ -45,11 +45,11 @@ MACRO foxtdc__sampff_1
     PORT
       LAYER met1 ;
         RECT 3.510 3.115 3.800 3.345 ;
-        RECT 3.510 3.160 4.070 3.300 ;
-        RECT 3.750 3.100 4.070 3.360 ;
+        RECT 3.510 3.160 4.410 3.300 ;
+        RECT 4.090 3.100 4.410 3.360 ;
       LAYER met2 ;
-        RECT 3.780 3.070 4.040 3.390 ;
-        RECT 3.840 3.230 3.980 4.080 ;
+        RECT 4.120 3.070 4.380 3.390 ;
+        RECT 4.180 3.230 4.320 4.080 ;
     END
   END Q
   PIN VPWR
@@ -61,9 +61,27 @@ MACRO foxtdc__sampff_1
       LAYER met1 ;
         RECT 0.000 3.840 10.880 4.320 ;
         RECT 0.720 3.495 0.980 3.840 ;
+        RECT 2.080 3.495 2.340 3.840 ;
+        RECT 3.440 3.495 3.700 3.840 ;
+        RECT 4.800 3.495 5.060 3.840 ;
+        RECT 6.160 3.495 6.420 3.840 ;
+        RECT 7.520 3.495 7.780 3.840 ;
+        RECT 8.880 3.495 9.140 3.840 ;
       LAYER met2 ;
         RECT 0.720 3.495 0.980 3.815 ;
         RECT 0.780 0.000 0.920 4.080 ;
+        RECT 2.080 3.495 2.340 3.815 ;
+        RECT 2.140 0.000 2.280 4.080 ;
+        RECT 3.440 3.495 3.700 3.815 ;
+        RECT 3.500 0.000 3.640 4.080 ;
+        RECT 4.800 3.495 5.060 3.815 ;
+        RECT 4.860 0.000 5.000 4.080 ;
+        RECT 6.160 3.495 6.420 3.815 ;
+        RECT 6.220 0.000 6.360 4.080 ;
+        RECT 7.520 3.495 7.780 3.815 ;
+        RECT 7.580 0.000 7.720 4.080 ;
+        RECT 8.880 3.495 9.140 3.815 ;
+        RECT 8.940 0.000 9.080 4.080 ;
     END
   END VPWR
   PIN VGND
@@ -75,9 +93,27 @@ MACRO foxtdc__sampff_1
       LAYER met1 ;
         RECT 0.000 -0.240 10.880 0.240 ;
         RECT 0.380 0.240 0.640 0.585 ;
+        RECT 1.740 0.240 2.000 0.585 ;
+        RECT 3.100 0.240 3.360 0.585 ;
+        RECT 4.460 0.240 4.720 0.585 ;
+        RECT 5.820 0.240 6.080 0.585 ;
+        RECT 7.180 0.240 7.440 0.585 ;
+        RECT 8.540 0.240 8.800 0.585 ;
       LAYER met2 ;
         RECT 0.380 0.265 0.640 0.585 ;
         RECT 0.440 0.000 0.580 4.080 ;
+        RECT 1.740 0.265 2.000 0.585 ;
+        RECT 1.800 0.000 1.940 4.080 ;
+        RECT 3.100 0.265 3.360 0.585 ;
+        RECT 3.160 0.000 3.300 4.080 ;
+        RECT 4.460 0.265 4.720 0.585 ;
+        RECT 4.520 0.000 4.660 4.080 ;
+        RECT 5.820 0.265 6.080 0.585 ;
+        RECT 5.880 0.000 6.020 4.080 ;
+        RECT 7.180 0.265 7.440 0.585 ;
+        RECT 7.240 0.000 7.380 4.080 ;
+        RECT 8.540 0.265 8.800 0.585 ;
+        RECT 8.600 0.000 8.740 4.080 ;
     END
   END VGND
   OBS

@@ -9,7 +9,8 @@ foreach j {2 3 4 5 6 7 8 9} {
 # clock spines, 2, 5, 7 and 9 carry local nets; mcons on neighbouring
 # rows are kept 0.38 um apart in x, so their pads clear each other
 draw::begin foxtdc__sampff_1 $width {CLK input D input RESET_B input Q output}
-draw::template {0}
+# no strap pair in group 7: the D via sits beside its VGND bus via
+draw::template {0 1 2 3 4 5 6}
 
 # diffusion strips
 foreach {x1 x2} {0.135 1.535 1.805 3.80 4.07 7.00 7.27 10.745} {
