@@ -263,3 +263,32 @@ Four cases held:
 - Two runs of the characteriser gave byte-identical Liberty files.
 - The delays of the one-hot slice enter no proof, because its code is
   compared once it has settled.
+
+Flop review
+-----------
+
+Finding F1 was found while foxtdc__sampff_1 was drawn, by working the reset of
+the stick plan through both levels of CLK. A transistor-level model of the
+stick plan (schematic, tt 27 C, D = 0) then rose to Q = 1.8 V when RESET_B
+was released with CLK high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The stick plan put RESET_B into a forward NAND of each latch. Reset
+       drives both NAND outputs high, but those two nodes carry opposite
+       senses of the stored bit. With CLK high the slave copies a master
+       that reads as 1, so Q rises as soon as RESET_B is released.
+     - major
+     - The master takes RESET_B in its clocked feedback NAND, which holds
+       the master at 0 while CLK is high, and its forward stage is an
+       inverter. The slave keeps its forward NAND.
+     - signoff logic of foxtdc__sampff_1 at the five corners, and its
+       recovery and removal arcs.

@@ -31,7 +31,7 @@ Grid and size
        strap whatever the offset between two rows.
    * - TDC bit pitch
      - 32 P = 10.88 um
-     - Set by the sampling flop (see the stick plan below) and shared by
+     - Set by the sampling flop (see "The sampling flop" below) and shared by
        the delay tap and the one-hot slice.
    * - site
      - foxtdc_slice, 1.36 um by 4.08 um, CLASS CORE, SYMMETRY X
@@ -69,8 +69,9 @@ Rails and bus
      - x = 0.5 P and 3.5 P of every 4 P group, 0.14 um wide
      - Vertical abutment pins, 0.14 um clear of the pads.
 
-A slice draws at least the strap pair of its first group. The cells of this
-release draw a pair in every group.
+A slice draws at least the strap pair of its first group. The tap, the tie
+and the welltap draw a pair in every group, and the flop in every group but
+its last (see "The sampling flop").
 
 Wells, implants and taps
 ------------------------
@@ -174,6 +175,12 @@ Release 1 slices
        on met1 track 5 at the right edge.
      - first inverter nfet_01v8 0.65, pfet_01v8 1.0; second inverter
        nfet_01v8 1.0, pfet_01v8 1.46
+   * - foxtdc__sampff_1
+     - 32 P
+     - D on a met2 stub at x = 9.69 um on the bottom edge, Q on a met2 stub
+       at x = 4.25 um (group 3, 0.5 P) on the top edge, RESET_B on met1
+       track 3 and CLK on met1 track 8, both through the slice
+     - 14 nfet_01v8 0.42 and 14 pfet_01v8 0.64
    * - foxtdc__welltap
      - 4 P
      - VPWR, VGND
@@ -213,6 +220,9 @@ The areas below are the figures CELL.area_um2 of the run
    * - foxtdc__dlytap_1
      - 44.39
      - 11.8 times
+   * - foxtdc__sampff_1
+     - 44.39
+     - 11.8 times (1.8 times sky130_fd_sc_hd__dfrtp_1, 25.02 um²)
    * - foxtdc__welltap
      - 5.55
      - 1.5 times
@@ -224,76 +234,75 @@ The delay tap holds two inverters on a slice as wide as the flop, so most of
 its area is empty. That is the price of pitch matching the TDC column, which
 keeps every net of the array made by abutment.
 
-Stick plan of the sampling flop
--------------------------------
+The sampling flop
+-----------------
 
-foxtdc__sampff_1 is a master-slave D flip-flop with asynchronous active-low
-RESET_B, built from nfet_01v8 and pfet_01v8. It is planned here, before it is
-drawn, to show that it fits 32 P by 12 P with W of at least 0.42 um.
+foxtdc__sampff_1 is a master-slave D flip-flop that takes D on the rising
+edge of CLK, with an asynchronous active-low RESET_B. The master is
+transparent while CLK is low. Each latch closes through a clocked gate that
+is off while its transmission gate is on, so the two never fight. RESET_B acts
+in the forward NAND of the slave and in the clocked feedback NAND of the
+master, so a reset held over a rising CLK leaves both latches at 0 and the
+flop keeps Q = 0 when RESET_B is released, whatever the level of CLK. D drives
+one inverter, so the tap that feeds it sees a small gate load.
+
+Every nfet is nfet_01v8 with W = 0.42 um (y = 0.40 to 0.82 um) and every pfet
+is pfet_01v8 with W = 0.64 um (y = 3.04 to 3.68 um), so each row is one band
+of equal height and neighbouring devices share their contacts. The 28 devices
+sit in four diffusion strips and 14 gate columns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 30 32
+   :widths: 12 30 30 28
 
-   * - Column
+   * - Gate x (um)
      - Stage
      - nfet gate
      - pfet gate
-   * - 1
-     - clock inverter
-     - CLK
-     - CLK
-   * - 2
-     - second clock inverter
-     - CLKN
-     - CLKN
-   * - 3
-     - D input inverter
-     - D
-     - D
-   * - 4
-     - master transmission gate
-     - CLKN
-     - CLKP
-   * - 5, 6
-     - master NAND (M, RESET_B)
-     - M, RESET_B (series)
-     - M, RESET_B (parallel)
-   * - 7, 8
-     - master clocked feedback inverter
-     - data, CLKP (series)
-     - data, CLKN (series)
-   * - 9
-     - slave transmission gate
-     - CLKP
-     - CLKN
-   * - 10, 11
-     - slave NAND (S, RESET_B)
-     - S, RESET_B (series)
-     - S, RESET_B (parallel)
-   * - 12, 13
+   * - 0.62, 1.05
+     - clock buffers
+     - CLK, CLKN
+     - CLK, CLKN
+   * - 2.29, 2.885
+     - slave NAND, SN = NAND(S, RESET_B)
+     - RESET_B, S (series)
+     - RESET_B, S (parallel)
+   * - 3.315
+     - output inverter, Q = NOT SN
+     - SN
+     - SN
+   * - 4.43, 4.86
      - slave clocked feedback inverter
-     - data, CLKN (series)
-     - data, CLKP (series)
-   * - 14
-     - output inverter to Q
-     - slave node
-     - slave node
+     - SN, CLKN (series)
+     - SN, CLKP (series)
+   * - 5.79
+     - slave transmission gate, MD to S
+     - CLKP
+     - CLKN
+   * - 6.64
+     - master inverter, MD = NOT M
+     - M
+     - M
+   * - 7.63, 8.06, 8.65
+     - master clocked feedback NAND
+     - RESET_B, MD, CLKP (series)
+     - RESET_B and MD (parallel), CLKN (series)
+   * - 9.58
+     - master transmission gate, DN to M
+     - CLKN
+     - CLKP
+   * - 10.26
+     - D input inverter, DN = NOT D
+     - D
+     - D
 
-All devices are W = 0.42 to 0.84 um, so nfets run from y = 0.40 to at most
-1.24 um and pfets from at most 2.84 to 3.68 um. Columns whose nfet and pfet
-gates differ (the transmission gates and the clocked inverters) split their
-poly in the middle and take two gate-contact rows, the nfet gate at track 4
-(y = 1.53 um) and the pfet gate at track 7 (y = 2.55 um). Each contact keeps
-0.19 um from diffusion at W = 0.84 um, and the two poly ends are 0.75 um apart.
-
-The width budget counts a diffusion strip of k gates with k + 1 contacts as
-0.29 + 0.43 k um (contact 0.17 um, gate 0.15 um, licon to gate 0.055 um on
-each side, diffusion 0.06 um past the end contacts). Fourteen gates in five
-strips take 5 x 0.29 + 14 x 0.43 = 7.47 um, four diffusion breaks of 0.27 um
-add 1.08 um, and the edge margins (diffusion 0.135 um and li1 0.17 um from
-each side) about 0.4 um. The flop needs about 9.0 um of the 10.88 um bit
-pitch. Series gates without a shared contact only shorten this.
+Gate contacts lie in the channel between the rows. A column whose nfet and
+pfet take different clocks splits its poly there, with the nfet contact at
+y = 1.19 um and the pfet contact at y = 2.55 um. Where the two clocks of a
+column would cross, the contacts are set 0.17 um to either side of the gate
+and each is joined by li1 to its own spine. Outputs that join both rows run
+as li1 columns through the channel, at least 0.34 um from a neighbouring gate
+contact.
 
 .. list-table::
    :header-rows: 1
@@ -301,27 +310,30 @@ pitch. Series gates without a shared contact only shorten this.
 
    * - met1 track
      - Use
-   * - 0, 11
-     - rails
-   * - 1, 10
-     - bus via tabs in the groups that draw a strap pair, free elsewhere
    * - 2
-     - RESET_B feed-through, both side edges
+     - D, from its via to the input inverter
    * - 3
-     - CLKP distribution
+     - RESET_B, through the slice from edge to edge
    * - 4
-     - nfet gate contacts, short local links
+     - CLKN spine
    * - 5
-     - CLK feed-through, both side edges
+     - SN (slave) and M (master)
    * - 6
-     - CLKN distribution
+     - CLKP spine
    * - 7
-     - pfet gate contacts, short local links
-   * - 8, 9
-     - master and slave node links
+     - S (slave) and MD (master)
+   * - 8
+     - CLK, through the slice from edge to edge
+   * - 9
+     - Q to its via, and the node of the master feedback pfets
 
-D arrives on the met2 stub at x = 9.69 um on the flop's bottom edge, which
-faces the delay tap's bottom edge across VGND when the flop row is placed MX.
-Q leaves on a met2 stub on the flop's top edge, which faces the top edge of
-foxtdc__th2oh_1 across VPWR. The stick plan fits, so the template holds for
-the flop.
+An mcon pad is 0.23 um tall, so pads on neighbouring tracks are kept at
+least 0.38 um apart in x. The flop draws its strap pairs in groups 0 to 6.
+Group 7 has none, because the via of the D stub sits 0.08 um from where its
+VGND bus via would be.
+
+D arrives on the stub at x = 9.69 um on the bottom edge, which faces the
+delay tap's Y stub across VGND when the flop row is placed MX. Q leaves on the
+stub at x = 4.25 um on the top edge, which faces foxtdc__th2oh_1 across VPWR.
+Both x values are set once in tech/slice.tcl (tap_flop_stub and
+flop_onehot_stub), and the tap and the flop are drawn from them.

@@ -192,6 +192,33 @@ foreach script [lsort [glob cells/*/*.tcl]] {
     } -result $name
 }
 
+# stubs that the TDC column joins across rows
+proc edge_stubs {script port edge} {
+    source $script
+    set found {}
+    foreach shape $draw::shapes {
+        dict with shape {}
+        if {$layer eq "met2" && $pin eq $port && ($edge eq "bottom" ? $y1 <= 0 : $y2 >= $slice::height)} {
+            lappend found [format %.3f [expr {($x1 + $x2) / 2.0}]]
+        }
+    }
+    return $found
+}
+
+test stub-tap-flop "the tap's Y stub and the flop's D stub meet on one x" -body {
+    list [edge_stubs cells/foxtdc__dlytap_1/foxtdc__dlytap_1.tcl Y bottom] \
+        [edge_stubs cells/foxtdc__sampff_1/foxtdc__sampff_1.tcl D bottom]
+} -result {9.690 9.690}
+
+test stub-flop-onehot "the flop's Q stub lies on the x recorded for the one-hot slice" -body {
+    list [edge_stubs cells/foxtdc__sampff_1/foxtdc__sampff_1.tcl Q top] [format %.3f $slice::flop_onehot_stub]
+} -result {4.250 4.250}
+
+test row-span-unknown "a strip of an unknown device fails" -body {
+    blank
+    failure {draw::strip nokit_fet 0.42 0.2 1.0}
+} -result {test_cell: unknown device 'nokit_fet'}
+
 # LEF
 test lef-pins "LEF puts port shapes under PIN and other metal under OBS" -body {
     source cells/foxtdc__dlytap_1/foxtdc__dlytap_1.tcl

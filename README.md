@@ -34,6 +34,7 @@ signoff/pending, which also lists the parts of the plan not built yet.
 | cell | function | size (um) | state |
 |---|---|---|---|
 | foxtdc__dlytap_1 | inverter-pair delay tap, Y = A | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
+| foxtdc__sampff_1 | sampling flip-flop, Q takes D on the rising CLK, RESET_B low clears Q | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners with setup, hold, recovery, removal and pulse-width arcs |
 | foxtdc__welltap | well and substrate taps, row end and filler | 1.36 x 4.08 | drawn, LVS and DRC clean, in Liberty with its area only |
 | foxtdc__tie | constant HI and LO outputs | 2.72 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
 
