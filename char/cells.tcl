@@ -23,11 +23,11 @@ namespace eval cells {
         foxtdc__sampff_1 {
             inputs {CLK D RESET_B}
             outputs {
-                Q {function IQ max_load 0.17 ohms 7000}
+                Q {function IQ max_load 0.11 ohms 12000}
             }
             storage {clock CLK data D clear RESET_B output Q}
             groups {
-                delay leakage setup_rise setup_fall hold_rise hold_fall
+                delay clear leakage setup_rise setup_fall hold_rise hold_fall
                 recovery removal clock_high clock_low reset_low
             }
             model_point {3 2}

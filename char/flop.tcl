@@ -8,11 +8,15 @@ source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] constraint.tcl]
 
 namespace eval flop {
-    # edges that set a state up, and the time between them
+    # edges that set a state up, and the time after each: an edge of the
+    # clock or the clear can switch Q, which takes up to 0.6 ns at
+    # ss_n40C_1v60
     variable quick 50e-12
     variable spacing 0.4e-9
+    variable switching 1e-9
     variable gap 50e-12
     variable settle_floor 0.5e-9
+    variable output_floor 1e-9
     variable settle_time_constants 6
     variable settle_tolerance 0.01
 
@@ -117,21 +121,32 @@ proc flop::constraint_load {cell} {
     return [expr {[lindex [cells::loads [dict get $description outputs $output max_load]] 0] * 1e-12}]
 }
 
+# the time to leave after a set-up edge
+proc flop::wait {cell pin sense} {
+    variable spacing
+    variable switching
+    set storage [dict get [cells::get $cell] storage]
+    if {($pin eq [dict get $storage clock] && $sense eq "rise") || ($pin eq [dict get $storage clear] && $sense eq "fall")} {
+        return $switching
+    }
+    return $spacing
+}
+
 # the sources of one trial, as {sources {pin pairs} watch timed stop}:
 # slews holds the slew of the related and the constrained edge in seconds
-proc flop::trial {corner shapes case edges slews value} {
+proc flop::trial {cell corner shapes case edges slews value} {
     variable quick
     variable spacing
     variable settle
     set vdd [dict get $corner vdd]
     set events {}
-    set time 0.0
+    set time $spacing
     foreach step [dict get $case set_up] {
-        set time [expr {$time + $spacing}]
         lappend events [list {*}$step $time $quick]
+        set time [expr {$time + [wait $cell {*}$step]}]
     }
 
-    # the two edges, the earlier starting a spacing after the set-up
+    # the two edges, the earlier starting once the set-up has settled
     set offsets [list 0.0 $value]
     set earliest ""
     foreach edge $edges offset $offsets {
@@ -142,7 +157,7 @@ proc flop::trial {corner shapes case edges slews value} {
             set earliest $begin
         }
     }
-    set watch [expr {$time + $spacing}]
+    set watch $time
     set shift [expr {$watch - $earliest}]
     set middles {}
     set last 0.0
@@ -177,16 +192,16 @@ proc flop::trial {corner shapes case edges slews value} {
 
 # run one trial in the session and judge Q; settled is empty in the run
 # that measures it
-proc flop::run_trial {session folder corner shapes case edges slews value settled} {
+proc flop::run_trial {session folder cell corner shapes case edges slews value settled} {
     set vdd [dict get $corner vdd]
-    set trial [trial $corner $shapes $case $edges $slews $value]
+    set trial [trial $cell $corner $shapes $case $edges $slews $value]
     set commands {}
     dict for {pin pairs} [dict get $trial sources] {
         lappend commands "alter @v[string tolower $pin]\[pwl\] = \[ $pairs \]"
     }
     set begin [expr {[dict get $trial watch] - 0.1e-9}]
     lappend commands "tran 1p [format %.12g [dict get $trial stop]] [format %.12g $begin] [format %.6g $spice::max_step]"
-    lappend commands "wrdata step.txt v(q)" "destroy all"
+    lappend commands "wrdata step.txt v([char::node [dict get [cells::get $cell] storage output]])" "destroy all"
     set path [file join $folder step.txt]
     file delete $path
     spice::ask $session $commands
@@ -197,8 +212,8 @@ proc flop::run_trial {session folder corner shapes case edges slews value settle
     return [constraint::judge $time $wave $vdd [dict get $case expected] [dict get $trial watch] [dict get $trial timed] $settled]
 }
 
-proc flop::probe {session folder corner shapes case edges slews settled value} {
-    return [dict get [run_trial $session $folder $corner $shapes $case $edges $slews $value $settled] pass]
+proc flop::probe {session folder cell corner shapes case edges slews settled value} {
+    return [dict get [run_trial $session $folder $cell $corner $shapes $case $edges $slews $value $settled] pass]
 }
 
 # the points of a group: {constrained related} slews in ns, or related only
@@ -253,7 +268,7 @@ proc flop::constraint_group {cell group corner folder} {
                 }
                 set settled ""
                 if {[dict get $case timed] ne ""} {
-                    if {[catch {run_trial $session $folder $corner $shapes $case $edges $slews $far ""} reference]} {
+                    if {[catch {run_trial $session $folder $cell $corner $shapes $case $edges $slews $far ""} reference]} {
                         fail "$where, settled run: $reference"
                     }
                     if {![dict get $reference pass]} {
@@ -262,7 +277,7 @@ proc flop::constraint_group {cell group corner folder} {
                     set settled [dict get $reference delay]
                 }
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
-                if {[catch {constraint::bisect [list flop::probe $session $folder $corner $shapes $case $edges $slews $settled] \
+                if {[catch {constraint::bisect [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
                         {*}$bracket $where} found]} {
                     if {[string match "$where*" $found]} {
                         fail $found
@@ -275,9 +290,12 @@ proc flop::constraint_group {cell group corner folder} {
             lappend values [expr {[greatest $found_by_case] * 1e9}]
         }
     } message options]
-    catch {spice::close_session $session} closing
+    set closed [catch {spice::close_session $session} closing]
     if {$status} {
         return -options $options $message
+    }
+    if {$closed} {
+        fail "$cell $group at [dict get $corner name]: $closing"
     }
 
     set result [dict create cell $cell corner [dict get $corner name] group $group load [expr {$load * 1e12}] \
@@ -295,42 +313,68 @@ proc flop::constraint_group {cell group corner folder} {
     return $result
 }
 
-# the edges of one delay run, each {pin sense slew settle}: slew is "table"
-# for the slew of the point and "fast" for the least of the index; settle
-# is "output" after an edge that switches Q. Q rises and falls from CLK,
-# then falls from RESET_B, so one run gives every arc and the charge of
-# every input on both edges.
-proc flop::delay_edges {} {
-    return {
-        {RESET_B rise fast short}
-        {CLK rise table output}
-        {CLK fall fast short}
-        {D fall fast short}
-        {CLK rise table output}
-        {D rise fast short}
-        {CLK fall fast short}
-        {CLK rise fast output}
-        {RESET_B fall table output}
-        {RESET_B rise fast short}
+# the runs of the delay groups: from the start levels, edges {pin sense
+# slew settle}, where slew is "table" for the slew of the point and "fast"
+# for the least of the index, and settle is "output" after an edge that
+# switches Q; levels gives Q once each edge has settled, arcs the edges
+# that are timed and charges the edges whose charge gives a capacitance.
+# The clock's arc and the clear's each need two edges of Q, so they run as
+# two jobs to keep each near half a minute.
+namespace eval flop {
+    variable runs {
+        delay {
+            start {CLK 0 D 1 RESET_B 0}
+            edges {
+                {RESET_B rise fast short}
+                {CLK rise table output}
+                {CLK fall fast short}
+                {D fall fast short}
+                {CLK rise table output}
+                {D rise fast short}
+            }
+            levels {0 1 1 1 0 0}
+            arcs {1 rise 4 fall}
+            charges {1 CLK rise 2 CLK fall 5 D rise 3 D fall}
+        }
+        clear {
+            start {CLK 0 D 1 RESET_B 1}
+            edges {
+                {CLK rise fast output}
+                {RESET_B fall table output}
+                {RESET_B rise fast short}
+            }
+            levels {1 0 0}
+            arcs {1 fall}
+            charges {2 RESET_B rise 1 RESET_B fall}
+        }
     }
 }
 
+proc flop::run_of {group} {
+    variable runs
+    if {![dict exists $runs $group]} {
+        fail "unknown delay group '$group'"
+    }
+    return [dict get $runs $group]
+}
+
 # the times of a delay run at one slew and load: for every edge its
-# window {start middle end}, and the stop
-proc flop::delay_layout {shapes ohms slew load} {
+# window {start middle end slew}, and the stop
+proc flop::delay_layout {group shapes ohms slew load} {
     variable gap
     variable settle_floor
+    variable output_floor
     variable settle_time_constants
     set fast [expr {[lindex $cells::slews 0] * 1e-9}]
     set time 0.0
     set windows {}
-    foreach edge [delay_edges] {
+    foreach edge [dict get [run_of $group] edges] {
         lassign $edge pin sense kind after
         set edge_slew [expr {$kind eq "table" ? $slew : $fast}]
         lassign [waveform::lead [dict get $shapes $sense] $edge_slew] lead tail
         set start [expr {$time + $gap}]
         set middle [expr {round(($start + $lead) * 1e15) * 1e-15}]
-        set settle [expr {$after eq "output" ? $settle_floor + $settle_time_constants * $ohms * $load : $settle_floor}]
+        set settle [expr {$after eq "output" ? $output_floor + $settle_time_constants * $ohms * $load : $settle_floor}]
         set end [expr {round(($middle + $tail + $settle) * 1e15) * 1e-15}]
         lappend windows [list $start $middle $end $edge_slew]
         set time $end
@@ -338,38 +382,39 @@ proc flop::delay_layout {shapes ohms slew load} {
     return [dict create windows $windows stop $time]
 }
 
-proc flop::delay_group {cell corner folder} {
+proc flop::delay_group {cell group corner folder} {
     set vdd [dict get $corner vdd]
     set description [cells::get $cell]
     set output [dict get $description storage output]
     set properties [dict get $description outputs $output]
     set loads [cells::loads [dict get $properties max_load]]
     set shapes [waveform::shapes [waveform::built [dict get $corner name]]]
-    set lines [char::circuit $cell $corner "foxtdc characterisation: $cell delay at [dict get $corner name]"]
+    set run [run_of $group]
+    set lines [char::circuit $cell $corner "foxtdc characterisation: $cell $group at [dict get $corner name]"]
     lappend lines ".control"
+    set probes [list v([char::node $output]) i(vvpwr)]
+    foreach input [dict get $description inputs] {
+        lappend probes i(v[char::node $input])
+    }
     set plan {}
     set s 0
     foreach slew $cells::slews {
         set l 0
         foreach load $loads {
-            set layout [delay_layout $shapes [dict get $properties ohms] [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-            set events {}
-            foreach edge [delay_edges] window [dict get $layout windows] {
-                lappend events [list [lindex $edge 0] [lindex $edge 1] [lindex $window 1] [lindex $window 3]]
-            }
-            foreach {pin level} {CLK 0 D 1 RESET_B 0} {
+            set layout [delay_layout $group $shapes [dict get $properties ohms] [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+            dict for {pin level} [dict get $run start] {
                 set own {}
-                foreach event $events {
-                    if {[lindex $event 0] eq $pin} {
-                        lappend own [lrange $event 1 end]
+                foreach edge [dict get $run edges] window [dict get $layout windows] {
+                    if {[lindex $edge 0] eq $pin} {
+                        lappend own [list [lindex $edge 1] [lindex $window 1] [lindex $window 3]]
                     }
                 }
                 lappend lines "alter @v[char::node $pin]\[pwl\] = \[ [waveform::summed $shapes 0 $vdd $level $own] \]"
             }
-            set file "delay_${s}_${l}.txt"
+            set file "${group}_${s}_${l}.txt"
             lappend lines "alter c[char::node $output] = [expr {$load * 1e-12}]"
             lappend lines "tran 1p [format %.15g [dict get $layout stop]] 0 [format %.6g $spice::max_step]"
-            lappend lines "wrdata $file v(q) i(vvpwr) i(vclk) i(vd) i(vreset_b)"
+            lappend lines "wrdata $file [join $probes]"
             lappend lines "destroy all"
             lappend plan [dict create file $file slew $s load $l layout $layout load_f [expr {$load * 1e-12}]]
             incr l
@@ -378,13 +423,19 @@ proc flop::delay_group {cell corner folder} {
     }
     lappend lines "echo foxtdc run complete" ".endc" ".end"
     spice::run $folder [join $lines \n]
-    return [delay_tables $cell $corner $folder $plan]
+    return [delay_tables $cell $group $corner $folder $plan]
 }
 
-# every figure of one delay run
-proc flop::delay_point {folder run vdd} {
+# every figure of one delay run: for each timed edge of Q its delay,
+# transition and energy, and for each input edge its charge over swing
+proc flop::delay_point {group folder run inputs vdd} {
     variable settle_tolerance
-    lassign [measure::read_wrdata [file join $folder [dict get $run file]] 5] time q supply clock data clear
+    set columns [measure::read_wrdata [file join $folder [dict get $run file]] [expr {2 + [llength $inputs]}]]
+    lassign $columns time q supply
+    set sources {}
+    foreach input $inputs wave [lrange $columns 3 end] {
+        dict set sources $input $wave
+    }
     set layout [dict get $run layout]
     set stop [dict get $layout stop]
     if {[lindex $time end] < $stop - 1e-12} {
@@ -396,32 +447,28 @@ proc flop::delay_point {folder run vdd} {
         lappend windows $window
     }
     set tolerance [expr {$settle_tolerance * $vdd}]
-    set sources [dict create CLK $clock D $data RESET_B $clear]
+    set description [run_of $group]
 
-    # Q at its rail before each edge that switches it and once settled
-    set levels {0 1 1 1 0 0 0 1 0 0}
-    foreach window $windows level $levels {
+    # Q at its rail once each edge has settled
+    foreach window $windows level [dict get $description levels] {
         lassign $window start middle end
         measure::settled $time $q [expr {$level * $vdd}] $tolerance [expr {$end - $flop::gap}] $end
     }
-    measure::settled $time $q 0.0 $tolerance 0 [lindex $windows 1 0]
 
     set result [dict create]
-    foreach {index name sense} {1 clock_rise rise 4 clock_fall fall 8 clear_fall fall} {
+    foreach {index sense} [dict get $description arcs] {
         lassign [lindex $windows $index] start middle end
         set edge [measure::edge $time $q 0 $vdd $sense $start]
-        dict set result ${name}_delay [expr {[dict get $edge middle] - $middle}]
-        dict set result ${name}_transition [dict get $edge transition]
+        dict set result ${sense}_delay [expr {[dict get $edge middle] - $middle}]
+        dict set result ${sense}_transition [dict get $edge transition]
         set standing [measure::at $time $supply $end]
         set energy [expr {-$vdd * ([measure::integral $time $supply $start $end] - $standing * ($end - $start))}]
         if {$sense eq "rise"} {
             set energy [expr {$energy - [dict get $run load_f] * $vdd * $vdd}]
         }
-        dict set result ${name}_energy $energy
+        dict set result ${sense}_energy $energy
     }
-
-    # charge over swing of each input on both edges
-    foreach {index pin sense} {1 CLK rise 2 CLK fall 5 D rise 3 D fall 9 RESET_B rise 8 RESET_B fall} {
+    foreach {index pin sense} [dict get $description charges] {
         lassign [lindex $windows $index] start middle end
         set charge [expr {-[measure::integral $time [dict get $sources $pin] $start $end]}]
         dict set result ${pin}_$sense [expr {($sense eq "rise" ? $charge : -$charge) / $vdd}]
@@ -429,14 +476,16 @@ proc flop::delay_point {folder run vdd} {
     return $result
 }
 
-proc flop::delay_tables {cell corner folder plan} {
+# the arc of a delay group, from the clock (delay) or the clear, and the
+# capacitance of the pins whose edges it ran
+proc flop::delay_tables {cell group corner folder plan} {
     set vdd [dict get $corner vdd]
     set description [cells::get $cell]
     set output [dict get $description storage output]
     set values {}
     foreach run $plan {
-        if {[catch {delay_point $folder $run $vdd} point]} {
-            fail "$cell [dict get $corner name], slew [lindex $cells::slews [dict get $run slew]] ns,\
+        if {[catch {delay_point $group $folder $run [dict get $description inputs] $vdd} point]} {
+            fail "$cell $group [dict get $corner name], slew [lindex $cells::slews [dict get $run slew]] ns,\
                 load index [dict get $run load]: $point"
         }
         dict for {name value} $point {
@@ -452,28 +501,24 @@ proc flop::delay_tables {cell corner folder plan} {
         dict set tables $name $rows
     }
     set loads [cells::loads [dict get $description outputs $output max_load]]
-    set clock [dict get $description storage clock]
-    set clear [dict get $description storage clear]
-    set clocked [dict create input $clock output $output type rising_edge sense non_unate loads $loads]
-    foreach {key name} {cell_rise clock_rise_delay rise_transition clock_rise_transition cell_fall clock_fall_delay fall_transition clock_fall_transition} {
-        dict set clocked $key [char::scale [dict get $tables $name] 1e9]
+    if {$group eq "delay"} {
+        set arc [dict create input [dict get $description storage clock] output $output type rising_edge sense non_unate loads $loads]
+    } else {
+        set arc [dict create input [dict get $description storage clear] output $output type clear sense positive_unate loads $loads]
     }
-    dict set clocked rise_power [char::scale [dict get $tables clock_rise_energy] 1e12]
-    dict set clocked fall_power [char::scale [dict get $tables clock_fall_energy] 1e12]
-    set cleared [dict create input $clear output $output type clear sense positive_unate loads $loads \
-        cell_fall [char::scale [dict get $tables clear_fall_delay] 1e9] \
-        fall_transition [char::scale [dict get $tables clear_fall_transition] 1e9] \
-        fall_power [char::scale [dict get $tables clear_fall_energy] 1e12]]
+    foreach {index sense} [dict get [run_of $group] arcs] {
+        dict set arc cell_$sense [char::scale [dict get $tables ${sense}_delay] 1e9]
+        dict set arc ${sense}_transition [char::scale [dict get $tables ${sense}_transition] 1e9]
+        dict set arc ${sense}_power [char::scale [dict get $tables ${sense}_energy] 1e12]
+    }
 
     # pin capacitance from the fastest edge into the lightest load
     set pins {}
-    foreach pin [dict get $description inputs] {
-        foreach sense {rise fall} {
-            dict set pins $pin $sense [expr {[lindex [dict get $tables ${pin}_$sense] 0 0] * 1e12}]
-        }
+    foreach {index pin sense} [dict get [run_of $group] charges] {
+        dict set pins $pin $sense [expr {[lindex [dict get $tables ${pin}_$sense] 0 0] * 1e12}]
     }
-    return [dict create cell $cell corner [dict get $corner name] group delay slews $cells::slews \
-        arcs [list $clocked $cleared] pins $pins]
+    return [dict create cell $cell corner [dict get $corner name] group $group slews $cells::slews \
+        arcs [list $arc] pins $pins]
 }
 
 # every stored state: each input level, and Q where the clear allows both
@@ -512,12 +557,12 @@ proc flop::leakage_edges {cell state} {
         lappend steps [list $clear fall]
     }
     set edges {}
-    set time 0.0
+    set time $spacing
     foreach step $steps {
-        set time [expr {$time + $spacing}]
         lappend edges [list {*}$step $time $quick]
+        set time [expr {$time + [wait $cell {*}$step]}]
     }
-    return [dict create start $start edges $edges stop [expr {$time + 2 * $spacing}]]
+    return [dict create start $start edges $edges stop [expr {$time + $spacing}]]
 }
 
 # static power from VPWR in every stored state: a transient leaves each copy

@@ -359,8 +359,15 @@ proc liberty::storage {cell description results where} {
     set data [dict get $description storage data]
     set clear [dict get $description storage clear]
     set output [dict get $description storage output]
+    foreach group {delay clear} {
+        if {![dict exists $results $group]} {
+            fail "$where no result of $group"
+        }
+    }
     set delay [dict get $results delay]
     set slews [dict get $delay slews]
+    set arcs [concat [dict get $delay arcs] [dict get $results clear arcs]]
+    set pins [dict merge [dict get $delay pins] [dict get $results clear pins]]
 
     # constraint tables: {pin related timing_type {kind group ...}}
     set checks [list \
@@ -378,11 +385,11 @@ proc liberty::storage {cell description results where} {
     append text "        \}\n"
 
     foreach input [dict get $description inputs] {
-        if {![dict exists $delay pins $input]} {
+        if {![dict exists $pins $input rise] || ![dict exists $pins $input fall]} {
             fail "$where input $input has no capacitance"
         }
-        set rise [dict get $delay pins $input rise]
-        set fall [dict get $delay pins $input fall]
+        set rise [dict get $pins $input rise]
+        set fall [dict get $pins $input fall]
         foreach edge {rise fall} {
             set value [set $edge]
             if {![string is double -strict $value] || $value <= 0} {
@@ -432,7 +439,7 @@ proc liberty::storage {cell description results where} {
     append text "            related_power_pin : VPWR;\n"
     append text "            related_ground_pin : VGND;\n"
     append text "            max_capacitance : [number [dict get $properties max_load]];\n"
-    foreach arc [dict get $delay arcs] {
+    foreach arc $arcs {
         set loads [dict get $arc loads]
         set label "$where [dict get $arc input] to $output"
         append text "            timing () \{\n"

@@ -395,7 +395,7 @@ proc char::run_group {cell group corner_name out} {
     }
     if {[dict exists [cells::get $cell] storage]} {
         switch -- $group {
-            delay { set result [flop::delay_group $cell $corner $folder] }
+            delay - clear { set result [flop::delay_group $cell $group $corner $folder] }
             leakage { set result [flop::leakage_group $cell $corner $folder] }
             default { set result [flop::constraint_group $cell $group $corner $folder] }
         }

@@ -89,19 +89,28 @@ proc verilog::timing_of {pin related type} {
     return [lindex $found 0]
 }
 
-# the delay of D to the sampling point, rise and fall: the centre of the
-# setup and hold window, (setup - hold) / 2, before the clock edge
-proc verilog::sampling_delays {tree data clock} {
+# how far the centre of the setup and hold window, (setup - hold) / 2,
+# lies before the clock edge, for a D rise and a D fall
+proc verilog::centres {tree data clock} {
     set setup [timing_of $data $clock setup_rising]
     set hold [timing_of $data $clock hold_rising]
     set found {}
     foreach edge {rise fall} {
-        set centre [expr {0.5 * ([constraint $tree $setup ${edge}_constraint] - [constraint $tree $hold ${edge}_constraint])}]
-        if {$centre < 0} {
-            fail "the window of a D $edge is centred [format %.1f [expr {-$centre * 1e3}]] ps after the clock, which no delay of D can model"
-        }
-        lappend found [format %.6f $centre]
+        lappend found [expr {0.5 * ([constraint $tree $setup ${edge}_constraint] - [constraint $tree $hold ${edge}_constraint])}]
     }
+    return $found
+}
+
+# the delays of D (rise, fall) and of the clock to the sampling point; a
+# centre after the clock edge, which the late clock buffers of the drawn
+# flop give, is reached by delaying the clock as well
+proc verilog::sampling_delays {centres} {
+    set lag [expr {max(0.0, -min([lindex $centres 0], [lindex $centres 1]))}]
+    set found {}
+    foreach centre $centres {
+        lappend found [format %.6f [expr {$centre + $lag}]]
+    }
+    lappend found [format %.6f $lag]
     return $found
 }
 
@@ -173,7 +182,7 @@ proc verilog::flop {cell_group tree} {
         }
     }
     set data_pin [libread::child $cell_group pin $data]
-    lassign [sampling_delays $tree $data_pin $clock] rise fall
+    lassign [sampling_delays [centres $tree $data_pin $clock]] rise fall lag
     set setup [limit $tree [timing_of $data_pin $clock setup_rising]]
     set hold [limit $tree [timing_of $data_pin $clock hold_rising]]
     lappend paths "        \$setuphold(posedge $clock, $data, $setup, $hold);"
@@ -193,12 +202,20 @@ proc verilog::flop {cell_group tree} {
     append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point at the centre\n"
     append text "    // of its setup and hold window, read at $data slew [dict get $verilog::array_slews data] ns and $clock slew [dict get $verilog::array_slews clock] ns\n"
     append text "    wire sampled;\n"
+    set sampling $clock
+    if {$lag > 0} {
+        append text "    wire sampling;\n"
+        set sampling sampling
+    }
     append text "    reg $state;\n"
     if {[regexp "\\m$inverse\\M" $assigns]} {
         append text "    wire $inverse = ~$state;\n"
     }
-    append text "    assign #($rise, $fall) sampled = $data;\n\n"
-    append text "    always @(posedge $clock or negedge $clear)\n"
+    append text "    assign #($rise, $fall) sampled = $data;\n"
+    if {$lag > 0} {
+        append text "    assign #$lag sampling = $clock;\n"
+    }
+    append text "\n    always @(posedge $sampling or negedge $clear)\n"
     append text "        if (!$clear)\n"
     append text "            $state <= 1'b0;\n"
     append text "        else\n"

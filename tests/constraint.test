@@ -308,38 +308,43 @@ proc middles {pairs} {
 
 test trial-setup "a setup trial puts the clock the setup after the data, by their 50 % points" -body {
     set kind [flop::kind setup_rise]
-    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 30e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 30e-12]
     set d [middles [dict get $trial sources D]]
     set clk [middles [dict get $trial sources CLK]]
     list [format %.1f [expr {[lindex $clk 0] - [lindex $d 0]}]] [format %.1f [expr {1e12 * [dict get $trial timed]}]] $clk
 } -result {30.0 840.0 840.0}
 
-# three set-up edges 0.4 ns apart put the watch at 1.6 ns; the data's knee
-# rise begins 10 ps before its middle at 18 ps, 40 ps before the clock's
+# the set-up edges at 0.4, 1.4 and 1.8 ns (1 ns after the clock's rise and
+# 0.4 ns after the others) put the watch at 2.2 ns; the data's knee rise
+# begins 10 ps before its middle at 18 ps, 40 ps before the clock's
 test trial-hold-negative "a negative hold puts the data first, and the watch at its start" -body {
     set kind [flop::kind hold_rise]
-    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews -30e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews -30e-12]
     set d [middles [dict get $trial sources D]]
     set clk [middles [dict get $trial sources CLK]]
     list [format %.1f [expr {[lindex $d end] - [lindex $clk end]}]] [format %.1f [expr {1e12 * [dict get $trial watch]}]] \
         [format %.1f [lindex $clk end]] [format %.1f [expr {1e12 * [dict get $trial timed]}]]
-} -result {-30.0 1600.0 1640.0 1640.0}
+} -result {-30.0 2200.0 2240.0 2240.0}
 
 test trial-removal "a removal trial watches a standing Q" -body {
     set kind [flop::kind removal]
-    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 100e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 100e-12]
     list [middles [dict get $trial sources CLK]] [middles [dict get $trial sources RESET_B]] [dict get $trial timed]
 } -result {420.0 520.0 {}}
 
 test trial-pulse "a pulse of 5 ps is the sum of its edges and never reaches 50 %" -body {
     set kind [flop::kind clock_high]
-    set trial [flop::trial $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 5e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 5e-12]
     set volts {}
     foreach {time level} [dict get $trial sources CLK] {
         lappend volts $level
     }
     list [llength [middles [dict get $trial sources CLK]]] [expr {[tcl::mathfunc::max {*}$volts] > 0}]
 } -result {0 1}
+
+test wait-switching "the clock's rise and the clear's fall are given the time of a switching Q" -body {
+    lmap step {{CLK rise} {CLK fall} {D rise} {D fall} {RESET_B rise} {RESET_B fall}} {flop::wait foxtdc__sampff_1 {*}$step}
+} -result {1e-9 0.4e-9 0.4e-9 0.4e-9 0.4e-9 1e-9}
 
 test kind-unknown "an unknown constraint group fails" -body {
     failure {flop::kind setup_sideways}
@@ -389,7 +394,21 @@ test leakage-flop-level-inside "a Q 0.17 V off its rail is the state" -body {
     dict get [lindex [dict get [flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.63"] states] 0] when
 } -result {CLK&D&RESET_B&Q}
 
-test delay-flop-missing "a missing run file of the flop fails with cell, corner, slew and load" -body {
+test delay-flop-missing "a missing run file of the flop fails with cell, group, corner, slew and load" -body {
     set run [dict create file absent.txt slew 2 load 4 layout {windows {} stop 1e-9} load_f 1e-15]
-    failure {flop::delay_tables foxtdc__sampff_1 $tt $cases [list $run]}
-} -match glob -result {foxtdc__sampff_1 tt_027C_1v80, slew 0.05313 ns, load index 4: no wrdata file *absent.txt}
+    failure {flop::delay_tables foxtdc__sampff_1 clear $tt $cases [list $run]}
+} -match glob -result {foxtdc__sampff_1 clear tt_027C_1v80, slew 0.05313 ns, load index 4: no wrdata file *absent.txt}
+
+test delay-flop-unknown "an unknown delay group fails" -body {
+    failure {flop::run_of preset}
+} -result {unknown delay group 'preset'}
+
+# each delay run times Q on the edges it lists, and Q's levels cover every edge
+test delay-flop-runs "the clock run times a rise and a fall of Q, the clear run a fall" -body {
+    set found {}
+    foreach group {delay clear} {
+        set run [flop::run_of $group]
+        lappend found [dict get $run arcs] [expr {[llength [dict get $run levels]] == [llength [dict get $run edges]]}]
+    }
+    set found
+} -result {{1 rise 4 fall} 1 {1 fall} 1}

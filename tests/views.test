@@ -186,8 +186,9 @@ proc flop_results {} {
         rise_power [square 0.018] fall_power [square 0.019]]
     set cleared [dict create input RESET_B output Q type clear sense positive_unate loads $loads \
         cell_fall [square 0.3] fall_transition [square 0.03] fall_power [square 0.026]]
-    set results [dict create delay [dict create slews $cells::slews arcs [list $clocked $cleared] \
-        pins {CLK {rise 0.0014 fall 0.0013} D {rise 0.0012 fall 0.0011} RESET_B {rise 0.0023 fall 0.0024}}]]
+    set results [dict create delay [dict create slews $cells::slews arcs [list $clocked] \
+        pins {CLK {rise 0.0014 fall 0.0013} D {rise 0.0012 fall 0.0011}}]]
+    dict set results clear [dict create slews $cells::slews arcs [list $cleared] pins {RESET_B {rise 0.0023 fall 0.0024}}]
     dict set results leakage [dict create states {{when !CLK&!D&!RESET_B&!Q value 1.0} {when CLK&D&RESET_B&Q value 0.5}}]
     set base 0.01
     foreach group {setup_rise setup_fall hold_rise hold_fall recovery removal} {
@@ -287,6 +288,15 @@ test liberty-flop-missing "a constraint group with no result fails" -setup drawn
     failure {flop_cell [dict remove [flop_results] removal]}
 } -result {foxtdc__sampff_1 at tt_027C_1v80: no result of removal}
 
+test liberty-flop-no-clear "a missing clear group fails" -setup drawn_flop -cleanup drawn_restored -body {
+    failure {flop_cell [dict remove [flop_results] clear]}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: no result of clear}
+
+test liberty-flop-capacitance "each input takes its capacitance from the group that ran its edges" -setup drawn_flop -cleanup drawn_restored -body {
+    set cell [flop_cell [flop_results]]
+    lmap pin {CLK D RESET_B} {libread::attribute [libread::child $cell pin $pin] capacitance}
+} -result {0.0014 0.0012 0.0024}
+
 test liberty-flop-no-capacitance "an input with no capacitance fails" -setup drawn_flop -cleanup drawn_restored -body {
     set results [flop_results]
     dict set results delay pins D rise 0
@@ -311,10 +321,21 @@ test verilog-flop-axes "a constraint template with exchanged axes fails" -body {
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
 } -result {the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
 
-test verilog-flop-late "a window centred after the clock fails" -body {
+# sampff_late.lib centres the window of a D fall 1 ps after the clock, so
+# the clock is delayed 1 ps and D 31 ps (rise) and 0 ps (fall)
+test verilog-flop-late "a window centred after the clock delays the clock as well" -body {
     set tree [libread::read_file [file join $cases sampff_late.lib]]
-    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
-} -result {the window of a D fall is centred 1.0 ps after the clock, which no delay of D can model}
+    regexp -all -inline {assign #[^;]*;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+} -result {{assign #(0.031000, 0.000000) sampled = D;} {assign #0.001000 sampling = CLK;}}
+
+test verilog-flop-lag "no clock delay is written where both windows lie before the clock" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    regexp -all -inline {assign #[^;]*;|@\(posedge [A-Za-z]+} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+} -result {{assign #(0.030000, 0.022000) sampled = D;} {@(posedge CLK}}
+
+test verilog-flop-lag-order "the clock delay covers the later window, rise or fall" -body {
+    list [verilog::sampling_delays {-0.004 0.010}] [verilog::sampling_delays {0.010 -0.004}]
+} -result {{0.000000 0.014000 0.004000} {0.014000 0.000000 0.004000}}
 
 test verilog-flop-outside "array slews outside the constraint index fail" -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
@@ -330,30 +351,38 @@ test verilog-flop-no-library "a flop's model without its library fails" -body {
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1]}
 } -result {foxtdc__sampff_1: a flop's model needs its library's templates}
 
-# in Icarus a D edge 1 ps before CLK less the delay is taken, and one 1 ps
-# after it is not
-test verilog-flop-capture "the model takes D just inside its delay and not just outside" -body {
-    set tree [libread::read_file [file join $cases sampff.lib]]
+# in Icarus a D edge 1 ps before the centre of its window is taken and one
+# 1 ps after it is not; offsets are D's time after CLK, in ns, of the early
+# and the late D rise and D fall
+proc capture {lib offsets} {
+    set tree [libread::read_file $lib]
     set folder [file join build test verilog]
     file mkdir $folder
     files::write [file join $folder foxtdc__sampff_1.v] [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-    files::write [file join $folder bench.v] [join {
+    lassign $offsets rise_early rise_late fall_early fall_late
+    set lines {
         "`timescale 1ns / 1ps"
         "module bench;"
         "    reg clk = 0, reset_b = 0, early = 0, late = 0;"
         "    wire q_early, q_late;"
         "    foxtdc__sampff_1 first (.CLK(clk), .D(early), .RESET_B(reset_b), .Q(q_early));"
         "    foxtdc__sampff_1 second (.CLK(clk), .D(late), .RESET_B(reset_b), .Q(q_late));"
-        "    initial begin"
-        "        #1 reset_b = 1;"
-        "        #8.969 early = 1; #0.002 late = 1; #0.029 clk = 1;"
-        "        #1 $display(\"rise %b %b\", q_early, q_late);"
-        "        #4 clk = 0; #4.977 early = 0; #0.002 late = 0; #0.021 clk = 1;"
-        "        #1 $display(\"fall %b %b\", q_early, q_late);"
-        "        $finish;"
-        "    end"
-        "endmodule"
-    } \n]\n
+        "    initial #1 reset_b = 1;"
+        "    initial begin #10 clk = 1; #5 clk = 0; #5 clk = 1; end"
+    }
+    lappend lines "    initial begin #[expr {10 + $rise_early}] early = 1; #[expr {10 - $rise_early + $fall_early}] early = 0; end"
+    lappend lines "    initial begin #[expr {10 + $rise_late}] late = 1; #[expr {10 - $rise_late + $fall_late}] late = 0; end"
+    lappend lines "    initial begin #11 \$display(\"rise %b %b\", q_early, q_late); #10 \$display(\"fall %b %b\", q_early, q_late); \$finish; end"
+    lappend lines "endmodule"
+    files::write [file join $folder bench.v] [join $lines \n]\n
     exec iverilog -g2012 -o [file join $folder bench.vvp] [file join $folder bench.v] [file join $folder foxtdc__sampff_1.v]
-    regexp -all -inline -line {^(?:rise|fall) [01x] [01x]$} [exec vvp -n [file join $folder bench.vvp]]
+    return [regexp -all -inline -line {^(?:rise|fall) [01x] [01x]$} [exec vvp -n [file join $folder bench.vvp]]]
+}
+
+test verilog-flop-capture "the model takes D just inside its delay and not just outside" -body {
+    capture [file join $cases sampff.lib] {-0.031 -0.029 -0.023 -0.021}
+} -result {{rise 1 0} {fall 0 1}}
+
+test verilog-flop-capture-late "a D fall up to 1 ps after the clock is taken" -body {
+    capture [file join $cases sampff_late.lib] {-0.031 -0.029 0.0 0.002}
 } -result {{rise 1 0} {fall 0 1}}
