@@ -46,6 +46,16 @@ library ("foxtdc__ss_n40C_1v60") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3");
+    }
     power_lut_template ("energy_7x7") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -184,6 +194,301 @@ library ("foxtdc__ss_n40C_1v60") {
                         "0.01469449, 0.01476709, 0.01491388, 0.01513501, 0.01533675, 0.01546954, 0.01580977", \
                         "0.0145169, 0.01457702, 0.01470226, 0.01491346, 0.01515761, 0.01533198, 0.01560373", \
                         "0.01440949, 0.01445589, 0.01455712, 0.01474095, 0.01499525, 0.01523063, 0.01539051");
+                }
+            }
+        }
+    }
+    cell ("foxtdc__sampff_1") {
+        area : 44.3904;
+        driver_waveform_rise : "foxtdc_tap_rise";
+        driver_waveform_fall : "foxtdc_tap_fall";
+        cell_leakage_power : 0.002442776;
+        leakage_power () {
+            when : "!CLK&!D&!RESET_B&!Q";
+            value : 0.002437284;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&!Q";
+            value : 0.002440659;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&Q";
+            value : 0.002439027;
+        }
+        leakage_power () {
+            when : "!CLK&D&!RESET_B&!Q";
+            value : 0.002463041;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&!Q";
+            value : 0.002454692;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&Q";
+            value : 0.002427303;
+        }
+        leakage_power () {
+            when : "CLK&!D&!RESET_B&!Q";
+            value : 0.001943012;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&!Q";
+            value : 0.001946965;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&Q";
+            value : 0.002007106;
+        }
+        leakage_power () {
+            when : "CLK&D&!RESET_B&!Q";
+            value : 0.002903888;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&!Q";
+            value : 0.002907796;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&Q";
+            value : 0.002942535;
+        }
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+        ff (IQ, IQN) {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.004002392;
+            rise_capacitance : 0.003715701;
+            fall_capacitance : 0.004002392;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.3300781, 0.3583984, 0.4902344");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.4248047, 0.4316406, 0.5458984");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.002272175;
+            rise_capacitance : 0.002272175;
+            fall_capacitance : 0.002262785;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.1379395, 0.0859375, 0.03320312", \
+                        "0.1965332, 0.1445312, 0.0925293", \
+                        "0.2697754, 0.2163086, 0.1643066");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.1489258, 0.08154297, 0.00390625", \
+                        "0.2023926, 0.1313477, 0.05957031", \
+                        "0.291748, 0.2199707, 0.1430664");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.04882812, -0.01293945, 0.03027344", \
+                        "-0.1074219, -0.06640625, -0.02319336", \
+                        "-0.1777344, -0.1374512, -0.08837891");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.03833008, 0.1013184, 0.1804199", \
+                        "-0.01074219, 0.0456543, 0.1196289", \
+                        "-0.08398438, -0.02612305, 0.04345703");
+                }
+            }
+        }
+        pin (RESET_B) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.005503955;
+            rise_capacitance : 0.00530026;
+            fall_capacitance : 0.005503955;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.2678223, -0.3461914, -0.4399414", \
+                        "-0.2744141, -0.345459, -0.434082", \
+                        "-0.2370605, -0.3125, -0.4047852");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : removal_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.3708496, 0.4353027, 0.5158691", \
+                        "0.3920898, 0.456543, 0.5371094", \
+                        "0.4477539, 0.512207, 0.5927734");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : min_pulse_width;
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.375, 0.4345703, 0.5585938");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            max_capacitance : 0.11;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.564878, 0.5787488, 0.6098082, 0.6801672, 0.8472615, 1.254412, 2.252635", \
+                        "0.5745255, 0.5884036, 0.6194607, 0.6898137, 0.8569181, 1.264078, 2.262311", \
+                        "0.5961535, 0.6100348, 0.6410946, 0.7114459, 0.8785506, 1.285718, 2.283993", \
+                        "0.6407836, 0.6546679, 0.6857296, 0.7560802, 0.9231829, 1.33036, 2.328695", \
+                        "0.7225425, 0.7364169, 0.7674743, 0.8378181, 1.004896, 1.412064, 2.410499", \
+                        "0.8699532, 0.8838295, 0.9148672, 0.9851929, 1.152222, 1.559329, 2.55792", \
+                        "1.131479, 1.145351, 1.176394, 1.246699, 1.413686, 1.820808, 2.819384");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.06764523, 0.08206199, 0.1177026, 0.2083157, 0.4395859, 1.01539, 2.431926", \
+                        "0.06764179, 0.08211291, 0.1176955, 0.2083158, 0.4395895, 1.015392, 2.431926", \
+                        "0.06765071, 0.08211798, 0.1176808, 0.2083219, 0.4395928, 1.015392, 2.431926", \
+                        "0.06763775, 0.08213028, 0.1176924, 0.2083259, 0.4395941, 1.015392, 2.431925", \
+                        "0.06769863, 0.08212863, 0.1177004, 0.2083369, 0.4395917, 1.015392, 2.431925", \
+                        "0.06760957, 0.08206058, 0.1176791, 0.2082491, 0.4394697, 1.015294, 2.431906", \
+                        "0.06767883, 0.08207042, 0.1176654, 0.2082052, 0.4394158, 1.015141, 2.431678");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.6234199, 0.6326533, 0.652072, 0.6914347, 0.7740751, 0.9644111, 1.427375", \
+                        "0.6325724, 0.6418178, 0.661229, 0.7005907, 0.7832298, 0.973563, 1.436541", \
+                        "0.6535063, 0.6627416, 0.6821635, 0.7215187, 0.804153, 0.9944795, 1.457488", \
+                        "0.6980391, 0.7072716, 0.7266939, 0.7660546, 0.8486798, 1.038991, 1.502055", \
+                        "0.7804687, 0.7897011, 0.8091273, 0.8484957, 0.931115, 1.121391, 1.584533", \
+                        "0.9281398, 0.9373693, 0.9568004, 0.9961739, 1.078792, 1.269012, 1.732225", \
+                        "1.190511, 1.199752, 1.219187, 1.258566, 1.341176, 1.53133, 1.994533");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04431559, 0.05145831, 0.067851, 0.1057424, 0.1989453, 0.4388571, 1.042468", \
+                        "0.04431898, 0.05146882, 0.06785334, 0.105748, 0.1989585, 0.4388582, 1.04247", \
+                        "0.04432005, 0.05145673, 0.06785245, 0.1057591, 0.1989587, 0.438857, 1.042468", \
+                        "0.04432564, 0.05146027, 0.06785588, 0.1057507, 0.1989607, 0.4388586, 1.04247", \
+                        "0.04432225, 0.05145323, 0.06784955, 0.1057173, 0.198958, 0.4388588, 1.042468", \
+                        "0.04433079, 0.05146412, 0.06786142, 0.1057301, 0.1989712, 0.4388924, 1.042488", \
+                        "0.04435553, 0.05148585, 0.06787834, 0.1057567, 0.1990035, 0.4389143, 1.042533");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03374203, 0.03381026, 0.03392076, 0.03405542, 0.03409853, 0.03361204, 0.0317918", \
+                        "0.03372289, 0.03378688, 0.03389167, 0.03402545, 0.03407977, 0.03361425, 0.03181079", \
+                        "0.03359703, 0.03365268, 0.0337473, 0.03387841, 0.03395548, 0.0335374, 0.03177624", \
+                        "0.03338369, 0.03342857, 0.03350921, 0.03363486, 0.03374823, 0.03343762, 0.03178752", \
+                        "0.03306858, 0.03310538, 0.03317527, 0.03329237, 0.03343401, 0.03331862, 0.03197016", \
+                        "0.03269507, 0.03272836, 0.032794, 0.03290328, 0.03304366, 0.03310648, 0.0323929", \
+                        "0.03233714, 0.03236957, 0.03243057, 0.03253214, 0.03266105, 0.0327551, 0.03266066");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03645268, 0.03652762, 0.03664577, 0.03678466, 0.0369161, 0.03707548, 0.03725924", \
+                        "0.03640893, 0.036481, 0.03659611, 0.03673277, 0.03686083, 0.03701732, 0.03720405", \
+                        "0.03626209, 0.03633006, 0.03643932, 0.03657157, 0.03669805, 0.03685111, 0.03703929", \
+                        "0.03605904, 0.03612059, 0.03622205, 0.03634633, 0.03646774, 0.03661523, 0.03680629", \
+                        "0.03584316, 0.03589921, 0.03599093, 0.03610495, 0.03621696, 0.03635146, 0.03654076", \
+                        "0.03570421, 0.0357565, 0.0358414, 0.03594286, 0.03603847, 0.03614895, 0.03632285", \
+                        "0.03572458, 0.03577487, 0.03585534, 0.03594786, 0.03602717, 0.03610999, 0.03625609");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.1820711, 0.1910909, 0.2100681, 0.2487407, 0.3305525, 0.5221024, 0.9879279", \
+                        "0.1893322, 0.1983555, 0.2173628, 0.2560437, 0.3378532, 0.5294029, 0.9952348", \
+                        "0.2062548, 0.215269, 0.2343056, 0.2730192, 0.3548564, 0.5464398, 1.012278", \
+                        "0.2464101, 0.2554163, 0.2744753, 0.3132867, 0.3952114, 0.5869794, 1.052752", \
+                        "0.3339121, 0.3431671, 0.3626179, 0.4020345, 0.4845793, 0.6769221, 1.142457", \
+                        "0.5089784, 0.519072, 0.5400276, 0.5814349, 0.6657657, 0.8593693, 1.324784", \
+                        "0.8303255, 0.8429091, 0.8681634, 0.9153691, 1.005277, 1.201116, 1.667686");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04249386, 0.04968348, 0.06617125, 0.1042473, 0.1985552, 0.4445912, 1.045654", \
+                        "0.04249195, 0.04969727, 0.0661572, 0.1042678, 0.1985531, 0.4445858, 1.045651", \
+                        "0.04251574, 0.04971815, 0.06617068, 0.104268, 0.1985569, 0.4445864, 1.045642", \
+                        "0.04274063, 0.04992173, 0.0663444, 0.1043252, 0.1986393, 0.4445779, 1.045568", \
+                        "0.04454271, 0.05166087, 0.06798988, 0.1057034, 0.1996281, 0.4447496, 1.045364", \
+                        "0.05061511, 0.05776719, 0.0738329, 0.1107234, 0.203054, 0.4460098, 1.045364", \
+                        "0.06720455, 0.07465279, 0.09076466, 0.126291, 0.2142164, 0.4511052, 1.046828");
+                }
+            }
+            internal_power () {
+                related_pin : "RESET_B";
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.0383125, 0.03838549, 0.03848841, 0.03858625, 0.03866553, 0.03872961, 0.03878599", \
+                        "0.03822051, 0.03829337, 0.03839796, 0.03849654, 0.03857522, 0.03863839, 0.03869608", \
+                        "0.03807914, 0.03814608, 0.03824861, 0.03835129, 0.03843177, 0.03849813, 0.03855777", \
+                        "0.03789628, 0.03795503, 0.03805123, 0.03815954, 0.0382524, 0.0383292, 0.03839975", \
+                        "0.0376992, 0.03774795, 0.03783302, 0.03794567, 0.03805888, 0.03816152, 0.0382612", \
+                        "0.03747482, 0.0375125, 0.03758239, 0.03769014, 0.03781926, 0.0379557, 0.03811165", \
+                        "0.03722917, 0.03725598, 0.03730729, 0.03739371, 0.03751818, 0.03767713, 0.037903");
                 }
             }
         }

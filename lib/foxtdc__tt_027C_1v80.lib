@@ -46,6 +46,16 @@ library ("foxtdc__tt_027C_1v80") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3");
+    }
     power_lut_template ("energy_7x7") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -184,6 +194,301 @@ library ("foxtdc__tt_027C_1v80") {
                         "0.02010789, 0.02016266, 0.02031268, 0.02061825, 0.02098967, 0.02125735, 0.02139408", \
                         "0.02241622, 0.0223977, 0.02243693, 0.02264061, 0.02299106, 0.02331643, 0.02350426", \
                         "0.02877232, 0.02861705, 0.02843365, 0.0284261, 0.02866229, 0.02899349, 0.02923591");
+                }
+            }
+        }
+    }
+    cell ("foxtdc__sampff_1") {
+        area : 44.3904;
+        driver_waveform_rise : "foxtdc_tap_rise";
+        driver_waveform_fall : "foxtdc_tap_fall";
+        cell_leakage_power : 0.970201;
+        leakage_power () {
+            when : "!CLK&!D&!RESET_B&!Q";
+            value : 0.7883589;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&!Q";
+            value : 0.7884091;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&Q";
+            value : 1.109049;
+        }
+        leakage_power () {
+            when : "!CLK&D&!RESET_B&!Q";
+            value : 1.227409;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&!Q";
+            value : 1.019272;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&Q";
+            value : 0.900792;
+        }
+        leakage_power () {
+            when : "CLK&!D&!RESET_B&!Q";
+            value : 0.6736234;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&!Q";
+            value : 0.6737131;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&Q";
+            value : 1.111579;
+        }
+        leakage_power () {
+            when : "CLK&D&!RESET_B&!Q";
+            value : 1.117094;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&!Q";
+            value : 1.117183;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&Q";
+            value : 1.115929;
+        }
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+        ff (IQ, IQN) {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.004140842;
+            rise_capacitance : 0.003856054;
+            fall_capacitance : 0.004140842;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.1757813, 0.2236328, 0.3730469");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.2197266, 0.2470703, 0.3525391");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.002392181;
+            rise_capacitance : 0.002392168;
+            fall_capacitance : 0.002392181;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.07788086, 0.04711914, 0.0222168", \
+                        "0.1159668, 0.08447266, 0.05883789", \
+                        "0.15625, 0.1225586, 0.09619141");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.05883789, 0.01782227, -0.02539062", \
+                        "0.1005859, 0.05810547, 0.01489258", \
+                        "0.1547852, 0.1108398, 0.06689453");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.03564453, -0.009277344, 0.01342773", \
+                        "-0.0715332, -0.04443359, -0.02099609", \
+                        "-0.1066895, -0.07885742, -0.0546875");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.02587891, 0.06689453, 0.1086426", \
+                        "-0.007080078, 0.03100586, 0.07202148", \
+                        "-0.04589844, -0.009277344, 0.03027344");
+                }
+            }
+        }
+        pin (RESET_B) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.005756004;
+            rise_capacitance : 0.005484556;
+            fall_capacitance : 0.005756004;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.1872559, -0.2341309, -0.2824707", \
+                        "-0.1660156, -0.2158203, -0.2678223", \
+                        "-0.08032227, -0.1330566, -0.1879883");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : removal_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.2126465, 0.2565918, 0.3034668", \
+                        "0.2294922, 0.2727051, 0.3188477", \
+                        "0.2668457, 0.3100586, 0.3547363");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : min_pulse_width;
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.2060547, 0.2470703, 0.3417969");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            max_capacitance : 0.11;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3187354, 0.3275138, 0.3465204, 0.3872236, 0.4795366, 0.7019875, 1.247219", \
+                        "0.3261635, 0.3349407, 0.3539528, 0.3946551, 0.4869644, 0.7094276, 1.25467", \
+                        "0.3418469, 0.3506269, 0.3696372, 0.410339, 0.5026568, 0.7251241, 1.270374", \
+                        "0.369873, 0.3786506, 0.3976477, 0.4383407, 0.530635, 0.7531157, 1.29841", \
+                        "0.4159165, 0.4246781, 0.4436793, 0.4843604, 0.5766278, 0.7991054, 1.344499", \
+                        "0.4848655, 0.49364, 0.5126256, 0.5532888, 0.6455343, 0.8680292, 1.413472", \
+                        "0.5777607, 0.586535, 0.6055345, 0.6462099, 0.7384862, 0.9610118, 1.506496");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04468863, 0.05314226, 0.07340054, 0.1240829, 0.2548309, 0.585525, 1.402315", \
+                        "0.04469035, 0.0531436, 0.07340202, 0.1240916, 0.2548319, 0.5855251, 1.402315", \
+                        "0.04469386, 0.05314483, 0.07340232, 0.124091, 0.2548129, 0.5855253, 1.402315", \
+                        "0.04468496, 0.05311786, 0.07337507, 0.1240814, 0.2548305, 0.5855248, 1.402315", \
+                        "0.04463291, 0.05308275, 0.07334473, 0.1240335, 0.2547471, 0.5854837, 1.402313", \
+                        "0.04465374, 0.0530807, 0.07332748, 0.1239789, 0.25469, 0.5853589, 1.40219", \
+                        "0.04469715, 0.05313531, 0.07338431, 0.1240424, 0.2546973, 0.5852808, 1.402023");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3538279, 0.3605179, 0.3746005, 0.4030718, 0.4628714, 0.6008749, 0.9368347", \
+                        "0.3611258, 0.3678073, 0.3819, 0.410373, 0.4701687, 0.6081739, 0.9441355", \
+                        "0.3770147, 0.3837023, 0.3977782, 0.4262553, 0.4860551, 0.6240399, 0.9600228", \
+                        "0.4058501, 0.4125405, 0.4266257, 0.4551131, 0.5148976, 0.6528766, 0.9888592", \
+                        "0.4529157, 0.4596179, 0.4737115, 0.5021985, 0.5619777, 0.6999204, 1.035904", \
+                        "0.5234311, 0.5301305, 0.5442242, 0.5727208, 0.6324911, 0.7703736, 1.10636", \
+                        "0.6194459, 0.6261517, 0.6402418, 0.6687187, 0.7284671, 0.866303, 1.20225");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03098538, 0.03612983, 0.04793129, 0.07546878, 0.1437499, 0.319461, 0.7609114", \
+                        "0.03099122, 0.03613537, 0.0479253, 0.07546959, 0.143749, 0.3194512, 0.760908", \
+                        "0.03098928, 0.03611457, 0.04793804, 0.07546951, 0.1437595, 0.3194519, 0.7609115", \
+                        "0.03098629, 0.03613511, 0.04793927, 0.07547555, 0.1437496, 0.319457, 0.7609072", \
+                        "0.03099532, 0.03611869, 0.04792774, 0.07551533, 0.1437541, 0.3194876, 0.7609155", \
+                        "0.03100574, 0.03614689, 0.04793816, 0.07552124, 0.1437919, 0.3195134, 0.7609751", \
+                        "0.03100462, 0.03613842, 0.04793964, 0.07549746, 0.1438229, 0.3195367, 0.7610156");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04353108, 0.04356661, 0.04365646, 0.04382875, 0.04404161, 0.04416692, 0.04415641", \
+                        "0.04340948, 0.04344277, 0.04353503, 0.04370722, 0.04391892, 0.04404502, 0.04403697", \
+                        "0.04311504, 0.04314943, 0.04323945, 0.04340787, 0.04361903, 0.04374955, 0.04374365", \
+                        "0.04270194, 0.04273648, 0.04282129, 0.04298604, 0.04318995, 0.0433218, 0.04332755", \
+                        "0.04231226, 0.04234518, 0.04242711, 0.0425852, 0.04278137, 0.04291635, 0.04294848", \
+                        "0.04242854, 0.04245888, 0.04253645, 0.04268611, 0.04287267, 0.04300968, 0.04307345", \
+                        "0.04424863, 0.04427675, 0.04434932, 0.04448995, 0.04466861, 0.04480409, 0.04488467");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.0475945, 0.04766231, 0.04778624, 0.04795587, 0.04816212, 0.04838535, 0.04861394", \
+                        "0.0474415, 0.04751208, 0.04763274, 0.04780533, 0.04800646, 0.04822925, 0.04845953", \
+                        "0.04715792, 0.04722376, 0.04734607, 0.04751655, 0.04771491, 0.04793435, 0.04816939", \
+                        "0.04684388, 0.0469088, 0.04702706, 0.04719815, 0.0473902, 0.04760425, 0.04783871", \
+                        "0.04675998, 0.04682294, 0.04693842, 0.04710476, 0.04728409, 0.04747691, 0.047708", \
+                        "0.04741476, 0.04747591, 0.04758856, 0.04774622, 0.04790879, 0.04806948, 0.04828516", \
+                        "0.04997634, 0.05003682, 0.05014646, 0.05029592, 0.05044136, 0.05056782, 0.0507533");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.1008792, 0.1073528, 0.1210041, 0.1488528, 0.2081137, 0.3483805, 0.6843312", \
+                        "0.1064223, 0.1128984, 0.1265652, 0.1544297, 0.2137008, 0.3539752, 0.6899173", \
+                        "0.1193586, 0.1258476, 0.1395491, 0.1674864, 0.2268318, 0.3671481, 0.7030499", \
+                        "0.1467009, 0.1532972, 0.1672261, 0.1955193, 0.255244, 0.3957431, 0.7315519", \
+                        "0.1964242, 0.2036325, 0.2185357, 0.2481387, 0.3090668, 0.4500345, 0.7857399", \
+                        "0.2718617, 0.2805619, 0.2981247, 0.3313186, 0.3956519, 0.538137, 0.8738153", \
+                        "0.3749307, 0.3859838, 0.4083298, 0.4490878, 0.5213626, 0.6680797, 1.003902");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.0290329, 0.03426309, 0.04624256, 0.07410584, 0.143787, 0.3222421, 0.7610118", \
+                        "0.02904509, 0.03427355, 0.04624765, 0.07411122, 0.1437901, 0.322244, 0.7610002", \
+                        "0.02927043, 0.03449074, 0.0463853, 0.07419262, 0.1438672, 0.3222329, 0.7609324", \
+                        "0.03038275, 0.03553217, 0.04737912, 0.07503911, 0.1444471, 0.3222931, 0.7607618", \
+                        "0.03462165, 0.03978034, 0.05135324, 0.07834325, 0.1466307, 0.3228263, 0.7605978", \
+                        "0.0446876, 0.05008592, 0.06168017, 0.08771673, 0.1532698, 0.3252747, 0.7608626", \
+                        "0.06121527, 0.0677689, 0.08118566, 0.1077182, 0.1691139, 0.3323732, 0.7622704");
+                }
+            }
+            internal_power () {
+                related_pin : "RESET_B";
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.05058452, 0.05065822, 0.05077607, 0.05091431, 0.05103227, 0.05113283, 0.05122884", \
+                        "0.05037015, 0.05044336, 0.05056303, 0.0507027, 0.05082464, 0.05092286, 0.0510178", \
+                        "0.0500722, 0.05014313, 0.05025849, 0.05040689, 0.05053931, 0.05064356, 0.05074056", \
+                        "0.04978918, 0.0498456, 0.04995089, 0.050107, 0.05026423, 0.05038628, 0.0504911", \
+                        "0.04974332, 0.04977787, 0.04985658, 0.05000158, 0.0501793, 0.0503287, 0.05044363", \
+                        "0.05062117, 0.05062025, 0.05064585, 0.05073702, 0.05089055, 0.05104165, 0.05115567", \
+                        "0.05464268, 0.05458473, 0.05452192, 0.05450905, 0.05457716, 0.0546849, 0.05477392");
                 }
             }
         }

@@ -46,6 +46,16 @@ library ("foxtdc__tt_125C_1v80") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3");
+    }
     power_lut_template ("energy_7x7") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -184,6 +194,301 @@ library ("foxtdc__tt_125C_1v80") {
                         "0.02320194, 0.02315694, 0.02315178, 0.02331031, 0.02360842, 0.02385434, 0.02396062", \
                         "0.02950362, 0.0293286, 0.02908202, 0.02897144, 0.02911103, 0.02934358, 0.02948217", \
                         "0.04542141, 0.04506855, 0.04441307, 0.04372728, 0.0434473, 0.04349848, 0.04361096");
+                }
+            }
+        }
+    }
+    cell ("foxtdc__sampff_1") {
+        area : 44.3904;
+        driver_waveform_rise : "foxtdc_tap_rise";
+        driver_waveform_fall : "foxtdc_tap_fall";
+        cell_leakage_power : 102.0564;
+        leakage_power () {
+            when : "!CLK&!D&!RESET_B&!Q";
+            value : 83.09878;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&!Q";
+            value : 83.11861;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&Q";
+            value : 113.1439;
+        }
+        leakage_power () {
+            when : "!CLK&D&!RESET_B&!Q";
+            value : 128.2076;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&!Q";
+            value : 110.4537;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&Q";
+            value : 95.32614;
+        }
+        leakage_power () {
+            when : "CLK&!D&!RESET_B&!Q";
+            value : 70.53314;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&!Q";
+            value : 70.56052;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&Q";
+            value : 119.422;
+        }
+        leakage_power () {
+            when : "CLK&D&!RESET_B&!Q";
+            value : 115.6835;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&!Q";
+            value : 115.7071;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&Q";
+            value : 119.4213;
+        }
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+        ff (IQ, IQN) {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.004192422;
+            rise_capacitance : 0.003914207;
+            fall_capacitance : 0.004192422;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.1748047, 0.2246094, 0.3691406");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.2080078, 0.2294922, 0.3193359");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.00244334;
+            rise_capacitance : 0.002441215;
+            fall_capacitance : 0.00244334;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.0793457, 0.05004883, 0.02514648", \
+                        "0.1166992, 0.0859375, 0.06103516", \
+                        "0.1555176, 0.1240234, 0.09692383");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.05151367, 0.01196289, -0.03051758", \
+                        "0.0859375, 0.04492188, 0.002441406", \
+                        "0.1262207, 0.08447266, 0.04125977");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.03344727, -0.007080078, 0.01635742", \
+                        "-0.06713867, -0.04077148, -0.01733398", \
+                        "-0.1008301, -0.07373047, -0.05029297");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.03393555, 0.07202148, 0.1108398", \
+                        "0.007568359, 0.04492188, 0.08447266", \
+                        "-0.01806641, 0.01782227, 0.05664062");
+                }
+            }
+        }
+        pin (RESET_B) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.005866938;
+            rise_capacitance : 0.005581206;
+            fall_capacitance : 0.005866938;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.1865234, -0.2304688, -0.2758789", \
+                        "-0.1623535, -0.2092285, -0.2575684", \
+                        "-0.07080078, -0.1206055, -0.1711426");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : removal_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.2089844, 0.2507324, 0.2946777", \
+                        "0.222168, 0.2631836, 0.3063965", \
+                        "0.2492676, 0.2902832, 0.3327637");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : min_pulse_width;
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.1914062, 0.2226563, 0.3027344");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            max_capacitance : 0.11;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3177635, 0.3265585, 0.3453665, 0.3844585, 0.4695778, 0.6709955, 1.16417", \
+                        "0.3246139, 0.3334125, 0.3522197, 0.3913092, 0.4764313, 0.6778556, 1.171036", \
+                        "0.3391924, 0.3479883, 0.3667985, 0.4058859, 0.4910111, 0.6924472, 1.185635", \
+                        "0.3655504, 0.3743434, 0.3931435, 0.4322181, 0.5173294, 0.7187865, 1.212009", \
+                        "0.4087457, 0.4175206, 0.4363292, 0.4753948, 0.5604733, 0.7619496, 1.255256", \
+                        "0.4746722, 0.4834586, 0.5022547, 0.5413155, 0.6263911, 0.8279015, 1.321267", \
+                        "0.5694611, 0.578258, 0.5970635, 0.636134, 0.7212572, 0.9228012, 1.416218");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04711922, 0.05538076, 0.07455093, 0.1208234, 0.2396675, 0.543963, 1.300499", \
+                        "0.04711883, 0.05537306, 0.0745536, 0.1208415, 0.239667, 0.5439635, 1.3005", \
+                        "0.04711674, 0.05539606, 0.07455151, 0.1208254, 0.2396669, 0.5439624, 1.3005", \
+                        "0.04711384, 0.05538712, 0.07453175, 0.120828, 0.2396573, 0.543965, 1.3005", \
+                        "0.04705073, 0.0553542, 0.07446849, 0.1207702, 0.2395867, 0.5439198, 1.300491", \
+                        "0.04709027, 0.0553623, 0.07450399, 0.1207368, 0.239545, 0.5438118, 1.300375", \
+                        "0.04717668, 0.05546509, 0.0746012, 0.1208767, 0.2395416, 0.5437441, 1.300215");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3489747, 0.3560487, 0.3711631, 0.4022627, 0.4686178, 0.6234448, 1.001053", \
+                        "0.3557553, 0.3628388, 0.3779485, 0.4090493, 0.4753999, 0.6302234, 1.007832", \
+                        "0.3705867, 0.3776631, 0.3927959, 0.423884, 0.4902263, 0.6450487, 1.022664", \
+                        "0.3979807, 0.4050584, 0.4201781, 0.451281, 0.5176187, 0.6724166, 1.050044", \
+                        "0.4427994, 0.4498751, 0.4650144, 0.4961181, 0.5624553, 0.7172188, 1.094845", \
+                        "0.5114983, 0.5185879, 0.5337154, 0.5648174, 0.6311429, 0.7858409, 1.163473", \
+                        "0.6116453, 0.6187314, 0.633854, 0.6649513, 0.7312532, 0.8859062, 1.263505");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03365003, 0.03943996, 0.05277642, 0.08414858, 0.1626197, 0.3645376, 0.869799", \
+                        "0.03366552, 0.03943949, 0.05277803, 0.084172, 0.1626261, 0.364532, 0.869799", \
+                        "0.03366166, 0.03943081, 0.05279737, 0.0841709, 0.1626266, 0.3645308, 0.869799", \
+                        "0.03365147, 0.03943356, 0.05280146, 0.08416358, 0.1626168, 0.3645312, 0.869799", \
+                        "0.03365293, 0.03943386, 0.05280248, 0.08418293, 0.1626353, 0.3645725, 0.8698058", \
+                        "0.03365852, 0.03943562, 0.05280655, 0.08420238, 0.1626768, 0.3646229, 0.86988", \
+                        "0.03365215, 0.03943449, 0.05279066, 0.08416941, 0.1627082, 0.3646567, 0.8699432");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04490714, 0.04491006, 0.04494824, 0.0450582, 0.04521638, 0.0453148, 0.0452954", \
+                        "0.04478458, 0.04478805, 0.04482376, 0.04493065, 0.04508951, 0.04518818, 0.04517287", \
+                        "0.04455126, 0.04455276, 0.04458719, 0.04469369, 0.04484998, 0.04494929, 0.04493729", \
+                        "0.04434479, 0.04434373, 0.04437293, 0.04447252, 0.04462276, 0.04472262, 0.04472006", \
+                        "0.04468116, 0.0446773, 0.04470173, 0.0447926, 0.04493224, 0.0450367, 0.04505586", \
+                        "0.04707311, 0.04706681, 0.04708438, 0.04716432, 0.04729289, 0.04740071, 0.04744561", \
+                        "0.05514361, 0.05513437, 0.05514451, 0.05521234, 0.0553311, 0.05543296, 0.05549158");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04967768, 0.04971482, 0.04980605, 0.04997901, 0.05023288, 0.05052203, 0.05080609", \
+                        "0.0495326, 0.04956945, 0.0496647, 0.04983972, 0.05008267, 0.05037433, 0.0506507", \
+                        "0.049313, 0.04934977, 0.0494395, 0.04961152, 0.04985107, 0.05013875, 0.05041815", \
+                        "0.04923065, 0.04926305, 0.04934957, 0.04951478, 0.04974773, 0.05002097, 0.05030068", \
+                        "0.04990919, 0.04993869, 0.05001777, 0.05017105, 0.05038265, 0.05062658, 0.05089842", \
+                        "0.05287443, 0.05290041, 0.05297032, 0.05310568, 0.0532861, 0.05348102, 0.05373001", \
+                        "0.06162277, 0.06164583, 0.06170773, 0.0618246, 0.06197127, 0.06211928, 0.06232486");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.09702648, 0.1038533, 0.1184553, 0.1487642, 0.2145822, 0.3715726, 0.7488075", \
+                        "0.1021486, 0.1089744, 0.1235842, 0.1539149, 0.2197547, 0.3767462, 0.753977", \
+                        "0.1130677, 0.1199153, 0.1346199, 0.1651108, 0.2310887, 0.3881065, 0.7653196", \
+                        "0.1347376, 0.1417335, 0.1567172, 0.1876207, 0.2540159, 0.4111487, 0.7883238", \
+                        "0.1690607, 0.1765769, 0.1926038, 0.2250301, 0.2928818, 0.4502879, 0.8274251", \
+                        "0.2135983, 0.2222452, 0.2403283, 0.2759865, 0.3471778, 0.505681, 0.8828063", \
+                        "0.2631045, 0.2735413, 0.2952434, 0.3368646, 0.4151938, 0.577444, 0.9544818");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03097523, 0.036832, 0.05038148, 0.08228786, 0.1629064, 0.366914, 0.8692966", \
+                        "0.03103102, 0.03687587, 0.05042725, 0.08230268, 0.1629181, 0.3669082, 0.8692806", \
+                        "0.03141006, 0.03726793, 0.05078358, 0.08261074, 0.1631023, 0.3668898, 0.8692429", \
+                        "0.03286735, 0.03868635, 0.0520641, 0.08363475, 0.1637962, 0.3669656, 0.8691426", \
+                        "0.03745208, 0.04332871, 0.05666125, 0.08778192, 0.1664785, 0.3674579, 0.8690863", \
+                        "0.04683769, 0.05288202, 0.06640699, 0.09704287, 0.173117, 0.3696206, 0.8693687", \
+                        "0.06309561, 0.06987297, 0.08447047, 0.1154615, 0.1882811, 0.3762452, 0.8704206");
+                }
+            }
+            internal_power () {
+                related_pin : "RESET_B";
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.05251469, 0.05257024, 0.05267626, 0.05282151, 0.05297702, 0.05311925, 0.05324351", \
+                        "0.05232005, 0.05237675, 0.052482, 0.05263041, 0.05278795, 0.0529307, 0.05305498", \
+                        "0.05208337, 0.05213096, 0.05222797, 0.05238109, 0.05255117, 0.0526989, 0.05282566", \
+                        "0.05202258, 0.05205011, 0.05212453, 0.05226832, 0.05244897, 0.05261068, 0.05274615", \
+                        "0.05291397, 0.05289773, 0.05290808, 0.05299198, 0.05314475, 0.05330262, 0.05343474", \
+                        "0.05719296, 0.05710473, 0.05700026, 0.05694483, 0.05698523, 0.0570818, 0.05718679", \
+                        "0.07060827, 0.07041471, 0.07011946, 0.06982474, 0.06965161, 0.06961454, 0.06965416");
                 }
             }
         }

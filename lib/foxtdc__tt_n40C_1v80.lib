@@ -46,6 +46,16 @@ library ("foxtdc__tt_n40C_1v80") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("pulse_3") {
+        variable_1 : related_pin_transition;
+        index_1 ("1, 2, 3");
+    }
     power_lut_template ("energy_7x7") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -184,6 +194,301 @@ library ("foxtdc__tt_n40C_1v80") {
                         "0.0188421, 0.01892332, 0.01911043, 0.01943384, 0.01978707, 0.02002251, 0.02014206", \
                         "0.01944705, 0.01949849, 0.01962982, 0.01990669, 0.02028956, 0.02060887, 0.02078273", \
                         "0.02151313, 0.02151548, 0.02157366, 0.02176745, 0.02212069, 0.02249524, 0.02273866");
+                }
+            }
+        }
+    }
+    cell ("foxtdc__sampff_1") {
+        area : 44.3904;
+        driver_waveform_rise : "foxtdc_tap_rise";
+        driver_waveform_fall : "foxtdc_tap_fall";
+        cell_leakage_power : 0.01377105;
+        leakage_power () {
+            when : "!CLK&!D&!RESET_B&!Q";
+            value : 0.01334325;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&!Q";
+            value : 0.01334845;
+        }
+        leakage_power () {
+            when : "!CLK&!D&RESET_B&Q";
+            value : 0.01408135;
+        }
+        leakage_power () {
+            when : "!CLK&D&!RESET_B&!Q";
+            value : 0.01448274;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&!Q";
+            value : 0.01392439;
+        }
+        leakage_power () {
+            when : "!CLK&D&RESET_B&Q";
+            value : 0.0135175;
+        }
+        leakage_power () {
+            when : "CLK&!D&!RESET_B&!Q";
+            value : 0.01070541;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&!Q";
+            value : 0.01071041;
+        }
+        leakage_power () {
+            when : "CLK&!D&RESET_B&Q";
+            value : 0.0120125;
+        }
+        leakage_power () {
+            when : "CLK&D&!RESET_B&!Q";
+            value : 0.01631812;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&!Q";
+            value : 0.01632312;
+        }
+        leakage_power () {
+            when : "CLK&D&RESET_B&Q";
+            value : 0.01648533;
+        }
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+        ff (IQ, IQN) {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.004104175;
+            rise_capacitance : 0.003812346;
+            fall_capacitance : 0.004104175;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.1787109, 0.2236328, 0.3779297");
+                }
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.2294922, 0.2617188, 0.3798828");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.00235529;
+            rise_capacitance : 0.00235529;
+            fall_capacitance : 0.002354393;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.07568359, 0.04345703, 0.01708984", \
+                        "0.1152344, 0.08227539, 0.05517578", \
+                        "0.1584473, 0.123291, 0.09472656");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.06616211, 0.02441406, -0.02026367", \
+                        "0.1123047, 0.0690918, 0.02441406", \
+                        "0.1774902, 0.1335449, 0.08740234");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.03491211, -0.0078125, 0.01635742", \
+                        "-0.0715332, -0.04443359, -0.01879883", \
+                        "-0.1088867, -0.08105469, -0.05541992");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.02148438, 0.06396484, 0.1079102", \
+                        "-0.01660156, 0.02148438, 0.06469727", \
+                        "-0.06640625, -0.02905273, 0.01196289");
+                }
+            }
+        }
+        pin (RESET_B) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.005673273;
+            rise_capacitance : 0.005416484;
+            fall_capacitance : 0.005673273;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.1887207, -0.2370605, -0.2883301", \
+                        "-0.1689453, -0.2202148, -0.2744141", \
+                        "-0.08984375, -0.144043, -0.2026367");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : removal_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.217041, 0.2631836, 0.3115234", \
+                        "0.236084, 0.2814941, 0.3305664", \
+                        "0.2814941, 0.3261719, 0.3745117");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : min_pulse_width;
+                fall_constraint ("pulse_3") {
+                    index_1("0.02305, 0.1225, 0.2823");
+                    values("0.21875, 0.2685547, 0.3759766");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            max_capacitance : 0.11;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3186791, 0.3274299, 0.3467104, 0.3893691, 0.4891314, 0.7313916, 1.325245", \
+                        "0.3263859, 0.3351334, 0.3544119, 0.3970794, 0.4968338, 0.739099, 1.332971", \
+                        "0.3426592, 0.3514041, 0.3706881, 0.4133483, 0.5131089, 0.7553837, 1.349265", \
+                        "0.371822, 0.3805648, 0.3998421, 0.4424942, 0.5422376, 0.7845123, 1.378444", \
+                        "0.4207614, 0.4295068, 0.4487828, 0.4914204, 0.5911238, 0.8333907, 1.427422", \
+                        "0.4966695, 0.505406, 0.5246741, 0.5672933, 0.6669798, 0.9092305, 1.503295", \
+                        "0.6023415, 0.611083, 0.6303582, 0.6729877, 0.772678, 1.014957, 1.609048");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04291409, 0.0518449, 0.07365076, 0.1289581, 0.270815, 0.6258728, 1.500236", \
+                        "0.04292354, 0.05183243, 0.07365295, 0.1289564, 0.2708051, 0.6258727, 1.500236", \
+                        "0.04292848, 0.05183136, 0.07365571, 0.1289568, 0.2708162, 0.625873, 1.500236", \
+                        "0.04290845, 0.05182204, 0.07365122, 0.1289544, 0.2708074, 0.6258695, 1.500235", \
+                        "0.04289263, 0.05182775, 0.07362477, 0.1289029, 0.2707377, 0.6258294, 1.500233", \
+                        "0.04288099, 0.05180945, 0.07359046, 0.128818, 0.2706792, 0.625682, 1.500112", \
+                        "0.04289999, 0.05181495, 0.07363521, 0.1288974, 0.2706588, 0.625599, 1.499925");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.3574593, 0.3637963, 0.3769963, 0.4035291, 0.4586214, 0.5845513, 0.8904855", \
+                        "0.3649799, 0.3713141, 0.3845195, 0.4110415, 0.4661359, 0.5920648, 0.8980048", \
+                        "0.3813858, 0.3877268, 0.4009187, 0.4274516, 0.4825355, 0.6084577, 0.9144037", \
+                        "0.4112221, 0.4175579, 0.4307511, 0.45729, 0.5123691, 0.6382782, 0.9442314", \
+                        "0.4606859, 0.4670254, 0.4802269, 0.5067706, 0.5618424, 0.6877194, 0.9936701", \
+                        "0.5372359, 0.5435772, 0.556788, 0.5833268, 0.6383888, 0.7642067, 1.07016", \
+                        "0.6442964, 0.6506301, 0.6638433, 0.6903763, 0.7454221, 0.8711958, 1.177108");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.02905381, 0.03378198, 0.04462609, 0.06960439, 0.1308288, 0.2883082, 0.685425", \
+                        "0.02905353, 0.03378548, 0.04460982, 0.06962501, 0.1308516, 0.2883085, 0.685425", \
+                        "0.02905452, 0.03378372, 0.04461911, 0.06960652, 0.1308162, 0.2883084, 0.6854272", \
+                        "0.02905472, 0.0337817, 0.04462525, 0.06960405, 0.1308453, 0.2883094, 0.6854249", \
+                        "0.02905622, 0.03378459, 0.04462921, 0.06962201, 0.1308695, 0.2883268, 0.6854343", \
+                        "0.02906422, 0.03379282, 0.04462959, 0.06962813, 0.13088, 0.2883537, 0.6854817", \
+                        "0.02906875, 0.03379642, 0.04463109, 0.06963031, 0.1308956, 0.2883623, 0.685509");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04271396, 0.04276268, 0.04286406, 0.04303814, 0.04324735, 0.04337537, 0.04334215", \
+                        "0.04259843, 0.04264663, 0.0427519, 0.042922, 0.04313128, 0.04326011, 0.04323207", \
+                        "0.04229343, 0.04234168, 0.04244211, 0.04261339, 0.04282261, 0.04295407, 0.0429294", \
+                        "0.04184948, 0.04189573, 0.04199382, 0.04216186, 0.042366, 0.04249775, 0.04248673", \
+                        "0.04131319, 0.04135788, 0.04145414, 0.04161667, 0.04181468, 0.041948, 0.04196671", \
+                        "0.0408591, 0.04090254, 0.04099495, 0.0411515, 0.0413424, 0.04147662, 0.0415282", \
+                        "0.04078429, 0.04082588, 0.04091409, 0.04106449, 0.041247, 0.04138097, 0.04145041");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04648413, 0.04656067, 0.04669043, 0.04684989, 0.04702193, 0.04721138, 0.04739075", \
+                        "0.04633572, 0.04641133, 0.04653978, 0.04670588, 0.04686967, 0.04705399, 0.04723637", \
+                        "0.04604045, 0.04611474, 0.04624147, 0.04640524, 0.04656925, 0.04674982, 0.04693405", \
+                        "0.04569142, 0.04576482, 0.04589027, 0.04605104, 0.04621289, 0.04638517, 0.04657107", \
+                        "0.04542535, 0.04549743, 0.04562012, 0.04577623, 0.04592739, 0.04607993, 0.04626093", \
+                        "0.04545566, 0.045526, 0.04564595, 0.04579514, 0.04592988, 0.0460521, 0.04622089", \
+                        "0.04608349, 0.04615294, 0.0462703, 0.04641239, 0.04653202, 0.04662412, 0.04676807");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.1047732, 0.1109096, 0.1237958, 0.1498106, 0.2043827, 0.3321242, 0.6386997", \
+                        "0.1106464, 0.1167829, 0.1296707, 0.1557053, 0.2102795, 0.3380296, 0.6445949", \
+                        "0.1247661, 0.1309011, 0.1437847, 0.1698551, 0.2244721, 0.3522792, 0.6587923", \
+                        "0.1561214, 0.1623544, 0.1754287, 0.2017836, 0.256685, 0.3847144, 0.691054", \
+                        "0.2180275, 0.2247124, 0.2385985, 0.2659819, 0.3218597, 0.4504689, 0.7565909", \
+                        "0.3223261, 0.3305101, 0.3469716, 0.3777568, 0.4368501, 0.5669516, 0.8731169", \
+                        "0.4811274, 0.4922283, 0.5141623, 0.5533507, 0.6210235, 0.7552535, 1.062532");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.02756299, 0.03234955, 0.04331682, 0.06853347, 0.1306863, 0.2912558, 0.686331", \
+                        "0.02756414, 0.03236772, 0.04332729, 0.06851795, 0.1306858, 0.2912565, 0.6863271", \
+                        "0.02765937, 0.03245735, 0.04339099, 0.06856447, 0.1307085, 0.2912574, 0.6862747", \
+                        "0.02848674, 0.0332626, 0.04413149, 0.06916703, 0.1311095, 0.2912899, 0.6860804", \
+                        "0.03193369, 0.0366127, 0.04727116, 0.07173624, 0.1328042, 0.2917723, 0.6858336", \
+                        "0.04162577, 0.04644807, 0.05698573, 0.08051894, 0.1390023, 0.2942221, 0.6862467", \
+                        "0.06006183, 0.06610536, 0.0783536, 0.1022118, 0.1560812, 0.3024722, 0.6886423");
+                }
+            }
+            internal_power () {
+                related_pin : "RESET_B";
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.04935322, 0.04943358, 0.04955182, 0.0496702, 0.04976929, 0.04983349, 0.04988836", \
+                        "0.04913259, 0.04921272, 0.04933286, 0.04945608, 0.04955204, 0.04961683, 0.04967073", \
+                        "0.04883184, 0.04890676, 0.04902609, 0.04915707, 0.04926332, 0.0493331, 0.04938707", \
+                        "0.04851512, 0.04857998, 0.04869085, 0.04883565, 0.04896686, 0.04905367, 0.04911428", \
+                        "0.04823944, 0.04829042, 0.04838653, 0.04853768, 0.04870177, 0.04882231, 0.04889976", \
+                        "0.04814147, 0.04817294, 0.04823972, 0.04836996, 0.048546, 0.04870188, 0.04880604", \
+                        "0.04881491, 0.04882106, 0.04884578, 0.04892168, 0.04906558, 0.04922777, 0.04935071");
                 }
             }
         }
