@@ -114,6 +114,10 @@ geometric from 0.5 fF to a greatest load set from its drive, which is also its
      - 0.25 pF
      - The second inverter (Wn = 1.0 um, Wp = 1.46 um) reaches a 1.4 ns rise
        transition there, close to the top of the slew index.
+   * - foxtdc__sampff_1 Q
+     - 0.11 pF
+     - The output inverter (Wn = 0.42 um, Wp = 0.64 um) reaches a 1.4 ns rise
+       transition there at tt_027C_1v80.
 
 The tie and the well tap have no arcs. The tie's outputs are constants, and
 the well tap has no device and no signal pin, so it is written with its area
@@ -124,9 +128,10 @@ Runs
 
 One ngspice process runs one group of arcs of one cell at one corner, with
 one thread. The delay tables, internal power and pin capacitance of a cell
-form one group, and the leakage of every input state another. ``make -j``
-spreads the groups over the cores, each as its own job in
-build/char/run/CORNER/CELL.GROUP.
+form one group, and the leakage of every input state another. Each
+constraint of the sampling flop is a group of its own (see
+"foxtdc__sampff_1" below). ``make -j`` spreads the groups over the cores,
+each as its own job in build/char/run/CORNER/CELL.GROUP.
 
 Each point of a delay group is one transient. The input rises, the output
 settles, the input falls, and the output settles again, so one run gives the
@@ -182,7 +187,10 @@ Each model assigns its outputs from the Liberty function and carries one
 specify path for each arc, whose rise and fall delays are cell_rise and
 cell_fall at the cell's model point. For foxtdc__dlytap_1 the model point is
 slew index 2 and load index 2 (53 ps and 4.0 fF, counted from 0), the entries
-nearest a tap that drives the next tap.
+nearest a tap that drives the next tap. For foxtdc__sampff_1 it is slew
+index 3 and load index 2 (122.5 ps and 3.0 fF), a clock edge of the array
+into one one-hot slice. The flop's model is described with its
+characterisation below.
 
 foxtdc__dlytap_1 at its model point
 -----------------------------------
@@ -239,6 +247,270 @@ From the Liberty files written by ``make -j8 liberty`` on 2026-12-19 on the
 The leakage comes from the pfet_01v8 of the timing path, which the
 specification requires, and rises about 14,000 times from -40 C to 125 C at
 tt.
+
+foxtdc__sampff_1
+----------------
+
+The sampling flop takes D on the rising edge of CLK, and RESET_B low clears
+it. Its Liberty cell holds an ``ff`` group (IQ, IQN) clocked on CLK, with
+next state D and clear ``!RESET_B``, and Q has the function IQ. Twelve jobs
+characterise it at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Liberty entries
+   * - delay
+     - CLK to Q ``rising_edge`` (cell_rise, cell_fall, both transitions and
+       both energies), the capacitance of CLK and D
+   * - clear
+     - RESET_B to Q ``clear`` (cell_fall, fall_transition, fall_power), the
+       capacitance of RESET_B
+   * - leakage
+     - ``leakage_power`` of every stored state
+   * - setup_rise, setup_fall
+     - ``setup_rising`` of D, rise_constraint and fall_constraint
+   * - hold_rise, hold_fall
+     - ``hold_rising`` of D, rise_constraint and fall_constraint
+   * - recovery, removal
+     - ``recovery_rising`` and ``removal_rising`` of RESET_B, rise_constraint
+   * - clock_high, clock_low
+     - ``min_pulse_width`` of CLK, rise_constraint (high pulse) and
+       fall_constraint (low pulse)
+   * - reset_low
+     - ``min_pulse_width`` of RESET_B, fall_constraint (low pulse)
+
+The delay and clear groups each run one transient for each of the 49
+points. In the delay group Q rises and falls from CLK at the point's slew. In
+the clear group a fast clock edge sets Q, which then falls from RESET_B at
+the point's slew, with CLK high. The other edges run at the least slew of the
+index, and their charges give the pin capacitances. Q is given 1 ns plus six
+times 12 kohm times the load to settle after each of its edges, because the
+drawn flop's clock-to-Q alone reaches 0.6 ns at ss_n40C_1v60. The two arcs
+are two jobs because each takes two edges of Q at every point, and one job
+holding both ran for 54 s to 74 s alone at tt_027C_1v80.
+
+Leakage is given for the twelve stored states, every level of CLK, D and
+RESET_B with both levels of Q where RESET_B is high (``when`` names all four
+pins). A transient leaves twelve copies of the cell in their states, and an
+operating point, started from the node voltages at the end of that transient
+(``.nodeset``), gives each state's power from VPWR. Each copy's Q must hold
+its state in the operating point, or the job fails. ``wrnodev`` leaves out
+nodes whose names hold a ``#``, so the netlist is copied with ``#`` written
+as ``_h`` first.
+
+Constraints
+~~~~~~~~~~~
+
+Setup, hold, recovery and removal tables are 3 by 3, with the constrained
+pin's slew as ``variable_1`` and the clock's slew as ``variable_2``. Pulse
+widths are tables of the pin's own slew. Both use the slews 0.02305, 0.1225
+and 0.2823 ns of the slew index, which bracket the edges expected in the
+TDC array, roughly 50 ps to 150 ps. Every constraint is found with 0.5 fF on
+Q, the least load of its index, which is also the load at which the arcs
+check of signoff tests it.
+
+A constraint is the time between the 50 % points of its two edges. It is met
+when Q reaches 50 % within the clock-to-Q delay plus 10 % and ends, 1 ns
+after the last edge, within 10 % of the swing of its rail. The clock-to-Q
+delay is that of the same trial with the constraint 2 ns, at the same slews
+and load. Where Q must keep its value through the trial (removal), it must
+stay within 10 % of the swing of its rail throughout. Q is timed by its last
+50 % crossing, so a Q that reaches its level in time and then loses it
+fails.
+
+The arcs check of signoff reads the cell as working at a constraint when Q
+ends at its level with no glitch past half the swing, and as disturbed when Q
+is pushed out by more than 1 %, moves further, or ends wrong. A trial that meets
+the criterion here works in that sense, and one that fails it is disturbed,
+so each table value works at itself and is disturbed 30 % short of it as long
+as Q worsens steadily as the constraint shrinks. The arcs check of the run
+under "Figures" found both at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First edge
+     - Second edge, the constraint later
+     - Q
+   * - setup_rise, setup_fall
+     - D rises or falls
+     - CLK rises
+     - takes the new D, timed from CLK
+   * - hold_rise, hold_fall
+     - CLK rises
+     - D rises or falls
+     - takes the old D, timed from CLK
+   * - recovery
+     - RESET_B rises (D high)
+     - CLK rises
+     - rises, timed from CLK
+   * - removal
+     - CLK rises (D high)
+     - RESET_B rises
+     - stays low
+   * - clock_high
+     - CLK rises
+     - CLK falls
+     - takes D, timed from the rise
+   * - clock_low
+     - CLK falls
+     - CLK rises
+     - takes D, timed from the rise
+   * - reset_low
+     - RESET_B falls
+     - RESET_B rises
+     - falls and stays low, timed from the fall
+
+Each trial starts with Q at the level opposite to the one it must reach, or
+at the level it must keep, which quick edges (50 ps) before the trial set
+up. They leave 1 ns after a rise of CLK or a fall of RESET_B, and 0.4 ns
+after any other edge. A clock pulse is found with Q rising and with Q
+falling, and the low pulse of RESET_B with CLK low and with CLK high, and each
+table entry is the greater of the two. Edges are the tap-shaped edges of the
+corner. Where a pulse is shorter than its
+edges, the two edges are added, as signoff does.
+
+Each entry is found by bisection to 1 ps. The search starts from -0.5 to 1 ns
+(0 to 1 ns for a pulse), whose upper end must pass and lower end must fail,
+and may halve the bracket 16 times. A bracket of 1.5 ns reaches 1 ps in 11.
+A bracket that does not hold a pass and a fail, or a search that has not
+converged in its count of steps, fails the job with the group, the table
+point and the corner named. The table value is the passing end of the last bracket.
+
+One ngspice process runs the whole search of a job. It is started in pipe
+mode (``ngspice -p``), loads the models and the netlist once, and then takes
+each trial as commands on its input: the new sources (``alter``), a
+transient, ``wrdata`` of Q and ``destroy all``, then an ``echo`` of a
+marker. Every line it prints up to the marker is checked as a log is, and
+output that ends before a line holding only the marker fails the job. A
+trial takes 0.15 s to 0.3 s, against 4 s to 6 s to load the models.
+
+Verilog model
+~~~~~~~~~~~~~
+
+The model stores D on the rising CLK and clears on RESET_B low. Icarus
+ignores ``$setuphold``, so D reaches the sampling point through a delay equal
+to the centre of its setup and hold window, (setup - hold) / 2, read from the
+Liberty of tt_027C_1v80 at a D slew of 0.05313 ns (a tap's output) and a CLK
+slew of 0.1225 ns. A D rise and a D fall have their own delay
+(``assign #(rise, fall)``), so a D edge that leads CLK by more than the
+centre of its window is taken. The window of a D fall is centred 13 ps after
+the clock edge at tt_027C_1v80, because the clock buffers of the drawn flop
+lag CLK. The model then delays CLK by those 13 ps and D by its centre plus
+13 ps.
+The specify block carries CLK to Q, RESET_B to Q and a ``$setuphold`` whose
+limits are the greater of the rise and fall entries at the same slews.
+
+Figures
+~~~~~~~
+
+From the Liberty files written by ``make -j4 liberty`` on 2026-12-20 on the
+netlist that ``signoff extract`` wrote from the drawn flop. Clock-to-Q is at
+a CLK slew of 122.5 ps and 3.0 fF. Constraints are the middle entries (both
+slews 122.5 ps) and a centre is positive before the clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt_027C_1v80
+     - tt_n40C_1v80
+     - tt_125C_1v80
+     - ss_n40C_1v60
+     - ss_125C_1v60
+   * - CLK to Q rise
+     - 397.6
+     - 399.8
+     - 393.1
+     - 685.7
+     - 624.4
+   * - CLK to Q fall
+     - 426.6
+     - 430.8
+     - 420.2
+     - 726.7
+     - 655.2
+   * - RESET_B to Q fall
+     - 167.2
+     - 175.4
+     - 156.7
+     - 274.5
+     - 231.7
+   * - setup, D rise
+     - 84.5
+     - 82.3
+     - 85.9
+     - 144.5
+     - 144.5
+   * - setup, D fall
+     - 58.1
+     - 69.1
+     - 44.9
+     - 131.3
+     - 75.7
+   * - hold, D rise
+     - -44.4
+     - -44.4
+     - -40.8
+     - -66.4
+     - -68.6
+   * - hold, D fall
+     - 31.0
+     - 21.5
+     - 44.9
+     - 45.7
+     - 75.0
+   * - recovery
+     - -215.8
+     - -220.2
+     - -209.2
+     - -345.5
+     - -332.3
+   * - removal
+     - 272.7
+     - 281.5
+     - 263.2
+     - 456.5
+     - 389.2
+   * - CLK high pulse
+     - 223.6
+     - 223.6
+     - 224.6
+     - 358.4
+     - 326.2
+   * - CLK low pulse
+     - 247.1
+     - 261.7
+     - 229.5
+     - 431.6
+     - 340.8
+   * - RESET_B low pulse
+     - 247.1
+     - 268.6
+     - 222.7
+     - 434.6
+     - 322.3
+   * - centre, D rise, at the model's slews
+     - 39.2
+     - 37.0
+     - 39.1
+     - 66.4
+     - 70.8
+   * - centre, D fall, at the model's slews
+     - -13.0
+     - -6.6
+     - -20.9
+     - 6.1
+     - -27.0
+
+The recovery is negative because the master is reset only through its
+clocked feedback NAND, which acts once CLK is high, so RESET_B may rise well
+after CLK and Q still takes D. The removal is correspondingly long. The
+windows of a D rise and a D fall are centred about 50 ps apart at
+tt_027C_1v80, about two thirds of a tap.
 
 Tap in a chain
 --------------
@@ -322,9 +594,50 @@ Run count and time
      - 1
      - 1 operating point
      - 2.9
+   * - foxtdc__sampff_1 delay
+     - 1
+     - 49 transients
+     - 30 to 39
+   * - foxtdc__sampff_1 clear
+     - 1
+     - 49 transients
+     - 20 to 25
+   * - foxtdc__sampff_1 leakage
+     - 2
+     - 1 transient, 1 operating point
+     - 13 to 18
+   * - foxtdc__sampff_1 setup_rise, setup_fall
+     - 1 each
+     - 126 transients each
+     - 26 to 41
+   * - foxtdc__sampff_1 hold_rise, hold_fall
+     - 1 each
+     - 126 transients each
+     - 24 to 46
+   * - foxtdc__sampff_1 recovery
+     - 1
+     - 126 transients
+     - 19 to 26
+   * - foxtdc__sampff_1 removal
+     - 1
+     - 117 transients
+     - 21 to 27
+   * - foxtdc__sampff_1 clock_high, clock_low, reset_low
+     - 1 each
+     - 78 transients each
+     - 21 to 30
 
-The times are those of single jobs at tt_027C_1v80 run one at a time on
-2026-12-19, the edge job from an earlier run of the same chain. Most of a short
-job is the loading of the model library. The five corners take about 1.3
-core-minutes, and ``make -j8`` after ``signoff extract``, from an empty
-build/char, build/edges, build/lib and build/reports, took 22 s on 8 cores.
+The times of the first four rows are those of single jobs at tt_027C_1v80 run
+one at a time on 2026-12-19, the edge job from an earlier run of the same
+chain. Most of a short job is the loading of the model library. Without the
+flop, the five corners take about 1.3 core-minutes, and ``make -j8`` after
+``signoff extract``, from an empty build/char, build/edges, build/lib and
+build/reports, took 22 s on 8 cores.
+
+The flop's times are the least and the greatest over the five corners of
+``make -j4 char`` on 2026-12-20, four jobs at a time while other work shared
+the machine, which took 7 min 14 s from an empty build/char. A constraint job
+runs 1 settled trial, 2 trials at the ends of the bracket and 11 halvings at
+each of its 9 points (removal needs no settled trial), or at each case of its
+3 points for a pulse, whose 1 ns bracket reaches 1 ps in 10. The flop takes
+about 27 of the 28.8 core-minutes that the five corners took in that run.
