@@ -390,6 +390,10 @@ test leakage-flop-state-lost "a Q that the operating point lost fails" -body {
     failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.52"}
 } -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state CLK&D&RESET_B&Q: Q is 1.520 V, the state holds 1}
 
+test leakage-flop-level-past "a Q 0.181 V off its rail, just past 10 % of 1.8 V, is not" -body {
+    failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.619"}
+} -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state CLK&D&RESET_B&Q: Q is 1.619 V, the state holds 1}
+
 test leakage-flop-level-inside "a Q 0.17 V off its rail is the state" -body {
     dict get [lindex [dict get [flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.63"] states] 0] when
 } -result {CLK&D&RESET_B&Q}

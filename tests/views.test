@@ -328,6 +328,18 @@ test verilog-flop-late "a window centred after the clock delays the clock as wel
     regexp -all -inline {assign #[^;]*;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
 } -result {{assign #(0.031000, 0.000000) sampled = D;} {assign #0.001000 sampling = CLK;}}
 
+# sampff.lib has the greater setup and hold on the D fall, sampff_late.lib
+# the greater setup on the D rise, and sampff_hold.lib the greater hold on
+# the D rise
+test verilog-flop-limits-order "each limit of \$setuphold is the greater of rise and fall" -body {
+    set found {}
+    foreach lib {sampff.lib sampff_late.lib sampff_hold.lib} {
+        set tree [libread::read_file [file join $cases $lib]]
+        lappend found {*}[regexp -all -inline {\$setuphold\([^;]*;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]]
+    }
+    set found
+} -result {{$setuphold(posedge CLK, D, 0.052000, 0.008000);} {$setuphold(posedge CLK, D, 0.041000, 0.008000);} {$setuphold(posedge CLK, D, 0.052000, -0.019000);}}
+
 test verilog-flop-lag "no clock delay is written where both windows lie before the clock" -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     regexp -all -inline {assign #[^;]*;|@\(posedge [A-Za-z]+} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]

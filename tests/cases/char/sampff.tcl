@@ -43,7 +43,7 @@ proc delay {kind base} {
     return $text
 }
 
-proc library {comment variables {setup_fall 0.052}} {
+proc library {comment variables {setup_fall 0.052} {hold_fall 0.008}} {
     lassign $variables first second
     set text "/* written by sampff.tcl, $comment */\n"
     append text "library (\"foxtdc__tt_027C_1v80\") \{\n    time_unit : \"1ns\";\n"
@@ -60,7 +60,7 @@ proc library {comment variables {setup_fall 0.052}} {
     append text "            \}\n"
     append text "            timing () \{\n                related_pin : \"CLK\";\n                timing_type : hold_rising;\n"
     append text [constraint rise_constraint constraint_3x3 -0.019 -0.010 0.001]
-    append text [constraint fall_constraint constraint_3x3 0.008 -0.020 0.002]
+    append text [constraint fall_constraint constraint_3x3 $hold_fall -0.020 0.002]
     append text "            \}\n        \}\n"
     append text "        pin (RESET_B) \{\n            direction : input;\n        \}\n"
     append text "        pin (Q) \{\n            direction : output;\n            function : \"IQ\";\n"
@@ -83,3 +83,4 @@ set axes {constrained_pin_transition related_pin_transition}
 write sampff.lib [library "windows centred 0.030 ns (D rise) and 0.022 ns (D fall) before the clock" $axes]
 write sampff_axes.lib [library "the same with the axes of the constraint template exchanged" [lreverse $axes]]
 write sampff_late.lib [library "a D fall window centred 0.001 ns after the clock" $axes 0.006]
+write sampff_hold.lib [library "a D fall hold of -0.030 ns, below that of a D rise" $axes 0.052 -0.030]
