@@ -180,7 +180,8 @@ Release 1 slices
      - D on a met2 stub at x = 9.69 um on the bottom edge, Q on a met2 stub
        at x = 4.25 um (group 3, 0.5 P) on the top edge, RESET_B on met1
        track 3 and CLK on met1 track 8, both through the slice
-     - 14 nfet_01v8 0.42 and 14 pfet_01v8 0.64
+     - clock buffers nfet_01v8 0.84 and pfet_01v8 1.0, the other 12
+       nfet_01v8 0.42 and 12 pfet_01v8 0.64
    * - foxtdc__welltap
      - 4 P
      - VPWR, VGND
@@ -246,10 +247,16 @@ master, so a reset held over a rising CLK leaves both latches at 0 and the
 flop keeps Q = 0 when RESET_B is released, whatever the level of CLK. D drives
 one inverter, so the tap that feeds it sees a small gate load.
 
-Every nfet is nfet_01v8 with W = 0.42 um (y = 0.40 to 0.82 um) and every pfet
-is pfet_01v8 with W = 0.64 um (y = 3.04 to 3.68 um), so each row is one band
-of equal height and neighbouring devices share their contacts. The 28 devices
-sit in four diffusion strips and 14 gate columns.
+The clock buffers are nfet_01v8 with W = 0.84 um and pfet_01v8 with
+W = 1.0 um. Every other nfet is nfet_01v8 with W = 0.42 um (y = 0.40 to
+0.82 um) and every other pfet is pfet_01v8 with W = 0.64 um (y = 3.04 to
+3.68 um), so neighbouring devices of a strip share their contacts. The 28
+devices sit in four diffusion strips and 14 gate columns. The master's
+transmission gate closes only when CLKP has risen, so a falling D that
+arrives within the two buffer delays after CLK still reaches the master. The
+wider buffers bring CLKP to half swing 108 ps after CLK at tt 27 C (from
+164 ps with the narrow devices), which shortens the hold time of a falling D
+(one ngspice run of the extracted flop with a 5 fF load on Q).
 
 .. list-table::
    :header-rows: 1

@@ -118,17 +118,17 @@ MACRO foxtdc__sampff_1
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.195 0.445 0.365 0.775 ;
       RECT 0.195 0.445 0.365 3.695 ;
+      RECT 0.195 0.485 0.365 1.155 ;
       RECT 0.195 1.445 1.050 1.615 ;
-      RECT 0.195 3.025 0.365 3.695 ;
-      RECT 0.535 2.385 0.705 2.715 ;
-      RECT 0.750 0.100 0.920 0.775 ;
-      RECT 0.750 3.025 0.920 3.980 ;
+      RECT 0.195 2.675 0.365 3.685 ;
+      RECT 0.535 2.045 0.705 2.375 ;
+      RECT 0.750 0.100 0.920 1.155 ;
+      RECT 0.750 2.675 0.920 3.980 ;
       RECT 0.965 1.365 1.135 1.695 ;
-      RECT 1.305 0.445 1.475 0.775 ;
       RECT 1.305 0.445 1.475 3.695 ;
-      RECT 1.305 3.025 1.475 3.695 ;
+      RECT 1.305 0.485 1.475 1.155 ;
+      RECT 1.305 2.675 1.475 3.685 ;
       RECT 1.865 0.445 2.035 1.955 ;
       RECT 1.865 3.025 2.035 3.980 ;
       RECT 10.175 0.765 10.345 1.355 ;
@@ -185,8 +185,8 @@ MACRO foxtdc__sampff_1
       RECT 9.835 0.445 10.005 3.695 ;
       RECT 9.835 3.025 10.005 3.695 ;
     LAYER met1 ;
-      RECT 0.475 2.435 0.765 2.665 ;
-      RECT 0.475 2.550 0.765 2.890 ;
+      RECT 0.475 2.095 0.765 2.325 ;
+      RECT 0.475 2.210 0.765 2.890 ;
       RECT 0.905 1.415 1.195 1.645 ;
       RECT 0.905 1.460 9.725 1.600 ;
       RECT 1.245 2.095 1.535 2.325 ;

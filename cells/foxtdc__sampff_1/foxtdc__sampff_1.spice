@@ -5,10 +5,10 @@
 .subckt foxtdc__sampff_1 CLK D RESET_B Q VPWR VGND
 
 * clock buffers
-xn1 clkn CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp1 clkn CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-xn2 clkp clkn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp2 clkp clkn VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+xn1 clkn CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp1 clkn CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+xn2 clkp clkn VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp2 clkp clkn VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 
 * data input inverter
 xn3 dn D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -12,17 +12,24 @@ draw::begin foxtdc__sampff_1 $width {CLK input D input RESET_B input Q output}
 # no strap pair in group 7: the D via sits beside its VGND bus via
 draw::template {0 1 2 3 4 5 6}
 
-# diffusion strips
-foreach {x1 x2} {0.135 1.535 1.805 3.80 4.07 7.00 7.27 10.745} {
+# diffusion strips; the clock buffers are wider, because CLKP must close
+# the master soon after CLK rises
+set wn_clock 0.84
+set wp_clock 1.0
+draw::strip nfet $wn_clock 0.135 1.535
+draw::strip pfet $wp_clock 0.135 1.535
+foreach {x1 x2} {1.805 3.80 4.07 7.00 7.27 10.745} {
     draw::strip nfet $wn $x1 $x2
     draw::strip pfet $wp $x1 $x2
 }
 
 # gates shared by both rows
 foreach xc {0.62 1.05 2.29 2.885 3.315 4.43 6.64 7.63 8.06 10.26} {
-    draw::gate nfet $xc $wn
-    draw::gate pfet $xc $wp
-    draw::rect poly [expr {$xc - 0.075}] [expr {$slice::nfet_low + $wn}] [expr {$xc + 0.075}] [expr {$slice::pfet_high - $wp}]
+    set n [expr {$xc < 1.5 ? $wn_clock : $wn}]
+    set p [expr {$xc < 1.5 ? $wp_clock : $wp}]
+    draw::gate nfet $xc $n
+    draw::gate pfet $xc $p
+    draw::rect poly [expr {$xc - 0.075}] [expr {$slice::nfet_low + $n}] [expr {$xc + 0.075}] [expr {$slice::pfet_high - $p}]
 }
 
 # clock gates, nfet and pfet on different clocks: poly split in the channel
@@ -36,7 +43,9 @@ foreach {xc n_pad p_pad} {4.86 4.86 4.86 5.79 5.62 5.96 8.65 8.48 8.82 9.58 9.58
 }
 
 # contacts to the rails
-foreach xc {0.835 3.10 4.215 6.855 10.60} {
+draw::slot nfet 0.835 $wn_clock rail
+draw::slot pfet 0.835 $wp_clock rail
+foreach xc {3.10 4.215 6.855 10.60} {
     draw::slot nfet $xc $wn rail
     draw::slot pfet $xc $wp rail
 }
@@ -46,15 +55,15 @@ draw::slot pfet 7.845 $wp rail
 
 # outputs that join both rows
 foreach xc {0.28 1.39 3.655 5.24 6.30 9.20 9.92} {
-    draw::slot nfet $xc $wn
-    draw::slot pfet $xc $wp
+    draw::slot nfet $xc [expr {$xc < 1.5 ? $wn_clock : $wn}]
+    draw::slot pfet $xc [expr {$xc < 1.5 ? $wp_clock : $wp}]
     draw::li1_column $xc 0.445 3.695
 }
 
 # clock buffers: CLK in on row 8, CLKN out on row 4, CLKP out on row 6
-draw::gate_pad 0.62 $row(7)
-draw::mcon_pad 0.62 $row(7)
-draw::rect met1 0.475 $row(7) 0.765 $row(8)
+draw::gate_pad 0.62 $row(6)
+draw::mcon_pad 0.62 $row(6)
+draw::rect met1 0.475 $row(6) 0.765 $row(8)
 draw::rect li1 0.195 [expr {$row(4) - 0.085}] 1.05 [expr {$row(4) + 0.085}]
 draw::gate_pad 1.05 $row(4)
 draw::mcon_pad 1.05 $row(4)
