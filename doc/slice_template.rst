@@ -255,8 +255,9 @@ devices sit in four diffusion strips and 14 gate columns. The master's
 transmission gate closes only when CLKP has risen, so a falling D that
 arrives within the two buffer delays after CLK still reaches the master. The
 wider buffers bring CLKP to half swing 108 ps after CLK at tt 27 C (from
-164 ps with the narrow devices), which shortens the hold time of a falling D
-(one ngspice run of the extracted flop with a 5 fF load on Q).
+162 ps with 0.42 um and 0.64 um devices), which shortens the hold time of a
+falling D. Both figures come from one ngspice run of each extracted flop,
+with a straight 70 ps ramp on CLK and 5 fF on Q.
 
 .. list-table::
    :header-rows: 1
