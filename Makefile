@@ -11,6 +11,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := $(shell tclsh tech/corners.tcl)
 JOBS := $(shell tclsh char/cells.tcl)
 MODEL_CORNER := tt_027C_1v80
+CORES := $(shell nproc)
 CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
 EDGES := $(CORNERS:%=build/edges/%.data)
@@ -86,7 +87,9 @@ unit:
 signoff: all
 	signoff run $(CONFIG)
 
-test: all
+# the characterisation jobs are spread over every core
+test:
+	$(MAKE) -j$(CORES) all
 	tclsh tests/all.tcl
 	signoff run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

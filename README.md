@@ -13,7 +13,7 @@ written from its circuit, apart from the layout.
 | command | does |
 |---|---|
 | `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
-| `make test` | runs `make`, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
+| `make test` | runs `make` with one job a core, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
 
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
 after a layout or characterisation change. Run `make -j8` to spread the
