@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] constraint.tcl]
 
 namespace eval flop {
     # edges that set a state up, and the time after each: an edge of the
-    # clock or the clear can switch Q, which takes up to 0.6 ns at
+    # clock or the clear can switch Q, which takes up to 0.5 ns at
     # ss_n40C_1v60
     variable quick 50e-12
     variable spacing 0.4e-9
@@ -613,7 +613,9 @@ proc flop::leakage_group {cell corner folder} {
         if {$phase eq "transient"} {
             lappend lines ".control" "tran 1p [format %.12g $stop] 0 [format %.6g $spice::max_step]" "wrnodev nodes.txt"
         } else {
-            lappend lines ".option gmin=1e-15 abstol=1e-18"
+            # with abstol 1e-18 ss_n40C_1v60 fell back to gmin stepping,
+            # which starts afresh and loses the stored states
+            lappend lines ".option gmin=1e-15 abstol=1e-15"
             foreach {- node volts} [regexp -all -inline -line {^\.ic v\((x\d+\.[^)\s]+)\) = (\S+)$} [files::read [file join $folder nodes.txt] "node voltages"]] {
                 lappend lines ".nodeset v($node)=$volts"
             }
@@ -628,7 +630,18 @@ proc flop::leakage_group {cell corner folder} {
             file rename -force [file join $folder $phase nodes.txt] [file join $folder nodes.txt]
         }
     }
-    return [leakage_tables $cell $corner $states [spice::check_log $log]]
+    set text [spice::check_log $log]
+    held "$cell [dict get $corner name] leakage" $text
+    return [leakage_tables $cell $corner $states $text]
+}
+
+# an operating point that needed gmin or source stepping started afresh,
+# so the states it holds are not those of the transient
+proc flop::held {where text} {
+    if {[regexp -line {^.*(gmin|source) stepping.*$} $text line]} {
+        fail "$where: the operating point did not converge from the stored states ([string trim $line])"
+    }
+    return 1
 }
 
 proc flop::leakage_tables {cell corner states text} {

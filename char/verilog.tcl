@@ -102,8 +102,8 @@ proc verilog::centres {tree data clock} {
 }
 
 # the delays of D (rise, fall) and of the clock to the sampling point; a
-# centre after the clock edge, which the late clock buffers of the drawn
-# flop give, is reached by delaying the clock as well
+# centre after the clock edge, which late clock buffers give, is reached by
+# delaying the clock as well
 proc verilog::sampling_delays {centres} {
     set lag [expr {max(0.0, -min([lindex $centres 0], [lindex $centres 1]))}]
     set found {}

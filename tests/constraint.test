@@ -390,6 +390,18 @@ test leakage-flop-state-lost "a Q that the operating point lost fails" -body {
     failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.52"}
 } -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state CLK&D&RESET_B&Q: Q is 1.520 V, the state holds 1}
 
+test leakage-flop-stepping "an operating point reached by gmin stepping fails" -body {
+    failure {flop::held here "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nleak0 = 1e-12"}
+} -result {here: the operating point did not converge from the stored states (Note: Starting dynamic gmin stepping)}
+
+test leakage-flop-source-stepping "an operating point reached by source stepping fails" -body {
+    failure {flop::held here "Warning: source stepping failed\nleak0 = 1e-12"}
+} -result {here: the operating point did not converge from the stored states (Warning: source stepping failed)}
+
+test leakage-flop-direct "an operating point with no stepping holds its states" -body {
+    flop::held here "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nleak0 = 1e-12"
+} -result 1
+
 test leakage-flop-level-past "a Q 0.181 V off its rail, just past 10 % of 1.8 V, is not" -body {
     failure {flop::leakage_tables foxtdc__sampff_1 $tt {{CLK 1 D 1 RESET_B 1 Q 1}} "leak0 = 1.0e-12\nout0 = 1.619"}
 } -result {foxtdc__sampff_1 tt_027C_1v80 leakage in state CLK&D&RESET_B&Q: Q is 1.619 V, the state holds 1}
