@@ -202,54 +202,54 @@ library ("foxtdc__ss_125C_1v60") {
         area : 44.3904;
         driver_waveform_rise : "foxtdc_tap_rise";
         driver_waveform_fall : "foxtdc_tap_fall";
-        cell_leakage_power : 19.50303;
+        cell_leakage_power : 23.70272;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!Q";
-            value : 15.87685;
+            value : 20.07655;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!Q";
-            value : 15.88939;
+            value : 20.08909;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&Q";
-            value : 21.33295;
+            value : 25.53265;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!Q";
-            value : 24.34528;
+            value : 28.54497;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!Q";
-            value : 21.3401;
+            value : 25.5398;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&Q";
-            value : 18.31004;
+            value : 22.50973;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!Q";
-            value : 13.54126;
+            value : 17.74095;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&!Q";
-            value : 13.55383;
+            value : 17.75352;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&Q";
-            value : 22.90379;
+            value : 27.10349;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!Q";
-            value : 22.01383;
+            value : 26.21351;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!Q";
-            value : 22.02616;
+            value : 26.22585;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&Q";
-            value : 22.90284;
+            value : 27.10254;
         }
         pg_pin (VPWR) {
             voltage_name : VPWR;
@@ -269,20 +269,20 @@ library ("foxtdc__ss_125C_1v60") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004117753;
-            rise_capacitance : 0.003837579;
-            fall_capacitance : 0.004117753;
+            capacitance : 0.00508363;
+            rise_capacitance : 0.004800069;
+            fall_capacitance : 0.00508363;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2841797, 0.3261719, 0.4667969");
+                    values("0.2314453, 0.2529297, 0.3789063");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.3378906, 0.3408203, 0.4189453");
+                    values("0.3242188, 0.3183594, 0.3847656");
                 }
             }
         }
@@ -290,9 +290,9 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002373061;
-            rise_capacitance : 0.002373061;
-            fall_capacitance : 0.002370272;
+            capacitance : 0.002372477;
+            rise_capacitance : 0.002372477;
+            fall_capacitance : 0.002370186;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -300,16 +300,16 @@ library ("foxtdc__ss_125C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.1357422, 0.0925293, 0.04931641", \
-                        "0.1884766, 0.1445312, 0.1020508", \
-                        "0.2529297, 0.2075195, 0.1635742");
+                    values("0.1796875, 0.1357422, 0.1035156", \
+                        "0.2331543, 0.189209, 0.15625", \
+                        "0.296875, 0.2529297, 0.2192383");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.09619141, 0.03540039, -0.03417969", \
-                        "0.1379395, 0.07568359, 0.007568359", \
-                        "0.1950684, 0.1320801, 0.06176758");
+                    values("0.189209, 0.1357422, 0.08154297", \
+                        "0.2316895, 0.1789551, 0.1240234", \
+                        "0.2880859, 0.2353516, 0.1804199");
                 }
             }
             timing () {
@@ -318,16 +318,16 @@ library ("foxtdc__ss_125C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.05541992, -0.01806641, 0.02148438", \
-                        "-0.1081543, -0.06860352, -0.02758789", \
-                        "-0.1674805, -0.1279297, -0.0847168");
+                    values("-0.06567383, -0.04150391, -0.02026367", \
+                        "-0.1184082, -0.09204102, -0.06860352", \
+                        "-0.1762695, -0.1499023, -0.125");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.05810547, 0.1130371, 0.1767578", \
-                        "0.02294922, 0.07495117, 0.1386719", \
-                        "-0.01513672, 0.03466797, 0.09692383");
+                    values("-0.001953125, 0.03686523, 0.08007812", \
+                        "-0.0378418, 0.0009765625, 0.04272461", \
+                        "-0.07958984, -0.04077148, 0.0002441406");
                 }
             }
         }
@@ -335,9 +335,9 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005725944;
-            rise_capacitance : 0.005485784;
-            fall_capacitance : 0.005725944;
+            capacitance : 0.005729884;
+            rise_capacitance : 0.005492911;
+            fall_capacitance : 0.005729884;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -345,9 +345,9 @@ library ("foxtdc__ss_125C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.2788086, -0.340332, -0.4135742", \
-                        "-0.2685547, -0.3322754, -0.4084473", \
-                        "-0.1843262, -0.2539062, -0.3359375");
+                    values("-0.2150879, -0.2641602, -0.3168945", \
+                        "-0.1945801, -0.2473145, -0.3037109", \
+                        "-0.1044922, -0.1616211, -0.2224121");
                 }
             }
             timing () {
@@ -356,9 +356,9 @@ library ("foxtdc__ss_125C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.3166504, 0.3745117, 0.4455566", \
-                        "0.3312988, 0.3891602, 0.4602051", \
-                        "0.3649902, 0.4228516, 0.4924316");
+                    values("0.2529297, 0.2990723, 0.3496094", \
+                        "0.2668457, 0.3137207, 0.3635254", \
+                        "0.302002, 0.3474121, 0.3972168");
                 }
             }
             timing () {
@@ -366,7 +366,7 @@ library ("foxtdc__ss_125C_1v60") {
                 timing_type : min_pulse_width;
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2841797, 0.3222656, 0.4033203");
+                    values("0.2851562, 0.3222656, 0.4023438");
                 }
             }
         }
@@ -383,46 +383,46 @@ library ("foxtdc__ss_125C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.5171994, 0.5302501, 0.5578016, 0.614304, 0.7362246, 1.023971, 1.728326", \
-                        "0.5257519, 0.538805, 0.5663575, 0.6228633, 0.744778, 1.032538, 1.736902", \
-                        "0.5450278, 0.5580727, 0.5856295, 0.6421343, 0.7640563, 1.051828, 1.756208", \
-                        "0.5838322, 0.5968826, 0.6244341, 0.6809338, 0.802858, 1.090651, 1.795071", \
-                        "0.6541017, 0.6671466, 0.694688, 0.7511639, 0.8730685, 1.160901, 1.865419", \
-                        "0.7726295, 0.785663, 0.8131926, 0.8696493, 0.9915253, 1.279377, 1.984011", \
-                        "0.9651422, 0.9781915, 1.005719, 1.062183, 1.18407, 1.471943, 2.176701");
+                    values("0.4432553, 0.4563147, 0.483879, 0.5403884, 0.6622772, 0.9499185, 1.654228", \
+                        "0.4518918, 0.4649554, 0.4925195, 0.5490304, 0.6709244, 0.958578, 1.662892", \
+                        "0.4692897, 0.4823539, 0.5099119, 0.5664251, 0.6883275, 0.9760007, 1.68033", \
+                        "0.5000419, 0.5131032, 0.5406532, 0.5971606, 0.7190544, 1.006757, 1.711119", \
+                        "0.5514409, 0.5644953, 0.5920337, 0.6485175, 0.77038, 1.058138, 1.762597", \
+                        "0.6330125, 0.6460574, 0.6736025, 0.730066, 0.8519109, 1.139714, 1.84429", \
+                        "0.7577468, 0.770795, 0.7983293, 0.8547865, 0.9766645, 1.264504, 1.9692");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.06937977, 0.08050158, 0.106567, 0.1702172, 0.3344928, 0.7564772, 1.806443", \
-                        "0.06938576, 0.08050363, 0.1065737, 0.1702004, 0.3344913, 0.7564766, 1.806444", \
-                        "0.0693772, 0.08050432, 0.106565, 0.1702074, 0.3344981, 0.7564727, 1.806443", \
-                        "0.06938259, 0.0805092, 0.1065694, 0.1702392, 0.3344963, 0.7564719, 1.806444", \
-                        "0.06934156, 0.08046386, 0.10654, 0.170197, 0.3344766, 0.7564659, 1.806444", \
-                        "0.06930203, 0.08043999, 0.1065051, 0.1701757, 0.3344176, 0.7563594, 1.806388", \
-                        "0.06935048, 0.08047554, 0.1065472, 0.1701596, 0.3343597, 0.7562639, 1.806233");
+                    values("0.06941808, 0.0805443, 0.1065839, 0.1702294, 0.3344678, 0.7564703, 1.806445", \
+                        "0.06942178, 0.08053754, 0.1065874, 0.1702275, 0.3344699, 0.7564703, 1.806445", \
+                        "0.06942792, 0.08054082, 0.106592, 0.1702283, 0.3344676, 0.7564669, 1.806445", \
+                        "0.0694235, 0.0805298, 0.1065949, 0.1702341, 0.3344624, 0.7564681, 1.806446", \
+                        "0.06937155, 0.08047224, 0.1065431, 0.1701798, 0.334438, 0.7564548, 1.806443", \
+                        "0.06934707, 0.0804873, 0.1065439, 0.1701466, 0.3343527, 0.7563243, 1.806369", \
+                        "0.06935883, 0.08048189, 0.1064989, 0.1701393, 0.3343091, 0.7562006, 1.806175");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.5556556, 0.5659455, 0.5879551, 0.6336536, 0.7329204, 0.9672609, 1.539614", \
-                        "0.5640014, 0.5742869, 0.5962983, 0.6419997, 0.7412601, 0.9755973, 1.547955", \
-                        "0.5831527, 0.5934416, 0.6154525, 0.6611514, 0.7604035, 0.9947328, 1.567111", \
-                        "0.6228559, 0.633154, 0.6551502, 0.7008556, 0.8001036, 1.03441, 1.606818", \
-                        "0.6953166, 0.7056144, 0.7276296, 0.7733461, 0.872587, 1.106847, 1.679278", \
-                        "0.8178448, 0.828148, 0.8501673, 0.8958953, 0.9951356, 1.22933, 1.801793", \
-                        "1.016887, 1.02719, 1.049216, 1.09494, 1.194166, 1.428301, 2.000724");
+                    values("0.4469495, 0.4572405, 0.4792193, 0.5249084, 0.6241967, 0.858581, 1.430873", \
+                        "0.4550588, 0.465326, 0.4873229, 0.533002, 0.632291, 0.8666707, 1.438969", \
+                        "0.4721179, 0.4824068, 0.5043904, 0.5500681, 0.649353, 0.8837218, 1.456045", \
+                        "0.5036182, 0.5138955, 0.5358815, 0.5815739, 0.6808368, 0.9151937, 1.487546", \
+                        "0.5565315, 0.5668105, 0.5888185, 0.6345115, 0.7337711, 0.9680717, 1.540454", \
+                        "0.6402799, 0.6505693, 0.6725843, 0.7182981, 0.8175306, 1.051747, 1.624179", \
+                        "0.7687533, 0.7790475, 0.8010666, 0.8467693, 0.9459563, 1.180077, 1.752519");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04926607, 0.0577135, 0.07750268, 0.1249415, 0.2448589, 0.5519785, 1.31683", \
-                        "0.04927278, 0.05771128, 0.07749735, 0.1249395, 0.2448632, 0.5519787, 1.31683", \
-                        "0.04926463, 0.05773561, 0.0775105, 0.1249496, 0.2448641, 0.5519791, 1.31683", \
-                        "0.04927095, 0.05770562, 0.0775468, 0.1249537, 0.2448637, 0.5519776, 1.316828", \
-                        "0.04928465, 0.05772046, 0.07754228, 0.1249559, 0.2448566, 0.5519827, 1.316831", \
-                        "0.04929426, 0.05774148, 0.07755684, 0.1249403, 0.2449053, 0.5520436, 1.316879", \
-                        "0.04930058, 0.05773903, 0.07755091, 0.1249722, 0.2449376, 0.5521013, 1.316958");
+                    values("0.04917053, 0.05760453, 0.07744823, 0.1248418, 0.2447699, 0.5519549, 1.316828", \
+                        "0.0491735, 0.05763309, 0.07742436, 0.1248445, 0.2447729, 0.5519556, 1.316828", \
+                        "0.04917139, 0.05760343, 0.07741159, 0.1248159, 0.244779, 0.5519559, 1.316828", \
+                        "0.04916327, 0.05762913, 0.07744353, 0.1248242, 0.2447809, 0.5519563, 1.316828", \
+                        "0.04917559, 0.05760867, 0.07743036, 0.1248742, 0.2448184, 0.5519736, 1.31683", \
+                        "0.04918633, 0.05763748, 0.07744675, 0.1249168, 0.2448712, 0.5520434, 1.316893", \
+                        "0.04920671, 0.05767369, 0.07747417, 0.1248893, 0.2448909, 0.5521155, 1.317007");
                 }
             }
             internal_power () {
@@ -430,24 +430,24 @@ library ("foxtdc__ss_125C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03522037, 0.0352802, 0.03538834, 0.03554869, 0.0357097, 0.03570846, 0.03535081", \
-                        "0.03517909, 0.03523085, 0.03533309, 0.03548933, 0.03565225, 0.03565809, 0.03530542", \
-                        "0.03504334, 0.0350869, 0.03517688, 0.03532796, 0.03549251, 0.03551047, 0.03517521", \
-                        "0.03479808, 0.03483176, 0.03490853, 0.03504815, 0.03521443, 0.03526064, 0.03496203", \
-                        "0.03450769, 0.03453526, 0.03460125, 0.03472716, 0.03488525, 0.03497041, 0.03476698", \
-                        "0.03446863, 0.03449229, 0.0345506, 0.03466261, 0.03480324, 0.03490709, 0.03486008", \
-                        "0.03532289, 0.03534421, 0.0353962, 0.0354971, 0.03562269, 0.03571746, 0.03576937");
+                    values("0.03744726, 0.03749271, 0.03757716, 0.03772527, 0.03788064, 0.03787715, 0.03752409", \
+                        "0.03731407, 0.03735679, 0.03744071, 0.03758528, 0.03774348, 0.03774513, 0.03740043", \
+                        "0.03704787, 0.03708377, 0.03716202, 0.03730046, 0.03746138, 0.03747826, 0.03714878", \
+                        "0.03667072, 0.03670283, 0.03677012, 0.03690573, 0.03706214, 0.03710565, 0.03681725", \
+                        "0.03640996, 0.03643564, 0.03649808, 0.03662084, 0.03677106, 0.03684829, 0.03665742", \
+                        "0.03684875, 0.03687196, 0.03692859, 0.03703994, 0.03717764, 0.03727316, 0.03723206", \
+                        "0.03945447, 0.03947628, 0.03952817, 0.03962922, 0.03975454, 0.03984454, 0.03989181");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0384785, 0.03855001, 0.03867595, 0.03887172, 0.03908959, 0.03933893, 0.03959341", \
-                        "0.03840824, 0.03847586, 0.03860628, 0.03879432, 0.03901485, 0.03925829, 0.03951341", \
-                        "0.03824704, 0.0383099, 0.03843315, 0.03861508, 0.03883005, 0.03907305, 0.03933074", \
-                        "0.03804101, 0.03809862, 0.03821209, 0.03838597, 0.03859152, 0.03882803, 0.03908802", \
-                        "0.03793391, 0.03798767, 0.03809219, 0.03825201, 0.03844322, 0.03866208, 0.03891821", \
-                        "0.03829347, 0.03834389, 0.0384398, 0.03858561, 0.03875391, 0.03894081, 0.03918129", \
-                        "0.03975401, 0.03980152, 0.03989179, 0.04002471, 0.0401679, 0.04031376, 0.04052078");
+                    values("0.04005543, 0.04011668, 0.0402324, 0.04040505, 0.04062286, 0.04086769, 0.04110448", \
+                        "0.03987433, 0.03993513, 0.04005075, 0.04022316, 0.04044047, 0.04068328, 0.04092212", \
+                        "0.03956462, 0.03962255, 0.03973486, 0.03990461, 0.04011644, 0.04035876, 0.04060064", \
+                        "0.03919989, 0.0392569, 0.03936248, 0.03952767, 0.03973071, 0.03996741, 0.04021068", \
+                        "0.03910282, 0.0391551, 0.03925706, 0.03941306, 0.03960114, 0.03981808, 0.04005937", \
+                        "0.03991282, 0.03996329, 0.04005895, 0.04020285, 0.04036766, 0.04054977, 0.04077775", \
+                        "0.04309875, 0.04314689, 0.04323778, 0.04336886, 0.04350806, 0.04364892, 0.04384844");
                 }
             }
             timing () {
@@ -457,24 +457,24 @@ library ("foxtdc__ss_125C_1v60") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1503495, 0.1603596, 0.1817627, 0.2264648, 0.3250894, 0.5631906, 1.135077", \
-                        "0.1566917, 0.1666976, 0.1881207, 0.2328453, 0.3314871, 0.5695851, 1.141463", \
-                        "0.1707805, 0.1808192, 0.202291, 0.2470975, 0.345819, 0.5839353, 1.15579", \
-                        "0.1998902, 0.2099968, 0.2316615, 0.2768258, 0.375973, 0.6141844, 1.185993", \
-                        "0.2543948, 0.265001, 0.2874944, 0.3337607, 0.4339065, 0.672394, 1.244167", \
-                        "0.3369744, 0.3488841, 0.3737219, 0.4232733, 0.5264615, 0.7659838, 1.337712", \
-                        "0.4365087, 0.4512829, 0.4812042, 0.5378286, 0.6478762, 0.8903686, 1.462229");
+                    values("0.1495035, 0.1594077, 0.1806862, 0.2252801, 0.3237645, 0.5617085, 1.133463", \
+                        "0.1558622, 0.1657765, 0.1870639, 0.2316763, 0.3301712, 0.5681234, 1.139866", \
+                        "0.1699496, 0.1798883, 0.2012322, 0.2459318, 0.3445112, 0.5824843, 1.154206", \
+                        "0.1990134, 0.2090332, 0.2305697, 0.2756123, 0.3746204, 0.6127084, 1.184391", \
+                        "0.2532774, 0.2637607, 0.2861428, 0.3323093, 0.4323239, 0.6707183, 1.242395", \
+                        "0.3350286, 0.3468493, 0.3715715, 0.4210392, 0.5240837, 0.763566, 1.335256", \
+                        "0.4327779, 0.4474352, 0.4772317, 0.5337893, 0.6437121, 0.8862253, 1.458137");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04662926, 0.05505156, 0.07495092, 0.1228907, 0.2457916, 0.5562071, 1.316252", \
-                        "0.04664718, 0.05508806, 0.07495955, 0.1228936, 0.2458219, 0.5561966, 1.316238", \
-                        "0.04693656, 0.05533316, 0.0751706, 0.1229894, 0.2458921, 0.5561825, 1.316189", \
-                        "0.04783278, 0.05622445, 0.07599931, 0.123727, 0.2464406, 0.5561884, 1.316061", \
-                        "0.05160142, 0.0599394, 0.07937179, 0.1264314, 0.2480698, 0.5563919, 1.315891", \
-                        "0.06152553, 0.06984257, 0.08904331, 0.1349864, 0.2538054, 0.5580057, 1.31595", \
-                        "0.08216886, 0.09079871, 0.1100753, 0.1543171, 0.2675968, 0.5633383, 1.316926");
+                    values("0.04599727, 0.05452774, 0.07453821, 0.1225852, 0.2454498, 0.5560771, 1.316301", \
+                        "0.0460008, 0.05452409, 0.0745409, 0.1225704, 0.2454695, 0.5560677, 1.316281", \
+                        "0.04625929, 0.05475814, 0.07474795, 0.122677, 0.2455643, 0.5560459, 1.316225", \
+                        "0.04717932, 0.05566374, 0.07557445, 0.1234245, 0.2461181, 0.5560671, 1.316097", \
+                        "0.0508559, 0.05925436, 0.0789433, 0.1261506, 0.2477637, 0.5563004, 1.315934", \
+                        "0.06048675, 0.06899921, 0.08847618, 0.1346501, 0.2535061, 0.5579614, 1.316008", \
+                        "0.08051926, 0.08948526, 0.1093029, 0.1539291, 0.2672528, 0.5633537, 1.317038");
                 }
             }
             internal_power () {
@@ -482,13 +482,13 @@ library ("foxtdc__ss_125C_1v60") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04085884, 0.04093278, 0.04105464, 0.04120045, 0.04134294, 0.04146466, 0.04158592", \
-                        "0.04077069, 0.04084336, 0.0409635, 0.04111274, 0.04125227, 0.04137627, 0.04149462", \
-                        "0.04062101, 0.04068646, 0.04080318, 0.04095441, 0.04109681, 0.04122297, 0.04134016", \
-                        "0.04041792, 0.04047228, 0.04057587, 0.04072882, 0.04088479, 0.04101655, 0.04113795", \
-                        "0.04026264, 0.04030063, 0.04038366, 0.04052524, 0.04069212, 0.04084047, 0.04096725", \
-                        "0.04048161, 0.04049625, 0.04054056, 0.0406399, 0.04078876, 0.04094119, 0.04106993", \
-                        "0.04212934, 0.04210814, 0.04209313, 0.04211385, 0.04219189, 0.0423005, 0.04240008");
+                    values("0.04072111, 0.04079537, 0.04091418, 0.04105751, 0.04119766, 0.04133017, 0.04145037", \
+                        "0.04064003, 0.0407119, 0.04082876, 0.04097506, 0.0411151, 0.04124379, 0.04136645", \
+                        "0.04050011, 0.04056553, 0.04067975, 0.04083019, 0.04097136, 0.04110221, 0.04122443", \
+                        "0.04030283, 0.04035779, 0.04046266, 0.04061404, 0.04076765, 0.04090566, 0.04103234", \
+                        "0.04013842, 0.04017678, 0.04025918, 0.04040045, 0.0405681, 0.04072289, 0.04085972", \
+                        "0.04033701, 0.04035224, 0.0403973, 0.04049921, 0.0406504, 0.04081101, 0.04095727", \
+                        "0.04195978, 0.04194089, 0.04192901, 0.04195477, 0.04203798, 0.04215673, 0.04228392");
                 }
             }
         }

@@ -202,54 +202,54 @@ library ("foxtdc__ss_n40C_1v60") {
         area : 44.3904;
         driver_waveform_rise : "foxtdc_tap_rise";
         driver_waveform_fall : "foxtdc_tap_fall";
-        cell_leakage_power : 0.002442776;
+        cell_leakage_power : 0.002308516;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!Q";
-            value : 0.002437284;
+            value : 0.002303169;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!Q";
-            value : 0.002440659;
+            value : 0.002306899;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&Q";
-            value : 0.002439027;
+            value : 0.002304557;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!Q";
-            value : 0.002463041;
+            value : 0.002328926;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!Q";
-            value : 0.002454692;
+            value : 0.002320577;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&Q";
-            value : 0.002427303;
+            value : 0.002293188;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!Q";
-            value : 0.001943012;
+            value : 0.001808587;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&!Q";
-            value : 0.001946965;
+            value : 0.00181285;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&Q";
-            value : 0.002007106;
+            value : 0.001872635;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!Q";
-            value : 0.002903888;
+            value : 0.002769418;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!Q";
-            value : 0.002907796;
+            value : 0.002773326;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&Q";
-            value : 0.002942535;
+            value : 0.002808065;
         }
         pg_pin (VPWR) {
             voltage_name : VPWR;
@@ -269,20 +269,20 @@ library ("foxtdc__ss_n40C_1v60") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004002392;
-            rise_capacitance : 0.003715701;
-            fall_capacitance : 0.004002392;
+            capacitance : 0.004912415;
+            rise_capacitance : 0.004608955;
+            fall_capacitance : 0.004912415;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.3300781, 0.3583984, 0.4902344");
+                    values("0.28125, 0.2910156, 0.3974609");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.4248047, 0.4316406, 0.5458984");
+                    values("0.4013672, 0.4033203, 0.4863281");
                 }
             }
         }
@@ -290,9 +290,9 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002272175;
-            rise_capacitance : 0.002272175;
-            fall_capacitance : 0.002262785;
+            capacitance : 0.002273291;
+            rise_capacitance : 0.002273291;
+            fall_capacitance : 0.002262635;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -300,16 +300,16 @@ library ("foxtdc__ss_n40C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.1379395, 0.0859375, 0.03320312", \
-                        "0.1965332, 0.1445312, 0.0925293", \
-                        "0.2697754, 0.2163086, 0.1643066");
+                    values("0.1884766, 0.1313477, 0.0859375", \
+                        "0.2470703, 0.1899414, 0.1445312", \
+                        "0.3203125, 0.2631836, 0.217041");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.1489258, 0.08154297, 0.00390625", \
-                        "0.2023926, 0.1313477, 0.05957031", \
-                        "0.291748, 0.2199707, 0.1430664");
+                    values("0.25, 0.1928711, 0.1254883", \
+                        "0.3071289, 0.25, 0.1818848", \
+                        "0.395752, 0.338623, 0.2712402");
                 }
             }
             timing () {
@@ -318,16 +318,16 @@ library ("foxtdc__ss_n40C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.04882812, -0.01293945, 0.03027344", \
-                        "-0.1074219, -0.06640625, -0.02319336", \
-                        "-0.1777344, -0.1374512, -0.08837891");
+                    values("-0.05615234, -0.03125, -0.006347656", \
+                        "-0.1140137, -0.08618164, -0.05834961", \
+                        "-0.1835938, -0.1550293, -0.1242676");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.03833008, 0.1013184, 0.1804199", \
-                        "-0.01074219, 0.0456543, 0.1196289", \
-                        "-0.08398438, -0.02612305, 0.04345703");
+                    values("-0.01733398, 0.02368164, 0.07495117", \
+                        "-0.07080078, -0.02832031, 0.02075195", \
+                        "-0.1447754, -0.1030273, -0.0546875");
                 }
             }
         }
@@ -335,9 +335,9 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005503955;
-            rise_capacitance : 0.00530026;
-            fall_capacitance : 0.005503955;
+            capacitance : 0.005513131;
+            rise_capacitance : 0.005305168;
+            fall_capacitance : 0.005513131;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -345,9 +345,9 @@ library ("foxtdc__ss_n40C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.2678223, -0.3461914, -0.4399414", \
-                        "-0.2744141, -0.345459, -0.434082", \
-                        "-0.2370605, -0.3125, -0.4047852");
+                    values("-0.2260742, -0.2824707, -0.3483887", \
+                        "-0.2150879, -0.2714844, -0.3359375", \
+                        "-0.1594238, -0.2209473, -0.2897949");
                 }
             }
             timing () {
@@ -356,9 +356,9 @@ library ("foxtdc__ss_n40C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.3708496, 0.4353027, 0.5158691", \
-                        "0.3920898, 0.456543, 0.5371094", \
-                        "0.4477539, 0.512207, 0.5927734");
+                    values("0.3129883, 0.362793, 0.4221191", \
+                        "0.3356934, 0.385498, 0.4448242", \
+                        "0.390625, 0.4411621, 0.4997559");
                 }
             }
             timing () {
@@ -366,7 +366,7 @@ library ("foxtdc__ss_n40C_1v60") {
                 timing_type : min_pulse_width;
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.375, 0.4345703, 0.5585938");
+                    values("0.3740234, 0.4316406, 0.5566406");
                 }
             }
         }
@@ -383,46 +383,46 @@ library ("foxtdc__ss_n40C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.564878, 0.5787488, 0.6098082, 0.6801672, 0.8472615, 1.254412, 2.252635", \
-                        "0.5745255, 0.5884036, 0.6194607, 0.6898137, 0.8569181, 1.264078, 2.262311", \
-                        "0.5961535, 0.6100348, 0.6410946, 0.7114459, 0.8785506, 1.285718, 2.283993", \
-                        "0.6407836, 0.6546679, 0.6857296, 0.7560802, 0.9231829, 1.33036, 2.328695", \
-                        "0.7225425, 0.7364169, 0.7674743, 0.8378181, 1.004896, 1.412064, 2.410499", \
-                        "0.8699532, 0.8838295, 0.9148672, 0.9851929, 1.152222, 1.559329, 2.55792", \
-                        "1.131479, 1.145351, 1.176394, 1.246699, 1.413686, 1.820808, 2.819384");
+                    values("0.4923792, 0.5062576, 0.5373105, 0.6076452, 0.7747594, 1.181868, 2.179956", \
+                        "0.5022609, 0.5161385, 0.5471888, 0.6175322, 0.7846511, 1.191772, 2.189878", \
+                        "0.5219541, 0.5358283, 0.5668804, 0.6372197, 0.8043501, 1.211496, 2.209629", \
+                        "0.5562966, 0.5701784, 0.6012253, 0.6715659, 0.8386957, 1.245842, 2.244031", \
+                        "0.6173605, 0.6312242, 0.6622542, 0.7325763, 0.8996697, 1.306834, 2.305152", \
+                        "0.7235433, 0.7373976, 0.7684194, 0.8387047, 1.005729, 1.412827, 2.411316", \
+                        "0.9004288, 0.9142964, 0.9453234, 1.015609, 1.182613, 1.589685, 2.588204");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.06764523, 0.08206199, 0.1177026, 0.2083157, 0.4395859, 1.01539, 2.431926", \
-                        "0.06764179, 0.08211291, 0.1176955, 0.2083158, 0.4395895, 1.015392, 2.431926", \
-                        "0.06765071, 0.08211798, 0.1176808, 0.2083219, 0.4395928, 1.015392, 2.431926", \
-                        "0.06763775, 0.08213028, 0.1176924, 0.2083259, 0.4395941, 1.015392, 2.431925", \
-                        "0.06769863, 0.08212863, 0.1177004, 0.2083369, 0.4395917, 1.015392, 2.431925", \
-                        "0.06760957, 0.08206058, 0.1176791, 0.2082491, 0.4394697, 1.015294, 2.431906", \
-                        "0.06767883, 0.08207042, 0.1176654, 0.2082052, 0.4394158, 1.015141, 2.431678");
+                    values("0.06767176, 0.08206555, 0.117666, 0.2082781, 0.4395764, 1.015397, 2.431927", \
+                        "0.06764396, 0.08206215, 0.1176714, 0.2082731, 0.439576, 1.015397, 2.431927", \
+                        "0.06766144, 0.08206589, 0.1176715, 0.2082762, 0.4395768, 1.015394, 2.431927", \
+                        "0.06764003, 0.08209597, 0.1176762, 0.2082927, 0.4395774, 1.015397, 2.431927", \
+                        "0.06764357, 0.08200825, 0.1176235, 0.2082617, 0.439563, 1.015395, 2.431925", \
+                        "0.06763336, 0.08205569, 0.1176028, 0.2081744, 0.4394038, 1.01525, 2.431885", \
+                        "0.06765942, 0.08203932, 0.1176035, 0.2081569, 0.4393027, 1.015048, 2.431618");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.6234199, 0.6326533, 0.652072, 0.6914347, 0.7740751, 0.9644111, 1.427375", \
-                        "0.6325724, 0.6418178, 0.661229, 0.7005907, 0.7832298, 0.973563, 1.436541", \
-                        "0.6535063, 0.6627416, 0.6821635, 0.7215187, 0.804153, 0.9944795, 1.457488", \
-                        "0.6980391, 0.7072716, 0.7266939, 0.7660546, 0.8486798, 1.038991, 1.502055", \
-                        "0.7804687, 0.7897011, 0.8091273, 0.8484957, 0.931115, 1.121391, 1.584533", \
-                        "0.9281398, 0.9373693, 0.9568004, 0.9961739, 1.078792, 1.269012, 1.732225", \
-                        "1.190511, 1.199752, 1.219187, 1.258566, 1.341176, 1.53133, 1.994533");
+                    values("0.4939763, 0.5032044, 0.5226181, 0.5619799, 0.6446527, 0.8350192, 1.297908", \
+                        "0.5025849, 0.5118145, 0.5312298, 0.5705841, 0.6532607, 0.8436232, 1.306528", \
+                        "0.5212288, 0.5304575, 0.5498694, 0.5892223, 0.6718955, 0.8622513, 1.325197", \
+                        "0.5558591, 0.5650868, 0.5844986, 0.6238526, 0.7065127, 0.8968506, 1.359859", \
+                        "0.6173342, 0.6265648, 0.6459881, 0.6853517, 0.7679829, 0.9582842, 1.421375", \
+                        "0.7231934, 0.7324429, 0.7518616, 0.791231, 0.8738394, 1.064071, 1.527262", \
+                        "0.8999593, 0.909193, 0.9286256, 0.9679866, 1.050568, 1.240715, 1.703924");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04431559, 0.05145831, 0.067851, 0.1057424, 0.1989453, 0.4388571, 1.042468", \
-                        "0.04431898, 0.05146882, 0.06785334, 0.105748, 0.1989585, 0.4388582, 1.04247", \
-                        "0.04432005, 0.05145673, 0.06785245, 0.1057591, 0.1989587, 0.438857, 1.042468", \
-                        "0.04432564, 0.05146027, 0.06785588, 0.1057507, 0.1989607, 0.4388586, 1.04247", \
-                        "0.04432225, 0.05145323, 0.06784955, 0.1057173, 0.198958, 0.4388588, 1.042468", \
-                        "0.04433079, 0.05146412, 0.06786142, 0.1057301, 0.1989712, 0.4388924, 1.042488", \
-                        "0.04435553, 0.05148585, 0.06787834, 0.1057567, 0.1990035, 0.4389143, 1.042533");
+                    values("0.04427539, 0.05141564, 0.06781981, 0.1057121, 0.1988897, 0.438811, 1.042464", \
+                        "0.04427641, 0.05141906, 0.06781587, 0.1057044, 0.1988912, 0.4388199, 1.042464", \
+                        "0.04427854, 0.05142257, 0.06781903, 0.1057048, 0.1988937, 0.4388147, 1.042465", \
+                        "0.0442829, 0.05142064, 0.06781647, 0.1057152, 0.1988936, 0.4388203, 1.042464", \
+                        "0.04427653, 0.05141584, 0.06781905, 0.1057094, 0.1988866, 0.4388257, 1.042466", \
+                        "0.04428851, 0.0514321, 0.06781439, 0.1057205, 0.198915, 0.4388682, 1.042499", \
+                        "0.04429534, 0.05143002, 0.06781747, 0.105736, 0.1989417, 0.4389022, 1.042555");
                 }
             }
             internal_power () {
@@ -430,24 +430,24 @@ library ("foxtdc__ss_n40C_1v60") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03374203, 0.03381026, 0.03392076, 0.03405542, 0.03409853, 0.03361204, 0.0317918", \
-                        "0.03372289, 0.03378688, 0.03389167, 0.03402545, 0.03407977, 0.03361425, 0.03181079", \
-                        "0.03359703, 0.03365268, 0.0337473, 0.03387841, 0.03395548, 0.0335374, 0.03177624", \
-                        "0.03338369, 0.03342857, 0.03350921, 0.03363486, 0.03374823, 0.03343762, 0.03178752", \
-                        "0.03306858, 0.03310538, 0.03317527, 0.03329237, 0.03343401, 0.03331862, 0.03197016", \
-                        "0.03269507, 0.03272836, 0.032794, 0.03290328, 0.03304366, 0.03310648, 0.0323929", \
-                        "0.03233714, 0.03236957, 0.03243057, 0.03253214, 0.03266105, 0.0327551, 0.03266066");
+                    values("0.03574537, 0.03579952, 0.0358925, 0.03602139, 0.03609918, 0.03568283, 0.03391651", \
+                        "0.03563767, 0.03568936, 0.03577909, 0.03590663, 0.03599424, 0.03559802, 0.03385037", \
+                        "0.03541767, 0.03546445, 0.0355476, 0.03567324, 0.03577656, 0.03542862, 0.03372856", \
+                        "0.03507518, 0.03511534, 0.03518977, 0.03531082, 0.03543928, 0.03519504, 0.03362317", \
+                        "0.03464256, 0.03467797, 0.0347448, 0.03485943, 0.03500357, 0.03493466, 0.03368954", \
+                        "0.03418667, 0.03422014, 0.03428383, 0.03439134, 0.03453122, 0.03460387, 0.03398288", \
+                        "0.03378231, 0.0338146, 0.0338752, 0.03397672, 0.03410741, 0.03420107, 0.03413047");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03645268, 0.03652762, 0.03664577, 0.03678466, 0.0369161, 0.03707548, 0.03725924", \
-                        "0.03640893, 0.036481, 0.03659611, 0.03673277, 0.03686083, 0.03701732, 0.03720405", \
-                        "0.03626209, 0.03633006, 0.03643932, 0.03657157, 0.03669805, 0.03685111, 0.03703929", \
-                        "0.03605904, 0.03612059, 0.03622205, 0.03634633, 0.03646774, 0.03661523, 0.03680629", \
-                        "0.03584316, 0.03589921, 0.03599093, 0.03610495, 0.03621696, 0.03635146, 0.03654076", \
-                        "0.03570421, 0.0357565, 0.0358414, 0.03594286, 0.03603847, 0.03614895, 0.03632285", \
-                        "0.03572458, 0.03577487, 0.03585534, 0.03594786, 0.03602717, 0.03610999, 0.03625609");
+                    values("0.03812048, 0.03818217, 0.03828158, 0.03840642, 0.03854119, 0.03870041, 0.03886269", \
+                        "0.03796112, 0.03802112, 0.03812015, 0.03824256, 0.03837671, 0.03853491, 0.03869926", \
+                        "0.03769286, 0.03775242, 0.03784895, 0.03796842, 0.03809897, 0.0382554, 0.03842322", \
+                        "0.03734484, 0.03740151, 0.03749411, 0.03760876, 0.03773328, 0.03788368, 0.03805558", \
+                        "0.03698913, 0.03704309, 0.03713141, 0.03723957, 0.03735067, 0.03748735, 0.03765965", \
+                        "0.03674422, 0.03679648, 0.03688028, 0.0369799, 0.03707383, 0.03718445, 0.03734678", \
+                        "0.03668688, 0.03673722, 0.03681735, 0.03690847, 0.0369856, 0.03706595, 0.03720752");
                 }
             }
             timing () {
@@ -457,24 +457,24 @@ library ("foxtdc__ss_n40C_1v60") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1820711, 0.1910909, 0.2100681, 0.2487407, 0.3305525, 0.5221024, 0.9879279", \
-                        "0.1893322, 0.1983555, 0.2173628, 0.2560437, 0.3378532, 0.5294029, 0.9952348", \
-                        "0.2062548, 0.215269, 0.2343056, 0.2730192, 0.3548564, 0.5464398, 1.012278", \
-                        "0.2464101, 0.2554163, 0.2744753, 0.3132867, 0.3952114, 0.5869794, 1.052752", \
-                        "0.3339121, 0.3431671, 0.3626179, 0.4020345, 0.4845793, 0.6769221, 1.142457", \
-                        "0.5089784, 0.519072, 0.5400276, 0.5814349, 0.6657657, 0.8593693, 1.324784", \
-                        "0.8303255, 0.8429091, 0.8681634, 0.9153691, 1.005277, 1.201116, 1.667686");
+                    values("0.1836621, 0.1927559, 0.2118636, 0.2506406, 0.3325001, 0.5241728, 0.990763", \
+                        "0.1909284, 0.200041, 0.2191679, 0.2579574, 0.3398126, 0.5314902, 0.9980606", \
+                        "0.2078807, 0.2169903, 0.236135, 0.2749592, 0.3568324, 0.5485293, 1.015069", \
+                        "0.248013, 0.2571267, 0.2763115, 0.3152251, 0.3971832, 0.5890357, 1.055435", \
+                        "0.3356186, 0.3449597, 0.364554, 0.4040732, 0.4866417, 0.6790313, 1.145033", \
+                        "0.5111133, 0.5213378, 0.5424404, 0.5839353, 0.6682828, 0.8619136, 1.327525", \
+                        "0.8337721, 0.8465322, 0.8719833, 0.9193123, 1.009219, 1.205008, 1.671499");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04249386, 0.04968348, 0.06617125, 0.1042473, 0.1985552, 0.4445912, 1.045654", \
-                        "0.04249195, 0.04969727, 0.0661572, 0.1042678, 0.1985531, 0.4445858, 1.045651", \
-                        "0.04251574, 0.04971815, 0.06617068, 0.104268, 0.1985569, 0.4445864, 1.045642", \
-                        "0.04274063, 0.04992173, 0.0663444, 0.1043252, 0.1986393, 0.4445779, 1.045568", \
-                        "0.04454271, 0.05166087, 0.06798988, 0.1057034, 0.1996281, 0.4447496, 1.045364", \
-                        "0.05061511, 0.05776719, 0.0738329, 0.1107234, 0.203054, 0.4460098, 1.045364", \
-                        "0.06720455, 0.07465279, 0.09076466, 0.126291, 0.2142164, 0.4511052, 1.046828");
+                    values("0.04322092, 0.05030353, 0.06664279, 0.104517, 0.1985442, 0.4443474, 1.045557", \
+                        "0.04320888, 0.05029681, 0.06663375, 0.1044983, 0.1985432, 0.4443469, 1.045548", \
+                        "0.04325373, 0.05032714, 0.06665481, 0.1044793, 0.1985496, 0.4443471, 1.045535", \
+                        "0.04346002, 0.05052851, 0.06678135, 0.1045868, 0.1986179, 0.4443381, 1.045462", \
+                        "0.04533023, 0.05234474, 0.06847829, 0.1059725, 0.1995937, 0.4445157, 1.045259", \
+                        "0.05165043, 0.05858849, 0.0743947, 0.1109802, 0.2030062, 0.4457715, 1.045238", \
+                        "0.06894115, 0.07603879, 0.09164145, 0.1266485, 0.2141714, 0.4507953, 1.046684");
                 }
             }
             internal_power () {
@@ -482,13 +482,13 @@ library ("foxtdc__ss_n40C_1v60") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0383125, 0.03838549, 0.03848841, 0.03858625, 0.03866553, 0.03872961, 0.03878599", \
-                        "0.03822051, 0.03829337, 0.03839796, 0.03849654, 0.03857522, 0.03863839, 0.03869608", \
-                        "0.03807914, 0.03814608, 0.03824861, 0.03835129, 0.03843177, 0.03849813, 0.03855777", \
-                        "0.03789628, 0.03795503, 0.03805123, 0.03815954, 0.0382524, 0.0383292, 0.03839975", \
-                        "0.0376992, 0.03774795, 0.03783302, 0.03794567, 0.03805888, 0.03816152, 0.0382612", \
-                        "0.03747482, 0.0375125, 0.03758239, 0.03769014, 0.03781926, 0.0379557, 0.03811165", \
-                        "0.03722917, 0.03725598, 0.03730729, 0.03739371, 0.03751818, 0.03767713, 0.037903");
+                    values("0.03850681, 0.03857214, 0.03867245, 0.03876674, 0.0388432, 0.03890152, 0.03895063", \
+                        "0.03842023, 0.03848737, 0.03858919, 0.03868441, 0.03875927, 0.03881635, 0.03886283", \
+                        "0.03828513, 0.03835051, 0.038451, 0.03855, 0.03862772, 0.03868196, 0.03872655", \
+                        "0.03810062, 0.03815951, 0.03825597, 0.03836221, 0.0384495, 0.03850674, 0.03855125", \
+                        "0.03788898, 0.0379394, 0.0380262, 0.03813869, 0.03824537, 0.0383166, 0.038365", \
+                        "0.03764779, 0.03768835, 0.03776164, 0.03787087, 0.03799431, 0.03808883, 0.03814869", \
+                        "0.03739027, 0.03741991, 0.03747513, 0.0375647, 0.0376848, 0.03779833, 0.03787755");
                 }
             }
         }

@@ -202,54 +202,54 @@ library ("foxtdc__tt_027C_1v80") {
         area : 44.3904;
         driver_waveform_rise : "foxtdc_tap_rise";
         driver_waveform_fall : "foxtdc_tap_fall";
-        cell_leakage_power : 0.970201;
+        cell_leakage_power : 1.321346;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!Q";
-            value : 0.7883589;
+            value : 1.139504;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!Q";
-            value : 0.7884091;
+            value : 1.139555;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&Q";
-            value : 1.109049;
+            value : 1.460194;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!Q";
-            value : 1.227409;
+            value : 1.578554;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!Q";
-            value : 1.019272;
+            value : 1.370418;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&Q";
-            value : 0.900792;
+            value : 1.251938;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!Q";
-            value : 0.6736234;
+            value : 1.024769;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&!Q";
-            value : 0.6737131;
+            value : 1.024858;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&Q";
-            value : 1.111579;
+            value : 1.462724;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!Q";
-            value : 1.117094;
+            value : 1.468239;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!Q";
-            value : 1.117183;
+            value : 1.468329;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&Q";
-            value : 1.115929;
+            value : 1.467074;
         }
         pg_pin (VPWR) {
             voltage_name : VPWR;
@@ -269,20 +269,20 @@ library ("foxtdc__tt_027C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004140842;
-            rise_capacitance : 0.003856054;
-            fall_capacitance : 0.004140842;
+            capacitance : 0.005109432;
+            rise_capacitance : 0.004826063;
+            fall_capacitance : 0.005109432;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.1757813, 0.2236328, 0.3730469");
+                    values("0.1464844, 0.1826172, 0.3300781");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2197266, 0.2470703, 0.3525391");
+                    values("0.2080078, 0.2226563, 0.328125");
                 }
             }
         }
@@ -290,9 +290,9 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002392181;
-            rise_capacitance : 0.002392168;
-            fall_capacitance : 0.002392181;
+            capacitance : 0.002392257;
+            rise_capacitance : 0.002390844;
+            fall_capacitance : 0.002392257;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -300,16 +300,16 @@ library ("foxtdc__tt_027C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.07788086, 0.04711914, 0.0222168", \
-                        "0.1159668, 0.08447266, 0.05883789", \
-                        "0.15625, 0.1225586, 0.09619141");
+                    values("0.1049805, 0.07348633, 0.0559082", \
+                        "0.1437988, 0.1123047, 0.09326172", \
+                        "0.184082, 0.1518555, 0.1313477");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.05883789, 0.01782227, -0.02539062", \
-                        "0.1005859, 0.05810547, 0.01489258", \
-                        "0.1547852, 0.1108398, 0.06689453");
+                    values("0.1115723, 0.07348633, 0.04272461", \
+                        "0.1525879, 0.114502, 0.08300781", \
+                        "0.2067871, 0.1687012, 0.1364746");
                 }
             }
             timing () {
@@ -318,16 +318,16 @@ library ("foxtdc__tt_027C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.03564453, -0.009277344, 0.01342773", \
-                        "-0.0715332, -0.04443359, -0.02099609", \
-                        "-0.1066895, -0.07885742, -0.0546875");
+                    values("-0.04370117, -0.02685547, -0.0144043", \
+                        "-0.07958984, -0.06201172, -0.04882812", \
+                        "-0.1140137, -0.09570312, -0.08178711");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.02587891, 0.06689453, 0.1086426", \
-                        "-0.007080078, 0.03100586, 0.07202148", \
-                        "-0.04589844, -0.009277344, 0.03027344");
+                    values("-0.007080078, 0.02075195, 0.04931641", \
+                        "-0.04223633, -0.0144043, 0.01196289", \
+                        "-0.08325195, -0.05541992, -0.03051758");
                 }
             }
         }
@@ -335,9 +335,9 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005756004;
-            rise_capacitance : 0.005484556;
-            fall_capacitance : 0.005756004;
+            capacitance : 0.005762907;
+            rise_capacitance : 0.00549121;
+            fall_capacitance : 0.005762907;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -345,9 +345,9 @@ library ("foxtdc__tt_027C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.1872559, -0.2341309, -0.2824707", \
-                        "-0.1660156, -0.2158203, -0.2678223", \
-                        "-0.08032227, -0.1330566, -0.1879883");
+                    values("-0.1520996, -0.1887207, -0.223877", \
+                        "-0.1228027, -0.1630859, -0.2011719", \
+                        "-0.03271484, -0.07666016, -0.1176758");
                 }
             }
             timing () {
@@ -356,9 +356,9 @@ library ("foxtdc__tt_027C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.2126465, 0.2565918, 0.3034668", \
-                        "0.2294922, 0.2727051, 0.3188477", \
-                        "0.2668457, 0.3100586, 0.3547363");
+                    values("0.1796875, 0.2141113, 0.2463379", \
+                        "0.1950684, 0.2294922, 0.2624512", \
+                        "0.2331543, 0.2668457, 0.2990723");
                 }
             }
             timing () {
@@ -366,7 +366,7 @@ library ("foxtdc__tt_027C_1v80") {
                 timing_type : min_pulse_width;
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2060547, 0.2470703, 0.3417969");
+                    values("0.2050781, 0.2470703, 0.3408203");
                 }
             }
         }
@@ -383,46 +383,46 @@ library ("foxtdc__tt_027C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3187354, 0.3275138, 0.3465204, 0.3872236, 0.4795366, 0.7019875, 1.247219", \
-                        "0.3261635, 0.3349407, 0.3539528, 0.3946551, 0.4869644, 0.7094276, 1.25467", \
-                        "0.3418469, 0.3506269, 0.3696372, 0.410339, 0.5026568, 0.7251241, 1.270374", \
-                        "0.369873, 0.3786506, 0.3976477, 0.4383407, 0.530635, 0.7531157, 1.29841", \
-                        "0.4159165, 0.4246781, 0.4436793, 0.4843604, 0.5766278, 0.7991054, 1.344499", \
-                        "0.4848655, 0.49364, 0.5126256, 0.5532888, 0.6455343, 0.8680292, 1.413472", \
-                        "0.5777607, 0.586535, 0.6055345, 0.6462099, 0.7384862, 0.9610118, 1.506496");
+                    values("0.2780362, 0.2868198, 0.3058288, 0.3465251, 0.4388179, 0.6612028, 1.206385", \
+                        "0.2853548, 0.2941402, 0.3131463, 0.3538411, 0.4461442, 0.6685378, 1.213725", \
+                        "0.2986347, 0.3074142, 0.3264228, 0.3671215, 0.4594167, 0.6818234, 1.227025", \
+                        "0.3206972, 0.3294661, 0.3484708, 0.3891587, 0.4814418, 0.7038678, 1.249119", \
+                        "0.354447, 0.3632211, 0.3822068, 0.4228553, 0.5151061, 0.7375315, 1.282889", \
+                        "0.4007735, 0.4095459, 0.4285285, 0.4691818, 0.5614055, 0.7838617, 1.329266", \
+                        "0.4549552, 0.4637319, 0.4827222, 0.5233783, 0.6156421, 0.8381376, 1.383594");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04468863, 0.05314226, 0.07340054, 0.1240829, 0.2548309, 0.585525, 1.402315", \
-                        "0.04469035, 0.0531436, 0.07340202, 0.1240916, 0.2548319, 0.5855251, 1.402315", \
-                        "0.04469386, 0.05314483, 0.07340232, 0.124091, 0.2548129, 0.5855253, 1.402315", \
-                        "0.04468496, 0.05311786, 0.07337507, 0.1240814, 0.2548305, 0.5855248, 1.402315", \
-                        "0.04463291, 0.05308275, 0.07334473, 0.1240335, 0.2547471, 0.5854837, 1.402313", \
-                        "0.04465374, 0.0530807, 0.07332748, 0.1239789, 0.25469, 0.5853589, 1.40219", \
-                        "0.04469715, 0.05313531, 0.07338431, 0.1240424, 0.2546973, 0.5852808, 1.402023");
+                    values("0.04470679, 0.05312316, 0.07338333, 0.1240436, 0.2548028, 0.5855254, 1.402316", \
+                        "0.0447011, 0.0531325, 0.07339272, 0.1240169, 0.254791, 0.5855253, 1.402315", \
+                        "0.04470013, 0.05313272, 0.07339446, 0.1240529, 0.2548033, 0.5855255, 1.402314", \
+                        "0.04465603, 0.05309116, 0.07337029, 0.1240418, 0.2548043, 0.5855225, 1.402314", \
+                        "0.04462994, 0.05306952, 0.07330881, 0.1239783, 0.2547, 0.5854598, 1.402303", \
+                        "0.04463401, 0.05308386, 0.07330844, 0.1239441, 0.2546355, 0.5853108, 1.402165", \
+                        "0.04467008, 0.0530962, 0.07335671, 0.1239805, 0.2546425, 0.5852435, 1.401976");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3538279, 0.3605179, 0.3746005, 0.4030718, 0.4628714, 0.6008749, 0.9368347", \
-                        "0.3611258, 0.3678073, 0.3819, 0.410373, 0.4701687, 0.6081739, 0.9441355", \
-                        "0.3770147, 0.3837023, 0.3977782, 0.4262553, 0.4860551, 0.6240399, 0.9600228", \
-                        "0.4058501, 0.4125405, 0.4266257, 0.4551131, 0.5148976, 0.6528766, 0.9888592", \
-                        "0.4529157, 0.4596179, 0.4737115, 0.5021985, 0.5619777, 0.6999204, 1.035904", \
-                        "0.5234311, 0.5301305, 0.5442242, 0.5727208, 0.6324911, 0.7703736, 1.10636", \
-                        "0.6194459, 0.6261517, 0.6402418, 0.6687187, 0.7284671, 0.866303, 1.20225");
+                    values("0.291224, 0.2979114, 0.3119871, 0.3404619, 0.4002806, 0.5382948, 0.8742243", \
+                        "0.2983141, 0.3049808, 0.3190589, 0.3475451, 0.4073629, 0.5453714, 0.8813085", \
+                        "0.3117933, 0.318468, 0.3325551, 0.361029, 0.4208429, 0.5588467, 0.8947929", \
+                        "0.3345138, 0.3412015, 0.3552905, 0.3837773, 0.4435785, 0.5815618, 0.9175112", \
+                        "0.3688554, 0.3755493, 0.3896402, 0.4181273, 0.4779058, 0.615858, 0.9518204", \
+                        "0.4159208, 0.4226238, 0.4367082, 0.4651955, 0.5249511, 0.6628418, 0.998816", \
+                        "0.4716348, 0.4783351, 0.492422, 0.5208801, 0.5806102, 0.7184358, 1.054389");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03098538, 0.03612983, 0.04793129, 0.07546878, 0.1437499, 0.319461, 0.7609114", \
-                        "0.03099122, 0.03613537, 0.0479253, 0.07546959, 0.143749, 0.3194512, 0.760908", \
-                        "0.03098928, 0.03611457, 0.04793804, 0.07546951, 0.1437595, 0.3194519, 0.7609115", \
-                        "0.03098629, 0.03613511, 0.04793927, 0.07547555, 0.1437496, 0.319457, 0.7609072", \
-                        "0.03099532, 0.03611869, 0.04792774, 0.07551533, 0.1437541, 0.3194876, 0.7609155", \
-                        "0.03100574, 0.03614689, 0.04793816, 0.07552124, 0.1437919, 0.3195134, 0.7609751", \
-                        "0.03100462, 0.03613842, 0.04793964, 0.07549746, 0.1438229, 0.3195367, 0.7610156");
+                    values("0.0309378, 0.03608247, 0.0478861, 0.07546961, 0.1436929, 0.3194305, 0.7609083", \
+                        "0.03093564, 0.03608979, 0.04789695, 0.07547033, 0.1437109, 0.3194309, 0.7609068", \
+                        "0.03093928, 0.0360896, 0.04789472, 0.07542572, 0.1437215, 0.3194325, 0.760904", \
+                        "0.03092141, 0.03607415, 0.04788031, 0.07546041, 0.1436965, 0.3194386, 0.7609075", \
+                        "0.03095162, 0.0360942, 0.04790279, 0.07545561, 0.1437558, 0.3194817, 0.7609186", \
+                        "0.0309482, 0.03609427, 0.04787946, 0.07545947, 0.1437758, 0.319521, 0.7609851", \
+                        "0.03094954, 0.03608669, 0.04789637, 0.07545695, 0.1437641, 0.3195257, 0.7610433");
                 }
             }
             internal_power () {
@@ -430,24 +430,24 @@ library ("foxtdc__tt_027C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04353108, 0.04356661, 0.04365646, 0.04382875, 0.04404161, 0.04416692, 0.04415641", \
-                        "0.04340948, 0.04344277, 0.04353503, 0.04370722, 0.04391892, 0.04404502, 0.04403697", \
-                        "0.04311504, 0.04314943, 0.04323945, 0.04340787, 0.04361903, 0.04374955, 0.04374365", \
-                        "0.04270194, 0.04273648, 0.04282129, 0.04298604, 0.04318995, 0.0433218, 0.04332755", \
-                        "0.04231226, 0.04234518, 0.04242711, 0.0425852, 0.04278137, 0.04291635, 0.04294848", \
-                        "0.04242854, 0.04245888, 0.04253645, 0.04268611, 0.04287267, 0.04300968, 0.04307345", \
-                        "0.04424863, 0.04427675, 0.04434932, 0.04448995, 0.04466861, 0.04480409, 0.04488467");
+                    values("0.04601093, 0.04604306, 0.04613446, 0.04630229, 0.0465126, 0.04662572, 0.04659823", \
+                        "0.04574237, 0.04577643, 0.04586578, 0.04603592, 0.0462441, 0.04635896, 0.04633571", \
+                        "0.04529858, 0.04533222, 0.04541782, 0.04558788, 0.04579414, 0.04591066, 0.0458922", \
+                        "0.0447464, 0.04477949, 0.04486471, 0.0450275, 0.04523048, 0.04534905, 0.04534361", \
+                        "0.04442309, 0.04445584, 0.0445361, 0.04469179, 0.04488534, 0.04501117, 0.0450352", \
+                        "0.04525068, 0.04528136, 0.04535832, 0.04550851, 0.04569565, 0.04582794, 0.04588547", \
+                        "0.04986514, 0.04989467, 0.04996742, 0.0501094, 0.0502906, 0.05042303, 0.05049828");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0475945, 0.04766231, 0.04778624, 0.04795587, 0.04816212, 0.04838535, 0.04861394", \
-                        "0.0474415, 0.04751208, 0.04763274, 0.04780533, 0.04800646, 0.04822925, 0.04845953", \
-                        "0.04715792, 0.04722376, 0.04734607, 0.04751655, 0.04771491, 0.04793435, 0.04816939", \
-                        "0.04684388, 0.0469088, 0.04702706, 0.04719815, 0.0473902, 0.04760425, 0.04783871", \
-                        "0.04675998, 0.04682294, 0.04693842, 0.04710476, 0.04728409, 0.04747691, 0.047708", \
-                        "0.04741476, 0.04747591, 0.04758856, 0.04774622, 0.04790879, 0.04806948, 0.04828516", \
-                        "0.04997634, 0.05003682, 0.05014646, 0.05029592, 0.05044136, 0.05056782, 0.0507533");
+                    values("0.04941122, 0.0494771, 0.04960106, 0.04977691, 0.0499827, 0.05021002, 0.05042774", \
+                        "0.04910064, 0.04916584, 0.04928913, 0.04946095, 0.049673, 0.04989754, 0.05011508", \
+                        "0.04864619, 0.04871185, 0.04883115, 0.04900352, 0.04920869, 0.04943475, 0.0496526", \
+                        "0.04818223, 0.04824711, 0.04836517, 0.04853887, 0.0487357, 0.04895083, 0.04917147", \
+                        "0.04813593, 0.04819939, 0.04831541, 0.04848183, 0.04866506, 0.04885835, 0.04907626", \
+                        "0.04948646, 0.04954869, 0.04966258, 0.04981987, 0.04998064, 0.05013907, 0.05034569", \
+                        "0.05484715, 0.05490769, 0.05501742, 0.05516635, 0.05530817, 0.05543112, 0.05561262");
                 }
             }
             timing () {
@@ -457,24 +457,24 @@ library ("foxtdc__tt_027C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1008792, 0.1073528, 0.1210041, 0.1488528, 0.2081137, 0.3483805, 0.6843312", \
-                        "0.1064223, 0.1128984, 0.1265652, 0.1544297, 0.2137008, 0.3539752, 0.6899173", \
-                        "0.1193586, 0.1258476, 0.1395491, 0.1674864, 0.2268318, 0.3671481, 0.7030499", \
-                        "0.1467009, 0.1532972, 0.1672261, 0.1955193, 0.255244, 0.3957431, 0.7315519", \
-                        "0.1964242, 0.2036325, 0.2185357, 0.2481387, 0.3090668, 0.4500345, 0.7857399", \
-                        "0.2718617, 0.2805619, 0.2981247, 0.3313186, 0.3956519, 0.538137, 0.8738153", \
-                        "0.3749307, 0.3859838, 0.4083298, 0.4490878, 0.5213626, 0.6680797, 1.003902");
+                    values("0.1010795, 0.1075551, 0.1212068, 0.149048, 0.2082695, 0.3484338, 0.6844004", \
+                        "0.1066573, 0.113109, 0.1267859, 0.1546426, 0.2138732, 0.3540484, 0.6899974", \
+                        "0.1195841, 0.1260647, 0.139771, 0.1677025, 0.2270084, 0.3672258, 0.7031387", \
+                        "0.146891, 0.1534996, 0.1674365, 0.1957146, 0.2553973, 0.3958024, 0.7316187", \
+                        "0.1966083, 0.2038139, 0.2187274, 0.2483165, 0.3091982, 0.4500745, 0.7858022", \
+                        "0.2720444, 0.2807526, 0.2983083, 0.3315004, 0.3957801, 0.5381691, 0.8738693", \
+                        "0.3750988, 0.3861681, 0.4085107, 0.4492543, 0.5214796, 0.6680759, 1.00392");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0290329, 0.03426309, 0.04624256, 0.07410584, 0.143787, 0.3222421, 0.7610118", \
-                        "0.02904509, 0.03427355, 0.04624765, 0.07411122, 0.1437901, 0.322244, 0.7610002", \
-                        "0.02927043, 0.03449074, 0.0463853, 0.07419262, 0.1438672, 0.3222329, 0.7609324", \
-                        "0.03038275, 0.03553217, 0.04737912, 0.07503911, 0.1444471, 0.3222931, 0.7607618", \
-                        "0.03462165, 0.03978034, 0.05135324, 0.07834325, 0.1466307, 0.3228263, 0.7605978", \
-                        "0.0446876, 0.05008592, 0.06168017, 0.08771673, 0.1532698, 0.3252747, 0.7608626", \
-                        "0.06121527, 0.0677689, 0.08118566, 0.1077182, 0.1691139, 0.3323732, 0.7622704");
+                    values("0.0290639, 0.03428023, 0.04624494, 0.07410079, 0.143652, 0.3221186, 0.7610025", \
+                        "0.02907788, 0.03428066, 0.04624169, 0.07410617, 0.1436413, 0.3221188, 0.7609849", \
+                        "0.02928905, 0.03449439, 0.04639937, 0.07418664, 0.1437519, 0.3221038, 0.7609226", \
+                        "0.03037905, 0.03555849, 0.04737159, 0.07501225, 0.1443194, 0.3221898, 0.7607556", \
+                        "0.03462157, 0.03977795, 0.0513448, 0.07831968, 0.1465127, 0.3227309, 0.7606038", \
+                        "0.04467768, 0.05008138, 0.06168373, 0.08766762, 0.1531364, 0.3251762, 0.7608752", \
+                        "0.0612064, 0.0677712, 0.0811712, 0.1076753, 0.168969, 0.3322413, 0.7622733");
                 }
             }
             internal_power () {
@@ -482,13 +482,13 @@ library ("foxtdc__tt_027C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.05058452, 0.05065822, 0.05077607, 0.05091431, 0.05103227, 0.05113283, 0.05122884", \
-                        "0.05037015, 0.05044336, 0.05056303, 0.0507027, 0.05082464, 0.05092286, 0.0510178", \
-                        "0.0500722, 0.05014313, 0.05025849, 0.05040689, 0.05053931, 0.05064356, 0.05074056", \
-                        "0.04978918, 0.0498456, 0.04995089, 0.050107, 0.05026423, 0.05038628, 0.0504911", \
-                        "0.04974332, 0.04977787, 0.04985658, 0.05000158, 0.0501793, 0.0503287, 0.05044363", \
-                        "0.05062117, 0.05062025, 0.05064585, 0.05073702, 0.05089055, 0.05104165, 0.05115567", \
-                        "0.05464268, 0.05458473, 0.05452192, 0.05450905, 0.05457716, 0.0546849, 0.05477392");
+                    values("0.05063571, 0.05070806, 0.05082933, 0.05096365, 0.05108149, 0.05118338, 0.05128066", \
+                        "0.05043584, 0.05050775, 0.05062821, 0.05076686, 0.05088844, 0.05098958, 0.05108543", \
+                        "0.05015173, 0.05022028, 0.05033811, 0.05048459, 0.05061743, 0.05072176, 0.05082127", \
+                        "0.0498609, 0.04991792, 0.05002309, 0.0501778, 0.05033596, 0.05045896, 0.05056357", \
+                        "0.04979523, 0.0498304, 0.04991027, 0.05005462, 0.05023312, 0.05038275, 0.05049785", \
+                        "0.05065654, 0.05065532, 0.05068209, 0.05077508, 0.0509289, 0.05108104, 0.05119519", \
+                        "0.05466488, 0.05460767, 0.05454615, 0.05453493, 0.05460464, 0.05471326, 0.054803");
                 }
             }
         }

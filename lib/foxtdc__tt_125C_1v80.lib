@@ -202,54 +202,54 @@ library ("foxtdc__tt_125C_1v80") {
         area : 44.3904;
         driver_waveform_rise : "foxtdc_tap_rise";
         driver_waveform_fall : "foxtdc_tap_fall";
-        cell_leakage_power : 102.0564;
+        cell_leakage_power : 131.2245;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!Q";
-            value : 83.09878;
+            value : 112.2669;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!Q";
-            value : 83.11861;
+            value : 112.2867;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&Q";
-            value : 113.1439;
+            value : 142.3121;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!Q";
-            value : 128.2076;
+            value : 157.3757;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!Q";
-            value : 110.4537;
+            value : 139.6219;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&Q";
-            value : 95.32614;
+            value : 124.4943;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!Q";
-            value : 70.53314;
+            value : 99.70123;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&!Q";
-            value : 70.56052;
+            value : 99.72862;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&Q";
-            value : 119.422;
+            value : 148.5901;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!Q";
-            value : 115.6835;
+            value : 144.8516;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!Q";
-            value : 115.7071;
+            value : 144.8752;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&Q";
-            value : 119.4213;
+            value : 148.5894;
         }
         pg_pin (VPWR) {
             voltage_name : VPWR;
@@ -269,20 +269,20 @@ library ("foxtdc__tt_125C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004192422;
-            rise_capacitance : 0.003914207;
-            fall_capacitance : 0.004192422;
+            capacitance : 0.005193885;
+            rise_capacitance : 0.004912901;
+            fall_capacitance : 0.005193885;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.1748047, 0.2246094, 0.3691406");
+                    values("0.1435547, 0.1845703, 0.3320312");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2080078, 0.2294922, 0.3193359");
+                    values("0.1982422, 0.2080078, 0.2998047");
                 }
             }
         }
@@ -290,9 +290,9 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00244334;
-            rise_capacitance : 0.002441215;
-            fall_capacitance : 0.00244334;
+            capacitance : 0.002444112;
+            rise_capacitance : 0.002440947;
+            fall_capacitance : 0.002444112;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -300,16 +300,16 @@ library ("foxtdc__tt_125C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.0793457, 0.05004883, 0.02514648", \
-                        "0.1166992, 0.0859375, 0.06103516", \
-                        "0.1555176, 0.1240234, 0.09692383");
+                    values("0.1064453, 0.07714844, 0.05883789", \
+                        "0.1437988, 0.1137695, 0.09472656", \
+                        "0.1826172, 0.1525879, 0.1320801");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.05151367, 0.01196289, -0.03051758", \
-                        "0.0859375, 0.04492188, 0.002441406", \
-                        "0.1262207, 0.08447266, 0.04125977");
+                    values("0.1027832, 0.06616211, 0.03540039", \
+                        "0.1364746, 0.09985352, 0.06835937", \
+                        "0.1767578, 0.1401367, 0.1086426");
                 }
             }
             timing () {
@@ -318,16 +318,16 @@ library ("foxtdc__tt_125C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.03344727, -0.007080078, 0.01635742", \
-                        "-0.06713867, -0.04077148, -0.01733398", \
-                        "-0.1008301, -0.07373047, -0.05029297");
+                    values("-0.04296875, -0.0246582, -0.01147461", \
+                        "-0.07666016, -0.05834961, -0.04370117", \
+                        "-0.1088867, -0.09057617, -0.07666016");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.03393555, 0.07202148, 0.1108398", \
-                        "0.007568359, 0.04492188, 0.08447266", \
-                        "-0.01806641, 0.01782227, 0.05664062");
+                    values("-0.001220703, 0.02661133, 0.05444336", \
+                        "-0.02905273, -0.001220703, 0.02661133", \
+                        "-0.05688477, -0.02978516, -0.002685547");
                 }
             }
         }
@@ -335,9 +335,9 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005866938;
-            rise_capacitance : 0.005581206;
-            fall_capacitance : 0.005866938;
+            capacitance : 0.005874286;
+            rise_capacitance : 0.005587759;
+            fall_capacitance : 0.005874286;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -345,9 +345,9 @@ library ("foxtdc__tt_125C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.1865234, -0.2304688, -0.2758789", \
-                        "-0.1623535, -0.2092285, -0.2575684", \
-                        "-0.07080078, -0.1206055, -0.1711426");
+                    values("-0.1491699, -0.1850586, -0.2194824", \
+                        "-0.1176758, -0.1572266, -0.1945801", \
+                        "-0.02319336, -0.06713867, -0.1066895");
                 }
             }
             timing () {
@@ -356,9 +356,9 @@ library ("foxtdc__tt_125C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.2089844, 0.2507324, 0.2946777", \
-                        "0.222168, 0.2631836, 0.3063965", \
-                        "0.2492676, 0.2902832, 0.3327637");
+                    values("0.1738281, 0.2075195, 0.2397461", \
+                        "0.1862793, 0.2192383, 0.2521973", \
+                        "0.2141113, 0.2470703, 0.2785645");
                 }
             }
             timing () {
@@ -366,7 +366,7 @@ library ("foxtdc__tt_125C_1v80") {
                 timing_type : min_pulse_width;
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.1914062, 0.2226563, 0.3027344");
+                    values("0.1914062, 0.2216797, 0.3027344");
                 }
             }
         }
@@ -383,46 +383,46 @@ library ("foxtdc__tt_125C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3177635, 0.3265585, 0.3453665, 0.3844585, 0.4695778, 0.6709955, 1.16417", \
-                        "0.3246139, 0.3334125, 0.3522197, 0.3913092, 0.4764313, 0.6778556, 1.171036", \
-                        "0.3391924, 0.3479883, 0.3667985, 0.4058859, 0.4910111, 0.6924472, 1.185635", \
-                        "0.3655504, 0.3743434, 0.3931435, 0.4322181, 0.5173294, 0.7187865, 1.212009", \
-                        "0.4087457, 0.4175206, 0.4363292, 0.4753948, 0.5604733, 0.7619496, 1.255256", \
-                        "0.4746722, 0.4834586, 0.5022547, 0.5413155, 0.6263911, 0.8279015, 1.321267", \
-                        "0.5694611, 0.578258, 0.5970635, 0.636134, 0.7212572, 0.9228012, 1.416218");
+                    values("0.2762621, 0.285064, 0.3038789, 0.3429754, 0.428056, 0.629413, 1.122564", \
+                        "0.2832012, 0.2919947, 0.3108174, 0.3499116, 0.4349971, 0.6363628, 1.129515", \
+                        "0.2960607, 0.3048612, 0.3236769, 0.3627696, 0.4478603, 0.6492364, 1.1424", \
+                        "0.3175646, 0.3263586, 0.3451407, 0.3842316, 0.4693179, 0.6707238, 1.163924", \
+                        "0.3506854, 0.3594705, 0.3782654, 0.4173051, 0.5023772, 0.7038058, 1.197082", \
+                        "0.3983672, 0.407153, 0.425948, 0.4650036, 0.5500583, 0.7515249, 1.244865", \
+                        "0.4606097, 0.469399, 0.4882102, 0.5272685, 0.6123714, 0.8138883, 1.307283");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04711922, 0.05538076, 0.07455093, 0.1208234, 0.2396675, 0.543963, 1.300499", \
-                        "0.04711883, 0.05537306, 0.0745536, 0.1208415, 0.239667, 0.5439635, 1.3005", \
-                        "0.04711674, 0.05539606, 0.07455151, 0.1208254, 0.2396669, 0.5439624, 1.3005", \
-                        "0.04711384, 0.05538712, 0.07453175, 0.120828, 0.2396573, 0.543965, 1.3005", \
-                        "0.04705073, 0.0553542, 0.07446849, 0.1207702, 0.2395867, 0.5439198, 1.300491", \
-                        "0.04709027, 0.0553623, 0.07450399, 0.1207368, 0.239545, 0.5438118, 1.300375", \
-                        "0.04717668, 0.05546509, 0.0746012, 0.1208767, 0.2395416, 0.5437441, 1.300215");
+                    values("0.04713986, 0.05539423, 0.07453459, 0.120802, 0.2396264, 0.5439608, 1.3005", \
+                        "0.04711714, 0.05540891, 0.07454279, 0.1208054, 0.23963, 0.5439639, 1.300501", \
+                        "0.04713144, 0.05541377, 0.07454533, 0.1208287, 0.2396265, 0.5439633, 1.300502", \
+                        "0.04706947, 0.05537532, 0.07448435, 0.1208237, 0.2396266, 0.5439595, 1.300501", \
+                        "0.0470469, 0.05533532, 0.07449155, 0.1207637, 0.2395524, 0.5438982, 1.300482", \
+                        "0.04708278, 0.05535003, 0.07449599, 0.1207284, 0.239478, 0.5437717, 1.30035", \
+                        "0.04713618, 0.05542014, 0.07452838, 0.1208007, 0.2394902, 0.5437042, 1.300178");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3489747, 0.3560487, 0.3711631, 0.4022627, 0.4686178, 0.6234448, 1.001053", \
-                        "0.3557553, 0.3628388, 0.3779485, 0.4090493, 0.4753999, 0.6302234, 1.007832", \
-                        "0.3705867, 0.3776631, 0.3927959, 0.423884, 0.4902263, 0.6450487, 1.022664", \
-                        "0.3979807, 0.4050584, 0.4201781, 0.451281, 0.5176187, 0.6724166, 1.050044", \
-                        "0.4427994, 0.4498751, 0.4650144, 0.4961181, 0.5624553, 0.7172188, 1.094845", \
-                        "0.5114983, 0.5185879, 0.5337154, 0.5648174, 0.6311429, 0.7858409, 1.163473", \
-                        "0.6116453, 0.6187314, 0.633854, 0.6649513, 0.7312532, 0.8859062, 1.263505");
+                    values("0.2886406, 0.2957174, 0.3108118, 0.3419072, 0.4082794, 0.5631161, 0.9406879", \
+                        "0.2954114, 0.3024731, 0.317588, 0.3486825, 0.41505, 0.569887, 0.9474604", \
+                        "0.3085534, 0.3156213, 0.3307292, 0.3618124, 0.4281768, 0.5830034, 0.9605894", \
+                        "0.330828, 0.337903, 0.3529886, 0.3840959, 0.4504551, 0.6052587, 0.98285", \
+                        "0.3649509, 0.3720078, 0.3871422, 0.4182365, 0.4845775, 0.6393481, 1.016952", \
+                        "0.4142906, 0.4213767, 0.4364986, 0.4675932, 0.5338991, 0.6886062, 1.066228", \
+                        "0.4795895, 0.4866574, 0.5017774, 0.5328441, 0.5991264, 0.7537687, 1.131379");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03365003, 0.03943996, 0.05277642, 0.08414858, 0.1626197, 0.3645376, 0.869799", \
-                        "0.03366552, 0.03943949, 0.05277803, 0.084172, 0.1626261, 0.364532, 0.869799", \
-                        "0.03366166, 0.03943081, 0.05279737, 0.0841709, 0.1626266, 0.3645308, 0.869799", \
-                        "0.03365147, 0.03943356, 0.05280146, 0.08416358, 0.1626168, 0.3645312, 0.869799", \
-                        "0.03365293, 0.03943386, 0.05280248, 0.08418293, 0.1626353, 0.3645725, 0.8698058", \
-                        "0.03365852, 0.03943562, 0.05280655, 0.08420238, 0.1626768, 0.3646229, 0.86988", \
-                        "0.03365215, 0.03943449, 0.05279066, 0.08416941, 0.1627082, 0.3646567, 0.8699432");
+                    values("0.03357583, 0.03934586, 0.05269245, 0.08410413, 0.1625702, 0.3645186, 0.8697925", \
+                        "0.03355843, 0.03935152, 0.05270452, 0.08410531, 0.1625711, 0.364518, 0.869796", \
+                        "0.03356964, 0.03934402, 0.05271914, 0.08407283, 0.162558, 0.3645089, 0.8697952", \
+                        "0.03356489, 0.03932106, 0.0527112, 0.08407968, 0.1625715, 0.3645223, 0.869796", \
+                        "0.03358802, 0.03937505, 0.0527099, 0.08409644, 0.1626067, 0.3645605, 0.8698155", \
+                        "0.03357748, 0.03936466, 0.0527425, 0.08414445, 0.1626648, 0.364629, 0.8698901", \
+                        "0.03358853, 0.03936191, 0.05270923, 0.0841138, 0.162676, 0.3646571, 0.8699746");
                 }
             }
             internal_power () {
@@ -430,24 +430,24 @@ library ("foxtdc__tt_125C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04490714, 0.04491006, 0.04494824, 0.0450582, 0.04521638, 0.0453148, 0.0452954", \
-                        "0.04478458, 0.04478805, 0.04482376, 0.04493065, 0.04508951, 0.04518818, 0.04517287", \
-                        "0.04455126, 0.04455276, 0.04458719, 0.04469369, 0.04484998, 0.04494929, 0.04493729", \
-                        "0.04434479, 0.04434373, 0.04437293, 0.04447252, 0.04462276, 0.04472262, 0.04472006", \
-                        "0.04468116, 0.0446773, 0.04470173, 0.0447926, 0.04493224, 0.0450367, 0.04505586", \
-                        "0.04707311, 0.04706681, 0.04708438, 0.04716432, 0.04729289, 0.04740071, 0.04744561", \
-                        "0.05514361, 0.05513437, 0.05514451, 0.05521234, 0.0553311, 0.05543296, 0.05549158");
+                    values("0.04745284, 0.04745335, 0.04748551, 0.04759244, 0.04774763, 0.04782113, 0.04779865", \
+                        "0.04721093, 0.04721023, 0.04724417, 0.04735056, 0.04750364, 0.04758196, 0.04755921", \
+                        "0.04685904, 0.04685701, 0.04688885, 0.04699395, 0.04714344, 0.04722209, 0.04720702", \
+                        "0.0466888, 0.04668626, 0.04671138, 0.04681118, 0.04695613, 0.04704233, 0.04703241", \
+                        "0.04777155, 0.04776835, 0.04779014, 0.04787878, 0.04801604, 0.04810929, 0.0481217", \
+                        "0.05290769, 0.05290198, 0.05291941, 0.05300067, 0.05312966, 0.05323049, 0.05327082", \
+                        "0.06842542, 0.06841807, 0.06842874, 0.06849904, 0.06861989, 0.0687182, 0.06877212");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04967768, 0.04971482, 0.04980605, 0.04997901, 0.05023288, 0.05052203, 0.05080609", \
-                        "0.0495326, 0.04956945, 0.0496647, 0.04983972, 0.05008267, 0.05037433, 0.0506507", \
-                        "0.049313, 0.04934977, 0.0494395, 0.04961152, 0.04985107, 0.05013875, 0.05041815", \
-                        "0.04923065, 0.04926305, 0.04934957, 0.04951478, 0.04974773, 0.05002097, 0.05030068", \
-                        "0.04990919, 0.04993869, 0.05001777, 0.05017105, 0.05038265, 0.05062658, 0.05089842", \
-                        "0.05287443, 0.05290041, 0.05297032, 0.05310568, 0.0532861, 0.05348102, 0.05373001", \
-                        "0.06162277, 0.06164583, 0.06170773, 0.0618246, 0.06197127, 0.06211928, 0.06232486");
+                    values("0.05132574, 0.05136285, 0.05145394, 0.05162383, 0.05187784, 0.0521676, 0.05242931", \
+                        "0.05104486, 0.05108256, 0.05117227, 0.05134302, 0.05159449, 0.05188316, 0.05214696", \
+                        "0.05069067, 0.05072415, 0.05081409, 0.05097964, 0.05122514, 0.05151108, 0.05177819", \
+                        "0.05063983, 0.05067312, 0.05075695, 0.05092226, 0.05115554, 0.05142842, 0.0516937", \
+                        "0.05206832, 0.05209859, 0.05217654, 0.05232968, 0.05254093, 0.05278287, 0.0530413", \
+                        "0.05779707, 0.05782414, 0.05789504, 0.05803031, 0.05821096, 0.05839894, 0.058638", \
+                        "0.07402063, 0.07404415, 0.07410757, 0.07422517, 0.07436841, 0.07451252, 0.07471323");
                 }
             }
             timing () {
@@ -457,24 +457,24 @@ library ("foxtdc__tt_125C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.09702648, 0.1038533, 0.1184553, 0.1487642, 0.2145822, 0.3715726, 0.7488075", \
-                        "0.1021486, 0.1089744, 0.1235842, 0.1539149, 0.2197547, 0.3767462, 0.753977", \
-                        "0.1130677, 0.1199153, 0.1346199, 0.1651108, 0.2310887, 0.3881065, 0.7653196", \
-                        "0.1347376, 0.1417335, 0.1567172, 0.1876207, 0.2540159, 0.4111487, 0.7883238", \
-                        "0.1690607, 0.1765769, 0.1926038, 0.2250301, 0.2928818, 0.4502879, 0.8274251", \
-                        "0.2135983, 0.2222452, 0.2403283, 0.2759865, 0.3471778, 0.505681, 0.8828063", \
-                        "0.2631045, 0.2735413, 0.2952434, 0.3368646, 0.4151938, 0.577444, 0.9544818");
+                    values("0.097211, 0.1040358, 0.1186424, 0.1489461, 0.2147039, 0.3716137, 0.7488684", \
+                        "0.1023499, 0.1091626, 0.1237815, 0.1541068, 0.219887, 0.3768021, 0.7540503", \
+                        "0.1132698, 0.1201291, 0.1348301, 0.1653138, 0.231235, 0.3881716, 0.7654061", \
+                        "0.134931, 0.1419341, 0.1569131, 0.18781, 0.2541473, 0.4112066, 0.7884029", \
+                        "0.1692216, 0.176764, 0.1927768, 0.2251979, 0.2929854, 0.4503351, 0.8274923", \
+                        "0.2137699, 0.2224237, 0.2405053, 0.2761459, 0.3472651, 0.5057028, 0.8828474", \
+                        "0.2632697, 0.2737, 0.2954, 0.337009, 0.4152695, 0.5774355, 0.9544942");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03097523, 0.036832, 0.05038148, 0.08228786, 0.1629064, 0.366914, 0.8692966", \
-                        "0.03103102, 0.03687587, 0.05042725, 0.08230268, 0.1629181, 0.3669082, 0.8692806", \
-                        "0.03141006, 0.03726793, 0.05078358, 0.08261074, 0.1631023, 0.3668898, 0.8692429", \
-                        "0.03286735, 0.03868635, 0.0520641, 0.08363475, 0.1637962, 0.3669656, 0.8691426", \
-                        "0.03745208, 0.04332871, 0.05666125, 0.08778192, 0.1664785, 0.3674579, 0.8690863", \
-                        "0.04683769, 0.05288202, 0.06640699, 0.09704287, 0.173117, 0.3696206, 0.8693687", \
-                        "0.06309561, 0.06987297, 0.08447047, 0.1154615, 0.1882811, 0.3762452, 0.8704206");
+                    values("0.03101427, 0.03687257, 0.05039043, 0.08225786, 0.1627512, 0.3668221, 0.8693173", \
+                        "0.03105428, 0.03691195, 0.05042937, 0.08228025, 0.1627959, 0.3668081, 0.8693014", \
+                        "0.03143748, 0.03729011, 0.05079578, 0.08257578, 0.1629653, 0.3668073, 0.8692572", \
+                        "0.0328893, 0.03869011, 0.05207905, 0.08362013, 0.1636958, 0.3668869, 0.8691571", \
+                        "0.03745394, 0.04331728, 0.05666814, 0.08771525, 0.1663462, 0.3673895, 0.8691037", \
+                        "0.04682017, 0.05286798, 0.06638052, 0.0969665, 0.1729742, 0.3695419, 0.8693885", \
+                        "0.06309844, 0.06985174, 0.08444338, 0.1153969, 0.1881267, 0.3761506, 0.870437");
                 }
             }
             internal_power () {
@@ -482,13 +482,13 @@ library ("foxtdc__tt_125C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.05251469, 0.05257024, 0.05267626, 0.05282151, 0.05297702, 0.05311925, 0.05324351", \
-                        "0.05232005, 0.05237675, 0.052482, 0.05263041, 0.05278795, 0.0529307, 0.05305498", \
-                        "0.05208337, 0.05213096, 0.05222797, 0.05238109, 0.05255117, 0.0526989, 0.05282566", \
-                        "0.05202258, 0.05205011, 0.05212453, 0.05226832, 0.05244897, 0.05261068, 0.05274615", \
-                        "0.05291397, 0.05289773, 0.05290808, 0.05299198, 0.05314475, 0.05330262, 0.05343474", \
-                        "0.05719296, 0.05710473, 0.05700026, 0.05694483, 0.05698523, 0.0570818, 0.05718679", \
-                        "0.07060827, 0.07041471, 0.07011946, 0.06982474, 0.06965161, 0.06961454, 0.06965416");
+                    values("0.05256009, 0.05261208, 0.05272225, 0.0528664, 0.05302549, 0.0531672, 0.0532913", \
+                        "0.0523779, 0.0524316, 0.05253797, 0.05268633, 0.05284683, 0.05299059, 0.05311499", \
+                        "0.0521537, 0.05220184, 0.05229936, 0.05245187, 0.05262172, 0.05277306, 0.05289907", \
+                        "0.05208966, 0.05211508, 0.0521889, 0.05233513, 0.05251522, 0.05267955, 0.05281389", \
+                        "0.05295689, 0.05294076, 0.05295139, 0.05303689, 0.05319114, 0.05335019, 0.05348251", \
+                        "0.05721736, 0.05712971, 0.05702655, 0.05697315, 0.05701583, 0.05711348, 0.05721898", \
+                        "0.07062219, 0.07042931, 0.07013571, 0.0698429, 0.06967219, 0.06963665, 0.06967714");
                 }
             }
         }

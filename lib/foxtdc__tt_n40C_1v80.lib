@@ -202,54 +202,54 @@ library ("foxtdc__tt_n40C_1v80") {
         area : 44.3904;
         driver_waveform_rise : "foxtdc_tap_rise";
         driver_waveform_fall : "foxtdc_tap_fall";
-        cell_leakage_power : 0.01377105;
+        cell_leakage_power : 0.01513635;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!Q";
-            value : 0.01334325;
+            value : 0.01470856;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!Q";
-            value : 0.01334845;
+            value : 0.01471376;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&Q";
-            value : 0.01408135;
+            value : 0.01544656;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!Q";
-            value : 0.01448274;
+            value : 0.01584805;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!Q";
-            value : 0.01392439;
+            value : 0.01528969;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&Q";
-            value : 0.0135175;
+            value : 0.01488281;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!Q";
-            value : 0.01070541;
+            value : 0.01207072;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&!Q";
-            value : 0.01071041;
+            value : 0.01207572;
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&Q";
-            value : 0.0120125;
+            value : 0.01337781;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!Q";
-            value : 0.01631812;
+            value : 0.01768343;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!Q";
-            value : 0.01632312;
+            value : 0.01768843;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&Q";
-            value : 0.01648533;
+            value : 0.01785063;
         }
         pg_pin (VPWR) {
             voltage_name : VPWR;
@@ -269,20 +269,20 @@ library ("foxtdc__tt_n40C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004104175;
-            rise_capacitance : 0.003812346;
-            fall_capacitance : 0.004104175;
+            capacitance : 0.005048519;
+            rise_capacitance : 0.004758178;
+            fall_capacitance : 0.005048519;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
                 rise_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.1787109, 0.2236328, 0.3779297");
+                    values("0.1503906, 0.1816406, 0.3320312");
                 }
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.2294922, 0.2617188, 0.3798828");
+                    values("0.2177734, 0.2363281, 0.3535156");
                 }
             }
         }
@@ -290,9 +290,9 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00235529;
-            rise_capacitance : 0.00235529;
-            fall_capacitance : 0.002354393;
+            capacitance : 0.002354428;
+            rise_capacitance : 0.002353395;
+            fall_capacitance : 0.002354428;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -300,16 +300,16 @@ library ("foxtdc__tt_n40C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.07568359, 0.04345703, 0.01708984", \
-                        "0.1152344, 0.08227539, 0.05517578", \
-                        "0.1584473, 0.123291, 0.09472656");
+                    values("0.1049805, 0.07055664, 0.05078125", \
+                        "0.1445312, 0.1101074, 0.08886719", \
+                        "0.1870117, 0.1525879, 0.1298828");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.06616211, 0.02441406, -0.02026367", \
-                        "0.1123047, 0.0690918, 0.02441406", \
-                        "0.1774902, 0.1335449, 0.08740234");
+                    values("0.1196289, 0.0793457, 0.04785156", \
+                        "0.1657715, 0.1262207, 0.09326172", \
+                        "0.230957, 0.1914062, 0.1577148");
                 }
             }
             timing () {
@@ -318,16 +318,16 @@ library ("foxtdc__tt_n40C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.03491211, -0.0078125, 0.01635742", \
-                        "-0.0715332, -0.04443359, -0.01879883", \
-                        "-0.1088867, -0.08105469, -0.05541992");
+                    values("-0.04223633, -0.0246582, -0.01147461", \
+                        "-0.07885742, -0.06054688, -0.04663086", \
+                        "-0.1162109, -0.09716797, -0.08251953");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.02148438, 0.06396484, 0.1079102", \
-                        "-0.01660156, 0.02148438, 0.06469727", \
-                        "-0.06640625, -0.02905273, 0.01196289");
+                    values("-0.01000977, 0.01782227, 0.04711914", \
+                        "-0.05102539, -0.02319336, 0.004638672", \
+                        "-0.1022949, -0.07446289, -0.04882812");
                 }
             }
         }
@@ -335,9 +335,9 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005673273;
-            rise_capacitance : 0.005416484;
-            fall_capacitance : 0.005673273;
+            capacitance : 0.005681411;
+            rise_capacitance : 0.005420486;
+            fall_capacitance : 0.005681411;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -345,9 +345,9 @@ library ("foxtdc__tt_n40C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("-0.1887207, -0.2370605, -0.2883301", \
-                        "-0.1689453, -0.2202148, -0.2744141", \
-                        "-0.08984375, -0.144043, -0.2026367");
+                    values("-0.1550293, -0.1931152, -0.2297363", \
+                        "-0.1271973, -0.1682129, -0.2077637", \
+                        "-0.04296875, -0.08764648, -0.130127");
                 }
             }
             timing () {
@@ -356,9 +356,9 @@ library ("foxtdc__tt_n40C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.02305, 0.1225, 0.2823");
                     index_2("0.02305, 0.1225, 0.2823");
-                    values("0.217041, 0.2631836, 0.3115234", \
-                        "0.236084, 0.2814941, 0.3305664", \
-                        "0.2814941, 0.3261719, 0.3745117");
+                    values("0.1862793, 0.2207031, 0.255127", \
+                        "0.2045898, 0.2390137, 0.2734375", \
+                        "0.25, 0.2844238, 0.3181152");
                 }
             }
             timing () {
@@ -366,7 +366,7 @@ library ("foxtdc__tt_n40C_1v80") {
                 timing_type : min_pulse_width;
                 fall_constraint ("pulse_3") {
                     index_1("0.02305, 0.1225, 0.2823");
-                    values("0.21875, 0.2685547, 0.3759766");
+                    values("0.2177734, 0.2675781, 0.375");
                 }
             }
         }
@@ -383,46 +383,46 @@ library ("foxtdc__tt_n40C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3186791, 0.3274299, 0.3467104, 0.3893691, 0.4891314, 0.7313916, 1.325245", \
-                        "0.3263859, 0.3351334, 0.3544119, 0.3970794, 0.4968338, 0.739099, 1.332971", \
-                        "0.3426592, 0.3514041, 0.3706881, 0.4133483, 0.5131089, 0.7553837, 1.349265", \
-                        "0.371822, 0.3805648, 0.3998421, 0.4424942, 0.5422376, 0.7845123, 1.378444", \
-                        "0.4207614, 0.4295068, 0.4487828, 0.4914204, 0.5911238, 0.8333907, 1.427422", \
-                        "0.4966695, 0.505406, 0.5246741, 0.5672933, 0.6669798, 0.9092305, 1.503295", \
-                        "0.6023415, 0.611083, 0.6303582, 0.6729877, 0.772678, 1.014957, 1.609048");
+                    values("0.2791454, 0.2878918, 0.3071716, 0.3498204, 0.449567, 0.6917727, 1.285563", \
+                        "0.2866153, 0.2953613, 0.3146426, 0.3572906, 0.4570426, 0.6992594, 1.293055", \
+                        "0.3000741, 0.3088201, 0.3280967, 0.3707472, 0.4704979, 0.7127258, 1.30654", \
+                        "0.3226348, 0.33138, 0.3506505, 0.3933025, 0.4930259, 0.7352542, 1.329126", \
+                        "0.3582877, 0.367026, 0.3862843, 0.4288941, 0.5285719, 0.7707982, 1.364782", \
+                        "0.4086686, 0.4174035, 0.4366565, 0.479262, 0.5789187, 0.8211453, 1.415166", \
+                        "0.4672866, 0.4760244, 0.4952876, 0.537898, 0.6375883, 0.8798314, 1.47388");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04291409, 0.0518449, 0.07365076, 0.1289581, 0.270815, 0.6258728, 1.500236", \
-                        "0.04292354, 0.05183243, 0.07365295, 0.1289564, 0.2708051, 0.6258727, 1.500236", \
-                        "0.04292848, 0.05183136, 0.07365571, 0.1289568, 0.2708162, 0.625873, 1.500236", \
-                        "0.04290845, 0.05182204, 0.07365122, 0.1289544, 0.2708074, 0.6258695, 1.500235", \
-                        "0.04289263, 0.05182775, 0.07362477, 0.1289029, 0.2707377, 0.6258294, 1.500233", \
-                        "0.04288099, 0.05180945, 0.07359046, 0.128818, 0.2706792, 0.625682, 1.500112", \
-                        "0.04289999, 0.05181495, 0.07363521, 0.1288974, 0.2706588, 0.625599, 1.499925");
+                    values("0.04291062, 0.05182419, 0.0736357, 0.1289111, 0.2707882, 0.6258743, 1.500237", \
+                        "0.04291125, 0.05182201, 0.0736245, 0.1289103, 0.2707846, 0.6258755, 1.500236", \
+                        "0.04292718, 0.05182307, 0.07363954, 0.1289195, 0.2707873, 0.6258754, 1.500236", \
+                        "0.04290049, 0.0518352, 0.07362928, 0.1288878, 0.2707903, 0.6258731, 1.500236", \
+                        "0.04286391, 0.05178127, 0.07355337, 0.1288317, 0.2706737, 0.6258139, 1.500235", \
+                        "0.04287754, 0.05177919, 0.07354311, 0.1287837, 0.2705993, 0.6256429, 1.500084", \
+                        "0.04287822, 0.05177183, 0.07357661, 0.1288055, 0.2706083, 0.6255685, 1.499883");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.3574593, 0.3637963, 0.3769963, 0.4035291, 0.4586214, 0.5845513, 0.8904855", \
-                        "0.3649799, 0.3713141, 0.3845195, 0.4110415, 0.4661359, 0.5920648, 0.8980048", \
-                        "0.3813858, 0.3877268, 0.4009187, 0.4274516, 0.4825355, 0.6084577, 0.9144037", \
-                        "0.4112221, 0.4175579, 0.4307511, 0.45729, 0.5123691, 0.6382782, 0.9442314", \
-                        "0.4606859, 0.4670254, 0.4802269, 0.5067706, 0.5618424, 0.6877194, 0.9936701", \
-                        "0.5372359, 0.5435772, 0.556788, 0.5833268, 0.6383888, 0.7642067, 1.07016", \
-                        "0.6442964, 0.6506301, 0.6638433, 0.6903763, 0.7454221, 0.8711958, 1.177108");
+                    values("0.2932115, 0.2995408, 0.3127421, 0.3392798, 0.3944049, 0.5203404, 0.8262416", \
+                        "0.3003924, 0.3067241, 0.3199222, 0.3464512, 0.4015721, 0.5275088, 0.8334188", \
+                        "0.3140152, 0.3203461, 0.3335394, 0.360079, 0.4151917, 0.5411273, 0.8470421", \
+                        "0.3371935, 0.3435045, 0.3567267, 0.3832634, 0.4383678, 0.5642753, 0.8702032", \
+                        "0.3730421, 0.3793827, 0.3925861, 0.4191253, 0.4742078, 0.6000915, 0.9060245", \
+                        "0.4234743, 0.4298061, 0.4430258, 0.4695652, 0.5246189, 0.650444, 0.9563861", \
+                        "0.4824929, 0.4887945, 0.5020202, 0.528534, 0.5835741, 0.7093354, 1.015257");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02905381, 0.03378198, 0.04462609, 0.06960439, 0.1308288, 0.2883082, 0.685425", \
-                        "0.02905353, 0.03378548, 0.04460982, 0.06962501, 0.1308516, 0.2883085, 0.685425", \
-                        "0.02905452, 0.03378372, 0.04461911, 0.06960652, 0.1308162, 0.2883084, 0.6854272", \
-                        "0.02905472, 0.0337817, 0.04462525, 0.06960405, 0.1308453, 0.2883094, 0.6854249", \
-                        "0.02905622, 0.03378459, 0.04462921, 0.06962201, 0.1308695, 0.2883268, 0.6854343", \
-                        "0.02906422, 0.03379282, 0.04462959, 0.06962813, 0.13088, 0.2883537, 0.6854817", \
-                        "0.02906875, 0.03379642, 0.04463109, 0.06963031, 0.1308956, 0.2883623, 0.685509");
+                    values("0.02902491, 0.0337573, 0.04460792, 0.06958688, 0.1308142, 0.2882865, 0.6854214", \
+                        "0.02902517, 0.03375868, 0.04460551, 0.06959572, 0.1308121, 0.2882874, 0.6854214", \
+                        "0.02902354, 0.03375938, 0.04460818, 0.06959655, 0.1308173, 0.2882782, 0.6854213", \
+                        "0.02902536, 0.03374322, 0.04459745, 0.06959638, 0.1308087, 0.2882785, 0.6854263", \
+                        "0.02903173, 0.03376534, 0.04461298, 0.06958171, 0.1308418, 0.2883147, 0.6854365", \
+                        "0.02903143, 0.03376984, 0.04460577, 0.0696009, 0.1308668, 0.2883496, 0.6854898", \
+                        "0.02903671, 0.0337691, 0.04460513, 0.06958993, 0.1308501, 0.2883554, 0.6855247");
                 }
             }
             internal_power () {
@@ -430,24 +430,24 @@ library ("foxtdc__tt_n40C_1v80") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04271396, 0.04276268, 0.04286406, 0.04303814, 0.04324735, 0.04337537, 0.04334215", \
-                        "0.04259843, 0.04264663, 0.0427519, 0.042922, 0.04313128, 0.04326011, 0.04323207", \
-                        "0.04229343, 0.04234168, 0.04244211, 0.04261339, 0.04282261, 0.04295407, 0.0429294", \
-                        "0.04184948, 0.04189573, 0.04199382, 0.04216186, 0.042366, 0.04249775, 0.04248673", \
-                        "0.04131319, 0.04135788, 0.04145414, 0.04161667, 0.04181468, 0.041948, 0.04196671", \
-                        "0.0408591, 0.04090254, 0.04099495, 0.0411515, 0.0413424, 0.04147662, 0.0415282", \
-                        "0.04078429, 0.04082588, 0.04091409, 0.04106449, 0.041247, 0.04138097, 0.04145041");
+                    values("0.04509442, 0.0451424, 0.04524337, 0.04541773, 0.04562732, 0.04574186, 0.04569705", \
+                        "0.0448277, 0.04487663, 0.0449766, 0.04514983, 0.04536058, 0.04547755, 0.04543497", \
+                        "0.04438761, 0.04443469, 0.04453427, 0.04470649, 0.04491655, 0.04503487, 0.04499698", \
+                        "0.04378653, 0.04383266, 0.04392987, 0.04409785, 0.04430201, 0.04442198, 0.04439969", \
+                        "0.04315226, 0.04319775, 0.04328984, 0.04345422, 0.04365034, 0.04377643, 0.0437854", \
+                        "0.04276111, 0.04280444, 0.04289589, 0.0430548, 0.0432461, 0.04337683, 0.04342228", \
+                        "0.04322811, 0.04327034, 0.04335697, 0.04351143, 0.04369712, 0.04382842, 0.04389301");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04648413, 0.04656067, 0.04669043, 0.04684989, 0.04702193, 0.04721138, 0.04739075", \
-                        "0.04633572, 0.04641133, 0.04653978, 0.04670588, 0.04686967, 0.04705399, 0.04723637", \
-                        "0.04604045, 0.04611474, 0.04624147, 0.04640524, 0.04656925, 0.04674982, 0.04693405", \
-                        "0.04569142, 0.04576482, 0.04589027, 0.04605104, 0.04621289, 0.04638517, 0.04657107", \
-                        "0.04542535, 0.04549743, 0.04562012, 0.04577623, 0.04592739, 0.04607993, 0.04626093", \
-                        "0.04545566, 0.045526, 0.04564595, 0.04579514, 0.04592988, 0.0460521, 0.04622089", \
-                        "0.04608349, 0.04615294, 0.0462703, 0.04641239, 0.04653202, 0.04662412, 0.04676807");
+                    values("0.04833188, 0.04840776, 0.04853198, 0.04869702, 0.04888041, 0.04906906, 0.04923493", \
+                        "0.04802073, 0.04809494, 0.04822316, 0.04838487, 0.04856603, 0.04875458, 0.04892451", \
+                        "0.04757162, 0.04764407, 0.04777074, 0.04793282, 0.04810937, 0.04829738, 0.04846681", \
+                        "0.04704383, 0.04711615, 0.04724225, 0.04740466, 0.04757383, 0.04774907, 0.04792405", \
+                        "0.04665268, 0.04672376, 0.04684756, 0.04700448, 0.04715847, 0.04731423, 0.0474844", \
+                        "0.04670578, 0.04677621, 0.04689661, 0.04704577, 0.0471799, 0.04730164, 0.04746291", \
+                        "0.04782936, 0.04789882, 0.04801582, 0.04815692, 0.04827385, 0.04836356, 0.04850481");
                 }
             }
             timing () {
@@ -457,24 +457,24 @@ library ("foxtdc__tt_n40C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1047732, 0.1109096, 0.1237958, 0.1498106, 0.2043827, 0.3321242, 0.6386997", \
-                        "0.1106464, 0.1167829, 0.1296707, 0.1557053, 0.2102795, 0.3380296, 0.6445949", \
-                        "0.1247661, 0.1309011, 0.1437847, 0.1698551, 0.2244721, 0.3522792, 0.6587923", \
-                        "0.1561214, 0.1623544, 0.1754287, 0.2017836, 0.256685, 0.3847144, 0.691054", \
-                        "0.2180275, 0.2247124, 0.2385985, 0.2659819, 0.3218597, 0.4504689, 0.7565909", \
-                        "0.3223261, 0.3305101, 0.3469716, 0.3777568, 0.4368501, 0.5669516, 0.8731169", \
-                        "0.4811274, 0.4922283, 0.5141623, 0.5533507, 0.6210235, 0.7552535, 1.062532");
+                    values("0.1050014, 0.1111187, 0.1240087, 0.1500154, 0.2045559, 0.3322181, 0.6387704", \
+                        "0.1108682, 0.1170202, 0.1299082, 0.1559257, 0.2104738, 0.3381422, 0.6446855", \
+                        "0.1249827, 0.1311088, 0.1440146, 0.1700797, 0.2246687, 0.3523974, 0.6588815", \
+                        "0.156311, 0.1625563, 0.1756246, 0.2019795, 0.2568555, 0.3848006, 0.6911229", \
+                        "0.2182092, 0.2248948, 0.2387811, 0.2661625, 0.3220078, 0.4505261, 0.7566453", \
+                        "0.3225206, 0.3306945, 0.34715, 0.3779433, 0.4370058, 0.5670078, 0.8731766", \
+                        "0.4812995, 0.4924032, 0.5143409, 0.5535339, 0.6211888, 0.7553067, 1.062573");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02756299, 0.03234955, 0.04331682, 0.06853347, 0.1306863, 0.2912558, 0.686331", \
-                        "0.02756414, 0.03236772, 0.04332729, 0.06851795, 0.1306858, 0.2912565, 0.6863271", \
-                        "0.02765937, 0.03245735, 0.04339099, 0.06856447, 0.1307085, 0.2912574, 0.6862747", \
-                        "0.02848674, 0.0332626, 0.04413149, 0.06916703, 0.1311095, 0.2912899, 0.6860804", \
-                        "0.03193369, 0.0366127, 0.04727116, 0.07173624, 0.1328042, 0.2917723, 0.6858336", \
-                        "0.04162577, 0.04644807, 0.05698573, 0.08051894, 0.1390023, 0.2942221, 0.6862467", \
-                        "0.06006183, 0.06610536, 0.0783536, 0.1022118, 0.1560812, 0.3024722, 0.6886423");
+                    values("0.02757527, 0.03235984, 0.04332258, 0.06850575, 0.1305681, 0.2911215, 0.6863027", \
+                        "0.02758279, 0.03238561, 0.04332277, 0.06850725, 0.1305697, 0.2911213, 0.6862897", \
+                        "0.02765492, 0.03243331, 0.04338949, 0.06852974, 0.1306022, 0.291115, 0.6862341", \
+                        "0.02849603, 0.03327728, 0.04415865, 0.06916075, 0.1309905, 0.2911567, 0.6860417", \
+                        "0.03192272, 0.03662779, 0.04727152, 0.07171895, 0.13269, 0.291664, 0.6858078", \
+                        "0.04159781, 0.04644294, 0.05698292, 0.08049957, 0.1388858, 0.2941073, 0.6862286", \
+                        "0.06005874, 0.06608365, 0.07832971, 0.1021961, 0.1559742, 0.302311, 0.6886176");
                 }
             }
             internal_power () {
@@ -482,13 +482,13 @@ library ("foxtdc__tt_n40C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04935322, 0.04943358, 0.04955182, 0.0496702, 0.04976929, 0.04983349, 0.04988836", \
-                        "0.04913259, 0.04921272, 0.04933286, 0.04945608, 0.04955204, 0.04961683, 0.04967073", \
-                        "0.04883184, 0.04890676, 0.04902609, 0.04915707, 0.04926332, 0.0493331, 0.04938707", \
-                        "0.04851512, 0.04857998, 0.04869085, 0.04883565, 0.04896686, 0.04905367, 0.04911428", \
-                        "0.04823944, 0.04829042, 0.04838653, 0.04853768, 0.04870177, 0.04882231, 0.04889976", \
-                        "0.04814147, 0.04817294, 0.04823972, 0.04836996, 0.048546, 0.04870188, 0.04880604", \
-                        "0.04881491, 0.04882106, 0.04884578, 0.04892168, 0.04906558, 0.04922777, 0.04935071");
+                    values("0.04940602, 0.04948906, 0.0496004, 0.04972415, 0.04982278, 0.04988425, 0.04994163", \
+                        "0.04919964, 0.04928031, 0.04939878, 0.04952229, 0.04961855, 0.0496839, 0.0497403", \
+                        "0.04891093, 0.04898545, 0.04910409, 0.04923442, 0.04934113, 0.04941122, 0.04946594", \
+                        "0.04858284, 0.04864887, 0.04876101, 0.04890546, 0.04903625, 0.04912216, 0.04918449", \
+                        "0.04829125, 0.0483428, 0.04843972, 0.04859121, 0.04875542, 0.04887538, 0.04895457", \
+                        "0.04817971, 0.04821254, 0.04827978, 0.04841085, 0.04858791, 0.04874405, 0.04884804", \
+                        "0.04884085, 0.04884776, 0.04887366, 0.04895091, 0.04909598, 0.04925866, 0.0493818");
                 }
             }
         }
