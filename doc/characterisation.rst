@@ -287,16 +287,20 @@ the clear group a fast clock edge sets Q, which then falls from RESET_B at
 the point's slew, with CLK high. The other edges run at the least slew of the
 index, and their charges give the pin capacitances. Q is given 1 ns plus six
 times 12 kohm times the load to settle after each of its edges, because the
-drawn flop's clock-to-Q alone reaches 0.6 ns at ss_n40C_1v60. The two arcs
+drawn flop's clock-to-Q alone reaches 0.5 ns at ss_n40C_1v60. The two arcs
 are two jobs because each takes two edges of Q at every point, and one job
-holding both ran for 54 s to 74 s alone at tt_027C_1v80.
+holding both ran for 54 s to 74 s alone at tt_027C_1v80 on the first drawing
+of the flop.
 
 Leakage is given for the twelve stored states, every level of CLK, D and
 RESET_B with both levels of Q where RESET_B is high (``when`` names all four
 pins). A transient leaves twelve copies of the cell in their states, and an
 operating point, started from the node voltages at the end of that transient
-(``.nodeset``), gives each state's power from VPWR. Each copy's Q must hold
-its state in the operating point, or the job fails. ``wrnodev`` leaves out
+(``.nodeset``), gives each state's power from VPWR, with ``gmin`` 1e-15 S and
+``abstol`` 1e-15 A. With the 1e-18 A of the other cells, ss_n40C_1v60 fell
+back to gmin stepping, which starts afresh and lost the stored states. A log
+that shows gmin or source stepping fails the job, and so does a copy whose Q
+has left its state. ``wrnodev`` leaves out
 nodes whose names hold a ``#``, so the netlist is copied with ``#`` written
 as ``_h`` first.
 
@@ -397,10 +401,10 @@ to the centre of its setup and hold window, (setup - hold) / 2, read from the
 Liberty of tt_027C_1v80 at a D slew of 0.05313 ns (a tap's output) and a CLK
 slew of 0.1225 ns. A D rise and a D fall have their own delay
 (``assign #(rise, fall)``), so a D edge that leads CLK by more than the
-centre of its window is taken. The window of a D fall is centred 13 ps after
-the clock edge at tt_027C_1v80, because the clock buffers of the drawn flop
-lag CLK. The model then delays CLK by those 13 ps and D by its centre plus
-13 ps.
+centre of its window is taken. The master closes only once the clock buffers
+have switched, so a window can be centred after the clock edge, as that of a
+D fall was (by 13 ps) before the buffers were widened. The model then delays
+CLK by the later centre and D by its own centre plus that amount.
 The specify block carries CLK to Q, RESET_B to Q and a ``$setuphold`` whose
 limits are the greater of the rise and fall entries at the same slews.
 
@@ -422,95 +426,95 @@ slews 122.5 ps) and a centre is positive before the clock edge.
      - ss_n40C_1v60
      - ss_125C_1v60
    * - CLK to Q rise
-     - 397.6
-     - 399.8
-     - 393.1
-     - 685.7
-     - 624.4
+     - 348.5
+     - 350.7
+     - 345.1
+     - 601.2
+     - 540.7
    * - CLK to Q fall
-     - 426.6
-     - 430.8
-     - 420.2
-     - 726.7
-     - 655.2
+     - 355.3
+     - 356.7
+     - 353.0
+     - 584.5
+     - 535.9
    * - RESET_B to Q fall
-     - 167.2
-     - 175.4
-     - 156.7
-     - 274.5
-     - 231.7
+     - 167.4
+     - 175.6
+     - 156.9
+     - 276.3
+     - 230.6
    * - setup, D rise
-     - 84.5
-     - 82.3
-     - 85.9
-     - 144.5
-     - 144.5
+     - 112.3
+     - 110.1
+     - 113.8
+     - 189.9
+     - 189.2
    * - setup, D fall
-     - 58.1
-     - 69.1
-     - 44.9
-     - 131.3
-     - 75.7
+     - 114.5
+     - 126.2
+     - 99.9
+     - 250.0
+     - 179.0
    * - hold, D rise
-     - -44.4
-     - -44.4
-     - -40.8
-     - -66.4
-     - -68.6
+     - -62.0
+     - -60.5
+     - -58.3
+     - -86.2
+     - -92.0
    * - hold, D fall
-     - 31.0
-     - 21.5
-     - 44.9
-     - 45.7
-     - 75.0
+     - -14.4
+     - -23.2
+     - -1.2
+     - -28.3
+     - 1.0
    * - recovery
-     - -215.8
-     - -220.2
-     - -209.2
-     - -345.5
-     - -332.3
+     - -163.1
+     - -168.2
+     - -157.2
+     - -271.5
+     - -247.3
    * - removal
-     - 272.7
-     - 281.5
-     - 263.2
-     - 456.5
-     - 389.2
-   * - CLK high pulse
-     - 223.6
-     - 223.6
-     - 224.6
-     - 358.4
-     - 326.2
-   * - CLK low pulse
-     - 247.1
-     - 261.7
      - 229.5
-     - 431.6
-     - 340.8
+     - 239.0
+     - 219.2
+     - 385.5
+     - 313.7
+   * - CLK high pulse
+     - 182.6
+     - 181.6
+     - 184.6
+     - 291.0
+     - 252.9
+   * - CLK low pulse
+     - 222.7
+     - 236.3
+     - 208.0
+     - 403.3
+     - 318.4
    * - RESET_B low pulse
      - 247.1
-     - 268.6
-     - 222.7
-     - 434.6
+     - 267.6
+     - 221.7
+     - 431.6
      - 322.3
    * - centre, D rise, at the model's slews
-     - 39.2
-     - 37.0
-     - 39.1
-     - 66.4
-     - 70.8
+     - 61.4
+     - 59.0
+     - 61.5
+     - 98.5
+     - 104.4
    * - centre, D fall, at the model's slews
-     - -13.0
-     - -6.6
-     - -20.9
-     - 6.1
-     - -27.0
+     - 37.9
+     - 44.1
+     - 29.1
+     - 101.1
+     - 61.4
 
 The recovery is negative because the master is reset only through its
 clocked feedback NAND, which acts once CLK is high, so RESET_B may rise well
 after CLK and Q still takes D. The removal is correspondingly long. The
-windows of a D rise and a D fall are centred about 50 ps apart at
-tt_027C_1v80, about two thirds of a tap.
+windows of a D rise and a D fall are centred 23 ps apart at tt_027C_1v80,
+about a third of a tap.
 
 Tap in a chain
 --------------
@@ -597,35 +601,35 @@ Run count and time
    * - foxtdc__sampff_1 delay
      - 1
      - 49 transients
-     - 30 to 39
+     - 30 to 36
    * - foxtdc__sampff_1 clear
      - 1
      - 49 transients
-     - 20 to 25
+     - 20 to 27
    * - foxtdc__sampff_1 leakage
      - 2
      - 1 transient, 1 operating point
-     - 13 to 18
+     - 15 to 20
    * - foxtdc__sampff_1 setup_rise, setup_fall
      - 1 each
      - 126 transients each
-     - 26 to 41
+     - 27 to 48
    * - foxtdc__sampff_1 hold_rise, hold_fall
      - 1 each
      - 126 transients each
-     - 24 to 46
+     - 23 to 57
    * - foxtdc__sampff_1 recovery
      - 1
      - 126 transients
-     - 19 to 26
+     - 21 to 27
    * - foxtdc__sampff_1 removal
      - 1
      - 117 transients
-     - 21 to 27
+     - 21 to 26
    * - foxtdc__sampff_1 clock_high, clock_low, reset_low
      - 1 each
      - 78 transients each
-     - 21 to 30
+     - 22 to 30
 
 The times of the first four rows are those of single jobs at tt_027C_1v80 run
 one at a time on 2026-12-19, the edge job from an earlier run of the same
@@ -636,8 +640,10 @@ build/reports, took 22 s on 8 cores.
 
 The flop's times are the least and the greatest over the five corners of
 ``make -j4 char`` on 2026-12-20, four jobs at a time while other work shared
-the machine, which took 7 min 14 s from an empty build/char. A constraint job
-runs 1 settled trial, 2 trials at the ends of the bracket and 11 halvings at
-each of its 9 points (removal needs no settled trial), or at each case of its
-3 points for a pulse, whose 1 ns bracket reaches 1 ps in 10. The flop takes
-about 27 of the 28.8 core-minutes that the five corners took in that run.
+the machine, which took 7 min 45 s. A constraint job runs 1 settled trial, 2
+trials at the ends of the bracket and 11 halvings at each of its 9 points
+(removal needs no settled trial), or at each case of its 3 points for a
+pulse, whose 1 ns bracket reaches 1 ps in 10. The flop's leakage runs two
+ngspice processes one after the other, the transient and the operating
+point. The flop takes about 28 of the 30.3 core-minutes that the five
+corners took in that run.
