@@ -1,5 +1,5 @@
-# setup, hold, recovery, removal and pulse width by bisection on the
-# criterion of the architecture
+# setup, hold, recovery, removal and pulse width: the criterion that Q must
+# meet, and a bisection on it
 
 source [file join [file dirname [info script]] measure.tcl]
 

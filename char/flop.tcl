@@ -27,13 +27,11 @@ namespace eval flop {
     variable bracket {-0.5e-9 1e-9}
     variable pulse_bracket {0 1e-9}
 
-    # Each constraint group names its two edges in the order of the
-    # architecture's definition, the second at the constraint after the
-    # first. A trial starts from the levels given, takes the set-up edges
-    # at the quick slew, then the two edges; Q must end at expected and
-    # reach 50 % within the criterion of the edge named by timed (0 or 1),
-    # or, where timed is empty, stand at expected. A group of several cases
-    # takes the greatest.
+    # Each group names its two edges, the second the constraint after the
+    # first. A trial starts from the levels given and takes the set-up edges
+    # at the quick slew, then the two edges. Q must then end at expected,
+    # timed from the edge that timed names (0 or 1), or stand at expected
+    # where timed is empty. A group of several cases takes the greatest.
     variable kinds {
         setup_rise {
             edges {{D rise constrained} {CLK rise related}}
