@@ -18,6 +18,8 @@ RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))
 LIBERTY := $(CORNERS:%=build/lib/foxtdc__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt)
+APERTURE := $(CORNERS:%=build/reports/aperture_%.txt)
+REPORTS += build/reports/aperture.txt
 
 .PHONY: all gds lef extract char liberty verilog reports check-drift views test unit signoff clean
 .SECONDEXPANSION:
@@ -71,6 +73,20 @@ build/reports/tap_drift_%.txt: build/lib/foxtdc__%.lib char/drift.tcl char/libre
 # the built tables against a chained tap, within 5 %
 check-drift: build/lib/foxtdc__$(MODEL_CORNER).lib
 	tclsh char/drift.tcl $(MODEL_CORNER) $< build/reports/check_drift.txt 0.05
+
+# the flop's aperture and capture offset next to the kit's flop, one job a corner
+.PHONY: aperture check-aperture
+aperture: build/reports/aperture.txt
+
+$(APERTURE): build/reports/aperture_%.txt: char/aperture.tcl char/constraint.tcl char/libread.tcl $(CHAR) $(EXTRACTED) build/edges/%.data
+	tclsh char/aperture.tcl $* $@
+
+build/reports/aperture.txt: $(APERTURE) char/aperture.tcl
+	tclsh char/aperture.tcl -report $@ $(APERTURE)
+
+# the Liberty's capture offset against the flip point at the typical corner
+check-aperture: build/lib/foxtdc__$(MODEL_CORNER).lib build/reports/aperture_$(MODEL_CORNER).txt
+	tclsh char/aperture.tcl -liberty $^
 
 # copy rebuilt views over the committed ones
 views: lef liberty verilog $(EDGES)

@@ -1,0 +1,752 @@
+#!/usr/bin/env tclsh
+# aperture and capture offset of foxtdc__sampff_1 next to the kit's flop:
+#   tclsh char/aperture.tcl CORNER OUT
+#   tclsh char/aperture.tcl -report OUT FIGURES...
+#   tclsh char/aperture.tcl -liberty LIB FIGURES
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] constraint.tcl]
+source [file join [file dirname [info script]] libread.tcl]
+
+namespace eval aperture {
+    variable cell foxtdc__sampff_1
+    variable kit_cell sky130_fd_sc_hd__dfrtp_1
+    variable kit_library sky130_fd_sc_hd
+
+    # node prefix of each flop in the deck
+    variable cells {
+        foxtdc__sampff_1 sampff
+        sky130_fd_sc_hd__dfrtp_1 dfrtp
+    }
+
+    # A tap in the TDC line drives the next tap and its flop's D; there its
+    # output slew is 49 ps rising and 29 ps falling at tt and up to 71 ps at
+    # ss, so D gets slew index 2 of the delay tables. STOP has no driver in
+    # the library yet and gets the same slew, so that both flops see one edge.
+    variable data_slew 53.13e-12
+    variable clock_slew 53.13e-12
+
+    # Q of flop i drives T of one-hot slice i and TN of slice i - 1
+    variable load 5e-15
+
+    # clock: a first rise sets Q to the old value, the trial edge is at sample
+    variable clock_edges {{rise 0.2e-9} {fall 1.0e-9} {rise 3.0e-9}}
+    variable sample 3.0e-9
+    variable stop 5.5e-9
+    # Q is judged from here on, once the first rise has set it
+    variable begin 1.8e-9
+    # a hold trial moves D to the captured level this long before the clock
+    variable early 1.0e-9
+    # lead of D over CLK (setup, flip point) or lag after it (hold)
+    variable bracket {-0.5e-9 0.8e-9}
+    # a stored value must stand within constraint::band of its rail this long
+    variable stable 0.5e-9
+
+    variable figures {clock_to_q_rise clock_to_q_fall setup_rise hold_rise flip_rise setup_fall hold_fall flip_fall}
+
+    # The Liberty's centre may lie this share of the flip point from it. It
+    # must stay below a half, so that a halved, doubled or negated offset fails.
+    variable tolerance 0.25
+    variable compare_corner tt_027C_1v80
+}
+
+proc aperture::fail {message} {
+    return -code error -errorcode {APERTURE} $message
+}
+
+proc aperture::ps {seconds} {
+    return [format %.2f [expr {$seconds * 1e12}]]
+}
+
+# the kit's subcircuit, copied from the kit into the run folder
+proc aperture::kit_subckt {folder {library ""}} {
+    variable kit_cell
+    variable kit_library
+    if {$library eq ""} {
+        set library [file join [spice::pdk_root] sky130A libs.ref $kit_library spice $kit_library.spice]
+    }
+    set lines {}
+    set inside 0
+    foreach line [split [files::read $library "kit netlist"] \n] {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+$kit_cell\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends\M} $line]} {
+                break
+            }
+        }
+    }
+    if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
+        fail "no subcircuit $kit_cell in [file tail $library]"
+    }
+    set subckt [join $lines \n]
+    set path [file join $folder $kit_cell.spice]
+    files::write $path "* $kit_cell, taken from [file tail $library] of the kit\n$subckt\n"
+    return $path
+}
+
+# port names of a subcircuit in a netlist
+proc aperture::ports {path cell} {
+    set text [files::read $path "netlist"]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        fail "no .subckt line of $cell in [file tail $path]"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# an instance line with every port on its node; wells and RESET_B are tied
+proc aperture::instance {cell prefix ports} {
+    set nodes [dict create CLK ${prefix}_clk D ${prefix}_d Q ${prefix}_q RESET_B vpwr \
+        VPWR vpwr VGND 0 VPB vpwr VNB 0]
+    foreach port {CLK D RESET_B Q VPWR VGND} {
+        if {$port ni $ports} {
+            fail "$cell has no port $port"
+        }
+    }
+    set line "x$prefix"
+    foreach port $ports {
+        if {![dict exists $nodes $port]} {
+            fail "$cell has a port $port that the bench does not drive"
+        }
+        append line " [dict get $nodes $port]"
+    }
+    return "$line $cell"
+}
+
+proc aperture::clock_pairs {shapes vdd} {
+    variable clock_edges
+    variable clock_slew
+    set edges [lmap edge $clock_edges {list {*}$edge $clock_slew}]
+    return [waveform::pairs $shapes 0 $vdd 0 $edges]
+}
+
+proc aperture::deck {corner shapes folder} {
+    variable cells
+    variable cell
+    variable kit_cell
+    variable load
+    set vdd [dict get $corner vdd]
+    set netlists [dict create $cell [spice::netlist $cell] $kit_cell [file join $folder $kit_cell.spice]]
+    set lines [list "* foxtdc aperture of $cell and $kit_cell at [dict get $corner name]" [spice::header $corner]]
+    dict for {name path} $netlists {
+        lappend lines ".include $path"
+    }
+    lappend lines "vvpwr vpwr 0 $vdd"
+    set clock [clock_pairs $shapes $vdd]
+    foreach {name prefix} $cells {
+        lappend lines "v${prefix}_clk ${prefix}_clk 0 pwl($clock)"
+        lappend lines "v${prefix}_d ${prefix}_d 0 pwl(0 0 1 0)"
+        lappend lines "c${prefix}_q ${prefix}_q 0 $load"
+        lappend lines [instance $name $prefix [ports [dict get $netlists $name] $name]]
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# D of one trial: its start level and edges, the level Q must end at,
+# and the time from which Q is watched
+proc aperture::trial {shapes kind sense value} {
+    variable sample
+    variable data_slew
+    variable clock_slew
+    variable early
+    if {$sense ni {rise fall}} {
+        fail "D edge '$sense' is neither rise nor fall"
+    }
+    set rise [expr {$sense eq "rise"}]
+    switch -- $kind {
+        setup - flip {
+            set start [expr {!$rise}]
+            set moving [expr {$sample - $value}]
+            set edges [list [list $sense $moving $data_slew]]
+            set expected $rise
+        }
+        hold {
+            set start $rise
+            set moving [expr {$sample + $value}]
+            set edges [list [list [expr {$rise ? "fall" : "rise"}] [expr {$sample - $early}] $data_slew] \
+                [list $sense $moving $data_slew]]
+            set expected [expr {!$rise}]
+        }
+        default { fail "unknown trial '$kind'" }
+    }
+    set lead [lindex [waveform::lead [dict get $shapes $sense] $data_slew] 0]
+    set clock_lead [lindex [waveform::lead [dict get $shapes rise] $clock_slew] 0]
+    set watch [expr {min($moving - $lead, $sample - $clock_lead)}]
+    return [dict create start $start edges $edges expected $expected watch $watch]
+}
+
+# Q of one trial from the driver of the searches, from begin to the end
+proc aperture::wave {kind sense value} {
+    variable begin
+    if {[info coroutine] eq ""} {
+        fail "a trial runs only inside a search"
+    }
+    lassign [yield [list $kind $sense $value]] time q
+    set first [lsearch -sorted -real -bisect $time $begin]
+    if {$first < 0 || $first >= [llength $time] - 1} {
+        fail "the run does not reach [ps $begin] ps"
+    }
+    return [list [lrange $time $first end] [lrange $q $first end]]
+}
+
+proc aperture::judged {context kind sense value settled} {
+    variable sample
+    set plan [trial [dict get $context shapes] $kind $sense $value]
+    lassign [wave $kind $sense $value] time q
+    if {[catch {constraint::judge $time $q [dict get $context vdd] [dict get $plan expected] [dict get $plan watch] $sample $settled} result]} {
+        fail "[dict get $context where], $kind, D $sense at [ps $value] ps: $result"
+    }
+    return $result
+}
+
+# setup or hold probe on the criterion of constraint::judge
+proc aperture::meets {context kind sense settled value} {
+    return [dict get [judged $context $kind $sense $value $settled] pass]
+}
+
+# flip probe: 1 when Q ends at the new value, 0 when it keeps the old
+proc aperture::takes {context sense value} {
+    variable sample
+    set plan [trial [dict get $context shapes] flip $sense $value]
+    lassign [wave flip $sense $value] time q
+    if {[catch {
+        constraint::judge $time $q [dict get $context vdd] [dict get $plan expected] [dict get $plan watch] $sample
+        stored $time $q [dict get $context vdd] [dict get $plan expected]
+    } result]} {
+        fail "[dict get $context where], flip point, D $sense at [ps $value] ps: $result"
+    }
+    return $result
+}
+
+# the level that Q holds over the last stable time of the run: 1 for the
+# new value, 0 for the old; a Q between the rails is undecided and fails
+proc aperture::stored {time q vdd new} {
+    variable stable
+    set band [expr {$constraint::band * $vdd}]
+    set from [expr {[lindex $time end] - $stable}]
+    if {$from <= [lindex $time 0]} {
+        fail "the run is shorter than the [ps $stable] ps that Q must stand"
+    }
+    set levels {}
+    foreach t $time v $q {
+        if {$t < $from} {
+            continue
+        }
+        if {abs($v) <= $band} {
+            lappend levels 0
+        } elseif {abs($v - $vdd) <= $band} {
+            lappend levels 1
+        } else {
+            fail "Q is at [format %.3f $v] V at [ps $t] ps, between the rails, so the stored value is undecided"
+        }
+    }
+    set levels [lsort -unique $levels]
+    if {[llength $levels] != 1} {
+        fail "Q moves from one rail to the other in the last [ps $stable] ps of the run"
+    }
+    return [expr {[lindex $levels 0] == $new}]
+}
+
+# the delay of Q with D long settled, which the criterion is measured against
+proc aperture::settled {context kind sense} {
+    variable bracket
+    set result [judged $context $kind $sense [lindex $bracket 1] ""]
+    if {![dict get $result pass]} {
+        fail "[dict get $context where], $kind, D $sense: with D long settled Q does not reach its new level"
+    }
+    return [dict get $result delay]
+}
+
+# the figures of one flop at one corner; runs as a coroutine that yields
+# each trial to the driver and gets Q back
+proc aperture::search {cell context} {
+    variable bracket
+    lassign $bracket low high
+    set where "$cell at [dict get $context corner]"
+    dict set context where $where
+    set found [dict create]
+    foreach sense {rise fall} {
+        foreach kind {setup hold} {
+            set settled [settled $context $kind $sense]
+            if {$kind eq "setup"} {
+                dict set found clock_to_q_$sense $settled
+            }
+            dict set found ${kind}_$sense [constraint::bisect \
+                [list aperture::meets $context $kind $sense $settled] $low $high "$where, $kind, D $sense"]
+        }
+        dict set found flip_$sense [constraint::bisect \
+            [list aperture::takes $context $sense] $low $high "$where, flip point, D $sense"]
+    }
+    return $found
+}
+
+# run the searches of every flop in lockstep, so that one transient
+# serves one trial of each; runner is a command prefix that takes the
+# trials {CELL {KIND SENSE VALUE}} and returns Q {CELL {TIME WAVE}}
+proc aperture::lockstep {runner context} {
+    variable cells
+    set pending [dict create]
+    set names [dict create]
+    set found [dict create]
+    set status [catch {
+        foreach cell [dict keys $cells] {
+            set name [namespace current]::search_[dict get $cells $cell]
+            dict set names $cell $name
+            dict set pending $cell [coroutine $name search $cell $context]
+        }
+        while {[dict size $pending]} {
+            set waves [{*}$runner $pending]
+            foreach cell [dict keys $pending] {
+                set reply [[dict get $names $cell] [dict get $waves $cell]]
+                if {[llength [info commands [dict get $names $cell]]]} {
+                    dict set pending $cell $reply
+                } else {
+                    dict unset pending $cell
+                    dict set found $cell $reply
+                }
+            }
+        }
+    } message options]
+    dict for {cell name} $names {
+        if {[llength [info commands $name]]} {
+            rename $name ""
+        }
+    }
+    if {$status} {
+        return -options $options $message
+    }
+    return $found
+}
+
+# one transient holding the trial of every pending flop
+proc aperture::simulate {session folder context requests} {
+    variable cells
+    variable stop
+    set shapes [dict get $context shapes]
+    set vdd [dict get $context vdd]
+    set commands {}
+    dict for {cell request} $requests {
+        lassign $request kind sense value
+        set plan [trial $shapes $kind $sense $value]
+        set pairs [waveform::pairs $shapes 0 $vdd [dict get $plan start] [dict get $plan edges]]
+        lappend commands "alter @v[dict get $cells $cell]_d\[pwl\] = \[ $pairs \]"
+    }
+    set file [file join $folder trial.txt]
+    file delete $file
+    set probes [lmap prefix [dict values $cells] {string cat v( $prefix _q)}]
+    lappend commands "tran 1p [format %.6g $stop] 0 [format %.6g $spice::max_step]" \
+        "wrdata trial.txt [join $probes]" "destroy all"
+    spice::ask $session $commands
+    set columns [measure::read_wrdata $file [dict size $cells]]
+    set time [lindex $columns 0]
+    if {[lindex $time end] < $stop - 1e-12} {
+        fail "the trial ends at [ps [lindex $time end]] ps, before [ps $stop] ps"
+    }
+    set waves [dict create]
+    set index 1
+    foreach cell [dict keys $cells] {
+        dict set waves $cell [list $time [lindex $columns $index]]
+        incr index
+    }
+    return $waves
+}
+
+proc aperture::commit {} {
+    if {[catch {exec git -C $spice::root describe --always --dirty --abbrev=12} name]} {
+        return unknown
+    }
+    return $name
+}
+
+proc aperture::run_corner {corner_name out} {
+    set corner [corners::get $corner_name]
+    set folder [file join $spice::root build char run $corner_name aperture]
+    file delete -force $folder
+    file mkdir $folder
+    set shapes [waveform::shapes [waveform::built $corner_name]]
+    kit_subckt $folder
+    set context [dict create corner $corner_name vdd [dict get $corner vdd] shapes $shapes]
+    set session [spice::open_session $folder [deck $corner $shapes $folder]]
+    if {[catch {lockstep [list aperture::simulate $session $folder $context] $context} found options]} {
+        catch {spice::close_session $session}
+        return -options $options $found
+    }
+    spice::close_session $session
+    files::write $out [figures_text $corner_name $found]
+    return $found
+}
+
+# one corner's figures, in ps
+proc aperture::figures_text {corner_name found} {
+    variable cells
+    variable figures
+    variable data_slew
+    variable clock_slew
+    variable load
+    set text "# written by tclsh char/aperture.tcl $corner_name: figures in ps\n"
+    append text "corner $corner_name\n"
+    append text "commit [commit]\n"
+    append text "data_slew [ps $data_slew]\n"
+    append text "clock_slew [ps $clock_slew]\n"
+    append text "load_fF [format %.2f [expr {$load * 1e15}]]\n"
+    foreach cell [dict keys $cells] {
+        foreach figure $figures {
+            append text "$cell $figure [ps [dict get $found $cell $figure]]\n"
+        }
+    }
+    return $text
+}
+
+# a corner's figures file as {corner NAME commit TEXT conditions {...}
+# cells {CELL {FIGURE ps ...}}}
+proc aperture::read_figures {path} {
+    variable cells
+    variable figures
+    set text [files::read $path "aperture figures"]
+    set name [file tail $path]
+    set found [dict create cells {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            corner - commit {
+                set key [lindex $words 0]
+                if {[llength $words] != 2} {
+                    fail "$name:$number: cannot read '$line'"
+                }
+                if {[dict exists $found $key]} {
+                    fail "$name:$number: a second $key"
+                }
+                dict set found $key [lindex $words 1]
+            }
+            data_slew - clock_slew - load_fF {
+                set key [lindex $words 0]
+                if {[llength $words] != 2 || ![number [lindex $words 1]]} {
+                    fail "$name:$number: cannot read '$line'"
+                }
+                if {[dict exists $found conditions $key]} {
+                    fail "$name:$number: a second $key"
+                }
+                dict set found conditions $key [lindex $words 1]
+            }
+            default {
+                lassign $words cell figure value
+                if {[llength $words] != 3 || ![dict exists $cells $cell] || $figure ni $figures || ![number $value]} {
+                    fail "$name:$number: cannot read '$line'"
+                }
+                if {[dict exists $found cells $cell $figure]} {
+                    fail "$name:$number: a second $figure of $cell"
+                }
+                dict set found cells $cell $figure $value
+            }
+        }
+    }
+    foreach key {corner commit} {
+        if {![dict exists $found $key]} {
+            fail "$name has no $key"
+        }
+    }
+    foreach key {data_slew clock_slew load_fF} {
+        if {![dict exists $found conditions $key]} {
+            fail "$name has no $key"
+        }
+    }
+    foreach cell [dict keys $cells] {
+        foreach figure $figures {
+            if {![dict exists $found cells $cell $figure]} {
+                fail "$name has no $figure of $cell"
+            }
+        }
+    }
+    return $found
+}
+
+proc aperture::number {word} {
+    return [expr {[string is double -strict $word] && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}]
+}
+
+# aperture, window centre and flip point of each D edge, from one cell's figures
+proc aperture::derived {values} {
+    set result [dict create]
+    foreach sense {rise fall} {
+        set setup [dict get $values setup_$sense]
+        set hold [dict get $values hold_$sense]
+        dict set result $sense aperture [expr {$setup + $hold}]
+        dict set result $sense centre [expr {0.5 * ($setup - $hold)}]
+        dict set result $sense flip [dict get $values flip_$sense]
+    }
+    return $result
+}
+
+# the corner where a cell's figure is greatest over both D edges: by value
+# for the aperture, by size for the capture offset (the flip point); on a
+# tie the corner read first is kept
+proc aperture::worst {by_corner cell figure} {
+    if {$figure ni {aperture flip}} {
+        fail "no worst corner of '$figure'"
+    }
+    if {![dict size $by_corner]} {
+        fail "no corner to choose from"
+    }
+    set worst ""
+    dict for {corner read} $by_corner {
+        if {![dict exists $read cells $cell]} {
+            fail "$corner has no figures of $cell"
+        }
+        set derived [derived [dict get $read cells $cell]]
+        foreach sense {rise fall} {
+            set value [dict get $derived $sense $figure]
+            set size [expr {$figure eq "flip" ? abs($value) : $value}]
+            if {$worst eq "" || $size > [dict get $worst size]} {
+                set worst [dict create corner $corner sense $sense value $value size $size]
+            }
+        }
+    }
+    return $worst
+}
+
+# every corner's figures, in the order given; the conditions must agree
+proc aperture::gather {paths} {
+    set by_corner [dict create]
+    set conditions ""
+    foreach path $paths {
+        set read [read_figures $path]
+        set corner [dict get $read corner]
+        if {[dict exists $by_corner $corner]} {
+            fail "[file tail $path] repeats corner $corner"
+        }
+        if {$conditions ne "" && [dict get $read conditions] ne $conditions} {
+            fail "[file tail $path] was run at other slews or load than the corners before it"
+        }
+        set conditions [dict get $read conditions]
+        dict set by_corner $corner $read
+    }
+    if {![dict size $by_corner]} {
+        fail "no figures to report"
+    }
+    return $by_corner
+}
+
+proc aperture::report {by_corner} {
+    variable cells
+    variable cell
+    variable kit_cell
+    set names [dict keys $cells]
+    set first [lindex [dict values $by_corner] 0]
+    set lines {}
+    lappend lines "aperture and capture offset of $cell next to $kit_cell, in ps"
+    lappend lines [format "data slew %s ps, clock slew %s ps, Q load %s fF, both flops in one ngspice run a corner" \
+        [dict get $first conditions data_slew] [dict get $first conditions clock_slew] [dict get $first conditions load_fF]]
+    set rows {
+        {clock to Q, Q rise} clock_to_q_rise
+        {clock to Q, Q fall} clock_to_q_fall
+        {setup, D rise} setup_rise
+        {hold, D rise} hold_rise
+        {aperture, D rise} {rise aperture}
+        {window centre, D rise} {rise centre}
+        {flip point, D rise} {rise flip}
+        {setup, D fall} setup_fall
+        {hold, D fall} hold_fall
+        {aperture, D fall} {fall aperture}
+        {window centre, D fall} {fall centre}
+        {flip point, D fall} {fall flip}
+    }
+    dict for {corner read} $by_corner {
+        lappend lines "" "$corner (commit [dict get $read commit])"
+        lappend lines [format "%-24s %24s %26s" figure {*}$names]
+        foreach {label key} $rows {
+            set values {}
+            foreach name $names {
+                set figures [dict get $read cells $name]
+                if {[llength $key] == 1} {
+                    lappend values [dict get $figures $key]
+                } else {
+                    lappend values [format %.2f [dict get [derived $figures] {*}$key]]
+                }
+            }
+            lappend lines [format "%-24s %24s %26s" $label {*}$values]
+        }
+    }
+    lappend lines ""
+    foreach name $names {
+        set wide [worst $by_corner $name aperture]
+        set far [worst $by_corner $name flip]
+        lappend lines [format "widest aperture of %s: %.2f ps (D %s) at %s" \
+            $name [dict get $wide value] [dict get $wide sense] [dict get $wide corner]]
+        lappend lines [format "largest capture offset of %s: %.2f ps (D %s) at %s" \
+            $name [dict get $far value] [dict get $far sense] [dict get $far corner]]
+    }
+    return [join $lines \n]\n
+}
+
+# the capture offset that a Liberty implies for each D edge: the centre of
+# the setup and hold window, (setup - hold) / 2, at the given slews in s
+proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
+    if {$cell eq ""} {
+        set cell $aperture::cell
+    }
+    set tree [libread::read_file $lib]
+    set where [file tail $lib]
+    if {[catch {libread::attribute $tree time_unit} unit] || $unit ne "1ns"} {
+        fail "$where: the time unit is '$unit', not 1ns"
+    }
+    if {[catch {libread::child $tree cell $cell} group]} {
+        fail "$where has no cell $cell"
+    }
+    if {[catch {libread::child $group pin D} pin]} {
+        fail "$where: $cell has no pin D"
+    }
+    set tables [dict create]
+    foreach timing [libread::children $pin timing] {
+        if {[catch {libread::attribute $timing timing_type} type] || $type ni {setup_rising hold_rising}} {
+            continue
+        }
+        if {[libread::attribute $timing related_pin] ne "CLK"} {
+            continue
+        }
+        set kind [lindex [split $type _] 0]
+        foreach sense {rise fall} {
+            set groups [libread::children $timing ${sense}_constraint]
+            if {[llength $groups] != 1} {
+                fail "$where: $cell D $type has [llength $groups] ${sense}_constraint tables"
+            }
+            if {[dict exists $tables $kind $sense]} {
+                fail "$where: $cell D has a second $type"
+            }
+            dict set tables $kind $sense [lindex $groups 0]
+        }
+    }
+    set found [dict create]
+    foreach sense {rise fall} {
+        foreach kind {setup hold} {
+            if {![dict exists $tables $kind $sense]} {
+                fail "$where: $cell D has no ${kind}_rising ${sense}_constraint"
+            }
+            set group [dict get $tables $kind $sense]
+            if {[catch {constraint_value $tree $group [expr {$data_slew * 1e9}] [expr {$clock_slew * 1e9}]} value]} {
+                fail "$where: $cell D ${kind}_rising ${sense}_constraint: $value"
+            }
+            dict set found $sense $kind [expr {$value * 1e-9}]
+        }
+        dict set found $sense offset [expr {0.5 * ([dict get $found $sense setup] - [dict get $found $sense hold])}]
+    }
+    return $found
+}
+
+# a constraint table at a data and a clock slew in ns, the order of its
+# indexes taken from its template
+proc aperture::constraint_value {tree group data clock} {
+    set template [lindex [dict get $group args] 0]
+    set variables {}
+    foreach candidate [libread::children $tree lu_table_template] {
+        if {[lindex [dict get $candidate args] 0] eq $template} {
+            set variables [list [libread::attribute $candidate variable_1] [libread::attribute $candidate variable_2]]
+        }
+    }
+    switch -- $variables {
+        {related_pin_transition constrained_pin_transition} { set point [list $clock $data] }
+        {constrained_pin_transition related_pin_transition} { set point [list $data $clock] }
+        default { fail "template '$template' has variables '$variables'" }
+    }
+    return [libread::interpolate [libread::table $group] {*}$point]
+}
+
+# the Liberty's offset against the simulated flip point of each D edge:
+# within tolerance (a share of the flip point) or not
+proc aperture::compare {offsets flips {tolerance ""}} {
+    if {$tolerance eq ""} {
+        set tolerance $aperture::tolerance
+    }
+    if {$tolerance <= 0 || $tolerance >= 0.5} {
+        fail "a tolerance of [expr {100.0 * $tolerance}] % of the flip point cannot tell a factor of 2"
+    }
+    set rows [dict create]
+    set within 1
+    foreach sense {rise fall} {
+        set liberty [dict get $offsets $sense offset]
+        set flip [dict get $flips $sense]
+        set allowed [expr {$tolerance * abs($flip)}]
+        set difference [expr {$liberty - $flip}]
+        set inside [expr {abs($difference) <= $allowed}]
+        dict set rows $sense [dict create liberty $liberty flip $flip difference $difference allowed $allowed inside $inside]
+        set within [expr {$within && $inside}]
+    }
+    return [dict create rows $rows within $within tolerance $tolerance]
+}
+
+proc aperture::comparison_text {corner_name lib comparison} {
+    variable cell
+    set lines [list "capture offset of $cell at $corner_name: centre of the setup and hold window from [file tail $lib] against the flip point, in ps"]
+    lappend lines [format "%-6s %10s %10s %12s %10s %7s" "D edge" Liberty flip difference allowed inside]
+    dict for {sense row} [dict get $comparison rows] {
+        lappend lines [format "%-6s %10s %10s %12s %10s %7s" $sense [ps [dict get $row liberty]] [ps [dict get $row flip]] \
+            [ps [dict get $row difference]] [ps [dict get $row allowed]] [expr {[dict get $row inside] ? "yes" : "no"}]]
+    }
+    lappend lines "within [format %g [expr {100 * [dict get $comparison tolerance]}]] % of the flip point: [expr {[dict get $comparison within] ? "yes" : "no"}]"
+    return [join $lines \n]
+}
+
+# the Liberty of a figures file's corner against its flip points, at its slews
+proc aperture::check_liberty {lib path} {
+    variable cell
+    set read [read_figures $path]
+    set conditions [dict get $read conditions]
+    set offsets [liberty_offset $lib [expr {[dict get $conditions data_slew] * 1e-12}] \
+        [expr {[dict get $conditions clock_slew] * 1e-12}]]
+    set flips [dict create]
+    foreach sense {rise fall} {
+        dict set flips $sense [expr {[dict get $read cells $cell flip_$sense] * 1e-12}]
+    }
+    set comparison [compare $offsets $flips]
+    return [list $comparison [comparison_text [dict get $read corner] $lib $comparison]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        -report {
+            if {[llength $argv] < 3} {
+                puts stderr "usage: tclsh char/aperture.tcl -report OUT FIGURES..."
+                exit 2
+            }
+            if {[catch {aperture::report [aperture::gather [lrange $argv 2 end]]} text]} {
+                puts stderr "aperture: $text"
+                exit 1
+            }
+            files::write [lindex $argv 1] $text
+        }
+        -liberty {
+            if {[llength $argv] != 3} {
+                puts stderr "usage: tclsh char/aperture.tcl -liberty LIB FIGURES"
+                exit 2
+            }
+            if {[catch {aperture::check_liberty [lindex $argv 1] [lindex $argv 2]} result]} {
+                puts stderr "aperture: $result"
+                exit 1
+            }
+            lassign $result comparison text
+            puts $text
+            exit [expr {![dict get $comparison within]}]
+        }
+        default {
+            if {[llength $argv] != 2} {
+                puts stderr "usage: tclsh char/aperture.tcl CORNER OUT"
+                exit 2
+            }
+            lassign $argv corner out
+            if {[catch {aperture::run_corner $corner $out} message]} {
+                puts stderr "aperture: $corner: $message"
+                exit 1
+            }
+        }
+    }
+}

@@ -1,0 +1,342 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+
+source [file join [file dirname [info script]] .. char aperture.tcl]
+
+set cases [file join [file dirname [info script]] cases aperture]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# figures of one corner as read_figures gives them; every figure of both
+# flops is the same unless given
+proc corner {name args} {
+    set values [dict create clock_to_q_rise 300 clock_to_q_fall 300 setup_rise 60 hold_rise -20 flip_rise 40 \
+        setup_fall 60 hold_fall -20 flip_fall 40]
+    set own [dict merge $values $args]
+    return [dict create corner $name commit test conditions {data_slew 53.13 clock_slew 53.13 load_fF 5.00} \
+        cells [dict create foxtdc__sampff_1 $own sky130_fd_sc_hd__dfrtp_1 $values]]
+}
+
+proc corners {args} {
+    set by_corner [dict create]
+    foreach read $args {
+        dict set by_corner [dict get $read corner] $read
+    }
+    return $by_corner
+}
+
+proc picked {by_corner figure} {
+    set worst [aperture::worst $by_corner foxtdc__sampff_1 $figure]
+    return [list [dict get $worst corner] [dict get $worst sense] [dict get $worst value]]
+}
+
+# the widest aperture, setup plus hold, in both orders
+test worst-aperture-first "the widest aperture is found when its corner comes first" -body {
+    picked [corners [corner ss_n40C_1v60 setup_rise 90 hold_rise 10] [corner tt_027C_1v80] [corner ss_125C_1v60 setup_rise 80]] aperture
+} -result {ss_n40C_1v60 rise 100}
+
+test worst-aperture-last "the widest aperture is found when its corner comes last" -body {
+    picked [corners [corner tt_027C_1v80] [corner ss_125C_1v60 setup_rise 80] [corner ss_n40C_1v60 setup_rise 90 hold_rise 10]] aperture
+} -result {ss_n40C_1v60 rise 100}
+
+test worst-aperture-fall "a wider falling aperture counts" -body {
+    picked [corners [corner tt_027C_1v80 setup_rise 70] [corner tt_125C_1v80 hold_fall 15]] aperture
+} -result {tt_125C_1v80 fall 75}
+
+test worst-aperture-tie "on equal apertures the corner read first is kept" -body {
+    picked [corners [corner tt_027C_1v80 setup_rise 70] [corner tt_125C_1v80 setup_rise 70]] aperture
+} -result {tt_027C_1v80 rise 50}
+
+# the largest capture offset, by size, in both orders
+test worst-offset-first "the largest offset is found when its corner comes first" -body {
+    picked [corners [corner ss_n40C_1v60 flip_rise 61] [corner tt_027C_1v80] [corner ss_125C_1v60 flip_fall 55]] flip
+} -result {ss_n40C_1v60 rise 61}
+
+test worst-offset-last "the largest offset is found when its corner comes last" -body {
+    picked [corners [corner tt_027C_1v80] [corner ss_125C_1v60 flip_fall 55] [corner ss_n40C_1v60 flip_rise 61]] flip
+} -result {ss_n40C_1v60 rise 61}
+
+test worst-offset-negative "a negative offset counts by its size" -body {
+    picked [corners [corner tt_027C_1v80 flip_rise 50] [corner tt_n40C_1v80 flip_fall -52]] flip
+} -result {tt_n40C_1v80 fall -52}
+
+test worst-offset-kit "the kit's figures do not enter the flop's pick" -body {
+    set by_corner [corners [corner tt_027C_1v80] [corner ss_125C_1v60 flip_rise 45]]
+    dict set by_corner tt_027C_1v80 cells sky130_fd_sc_hd__dfrtp_1 flip_rise 90
+    picked $by_corner flip
+} -result {ss_125C_1v60 rise 45}
+
+test worst-none "no corner to choose from fails" -body {
+    failure {aperture::worst {} foxtdc__sampff_1 aperture}
+} -result {no corner to choose from}
+
+test worst-unknown "a figure with no worst corner fails" -body {
+    failure {aperture::worst [corners [corner tt_027C_1v80]] foxtdc__sampff_1 setup}
+} -result {no worst corner of 'setup'}
+
+# figures files of a corner
+test figures-read "a corner's file gives every figure of both flops" -body {
+    set read [aperture::read_figures [file join $cases figures_tt.txt]]
+    list [dict get $read corner] [dict get $read conditions clock_slew] \
+        [dict get $read cells foxtdc__sampff_1 hold_rise] [dict get $read cells sky130_fd_sc_hd__dfrtp_1 flip_fall]
+} -result {tt_027C_1v80 53.13 -39.79 78.91}
+
+test figures-derived "aperture is setup plus hold and the centre half setup less hold" -body {
+    set read [aperture::read_figures [file join $cases figures_tt.txt]]
+    set rise [dict get [aperture::derived [dict get $read cells foxtdc__sampff_1]] rise]
+    list [expr {[dict get $rise aperture] == 77.00 + -39.79}] [expr {[dict get $rise centre] == 0.5 * (77.00 - -39.79)}]
+} -result {1 1}
+
+test figures-missing-file "a missing corner file fails" -body {
+    failure {aperture::read_figures [file join $cases figures_absent.txt]}
+} -match glob -result {no aperture figures *figures_absent.txt}
+
+test figures-garbled "a figure that is no number fails with its line" -body {
+    failure {aperture::read_figures [file join $cases figures_garbled.txt]}
+} -result {figures_garbled.txt:10: cannot read 'foxtdc__sampff_1 hold_rise -39,79'}
+
+test figures-missing-field "a file without one figure fails" -body {
+    failure {aperture::read_figures [file join $cases figures_missing.txt]}
+} -result {figures_missing.txt has no flip_fall of sky130_fd_sc_hd__dfrtp_1}
+
+test figures-twice "a figure given twice fails" -body {
+    failure {aperture::read_figures [file join $cases figures_twice.txt]}
+} -result {figures_twice.txt:14: a second flip_rise of foxtdc__sampff_1}
+
+test gather-other-slew "corners run at other slews are not reported together" -body {
+    failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_other_slew.txt]]}
+} -result {figures_other_slew.txt was run at other slews or load than the corners before it}
+
+test gather-repeated "a corner given twice fails" -body {
+    failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_tt.txt]]}
+} -result {figures_tt.txt repeats corner tt_027C_1v80}
+
+test gather-missing "a missing corner among the files fails" -body {
+    failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_absent.txt]]}
+} -match glob -result {no aperture figures *figures_absent.txt}
+
+test report-lines "the report names the worst corner of each flop" -body {
+    set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt]]]]
+    regexp -all -inline -line {^(?:widest|largest) .*$} $text
+} -result {{widest aperture of foxtdc__sampff_1: 82.28 ps (D fall) at tt_027C_1v80} {largest capture offset of foxtdc__sampff_1: 57.32 ps (D rise) at tt_027C_1v80} {widest aperture of sky130_fd_sc_hd__dfrtp_1: 42.29 ps (D fall) at tt_027C_1v80} {largest capture offset of sky130_fd_sc_hd__dfrtp_1: 78.91 ps (D fall) at tt_027C_1v80}}
+
+# the Liberty's offset against the flip point, 25 % of a 40 ps flip point
+proc offsets {rise fall} {
+    return [dict create rise [dict create offset [expr {$rise * 1e-12}]] fall [dict create offset [expr {$fall * 1e-12}]]]
+}
+
+proc verdict {rise fall} {
+    set comparison [aperture::compare [offsets $rise $fall] [dict create rise 40e-12 fall 60e-12]]
+    return [list [dict get $comparison rows rise inside] [dict get $comparison rows fall inside] [dict get $comparison within]]
+}
+
+test liberty-just-inside-high "an offset 9.9 ps above a 40 ps flip point passes" -body {
+    verdict 49.9 60
+} -result {1 1 1}
+
+test liberty-just-outside-high "an offset 10.1 ps above it fails" -body {
+    verdict 50.1 60
+} -result {0 1 0}
+
+test liberty-just-inside-low "an offset 9.9 ps below it passes" -body {
+    verdict 30.1 60
+} -result {1 1 1}
+
+test liberty-just-outside-low "an offset 10.1 ps below it fails" -body {
+    verdict 29.9 60
+} -result {0 1 0}
+
+test liberty-fall-outside "a falling edge outside its 15 ps fails on its own" -body {
+    verdict 40 75.1
+} -result {1 0 0}
+
+test liberty-sign "an offset of the wrong sign fails" -body {
+    verdict -40 -60
+} -result {0 0 0}
+
+test liberty-double "a doubled offset fails" -body {
+    verdict 80 120
+} -result {0 0 0}
+
+test liberty-half "a halved offset fails" -body {
+    verdict 20 30
+} -result {0 0 0}
+
+test liberty-loose "a tolerance of half the flip point is refused" -body {
+    failure {aperture::compare [offsets 40 60] [dict create rise 40e-12 fall 60e-12] 0.5}
+} -result {a tolerance of 50.0 % of the flip point cannot tell a factor of 2}
+
+# the centre of the window read from the Liberty fixtures; their constraints
+# are linear in the slews, so at 53.13 ps each is exact
+proc centre {name {data 53.13e-12} {clock 53.13e-12}} {
+    set offsets [aperture::liberty_offset [file join $::cases $name] $data $clock]
+    return [lmap sense {rise fall} {format %.2f [expr {[dict get $offsets $sense offset] * 1e12}]}]
+}
+
+set expected_rise [expr {0.5 * ((0.060 + 0.3 * 0.05313) - (-0.030 + 0.05 * 0.05313)) * 1e3}]
+set expected_fall [expr {0.5 * ((0.050 + 0.4 * 0.05313) - 0.020) * 1e3}]
+
+test liberty-centre "the centre is half of setup less hold at the run's slews" -body {
+    centre sampff.lib
+} -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
+
+test liberty-centre-swapped "a template that indexes the data slew first gives the same centre" -body {
+    centre sampff_swapped.lib
+} -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
+
+# a clock slew of 0.2 ns moves the rise centre by (0.1 + 0.05) / 2 of its change
+test liberty-centre-clock "the clock slew is taken from the clock index" -body {
+    centre sampff.lib 53.13e-12 0.2e-9
+} -result [list [format %.2f [expr {$expected_rise + 0.075 * (200 - 53.13)}]] [format %.2f [expr {$expected_fall + 0.1 * (200 - 53.13)}]]]
+
+test liberty-no-hold "a Liberty with no hold of D fails" -body {
+    failure {centre sampff_no_hold.lib}
+} -result {sampff_no_hold.lib: foxtdc__sampff_1 D has no hold_rising rise_constraint}
+
+test liberty-outside-index "a slew past the index fails" -body {
+    failure {centre sampff.lib 0.6e-9}
+} -result {sampff.lib: foxtdc__sampff_1 D setup_rising rise_constraint: 0.6 lies outside the index 0.01 to 0.5}
+
+test liberty-no-cell "a Liberty without the flop fails" -body {
+    failure {centre ../char/entries.lib}
+} -result {entries.lib has no cell foxtdc__sampff_1}
+
+test liberty-missing "a missing Liberty fails" -body {
+    failure {centre absent.lib}
+} -match glob -result {no Liberty file *absent.lib}
+
+# the kit's subcircuit
+test kit-subckt "the kit's flop is copied from its netlist, .subckt to .ends" -body {
+    set path [aperture::kit_subckt [file join build test aperture]]
+    set text [files::read $path "copy"]
+    list [regexp -line {^\.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q$} $text] \
+        [regexp {\n\.ends\s*$} $text] [regexp -all -line {^X} $text]
+} -result {1 1 28}
+
+test kit-nokit "a netlist without the kit's flop fails" -body {
+    failure {aperture::kit_subckt [file join build test aperture] [file join $cases nokit.spice]}
+} -result {no subcircuit sky130_fd_sc_hd__dfrtp_1 in nokit.spice}
+
+test instance-wells "the kit's wells go to the rails and RESET_B high" -body {
+    aperture::instance sky130_fd_sc_hd__dfrtp_1 dfrtp {CLK D RESET_B VGND VNB VPB VPWR Q}
+} -result {xdfrtp dfrtp_clk dfrtp_d vpwr 0 0 vpwr vpwr dfrtp_q sky130_fd_sc_hd__dfrtp_1}
+
+test instance-unknown-port "a port that the bench does not drive fails" -body {
+    failure {aperture::instance nokit__dfstp_1 nokit {CLK D RESET_B SET_B VGND VPWR Q}}
+} -result {nokit__dfstp_1 has a port SET_B that the bench does not drive}
+
+test instance-missing-port "a flop without RESET_B fails" -body {
+    failure {aperture::instance nokit__dfxtp_1 nokit {CLK D VGND VPWR Q}}
+} -result {nokit__dfxtp_1 has no port RESET_B}
+
+# the searches on synthetic flops: Q passes half way at sample plus delay,
+# 50 ps from end to end; a D edge that leads by less than the flip point is
+# not stored, and over 20 ps past it Q is pushed out by 20 % of the delay
+# falling to none, so setup lies 10 ps past the flip point. A hold trial
+# passes once D moves hold or more after the clock.
+set synthetic {
+    foxtdc__sampff_1 {delay 300e-12 flip 41.3e-12 hold -17.6e-12}
+    sky130_fd_sc_hd__dfrtp_1 {delay 200e-12 flip -12.6e-12 hold 33.2e-12}
+}
+
+proc synthetic_wave {model kind sense value} {
+    set delay [dict get $model delay]
+    set rise [expr {$sense eq "rise"}]
+    switch -- $kind {
+        setup - flip {
+            set old [expr {!$rise}]
+            set moves [expr {$value >= [dict get $model flip]}]
+            set push [expr {max(0.0, 0.2 * $delay * (1 - ($value - [dict get $model flip]) / 20e-12))}]
+        }
+        hold {
+            set old $rise
+            set moves [expr {$value >= [dict get $model hold]}]
+            set push 0.0
+        }
+    }
+    if {[dict exists $model stuck] && $kind eq "flip" && abs($value - [dict get $model flip]) < 5e-12} {
+        set end 0.5
+    } else {
+        set end [expr {$moves ? !$old : $old}]
+    }
+    set from [expr {$old * 1.8}]
+    set to [expr {$end * 1.8}]
+    set middle [expr {$aperture::sample + $delay + $push}]
+    set time [list 0.0 1e-9 [expr {$middle - 25e-12}] [expr {$middle + 25e-12}] 5e-9 $aperture::stop]
+    set wave [list $from $from $from $to $to $to]
+    return [list $time $wave]
+}
+
+proc synthetic_runner {models requests} {
+    set waves [dict create]
+    dict for {cell request} $requests {
+        dict set waves $cell [synthetic_wave [dict get $models $cell] {*}$request]
+    }
+    return $waves
+}
+
+proc synthetic_search {models} {
+    set shapes [waveform::shapes [file join $::cases .. setup edges_knee.data]]
+    set context [dict create corner tt_027C_1v80 vdd 1.8 shapes $shapes]
+    return [aperture::lockstep [list synthetic_runner $models] $context]
+}
+
+# a found value must lie on the passing side of the step, within 1 ps
+proc landed {found step} {
+    return [expr {$found >= $step && $found - $step <= 1e-12}]
+}
+
+test search-flip "the flip point of each flop is found within 1 ps, on its storing side" -body {
+    set found [synthetic_search $synthetic]
+    list [landed [dict get $found foxtdc__sampff_1 flip_rise] 41.3e-12] [landed [dict get $found foxtdc__sampff_1 flip_fall] 41.3e-12] \
+        [landed [dict get $found sky130_fd_sc_hd__dfrtp_1 flip_rise] -12.6e-12] [landed [dict get $found sky130_fd_sc_hd__dfrtp_1 flip_fall] -12.6e-12]
+} -result {1 1 1 1}
+
+test search-setup-hold "setup lies 10 ps past the flip point and hold where it was put" -body {
+    set found [synthetic_search $synthetic]
+    list [landed [dict get $found foxtdc__sampff_1 setup_rise] 51.3e-12] [landed [dict get $found foxtdc__sampff_1 hold_fall] -17.6e-12] \
+        [landed [dict get $found sky130_fd_sc_hd__dfrtp_1 setup_fall] -2.6e-12] [landed [dict get $found sky130_fd_sc_hd__dfrtp_1 hold_rise] 33.2e-12]
+} -result {1 1 1 1}
+
+test search-delay "the settled clock-to-Q delay is that of D long settled" -body {
+    set found [synthetic_search $synthetic]
+    lmap cell {foxtdc__sampff_1 sky130_fd_sc_hd__dfrtp_1} {format %.1f [expr {[dict get $found $cell clock_to_q_rise] * 1e12}]}
+} -result {300.0 200.0}
+
+test search-undecided "a Q left between the rails near the flip point stops the search" -body {
+    set models $synthetic
+    dict set models sky130_fd_sc_hd__dfrtp_1 stuck 1
+    failure {synthetic_search $models}
+} -match glob -result {sky130_fd_sc_hd__dfrtp_1 at tt_027C_1v80, flip point, D rise at * ps: Q is at 0.900 V at * ps, between the rails, so the stored value is undecided}
+
+test search-no-pass "a flop that never stores fails, naming the search" -body {
+    set models $synthetic
+    dict set models foxtdc__sampff_1 flip 0.9e-9
+    failure {synthetic_search $models}
+} -result {foxtdc__sampff_1 at tt_027C_1v80, setup, D rise: with D long settled Q does not reach its new level}
+
+test stored-moving "a Q that changes rail at the end of the run is no stored value" -body {
+    failure {aperture::stored {0 5.0e-9 5.2e-9 5.21e-9 5.5e-9} {0 0 0 1.8 1.8} 1.8 1}
+} -result {Q moves from one rail to the other in the last 500.00 ps of the run}
+
+# every corner's figures from make, and the Liberty of the typical corner
+# against the flip point there; the flop's Liberty comes from sampff-char
+test report-built "the report of make holds every corner" -body {
+    set paths [lmap corner [corners::names] {file join build reports aperture_$corner.txt}]
+    set text [aperture::report [aperture::gather $paths]]
+    list [regexp -all -line {^\S+ \(commit \S+\)$} $text] [regexp -all -line {^(widest|largest) } $text]
+} -result {5 4}
+
+foreach sense {rise fall} {
+    test liberty-live-$sense "the Liberty's capture offset for D $sense lies within 25 % of the flip point at $aperture::compare_corner" -body {
+        lassign [aperture::check_liberty build/lib/foxtdc__$aperture::compare_corner.lib \
+            build/reports/aperture_$aperture::compare_corner.txt] comparison text
+        puts $text
+        dict get $comparison rows $sense inside
+    } -result 1
+}

@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# writes the Liberty files of this folder for tests/aperture.test: tclsh liberty.tcl
+#
+# Each constraint of foxtdc__sampff_1 D against CLK is linear in both slews,
+# so interpolation is exact anywhere inside the index (ns):
+#   setup rise 0.060 + 0.2 data + 0.1 clock, hold rise -0.030 + 0.1 data - 0.05 clock
+#   setup fall 0.050 + 0.3 data + 0.1 clock, hold fall 0.020 + 0.1 data - 0.10 clock
+# sampff.lib indexes the clock slew first, as the kit does; sampff_swapped.lib
+# indexes the data slew first; sampff_no_hold.lib has no hold_rising group.
+
+set here [file dirname [file normalize [info script]]]
+set slews {0.01 0.1 0.5}
+set constraints {
+    setup_rising {rise {0.060 0.2 0.1} fall {0.050 0.3 0.1}}
+    hold_rising {rise {-0.030 0.1 -0.05} fall {0.020 0.1 -0.10}}
+}
+
+proc value {terms data clock} {
+    lassign $terms base per_data per_clock
+    return [format %.6f [expr {$base + $per_data * $data + $per_clock * $clock}]]
+}
+
+# rows of index_1, columns of index_2
+proc table {kind terms data_first} {
+    global slews
+    set rows {}
+    foreach first $slews {
+        set row {}
+        foreach second $slews {
+            if {$data_first} {
+                lappend row [value $terms $first $second]
+            } else {
+                lappend row [value $terms $second $first]
+            }
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    set text "                ${kind}_constraint (\"constraint_3x3\") \{\n"
+    append text "                    index_1(\"[join $slews {, }]\");\n"
+    append text "                    index_2(\"[join $slews {, }]\");\n"
+    append text "                    values([join $rows {, }]);\n"
+    append text "                \}\n"
+    return $text
+}
+
+proc library {name data_first types} {
+    global constraints
+    set variables [expr {$data_first ? {constrained_pin_transition related_pin_transition} : {related_pin_transition constrained_pin_transition}}]
+    set text "/* written by tests/cases/aperture/liberty.tcl */\n"
+    append text "library (\"foxtdc__tt_027C_1v80\") \{\n"
+    append text "    time_unit : \"1ns\";\n"
+    append text "    lu_table_template (\"constraint_3x3\") \{\n"
+    append text "        variable_1 : [lindex $variables 0];\n"
+    append text "        variable_2 : [lindex $variables 1];\n"
+    append text "        index_1 (\"1, 2, 3\");\n"
+    append text "        index_2 (\"1, 2, 3\");\n"
+    append text "    \}\n"
+    append text "    cell (\"foxtdc__sampff_1\") \{\n"
+    append text "        pin (\"D\") \{\n"
+    append text "            direction : input;\n"
+    foreach type $types {
+        append text "            timing () \{\n"
+        append text "                related_pin : \"CLK\";\n"
+        append text "                timing_type : $type;\n"
+        foreach sense {rise fall} {
+            append text [table $sense [dict get $constraints $type $sense] $data_first]
+        }
+        append text "            \}\n"
+    }
+    append text "        \}\n"
+    append text "    \}\n"
+    append text "\}\n"
+    set channel [open [file join $::here $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+library sampff.lib 0 {setup_rising hold_rising}
+library sampff_swapped.lib 1 {setup_rising hold_rising}
+library sampff_no_hold.lib 0 {setup_rising}
