@@ -326,11 +326,12 @@ test stored-moving "a Q that changes rail at the end of the run is no stored val
 
 # every corner's figures from make, and the Liberty of the typical corner
 # against the flip point there; the flop's Liberty comes from sampff-char
-test report-built "the report of make holds every corner" -body {
+test report-built "the report of make holds every corner and matches their figures" -body {
+    set text [files::read build/reports/aperture.txt "aperture report"]
     set paths [lmap corner [corners::names] {file join build reports aperture_$corner.txt}]
-    set text [aperture::report [aperture::gather $paths]]
-    list [regexp -all -line {^\S+ \(commit \S+\)$} $text] [regexp -all -line {^(widest|largest) } $text]
-} -result {5 4}
+    list [regexp -all -line {^\S+ \(commit \S+\)$} $text] [regexp -all -line {^(widest|largest) } $text] \
+        [expr {$text eq [aperture::report [aperture::gather $paths]]}]
+} -result {5 4 1}
 
 foreach sense {rise fall} {
     test liberty-live-$sense "the Liberty's capture offset for D $sense lies within 25 % of the flip point at $aperture::compare_corner" -body {
