@@ -328,3 +328,325 @@ The times are those of single jobs at tt_027C_1v80 run one at a time on
 job is the loading of the model library. The five corners take about 1.3
 core-minutes, and ``make -j8`` after ``signoff extract``, from an empty
 build/char, build/edges, build/lib and build/reports, took 22 s on 8 cores.
+
+Aperture and capture offset
+---------------------------
+
+The sampling flop is judged by two figures at each corner. Its aperture is
+the width of the window around the rising CLK in which a D edge makes Q late
+or wrong, and its capture offset is the lead of D over CLK at which Q just
+takes the new value. ``tclsh char/aperture.tcl CORNER OUT`` finds both for
+the extracted foxtdc__sampff_1 and, in the same ngspice session, for the
+kit's sky130_fd_sc_hd__dfrtp_1. The kit's subcircuit is copied at run time
+from the kit's sky130_fd_sc_hd.spice into the run folder
+build/char/run/CORNER/aperture, with VNB on VGND and VPB on VPWR. Each flop
+has its own D and CLK sources with equal edges and its own Q load, and
+RESET_B of both is held high. ``make aperture`` runs one job a corner and
+gathers the corners into build/reports/aperture.txt, which ``make`` also
+builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+     - Reason
+   * - D slew
+     - 53.13 ps
+     - A tap in the line, loaded by the next tap and its own flop, gives
+       49 ps rising and 29 ps falling at tt and up to 71 ps at ss (one run,
+       not kept). The value is slew index 2 of the delay tables.
+   * - CLK slew
+     - 53.13 ps
+     - STOP has no driver in the library yet, so it is given the slew of D.
+   * - Q load
+     - 5 fF
+     - Q of flop i drives T of one-hot slice i and TN of slice i - 1.
+   * - Edge shape
+     - the tap's own edges of the corner
+     - as in every other deck
+
+A first rising CLK at 0.2 ns sets Q to the old value, the trial's rising CLK
+comes at 3.0 ns, and the run ends at 5.5 ns. Q is judged from 1.8 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - clock to Q
+     - CLK 50 % to Q 50 %, with D moved 0.8 ns before CLK
+   * - setup
+     - the least lead of a D edge over CLK for which Q reaches 50 % within
+       the clock-to-Q delay plus 10 % and ends within 10 % of its rail, the
+       criterion of the constraint tables
+   * - hold
+     - the least time after CLK at which D may take its edge while Q still
+       takes the level that D held at CLK, on the same criterion; D takes
+       that level 1 ns before CLK
+   * - aperture
+     - setup plus hold of the same D edge
+   * - window centre
+     - (setup - hold) / 2, the capture offset that the Verilog writer
+       carries as the delay of D
+   * - flip point
+     - the least lead of a D edge over CLK for which Q ends at the new
+       value, judged on the stored value alone. Q must stand within 10 % of
+       one rail over the last 0.5 ns of the run, and a Q between the rails
+       fails the job.
+
+Every search is ``constraint::bisect`` from -0.5 ns to 0.8 ns, which takes 13
+transients and resolves 0.63 ps. One flop at one corner needs four settled
+runs and six searches, 82 transients. The searches of the two flops run in
+lockstep as Tcl coroutines, so one transient serves a trial of each and a
+corner takes 82 transients in one ngspice process. A rising D is the edge
+that the TDC samples, because the flops are cleared and START rises through
+non-inverting taps.
+
+The figures below are from ``make -j3 aperture`` at commit 859b9a978fc9 on
+2026-12-20 (build/reports/aperture.txt). An earlier run of the same searches
+gave the same figures.
+
+.. list-table:: Aperture (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Clock to Q, Q rise
+     - Clock to Q, Q fall
+     - Setup, D rise
+     - Hold, D rise
+     - Aperture, D rise
+     - Setup, D fall
+     - Hold, D fall
+     - Aperture, D fall
+   * - tt_027C_1v80
+     - foxtdc__sampff_1
+     - 389.40
+     - 411.36
+     - 77.00
+     - -39.79
+     - 37.21
+     - 55.42
+     - 26.86
+     - 82.28
+   * - tt_027C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 224.35
+     - 232.45
+     - 42.72
+     - -29.64
+     - 13.08
+     - 87.16
+     - -44.87
+     - 42.29
+   * - tt_n40C_1v80
+     - foxtdc__sampff_1
+     - 390.58
+     - 413.44
+     - 74.46
+     - -39.16
+     - 35.30
+     - 63.04
+     - 20.51
+     - 83.55
+   * - tt_n40C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 223.89
+     - 231.41
+     - 42.09
+     - -28.37
+     - 13.72
+     - 91.60
+     - -45.51
+     - 46.09
+   * - tt_125C_1v80
+     - foxtdc__sampff_1
+     - 385.19
+     - 407.40
+     - 78.91
+     - -37.26
+     - 41.65
+     - 45.90
+     - 35.74
+     - 81.64
+   * - tt_125C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 225.07
+     - 233.52
+     - 43.36
+     - -30.91
+     - 12.45
+     - 80.81
+     - -41.06
+     - 39.75
+   * - ss_n40C_1v60
+     - foxtdc__sampff_1
+     - 672.33
+     - 700.66
+     - 134.13
+     - -67.72
+     - 66.41
+     - 135.40
+     - 37.65
+     - 173.05
+   * - ss_n40C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 380.08
+     - 398.65
+     - 83.98
+     - -46.78
+     - 37.20
+     - 183.01
+     - -55.66
+     - 127.35
+   * - ss_125C_1v60
+     - foxtdc__sampff_1
+     - 611.28
+     - 637.08
+     - 134.13
+     - -65.82
+     - 68.31
+     - 82.71
+     - 59.86
+     - 142.57
+   * - ss_125C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 360.12
+     - 375.79
+     - 80.18
+     - -53.13
+     - 27.05
+     - 148.10
+     - -62.65
+     - 85.45
+
+.. list-table:: Capture offset (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Flip point, D rise
+     - Window centre, D rise
+     - Flip point, D fall
+     - Window centre, D fall
+   * - tt_027C_1v80
+     - foxtdc__sampff_1
+     - 57.32
+     - 58.39
+     - 38.92
+     - 14.28
+   * - tt_027C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 36.38
+     - 36.18
+     - 78.91
+     - 66.02
+   * - tt_n40C_1v80
+     - foxtdc__sampff_1
+     - 54.79
+     - 56.81
+     - 47.80
+     - 21.27
+   * - tt_n40C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 35.11
+     - 35.23
+     - 82.71
+     - 68.55
+   * - tt_125C_1v80
+     - foxtdc__sampff_1
+     - 60.50
+     - 58.08
+     - 28.12
+     - 5.08
+   * - tt_125C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 37.65
+     - 37.13
+     - 74.46
+     - 60.94
+   * - ss_n40C_1v60
+     - foxtdc__sampff_1
+     - 99.22
+     - 100.92
+     - 99.22
+     - 48.88
+   * - ss_n40C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 61.77
+     - 65.38
+     - 152.54
+     - 119.33
+   * - ss_125C_1v60
+     - foxtdc__sampff_1
+     - 102.39
+     - 99.97
+     - 45.90
+     - 11.42
+   * - ss_125C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 66.21
+     - 66.66
+     - 127.15
+     - 105.38
+
+The widest aperture of foxtdc__sampff_1 is 173.05 ps, for a falling D at
+ss_n40C_1v60. For a rising D it is 68.31 ps, at ss_125C_1v60. The largest
+capture offset is 102.39 ps, for a rising D at ss_125C_1v60.
+
+Against the kit's flop, foxtdc__sampff_1 has 1.7 to 1.8 times the clock-to-Q
+delay, 1.8 to 3.3 times the aperture for a rising D and 1.4 to 2.1 times for
+a falling D. Its hold for a falling D is positive (20.51 ps to 59.86 ps)
+where the kit's is negative. The two minimum inverters of its clock buffer
+drive every clocked gate, so its inner clock (clkp) reaches half swing about
+170 ps after CLK at tt_027C_1v80 (one run, not kept), and the master is
+still open when such an edge arrives. Note that the comparison flatters the
+kit, because its netlist carries no wiring capacitance while
+foxtdc__sampff_1 is extracted with it. At 10 ps slews and tt_027C_1v80 the
+kit's netlist gave a clock-to-Q delay of 206 ps for a rising Q, where the
+kit's own tt_025C_1v80 Liberty gives about 317 ps at that slew and load, and
+setup times 18 ps to 25 ps below that Liberty (one run, not kept).
+
+For a rising D the window centre lies within 2.42 ps (4.0 %) of the flip
+point at every corner for foxtdc__sampff_1, and within 3.61 ps (5.8 %) for
+the kit's flop, so the capture offset that the Verilog model carries is
+close to the simulated one on the edge that the TDC samples. For a falling D the centre of foxtdc__sampff_1 lies 23 ps to
+50 ps short of the flip point (51 % to 82 %), because its window reaches far
+past CLK, and that of the kit's flop 13 ps to 33 ps short.
+
+Near its flip point the flop can take long to decide. At ss_n40C_1v60 a D
+edge within 1 ps of it left the master between the rails for about 1 ns
+before Q moved (one run, not kept). The run leaves 2.5 ns after CLK for this.
+
+Capture offset from Liberty
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make check-aperture`` reads the window centre of foxtdc__sampff_1 from
+build/lib/foxtdc__tt_027C_1v80.lib, interpolated at the run's D and CLK
+slews, and compares it with the flip point of the run above at that corner,
+for each D edge. The axes of each constraint table are taken from its
+template. The centre must lie within 25 % of the flip point (14.3 ps for a
+rising D). A halved offset lies 50 % from the true one, a doubled one 100 %
+and one of the wrong sign 200 %, so any tolerance under 50 % fails all
+three. 25 % leaves room for the interpolation of the 3 by 3 constraint
+tables beyond the 4 % by which the centre and the flip point differ in one
+simulation, and 14.3 ps is a sixth of a tap, well inside the half tap by
+which the function bench's midpoint cases stand off a capture point.
+
+This comparison has not been run. The Liberty of foxtdc__sampff_1 is written
+on the branch of its constraint characterisation, which held no flop
+Liberty when these figures were made, so the tests ``liberty-live-rise`` and
+``liberty-live-fall`` of tests/aperture.test fail and are listed as misses.
+From the simulated window centre, the case of a falling D is expected to
+fail when it runs (14.28 ps against 38.92 ps). The comparison itself is
+tested on the Liberty fixtures of tests/cases/aperture, and with synthetic
+offsets just inside and just outside 25 %, halved, doubled and negated.
+
+The searches are tested on synthetic flops whose flip point, setup and hold
+are known, including one that leaves Q between the rails, and the choice of
+the worst corner is tested with the worst corner read first and last.
+
+In ``make -j3 aperture`` each corner took 64 s to 73 s, and the five corners
+took 2 min 18 s and 5.7 core-minutes on the 8-core build machine, shared
+with other work.
