@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] constraint.tcl]
 source [file join [file dirname [info script]] libread.tcl]
+source [file join [file dirname [info script]] verilog.tcl]
 
 namespace eval aperture {
     variable cell foxtdc__sampff_1
@@ -589,8 +590,8 @@ proc aperture::report {by_corner} {
     return [join $lines \n]\n
 }
 
-# the capture offset that a Liberty implies for each D edge: the centre of
-# the setup and hold window, (setup - hold) / 2, at the given slews in s
+# the capture offset that the Verilog writer takes from a Liberty for each
+# D edge, read at the given slews in s in place of the array's
 proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
     if {$cell eq ""} {
         set cell $aperture::cell
@@ -606,59 +607,18 @@ proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
     if {[catch {libread::child $group pin D} pin]} {
         fail "$where: $cell has no pin D"
     }
-    set tables [dict create]
-    foreach timing [libread::children $pin timing] {
-        if {[catch {libread::attribute $timing timing_type} type] || $type ni {setup_rising hold_rising}} {
-            continue
-        }
-        if {[libread::attribute $timing related_pin] ne "CLK"} {
-            continue
-        }
-        set kind [lindex [split $type _] 0]
-        foreach sense {rise fall} {
-            set groups [libread::children $timing ${sense}_constraint]
-            if {[llength $groups] != 1} {
-                fail "$where: $cell D $type has [llength $groups] ${sense}_constraint tables"
-            }
-            if {[dict exists $tables $kind $sense]} {
-                fail "$where: $cell D has a second $type"
-            }
-            dict set tables $kind $sense [lindex $groups 0]
-        }
+    set array $verilog::array_slews
+    set verilog::array_slews [dict create data [expr {$data_slew * 1e9}] clock [expr {$clock_slew * 1e9}]]
+    set status [catch {verilog::sampling_delays $tree $pin CLK} delays]
+    set verilog::array_slews $array
+    if {$status} {
+        fail "$where: $cell: $delays"
     }
     set found [dict create]
-    foreach sense {rise fall} {
-        foreach kind {setup hold} {
-            if {![dict exists $tables $kind $sense]} {
-                fail "$where: $cell D has no ${kind}_rising ${sense}_constraint"
-            }
-            set group [dict get $tables $kind $sense]
-            if {[catch {constraint_value $tree $group [expr {$data_slew * 1e9}] [expr {$clock_slew * 1e9}]} value]} {
-                fail "$where: $cell D ${kind}_rising ${sense}_constraint: $value"
-            }
-            dict set found $sense $kind [expr {$value * 1e-9}]
-        }
-        dict set found $sense offset [expr {0.5 * ([dict get $found $sense setup] - [dict get $found $sense hold])}]
+    foreach sense {rise fall} delay $delays {
+        dict set found $sense offset [expr {$delay * 1e-9}]
     }
     return $found
-}
-
-# a constraint table at a data and a clock slew in ns, the order of its
-# indexes taken from its template
-proc aperture::constraint_value {tree group data clock} {
-    set template [lindex [dict get $group args] 0]
-    set variables {}
-    foreach candidate [libread::children $tree lu_table_template] {
-        if {[lindex [dict get $candidate args] 0] eq $template} {
-            set variables [list [libread::attribute $candidate variable_1] [libread::attribute $candidate variable_2]]
-        }
-    }
-    switch -- $variables {
-        {related_pin_transition constrained_pin_transition} { set point [list $clock $data] }
-        {constrained_pin_transition related_pin_transition} { set point [list $data $clock] }
-        default { fail "template '$template' has variables '$variables'" }
-    }
-    return [libread::interpolate [libread::table $group] {*}$point]
 }
 
 # the Liberty's offset against the simulated flip point of each D edge:

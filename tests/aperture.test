@@ -171,8 +171,9 @@ test liberty-loose "a tolerance of half the flip point is refused" -body {
     failure {aperture::compare [offsets 40 60] [dict create rise 40e-12 fall 60e-12] 0.5}
 } -result {a tolerance of 50.0 % of the flip point cannot tell a factor of 2}
 
-# the centre of the window read from the Liberty fixtures; their constraints
-# are linear in the slews, so at 53.13 ps each is exact
+# the centre of the window that the Verilog writer reads from the Liberty
+# fixtures; their constraints are linear in the slews, so at 53.13 ps each
+# is exact
 proc centre {name {data 53.13e-12} {clock 53.13e-12}} {
     set offsets [aperture::liberty_offset [file join $::cases $name] $data $clock]
     return [lmap sense {rise fall} {format %.2f [expr {[dict get $offsets $sense offset] * 1e12}]}]
@@ -185,22 +186,27 @@ test liberty-centre "the centre is half of setup less hold at the run's slews" -
     centre sampff.lib
 } -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
 
-test liberty-centre-swapped "a template that indexes the data slew first gives the same centre" -body {
-    centre sampff_swapped.lib
-} -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
-
 # a clock slew of 0.2 ns moves the rise centre by (0.1 + 0.05) / 2 of its change
 test liberty-centre-clock "the clock slew is taken from the clock index" -body {
     centre sampff.lib 53.13e-12 0.2e-9
 } -result [list [format %.2f [expr {$expected_rise + 0.075 * (200 - 53.13)}]] [format %.2f [expr {$expected_fall + 0.1 * (200 - 53.13)}]]]
 
+test liberty-array-slews "the writer's own slews are left as they were" -body {
+    centre sampff.lib 53.13e-12 0.2e-9
+    set verilog::array_slews
+} -result {data 0.05313 clock 0.1225}
+
+test liberty-clock-first "a template that indexes the clock slew first is refused, as the writer refuses it" -body {
+    failure {centre sampff_clock_first.lib}
+} -result {sampff_clock_first.lib: foxtdc__sampff_1: the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
+
 test liberty-no-hold "a Liberty with no hold of D fails" -body {
     failure {centre sampff_no_hold.lib}
-} -result {sampff_no_hold.lib: foxtdc__sampff_1 D has no hold_rising rise_constraint}
+} -result {sampff_no_hold.lib: foxtdc__sampff_1: pin D has 0 hold_rising timing groups from CLK}
 
 test liberty-outside-index "a slew past the index fails" -body {
     failure {centre sampff.lib 0.6e-9}
-} -result {sampff.lib: foxtdc__sampff_1 D setup_rising rise_constraint: 0.6 lies outside the index 0.01 to 0.5}
+} -result {sampff.lib: foxtdc__sampff_1: the rise_constraint of setup_rising: 0.6 lies outside the index 0.01 to 0.5}
 
 test liberty-no-cell "a Liberty without the flop fails" -body {
     failure {centre ../char/entries.lib}

@@ -5,8 +5,9 @@
 # so interpolation is exact anywhere inside the index (ns):
 #   setup rise 0.060 + 0.2 data + 0.1 clock, hold rise -0.030 + 0.1 data - 0.05 clock
 #   setup fall 0.050 + 0.3 data + 0.1 clock, hold fall 0.020 + 0.1 data - 0.10 clock
-# sampff.lib indexes the clock slew first, as the kit does; sampff_swapped.lib
-# indexes the data slew first; sampff_no_hold.lib has no hold_rising group.
+# sampff.lib indexes the data slew first, as the Verilog writer asks;
+# sampff_clock_first.lib indexes the clock slew first, as the kit does;
+# sampff_no_hold.lib has no hold_rising group.
 
 set here [file dirname [file normalize [info script]]]
 set slews {0.01 0.1 0.5}
@@ -75,6 +76,6 @@ proc library {name data_first types} {
     close $channel
 }
 
-library sampff.lib 0 {setup_rising hold_rising}
-library sampff_swapped.lib 1 {setup_rising hold_rising}
-library sampff_no_hold.lib 0 {setup_rising}
+library sampff.lib 1 {setup_rising hold_rising}
+library sampff_clock_first.lib 0 {setup_rising hold_rising}
+library sampff_no_hold.lib 1 {setup_rising}
