@@ -404,8 +404,8 @@ that the TDC samples, because the flops are cleared and START rises through
 non-inverting taps.
 
 The figures below are from ``make -j3 aperture`` at commit 859b9a978fc9 on
-2026-12-20 (build/reports/aperture.txt). An earlier run of the same searches
-gave the same figures.
+2026-12-20 (build/reports/aperture.txt). A run at commit 9c480255735b, after
+the merge of the flop's constraint characterisation, gave the same figures.
 
 .. list-table:: Aperture (ps)
    :header-rows: 1
@@ -622,31 +622,46 @@ before Q moved (one run, not kept). The run leaves 2.5 ns after CLK for this.
 Capture offset from Liberty
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make check-aperture`` reads the window centre of foxtdc__sampff_1 from
-build/lib/foxtdc__tt_027C_1v80.lib, interpolated at the run's D and CLK
-slews, and compares it with the flip point of the run above at that corner,
-for each D edge. The axes of each constraint table are taken from its
-template. The centre must lie within 25 % of the flip point (14.3 ps for a
-rising D). A halved offset lies 50 % from the true one, a doubled one 100 %
-and one of the wrong sign 200 %, so any tolerance under 50 % fails all
-three. 25 % leaves room for the interpolation of the 3 by 3 constraint
-tables beyond the 4 % by which the centre and the flip point differ in one
-simulation, and 14.3 ps is a sixth of a tap, well inside the half tap by
-which the function bench's midpoint cases stand off a capture point.
+``make check-aperture`` takes the window centre of foxtdc__sampff_1 from
+build/lib/foxtdc__tt_027C_1v80.lib through the Verilog writer's own
+``verilog::sampling_delays``, read at the run's D and CLK slews in place of
+the array's, and compares it with the flip point of the run above at that
+corner, for each D edge. The centre must lie within 25 % of the flip point
+(14.3 ps for a rising D). A halved offset lies 50 % from the true one, a
+doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
+50 % fails all three. 25 % leaves room for the interpolation of the 3 by 3
+constraint tables beyond the 4 % by which the centre and the flip point
+differ in one simulation, and 14.3 ps is a sixth of a tap, well inside the
+half tap by which the function bench's midpoint cases stand off a capture
+point.
 
-This comparison has not been run. The Liberty of foxtdc__sampff_1 is written
-on the branch of its constraint characterisation, which held no flop
-Liberty when these figures were made, so the tests ``liberty-live-rise`` and
-``liberty-live-fall`` of tests/aperture.test fail and are listed as misses.
-From the simulated window centre, the case of a falling D is expected to
-fail when it runs (14.28 ps against 38.92 ps). The comparison itself is
-tested on the Liberty fixtures of tests/cases/aperture, and with synthetic
-offsets just inside and just outside 25 %, halved, doubled and negated.
+This comparison has not been run on a Liberty. With the flop's
+characterisation merged, ``make build/lib/foxtdc__tt_027C_1v80.lib`` stops
+in the flop's delay group, because Q lies 18.25 mV above ground 58 ps into
+its first run (10 ps slew, least load), where the group allows 1 % of the
+supply. The tests
+``liberty-live-rise`` and ``liberty-live-fall`` of tests/aperture.test
+therefore fail and are listed as misses. The constraint results of the same
+build (build/char/tt_027C_1v80/foxtdc__sampff_1.setup_rise and its three
+companions), interpolated in the same way, give a centre of 59.24 ps
+against the flip point of 57.32 ps for a rising D, which is inside 25 %,
+and 14.96 ps against 38.92 ps for a falling D, which is not.
+
+Note that the Verilog writer reads the window at a CLK slew of 122.5 ps
+(STOP along sixteen flops), not at the 53.13 ps of this run. There the same
+results give a centre of 39.16 ps for a rising D and -13.49 ps for a
+falling D, which the writer refuses. The CLK slew of the model and of this
+run must be made one before the model's capture offset can be held to the
+flip point.
+
+The comparison itself is tested on the Liberty fixtures of
+tests/cases/aperture, and with synthetic offsets just inside and just
+outside 25 %, halved, doubled and negated.
 
 The searches are tested on synthetic flops whose flip point, setup and hold
 are known, including one that leaves Q between the rails, and the choice of
 the worst corner is tested with the worst corner read first and last.
 
-In ``make -j3 aperture`` each corner took 64 s to 73 s, and the five corners
-took 2 min 18 s and 5.7 core-minutes on the 8-core build machine, shared
-with other work.
+In the two runs of ``make -j3 aperture`` named above each corner took 57 s
+to 73 s, and the five corners took 2 min 7 s to 2 min 18 s and 5.2 to 5.7
+core-minutes on the 8-core build machine, shared with other work.
