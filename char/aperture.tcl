@@ -22,12 +22,10 @@ namespace eval aperture {
         sky130_fd_sc_hd__dfrtp_1 dfrtp
     }
 
-    # A tap in the TDC line drives the next tap and its flop's D; there its
-    # output slew is 49 ps rising and 29 ps falling at tt and up to 71 ps at
-    # ss, so D gets slew index 2 of the delay tables. STOP has no driver in
-    # the library yet and gets the same slew, so that both flops see one edge.
-    variable data_slew 53.13e-12
-    variable clock_slew 53.13e-12
+    # both flops see the slews at which the Verilog model reads its
+    # sampling delay, so the flip point and that delay share one edge
+    variable data_slew [expr {[dict get $verilog::array_slews data] * 1e-9}]
+    variable clock_slew [expr {[dict get $verilog::array_slews clock] * 1e-9}]
 
     # Q of flop i drives T of one-hot slice i and TN of slice i - 1
     variable load 5e-15
@@ -35,7 +33,7 @@ namespace eval aperture {
     # clock: a first rise sets Q to the old value, the trial edge is at sample
     variable clock_edges {{rise 0.2e-9} {fall 1.0e-9} {rise 3.0e-9}}
     variable sample 3.0e-9
-    variable stop 5.5e-9
+    variable stop 8.0e-9
     # Q is judged from here on, once the first rise has set it
     variable begin 1.8e-9
     # a hold trial moves D to the captured level this long before the clock
@@ -609,7 +607,7 @@ proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
     }
     set array $verilog::array_slews
     set verilog::array_slews [dict create data [expr {$data_slew * 1e9}] clock [expr {$clock_slew * 1e9}]]
-    set status [catch {verilog::sampling_delays $tree $pin CLK} delays]
+    set status [catch {verilog::centres $tree $pin CLK} delays]
     set verilog::array_slews $array
     if {$status} {
         fail "$where: $cell: $delays"
