@@ -672,12 +672,11 @@ builds.
      - Reason
    * - D slew
      - 53.13 ps
-     - A tap in the line, loaded by the next tap and its own flop, gives
-       49 ps rising and 29 ps falling at tt and up to 71 ps at ss (one run,
-       not kept). The value is slew index 2 of the delay tables.
+     - the D slew at which the Verilog model reads its sampling delay
+       (``verilog::array_slews``), a tap's output in the line
    * - CLK slew
-     - 53.13 ps
-     - STOP has no driver in the library yet, so it is given the slew of D.
+     - 122.5 ps
+     - the CLK slew of the same model, STOP along sixteen flops
    * - Q load
      - 5 fF
      - Q of flop i drives T of one-hot slice i and TN of slice i - 1.
@@ -686,7 +685,11 @@ builds.
      - as in every other deck
 
 A first rising CLK at 0.2 ns sets Q to the old value, the trial's rising CLK
-comes at 3.0 ns, and the run ends at 5.5 ns. Q is judged from 1.8 ns on.
+comes at 3.0 ns, and the run ends at 8.0 ns. Q is judged from 1.8 ns on.
+Near its flip point Q can still lie between the rails 2 ns after CLK at
+ss_n40C_1v60 (a run at commit 42268e70e5cc that ended at 5.5 ns), so the run
+leaves 5 ns after CLK for the flop to decide. A trial whose Q still lies
+between the rails at the end fails the job.
 
 .. list-table::
    :header-rows: 1
@@ -706,13 +709,12 @@ comes at 3.0 ns, and the run ends at 5.5 ns. Q is judged from 1.8 ns on.
    * - aperture
      - setup plus hold of the same D edge
    * - window centre
-     - (setup - hold) / 2, the capture offset that the Verilog writer
-       carries as the delay of D
+     - (setup - hold) / 2, the capture offset that the Verilog model
+       carries
    * - flip point
      - the least lead of a D edge over CLK for which Q ends at the new
        value, judged on the stored value alone. Q must stand within 10 % of
-       one rail over the last 0.5 ns of the run, and a Q between the rails
-       fails the job.
+       one rail over the last 0.5 ns of the run.
 
 Every search is ``constraint::bisect`` from -0.5 ns to 0.8 ns, which takes 13
 transients and resolves 0.63 ps. One flop at one corner needs four settled
@@ -722,265 +724,181 @@ corner takes 82 transients in one ngspice process. A rising D is the edge
 that the TDC samples, because the flops are cleared and START rises through
 non-inverting taps.
 
-The figures below are from ``make -j3 aperture`` at commit 859b9a978fc9 on
-2026-12-20 (build/reports/aperture.txt). A run at commit 9c480255735b, after
-the merge of the flop's constraint characterisation, gave the same figures.
+The figures below are from ``make -j8 aperture`` at commit c95ce58bbdc0 on
+2026-12-20 (build/reports/aperture.txt), which took 1 min 43 s and 8.3
+minutes of processor time for the five corners.
 
-.. list-table:: Aperture (ps)
+.. list-table:: Aperture and capture offset (ps)
    :header-rows: 1
 
    * - Corner
      - Cell
      - Clock to Q, Q rise
-     - Clock to Q, Q fall
      - Setup, D rise
      - Hold, D rise
      - Aperture, D rise
+     - Flip point, D rise
      - Setup, D fall
      - Hold, D fall
      - Aperture, D fall
-   * - tt_027C_1v80
-     - foxtdc__sampff_1
-     - 389.40
-     - 411.36
-     - 77.00
-     - -39.79
-     - 37.21
-     - 55.42
-     - 26.86
-     - 82.28
-   * - tt_027C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 224.35
-     - 232.45
-     - 42.72
-     - -29.64
-     - 13.08
-     - 87.16
-     - -44.87
-     - 42.29
-   * - tt_n40C_1v80
-     - foxtdc__sampff_1
-     - 390.58
-     - 413.44
-     - 74.46
-     - -39.16
-     - 35.30
-     - 63.04
-     - 20.51
-     - 83.55
-   * - tt_n40C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 223.89
-     - 231.41
-     - 42.09
-     - -28.37
-     - 13.72
-     - 91.60
-     - -45.51
-     - 46.09
-   * - tt_125C_1v80
-     - foxtdc__sampff_1
-     - 385.19
-     - 407.40
-     - 78.91
-     - -37.26
-     - 41.65
-     - 45.90
-     - 35.74
-     - 81.64
-   * - tt_125C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 225.07
-     - 233.52
-     - 43.36
-     - -30.91
-     - 12.45
-     - 80.81
-     - -41.06
-     - 39.75
-   * - ss_n40C_1v60
-     - foxtdc__sampff_1
-     - 672.33
-     - 700.66
-     - 134.13
-     - -67.72
-     - 66.41
-     - 135.40
-     - 37.65
-     - 173.05
-   * - ss_n40C_1v60
-     - sky130_fd_sc_hd__dfrtp_1
-     - 380.08
-     - 398.65
-     - 83.98
-     - -46.78
-     - 37.20
-     - 183.01
-     - -55.66
-     - 127.35
-   * - ss_125C_1v60
-     - foxtdc__sampff_1
-     - 611.28
-     - 637.08
-     - 134.13
-     - -65.82
-     - 68.31
-     - 82.71
-     - 59.86
-     - 142.57
-   * - ss_125C_1v60
-     - sky130_fd_sc_hd__dfrtp_1
-     - 360.12
-     - 375.79
-     - 80.18
-     - -53.13
-     - 27.05
-     - 148.10
-     - -62.65
-     - 85.45
-
-.. list-table:: Capture offset (ps)
-   :header-rows: 1
-
-   * - Corner
-     - Cell
-     - Flip point, D rise
-     - Window centre, D rise
      - Flip point, D fall
-     - Window centre, D fall
    * - tt_027C_1v80
      - foxtdc__sampff_1
-     - 57.32
-     - 58.39
-     - 38.92
-     - 14.28
-   * - tt_027C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 36.38
-     - 36.18
-     - 78.91
-     - 66.02
-   * - tt_n40C_1v80
-     - foxtdc__sampff_1
-     - 54.79
-     - 56.81
-     - 47.80
-     - 21.27
-   * - tt_n40C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 35.11
-     - 35.23
-     - 82.71
-     - 68.55
-   * - tt_125C_1v80
-     - foxtdc__sampff_1
-     - 60.50
-     - 58.08
-     - 28.12
-     - 5.08
-   * - tt_125C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 37.65
-     - 37.13
-     - 74.46
-     - 60.94
-   * - ss_n40C_1v60
-     - foxtdc__sampff_1
-     - 99.22
-     - 100.92
-     - 99.22
-     - 48.88
-   * - ss_n40C_1v60
-     - sky130_fd_sc_hd__dfrtp_1
-     - 61.77
-     - 65.38
-     - 152.54
-     - 119.33
-   * - ss_125C_1v60
-     - foxtdc__sampff_1
-     - 102.39
-     - 99.97
-     - 45.90
-     - 11.42
-   * - ss_125C_1v60
-     - sky130_fd_sc_hd__dfrtp_1
+     - 368.29
+     - 85.25
+     - -41.06
+     - 44.19
+     - 63.67
+     - 84.62
+     - 6.54
+     - 91.16
      - 66.21
-     - 66.66
-     - 127.15
-     - 105.38
+   * - tt_027C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 242.59
+     - 35.11
+     - -23.93
+     - 11.18
+     - 30.03
+     - 73.19
+     - -31.54
+     - 41.65
+     - 65.58
+   * - tt_n40C_1v80
+     - foxtdc__sampff_1
+     - 369.34
+     - 82.08
+     - -39.16
+     - 42.92
+     - 59.23
+     - 92.24
+     - 1.46
+     - 93.70
+     - 73.19
+   * - tt_n40C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 243.24
+     - 33.20
+     - -20.75
+     - 12.45
+     - 26.86
+     - 76.37
+     - -32.18
+     - 44.19
+     - 67.48
+   * - tt_125C_1v80
+     - foxtdc__sampff_1
+     - 363.57
+     - 87.79
+     - -38.53
+     - 49.26
+     - 66.85
+     - 75.10
+     - 14.79
+     - 89.89
+     - 56.69
+   * - tt_125C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 241.88
+     - 36.38
+     - -25.83
+     - 10.55
+     - 31.30
+     - 68.75
+     - -29.00
+     - 39.75
+     - 62.40
+   * - ss_n40C_1v60
+     - foxtdc__sampff_1
+     - 633.22
+     - 146.19
+     - -60.11
+     - 86.08
+     - 102.39
+     - 207.13
+     - 3.37
+     - 210.50
+     - 156.98
+   * - ss_n40C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 413.18
+     - 61.13
+     - -30.27
+     - 30.86
+     - 44.63
+     - 140.48
+     - -31.54
+     - 108.94
+     - 116.36
+   * - ss_125C_1v60
+     - foxtdc__sampff_1
+     - 569.42
+     - 150.00
+     - -65.82
+     - 84.18
+     - 115.09
+     - 146.83
+     - 20.51
+     - 167.34
+     - 103.66
+   * - ss_125C_1v60
+     - sky130_fd_sc_hd__dfrtp_1
+     - 388.88
+     - 66.21
+     - -42.97
+     - 23.24
+     - 54.79
+     - 118.90
+     - -41.70
+     - 77.20
+     - 101.12
 
-The widest aperture of foxtdc__sampff_1 is 173.05 ps, for a falling D at
-ss_n40C_1v60. For a rising D it is 68.31 ps, at ss_125C_1v60. The largest
-capture offset is 102.39 ps, for a rising D at ss_125C_1v60.
+The widest aperture of foxtdc__sampff_1 is 210.50 ps, for a falling D at
+ss_n40C_1v60. For a rising D it is 86.08 ps, at the same corner. The largest
+capture offset is 156.98 ps, for a falling D at ss_n40C_1v60, and 115.09 ps
+for a rising D, at ss_125C_1v60.
 
-Against the kit's flop, foxtdc__sampff_1 has 1.7 to 1.8 times the clock-to-Q
-delay, 1.8 to 3.3 times the aperture for a rising D and 1.4 to 2.1 times for
-a falling D. Its hold for a falling D is positive (20.51 ps to 59.86 ps)
-where the kit's is negative. The two minimum inverters of its clock buffer
-drive every clocked gate, so its inner clock (clkp) reaches half swing about
-170 ps after CLK at tt_027C_1v80 (one run, not kept), and the master is
-still open when such an edge arrives. Note that the comparison flatters the
-kit, because its netlist carries no wiring capacitance while
-foxtdc__sampff_1 is extracted with it. At 10 ps slews and tt_027C_1v80 the
-kit's netlist gave a clock-to-Q delay of 206 ps for a rising Q, where the
-kit's own tt_025C_1v80 Liberty gives about 317 ps at that slew and load, and
-setup times 18 ps to 25 ps below that Liberty (one run, not kept).
+Against the kit's flop, foxtdc__sampff_1 has 1.5 times the clock-to-Q delay,
+2.8 to 4.7 times the aperture for a rising D and 1.9 to 2.3 times for a
+falling D. Its hold for a falling D is positive (1.46 ps to 20.51 ps) where
+the kit's is negative, because the master closes only when CLKP has risen
+after two buffer delays. Note that the comparison flatters the kit, because
+its netlist carries no wiring capacitance while foxtdc__sampff_1 is
+extracted with it. At 10 ps slews and tt_027C_1v80 the kit's netlist gave a
+clock-to-Q delay of 206 ps for a rising Q, where the kit's own tt_025C_1v80
+Liberty gives about 317 ps at that slew and load (one run on the first
+drawing of the flop, not kept).
 
-For a rising D the window centre lies within 2.42 ps (4.0 %) of the flip
-point at every corner for foxtdc__sampff_1, and within 3.61 ps (5.8 %) for
-the kit's flop, so the capture offset that the Verilog model carries is
-close to the simulated one on the edge that the TDC samples. For a falling D the centre of foxtdc__sampff_1 lies 23 ps to
-50 ps short of the flip point (51 % to 82 %), because its window reaches far
-past CLK, and that of the kit's flop 13 ps to 33 ps short.
-
-Near its flip point the flop can take long to decide. At ss_n40C_1v60 a D
-edge within 1 ps of it left the master between the rails for about 1 ns
-before Q moved (one run, not kept). The run leaves 2.5 ns after CLK for this.
+For a rising D the window centre of foxtdc__sampff_1 lies within 7.18 ps
+(6.2 %) of the flip point at every corner, and that of the kit's flop within
+1.07 ps (2.4 %), so the capture offset that the Verilog model carries is
+close to the simulated one on the edge that the TDC samples. For a falling D
+the centre of foxtdc__sampff_1 lies 26.5 ps to 55.1 ps short of the flip
+point (35 % to 47 %), and that of the kit's flop 13.2 ps to 30.4 ps short.
 
 Capture offset from Liberty
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make check-aperture`` takes the window centre of foxtdc__sampff_1 from
 build/lib/foxtdc__tt_027C_1v80.lib through the Verilog writer's own
-``verilog::sampling_delays``, read at the run's D and CLK slews in place of
-the array's, and compares it with the flip point of the run above at that
-corner, for each D edge. The centre must lie within 25 % of the flip point
-(14.3 ps for a rising D). A halved offset lies 50 % from the true one, a
-doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
+``verilog::centres``, read at the slews above, and compares it with the flip
+point of the run above at that corner, for each D edge. The centre must lie
+within 25 % of the flip point. A halved offset lies 50 % from the true one,
+a doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
 50 % fails all three. 25 % leaves room for the interpolation of the 3 by 3
-constraint tables beyond the 4 % by which the centre and the flip point
-differ in one simulation, and 14.3 ps is a sixth of a tap, well inside the
-half tap by which the function bench's midpoint cases stand off a capture
-point.
+constraint tables, and 15.9 ps (a quarter of the rising flip point at tt)
+is about a fifth of a tap.
 
-This comparison has not been run on a Liberty. With the flop's
-characterisation merged, ``make build/lib/foxtdc__tt_027C_1v80.lib`` stops
-in the flop's delay group, because Q lies 18.25 mV above ground 58 ps into
-its first run (10 ps slew, least load), where the group allows 1 % of the
-supply. The tests
-``liberty-live-rise`` and ``liberty-live-fall`` of tests/aperture.test
-therefore fail and are listed as misses. The constraint results of the same
-build (build/char/tt_027C_1v80/foxtdc__sampff_1.setup_rise and its three
-companions), interpolated in the same way, give a centre of 59.24 ps
-against the flip point of 57.32 ps for a rising D, which is inside 25 %,
-and 14.96 ps against 38.92 ps for a falling D, which is not.
-
-Note that the Verilog writer reads the window at a CLK slew of 122.5 ps
-(STOP along sixteen flops), not at the 53.13 ps of this run. There the same
-results give a centre of 39.16 ps for a rising D and -13.49 ps for a
-falling D, which the writer refuses. The CLK slew of the model and of this
-run must be made one before the model's capture offset can be held to the
-flip point.
+At commit c95ce58bbdc0 the Liberty gives 61.36 ps for a rising D against a
+flip point of 63.67 ps, 2.31 ps short and inside the tolerance. For a
+falling D it gives 37.89 ps against 66.21 ps, 28.32 ps short and outside, so
+``make check-aperture`` fails. The test ``liberty-live-fall`` of
+tests/aperture.test is listed as a miss in tests/misses, and
+``liberty-live-rise`` passes.
 
 The comparison itself is tested on the Liberty fixtures of
 tests/cases/aperture, and with synthetic offsets just inside and just
-outside 25 %, halved, doubled and negated.
-
-The searches are tested on synthetic flops whose flip point, setup and hold
-are known, including one that leaves Q between the rails, and the choice of
-the worst corner is tested with the worst corner read first and last.
-
-In the two runs of ``make -j3 aperture`` named above each corner took 57 s
-to 73 s, and the five corners took 2 min 7 s to 2 min 18 s and 5.2 to 5.7
-core-minutes on the 8-core build machine, shared with other work.
+outside 25 %, halved, doubled and negated. The searches are tested on
+synthetic flops whose flip point, setup and hold are known, including one
+that leaves Q between the rails, and the choice of the worst corner is
+tested with the worst corner read first and last.
