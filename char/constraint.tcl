@@ -106,7 +106,10 @@ proc constraint::judge {time wave vdd expected watch {timed ""} {settled ""}} {
     if {$settled ne "" && (![string is double -strict $settled] || $settled <= 0)} {
         fail "the settled delay '$settled' is not a positive time"
     }
-    set crossing [last_crossing $time $wave [expr {0.5 * $vdd}] [expr {$expected ? "rise" : "fall"}] $watch]
+    set sense [expr {$expected ? "rise" : "fall"}]
+    if {[catch {measure::cross_before $time $wave [expr {0.5 * $vdd}] $sense [lindex $time end]} crossing] || $crossing < $watch} {
+        set crossing ""
+    }
     set ends [expr {abs($end - $rail) <= $tolerance}]
     if {$crossing eq ""} {
         return [dict create pass 0 delay "" end $end]
@@ -114,28 +117,4 @@ proc constraint::judge {time wave vdd expected watch {timed ""} {settled ""}} {
     set delay [expr {$crossing - $timed}]
     set pass [expr {$ends && ($settled eq "" || $delay <= (1 + $push_out) * $settled)}]
     return [dict create pass $pass delay $delay end $end]
-}
-
-# the last time after start that the wave passes level in the given sense,
-# or empty
-proc constraint::last_crossing {time wave level sense start} {
-    set found ""
-    set previous_time [lindex $time 0]
-    set previous [lindex $wave 0]
-    foreach now [lrange $time 1 end] value [lrange $wave 1 end] {
-        if {$sense eq "rise"} {
-            set hit [expr {$previous < $level && $value >= $level}]
-        } else {
-            set hit [expr {$previous > $level && $value <= $level}]
-        }
-        if {$hit} {
-            set at [expr {$previous_time + ($level - $previous) * ($now - $previous_time) / double($value - $previous)}]
-            if {$at >= $start} {
-                set found $at
-            }
-        }
-        set previous_time $now
-        set previous $value
-    }
-    return $found
 }
