@@ -18,7 +18,12 @@ written from its circuit, apart from the layout.
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
 after a layout or characterisation change. Run `make -j8` to spread the
 characterisation jobs over the cores. doc/characterisation.rst describes the
-corners, input edges, tables and measurements.
+corners, input edges, tables and measurements, and the flop's aperture and
+capture offset next to the kit's sky130_fd_sc_hd__dfrtp_1, which `make`
+writes into build/reports/aperture.txt. `make check-aperture` compares the
+capture offset that the flop's Liberty implies with its flip point in that
+run. Test cases that fail and stay in are listed in tests/misses, and the
+tcltest run prints them apart.
 
 ## Sign-off
 
