@@ -137,6 +137,47 @@ proc verilog::cell_delay {timing kind point} {
 }
 
 # a flip-flop with an active-low clear, from its ff group
+# input and output names, the assign of each output, and the output pin groups
+proc verilog::pins {cell_group} {
+    set name [lindex [dict get $cell_group args] 0]
+    set inputs {}
+    set outputs {}
+    set assigns {}
+    set output_pins {}
+    foreach pin [libread::children $cell_group pin] {
+        set pin_name [lindex [dict get $pin args] 0]
+        switch -- [libread::attribute $pin direction] {
+            input { lappend inputs $pin_name }
+            output {
+                lappend outputs $pin_name
+                lappend output_pins $pin
+                lappend assigns "    assign $pin_name = [expression [libread::attribute $pin function]];"
+            }
+            default { fail "$name: pin $pin_name has a direction the writer does not handle" }
+        }
+    }
+    return [list $inputs $outputs $assigns $output_pins]
+}
+
+# module line and port declarations
+proc verilog::header {name inputs outputs} {
+    set ports [concat $inputs $outputs]
+    set text "// written by char/verilog.tcl from the Liberty of $verilog::corner\n"
+    append text "`timescale 1ns / 1ps\n"
+    append text "`celldefine\n"
+    append text "module $name ("
+    append text [join $ports ", "]
+    append text "\n`ifdef USE_POWER_PINS\n    [expr {[llength $ports] ? ", " : ""}]VPWR, VGND\n`endif\n);\n"
+    foreach input $inputs {
+        append text "    input $input;\n"
+    }
+    foreach output $outputs {
+        append text "    output $output;\n"
+    }
+    append text "`ifdef USE_POWER_PINS\n    inout VPWR;\n    inout VGND;\n`endif\n"
+    return $text
+}
+
 proc verilog::flop {cell_group tree} {
     set name [lindex [dict get $cell_group args] 0]
     set description [cells::get $name]
@@ -161,25 +202,14 @@ proc verilog::flop {cell_group tree} {
         }
     }
 
-    set inputs {}
-    set outputs {}
-    set assigns {}
+    lassign [pins $cell_group] inputs outputs assigns output_pins
     set paths {}
-    foreach pin [libread::children $cell_group pin] {
-        set pin_name [lindex [dict get $pin args] 0]
-        switch -- [libread::attribute $pin direction] {
-            input { lappend inputs $pin_name }
-            output {
-                lappend outputs $pin_name
-                lappend assigns "    assign $pin_name = [expression [libread::attribute $pin function]];"
-                set timing [timing_of $pin $clock rising_edge]
-                lappend paths "        ($clock => $pin_name) = ([cell_delay $timing cell_rise $point], [cell_delay $timing cell_fall $point]);"
-                set timing [timing_of $pin $clear clear]
-                set fall [cell_delay $timing cell_fall $point]
-                lappend paths "        ($clear => $pin_name) = ($fall, $fall);"
-            }
-            default { fail "$name: pin $pin_name has a direction the writer does not handle" }
-        }
+    foreach pin $output_pins pin_name $outputs {
+        set timing [timing_of $pin $clock rising_edge]
+        lappend paths "        ($clock => $pin_name) = ([cell_delay $timing cell_rise $point], [cell_delay $timing cell_fall $point]);"
+        set timing [timing_of $pin $clear clear]
+        set fall [cell_delay $timing cell_fall $point]
+        lappend paths "        ($clear => $pin_name) = ($fall, $fall);"
     }
     set data_pin [libread::child $cell_group pin $data]
     lassign [sampling_delays [centres $tree $data_pin $clock]] rise fall lag
@@ -187,18 +217,8 @@ proc verilog::flop {cell_group tree} {
     set hold [limit $tree [timing_of $data_pin $clock hold_rising]]
     lappend paths "        \$setuphold(posedge $clock, $data, $setup, $hold);"
 
-    set ports [concat $inputs $outputs]
-    set text "// written by char/verilog.tcl from the Liberty of $verilog::corner\n"
-    append text "`timescale 1ns / 1ps\n"
-    append text "`celldefine\n"
-    append text "module $name ([join $ports ", "]\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n`endif\n);\n"
-    foreach input $inputs {
-        append text "    input $input;\n"
-    }
-    foreach output $outputs {
-        append text "    output $output;\n"
-    }
-    append text "`ifdef USE_POWER_PINS\n    inout VPWR;\n    inout VGND;\n`endif\n\n"
+    set text [header $name $inputs $outputs]
+    append text "\n"
     append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point at the centre\n"
     append text "    // of its setup and hold window, read at $data slew [dict get $verilog::array_slews data] ns and $clock slew [dict get $verilog::array_slews clock] ns\n"
     append text "    wire sampled;\n"
@@ -240,48 +260,24 @@ proc verilog::module {cell_group {tree ""}} {
     if {[dict exists $description model_point]} {
         set point [dict get $description model_point]
     }
-    set inputs {}
-    set outputs {}
-    set assigns {}
+    lassign [pins $cell_group] inputs outputs assigns output_pins
     set paths {}
-    foreach pin [libread::children $cell_group pin] {
-        set pin_name [lindex [dict get $pin args] 0]
-        switch -- [libread::attribute $pin direction] {
-            input { lappend inputs $pin_name }
-            output {
-                lappend outputs $pin_name
-                lappend assigns "    assign $pin_name = [expression [libread::attribute $pin function]];"
-                foreach timing [libread::children $pin timing] {
-                    set related [libread::attribute $timing related_pin]
-                    switch -- [libread::attribute $timing timing_sense] {
-                        positive_unate { set polarity "+" }
-                        negative_unate { set polarity "-" }
-                        default { set polarity "" }
-                    }
-                    if {$point eq ""} {
-                        fail "$name has an arc but no model point"
-                    }
-                    lassign [delays $timing $point] rise fall
-                    lappend paths "        ($related ${polarity}=> $pin_name) = ($rise, $fall);"
-                }
+    foreach pin $output_pins pin_name $outputs {
+        foreach timing [libread::children $pin timing] {
+            set related [libread::attribute $timing related_pin]
+            switch -- [libread::attribute $timing timing_sense] {
+                positive_unate { set polarity "+" }
+                negative_unate { set polarity "-" }
+                default { set polarity "" }
             }
-            default { fail "$name: pin $pin_name has a direction the writer does not handle" }
+            if {$point eq ""} {
+                fail "$name has an arc but no model point"
+            }
+            lassign [delays $timing $point] rise fall
+            lappend paths "        ($related ${polarity}=> $pin_name) = ($rise, $fall);"
         }
     }
-    set ports [concat $inputs $outputs]
-    set text "// written by char/verilog.tcl from the Liberty of $verilog::corner\n"
-    append text "`timescale 1ns / 1ps\n"
-    append text "`celldefine\n"
-    append text "module $name ("
-    append text [join $ports ", "]
-    append text "\n`ifdef USE_POWER_PINS\n    [expr {[llength $ports] ? ", " : ""}]VPWR, VGND\n`endif\n);\n"
-    foreach input $inputs {
-        append text "    input $input;\n"
-    }
-    foreach output $outputs {
-        append text "    output $output;\n"
-    }
-    append text "`ifdef USE_POWER_PINS\n    inout VPWR;\n    inout VGND;\n`endif\n"
+    set text [header $name $inputs $outputs]
     if {[llength $assigns]} {
         append text "\n[join $assigns \n]\n"
     }
