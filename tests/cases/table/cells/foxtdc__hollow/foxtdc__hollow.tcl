@@ -1,0 +1,2 @@
+# draws nothing, so the recorder never learns a width
+set width $slice::site_width
