@@ -6,7 +6,8 @@ ordinary operation, at its limits and mode changes, and against its budgets.
 Each finding changed the architecture as stated, and names the test or
 sign-off run that holds the fix. Findings 12 and 13 came from trying the first
 fixes on a drawn template, and finding 14 was found while the first slices of
-this library were painted.
+this library were painted. Findings 15 to 21 came from a later review of the
+revised plan.
 
 Findings
 --------
@@ -178,6 +179,103 @@ lands.
      - EN is a met1 feed-through on one common track in foxtdc__dcotap_1 and
        foxtdc__div2_1, and the ring's return track is a dcotap pin.
      - signoff lvs of foxtdc__osc, Release 2. Not built yet.
+
+Review of the revised plan
+--------------------------
+
+Findings 15 to 21 came from one reviewer who was given only the requirements
+and the revised plan, and who worked the arrays, the routed block and the
+Release 2 oscillator row through step by step, and from a run of OpenROAD on
+three abutted delay taps. Each finding changed the architecture as stated. The
+oscillator row, the bank and the routed block are not built yet, and each is
+listed in signoff/pending until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - RET runs left from div2 through the dcotaps and reaches rostage at its
+       right edge, but rostage's A was placed on its left edge, which faces
+       nothing. The ring never closes.
+     - major
+     - A is placed on the RET track at the right edge of foxtdc__rostage_1,
+       and the left edge is kept clear on that track.
+     - signoff lvs of foxtdc__osc, Release 2. Not built yet. The pin
+       placement is carried in the rostage line of signoff/pending.
+   * - 16
+     - The decoder took only A[1:0] and S[i] drove the EN of row i, so the
+       block's EN reached no cell and, with A = 00, row 0 ran from power-up
+       with its divider never reset. Wiring EN to every row instead would
+       put four enabled trisels on Z.
+     - major
+     - The decoder takes EN, and S[i] = EN AND (A = i). While EN is low no
+       ring runs and every divider is held in reset.
+     - signoff logic of foxtdc__dec2to4_1, and the oscillator bench, which
+       lowers EN between addresses. Release 2, not built yet. The enable is
+       carried in the dec2to4 line of signoff/pending.
+   * - 17
+     - The TDC table ends in an R0 row with its VPWR rail at y = 12.24 um.
+       A one-row oscillator table stacked above it in R0 puts its VGND rail
+       on the same line, which shorts the supplies and clashes taps and
+       implants. tcl/table.tcl refuses neighbouring rows of one orientation
+       only within one table.
+     - major
+     - The flattener counts rows from the bottom of the block and places
+       mirrored (every row flipped, row order reversed) any table whose
+       first row would land on the wrong parity.
+     - A tcltest case of two stacked tables with odd row counts in the
+       flattener under block/, and signoff routed. Neither is built yet.
+   * - 18
+     - Codes 3 and 4 are one trim step apart. With a 60 ps tap and a 10 %
+       trim span, swapping them moves an address by about 1.4 %, inside the
+       2 % window, and LVS cannot see the swap because the routing and the
+       block netlist come from the same tables.
+     - major
+     - One trim step moves the ring frequency by at least 5 % at every
+       corner. Each address is compared with the bare ring of every code in
+       the bank and must lie nearer its own code's ring than any other.
+     - The locked rows osc_divided_frequency and osc_address_match (the
+       latter added to the locked limits), both pending until
+       benches/osc_frequency.tcl is written, and the unit load of
+       foxtdc__dcotap_1, sized for the 5 % step. Release 2, not built yet.
+   * - 19
+     - Four rows of one length with tied trims give four fixed frequencies,
+       not a coarse/fine DCO. With rows of c taps, the step from (c, 7) to
+       (c + 1, 0) turns negative once the ring's fine span exceeds one tap.
+     - minor
+     - The later release builds rows of different lengths with TRIM at pins.
+       Its own review decides whether the code is kept monotonic or free of
+       gaps.
+     - The later release's own design review. Carried as a comment line in
+       signoff/pending.
+   * - 20
+     - OpenROAD 26Q2 does not take CLASS CORE slices as joined by abutment.
+       It laid a 0.34 um met1 segment over the pin metal at each abutment,
+       with no violation. Marking such a net special keeps the router off
+       it, but a net that also has a block pin (STOP, RESET_B) would then
+       never reach that pin.
+     - minor
+     - Before routing, the block scripts mark special each net that
+       abutment joins and that has no block pin. Nets with a block pin
+       (STOP, RESET_B) stay ordinary.
+     - signoff routed of foxtdc_monitor, the pending row foxtdc:routed. Not
+       built yet.
+   * - 21
+     - Between a VPWR and a VGND strap (0.88 um apart), the 0.28 um met2 pad
+       of a via2 must be centred between 1.20 um and 1.52 um, but the tracks
+       are at 1.19 um and 1.53 um, 0.13 um from a strap against 0.14 um.
+       A met3 block pin at the edge of the column still left one m2 spacing
+       violation after 64 routing iterations.
+     - major
+     - Block pins are on met2 at the block boundary, and met3 routes land
+       in a routing channel around the arrays, outside the slices.
+     - signoff routed and the block's routing report. Not built yet.
 
 Characterisation review
 -----------------------
