@@ -1,4 +1,4 @@
-CELLS := foxtdc__dlytap_1 foxtdc__sampff_1 foxtdc__welltap foxtdc__tie
+CELLS := foxtdc__dlytap_1 foxtdc__sampff_1 foxtdc__th2oh_1 foxtdc__welltap foxtdc__tie
 CONFIG := signoff/foxtdc.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAW := tech/slice.tcl tcl/draw.tcl

@@ -32,6 +32,14 @@ namespace eval cells {
             }
             model_point {3 2}
         }
+        foxtdc__th2oh_1 {
+            inputs {T TN}
+            outputs {
+                H {function T&!TN max_load 0.11 ohms 40000}
+            }
+            groups {delay leakage}
+            model_point {2 2}
+        }
         foxtdc__tie {
             inputs {}
             outputs {

@@ -182,6 +182,14 @@ Release 1 slices
        track 3 and CLK on met1 track 8, both through the slice
      - clock buffers nfet_01v8 0.84 and pfet_01v8 1.0, the other 12
        nfet_01v8 0.42 and 12 pfet_01v8 0.64
+   * - foxtdc__th2oh_1
+     - 32 P
+     - T labelled on a met2 stub at x = 4.25 um on the top edge, with a
+       second shape on met1 track 3 at the left edge. TN on met1 track 3 at
+       the right edge. H on a met2 stub at x = 6.97 um (group 5, 0.5 P) on
+       the bottom edge.
+     - inverter nfet_01v8 0.42, pfet_01v8_hvt 0.64; NOR nfet_01v8 0.42
+       twice, pfet_01v8_hvt 0.84 twice in series
    * - foxtdc__welltap
      - 4 P
      - VPWR, VGND
@@ -224,6 +232,9 @@ The areas below are the figures CELL.area_um2 of the run
    * - foxtdc__sampff_1
      - 44.39
      - 11.8 times (1.8 times sky130_fd_sc_hd__dfrtp_1, 25.02 um²)
+   * - foxtdc__th2oh_1
+     - 44.39
+     - 11.8 times (7.1 times sky130_fd_sc_hd__nor2b_1, 6.26 um²)
    * - foxtdc__welltap
      - 5.55
      - 1.5 times
@@ -234,6 +245,42 @@ The areas below are the figures CELL.area_um2 of the run
 The delay tap holds two inverters on a slice as wide as the flop, so most of
 its area is empty. That is the price of pitch matching the TDC column, which
 keeps every net of the array made by abutment.
+
+The one-hot slice
+-----------------
+
+foxtdc__th2oh_1 computes H = T AND NOT TN as NOR(NOT T, TN), the priority
+encoder of the structured design methodology (Maurya, "A Structured Design
+Methodology for High Performance VLSI Arrays", section 5.1.4) reduced to one
+column. Its six devices sit between x = 4.4 um and 6.9 um, and the rest of the
+slice holds only the template. H is static once STOP has sampled the line, so
+the slice uses pfet_01v8_hvt for low leakage, with the two NOR pfets in series
+at 0.84 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Net
+     - Route
+   * - T
+     - met2 stub from the top edge down to a via on track 3, then met1 along
+       track 3 from the left edge to the inverter's gate contact
+   * - TN
+     - met1 on track 3 from the right edge to the TN gate pad at x = 6.37 um
+   * - TB
+     - li1 from the inverter's drain column to the TB gate pad, 0.1 um below
+       track 7 so that its poly contact keeps 0.235 um from the pfet strip
+   * - H
+     - li1 between the nfet and pfet drains on track 5, then met1 to a via
+       on the stub at x = 6.97 um, down to the bottom edge
+
+In the array the left-edge shape of T meets the TN pin of the slice to its
+left, and the last slice's TN meets the tie's LO. The TN gate sits 0.34 um from
+the slots on both sides of it, so its pad clears their li1. The x of every
+stub that the TDC column joins (tap_flop_stub, flop_onehot_stub and
+onehot_out_stub) is set once in tech/slice.tcl, and the tap, the flop and the
+one-hot slice are drawn from it.
 
 The sampling flop
 -----------------

@@ -493,6 +493,209 @@ library ("foxtdc__tt_027C_1v80") {
             }
         }
     }
+    cell ("foxtdc__th2oh_1") {
+        area : 44.3904;
+        driver_waveform_rise : "foxtdc_tap_rise";
+        driver_waveform_fall : "foxtdc_tap_fall";
+        cell_leakage_power : 0.002724121;
+        leakage_power () {
+            when : "!T&!TN";
+            value : 0.0002147033;
+        }
+        leakage_power () {
+            when : "!T&TN";
+            value : 0.002714041;
+        }
+        leakage_power () {
+            when : "T&!TN";
+            value : 0.002723197;
+        }
+        leakage_power () {
+            when : "T&TN";
+            value : 0.005244542;
+        }
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+        pin (T) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.003178129;
+            rise_capacitance : 0.003178129;
+            fall_capacitance : 0.003176888;
+            max_transition : 1.5;
+        }
+        pin (TN) {
+            direction : input;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            capacitance : 0.002860135;
+            rise_capacitance : 0.002859116;
+            fall_capacitance : 0.002860135;
+            max_transition : 1.5;
+        }
+        pin (H) {
+            direction : output;
+            function : "T&!TN";
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            max_capacitance : 0.11;
+            timing () {
+                related_pin : "T";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.1112879, 0.1249331, 0.1579102, 0.2375138, 0.4312253, 0.9059372, 2.071605", \
+                        "0.1177821, 0.1314038, 0.1644077, 0.2441289, 0.4379589, 0.9127311, 2.078419", \
+                        "0.1288942, 0.1424868, 0.1754907, 0.2553355, 0.4493992, 0.9243226, 2.090075", \
+                        "0.1464698, 0.1599961, 0.1929245, 0.272843, 0.4671741, 0.9423665, 2.108265", \
+                        "0.1711568, 0.1846424, 0.2174684, 0.2973424, 0.4918528, 0.9673907, 2.133528", \
+                        "0.1992778, 0.2128061, 0.2455695, 0.3252789, 0.5198048, 0.995631, 2.162106", \
+                        "0.2167468, 0.2308397, 0.2639922, 0.3435798, 0.5379256, 1.013833, 2.180636");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.07100376, 0.0889191, 0.1329778, 0.2411561, 0.5067468, 1.159319, 2.762553", \
+                        "0.07104931, 0.08896741, 0.1329724, 0.2411563, 0.5067436, 1.159319, 2.762554", \
+                        "0.07115051, 0.08899201, 0.1330317, 0.2411566, 0.5067419, 1.159317, 2.762554", \
+                        "0.07132807, 0.08916681, 0.1331102, 0.2412341, 0.5067827, 1.159319, 2.762554", \
+                        "0.07170292, 0.08946164, 0.1333102, 0.2413541, 0.5068916, 1.159367, 2.762554", \
+                        "0.07309055, 0.09048554, 0.1337981, 0.2415166, 0.5070078, 1.159494, 2.762612", \
+                        "0.07831155, 0.09466357, 0.1362128, 0.2421862, 0.5071975, 1.159654, 2.762751");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.09720208, 0.1020778, 0.1131624, 0.1378988, 0.1948093, 0.331971, 0.6679111", \
+                        "0.1031294, 0.1080262, 0.1191042, 0.1438521, 0.2007775, 0.3379731, 0.6739124", \
+                        "0.1176836, 0.1226021, 0.1337176, 0.1585097, 0.215461, 0.3526664, 0.6886104", \
+                        "0.1487872, 0.1537846, 0.1650734, 0.190067, 0.2471915, 0.3844509, 0.7203961", \
+                        "0.2074236, 0.2126993, 0.2244853, 0.2501638, 0.3077881, 0.4452254, 0.7812475", \
+                        "0.3070487, 0.3130485, 0.3260725, 0.3533912, 0.4122737, 0.5501963, 0.8864172", \
+                        "0.4694209, 0.4769805, 0.4930092, 0.524466, 0.5867595, 0.7253821, 1.06178");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.03057881, 0.03546674, 0.04714094, 0.07549297, 0.1466713, 0.3258314, 0.7685096", \
+                        "0.03058703, 0.03545764, 0.04713189, 0.07551276, 0.1466719, 0.3258354, 0.7685087", \
+                        "0.03080786, 0.03566766, 0.04728722, 0.07561182, 0.1467072, 0.3258258, 0.7685142", \
+                        "0.03159095, 0.03643362, 0.04801399, 0.07616509, 0.1470365, 0.3259299, 0.7685118", \
+                        "0.03445146, 0.03923684, 0.05057659, 0.07820857, 0.1481569, 0.3263515, 0.7686473", \
+                        "0.04172093, 0.0464071, 0.0573711, 0.08370183, 0.1514234, 0.3277459, 0.7692762", \
+                        "0.05607918, 0.06134995, 0.07251725, 0.09723709, 0.1597901, 0.3306033, 0.7707249");
+                }
+            }
+            internal_power () {
+                related_pin : "T";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.008281608, 0.008334195, 0.008397224, 0.008383907, 0.008469106, 0.006744093, 0.00455985", \
+                        "0.008144542, 0.00819593, 0.008282337, 0.008379209, 0.008444324, 0.006918848, 0.006329265", \
+                        "0.007934162, 0.007980636, 0.008065216, 0.008174182, 0.008262277, 0.008091315, 0.007899325", \
+                        "0.007702809, 0.007742868, 0.00781806, 0.007929289, 0.008041466, 0.008019403, 0.007941817", \
+                        "0.007565839, 0.007597821, 0.007662058, 0.007765466, 0.007889495, 0.007984376, 0.00802953", \
+                        "0.007698061, 0.007722752, 0.00777514, 0.007863595, 0.00798761, 0.008111418, 0.008195329", \
+                        "0.008477446, 0.00849827, 0.008541065, 0.008614332, 0.008722637, 0.00885648, 0.008966877");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.01536835, 0.0154112, 0.01547657, 0.01555042, 0.01561954, 0.01567957, 0.01573097", \
+                        "0.01519104, 0.01523475, 0.01529932, 0.01537373, 0.01544533, 0.01550748, 0.01555847", \
+                        "0.0149965, 0.01504208, 0.01511154, 0.0151941, 0.0152701, 0.01533512, 0.01538797", \
+                        "0.01483225, 0.01488073, 0.01495777, 0.01505427, 0.01514534, 0.01521901, 0.01527667", \
+                        "0.01476794, 0.01481389, 0.0148955, 0.01500801, 0.01512081, 0.01521287, 0.01527972", \
+                        "0.01496493, 0.01500375, 0.01507776, 0.01519417, 0.01532841, 0.01544104, 0.01552211", \
+                        "0.01581968, 0.0158451, 0.01589978, 0.0159994, 0.0161356, 0.01626507, 0.01636147");
+                }
+            }
+            timing () {
+                related_pin : "TN";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.06578622, 0.07952472, 0.1125475, 0.1921221, 0.3858312, 0.8605751, 2.026272", \
+                        "0.06981894, 0.08365273, 0.1169522, 0.1970572, 0.3912906, 0.866368, 2.03223", \
+                        "0.08193291, 0.09592323, 0.1292596, 0.2095942, 0.4044369, 0.8800801, 2.046277", \
+                        "0.1093998, 0.1242729, 0.1590667, 0.2409, 0.4359296, 0.9121811, 2.078934", \
+                        "0.1598178, 0.1792708, 0.2208963, 0.3098592, 0.5105078, 0.9873135, 2.154587", \
+                        "0.2436531, 0.2718606, 0.3303362, 0.4453845, 0.6696027, 1.161949, 2.330279", \
+                        "0.3822307, 0.4237956, 0.5110075, 0.6773891, 0.975523, 1.530614, 2.736487");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.07088107, 0.08884313, 0.1329776, 0.2411543, 0.5067445, 1.159318, 2.762553", \
+                        "0.07089174, 0.08879505, 0.1329613, 0.2411426, 0.506747, 1.159319, 2.762554", \
+                        "0.07281078, 0.09027881, 0.1337254, 0.2411787, 0.5067413, 1.159319, 2.762553", \
+                        "0.08155741, 0.09793263, 0.1399395, 0.2444846, 0.5072054, 1.159318, 2.762553", \
+                        "0.1065529, 0.1233137, 0.1632927, 0.2620766, 0.5163838, 1.160633, 2.762553", \
+                        "0.1568998, 0.1772898, 0.2230624, 0.3217129, 0.5606646, 1.182447, 2.765259", \
+                        "0.2419465, 0.2722733, 0.3352032, 0.4565219, 0.7021897, 1.286496, 2.813958");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.02578763, 0.02969039, 0.03908886, 0.06188682, 0.1175656, 0.2541896, 0.5897666", \
+                        "0.03164399, 0.03611664, 0.04636582, 0.06962434, 0.1253482, 0.2620025, 0.5975907", \
+                        "0.0408889, 0.0465328, 0.05872601, 0.08515093, 0.1431084, 0.2797429, 0.6153239", \
+                        "0.05381002, 0.06159906, 0.07790545, 0.1110733, 0.1776477, 0.3207111, 0.6561225", \
+                        "0.06894767, 0.08045449, 0.1041914, 0.149964, 0.2349648, 0.3999715, 0.7506511", \
+                        "0.08026462, 0.09766412, 0.1335143, 0.201336, 0.3204552, 0.5317115, 0.9355118", \
+                        "0.06861651, 0.09560326, 0.1510886, 0.2538135, 0.4317695, 0.7285486, 1.243928");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.01828042, 0.02308254, 0.03505095, 0.06484333, 0.138082, 0.3181778, 0.7607741", \
+                        "0.0206638, 0.02547902, 0.03707048, 0.06577596, 0.1380949, 0.3181854, 0.7607746", \
+                        "0.02612813, 0.03114608, 0.04338752, 0.07187541, 0.1411884, 0.3182632, 0.7607714", \
+                        "0.03760669, 0.04337412, 0.05698762, 0.08701869, 0.1569991, 0.326267, 0.7609413", \
+                        "0.05945631, 0.06699236, 0.08376443, 0.1182705, 0.1927677, 0.3639148, 0.7791313", \
+                        "0.09847128, 0.1095647, 0.1327751, 0.1777971, 0.2652034, 0.4480942, 0.8664192", \
+                        "0.1679485, 0.1849257, 0.2193061, 0.2842946, 0.4005595, 0.6168862, 1.063342");
+                }
+            }
+            internal_power () {
+                related_pin : "TN";
+                rise_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("0.008969159, 0.009027955, 0.00911506, 0.009196352, 0.009250945, 0.009279786, 0.009293911", \
+                        "0.00876364, 0.008835165, 0.008952295, 0.009086016, 0.009191237, 0.009251141, 0.009280127", \
+                        "0.008585167, 0.008641605, 0.008749216, 0.008910222, 0.009076264, 0.009192046, 0.009252814", \
+                        "0.00848755, 0.008519518, 0.008588725, 0.008715316, 0.008899881, 0.00907838, 0.009195281", \
+                        "0.008518879, 0.008523811, 0.008543444, 0.008600675, 0.008725394, 0.008913054, 0.009091082", \
+                        "0.008806154, 0.008780444, 0.008738382, 0.008694851, 0.00869262, 0.008778218, 0.00894653", \
+                        "0.009722831, 0.009644692, 0.00950681, 0.009306166, 0.009080803, 0.008917733, 0.008897693");
+                }
+                fall_power ("energy_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
+                    values("-7.340487e-05, -3.60278e-05, 7.020235e-07, 3.881573e-05, 4.854626e-05, -0.001066092, -0.007441366", \
+                        "-0.0001684084, -0.0001031615, -1.744429e-05, 6.181677e-05, 0.0001116063, -0.0003150667, -0.00100776", \
+                        "-0.0003637447, -0.0002725904, -0.0001358497, 3.846851e-06, 0.0001038221, 4.603462e-05, 4.038489e-05", \
+                        "-0.0006155013, -0.0005240292, -0.0003602295, -0.0001498485, 2.523974e-05, 8.995426e-05, -9.017733e-05", \
+                        "-0.0007857858, -0.0007304708, -0.0006066621, -0.0003881447, -0.0001366021, 4.566394e-05, 0.0001422465", \
+                        "-0.0006566073, -0.0006600875, -0.0006416404, -0.0005450689, -0.000330436, -8.472879e-05, 8.410424e-05", \
+                        "0.0001634564, 7.803717e-05, -6.151855e-05, -0.000212223, -0.0002647524, -0.0001496009, 2.191267e-05");
+                }
+            }
+        }
+    }
     cell ("foxtdc__tie") {
         area : 11.0976;
         cell_leakage_power : 0;

@@ -400,9 +400,9 @@ proc draw::gate_contact {xg yc} {
 }
 
 # inverter column: gate poly from the nfet to the pfet, drain strip joined
-proc draw::inverter {xg wn wp} {
+proc draw::inverter {xg wn wp {ptype pfet}} {
     set n_span [half nfet $xg $wn]
-    set p_span [half pfet $xg $wp]
+    set p_span [half $ptype $xg $wp]
     set drain [expr {$xg + 0.29}]
     rect poly $xg [expr {$slice::nfet_low + $wn}] [expr {$xg + 0.15}] [expr {$slice::pfet_high - $wp}]
     rect li1 [expr {$drain - 0.085}] [expr {[lindex $n_span 0] - 0.08}] \

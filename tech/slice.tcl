@@ -22,9 +22,11 @@ namespace eval slice {
     variable stub_width 0.14
 
     # stubs that the TDC column joins across its rows: tap Y meets flop D
-    # across VGND, flop Q meets one-hot T across VPWR
+    # across VGND, flop Q meets one-hot T across VPWR; H leaves the one-hot
+    # slice on the column's bottom edge
     variable tap_flop_stub [expr {7 * 4 * 0.34 + 0.5 * 0.34}]
     variable flop_onehot_stub [expr {3 * 4 * 0.34 + 0.5 * 0.34}]
+    variable onehot_out_stub [expr {5 * 4 * 0.34 + 0.5 * 0.34}]
 
     # bus via: met2 pad over a met1 tab, inside the slice
     variable pad_width 0.26
