@@ -3,6 +3,9 @@ CONFIG := signoff/foxtdc.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAW := tech/slice.tcl tcl/draw.tcl
 
+ARRAYS := foxtdc__tdc16
+TABLE := tcl/table.tcl tcl/lef.tcl tcl/files.tcl $(DRAW) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/site/foxtdc_slice.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -23,10 +26,10 @@ REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt)
 APERTURE := $(CORNERS:%=build/reports/aperture_%.txt)
 REPORTS += build/reports/aperture.txt
 
-.PHONY: all gds lef extract char liberty verilog reports check-drift views test unit signoff clean
+.PHONY: all gds lef extract arrays char liberty verilog reports check-drift views test unit signoff clean
 .SECONDEXPANSION:
 
-all: gds lef extract liberty verilog reports
+all: gds lef extract arrays liberty verilog reports
 
 gds: $(GDS)
 lef: $(LEF)
@@ -47,6 +50,23 @@ build/lef/%.lef: cells/$$*/$$*.tcl tcl/lef.tcl tcl/files.tcl $(DRAW)
 # one extraction for every cell, so make -j runs it once
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS)
+
+# arrays: the macro tiled from its table, its LEF from the same table, and
+# its netlist and Verilog from the function
+ARRAY_VIEWS := $(foreach array,$(ARRAYS),build/gds/$(array).gds build/arrays/$(array).lef build/arrays/$(array).spice)
+arrays: $(ARRAY_VIEWS)
+
+$(ARRAYS:%=build/gds/%.gds): build/gds/%.gds: arrays/%.place tcl/tile.tcl tcl/paint.tcl $(TABLE)
+	@mkdir -p build/run/$*
+	cd build/run/$* && FOXTDC_ARRAY=../../../$< magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../tcl/tile.tcl > tile.log 2>&1 || { cat tile.log; exit 1; }
+	@grep -h "^tiled\|^magic drc" build/run/$*/tile.log
+
+$(ARRAYS:%=build/arrays/%.lef): build/arrays/%.lef: arrays/%.place $(TABLE)
+	tclsh tcl/lef.tcl -array $< $@
+
+$(ARRAYS:%=build/arrays/%.spice): build/arrays/%.spice: arrays/%.tcl tcl/files.tcl
+	tclsh $< build/arrays
 
 char: $(RESULTS)
 liberty: $(LIBERTY)

@@ -281,3 +281,14 @@ proc table::by_place {a b} {
     }
     return 0
 }
+
+# a box of a slice in array coordinates: MX turns the slice upside down in
+# its row, so its top edge lies on the row's bottom
+proc table::transform {slice x1 y1 x2 y2} {
+    set x [dict get $slice x]
+    set y [dict get $slice y]
+    if {[dict get $slice orientation] eq "MX"} {
+        return [list [expr {$x + $x1}] [expr {$y + $slice::height - $y2}] [expr {$x + $x2}] [expr {$y + $slice::height - $y1}]]
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}

@@ -238,4 +238,10 @@ test lef-missing-script "the LEF writer fails on a missing cell script" -body {
 
 test lef-bad-usage "the LEF writer fails without an output path" -body {
     list [catch {exec tclsh tcl/lef.tcl -site} message] $message
-} -result {1 {usage: tclsh tcl/lef.tcl CELL_SCRIPT|-site OUT.lef}}
+} -result {1 {usage: tclsh tcl/lef.tcl CELL_SCRIPT|-site OUT.lef
+       tclsh tcl/lef.tcl -array TABLE OUT.lef}}
+
+test lef-bad-usage-array "the array's LEF writer fails without an output path" -body {
+    list [catch {exec tclsh tcl/lef.tcl -array arrays/foxtdc__tdc16.place} message] $message
+} -result {1 {usage: tclsh tcl/lef.tcl CELL_SCRIPT|-site OUT.lef
+       tclsh tcl/lef.tcl -array TABLE OUT.lef}}

@@ -12,7 +12,7 @@ written from its circuit, apart from the layout.
 
 | command | does |
 |---|---|
-| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
+| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, tiles every array from its placement table into build/gds and writes its LEF, netlist and Verilog into build/arrays, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
 | `make test` | runs `make` with one job a core, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
 
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
@@ -40,9 +40,15 @@ signoff/pending, which also lists the parts of the plan not built yet.
 |---|---|---|---|
 | foxtdc__dlytap_1 | inverter-pair delay tap, Y = A | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
 | foxtdc__sampff_1 | sampling flip-flop, Q takes D on the rising CLK, RESET_B low clears Q | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners with setup, hold, recovery, removal and pulse-width arcs |
+| foxtdc__th2oh_1 | thermometer to one-hot, H = T AND NOT TN | 10.88 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
 | foxtdc__welltap | well and substrate taps, row end and filler | 1.36 x 4.08 | drawn, LVS and DRC clean, in Liberty with its area only |
 | foxtdc__tie | constant HI and LO outputs | 2.72 x 4.08 | drawn, LVS and DRC clean, characterised at five corners |
 
+| array | function | size (um) | state |
+|---|---|---|---|
+| foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps, STOP samples them, H[15:0] is one-hot | 176.8 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench is not written yet |
+
+doc/arrays.rst describes the placement tables, the tiler and the TDC column.
 The remaining cells, arrays, benches and faults are listed in signoff/pending.
 
 ## Tools
@@ -70,10 +76,11 @@ Debian packages make, tcl8.6, patch and git.
 | path | holds |
 |---|---|
 | tech/ | slice template (slice.tcl), the site LEF, and corners.tcl, which reads the corners of the locked limits file |
-| tcl/ | drawing procedures, Magic painter, LEF recorder |
+| tcl/ | drawing procedures, Magic painter, LEF recorder, placement table reader, Magic tiler |
+| arrays/ | placement tables, and the scripts that write each array's netlist and Verilog from its function |
 | char/ | characteriser, tap edge data, Liberty and Verilog writers, per-tap drift check |
 | lib/ | Liberty, one file a corner |
 | cells/NAME/ | cell script, schematic, LEF and Verilog model |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
-| doc/ | slice template, characterisation and design review |
+| doc/ | slice template, arrays, characterisation and design review |
