@@ -35,7 +35,7 @@ namespace eval cells {
         foxtdc__th2oh_1 {
             inputs {T TN}
             outputs {
-                H {function T&!TN max_load 0.11 ohms 40000}
+                H {function T&!TN max_load 0.055 ohms 40000}
             }
             groups {delay leakage}
             model_point {2 2}

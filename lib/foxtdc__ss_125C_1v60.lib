@@ -545,79 +545,79 @@ library ("foxtdc__ss_125C_1v60") {
             function : "T&!TN";
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            max_capacitance : 0.11;
+            max_capacitance : 0.055;
             timing () {
                 related_pin : "T";
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1702152, 0.1891234, 0.2347894, 0.345283, 0.6146845, 1.27536, 2.897933", \
-                        "0.1783307, 0.1972426, 0.2429658, 0.3535776, 0.6230553, 1.283755, 2.906329", \
-                        "0.1943665, 0.2132489, 0.2590264, 0.369833, 0.6395133, 1.300319, 2.922927", \
-                        "0.2228896, 0.241745, 0.2875375, 0.3985511, 0.668568, 1.329616, 2.952332", \
-                        "0.2694119, 0.2882522, 0.3340125, 0.4450909, 0.715481, 1.37692, 2.999854", \
-                        "0.3411537, 0.3600492, 0.4058014, 0.5168281, 0.7874624, 1.44936, 3.072646", \
-                        "0.4428217, 0.4622928, 0.5084891, 0.6194885, 0.8900866, 1.552321, 3.176058");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1702152, 0.1856596, 0.2190033, 0.2908776, 0.4467597, 0.7866949, 1.529847", \
+                        "0.1783307, 0.1937805, 0.2271634, 0.2991207, 0.4550937, 0.7950799, 1.53824", \
+                        "0.1943665, 0.2097844, 0.2431922, 0.3152815, 0.4714549, 0.8115887, 1.554818", \
+                        "0.2228896, 0.2382874, 0.2716945, 0.3439006, 0.5003364, 0.8407515, 1.58415", \
+                        "0.2694119, 0.284803, 0.3181805, 0.3903758, 0.5470213, 0.8878244, 1.631519", \
+                        "0.3411537, 0.3565923, 0.3899743, 0.4621226, 0.6188447, 0.9599635, 1.704065", \
+                        "0.4428217, 0.4587578, 0.4925968, 0.5648408, 0.7214384, 1.062642, 1.807121");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1018325, 0.126505, 0.1872508, 0.3364988, 0.7030253, 1.603566, 3.815987", \
-                        "0.1018675, 0.1265101, 0.1872482, 0.3365026, 0.7030234, 1.603564, 3.815987", \
-                        "0.101949, 0.12657, 0.1872677, 0.3364977, 0.7030222, 1.603565, 3.815986", \
-                        "0.1021922, 0.1267839, 0.1874187, 0.336576, 0.7030338, 1.603566, 3.815986", \
-                        "0.10275, 0.1272621, 0.187736, 0.3367605, 0.7031611, 1.603601, 3.815986", \
-                        "0.1043578, 0.128477, 0.1884214, 0.3370925, 0.7034064, 1.60376, 3.816031", \
-                        "0.1098424, 0.1329949, 0.1911573, 0.3379909, 0.7037403, 1.604071, 3.816215");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1018325, 0.1219772, 0.1661473, 0.2627844, 0.4743842, 0.9374112, 1.950541", \
+                        "0.1018675, 0.1219745, 0.1661503, 0.2627974, 0.4743857, 0.9374119, 1.950542", \
+                        "0.101949, 0.1220509, 0.1661675, 0.2627995, 0.4743821, 0.9374084, 1.950542", \
+                        "0.1021922, 0.1222432, 0.1663438, 0.2629094, 0.4744333, 0.9374087, 1.950542", \
+                        "0.10275, 0.122745, 0.166678, 0.2631181, 0.4745973, 0.9375034, 1.950558", \
+                        "0.1043578, 0.1240252, 0.1675274, 0.2635515, 0.4748459, 0.9377424, 1.950696", \
+                        "0.1098424, 0.1287243, 0.1707528, 0.2650376, 0.4753181, 0.9380739, 1.95098");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1520634, 0.1599078, 0.177975, 0.2190952, 0.3154584, 0.5491011, 1.121358", \
-                        "0.1589289, 0.1667899, 0.1848588, 0.2259916, 0.3223601, 0.5560017, 1.128262", \
-                        "0.1750618, 0.1829475, 0.2010547, 0.2422144, 0.338607, 0.5722568, 1.144516", \
-                        "0.2095576, 0.2175316, 0.235798, 0.2771917, 0.3737984, 0.6074816, 1.179745", \
-                        "0.2773274, 0.2855892, 0.304318, 0.3462948, 0.4432668, 0.6771126, 1.249465", \
-                        "0.393456, 0.4023374, 0.4222603, 0.4658526, 0.5639573, 0.7983444, 1.370782", \
-                        "0.578394, 0.5887016, 0.6111805, 0.6581901, 0.7588597, 0.9938182, 1.566992");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1520634, 0.1585005, 0.1718516, 0.1991366, 0.2556513, 0.3764131, 0.6389208", \
+                        "0.1589289, 0.1653781, 0.1787419, 0.2060206, 0.2625562, 0.383315, 0.6458238", \
+                        "0.1750618, 0.1815261, 0.1949067, 0.2222416, 0.2787937, 0.3995644, 0.6620742", \
+                        "0.2095576, 0.2160876, 0.2296217, 0.2571229, 0.3138751, 0.4347841, 0.6973037", \
+                        "0.2773274, 0.2841063, 0.2979919, 0.3260081, 0.3832248, 0.5042987, 0.7669852", \
+                        "0.393456, 0.4007514, 0.415566, 0.4449286, 0.5034564, 0.625256, 0.8882903", \
+                        "0.578394, 0.5868676, 0.6037029, 0.6359257, 0.6972828, 0.8204484, 1.083913");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.05125522, 0.05960451, 0.07984925, 0.1293706, 0.2539474, 0.5650282, 1.331117", \
-                        "0.05125193, 0.05964401, 0.07983864, 0.1294004, 0.2539458, 0.5650264, 1.331118", \
-                        "0.05148593, 0.05985649, 0.07999345, 0.1294502, 0.2539807, 0.5650279, 1.331116", \
-                        "0.05209344, 0.06044458, 0.08057493, 0.1299719, 0.2542651, 0.5651006, 1.331117", \
-                        "0.05460062, 0.06294936, 0.08285843, 0.13161, 0.255031, 0.5654001, 1.331255", \
-                        "0.06124003, 0.06945724, 0.08905609, 0.1366466, 0.2579985, 0.5665963, 1.331719", \
-                        "0.07647546, 0.08455901, 0.1033748, 0.148464, 0.2647288, 0.569441, 1.333537");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.05125522, 0.05811383, 0.07288695, 0.1048439, 0.1758802, 0.3346475, 0.6851699", \
+                        "0.05125193, 0.05811936, 0.07287753, 0.1048246, 0.1758734, 0.3346471, 0.685172", \
+                        "0.05148593, 0.05831892, 0.07299847, 0.1049601, 0.1759311, 0.3346549, 0.6851688", \
+                        "0.05209344, 0.05889431, 0.07363345, 0.1054605, 0.1763404, 0.3348669, 0.6851953", \
+                        "0.05460062, 0.06142636, 0.07592502, 0.1074498, 0.177544, 0.3353883, 0.68547", \
+                        "0.06124003, 0.06797845, 0.08229835, 0.113074, 0.1816071, 0.3375916, 0.6864298", \
+                        "0.07647546, 0.08310349, 0.09691845, 0.1261633, 0.1911999, 0.3425292, 0.6888949");
                 }
             }
             internal_power () {
                 related_pin : "T";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.006847213, 0.006872428, 0.006937941, 0.006988415, 0.00701738, 0.006078785, 0.005340775", \
-                        "0.006767747, 0.006804297, 0.006752272, 0.00690312, 0.006927563, 0.006963681, 0.006968581", \
-                        "0.006627564, 0.006661725, 0.006719963, 0.00678385, 0.006823519, 0.006759204, 0.006678679", \
-                        "0.00644197, 0.006472961, 0.006529025, 0.006603321, 0.006665856, 0.00667503, 0.006658948", \
-                        "0.006277567, 0.006304429, 0.006354997, 0.00643073, 0.006509214, 0.0065579, 0.006577297", \
-                        "0.006239881, 0.006261525, 0.006304515, 0.0063748, 0.006461369, 0.006534664, 0.006576665", \
-                        "0.006483152, 0.006501096, 0.006536688, 0.006597013, 0.006680995, 0.006768588, 0.006831417");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.006847213, 0.006878556, 0.006923814, 0.006970657, 0.007005379, 0.007023329, 0.005995716", \
+                        "0.006767747, 0.006798512, 0.006838946, 0.006887262, 0.006912253, 0.006906453, 0.006965356", \
+                        "0.006627564, 0.006656058, 0.006703291, 0.00676114, 0.006809374, 0.006838064, 0.006750941", \
+                        "0.00644197, 0.006467551, 0.006512094, 0.006574419, 0.006637376, 0.006680841, 0.006675782", \
+                        "0.006277567, 0.006299904, 0.00633966, 0.006399248, 0.006470884, 0.006531739, 0.00656482", \
+                        "0.006239881, 0.006257585, 0.006291007, 0.006344595, 0.006416513, 0.006490898, 0.006546995", \
+                        "0.006483152, 0.006498127, 0.006525413, 0.006570679, 0.006635925, 0.006713906, 0.006785752");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01245149, 0.01250227, 0.01257138, 0.01265302, 0.01273102, 0.01279384, 0.01284681", \
-                        "0.01235913, 0.01240835, 0.01247892, 0.01255995, 0.01263478, 0.0126993, 0.01275181", \
-                        "0.01222817, 0.01227469, 0.01234539, 0.0124281, 0.01250634, 0.01257098, 0.01262401", \
-                        "0.01209036, 0.01213392, 0.01220523, 0.01229386, 0.01237808, 0.01244751, 0.01250304", \
-                        "0.01199201, 0.01203148, 0.01210065, 0.01219678, 0.01229447, 0.01237425, 0.01243551", \
-                        "0.01200939, 0.01204126, 0.01210303, 0.01219862, 0.01230824, 0.01240228, 0.0124732", \
-                        "0.01229682, 0.01232028, 0.01236821, 0.01245238, 0.01256452, 0.01267176, 0.01275452");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01245149, 0.01249235, 0.01255378, 0.01262246, 0.01269375, 0.01275426, 0.01280688", \
+                        "0.01235913, 0.01240015, 0.01245862, 0.01252803, 0.01259782, 0.01265993, 0.01271206", \
+                        "0.01222817, 0.01226716, 0.01232489, 0.01239533, 0.0124674, 0.01252984, 0.01258414", \
+                        "0.01209036, 0.01212652, 0.01218465, 0.01225896, 0.01233592, 0.01240481, 0.01246125", \
+                        "0.01199201, 0.01202514, 0.01207954, 0.01215742, 0.01224573, 0.0123254, 0.01238957", \
+                        "0.01200939, 0.0120358, 0.01208363, 0.01215819, 0.01225214, 0.01234464, 0.01242065", \
+                        "0.01229682, 0.01231625, 0.01235287, 0.01241558, 0.01250522, 0.01260495, 0.01269304");
                 }
             }
             timing () {
@@ -626,72 +626,72 @@ library ("foxtdc__ss_125C_1v60") {
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.09477021, 0.1135489, 0.1589635, 0.2691488, 0.5383772, 1.199005, 2.821569", \
-                        "0.09926073, 0.1183049, 0.1641856, 0.2749265, 0.5445722, 1.205432, 2.828103", \
-                        "0.111747, 0.1312545, 0.1776581, 0.2890437, 0.5593947, 1.220712, 2.84362", \
-                        "0.1407746, 0.1611175, 0.208954, 0.3230753, 0.5943409, 1.256402, 2.879764", \
-                        "0.197398, 0.2217098, 0.2761541, 0.3962215, 0.6752807, 1.33926, 2.963311", \
-                        "0.2898018, 0.3242564, 0.3976184, 0.5444372, 0.8455847, 1.52885, 3.156501", \
-                        "0.4295049, 0.4824206, 0.59232, 0.7994938, 1.18043, 1.924417, 3.598112");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.09477021, 0.1101198, 0.1432617, 0.2148487, 0.3705118, 0.7103627, 1.453488", \
+                        "0.09926073, 0.114817, 0.1483441, 0.2204177, 0.3765174, 0.7166595, 1.459948", \
+                        "0.111747, 0.1276975, 0.1617152, 0.2342556, 0.3909984, 0.7316779, 1.475299", \
+                        "0.1407746, 0.1574284, 0.1924438, 0.2672537, 0.425534, 0.7669139, 1.511119", \
+                        "0.197398, 0.2174049, 0.2578648, 0.3382306, 0.5022709, 0.8492876, 1.594153", \
+                        "0.2898018, 0.3182633, 0.3733773, 0.4761148, 0.6626854, 1.025616, 1.786589", \
+                        "0.4295049, 0.4731813, 0.5566198, 0.7049314, 0.9566668, 1.387411, 2.190921");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1014596, 0.1262999, 0.187173, 0.3365001, 0.7030219, 1.603563, 3.815986", \
-                        "0.1014787, 0.126197, 0.1871683, 0.3364985, 0.7030242, 1.603565, 3.815987", \
-                        "0.1033346, 0.1278573, 0.1881635, 0.3365313, 0.7030253, 1.603566, 3.815987", \
-                        "0.1102643, 0.1342835, 0.1938761, 0.3405056, 0.703753, 1.603566, 3.815986", \
-                        "0.1364539, 0.1596029, 0.2159477, 0.3568517, 0.7142752, 1.605707, 3.815986", \
-                        "0.1942752, 0.2206742, 0.2797952, 0.4163819, 0.7558925, 1.630859, 3.820581", \
-                        "0.3049971, 0.3401415, 0.4133574, 0.5673651, 0.9005236, 1.729571, 3.877538");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1014596, 0.1217061, 0.1660534, 0.2627851, 0.4743794, 0.9374115, 1.950541", \
+                        "0.1014787, 0.1216746, 0.1660025, 0.262768, 0.4743833, 0.937412, 1.950542", \
+                        "0.1033346, 0.1233475, 0.1672297, 0.2631518, 0.4743809, 0.9374097, 1.950542", \
+                        "0.1102643, 0.1298486, 0.1730725, 0.2679973, 0.4768671, 0.9374143, 1.950542", \
+                        "0.1364539, 0.1553666, 0.1964698, 0.2860177, 0.4908893, 0.9454408, 1.951119", \
+                        "0.1942752, 0.2159354, 0.2601394, 0.3495176, 0.5418437, 0.9817538, 1.972233", \
+                        "0.3049971, 0.3339803, 0.3896095, 0.4939089, 0.6945993, 1.112742, 2.062509");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04143581, 0.048018, 0.06398141, 0.1027587, 0.1975805, 0.4303135, 1.001954", \
-                        "0.04948269, 0.05646118, 0.07272627, 0.1116412, 0.2065602, 0.4393447, 1.011007", \
-                        "0.06372655, 0.07186906, 0.09018428, 0.1315609, 0.2268361, 0.4596757, 1.031368", \
-                        "0.08713149, 0.09787755, 0.1208802, 0.1688336, 0.2720766, 0.5063138, 1.077962", \
-                        "0.1229998, 0.1381927, 0.1698783, 0.2332901, 0.3555212, 0.6104473, 1.185487", \
-                        "0.1750289, 0.197761, 0.244559, 0.3348373, 0.4983798, 0.8023353, 1.42697", \
-                        "0.2425808, 0.2778659, 0.3510714, 0.4869163, 0.7232925, 1.130729, 1.873926");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.04143581, 0.04681126, 0.05846163, 0.08364364, 0.1384541, 0.2581672, 0.5199682", \
+                        "0.04948269, 0.05520168, 0.06716394, 0.09246896, 0.1473912, 0.267169, 0.5290062", \
+                        "0.06372655, 0.07041281, 0.08396491, 0.1115885, 0.1676238, 0.2874684, 0.549349", \
+                        "0.08713149, 0.09596918, 0.1133405, 0.1460142, 0.2089141, 0.3341234, 0.5959706", \
+                        "0.1229998, 0.1355337, 0.1595946, 0.2036991, 0.2823422, 0.4248898, 0.7029181", \
+                        "0.1750289, 0.1937827, 0.2293063, 0.2934414, 0.4016628, 0.5858801, 0.9062917", \
+                        "0.2425808, 0.2716659, 0.3273738, 0.4253867, 0.5854898, 0.8432087, 1.263064");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03200958, 0.04053264, 0.06162506, 0.1131372, 0.2399049, 0.5515196, 1.317181", \
-                        "0.03385286, 0.04206075, 0.06240013, 0.1132143, 0.2399025, 0.5515221, 1.317181", \
-                        "0.03936335, 0.04774485, 0.06825553, 0.1171847, 0.2406986, 0.5515258, 1.31718", \
-                        "0.05272706, 0.06159328, 0.08289489, 0.1324544, 0.2520561, 0.5539358, 1.317181", \
-                        "0.0786253, 0.08922793, 0.1142292, 0.1675606, 0.2894959, 0.5818703, 1.322649", \
-                        "0.1271428, 0.1418924, 0.1736147, 0.2377663, 0.3725604, 0.6706759, 1.386659", \
-                        "0.2154094, 0.2371912, 0.2819211, 0.3688945, 0.5326837, 0.865134, 1.594134");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.03200958, 0.03896045, 0.05427211, 0.0876571, 0.1608188, 0.3209983, 0.6716013", \
+                        "0.03385286, 0.04052709, 0.05534304, 0.08803511, 0.1608171, 0.320996, 0.6715952", \
+                        "0.03936335, 0.04619921, 0.06117037, 0.09298319, 0.1632068, 0.3210903, 0.6715994", \
+                        "0.05272706, 0.05995683, 0.07557726, 0.1080343, 0.1778345, 0.3294059, 0.6725333", \
+                        "0.0786253, 0.08732587, 0.1058586, 0.1421786, 0.214451, 0.3659941, 0.6953727", \
+                        "0.1271428, 0.1392736, 0.1631916, 0.2071817, 0.2920339, 0.4519278, 0.7835292", \
+                        "0.2154094, 0.2333816, 0.2674709, 0.3282179, 0.4360218, 0.6266614, 0.9821578");
                 }
             }
             internal_power () {
                 related_pin : "TN";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.007324049, 0.007353916, 0.007391929, 0.007424612, 0.007445116, 0.007454736, 0.007460509", \
-                        "0.007206631, 0.00725132, 0.0073164, 0.007380474, 0.007423191, 0.007446129, 0.007454442", \
-                        "0.007061606, 0.007110316, 0.007192695, 0.007293319, 0.007375018, 0.007422633, 0.007444826", \
-                        "0.006939505, 0.006976707, 0.007049772, 0.007162159, 0.007286011, 0.007374947, 0.00742283", \
-                        "0.006887045, 0.006905616, 0.006947743, 0.007030759, 0.007159019, 0.007290485, 0.007380077", \
-                        "0.006955638, 0.006953481, 0.006956065, 0.006980091, 0.00705118, 0.007174843, 0.007302657", \
-                        "0.007297388, 0.007266549, 0.007213777, 0.007147073, 0.00709991, 0.007118244, 0.00721241");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.007324049, 0.007351057, 0.007383394, 0.007413048, 0.007436435, 0.007450088, 0.007456008", \
+                        "0.007206631, 0.007244724, 0.007298716, 0.00735604, 0.007403266, 0.007432359, 0.007448574", \
+                        "0.007061606, 0.007101951, 0.007168632, 0.007255215, 0.007337143, 0.007395914, 0.007429384", \
+                        "0.006939505, 0.006970704, 0.007026274, 0.007115105, 0.007224152, 0.007323452, 0.007389044", \
+                        "0.006887045, 0.006902492, 0.006933667, 0.006992972, 0.00708877, 0.007208627, 0.007315469", \
+                        "0.006955638, 0.006953846, 0.006954248, 0.006966816, 0.007007318, 0.007090564, 0.007206289", \
+                        "0.007297388, 0.00727178, 0.007229399, 0.007172934, 0.007118649, 0.007096956, 0.007134297");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("8.734285e-05, 0.00011074, 0.000139255, 0.0001633543, 0.0001776101, -0.0002764403, -0.002522622", \
-                        "3.538196e-05, 7.62351e-05, 0.000127987, 0.0001661114, 0.0001888143, 0.0002302989, 0.0002364391", \
-                        "-9.482674e-05, -2.81968e-05, 6.376445e-05, 0.0001561749, 0.0002205632, 0.0002281372, 0.0002077458", \
-                        "-0.0002980525, -0.0002218161, -9.236806e-05, 5.949606e-05, 0.000177845, 0.000238504, 0.0002611351", \
-                        "-0.0004890467, -0.0004291878, -0.0003084038, -0.0001218246, 6.718352e-05, 0.0001919994, 0.0002548484", \
-                        "-0.0005256983, -0.0005046239, -0.0004465353, -0.0003125119, -0.0001032415, 9.267513e-05, 0.0002139664", \
-                        "-0.000230856, -0.0002548727, -0.0002862411, -0.0002908569, -0.0002049874, -2.622011e-05, 0.0001409791");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("8.734285e-05, 0.0001041934, 0.0001322853, 0.000154864, 0.0001717394, 0.0001808989, -0.00037571", \
+                        "3.538196e-05, 7.010653e-05, 0.0001126618, 0.0001613922, 0.0001935, 0.0002097092, 0.0002318933", \
+                        "-9.482674e-05, -3.896973e-05, 3.883383e-05, 0.000122118, 0.0001912572, 0.0002301854, 0.0002119575", \
+                        "-0.0002980525, -0.0002346039, -0.0001293305, 1.167828e-06, 0.0001235798, 0.0002079061, 0.0002471749", \
+                        "-0.0004890467, -0.0004398894, -0.000346447, -0.0001993581, -2.443894e-05, 0.0001212953, 0.0002114201", \
+                        "-0.0005256983, -0.0005087612, -0.0004670308, -0.0003753828, -0.0002159071, -2.639089e-05, 0.0001273094", \
+                        "-0.000230856, -0.0002511101, -0.0002785774, -0.0002961379, -0.0002636118, -0.0001471887, 1.685537e-05");
                 }
             }
         }

@@ -545,79 +545,79 @@ library ("foxtdc__ss_n40C_1v60") {
             function : "T&!TN";
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            max_capacitance : 0.11;
+            max_capacitance : 0.055;
             timing () {
                 related_pin : "T";
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.2051486, 0.2337083, 0.3029195, 0.4707655, 0.8804039, 1.885375, 4.353782", \
-                        "0.2140192, 0.2425675, 0.3118837, 0.4799778, 0.8897994, 1.894801, 4.36319", \
-                        "0.2323169, 0.2608182, 0.3301754, 0.4985838, 0.9088216, 1.914, 4.382401", \
-                        "0.2656915, 0.2941221, 0.3634202, 0.5319749, 0.9427318, 1.948341, 4.416891", \
-                        "0.3250869, 0.3534318, 0.4225817, 0.5911326, 1.002277, 2.008518, 4.47745", \
-                        "0.4308049, 0.4590232, 0.5280008, 0.6963746, 1.107641, 2.114485, 4.584012", \
-                        "0.6143691, 0.6425384, 0.7113628, 0.8794812, 1.290584, 2.297754, 4.767973");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.2051486, 0.2284803, 0.2789796, 0.3880827, 0.6250253, 1.142031, 2.27251", \
+                        "0.2140192, 0.237327, 0.2878972, 0.3971937, 0.6343485, 1.151452, 2.281936", \
+                        "0.2323169, 0.2555841, 0.306162, 0.415639, 0.6531731, 1.170565, 2.301144", \
+                        "0.2656915, 0.2889081, 0.3394175, 0.4489221, 0.6867919, 1.204666, 2.335541", \
+                        "0.3250869, 0.3482225, 0.3986089, 0.5080493, 0.7460983, 1.264441, 2.395837", \
+                        "0.4308049, 0.453842, 0.5040803, 0.6133538, 0.8513052, 1.369988, 2.501957", \
+                        "0.6143691, 0.6373663, 0.6874957, 0.7965582, 1.034291, 1.552977, 2.68538");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1354115, 0.1710976, 0.2588388, 0.474231, 1.003141, 2.302699, 5.495428", \
-                        "0.1354126, 0.1711042, 0.2588384, 0.4742303, 1.003142, 2.302698, 5.495428", \
-                        "0.1353801, 0.171107, 0.2588384, 0.4742331, 1.003143, 2.302698, 5.495428", \
-                        "0.1355411, 0.1712249, 0.2589101, 0.4742427, 1.003141, 2.302699, 5.495428", \
-                        "0.1356631, 0.1713676, 0.2590569, 0.4744041, 1.003204, 2.3027, 5.495428", \
-                        "0.1359408, 0.1715845, 0.259263, 0.4746075, 1.003389, 2.30279, 5.495428", \
-                        "0.1367752, 0.1721756, 0.2596125, 0.4748487, 1.00364, 2.303034, 5.495531");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1354115, 0.1645201, 0.2283615, 0.3678753, 0.673204, 1.34138, 2.803419", \
+                        "0.1354126, 0.1645289, 0.2283618, 0.3678653, 0.6731997, 1.34138, 2.803418", \
+                        "0.1353801, 0.1645236, 0.2283594, 0.3678737, 0.6732052, 1.341379, 2.803418", \
+                        "0.1355411, 0.164654, 0.2284487, 0.3679102, 0.6731987, 1.34138, 2.803417", \
+                        "0.1356631, 0.1648046, 0.2285859, 0.3680806, 0.6733153, 1.341407, 2.803417", \
+                        "0.1359408, 0.1650001, 0.228784, 0.368263, 0.6735336, 1.341573, 2.803476", \
+                        "0.1367752, 0.1656581, 0.2291974, 0.3685223, 0.673785, 1.341819, 2.803688");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1773492, 0.18435, 0.200094, 0.2347658, 0.3135079, 0.5025477, 0.9656716", \
-                        "0.1848784, 0.1918744, 0.2076173, 0.2422868, 0.321027, 0.5100619, 0.9731815", \
-                        "0.2038787, 0.2108676, 0.2266172, 0.2612997, 0.3400393, 0.5290751, 0.9921968", \
-                        "0.2500199, 0.2570443, 0.2728303, 0.3075515, 0.3863067, 0.5753475, 1.038469", \
-                        "0.3508668, 0.3580443, 0.3741292, 0.4092196, 0.4882947, 0.6773698, 1.140463", \
-                        "0.5585401, 0.566191, 0.5830558, 0.6191903, 0.6989884, 0.8883138, 1.351513", \
-                        "0.969474, 0.9783537, 0.9974465, 1.036471, 1.118387, 1.308266, 1.771584");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1773492, 0.1830971, 0.1947995, 0.2180819, 0.2648659, 0.3628562, 0.5752221", \
+                        "0.1848784, 0.1906191, 0.2023233, 0.2256018, 0.2723844, 0.3703703, 0.5827349", \
+                        "0.2038787, 0.2096171, 0.2213322, 0.2446202, 0.2914044, 0.3893873, 0.6017512", \
+                        "0.2500199, 0.255794, 0.26752, 0.2908492, 0.3376597, 0.4356568, 0.6480205", \
+                        "0.3508668, 0.3567613, 0.3687319, 0.3923754, 0.4395034, 0.5376902, 0.7500345", \
+                        "0.5585401, 0.5648245, 0.5774132, 0.6019462, 0.6498974, 0.7485289, 0.9610167", \
+                        "0.969474, 0.9767805, 0.9911541, 1.018086, 1.068437, 1.1682, 1.380995");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04172558, 0.04848526, 0.0644505, 0.1027685, 0.1991029, 0.4433237, 1.048628", \
-                        "0.04171699, 0.04847994, 0.06445707, 0.1027981, 0.1990977, 0.443324, 1.048629", \
-                        "0.0417184, 0.04849233, 0.06445109, 0.1027762, 0.1990983, 0.4433212, 1.04863", \
-                        "0.04184788, 0.04860581, 0.06453389, 0.1028421, 0.1991315, 0.4433301, 1.048629", \
-                        "0.0431277, 0.04986422, 0.06573804, 0.103841, 0.1997114, 0.4434609, 1.048628", \
-                        "0.04714322, 0.0538503, 0.06950921, 0.1068854, 0.2014749, 0.4442376, 1.048897", \
-                        "0.0579214, 0.06475606, 0.08015608, 0.1158461, 0.2067416, 0.4461763, 1.049839");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.04172558, 0.04725805, 0.05897572, 0.08389042, 0.1385818, 0.2621262, 0.5381465", \
+                        "0.04171699, 0.04725734, 0.05896147, 0.08388593, 0.1385918, 0.2621142, 0.5381462", \
+                        "0.0417184, 0.0472639, 0.05897565, 0.08388847, 0.1385893, 0.2621269, 0.5381407", \
+                        "0.04184788, 0.04737218, 0.0590498, 0.08394663, 0.1386062, 0.2621298, 0.538147", \
+                        "0.0431277, 0.04864921, 0.06030349, 0.08504621, 0.1394639, 0.2625439, 0.5382043", \
+                        "0.04714322, 0.05262844, 0.06415297, 0.08841193, 0.1419003, 0.2638275, 0.5388358", \
+                        "0.0579214, 0.06354377, 0.07492181, 0.09831737, 0.149274, 0.2677207, 0.5404384");
                 }
             }
             internal_power () {
                 related_pin : "T";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.00611258, 0.006149548, 0.006202398, 0.006249827, 0.006275027, 0.005886023, 0.005425758", \
-                        "0.006069073, 0.006104592, 0.006156231, 0.006181301, 0.006230336, 0.006256377, 0.006255404", \
-                        "0.00599096, 0.006023187, 0.006076614, 0.006142338, 0.006188796, 0.006204452, 0.006203868", \
-                        "0.005870791, 0.00589768, 0.005947021, 0.006017426, 0.006080973, 0.005699056, 0.005771695", \
-                        "0.005721221, 0.005744401, 0.005786833, 0.005854702, 0.005931885, 0.005985123, 0.006003316", \
-                        "0.005585591, 0.005603437, 0.005638426, 0.005697575, 0.005776873, 0.005844662, 0.005879091", \
-                        "0.005478091, 0.005492053, 0.005519916, 0.00556868, 0.005640512, 0.005722947, 0.005787162");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.00611258, 0.006144126, 0.00618875, 0.006233512, 0.006264817, 0.006279355, 0.005939512", \
+                        "0.006069073, 0.006099041, 0.006141585, 0.006186876, 0.006180934, 0.006205051, 0.006256741", \
+                        "0.00599096, 0.006018017, 0.006060999, 0.006117313, 0.006168957, 0.006197184, 0.006205154", \
+                        "0.005870791, 0.00589287, 0.005931703, 0.005988508, 0.006051543, 0.006096447, 0.005744872", \
+                        "0.005721221, 0.005740436, 0.005773914, 0.005825814, 0.005893286, 0.005955433, 0.005992008", \
+                        "0.005585591, 0.005600291, 0.00562724, 0.005671823, 0.005734651, 0.005805692, 0.005856546", \
+                        "0.005478091, 0.005489593, 0.005511157, 0.005547021, 0.005600943, 0.00567, 0.005740361");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01149383, 0.01153027, 0.01158073, 0.0116335, 0.01168709, 0.01173467, 0.01178081", \
-                        "0.0114104, 0.01144599, 0.01149378, 0.01154841, 0.01159923, 0.01164704, 0.01169442", \
-                        "0.01130373, 0.01133919, 0.0113891, 0.01144442, 0.01149676, 0.01154427, 0.01158971", \
-                        "0.01119611, 0.01123264, 0.01128687, 0.01134727, 0.01140308, 0.01145302, 0.01149816", \
-                        "0.01109639, 0.01113319, 0.01119165, 0.01126239, 0.0113281, 0.01138265, 0.01143054", \
-                        "0.01100402, 0.01103757, 0.01109601, 0.0111766, 0.0112578, 0.01132358, 0.0113767", \
-                        "0.01093453, 0.01096053, 0.0110103, 0.01109089, 0.01118519, 0.01126715, 0.0113299");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01149383, 0.01152386, 0.01156685, 0.01161357, 0.01165836, 0.01170391, 0.01174505", \
+                        "0.0114104, 0.01144069, 0.01148052, 0.01152751, 0.01157376, 0.01161759, 0.01165887", \
+                        "0.01130373, 0.01133382, 0.01137545, 0.01142324, 0.01146976, 0.01151402, 0.01155556", \
+                        "0.01119611, 0.01122708, 0.01127124, 0.01132372, 0.01137574, 0.01142127, 0.01146313", \
+                        "0.01109639, 0.01112759, 0.01117492, 0.01123491, 0.01129561, 0.0113486, 0.01139406", \
+                        "0.01100402, 0.01103223, 0.01107871, 0.01114385, 0.01121714, 0.01128309, 0.01133662", \
+                        "0.01093453, 0.01095616, 0.01099482, 0.01105701, 0.01113682, 0.01121671, 0.01128302");
                 }
             }
             timing () {
@@ -626,72 +626,72 @@ library ("foxtdc__ss_n40C_1v60") {
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1388061, 0.1672628, 0.2362232, 0.403782, 0.8133459, 1.818377, 4.286852", \
-                        "0.1435861, 0.1723002, 0.2418164, 0.4101501, 0.8203648, 1.825779, 4.294438", \
-                        "0.158972, 0.1876199, 0.2573052, 0.4263293, 0.8375153, 1.843655, 4.312702", \
-                        "0.2000759, 0.2284785, 0.2977407, 0.4666748, 0.8785937, 1.885789, 4.355577", \
-                        "0.291999, 0.3225531, 0.3949056, 0.5647114, 0.9762567, 1.984177, 4.455032", \
-                        "0.4812664, 0.5194005, 0.6031542, 0.7871233, 1.206607, 2.213765, 4.685252", \
-                        "0.8523865, 0.908609, 1.024721, 1.253727, 1.717345, 2.74886, 5.218841");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1388061, 0.1620541, 0.2123627, 0.3211924, 0.5579771, 1.07499, 2.205533", \
+                        "0.1435861, 0.1670427, 0.2177789, 0.3272561, 0.5646931, 1.082176, 2.212991", \
+                        "0.158972, 0.1823659, 0.2331821, 0.343111, 0.5813505, 1.099627, 2.230981", \
+                        "0.2000759, 0.2232755, 0.2737211, 0.3834021, 0.621957, 1.141092, 2.273322", \
+                        "0.291999, 0.3170537, 0.3700273, 0.4817875, 0.7196847, 1.238905, 2.371963", \
+                        "0.4812664, 0.5125985, 0.5751476, 0.6988422, 0.948313, 1.468819, 2.601593", \
+                        "0.8523865, 0.8987608, 0.9871381, 1.146316, 1.436485, 1.993235, 3.136151");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1354044, 0.1711015, 0.2588335, 0.4742314, 1.003144, 2.3027, 5.495428", \
-                        "0.135382, 0.1710982, 0.2588193, 0.4742315, 1.003142, 2.3027, 5.495428", \
-                        "0.1353034, 0.1710737, 0.2588343, 0.4742332, 1.003144, 2.3027, 5.495428", \
-                        "0.1379048, 0.1729402, 0.25938, 0.4742319, 1.003143, 2.3027, 5.495428", \
-                        "0.1526328, 0.1865864, 0.2698897, 0.478527, 1.003139, 2.302699, 5.495427", \
-                        "0.1965975, 0.22949, 0.3100526, 0.5110691, 1.016377, 2.302696, 5.495428", \
-                        "0.2978573, 0.3351799, 0.4209186, 0.6150784, 1.099751, 2.33526, 5.495428");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1354044, 0.1645273, 0.2283566, 0.3678737, 0.6732053, 1.341381, 2.803418", \
+                        "0.135382, 0.1645345, 0.2283608, 0.3678732, 0.673203, 1.341379, 2.803418", \
+                        "0.1353034, 0.1644977, 0.2283567, 0.367873, 0.6732005, 1.341381, 2.803418", \
+                        "0.1379048, 0.1664767, 0.2292606, 0.3678163, 0.6732008, 1.341381, 2.803418", \
+                        "0.1526328, 0.1803314, 0.241088, 0.3744889, 0.6745853, 1.341382, 2.803418", \
+                        "0.1965975, 0.2234102, 0.2823159, 0.411448, 0.6983263, 1.348348, 2.803418", \
+                        "0.2978573, 0.3285731, 0.3918933, 0.5194939, 0.7942274, 1.414774, 2.825646");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03374441, 0.03900891, 0.05183704, 0.08313779, 0.1598324, 0.3481778, 0.8108527", \
-                        "0.04262878, 0.04822865, 0.06130948, 0.09264115, 0.1693598, 0.3577143, 0.8203924", \
-                        "0.05851265, 0.06528259, 0.08052202, 0.1142277, 0.1911822, 0.3795006, 0.8421653", \
-                        "0.08640762, 0.09547223, 0.1148082, 0.1550382, 0.2401915, 0.4297064, 0.8922005", \
-                        "0.134566, 0.1474825, 0.1741788, 0.2280124, 0.3310628, 0.5423408, 1.007803", \
-                        "0.2166818, 0.2364788, 0.2776246, 0.3545382, 0.4937949, 0.7507969, 1.268582", \
-                        "0.3547097, 0.3879103, 0.4540756, 0.5729774, 0.7770769, 1.124452, 1.753608");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.03374441, 0.03804574, 0.04738946, 0.06768968, 0.111999, 0.2088575, 0.4207418", \
+                        "0.04262878, 0.04721333, 0.05685454, 0.07719496, 0.1215183, 0.2183879, 0.4302789", \
+                        "0.05851265, 0.06406691, 0.07540735, 0.09803177, 0.143377, 0.2401978, 0.4520594", \
+                        "0.08640762, 0.09385935, 0.1084573, 0.1358158, 0.1884986, 0.2905217, 0.5022132", \
+                        "0.134566, 0.1452126, 0.1654069, 0.2029504, 0.2694383, 0.3897069, 0.6174491", \
+                        "0.2166818, 0.2330094, 0.2642864, 0.3196023, 0.4112971, 0.5680553, 0.8389178", \
+                        "0.3547097, 0.3821587, 0.4329553, 0.5190953, 0.6593515, 0.8782597, 1.237051");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02496504, 0.03165934, 0.0482909, 0.08910076, 0.1893409, 0.4357345, 1.041162", \
-                        "0.02708889, 0.03335343, 0.04923965, 0.0892563, 0.189345, 0.43574, 1.041161", \
-                        "0.0327273, 0.03949843, 0.05556102, 0.09352162, 0.1901622, 0.4357398, 1.041162", \
-                        "0.04428391, 0.05176206, 0.06948262, 0.1095583, 0.2024032, 0.438159, 1.041163", \
-                        "0.06643888, 0.07571671, 0.09683443, 0.1413548, 0.2407272, 0.4678833, 1.046524", \
-                        "0.110002, 0.1224673, 0.1488989, 0.2033034, 0.3151584, 0.5582599, 1.114313", \
-                        "0.1955135, 0.212952, 0.2487777, 0.3209704, 0.4574352, 0.7325528, 1.325626");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.02496504, 0.03042655, 0.04251318, 0.06897838, 0.126805, 0.2534622, 0.5306821", \
+                        "0.02708889, 0.03220005, 0.04370163, 0.06935275, 0.1268028, 0.2534617, 0.5306842", \
+                        "0.0327273, 0.03823467, 0.05003463, 0.07483565, 0.1293526, 0.2535856, 0.5306843", \
+                        "0.04428391, 0.05041216, 0.06342569, 0.09011643, 0.1449117, 0.2622679, 0.5316553", \
+                        "0.06643888, 0.07405603, 0.08974335, 0.1202819, 0.1802043, 0.3007255, 0.5557425", \
+                        "0.110002, 0.1202555, 0.1402484, 0.1770879, 0.2485611, 0.3809185, 0.6470819", \
+                        "0.1955135, 0.2099201, 0.236943, 0.2874989, 0.375754, 0.536159, 0.8290253");
                 }
             }
             internal_power () {
                 related_pin : "TN";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.006959555, 0.006991044, 0.007031562, 0.007066845, 0.007089338, 0.007101147, 0.007103451", \
-                        "0.006854429, 0.006895292, 0.006956472, 0.007018511, 0.007064786, 0.007089388, 0.007096369", \
-                        "0.006744234, 0.006781295, 0.006847207, 0.006934631, 0.00701484, 0.007064435, 0.007086479", \
-                        "0.00665576, 0.006682565, 0.006734168, 0.006820491, 0.006927016, 0.007013645, 0.007061908", \
-                        "0.006592684, 0.006611697, 0.006648406, 0.006712603, 0.006812121, 0.006927819, 0.00701504", \
-                        "0.006543841, 0.006558638, 0.006586138, 0.006632947, 0.006706666, 0.006813359, 0.006931134", \
-                        "0.006505304, 0.006517145, 0.006539119, 0.006574702, 0.006628467, 0.00670753, 0.006817958");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.006959555, 0.006985495, 0.0070204, 0.007055079, 0.007079917, 0.007094927, 0.007100902", \
+                        "0.006854429, 0.006888759, 0.006939253, 0.006996376, 0.007044805, 0.00707506, 0.007091056", \
+                        "0.006744234, 0.006774577, 0.006826763, 0.006899284, 0.006975943, 0.007036028, 0.007071172", \
+                        "0.00665576, 0.006677898, 0.006718, 0.0067832, 0.006871654, 0.006962022, 0.007028391", \
+                        "0.006592684, 0.006608642, 0.006636809, 0.006684449, 0.006756766, 0.006853985, 0.006951535", \
+                        "0.006543841, 0.006556287, 0.00657752, 0.006612376, 0.006664749, 0.00674092, 0.006841135", \
+                        "0.006505304, 0.006515241, 0.006532327, 0.006559132, 0.00659813, 0.006653257, 0.006730172");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("7.343623e-05, 8.439862e-05, 9.712358e-05, 0.0001057627, 0.0001118771, -0.0004810285, -0.0009478853", \
-                        "5.876677e-05, 7.904683e-05, 0.0001020499, 0.0001228376, 0.000129531, 0.0001443876, 0.0001469193", \
-                        "5.154287e-07, 3.930105e-05, 8.532135e-05, 0.0001278126, 0.0001553001, 0.0001697864, 0.0001755108", \
-                        "-0.0001226336, -6.648852e-05, 1.464927e-05, 9.313242e-05, 0.0001476214, 0.0001340277, 8.955121e-05", \
-                        "-0.0002906213, -0.0002301267, -0.0001267416, -8.413683e-07, 0.0001019034, 0.000161903, 0.0001912021", \
-                        "-0.0004423879, -0.0003969854, -0.0003070723, -0.0001623591, -3.840102e-06, 0.0001065573, 0.0001640194", \
-                        "-0.0005467426, -0.0005184695, -0.0004586576, -0.000346032, -0.0001736792, 5.614748e-07, 0.0001159702");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("7.343623e-05, 8.30057e-05, 9.349618e-05, 0.0001028732, 0.0001093329, 0.0001129003, -0.0001740359", \
+                        "5.876677e-05, 7.610086e-05, 9.58067e-05, 0.0001123857, 0.0001259661, 0.0001342753, 0.0001451981", \
+                        "5.154287e-07, 3.278697e-05, 7.442896e-05, 0.0001126856, 0.0001436591, 0.0001619792, 0.0001714056", \
+                        "-0.0001226336, -7.508985e-05, -8.005256e-06, 6.468778e-05, 0.0001231354, 0.0001606141, 0.0001113856", \
+                        "-0.0002906213, -0.0002401932, -0.0001571002, -4.936312e-05, 5.441672e-05, 0.0001278198, 0.0001708205", \
+                        "-0.0004423879, -0.0004048198, -0.0003352082, -0.0002233994, -8.250297e-05, 4.348016e-05, 0.000124101", \
+                        "-0.0005467426, -0.0005234914, -0.0004780623, -0.0003971429, -0.0002677381, -0.0001072025, 3.297438e-05");
                 }
             }
         }

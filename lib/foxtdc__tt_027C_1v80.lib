@@ -545,79 +545,79 @@ library ("foxtdc__tt_027C_1v80") {
             function : "T&!TN";
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            max_capacitance : 0.11;
+            max_capacitance : 0.055;
             timing () {
                 related_pin : "T";
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1112879, 0.1249331, 0.1579102, 0.2375138, 0.4312253, 0.9059372, 2.071605", \
-                        "0.1177821, 0.1314038, 0.1644077, 0.2441289, 0.4379589, 0.9127311, 2.078419", \
-                        "0.1288942, 0.1424868, 0.1754907, 0.2553355, 0.4493992, 0.9243226, 2.090075", \
-                        "0.1464698, 0.1599961, 0.1929245, 0.272843, 0.4671741, 0.9423665, 2.108265", \
-                        "0.1711568, 0.1846424, 0.2174684, 0.2973424, 0.4918528, 0.9673907, 2.133528", \
-                        "0.1992778, 0.2128061, 0.2455695, 0.3252789, 0.5198048, 0.995631, 2.162106", \
-                        "0.2167468, 0.2308397, 0.2639922, 0.3435798, 0.5379256, 1.013833, 2.180636");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1112879, 0.1224411, 0.1465166, 0.198339, 0.3105044, 0.5548349, 1.088768", \
+                        "0.1177821, 0.1289101, 0.1529974, 0.2048998, 0.3171876, 0.5615949, 1.095568", \
+                        "0.1288942, 0.1399978, 0.1640725, 0.216036, 0.3285051, 0.5731056, 1.107182", \
+                        "0.1464698, 0.157522, 0.1815239, 0.2334952, 0.3461345, 0.5909897, 1.12527", \
+                        "0.1711568, 0.1821582, 0.2061042, 0.2579853, 0.3706736, 0.6157922, 1.150361", \
+                        "0.1992778, 0.21032, 0.2342282, 0.2859894, 0.3985978, 0.6438234, 1.178686", \
+                        "0.2167468, 0.2282885, 0.2525992, 0.3043719, 0.4167763, 0.6619281, 1.19695");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.07100376, 0.0889191, 0.1329778, 0.2411561, 0.5067468, 1.159319, 2.762553", \
-                        "0.07104931, 0.08896741, 0.1329724, 0.2411563, 0.5067436, 1.159319, 2.762554", \
-                        "0.07115051, 0.08899201, 0.1330317, 0.2411566, 0.5067419, 1.159317, 2.762554", \
-                        "0.07132807, 0.08916681, 0.1331102, 0.2412341, 0.5067827, 1.159319, 2.762554", \
-                        "0.07170292, 0.08946164, 0.1333102, 0.2413541, 0.5068916, 1.159367, 2.762554", \
-                        "0.07309055, 0.09048554, 0.1337981, 0.2415166, 0.5070078, 1.159494, 2.762612", \
-                        "0.07831155, 0.09466357, 0.1362128, 0.2421862, 0.5071975, 1.159654, 2.762751");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.07100376, 0.08564124, 0.117686, 0.1877457, 0.3410643, 0.6765925, 1.410754", \
+                        "0.07104931, 0.08567319, 0.1176977, 0.1877407, 0.3410681, 0.6765903, 1.410756", \
+                        "0.07115051, 0.08574424, 0.1177565, 0.187767, 0.3410662, 0.6765924, 1.410756", \
+                        "0.07132807, 0.0858625, 0.1178266, 0.1878603, 0.3411213, 0.6766043, 1.410754", \
+                        "0.07170292, 0.08616171, 0.1180378, 0.1879682, 0.3412328, 0.6766858, 1.410789", \
+                        "0.07309055, 0.08728044, 0.1186765, 0.1882107, 0.3413562, 0.6768333, 1.410904", \
+                        "0.07831155, 0.0916482, 0.1216186, 0.1894352, 0.3416664, 0.6770037, 1.411061");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.09720208, 0.1020778, 0.1131624, 0.1378988, 0.1948093, 0.331971, 0.6679111", \
-                        "0.1031294, 0.1080262, 0.1191042, 0.1438521, 0.2007775, 0.3379731, 0.6739124", \
-                        "0.1176836, 0.1226021, 0.1337176, 0.1585097, 0.215461, 0.3526664, 0.6886104", \
-                        "0.1487872, 0.1537846, 0.1650734, 0.190067, 0.2471915, 0.3844509, 0.7203961", \
-                        "0.2074236, 0.2126993, 0.2244853, 0.2501638, 0.3077881, 0.4452254, 0.7812475", \
-                        "0.3070487, 0.3130485, 0.3260725, 0.3533912, 0.4122737, 0.5501963, 0.8864172", \
-                        "0.4694209, 0.4769805, 0.4930092, 0.524466, 0.5867595, 0.7253821, 1.06178");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.09720208, 0.1012012, 0.1094181, 0.1259512, 0.1595878, 0.2306102, 0.3847012", \
+                        "0.1031294, 0.1071361, 0.1153634, 0.1318997, 0.165547, 0.2365872, 0.3906956", \
+                        "0.1176836, 0.1217146, 0.1299717, 0.1465419, 0.1802209, 0.2512817, 0.4053893", \
+                        "0.1487872, 0.1528843, 0.1612736, 0.1780228, 0.2118699, 0.2830515, 0.4371792", \
+                        "0.2074236, 0.2117559, 0.2205313, 0.2378467, 0.2722776, 0.3437369, 0.4979806", \
+                        "0.3070487, 0.3119703, 0.3217497, 0.3404325, 0.3762183, 0.4484432, 0.6030448", \
+                        "0.4694209, 0.475661, 0.4877341, 0.5098551, 0.5492087, 0.6234519, 0.7781813");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03057881, 0.03546674, 0.04714094, 0.07549297, 0.1466713, 0.3258314, 0.7685096", \
-                        "0.03058703, 0.03545764, 0.04713189, 0.07551276, 0.1466719, 0.3258354, 0.7685087", \
-                        "0.03080786, 0.03566766, 0.04728722, 0.07561182, 0.1467072, 0.3258258, 0.7685142", \
-                        "0.03159095, 0.03643362, 0.04801399, 0.07616509, 0.1470365, 0.3259299, 0.7685118", \
-                        "0.03445146, 0.03923684, 0.05057659, 0.07820857, 0.1481569, 0.3263515, 0.7686473", \
-                        "0.04172093, 0.0464071, 0.0573711, 0.08370183, 0.1514234, 0.3277459, 0.7692762", \
-                        "0.05607918, 0.06134995, 0.07251725, 0.09723709, 0.1597901, 0.3306033, 0.7707249");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.03057881, 0.03457117, 0.04309535, 0.06147584, 0.1019955, 0.1930083, 0.3952205", \
+                        "0.03058703, 0.03458157, 0.04310815, 0.06146566, 0.1020079, 0.1930138, 0.395222", \
+                        "0.03080786, 0.03478102, 0.04327997, 0.06159052, 0.1020549, 0.1930087, 0.3952227", \
+                        "0.03159095, 0.03556704, 0.04401414, 0.06219905, 0.1025133, 0.1932386, 0.3952668", \
+                        "0.03445146, 0.03837268, 0.04667253, 0.0645077, 0.1042029, 0.1940538, 0.3956104", \
+                        "0.04172093, 0.04555417, 0.05358427, 0.07066048, 0.1086499, 0.1965225, 0.3967796", \
+                        "0.05607918, 0.06041836, 0.06877108, 0.08518048, 0.1200972, 0.2026534, 0.398939");
                 }
             }
             internal_power () {
                 related_pin : "T";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.008281608, 0.008334195, 0.008397224, 0.008383907, 0.008469106, 0.006744093, 0.00455985", \
-                        "0.008144542, 0.00819593, 0.008282337, 0.008379209, 0.008444324, 0.006918848, 0.006329265", \
-                        "0.007934162, 0.007980636, 0.008065216, 0.008174182, 0.008262277, 0.008091315, 0.007899325", \
-                        "0.007702809, 0.007742868, 0.00781806, 0.007929289, 0.008041466, 0.008019403, 0.007941817", \
-                        "0.007565839, 0.007597821, 0.007662058, 0.007765466, 0.007889495, 0.007984376, 0.00802953", \
-                        "0.007698061, 0.007722752, 0.00777514, 0.007863595, 0.00798761, 0.008111418, 0.008195329", \
-                        "0.008477446, 0.00849827, 0.008541065, 0.008614332, 0.008722637, 0.00885648, 0.008966877");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.008281608, 0.008325561, 0.008381197, 0.008453204, 0.008499706, 0.008499235, 0.006495118", \
+                        "0.008144542, 0.008187614, 0.008257381, 0.008343073, 0.00841634, 0.00845885, 0.00760259", \
+                        "0.007934162, 0.007972692, 0.00803999, 0.008130959, 0.008222234, 0.008282809, 0.008108077", \
+                        "0.007702809, 0.007735786, 0.007794811, 0.007883321, 0.007987145, 0.008072491, 0.008017389", \
+                        "0.007565839, 0.00759247, 0.007642187, 0.00772104, 0.007826696, 0.007931776, 0.007999634", \
+                        "0.007698061, 0.007718315, 0.007758904, 0.007824466, 0.007921185, 0.008034657, 0.008134939", \
+                        "0.008477446, 0.008494627, 0.008527698, 0.008581859, 0.008663681, 0.00877149, 0.008885219");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01536835, 0.0154112, 0.01547657, 0.01555042, 0.01561954, 0.01567957, 0.01573097", \
-                        "0.01519104, 0.01523475, 0.01529932, 0.01537373, 0.01544533, 0.01550748, 0.01555847", \
-                        "0.0149965, 0.01504208, 0.01511154, 0.0151941, 0.0152701, 0.01533512, 0.01538797", \
-                        "0.01483225, 0.01488073, 0.01495777, 0.01505427, 0.01514534, 0.01521901, 0.01527667", \
-                        "0.01476794, 0.01481389, 0.0148955, 0.01500801, 0.01512081, 0.01521287, 0.01527972", \
-                        "0.01496493, 0.01500375, 0.01507776, 0.01519417, 0.01532841, 0.01544104, 0.01552211", \
-                        "0.01581968, 0.0158451, 0.01589978, 0.0159994, 0.0161356, 0.01626507, 0.01636147");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01536835, 0.01540614, 0.01545764, 0.01552015, 0.01558256, 0.01564152, 0.01569219", \
+                        "0.01519104, 0.01522862, 0.01528147, 0.01534638, 0.01540885, 0.0154683, 0.01551888", \
+                        "0.0149965, 0.01503506, 0.01509262, 0.01516176, 0.01523201, 0.01529558, 0.01534829", \
+                        "0.01483225, 0.0148723, 0.01493538, 0.01501563, 0.015099, 0.01517318, 0.0152338", \
+                        "0.01476794, 0.01480642, 0.01487117, 0.0149618, 0.01506378, 0.01515659, 0.01522977", \
+                        "0.01496493, 0.01499764, 0.01505471, 0.01514569, 0.01526044, 0.01537236, 0.01546235", \
+                        "0.01581968, 0.01584078, 0.01588196, 0.01595536, 0.01606337, 0.01618457, 0.01629026");
                 }
             }
             timing () {
@@ -626,72 +626,72 @@ library ("foxtdc__tt_027C_1v80") {
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.06578622, 0.07952472, 0.1125475, 0.1921221, 0.3858312, 0.8605751, 2.026272", \
-                        "0.06981894, 0.08365273, 0.1169522, 0.1970572, 0.3912906, 0.866368, 2.03223", \
-                        "0.08193291, 0.09592323, 0.1292596, 0.2095942, 0.4044369, 0.8800801, 2.046277", \
-                        "0.1093998, 0.1242729, 0.1590667, 0.2409, 0.4359296, 0.9121811, 2.078934", \
-                        "0.1598178, 0.1792708, 0.2208963, 0.3098592, 0.5105078, 0.9873135, 2.154587", \
-                        "0.2436531, 0.2718606, 0.3303362, 0.4453845, 0.6696027, 1.161949, 2.330279", \
-                        "0.3822307, 0.4237956, 0.5110075, 0.6773891, 0.975523, 1.530614, 2.736487");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.06578622, 0.07702421, 0.1011582, 0.1529595, 0.2651051, 0.5094535, 1.043414", \
+                        "0.06981894, 0.08111769, 0.1054576, 0.1576753, 0.2703133, 0.5150557, 1.049257", \
+                        "0.08193291, 0.09336993, 0.1177857, 0.1700626, 0.2831245, 0.5284255, 1.063066", \
+                        "0.1093998, 0.1215735, 0.1472577, 0.2008551, 0.3144772, 0.5601099, 1.095312", \
+                        "0.1598178, 0.1758315, 0.2070959, 0.2672455, 0.3863865, 0.6352083, 1.170534", \
+                        "0.2436531, 0.2669138, 0.3113723, 0.3920796, 0.5346513, 0.8008067, 1.346536", \
+                        "0.3822307, 0.4164737, 0.4825961, 0.6013629, 0.8002448, 1.132287, 1.726003");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.07088107, 0.08884313, 0.1329776, 0.2411543, 0.5067445, 1.159318, 2.762553", \
-                        "0.07089174, 0.08879505, 0.1329613, 0.2411426, 0.506747, 1.159319, 2.762554", \
-                        "0.07281078, 0.09027881, 0.1337254, 0.2411787, 0.5067413, 1.159319, 2.762553", \
-                        "0.08155741, 0.09793263, 0.1399395, 0.2444846, 0.5072054, 1.159318, 2.762553", \
-                        "0.1065529, 0.1233137, 0.1632927, 0.2620766, 0.5163838, 1.160633, 2.762553", \
-                        "0.1568998, 0.1772898, 0.2230624, 0.3217129, 0.5606646, 1.182447, 2.765259", \
-                        "0.2419465, 0.2722733, 0.3352032, 0.4565219, 0.7021897, 1.286496, 2.813958");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.07088107, 0.08555315, 0.1176589, 0.1877266, 0.3410685, 0.6765897, 1.410754", \
+                        "0.07089174, 0.08549965, 0.11763, 0.1877409, 0.3410684, 0.6765913, 1.410754", \
+                        "0.07281078, 0.08707552, 0.1185814, 0.1880172, 0.3410562, 0.6765925, 1.410756", \
+                        "0.08155741, 0.09487516, 0.1251935, 0.1925131, 0.3428765, 0.6765825, 1.410756", \
+                        "0.1065529, 0.1202529, 0.1494179, 0.2128534, 0.356961, 0.6824946, 1.411002", \
+                        "0.1568998, 0.1736571, 0.2077487, 0.2737403, 0.4108677, 0.719722, 1.427614", \
+                        "0.2419465, 0.266944, 0.3148283, 0.3996708, 0.5536047, 0.85204, 1.519993");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02578763, 0.02969039, 0.03908886, 0.06188682, 0.1175656, 0.2541896, 0.5897666", \
-                        "0.03164399, 0.03611664, 0.04636582, 0.06962434, 0.1253482, 0.2620025, 0.5975907", \
-                        "0.0408889, 0.0465328, 0.05872601, 0.08515093, 0.1431084, 0.2797429, 0.6153239", \
-                        "0.05381002, 0.06159906, 0.07790545, 0.1110733, 0.1776477, 0.3207111, 0.6561225", \
-                        "0.06894767, 0.08045449, 0.1041914, 0.149964, 0.2349648, 0.3999715, 0.7506511", \
-                        "0.08026462, 0.09766412, 0.1335143, 0.201336, 0.3204552, 0.5317115, 0.9355118", \
-                        "0.06861651, 0.09560326, 0.1510886, 0.2538135, 0.4317695, 0.7285486, 1.243928");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.02578763, 0.02897776, 0.03584057, 0.05065629, 0.0828488, 0.1531315, 0.3068212", \
+                        "0.03164399, 0.03531509, 0.04289326, 0.05833332, 0.09060908, 0.1609292, 0.3146371", \
+                        "0.0408889, 0.04552811, 0.0546734, 0.07252479, 0.1076327, 0.178679, 0.332376", \
+                        "0.05381002, 0.06023066, 0.07257647, 0.09553864, 0.1373106, 0.216501, 0.3733036", \
+                        "0.06894767, 0.07843649, 0.09651822, 0.1289101, 0.1843971, 0.2811402, 0.457931", \
+                        "0.08026462, 0.0946156, 0.1218546, 0.1704382, 0.250847, 0.3816506, 0.6014603", \
+                        "0.06861651, 0.09088229, 0.1331692, 0.2072422, 0.3287425, 0.5204929, 0.8213483");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01828042, 0.02308254, 0.03505095, 0.06484333, 0.138082, 0.3181778, 0.7607741", \
-                        "0.0206638, 0.02547902, 0.03707048, 0.06577596, 0.1380949, 0.3181854, 0.7607746", \
-                        "0.02612813, 0.03114608, 0.04338752, 0.07187541, 0.1411884, 0.3182632, 0.7607714", \
-                        "0.03760669, 0.04337412, 0.05698762, 0.08701869, 0.1569991, 0.326267, 0.7609413", \
-                        "0.05945631, 0.06699236, 0.08376443, 0.1182705, 0.1927677, 0.3639148, 0.7791313", \
-                        "0.09847128, 0.1095647, 0.1327751, 0.1777971, 0.2652034, 0.4480942, 0.8664192", \
-                        "0.1679485, 0.1849257, 0.2193061, 0.2842946, 0.4005595, 0.6168862, 1.063342");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01828042, 0.0221867, 0.03085134, 0.05010747, 0.09239661, 0.184939, 0.3875968", \
+                        "0.0206638, 0.02459597, 0.03311886, 0.05146769, 0.09269329, 0.1849454, 0.3875978", \
+                        "0.02612813, 0.03022114, 0.03923481, 0.05797273, 0.09776819, 0.1866596, 0.3875907", \
+                        "0.03760669, 0.04228385, 0.05235536, 0.07237786, 0.1138228, 0.200682, 0.3931748", \
+                        "0.05945631, 0.06565886, 0.07824643, 0.1017075, 0.1477587, 0.2382871, 0.4282848", \
+                        "0.09847128, 0.107627, 0.1252207, 0.1566891, 0.2133223, 0.3159405, 0.5151687", \
+                        "0.1679485, 0.1819626, 0.2083083, 0.2544445, 0.3325152, 0.4633551, 0.6922515");
                 }
             }
             internal_power () {
                 related_pin : "TN";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.008969159, 0.009027955, 0.00911506, 0.009196352, 0.009250945, 0.009279786, 0.009293911", \
-                        "0.00876364, 0.008835165, 0.008952295, 0.009086016, 0.009191237, 0.009251141, 0.009280127", \
-                        "0.008585167, 0.008641605, 0.008749216, 0.008910222, 0.009076264, 0.009192046, 0.009252814", \
-                        "0.00848755, 0.008519518, 0.008588725, 0.008715316, 0.008899881, 0.00907838, 0.009195281", \
-                        "0.008518879, 0.008523811, 0.008543444, 0.008600675, 0.008725394, 0.008913054, 0.009091082", \
-                        "0.008806154, 0.008780444, 0.008738382, 0.008694851, 0.00869262, 0.008778218, 0.00894653", \
-                        "0.009722831, 0.009644692, 0.00950681, 0.009306166, 0.009080803, 0.008917733, 0.008897693");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.008969159, 0.009018242, 0.00909137, 0.009168181, 0.009228353, 0.009265642, 0.009282722", \
+                        "0.00876364, 0.0088244, 0.008918205, 0.009034831, 0.009141838, 0.009217429, 0.009260204", \
+                        "0.008585167, 0.008631836, 0.008715706, 0.008843065, 0.008994764, 0.009124338, 0.009209615", \
+                        "0.00848755, 0.008514003, 0.008565815, 0.008658358, 0.008800864, 0.008969198, 0.009111548", \
+                        "0.008518879, 0.008522806, 0.008536152, 0.008572436, 0.008651513, 0.008787592, 0.008958049", \
+                        "0.008806154, 0.008784764, 0.008750345, 0.00870958, 0.008685205, 0.008711393, 0.008811657", \
+                        "0.009722831, 0.009657865, 0.009548608, 0.009389653, 0.009195081, 0.009009974, 0.008898949");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("-7.340487e-05, -3.60278e-05, 7.020235e-07, 3.881573e-05, 4.854626e-05, -0.001066092, -0.007441366", \
-                        "-0.0001684084, -0.0001031615, -1.744429e-05, 6.181677e-05, 0.0001116063, -0.0003150667, -0.00100776", \
-                        "-0.0003637447, -0.0002725904, -0.0001358497, 3.846851e-06, 0.0001038221, 4.603462e-05, 4.038489e-05", \
-                        "-0.0006155013, -0.0005240292, -0.0003602295, -0.0001498485, 2.523974e-05, 8.995426e-05, -9.017733e-05", \
-                        "-0.0007857858, -0.0007304708, -0.0006066621, -0.0003881447, -0.0001366021, 4.566394e-05, 0.0001422465", \
-                        "-0.0006566073, -0.0006600875, -0.0006416404, -0.0005450689, -0.000330436, -8.472879e-05, 8.410424e-05", \
-                        "0.0001634564, 7.803717e-05, -6.151855e-05, -0.000212223, -0.0002647524, -0.0001496009, 2.191267e-05");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("-7.340487e-05, -4.132326e-05, -7.322714e-06, 2.370431e-05, 1.008225e-05, -0.0001710002, -0.0009005384", \
+                        "-0.0001684084, -0.0001134211, -3.983751e-05, 3.369047e-05, 8.948551e-05, 0.0001227122, -0.0005738144", \
+                        "-0.0003637447, -0.0002870061, -0.0001732128, -4.681394e-05, 5.74345e-05, 0.0001269981, 4.449841e-05", \
+                        "-0.0006155013, -0.0005404132, -0.0004094154, -0.0002327596, -5.673198e-05, 7.035638e-05, 0.0001147902", \
+                        "-0.0007857858, -0.0007406419, -0.0006476874, -0.0004821644, -0.0002626013, -5.905703e-05, 7.506441e-05", \
+                        "-0.0006566073, -0.0006602004, -0.0006510206, -0.0005963473, -0.0004531216, -0.0002383909, -3.76613e-05", \
+                        "0.0001634564, 9.209761e-05, -2.173243e-05, -0.000158842, -0.0002571748, -0.0002397393, -0.0001094986");
                 }
             }
         }

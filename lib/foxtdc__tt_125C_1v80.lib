@@ -545,79 +545,79 @@ library ("foxtdc__tt_125C_1v80") {
             function : "T&!TN";
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            max_capacitance : 0.11;
+            max_capacitance : 0.055;
             timing () {
                 related_pin : "T";
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1081243, 0.1202297, 0.1494498, 0.2198992, 0.3912402, 0.811026, 1.841747", \
-                        "0.114086, 0.1261884, 0.1554246, 0.2259635, 0.3973948, 0.8172294, 1.847974", \
-                        "0.1243427, 0.136457, 0.1656929, 0.2363619, 0.4079728, 0.8279337, 1.858732", \
-                        "0.140037, 0.1520663, 0.1812838, 0.2520328, 0.4239013, 0.8440828, 1.874998", \
-                        "0.1608848, 0.1729709, 0.2021559, 0.2728868, 0.4449504, 0.8654359, 1.896542", \
-                        "0.1842028, 0.1965334, 0.2258659, 0.2965632, 0.4686761, 0.8894487, 1.920865", \
-                        "0.1998314, 0.213203, 0.243752, 0.3149967, 0.487356, 0.9083836, 1.940132");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1081243, 0.1180199, 0.139361, 0.1852345, 0.2844709, 0.5005551, 0.9726931", \
+                        "0.114086, 0.1239566, 0.1453272, 0.1912552, 0.2905783, 0.5067338, 0.9789041", \
+                        "0.1243427, 0.1342434, 0.1555874, 0.2015995, 0.3010721, 0.5173688, 0.9896236", \
+                        "0.140037, 0.1498765, 0.1711893, 0.2172119, 0.3168562, 0.5333876, 1.00581", \
+                        "0.1608848, 0.1707591, 0.1920754, 0.2380493, 0.3377825, 0.5545405, 1.027217", \
+                        "0.1842028, 0.1942976, 0.2157642, 0.2617603, 0.3614481, 0.5783513, 1.051311", \
+                        "0.1998314, 0.2108009, 0.233368, 0.2800633, 0.3799971, 0.5971145, 1.07031");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.06792289, 0.08417096, 0.124287, 0.2230278, 0.4655608, 1.061542, 2.525746", \
-                        "0.06796072, 0.08418677, 0.1242975, 0.2230287, 0.4655635, 1.061544, 2.525745", \
-                        "0.06809508, 0.08433606, 0.1243872, 0.2230503, 0.4655654, 1.061541, 2.525745", \
-                        "0.06843707, 0.08461325, 0.1245249, 0.2231546, 0.4656185, 1.061544, 2.525745", \
-                        "0.06933832, 0.08523837, 0.1249127, 0.2233169, 0.465749, 1.061612, 2.525745", \
-                        "0.0721197, 0.08748128, 0.1262137, 0.22377, 0.4659518, 1.061768, 2.525825", \
-                        "0.08093973, 0.09509158, 0.1314957, 0.2261857, 0.4668533, 1.062173, 2.526011");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.06792289, 0.08115387, 0.1103566, 0.1742503, 0.3142643, 0.6206803, 1.291175", \
+                        "0.06796072, 0.08121504, 0.1103642, 0.1742634, 0.3142636, 0.6206819, 1.291174", \
+                        "0.06809508, 0.08133132, 0.1104401, 0.1742978, 0.314269, 0.6206827, 1.291175", \
+                        "0.06843707, 0.08162256, 0.1106484, 0.1744221, 0.3143384, 0.6207085, 1.291173", \
+                        "0.06933832, 0.08232304, 0.111071, 0.1746604, 0.3144893, 0.6208206, 1.291222", \
+                        "0.0721197, 0.0846114, 0.1126484, 0.1753501, 0.3147543, 0.6210084, 1.291373", \
+                        "0.08093973, 0.09243944, 0.1186079, 0.1788351, 0.3162151, 0.6217032, 1.291688");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.09758412, 0.1028858, 0.1150149, 0.1423933, 0.2060569, 0.3600879, 0.7374939", \
-                        "0.1030063, 0.1083128, 0.120447, 0.147831, 0.2114946, 0.3655242, 0.7429436", \
-                        "0.1153697, 0.1207268, 0.1329379, 0.160443, 0.2241865, 0.3782527, 0.7556659", \
-                        "0.1408234, 0.1462813, 0.1587024, 0.1864513, 0.2503218, 0.4045002, 0.7819086", \
-                        "0.1843615, 0.1901503, 0.2031779, 0.231731, 0.2962342, 0.4505936, 0.8280867", \
-                        "0.2531174, 0.2595449, 0.2737543, 0.3039432, 0.369637, 0.5244895, 0.9022613", \
-                        "0.3636883, 0.3713627, 0.387924, 0.4215287, 0.4903486, 0.6459571, 1.023966");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.09758412, 0.1019325, 0.1109067, 0.1291309, 0.166593, 0.2462419, 0.4193149", \
+                        "0.1030063, 0.1073563, 0.1163385, 0.1345636, 0.172032, 0.2516749, 0.4247637", \
+                        "0.1153697, 0.119758, 0.1288013, 0.1471255, 0.1846946, 0.2643827, 0.4374773", \
+                        "0.1408234, 0.1452952, 0.154505, 0.1730452, 0.2107758, 0.2905517, 0.4637317", \
+                        "0.1843615, 0.1891195, 0.1987935, 0.218023, 0.2563981, 0.3365757, 0.509834", \
+                        "0.2531174, 0.2584052, 0.269012, 0.2895854, 0.3293511, 0.4101607, 0.583825", \
+                        "0.3636883, 0.3700001, 0.3824552, 0.405776, 0.4486421, 0.531427, 0.7053374");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03545053, 0.04097261, 0.05426249, 0.08689482, 0.1688375, 0.3742066, 0.8805709", \
-                        "0.03548791, 0.04100222, 0.05429272, 0.08692577, 0.1688296, 0.3741952, 0.8805727", \
-                        "0.03581151, 0.04132414, 0.05458478, 0.08717621, 0.168925, 0.3742046, 0.8805758", \
-                        "0.03699794, 0.04244896, 0.05556595, 0.0878382, 0.1692693, 0.3743444, 0.8805858", \
-                        "0.04054101, 0.04595081, 0.05887542, 0.09051628, 0.1707085, 0.3748198, 0.8807402", \
-                        "0.04784295, 0.0532252, 0.06579264, 0.09615211, 0.174003, 0.3763103, 0.8814513", \
-                        "0.06080967, 0.06648645, 0.07921342, 0.1081873, 0.1818079, 0.3791792, 0.8830179");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.03545053, 0.0399597, 0.04967691, 0.07076028, 0.1174285, 0.2220254, 0.4536032", \
+                        "0.03548791, 0.04000367, 0.04969967, 0.0707791, 0.117451, 0.2220486, 0.4536039", \
+                        "0.03581151, 0.04031139, 0.05002354, 0.07101836, 0.1176308, 0.222094, 0.4536062", \
+                        "0.03699794, 0.04146234, 0.05101883, 0.07189176, 0.1181507, 0.2223582, 0.4537241", \
+                        "0.04054101, 0.0449695, 0.05441569, 0.07484678, 0.1202064, 0.2233858, 0.4540665", \
+                        "0.04784295, 0.05223246, 0.06150307, 0.08109548, 0.1248194, 0.2258677, 0.4553565", \
+                        "0.06080967, 0.06550164, 0.07494261, 0.09397259, 0.1351264, 0.2316734, 0.4575339");
                 }
             }
             internal_power () {
                 related_pin : "T";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.00875377, 0.008808608, 0.008894574, 0.008982639, 0.009040453, 0.009067891, 0.009079236", \
-                        "0.008601967, 0.008654722, 0.00874203, 0.008785618, 0.008896647, 0.008787361, 0.008297171", \
-                        "0.008397396, 0.008445076, 0.008533133, 0.008641578, 0.008727732, 0.008778437, 0.008797885", \
-                        "0.008247187, 0.008289972, 0.008369934, 0.008485111, 0.008597173, 0.008603723, 0.008660453", \
-                        "0.00842778, 0.00846442, 0.008534987, 0.008644872, 0.008770964, 0.008870584, 0.008923855", \
-                        "0.009516401, 0.00954779, 0.009607408, 0.009705605, 0.009835052, 0.009958644, 0.01004013", \
-                        "0.01285278, 0.01287815, 0.0129273, 0.0130118, 0.01313181, 0.01326823, 0.01338035");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.00875377, 0.008799432, 0.008870089, 0.008951016, 0.009015257, 0.00905298, 0.009071306", \
+                        "0.008601967, 0.008646114, 0.008713686, 0.008787591, 0.008873402, 0.008899976, 0.007194131", \
+                        "0.008397396, 0.008437632, 0.008506257, 0.008598316, 0.008689509, 0.008745911, 0.008784524", \
+                        "0.008247187, 0.008282515, 0.008345186, 0.008438665, 0.008543439, 0.008628163, 0.008649209", \
+                        "0.00842778, 0.008457675, 0.008512895, 0.008597722, 0.008707314, 0.008812483, 0.008886443", \
+                        "0.009516401, 0.009542335, 0.009588531, 0.009663238, 0.009766439, 0.009882434, 0.009981565", \
+                        "0.01285278, 0.01287384, 0.01291142, 0.01297474, 0.01306612, 0.01318079, 0.01329741");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01599027, 0.01603956, 0.0161127, 0.0161997, 0.01627971, 0.01634704, 0.01639996", \
-                        "0.01580897, 0.01585966, 0.01593241, 0.01602081, 0.01610289, 0.0161704, 0.01622504", \
-                        "0.01563163, 0.01568116, 0.01575852, 0.01585156, 0.01594106, 0.0160124, 0.01606909", \
-                        "0.0155846, 0.0156319, 0.01571259, 0.01581658, 0.01592006, 0.01600214, 0.01606354", \
-                        "0.01592657, 0.015965, 0.01603817, 0.01614491, 0.01626168, 0.01635694, 0.0164265", \
-                        "0.01723574, 0.01725903, 0.01730897, 0.01739721, 0.01751036, 0.01761444, 0.01769268", \
-                        "0.02091673, 0.02091522, 0.02092279, 0.02096058, 0.02104051, 0.02113679, 0.02121866");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01599027, 0.01603093, 0.01609278, 0.0161649, 0.01624158, 0.01630562, 0.01635906", \
+                        "0.01580897, 0.01585053, 0.01591226, 0.0159869, 0.01606214, 0.01613016, 0.01618494", \
+                        "0.01563163, 0.01567278, 0.01573646, 0.01581631, 0.01589694, 0.01596979, 0.01602632", \
+                        "0.0155846, 0.01562442, 0.01568859, 0.01577475, 0.01586903, 0.01595238, 0.01601758", \
+                        "0.01592657, 0.01595874, 0.01601577, 0.0161012, 0.01620358, 0.01629876, 0.01637532", \
+                        "0.01723574, 0.01725481, 0.0172922, 0.01735797, 0.01745097, 0.01755006, 0.01763465", \
+                        "0.02091673, 0.02091536, 0.02091895, 0.02094142, 0.02099525, 0.02107509, 0.02115735");
                 }
             }
             timing () {
@@ -626,72 +626,72 @@ library ("foxtdc__tt_125C_1v80") {
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0591902, 0.07139421, 0.100634, 0.1710231, 0.3423135, 0.7620935, 1.792818", \
-                        "0.06281522, 0.07510518, 0.1046279, 0.1755066, 0.3472587, 0.7673207, 1.798185", \
-                        "0.07271398, 0.08513348, 0.115266, 0.186851, 0.3591338, 0.7796699, 1.810807", \
-                        "0.09397216, 0.1078607, 0.1397297, 0.2131759, 0.3876143, 0.8086007, 1.840145", \
-                        "0.1292025, 0.1471857, 0.1868132, 0.2695641, 0.4501682, 0.8765125, 1.90823", \
-                        "0.1850338, 0.2095442, 0.262752, 0.3696109, 0.5797234, 1.023308, 2.06702", \
-                        "0.2805692, 0.3133484, 0.384568, 0.5290084, 0.8038604, 1.323878, 2.409675");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.0591902, 0.06917067, 0.09054889, 0.1363791, 0.2355623, 0.4516234, 0.9237622", \
+                        "0.06281522, 0.07286132, 0.09444215, 0.1406712, 0.2402905, 0.4566914, 0.929032", \
+                        "0.07271398, 0.08285399, 0.1048796, 0.1518611, 0.2518782, 0.4687582, 0.9414606", \
+                        "0.09397216, 0.1053466, 0.1289165, 0.1773229, 0.2795393, 0.4973816, 0.9704955", \
+                        "0.1292025, 0.1440012, 0.1736169, 0.2301749, 0.3391831, 0.5624642, 1.038431", \
+                        "0.1850338, 0.2052095, 0.2451608, 0.3198014, 0.4543861, 0.6994352, 1.189149", \
+                        "0.2805692, 0.3075261, 0.3610045, 0.4616212, 0.6419064, 0.9528741, 1.502315");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.06739333, 0.08387897, 0.1241917, 0.2230178, 0.4655687, 1.061544, 2.525746", \
-                        "0.06789002, 0.08425158, 0.1243357, 0.2230075, 0.465568, 1.061544, 2.525744", \
-                        "0.07045637, 0.08655932, 0.1262114, 0.2239765, 0.4655581, 1.061541, 2.525745", \
-                        "0.08151735, 0.09697139, 0.1341782, 0.229663, 0.4684387, 1.061557, 2.525745", \
-                        "0.1060623, 0.1233927, 0.1618144, 0.2525158, 0.4829989, 1.068486, 2.525761", \
-                        "0.1475128, 0.169355, 0.2163979, 0.3164344, 0.5391562, 1.102884, 2.541259", \
-                        "0.2192691, 0.2469584, 0.3081976, 0.43531, 0.6870659, 1.23352, 2.61933");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.06739333, 0.08082697, 0.1102198, 0.174248, 0.3142527, 0.6206804, 1.291174", \
+                        "0.06789002, 0.08121416, 0.1104222, 0.17421, 0.3142638, 0.6206824, 1.291175", \
+                        "0.07045637, 0.08359715, 0.1124766, 0.1755745, 0.3146236, 0.6206805, 1.291175", \
+                        "0.08151735, 0.09408105, 0.1211336, 0.182152, 0.3189494, 0.6223379, 1.291173", \
+                        "0.1060623, 0.1203247, 0.1485888, 0.2075692, 0.3374177, 0.6340369, 1.296196", \
+                        "0.1475128, 0.1654882, 0.2007743, 0.2691808, 0.4010295, 0.6820261, 1.325861", \
+                        "0.2192691, 0.2420244, 0.2877823, 0.3758999, 0.5356192, 0.8318209, 1.444283");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0285537, 0.03295647, 0.04357297, 0.06923974, 0.1318403, 0.2854006, 0.662527", \
-                        "0.0341302, 0.03903273, 0.05040429, 0.07647024, 0.139166, 0.2927764, 0.6699273", \
-                        "0.04287857, 0.04895934, 0.0622183, 0.09118865, 0.1557921, 0.3094298, 0.6865953", \
-                        "0.05453237, 0.06272725, 0.08017303, 0.1159871, 0.1886779, 0.3478383, 0.7248864", \
-                        "0.06770437, 0.07928486, 0.1037031, 0.1520378, 0.2436207, 0.423499, 0.8135873", \
-                        "0.07817063, 0.09468932, 0.1294933, 0.1978314, 0.3226278, 0.5499207, 0.9900455", \
-                        "0.07121415, 0.09568351, 0.1469345, 0.2446491, 0.4219797, 0.7320698, 1.286423");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.0285537, 0.03215556, 0.03990229, 0.05659355, 0.09281563, 0.1718224, 0.3445491", \
+                        "0.0341302, 0.03814603, 0.04654809, 0.06378711, 0.1001006, 0.1791686, 0.3519344", \
+                        "0.04287857, 0.04787878, 0.05776805, 0.0773097, 0.1161388, 0.1958033, 0.3685907", \
+                        "0.05453237, 0.06128233, 0.0744334, 0.09919599, 0.1446159, 0.2316402, 0.4069666", \
+                        "0.06770437, 0.07723138, 0.09574766, 0.1296398, 0.1890262, 0.2936623, 0.4874279", \
+                        "0.07817063, 0.09179421, 0.1180642, 0.1663428, 0.2491759, 0.388076, 0.6253247", \
+                        "0.07121415, 0.0913816, 0.1302474, 0.1999231, 0.3181539, 0.5133839, 0.831056");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02087038, 0.02642133, 0.04015121, 0.07429038, 0.1580213, 0.3639855, 0.8701293", \
-                        "0.02306524, 0.02860089, 0.04188455, 0.07498511, 0.158013, 0.363996, 0.8701286", \
-                        "0.02865117, 0.03430845, 0.04795442, 0.08058164, 0.1606469, 0.3640104, 0.8701253", \
-                        "0.04025823, 0.04678179, 0.06197531, 0.09568906, 0.1751443, 0.3708345, 0.8701718", \
-                        "0.06166796, 0.07004421, 0.08880226, 0.1275668, 0.2112584, 0.4056585, 0.88577", \
-                        "0.1005665, 0.1121388, 0.1368651, 0.1864167, 0.2848222, 0.4906152, 0.9664311", \
-                        "0.1732748, 0.1900307, 0.2244572, 0.2917833, 0.418195, 0.6616894, 1.16469");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.02087038, 0.02538865, 0.03537919, 0.05747248, 0.1057438, 0.2116257, 0.4433657", \
+                        "0.02306524, 0.0275641, 0.037286, 0.05859575, 0.1059972, 0.2116094, 0.4433701", \
+                        "0.02865117, 0.03325609, 0.04328669, 0.06453808, 0.1104094, 0.212997, 0.443369", \
+                        "0.04025823, 0.04558214, 0.05683765, 0.07921603, 0.125801, 0.2255395, 0.448076", \
+                        "0.06166796, 0.06854262, 0.08259216, 0.1089836, 0.1604967, 0.2622991, 0.4798954", \
+                        "0.1005665, 0.1101155, 0.1287502, 0.1630089, 0.226242, 0.3416715, 0.5660886", \
+                        "0.1732748, 0.18712, 0.2133587, 0.260499, 0.3434813, 0.4882419, 0.7463582");
                 }
             }
             internal_power () {
                 related_pin : "TN";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.009211574, 0.009275372, 0.009363539, 0.009446987, 0.009498025, 0.009524618, 0.009536786", \
-                        "0.009002555, 0.009077664, 0.009199426, 0.009336907, 0.009440682, 0.009499571, 0.009526075", \
-                        "0.008840784, 0.008895528, 0.009003176, 0.009167827, 0.009331965, 0.009443749, 0.009501343", \
-                        "0.008861762, 0.008874797, 0.008914708, 0.009016437, 0.00918424, 0.009347459, 0.009452479", \
-                        "0.009276668, 0.009239509, 0.009180064, 0.009125445, 0.009142003, 0.009255163, 0.009385701", \
-                        "0.01062025, 0.01051117, 0.01031129, 0.01001181, 0.009678639, 0.009456742, 0.009415922", \
-                        "0.01425717, 0.01402046, 0.01358182, 0.01289024, 0.01195604, 0.01093877, 0.01015278");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.009211574, 0.009265614, 0.009340053, 0.009416502, 0.009475789, 0.009509931, 0.009528102", \
+                        "0.009002555, 0.00906572, 0.009164208, 0.009286092, 0.009394227, 0.009467261, 0.009507556", \
+                        "0.008840784, 0.008885414, 0.008969575, 0.009099556, 0.009251688, 0.009379234, 0.009460264", \
+                        "0.008861762, 0.008872474, 0.008900023, 0.008968244, 0.00909251, 0.009247364, 0.009377755", \
+                        "0.009276668, 0.009245546, 0.009196356, 0.009142149, 0.009120218, 0.009173814, 0.009287056", \
+                        "0.01062025, 0.01052971, 0.01037261, 0.0101374, 0.009845841, 0.009578762, 0.009433009", \
+                        "0.01425717, 0.01406076, 0.01371719, 0.01318815, 0.01246147, 0.01158661, 0.01072744");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("-9.006826e-05, -4.358798e-05, 1.827089e-05, 7.15714e-05, 0.000104977, 0.0001198945, 0.000127511", \
-                        "-0.0001978825, -0.0001263445, -2.680108e-05, 7.236163e-05, 0.0001359858, -5.302657e-05, -5.889771e-05", \
-                        "-0.0003869531, -0.0002978078, -0.0001572366, -1.449094e-06, 0.0001207905, 0.0001929754, 0.0002248954", \
-                        "-0.0005515826, -0.0004793094, -0.0003382614, -0.0001392988, 4.534338e-05, 0.0001508005, 0.0002012046", \
-                        "-0.0003841426, -0.0003785429, -0.0003372726, -0.000217184, -3.347872e-05, 0.0001233235, 0.0002114273", \
-                        "0.0007558516, 0.0006508392, 0.0004765384, 0.000289948, 0.0002089188, 0.0002368926, 0.0002752812", \
-                        "0.004219719, 0.003971805, 0.003491166, 0.002737763, 0.00188278, 0.001225813, 0.0008317708");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("-9.006826e-05, -5.065103e-05, 1.815227e-06, 5.40137e-05, 9.01099e-05, 0.0001113961, 0.0001223554", \
+                        "-0.0001978825, -0.0001389375, -5.413383e-05, 3.376981e-05, 9.301762e-05, 0.0001261833, 8.808488e-05", \
+                        "-0.0003869531, -0.0003124055, -0.0001973996, -5.811024e-05, 6.627872e-05, 0.00015107, 0.0002025062", \
+                        "-0.0005515826, -0.0004917536, -0.00038163, -0.0002195842, -4.305309e-05, 9.589895e-05, 0.000171533", \
+                        "-0.0003841426, -0.0003806093, -0.000354557, -0.0002756032, -0.0001299925, 3.044304e-05, 0.0001491958", \
+                        "0.0007558516, 0.0006681928, 0.0005265798, 0.0003555066, 0.0002325759, 0.0002115881, 0.0002474893", \
+                        "0.004219719, 0.004014623, 0.003641236, 0.003055713, 0.002314762, 0.001614315, 0.001116067");
                 }
             }
         }

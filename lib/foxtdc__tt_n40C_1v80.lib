@@ -545,79 +545,79 @@ library ("foxtdc__tt_n40C_1v80") {
             function : "T&!TN";
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            max_capacitance : 0.11;
+            max_capacitance : 0.055;
             timing () {
                 related_pin : "T";
                 timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.1146064, 0.1297686, 0.1664685, 0.2551531, 0.4710304, 1.000118, 2.299355", \
-                        "0.1213372, 0.136482, 0.1732054, 0.2620328, 0.4780742, 1.007232, 2.306487", \
-                        "0.1329993, 0.1480915, 0.1847946, 0.2737393, 0.4900489, 1.019388, 2.318714", \
-                        "0.151916, 0.1669454, 0.2035649, 0.2925504, 0.5091249, 1.038786, 2.338277", \
-                        "0.1804159, 0.1953775, 0.231868, 0.32077, 0.5374958, 1.067516, 2.367304", \
-                        "0.2176913, 0.2326141, 0.2689823, 0.3577146, 0.5744135, 1.10473, 2.404884", \
-                        "0.2526857, 0.2678445, 0.3042348, 0.3927192, 0.6091893, 1.139559, 2.440078");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.1146064, 0.1269828, 0.1537793, 0.2115023, 0.3364938, 0.6087987, 1.203898", \
+                        "0.1213372, 0.1337129, 0.1605076, 0.2183156, 0.343457, 0.6158761, 1.211018", \
+                        "0.1329993, 0.1453321, 0.1720949, 0.2299493, 0.355301, 0.6279342, 1.223198", \
+                        "0.151916, 0.1641945, 0.1908855, 0.2487161, 0.3742161, 0.647132, 1.242644", \
+                        "0.1804159, 0.1926233, 0.21922, 0.2769462, 0.4024586, 0.6756293, 1.271462", \
+                        "0.2176913, 0.2298676, 0.2563798, 0.3139589, 0.4393574, 0.712623, 1.308766", \
+                        "0.2526857, 0.265077, 0.2916555, 0.349071, 0.4742323, 0.7473664, 1.343661");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.07498718, 0.09460018, 0.142735, 0.2608145, 0.5507788, 1.263202, 3.013475", \
-                        "0.07499428, 0.09458539, 0.1427348, 0.2608091, 0.5507779, 1.263203, 3.013476", \
-                        "0.07507613, 0.09463639, 0.1427619, 0.260824, 0.5507715, 1.263204, 3.013475", \
-                        "0.07517228, 0.09472853, 0.142809, 0.2608982, 0.5507962, 1.263204, 3.013475", \
-                        "0.0753716, 0.0948921, 0.1429241, 0.2609827, 0.5508818, 1.263237, 3.013475", \
-                        "0.07607696, 0.0953743, 0.1431193, 0.261087, 0.5510033, 1.26335, 3.013516", \
-                        "0.07941298, 0.0978594, 0.1443385, 0.2613553, 0.5511345, 1.263479, 3.013641");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.07498718, 0.09097428, 0.1260089, 0.2025032, 0.3698932, 0.7362015, 1.537701", \
+                        "0.07499428, 0.09100641, 0.1259868, 0.2024959, 0.3699015, 0.7362007, 1.537701", \
+                        "0.07507613, 0.09106451, 0.1260608, 0.2025184, 0.3698994, 0.7362007, 1.537699", \
+                        "0.07517228, 0.09112224, 0.1261162, 0.202582, 0.369952, 0.73621, 1.537701", \
+                        "0.0753716, 0.09126414, 0.1262415, 0.2026863, 0.3700473, 0.7362804, 1.537719", \
+                        "0.07607696, 0.0917766, 0.126481, 0.202807, 0.3701495, 0.7363986, 1.537816", \
+                        "0.07941298, 0.09443096, 0.1280346, 0.2033229, 0.3702946, 0.7365317, 1.537955");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.09832233, 0.1029068, 0.1132444, 0.1360916, 0.1881104, 0.3130234, 0.6189226", \
-                        "0.1045852, 0.1091708, 0.1195092, 0.1423603, 0.1943858, 0.3192943, 0.6252008", \
-                        "0.1204342, 0.125034, 0.135393, 0.1582656, 0.2102941, 0.3352111, 0.6411155", \
-                        "0.1555395, 0.160201, 0.1706989, 0.1937546, 0.2459639, 0.3709018, 0.6768024", \
-                        "0.225947, 0.2308534, 0.2417909, 0.2653952, 0.3179845, 0.4430844, 0.7490268", \
-                        "0.3546434, 0.3602309, 0.3723481, 0.3975543, 0.4514345, 0.5769542, 0.8830125", \
-                        "0.5807584, 0.5879386, 0.6031013, 0.6326328, 0.690044, 0.8162942, 1.122521");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.09832233, 0.1020876, 0.1097661, 0.1250907, 0.1559661, 0.2207249, 0.3610293", \
+                        "0.1045852, 0.1083519, 0.116029, 0.1313585, 0.1622415, 0.2269982, 0.367306", \
+                        "0.1204342, 0.1242045, 0.1319071, 0.1472556, 0.1781492, 0.2429096, 0.3832205", \
+                        "0.1555395, 0.15937, 0.1671689, 0.1826685, 0.2137359, 0.2785974, 0.418909", \
+                        "0.225947, 0.2299767, 0.2381261, 0.2540966, 0.285591, 0.3506965, 0.4911229", \
+                        "0.3546434, 0.3592445, 0.3683284, 0.3856167, 0.4184899, 0.4843509, 0.6250155", \
+                        "0.5807584, 0.58667, 0.5981382, 0.6189844, 0.6555619, 0.7235473, 0.8643438");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02758791, 0.03204046, 0.04257284, 0.06796748, 0.1316168, 0.2925299, 0.6910185", \
-                        "0.02759544, 0.03203837, 0.04258034, 0.06796862, 0.1316228, 0.292522, 0.6910184", \
-                        "0.02766919, 0.03210822, 0.0426269, 0.0680093, 0.131631, 0.2925297, 0.6910159", \
-                        "0.02825352, 0.03267852, 0.04315433, 0.06845157, 0.131877, 0.292571, 0.6910199", \
-                        "0.03045571, 0.03484703, 0.04519169, 0.0700733, 0.1327893, 0.2929403, 0.6911176", \
-                        "0.03682947, 0.04118784, 0.05130431, 0.07517425, 0.1358818, 0.2941575, 0.6916279", \
-                        "0.05056105, 0.05557402, 0.06611961, 0.08868269, 0.1443664, 0.2970619, 0.6929351");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.02758791, 0.03123547, 0.0389548, 0.05543009, 0.09167609, 0.1731566, 0.3549602", \
+                        "0.02759544, 0.03123929, 0.0389568, 0.05543286, 0.09171187, 0.1731725, 0.354958", \
+                        "0.02766919, 0.0313097, 0.03901382, 0.05547294, 0.09169095, 0.1731836, 0.3549547", \
+                        "0.02825352, 0.03186947, 0.03955708, 0.05596872, 0.0920868, 0.1733335, 0.3549671", \
+                        "0.03045571, 0.03404817, 0.04164206, 0.05780653, 0.09339329, 0.1740175, 0.3552387", \
+                        "0.03682947, 0.04041144, 0.04786942, 0.06341576, 0.09757234, 0.1763108, 0.3562182", \
+                        "0.05056105, 0.05469397, 0.06260461, 0.07779729, 0.1091184, 0.1825105, 0.3584563");
                 }
             }
             internal_power () {
                 related_pin : "T";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.007926108, 0.007974067, 0.008031852, 0.008101856, 0.008142551, 0.007429998, 0.006358037", \
-                        "0.007807673, 0.007856342, 0.007936777, 0.008031467, 0.008095867, 0.008133015, 0.008144067", \
-                        "0.007616924, 0.007660939, 0.007739392, 0.007847104, 0.007932429, 0.007743761, 0.006316812", \
-                        "0.007382054, 0.007419034, 0.00748958, 0.007596887, 0.007709689, 0.007612794, 0.007438819", \
-                        "0.007175975, 0.007205579, 0.007264552, 0.007361827, 0.007484183, 0.007564305, 0.007565618", \
-                        "0.007062594, 0.007086208, 0.007133273, 0.007215063, 0.007332479, 0.00745554, 0.007541453", \
-                        "0.007105421, 0.007124014, 0.007161417, 0.007226581, 0.007328258, 0.007454854, 0.007567318");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.007926108, 0.007967975, 0.007938759, 0.00809867, 0.008081582, 0.008029346, 0.007169163", \
+                        "0.007807673, 0.007848166, 0.007913323, 0.007994434, 0.008051528, 0.00810258, 0.008136734", \
+                        "0.007616924, 0.007652275, 0.007712966, 0.007803682, 0.007894721, 0.007928868, 0.00771131", \
+                        "0.007382054, 0.007412333, 0.007468154, 0.007552196, 0.007655373, 0.007741326, 0.007658453", \
+                        "0.007175975, 0.007200271, 0.007245647, 0.007320146, 0.007420479, 0.00752512, 0.007560683", \
+                        "0.007062594, 0.007081872, 0.007118472, 0.007178475, 0.007268458, 0.007378759, 0.00747943", \
+                        "0.007105421, 0.007120696, 0.007149718, 0.007197253, 0.007271163, 0.007371734, 0.007483619");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01491894, 0.01495676, 0.01500864, 0.01506581, 0.01512142, 0.0151713, 0.0152185", \
-                        "0.01475263, 0.01478872, 0.01484213, 0.0149014, 0.01495752, 0.01500903, 0.01505547", \
-                        "0.01457646, 0.01461435, 0.01467261, 0.01473748, 0.01479724, 0.01485129, 0.01489956", \
-                        "0.01441078, 0.01445215, 0.01451844, 0.01459649, 0.01466982, 0.01473002, 0.01478109", \
-                        "0.0142597, 0.01430325, 0.01437833, 0.01447498, 0.01456995, 0.01464577, 0.01470529", \
-                        "0.0141682, 0.01420865, 0.01428233, 0.01439286, 0.01451427, 0.01461258, 0.01468497", \
-                        "0.01422334, 0.01425449, 0.01431784, 0.01442531, 0.01456182, 0.01468647, 0.0147787");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01491894, 0.01494951, 0.01499398, 0.01504208, 0.01509454, 0.01514128, 0.01518238", \
+                        "0.01475263, 0.01478354, 0.01482712, 0.01487885, 0.01493014, 0.01497657, 0.01502056", \
+                        "0.01457646, 0.01460885, 0.01465695, 0.01471354, 0.01476744, 0.01481863, 0.01486264", \
+                        "0.01441078, 0.01444576, 0.01449939, 0.01456653, 0.01463428, 0.0146923, 0.0147422", \
+                        "0.0142597, 0.01429619, 0.01435615, 0.01443679, 0.01452256, 0.01459877, 0.01466082", \
+                        "0.0141682, 0.01420196, 0.01425968, 0.01434691, 0.01445248, 0.0145518, 0.01463107", \
+                        "0.01422334, 0.01424933, 0.01429727, 0.01437864, 0.01448989, 0.01460958, 0.01471051");
                 }
             }
             timing () {
@@ -626,72 +626,72 @@ library ("foxtdc__tt_n40C_1v80") {
                 timing_type : combinational;
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.07217656, 0.08746025, 0.1242247, 0.212921, 0.4288479, 0.9580125, 2.257304", \
-                        "0.07659065, 0.09190827, 0.1289245, 0.2181508, 0.4346625, 0.9642166, 2.263704", \
-                        "0.09029281, 0.1054559, 0.1422596, 0.2316326, 0.4487517, 0.9789374, 2.278824", \
-                        "0.1221145, 0.1381392, 0.1759498, 0.265543, 0.4826775, 1.013492, 2.314017", \
-                        "0.1860305, 0.2055811, 0.2489041, 0.3439344, 0.5637876, 1.094464, 2.395584", \
-                        "0.3004942, 0.3291621, 0.3895354, 0.5069848, 0.7451487, 1.284315, 2.584979", \
-                        "0.5010279, 0.5466843, 0.6393873, 0.8102951, 1.115572, 1.704273, 3.025364");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.07217656, 0.08466742, 0.1115356, 0.1692672, 0.2942775, 0.5666432, 1.161807", \
+                        "0.07659065, 0.08911508, 0.1161387, 0.1742678, 0.2998079, 0.5726234, 1.168069", \
+                        "0.09029281, 0.1026797, 0.129506, 0.1876277, 0.3135491, 0.5869599, 1.182906", \
+                        "0.1221145, 0.1352691, 0.1629181, 0.2217132, 0.3473693, 0.6210671, 1.217623", \
+                        "0.1860305, 0.202101, 0.2344876, 0.2981383, 0.4279534, 0.7020152, 1.298693", \
+                        "0.3004942, 0.3241252, 0.3698231, 0.4523252, 0.6005656, 0.8882647, 1.488325", \
+                        "0.5010279, 0.5387307, 0.6095789, 0.7322336, 0.9373763, 1.279608, 1.916285");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.07494503, 0.09459012, 0.1427239, 0.2608219, 0.5507721, 1.263204, 3.013475", \
-                        "0.07487117, 0.09454349, 0.1427294, 0.2608084, 0.5507706, 1.263204, 3.013476", \
-                        "0.07587893, 0.09525302, 0.1429338, 0.2608173, 0.5507726, 1.263202, 3.013474", \
-                        "0.08238378, 0.1011467, 0.1471064, 0.2624579, 0.5507731, 1.263203, 3.013476", \
-                        "0.1050708, 0.1227959, 0.1659503, 0.2758358, 0.5557069, 1.263202, 3.013475", \
-                        "0.1562687, 0.1765775, 0.2213941, 0.3260019, 0.5900167, 1.275229, 3.013474", \
-                        "0.2555268, 0.2827883, 0.3395035, 0.4572376, 0.7116841, 1.355922, 3.03996");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.07494503, 0.09095472, 0.1259973, 0.2025057, 0.3698999, 0.7362011, 1.5377", \
+                        "0.07487117, 0.09093885, 0.126013, 0.2024934, 0.3698944, 0.736197, 1.537701", \
+                        "0.07587893, 0.09169222, 0.1263683, 0.2024798, 0.3698958, 0.7361976, 1.5377", \
+                        "0.08238378, 0.09769125, 0.1311026, 0.2050548, 0.3704274, 0.7361981, 1.5377", \
+                        "0.1050708, 0.1195369, 0.1511452, 0.2207498, 0.3796267, 0.7387808, 1.537699", \
+                        "0.1562687, 0.1729666, 0.2062159, 0.2745723, 0.4226929, 0.7647289, 1.545835", \
+                        "0.2555268, 0.2780295, 0.320734, 0.4019468, 0.5540433, 0.8742262, 1.613583");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02376027, 0.02731462, 0.0358516, 0.05658324, 0.107265, 0.2316787, 0.5372761", \
-                        "0.02975953, 0.03390527, 0.04330699, 0.0645316, 0.115242, 0.2396653, 0.5452693", \
-                        "0.03935923, 0.04463278, 0.05599939, 0.08042451, 0.1335002, 0.2578825, 0.5634617", \
-                        "0.0534845, 0.06081206, 0.07609149, 0.1070409, 0.1687509, 0.2999339, 0.6053369", \
-                        "0.07191268, 0.08288893, 0.1053021, 0.1482958, 0.2276479, 0.380789, 0.7023975", \
-                        "0.0902671, 0.1074071, 0.1423097, 0.2068007, 0.3187485, 0.5160936, 0.8909326", \
-                        "0.09045116, 0.1187137, 0.1752185, 0.2765103, 0.4467506, 0.7257761, 1.207322");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.02376027, 0.02666972, 0.03289959, 0.04636427, 0.07565648, 0.1396529, 0.2796078", \
+                        "0.02975953, 0.03316057, 0.04011974, 0.05424231, 0.08362397, 0.1476316, 0.2875969", \
+                        "0.03935923, 0.04370919, 0.0522646, 0.06874522, 0.1010742, 0.1658797, 0.305805", \
+                        "0.0534845, 0.05952035, 0.07112392, 0.09253757, 0.131422, 0.2045733, 0.3478502", \
+                        "0.07191268, 0.08096006, 0.0980593, 0.1285611, 0.1804486, 0.2707925, 0.4343341", \
+                        "0.0902671, 0.1044305, 0.131032, 0.1775879, 0.2534226, 0.3760152, 0.5812656", \
+                        "0.09045116, 0.1138125, 0.1571657, 0.2309164, 0.3488584, 0.5303084, 0.812666");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.01646778, 0.02075703, 0.03146604, 0.05826749, 0.1242233, 0.2864101, 0.6849464", \
-                        "0.01893519, 0.02324724, 0.03367006, 0.05925355, 0.1242696, 0.2864201, 0.6849458", \
-                        "0.02429926, 0.02886525, 0.04002143, 0.06568073, 0.1276521, 0.2865524, 0.6849429", \
-                        "0.03511853, 0.0404293, 0.05304733, 0.08058038, 0.1438552, 0.2950865, 0.6852223", \
-                        "0.05617791, 0.06310078, 0.07851079, 0.1103568, 0.1788168, 0.3336629, 0.7045784", \
-                        "0.09534509, 0.1054374, 0.1264027, 0.1675771, 0.2478585, 0.415855, 0.7939653", \
-                        "0.1682464, 0.183705, 0.2145346, 0.273092, 0.3786042, 0.5768876, 0.986451");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.01646778, 0.01996096, 0.02771685, 0.04496872, 0.08310342, 0.1664343, 0.3489176", \
+                        "0.01893519, 0.02247493, 0.03010854, 0.04652014, 0.08346604, 0.1664454, 0.3489152", \
+                        "0.02429926, 0.02804524, 0.03620649, 0.05321693, 0.08883734, 0.1683335, 0.3489118", \
+                        "0.03511853, 0.03941915, 0.04876273, 0.06724753, 0.105007, 0.1828893, 0.3549233", \
+                        "0.05617791, 0.06184742, 0.07342115, 0.0950445, 0.1376381, 0.2202507, 0.3911658", \
+                        "0.09534509, 0.1036612, 0.1196, 0.148197, 0.2001233, 0.2947393, 0.4768451", \
+                        "0.1682464, 0.1810209, 0.2046098, 0.2462251, 0.3165654, 0.4360348, 0.6463786");
                 }
             }
             internal_power () {
                 related_pin : "TN";
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.00879309, 0.008852918, 0.008938508, 0.009021759, 0.009080208, 0.00910922, 0.009122772", \
-                        "0.008603899, 0.008666784, 0.008775604, 0.008906983, 0.009013693, 0.009077878, 0.009109253", \
-                        "0.008441756, 0.008492176, 0.008586345, 0.008734447, 0.008896583, 0.009015297, 0.009079427", \
-                        "0.008330963, 0.008365803, 0.008432536, 0.008549348, 0.008720796, 0.008896825, 0.009018264", \
-                        "0.0082678, 0.008287993, 0.008331149, 0.008410263, 0.008540288, 0.008723873, 0.008905289", \
-                        "0.008269459, 0.008276195, 0.008293352, 0.008333844, 0.00841364, 0.008547833, 0.008736324", \
-                        "0.008398304, 0.008387135, 0.008371361, 0.008360512, 0.008375491, 0.008438784, 0.008567067");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("0.00879309, 0.008840394, 0.008913387, 0.008992345, 0.009053653, 0.009091157, 0.009112851", \
+                        "0.008603899, 0.008656393, 0.008744929, 0.008855659, 0.008964545, 0.009041584, 0.00908737", \
+                        "0.008441756, 0.00848375, 0.008557158, 0.008671352, 0.008815479, 0.008945983, 0.009035021", \
+                        "0.008330963, 0.008359312, 0.008411817, 0.008497857, 0.008627357, 0.00878726, 0.008930438", \
+                        "0.0082678, 0.008284807, 0.008317386, 0.00837436, 0.008465442, 0.008600836, 0.008768569", \
+                        "0.008269459, 0.008275115, 0.00828708, 0.008314501, 0.0083667, 0.008454361, 0.008587332", \
+                        "0.008398304, 0.008389072, 0.008375489, 0.008363092, 0.008363044, 0.008391469, 0.008461978");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
-                    index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("-8.357097e-05, -5.15043e-05, -0.0001476658, -1.273944e-05, -0.0003007382, -0.0009272443, -0.001786979", \
-                        "-0.0001555141, -9.909808e-05, -3.115903e-05, 2.324665e-05, 6.974309e-05, 9.21659e-05, 9.982116e-05", \
-                        "-0.0003306788, -0.0002441429, -0.0001226852, -7.288418e-06, 7.031885e-05, 1.493655e-06, -0.0001322198", \
-                        "-0.0005854114, -0.0004896685, -0.0003275713, -0.0001348521, 1.326054e-05, 6.639709e-06, -7.037151e-05", \
-                        "-0.0008282236, -0.0007553573, -0.0006067622, -0.0003733768, -0.0001334809, 8.606195e-06, 6.903093e-05", \
-                        "-0.0009546608, -0.0009186854, -0.0008337121, -0.000654541, -0.0003801269, -0.0001200124, 4.292451e-05", \
-                        "-0.0009055991, -0.0009043571, -0.0008877306, -0.000818553, -0.0006387766, -0.0003556586, -9.915085e-05");
+                    index_2("0.0005, 0.001094, 0.002396, 0.005244, 0.01148, 0.02513, 0.055");
+                    values("-8.357097e-05, -5.455123e-05, -2.989769e-05, -2.71493e-05, -1.087502e-05, 6.341729e-06, -0.0005752815", \
+                        "-0.0001555141, -0.000107815, -4.954032e-05, 1.119401e-05, 5.184981e-05, 7.541911e-05, 9.332226e-05", \
+                        "-0.0003306788, -0.0002580476, -0.0001547528, -4.674322e-05, 3.64656e-05, 8.014498e-05, -0.0003237451", \
+                        "-0.0005854114, -0.0005064449, -0.0003738658, -0.0002086853, -5.482415e-05, 5.123474e-05, 4.775693e-06", \
+                        "-0.0008282236, -0.0007684122, -0.0006539503, -0.0004711153, -0.0002510156, -6.459783e-05, 4.164557e-05", \
+                        "-0.0009546608, -0.0009251579, -0.0008625741, -0.0007373774, -0.0005281432, -0.0002785507, -7.357447e-05", \
+                        "-0.0009055991, -0.0009048498, -0.0008949949, -0.0008551119, -0.0007480485, -0.0005444835, -0.0002895592");
                 }
             }
         }
