@@ -181,9 +181,9 @@ and signoff's lef check reads it (item foxtdc__tdc16/size). signoff's figure
 foxtdc__tdc16.area_um2 is 2268.5 um², the extent of every layer, which adds
 the n-well beyond both sides and the top (0.18 um and 0.31 um) and the VGND
 implant band below the bottom edge (0.255 um), 177.16 um by 12.805 um. Both
-come from ``signoff run signoff/foxtdc.toml`` as run by ``make test`` on this
-layout. The kit's areas are the SIZE lines of
-sky130_fd_sc_hd.lef in the PDK.
+come from ``signoff run signoff/foxtdc.toml``, run by ``.ci/run`` on a clean
+clone at commit 97361689dc44, and both agree with the products above. The
+kit's areas are the SIZE lines of sky130_fd_sc_hd.lef in the PDK.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,10 @@ geometric from 0.5 fF to a greatest load set from its drive, which is also its
      - 0.11 pF
      - The output inverter (Wn = 0.42 um, Wp = 0.64 um) reaches a 1.4 ns rise
        transition there at tt_027C_1v80.
+   * - foxtdc__th2oh_1 H
+     - 0.055 pF
+     - The two pfet_01v8_hvt in series (W = 0.84 um) reach a 1.4 ns rise
+       transition there at tt_027C_1v80, and 2.8 ns at ss_n40C_1v60.
 
 The tie and the well tap have no arcs. The tie's outputs are constants, and
 the well tap has no device and no signal pin, so it is written with its area
@@ -136,7 +140,9 @@ each as its own job in build/char/run/CORNER/CELL.GROUP.
 Each point of a delay group is one transient. The input rises, the output
 settles, the input falls, and the output settles again, so one run gives the
 rise and the fall of an arc. The time left to settle is 0.5 ns plus six times
-the output's rough resistance (4 kohm for the tap) times the load, and the
+the output's rough resistance (4 kohm for the tap, 40 kohm for the one-hot
+slice, whose rising H settles slowly through its series hvt pfets at
+ss_n40C_1v60) times the load, and the
 output must be within 1 % of its rail before the next edge and at the end, or
 the job fails. Runs use gear integration, ``reltol`` 1e-4, a maximum step of
 5 ps, ``trtol`` 1 and seed 1, and every limit is a count.
@@ -189,8 +195,9 @@ cell_fall at the cell's model point. For foxtdc__dlytap_1 the model point is
 slew index 2 and load index 2 (53 ps and 4.0 fF, counted from 0), the entries
 nearest a tap that drives the next tap. For foxtdc__sampff_1 it is slew
 index 3 and load index 2 (122.5 ps and 3.0 fF), a clock edge of the array
-into one one-hot slice. The flop's model is described with its
-characterisation below.
+into one one-hot slice. For foxtdc__th2oh_1 it is slew index 2 and load index
+2 (53 ps and 2.4 fF), a flop's Q into the next slice. The flop's model is
+described with its characterisation below.
 
 foxtdc__dlytap_1 at its model point
 -----------------------------------
@@ -247,6 +254,71 @@ From the Liberty files written by ``make -j8 liberty`` on 2026-12-19 on the
 The leakage comes from the pfet_01v8 of the timing path, which the
 specification requires, and rises about 14,000 times from -40 C to 125 C at
 tt.
+
+foxtdc__th2oh_1 at its model point
+----------------------------------
+
+From the Liberty files written by ``make -j8 liberty`` at commit 5739b3c2b324 on the
+8-core build machine. T rises with TN low, and TN falls with T high, for a
+rising H.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T to H rise (ps)
+     - T to H fall (ps)
+     - TN to H rise (ps)
+     - TN to H fall (ps)
+     - H rise transition (ps)
+     - T, TN capacitance (fF)
+     - Leakage (nW)
+   * - tt_027C_1v80
+     - 164.1
+     - 130.0
+     - 117.8
+     - 54.7
+     - 117.8
+     - 3.18, 2.86
+     - 0.0027
+   * - tt_n40C_1v80
+     - 172.1
+     - 131.9
+     - 129.5
+     - 52.3
+     - 126.1
+     - 3.14, 2.81
+     - 0.0027
+   * - tt_125C_1v80
+     - 155.6
+     - 128.8
+     - 104.9
+     - 57.8
+     - 110.4
+     - 3.23, 2.93
+     - 0.117
+   * - ss_n40C_1v60
+     - 306.2
+     - 221.3
+     - 233.2
+     - 75.4
+     - 228.4
+     - 3.05, 2.71
+     - 0.00051
+   * - ss_125C_1v60
+     - 243.2
+     - 194.9
+     - 161.7
+     - 84.0
+     - 166.2
+     - 3.15, 2.83
+     - 0.041
+
+The path from T runs through the inverter before the NOR, so it is the slower
+one. H is read after STOP has sampled the line, so its delay adds to the
+time before the code is valid and not to the TDC's resolution. The
+pfet_01v8_hvt keep the slice's leakage about 200 times below the delay tap's
+at tt_027C_1v80.
 
 foxtdc__sampff_1
 ----------------
@@ -877,7 +949,7 @@ the centre of foxtdc__sampff_1 lies 26.5 ps to 55.1 ps short of the flip
 point (35 % to 47 %), and that of the kit's flop 13.2 ps to 30.4 ps short.
 
 Capture offset from Liberty
-^^^^^^^^^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make check-aperture`` takes the window centre of foxtdc__sampff_1 from
 build/lib/foxtdc__tt_027C_1v80.lib through the Verilog writer's own
