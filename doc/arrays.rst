@@ -10,7 +10,8 @@ slice that is placed but not joined, or joined to the wrong neighbour, fails
 that comparison. This follows the placement spreadsheets of the structured
 design methodology (Maurya, "A Structured Design Methodology for High
 Performance VLSI Arrays", chapter 3 and section 5.1.5), where the first column
-is placed by hand and repeated columns are copies with renumbered instances.
+is written out in full and repeated columns are copies with renumbered
+instances.
 
 Placement tables
 ----------------
@@ -85,13 +86,13 @@ Tiling
 paints each cell that the table names in the same session, and then places
 every slice as a subcell of a new cell named after the table. A slice is
 placed with ``getcell`` at its x and y, and an MX slice is placed upside down
-(orientation ``v``), which keeps it in the same row. Each placement is
-checked against the slice's bounding box, moved and flipped by hand, and a
-mismatch stops the run. The instance takes its name from the table. Each port
-is labelled on a copy of the slice's own labelled shape, painted in the array
-cell, so the label lies on metal of the top cell. The array's abutment box is
-set to the table's outline, and the macro is written as
-``build/gds/NAME.gds`` with its slices as subcells.
+(orientation ``v``), which keeps it in the same row. Where Magic puts each
+subcell is compared with the slice's bounding box moved and flipped in the
+tiler's own arithmetic, and a mismatch stops the run. The instance takes its
+name from the table. Each port is labelled on a copy of the slice's labelled
+shape, painted in the array cell, so the label lies on metal of the top cell.
+The array's abutment box is set to the table's outline, and the macro is
+written as ``build/gds/NAME.gds`` with its slices as subcells.
 
 The slices are painted in the tiling session because Magic 8.3.629 drops
 mask hints from a saved .mag, and the implant bands of every slice live in

@@ -108,11 +108,10 @@ proc backend::end {} {
     magic::property FIXED_BBOX "0 0 [internal $width] [internal $slice::height]"
 }
 
-proc paint_cell {script gds_dir mag_dir} {
-    source $script
-    set name $backend::name
+# the edit cell through Magic's DRC, written as GDS and .mag; returns the
+# count of DRC errors, each rule printed
+proc backend::write {name gds_dir mag_dir} {
     select top cell
-
     drc catchup
     set errors [drc list count total]
     if {$errors > 0} {
@@ -123,6 +122,13 @@ proc paint_cell {script gds_dir mag_dir} {
     file mkdir $gds_dir $mag_dir
     gds write [file join $gds_dir $name.gds]
     save [file join $mag_dir $name.mag]
+    return $errors
+}
+
+proc paint_cell {script gds_dir mag_dir} {
+    source $script
+    set name $backend::name
+    set errors [backend::write $name $gds_dir $mag_dir]
     puts "painted $name: [file join $gds_dir $name.gds], magic drc $errors"
 }
 

@@ -106,17 +106,7 @@ proc tile_array {table gds_dir mag_dir} {
     }
     property FIXED_BBOX "0 0 [backend::internal [dict get $placement width]] [backend::internal [dict get $placement height]]"
 
-    select top cell
-    drc catchup
-    set errors [drc list count total]
-    if {$errors > 0} {
-        foreach {rule boxes} [drc listall why] {
-            puts "magic drc: $name: $rule ([llength $boxes])"
-        }
-    }
-    file mkdir $gds_dir $mag_dir
-    gds write [file join $gds_dir $name.gds]
-    save [file join $mag_dir $name.mag]
+    set errors [backend::write $name $gds_dir $mag_dir]
     puts "tiled $name: [llength [dict get $placement slices]] slices, [file join $gds_dir $name.gds], magic drc $errors"
 }
 
