@@ -409,13 +409,7 @@ proc aperture::read_figures {path} {
     set text [files::read $path "aperture figures"]
     set name [file tail $path]
     set found [dict create cells {}]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [files::lines $text] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             corner - commit {

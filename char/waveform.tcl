@@ -19,13 +19,7 @@ proc waveform::fail {message} {
 proc waveform::shapes {path} {
     set text [files::read $path "edge data"]
     set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [files::lines $text] {
         if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ni {rise fall}} {
             fail "[file tail $path]:$number: cannot read '$line'"
         }

@@ -21,3 +21,18 @@ proc files::write {path text} {
     close $channel
     file rename -force $path.part $path
 }
+
+# the lines of a text that hold something, as a flat list of line number and
+# trimmed line; blank lines and lines that start with # are left out
+proc files::lines {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result $number $line
+        }
+    }
+    return $result
+}

@@ -82,13 +82,7 @@ proc table::read {path {root ""}} {
     set places [dict create]
     set names [dict create]
     set port_lines {}
-    set number 0
-    foreach text_line [split $text \n] {
-        incr number
-        set text_line [string trim $text_line]
-        if {$text_line eq "" || [string index $text_line 0] eq "#"} {
-            continue
-        }
+    foreach {number text_line} [files::lines $text] {
         set fields [regexp -all -inline {\S+} $text_line]
         set keyword [lindex $fields 0]
 
