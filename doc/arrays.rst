@@ -75,7 +75,7 @@ and line:
        instance with no index, a repeat that finds no slice to copy
    * - ports
      - an unknown instance, a pin that is not a port of the slice's cell, a
-       port named twice
+       port named twice, two ports on one pin, a port on VPWR or VGND
 
 The cases are in tests/table.test, with their tables in tests/cases/table.
 

@@ -244,6 +244,7 @@ proc table::read {path {root ""}} {
     }
     set ports {}
     set port_names [dict create]
+    set labelled [dict create]
     foreach entry $port_lines {
         foreach key {line port instance pin} {
             set $key [dict get $entry $key]
@@ -258,6 +259,16 @@ proc table::read {path {root ""}} {
         if {$pin ni [dict get [cell $path $line $root $name] ports]} {
             fail $path $line "port $port names pin $pin, which $name ($instance) does not have"
         }
+
+        # the tiler labels the supplies itself, and two names on one pin short
+        if {$pin in {VPWR VGND}} {
+            fail $path $line "port $port names supply pin $pin of $instance, which the array labels as $pin"
+        }
+        if {[dict exists $labelled $instance/$pin]} {
+            set other [dict get $labelled $instance/$pin]
+            fail $path $line "port $port names $instance $pin, which port $other at line [dict get $port_names $other] labels"
+        }
+        dict set labelled $instance/$pin $port
         dict set port_names $port $line
         lappend ports $entry
     }

@@ -41,10 +41,10 @@ test table-normal-fields "a slice carries its line, cell and orientation" -body 
     lindex [dict get [table_of normal.place] slices] 3
 } -result {line 8 row 1 column 0 instance flop0 cell foxtdc__sampff_1 orientation MX x 0.0 y 4.08 width 10.88}
 
-test table-normal-ports "ports come in file order, a rail pin included" -body {
+test table-normal-ports "ports come in file order" -body {
     dict get [table_of normal.place] ports
 } -result {{line 2 port START instance tap0 pin A} {line 18 port {H[0]} instance flop0 pin Q}\
-    {line 19 port {H[1]} instance flop1 pin Q} {line 20 port TIE_VGND instance well0 pin VGND}}
+    {line 19 port {H[1]} instance flop1 pin Q}}
 
 test table-tdc-outline "16 taps over 16 flops end in a tie and in two welltaps at the same x" -body {
     set read [table_of tdc.place]
@@ -223,3 +223,11 @@ test table-port-pin "a port on a pin the cell does not have fails" -body {
 test table-port-twice "one port named twice fails" -body {
     failure {table_of port_twice.place}
 } -result {port_twice.place:5: port H[0] is already given at line 3}
+
+test table-port-supply "a port on a supply pin fails, the array labels VPWR and VGND itself" -body {
+    failure {table_of port_supply.place}
+} -result {port_supply.place:3: port VDD names supply pin VPWR of flop0, which the array labels as VPWR}
+
+test table-port-same-pin "two ports on one pin fail" -body {
+    failure {table_of port_same_pin.place}
+} -result {port_same_pin.place:4: port BEGIN names tap0 A, which port START at line 3 labels}
