@@ -13,6 +13,11 @@ Performance VLSI Arrays", chapter 3 and section 5.1.5), where the first column
 is written out in full and repeated columns are copies with renumbered
 instances.
 
+The planted fault onehot_t_off_q_stub (tests/faults) draws the one-hot
+slice's T stub one group to the left of the flop's Q stub. The slice alone
+still passes DRC and LVS, and signoff's fault run requires the column's LVS
+to fail.
+
 Placement tables
 ----------------
 
