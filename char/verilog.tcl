@@ -38,20 +38,7 @@ proc verilog::expression {function} {
 
 # the delay of an arc: its cell_rise and cell_fall at the cell's model point
 proc verilog::delays {timing point} {
-    lassign $point i j
-    set found {}
-    foreach kind {cell_rise cell_fall} {
-        set groups [libread::children $timing $kind]
-        if {[llength $groups] != 1} {
-            fail "timing from [libread::attribute $timing related_pin] has [llength $groups] $kind tables"
-        }
-        lassign [libread::table [lindex $groups 0]] index_1 index_2 rows
-        if {$i >= [llength $index_1] || $j >= [llength $index_2]} {
-            fail "model point $point lies outside the $kind table"
-        }
-        lappend found [format %.6f [lindex $rows $i $j]]
-    }
-    return $found
+    return [list [cell_delay $timing cell_rise $point] [cell_delay $timing cell_fall $point]]
 }
 
 # a constraint table read at the slews of the array; its template must put
@@ -206,7 +193,7 @@ proc verilog::flop {cell_group tree} {
     set paths {}
     foreach pin $output_pins pin_name $outputs {
         set timing [timing_of $pin $clock rising_edge]
-        lappend paths "        ($clock => $pin_name) = ([cell_delay $timing cell_rise $point], [cell_delay $timing cell_fall $point]);"
+        lappend paths "        ($clock => $pin_name) = ([join [delays $timing $point] {, }]);"
         set timing [timing_of $pin $clear clear]
         set fall [cell_delay $timing cell_fall $point]
         lappend paths "        ($clear => $pin_name) = ($fall, $fall);"
