@@ -23,6 +23,22 @@ proc liberty::number {value} {
     return [format %.7g $value]
 }
 
+# the head of an input pin group, left open for its timing groups
+proc liberty::input_pin {input rise fall clock} {
+    set text "        pin ($input) \{\n"
+    append text "            direction : input;\n"
+    if {$clock} {
+        append text "            clock : true;\n"
+    }
+    append text "            related_power_pin : VPWR;\n"
+    append text "            related_ground_pin : VGND;\n"
+    append text "            capacitance : [number [expr {max($rise, $fall)}]];\n"
+    append text "            rise_capacitance : [number $rise];\n"
+    append text "            fall_capacitance : [number $fall];\n"
+    append text "            max_transition : [lindex $cells::slews end];\n"
+    return $text
+}
+
 proc liberty::quoted_list {values} {
     set text {}
     foreach value $values {
@@ -305,15 +321,7 @@ proc liberty::cell {cell corner results} {
 
     foreach input $inputs {
         lassign [pin_capacitance $arcs $input $where] rise fall
-        append text "        pin ($input) \{\n"
-        append text "            direction : input;\n"
-        append text "            related_power_pin : VPWR;\n"
-        append text "            related_ground_pin : VGND;\n"
-        append text "            capacitance : [number [expr {max($rise, $fall)}]];\n"
-        append text "            rise_capacitance : [number $rise];\n"
-        append text "            fall_capacitance : [number $fall];\n"
-        append text "            max_transition : [lindex $cells::slews end];\n"
-        append text "        \}\n"
+        append text [input_pin $input $rise $fall 0] "        \}\n"
     }
 
     dict for {output properties} [dict get $description outputs] {
@@ -396,17 +404,7 @@ proc liberty::storage {cell description results where} {
                 fail "$where $input has a $edge capacitance of '$value'"
             }
         }
-        append text "        pin ($input) \{\n"
-        append text "            direction : input;\n"
-        if {$input eq $clock} {
-            append text "            clock : true;\n"
-        }
-        append text "            related_power_pin : VPWR;\n"
-        append text "            related_ground_pin : VGND;\n"
-        append text "            capacitance : [number [expr {max($rise, $fall)}]];\n"
-        append text "            rise_capacitance : [number $rise];\n"
-        append text "            fall_capacitance : [number $fall];\n"
-        append text "            max_transition : [lindex $cells::slews end];\n"
+        append text [input_pin $input $rise $fall [expr {$input eq $clock}]]
         foreach check $checks {
             lassign $check pin related type tables
             if {$pin ne $input} {
