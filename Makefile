@@ -26,10 +26,10 @@ REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt)
 APERTURE := $(CORNERS:%=build/reports/aperture_%.txt)
 REPORTS += build/reports/aperture.txt
 
-.PHONY: all gds lef extract arrays char liberty verilog reports check-drift views test unit signoff clean
+.PHONY: all gds lef extract arrays block char liberty verilog reports check-drift views test unit signoff clean
 .SECONDEXPANSION:
 
-all: gds lef extract arrays liberty verilog reports
+all: gds lef extract arrays block liberty verilog reports
 
 gds: $(GDS)
 lef: $(LEF)
@@ -67,6 +67,31 @@ $(ARRAYS:%=build/arrays/%.lef): build/arrays/%.lef: arrays/%.place $(TABLE)
 
 $(ARRAYS:%=build/arrays/%.spice): build/arrays/%.spice: arrays/%.tcl tcl/files.tcl
 	tclsh $< build/arrays
+
+# the routed block: the tables flattened into fixed places, routed by
+# OpenROAD, and its GDS assembled from the DEF and the slices' GDS
+BLOCK := foxtdc_monitor
+BLOCK_DIR := build/block
+block: $(BLOCK_DIR)/$(BLOCK).gds
+
+$(BLOCK_DIR)/floorplan.tcl $(BLOCK_DIR)/$(BLOCK).v &: block/$(BLOCK).block block/floorplan.tcl $(TABLE) \
+		$(ARRAYS:%=arrays/%.place) $(ARRAYS:%=arrays/%.tcl)
+	tclsh block/floorplan.tcl $< $(BLOCK_DIR)
+
+$(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_DIR)/floorplan.tcl $(BLOCK_DIR)/$(BLOCK).v block/route.tcl $(LEF)
+	cd $(BLOCK_DIR) && openroad -no_init -exit ../../block/route.tcl > route.log 2>&1 || { tail -20 route.log; exit 1; }
+	@cat $(BLOCK_DIR)/route.txt
+
+$(BLOCK_DIR)/$(BLOCK).gds: $(BLOCK_DIR)/$(BLOCK).def block/gds.tcl $(GDS)
+	rm -f $@
+	cd $(BLOCK_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../block/gds.tcl > gds.log 2>&1 || { cat gds.log; exit 1; }
+	@grep -h "^assembled" $(BLOCK_DIR)/gds.log
+
+# pictures of the block in doc/block.rst: the whole block, and its left end
+.PHONY: picture
+picture: $(BLOCK_DIR)/$(BLOCK).gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< doc/block.png 1600
+	$(PYTHON_EXE) block/picture.py $< doc/block_left.png 900 -0.5 -0.5 28.0 20.9
 
 char: $(RESULTS)
 liberty: $(LIBERTY)

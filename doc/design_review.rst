@@ -30,8 +30,9 @@ Findings
        VPWR on 2.5 P of every 4 P group.
      - The drawing procedures refuse any met2 shape at the top or bottom edge
        that is not a strap or stub on its own track (tests ``bus-*`` and
-       ``slice-*`` in tests/draw.test). The routed block's LVS, with the TDC,
-       not built yet.
+       ``slice-*`` in tests/draw.test). signoff routed runs LVS on
+       foxtdc_monitor, but in Release 1 the block holds one table, so rows
+       from different tables first meet in Release 2.
    * - 2
      - Icarus samples at the clock edge, while the flop captures only when D
        leads CLK by about half a tap, so midway cases read one bin apart.
@@ -101,7 +102,9 @@ Findings
        on a router track.
      - minor
      - The block makes met1 and met2 tracks on the slice grid (0.34 um).
-     - The routed block and signoff routed. Not built yet.
+     - block/route.tcl makes the tracks, and every H route of foxtdc_monitor
+       runs straight down its stub's track. The test ``block-pins-tracks``
+       and signoff routed.
    * - 11
      - Tap strips, two gate-contact channels and both rows at W = 1.26 um
        need 4.305 um against 4.08 um.
@@ -123,8 +126,10 @@ Findings
      - major
      - Layouts reach signoff as the GDS written by the painting session.
        Arrays paint their slices in the session that tiles them.
-     - signoff drc of each slice. The arrays and the routed block are not
-       built yet.
+     - signoff drc of each slice and of foxtdc__tdc16, and signoff routed of
+       foxtdc_monitor, whose GDS takes the slices read-only from the
+       painter's GDS. The fault block_slices_from_mag assembles the block
+       from the saved .mag files, and signoff routed must fail on it.
    * - 14
      - Magic 8.3.629 wrote no psdm hints into the GDS when MASKHINTS_PSDM was
        set before MASKHINTS_NSDM, so the pfet-row band was missing.
@@ -187,8 +192,8 @@ Findings 15 to 21 came from one reviewer who was given only the requirements
 and the revised plan, and who worked the arrays, the routed block and the
 Release 2 oscillator row through step by step, and from a run of OpenROAD on
 three abutted delay taps. Each finding changed the architecture as stated. The
-oscillator row, the bank and the routed block are not built yet, and each is
-listed in signoff/pending until it lands.
+routed block now holds the TDC column. The oscillator row and the
+bank are not built yet, and each is listed in signoff/pending until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +234,9 @@ listed in signoff/pending until it lands.
      - The flattener counts rows from the bottom of the block and places
        mirrored (every row flipped, row order reversed) any table whose
        first row would land on the wrong parity.
-     - A tcltest case of two stacked tables with odd row counts in the
-       flattener under block/, and signoff routed. Neither is built yet.
+     - The tests ``block-place-stacked``, ``block-place-stacked-y`` and
+       ``block-place-even`` in tests/block.test, and signoff routed of
+       foxtdc_monitor, which in Release 1 holds one table.
    * - 18
      - Codes 3 and 4 are one trim step apart. With a 60 ps tap and a 10 %
        trim span, swapping them moves an address by about 1.4 %, inside the
@@ -264,8 +270,10 @@ listed in signoff/pending until it lands.
      - Before routing, the block scripts mark special each net that
        abutment joins and that has no block pin. Nets with a block pin
        (STOP, RESET_B) stay ordinary.
-     - signoff routed of foxtdc_monitor, the pending row foxtdc:routed. Not
-       built yet.
+     - block/route.tcl marks special the 34 nets inside the column, which
+       the router leaves unwired, and routes STOP and RESET_B with one
+       0.34 um segment on the pins at each abutment. Test
+       ``block-netlist-abutted`` and signoff routed.
    * - 21
      - Between a VPWR and a VGND strap (0.88 um apart), the 0.28 um met2 pad
        of a via2 must be centred between 1.20 um and 1.52 um, but the tracks
@@ -275,7 +283,10 @@ listed in signoff/pending until it lands.
      - major
      - Block pins are on met2 at the block boundary, and met3 routes land
        in a routing channel around the arrays, outside the slices.
-     - signoff routed and the block's routing report. Not built yet.
+     - The block pins are on met2 (test ``block-pins-column``), and signal
+       routing in foxtdc_monitor is held to met1 and met2, so no via2 is
+       placed. signoff routed and build/block/route.txt, with no router
+       violation.
 
 Characterisation review
 -----------------------

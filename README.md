@@ -12,7 +12,7 @@ written from its circuit, apart from the layout.
 
 | command | does |
 |---|---|
-| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, tiles every array from its placement table into build/gds and writes its LEF, netlist and Verilog into build/arrays, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
+| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, tiles every array from its placement table into build/gds and writes its LEF, netlist and Verilog into build/arrays, places and routes the block foxtdc_monitor with OpenROAD and assembles its GDS into build/block, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
 | `make test` | runs `make` with one job a core, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
 
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
@@ -48,8 +48,14 @@ signoff/pending, which also lists the parts of the plan not built yet.
 |---|---|---|---|
 | foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps, STOP samples them, H[15:0] is one-hot | 176.8 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench is not written yet |
 
-doc/arrays.rst describes the placement tables, the tiler and the TDC column.
-The remaining cells, arrays, benches and faults are listed in signoff/pending.
+| block | contents | size (um) | state |
+|---|---|---|---|
+| foxtdc_monitor | foxtdc__tdc16's slices placed from its table, with block pins START, STOP, RESET_B and H[15:0] on met2 and VPWR and VGND on the rail ends | 182.24 x 20.40 | routed by OpenROAD with no violation, DRC and LVS clean in signoff routed |
+
+doc/arrays.rst describes the placement tables, the tiler and the TDC column,
+and doc/block.rst the routed block. `make picture` draws the block into
+doc/block.png with KLayout. The remaining cells, arrays, benches and faults
+are listed in signoff/pending.
 
 ## Tools
 
@@ -61,7 +67,8 @@ machine, and the sky130A PDK in `$PDK_ROOT`.
 | Magic | 8.3.629 | painting, GDS, extraction (through signoff) |
 | Netgen | 1.5.321 | LVS (through signoff) |
 | ngspice | 45 | characterisation and benches |
-| KLayout | 0.30.8 | the PDK's DRC deck (through signoff) |
+| KLayout | 0.30.8 | the PDK's DRC deck (through signoff); its Python module ($PYTHON_EXE) draws the block's picture |
+| OpenROAD | 26Q2 | routing of the block |
 | Icarus Verilog | 13.0 | Verilog models |
 | tclsh | 8.6.16, with tcltest 2.5.9 | view writers and tests |
 | GNU Make | 4.4.1 | build |
@@ -78,9 +85,10 @@ Debian packages make, tcl8.6, patch and git.
 | tech/ | slice template (slice.tcl), the site LEF, and corners.tcl, which reads the corners of the locked limits file |
 | tcl/ | drawing procedures, Magic painter, LEF recorder, placement table reader, Magic tiler |
 | arrays/ | placement tables, and the scripts that write each array's netlist and Verilog from its function |
+| block/ | the block file of foxtdc_monitor, its floorplan writer (tclsh), route script (OpenROAD), GDS assembly (Magic) and picture script |
 | char/ | characteriser, tap edge data, Liberty and Verilog writers, per-tap drift check |
 | lib/ | Liberty, one file a corner |
 | cells/NAME/ | cell script, schematic, LEF and Verilog model |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
-| doc/ | slice template, arrays, characterisation and design review |
+| doc/ | slice template, arrays, routed block, characterisation and design review |
