@@ -35,6 +35,13 @@ proc block::number {value} {
 
 # the block file
 
+proc block::check_edge {path line edge} {
+    variable edges
+    if {$edge ni $edges} {
+        fail $path $line "edge '$edge' is none of [join $edges {, }]"
+    }
+}
+
 proc block::read {path} {
     variable edges
     if {[catch {files::read $path "block file"} text]} {
@@ -57,9 +64,7 @@ proc block::read {path} {
                     fail $path $number "channel needs EDGE UM, found $count fields"
                 }
                 lassign $fields - edge value
-                if {$edge ni $edges} {
-                    fail $path $number "edge '$edge' is none of [join $edges {, }]"
-                }
+                check_edge $path $number $edge
                 if {![string is double -strict $value] || $value < 0} {
                     fail $path $number "channel $edge '$value' is not a non-negative number of um"
                 }
@@ -112,9 +117,7 @@ proc block::read {path} {
                     fail $path $number "pin needs NAME EDGE, found $count fields"
                 }
                 lassign $fields - name edge
-                if {$edge ni $edges} {
-                    fail $path $number "edge '$edge' is none of [join $edges {, }]"
-                }
+                check_edge $path $number $edge
                 if {[dict exists $pin_lines $name]} {
                     fail $path $number "pin $name is already given at line [dict get $pin_lines $name]"
                 }
@@ -210,12 +213,12 @@ proc block::place {description root} {
             }
             lappend slices [dict create instance $instance cell [dict get $slice cell] \
                 x $x y $y orientation $orientation width [dict get $slice width] \
-                array [llength $tables] table_instance [dict get $slice instance] row [expr {$base + $row}]]
+                array [llength $tables] row [expr {$base + $row}]]
         }
         for {set row 0} {$row < $count} {incr row} {
             lappend rows [expr {($base + $row) % 2 ? "MX" : "R0"}]
         }
-        lappend tables [dict merge $array [dict create base $base mirrored $mirrored ports [dict get $placement ports]]]
+        lappend tables [dict merge $array [dict create mirrored $mirrored ports [dict get $placement ports]]]
         set width [expr {max($width, [dict get $placement width])}]
     }
 
@@ -628,17 +631,15 @@ proc block::floorplan {description placement netlist pins supplies} {
     foreach slice [dict get $placement slices] {
         append text "    [list [list [dict get $slice instance] [number [dict get $slice x]] [number [dict get $slice y]] [dict get $slice orientation]]]\n"
     }
-    append text "}\nset pins {\n"
-    foreach pin $pins {
-        lassign $pin pin_name layer x1 y1 x2 y2
-        append text "    [list [list $pin_name $layer [number $x1] [number $y1] [number $x2] [number $y2]]]\n"
-    }
-    append text "}\nset supply_pins {\n"
-    foreach pin $supplies {
-        lassign $pin pin_name layer x1 y1 x2 y2
-        append text "    [list [list $pin_name $layer [number $x1] [number $y1] [number $x2] [number $y2]]]\n"
-    }
     append text "}\n"
+    foreach {variable list} [list pins $pins supply_pins $supplies] {
+        append text "set $variable {\n"
+        foreach pin $list {
+            lassign $pin pin_name layer x1 y1 x2 y2
+            append text "    [list [list $pin_name $layer [number $x1] [number $y1] [number $x2] [number $y2]]]\n"
+        }
+        append text "}\n"
+    }
     append text "set abutted [list [dict get $netlist internal]]\n"
     return $text
 }

@@ -219,10 +219,18 @@ Results
      - about 23 s for OpenROAD and 1 s for Magic, on one core
 
 The met1 length includes the 30 segments of 0.34 um that the router lays
-over the STOP and RESET_B pins at the 15 abutments between flops. The figures are from
-``make block`` (build/block/route.txt and the routed DEF) and ``signoff run
-signoff/foxtdc.toml``, both run by ``.ci/run`` on a clean clone at the commit
-named in the closing line below.
+over the STOP and RESET_B pins at the 15 abutments between flops. The
+figures are from ``make block`` (build/block/route.txt and the routed DEF)
+and ``signoff run signoff/foxtdc.toml``, both run by ``.ci/run`` on a clean
+clone at commit 891e589, which passed in 13 min 56 s on 8 cores. The run
+times are from the OpenROAD and Magic logs of the same build.
+
+The block adds about 1 processor minute to CI: 25 s for ``make block``,
+13 s for signoff routed, and 11 s for the fault block_slices_from_mag (1 s
+to assemble the patched block and 10 s for signoff routed on it), each
+taken from the logs of that run.
+A ``make -j8`` from a clean build folder on an idle 8-core machine took
+9 min 59 s and 75 processor minutes, almost all of it characterisation.
 
 Growth
 ------
