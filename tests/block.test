@@ -196,6 +196,13 @@ test block-pins-column "pins face their ports on the slice tracks: START, STOP a
 } -result {{{START met2 0.0 14.04 0.5 14.18} {STOP met2 0.0 9.28 0.5 9.42} {RESET_B met2 0.0 10.98 0.5 11.12}\
     {{H[0]} met2 12.34 0.0 12.48 0.5}} {{H[15]} met2 175.54 0.0 175.68 0.5}}
 
+test block-pins-mirrored "in a mirrored column START faces the left edge from the bottom row and H leaves by the top" -body {
+    set read [description tdc_mirrored.block]
+    set placed [block::place $read $::root]
+    set pins [block::pins $read $placed $::root]
+    list [lrange [dict get $placed rows] 3 5] [lindex $pins 0] [lindex $pins 3] [dict get $placed die]
+} -result {{MX R0 MX} {tdc_START met2 0.0 14.38 0.5 14.52} {{tdc_H[0]} met2 12.34 28.06 12.48 28.56} {0 0 182.24 28.56}}
+
 test block-pins-tracks "every pin centre lies on the 0.34 um track grid, half a pitch from the die origin" -body {
     set read [description block/foxtdc_monitor.block]
     set off {}
