@@ -26,6 +26,11 @@ set missed {}
 set mended {}
 set seen {}
 
+# cleanupTests in a test file would reset the counts of every file before it
+proc tcltest::cleanupTests {args} {
+    error "a test file must not call cleanupTests, which resets the counts of the suite"
+}
+
 rename tcltest::test tcltest::listed_test
 proc tcltest::test {name args} {
     global misses missed mended seen

@@ -287,5 +287,3 @@ test block-floorplan-file "the floorplan file sets every variable that the route
 } -cleanup {
     removeDirectory block_out
 } -result {foxtdc_monitor {0.000 0.000 182.240 20.400} {5.440 4.080 182.240 16.320} {R0 MX R0} {met1 met2} 5 53 19 4 34 1}
-
-cleanupTests
