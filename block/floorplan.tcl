@@ -620,6 +620,9 @@ proc block::floorplan {description placement netlist pins supplies} {
     append text "set core_area [list [lmap value [dict get $placement core] {number $value}]]\n"
     append text "set row_orientations [list [dict get $placement rows]]\n"
     append text "set routing_layers [list [dict get $description layers]]\n"
+    append text "set track_pitch [number $slice::pitch]\n"
+    append text {set tech_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]}
+    append text \n
     set cells {}
     foreach slice [dict get $placement slices] {
         if {[dict get $slice cell] ni $cells} {

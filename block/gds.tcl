@@ -12,7 +12,7 @@ foreach cell $cells {
 }
 
 # the vias of the routes are the technology LEF's
-lef read $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+lef read $tech_lef
 def read $block_name.def
 load $block_name
 select top cell

@@ -10,7 +10,7 @@ source floorplan.tcl
 set build [file normalize ..]
 
 # libraries
-read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $tech_lef
 read_lef [file join $build site foxtdc_slice.lef]
 foreach cell $cells {
     read_lef [file join $build lef $cell.lef]
@@ -43,8 +43,9 @@ add_global_connection -net VGND -pin_pattern {^VGND$} -ground
 global_connect
 
 # met1 and met2 tracks on the slice grid, the rest at the technology pitch
+set track_offset [expr {$track_pitch / 2.0}]
 foreach layer {met1 met2} {
-    make_tracks $layer -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+    make_tracks $layer -x_offset $track_offset -x_pitch $track_pitch -y_offset $track_offset -y_pitch $track_pitch
 }
 foreach layer {li1 met3 met4 met5} {
     make_tracks $layer

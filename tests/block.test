@@ -276,7 +276,7 @@ test block-floorplan-file "the floorplan file sets every variable that the route
     set child [interp create]
     interp eval $child [list source [file join $folder floorplan.tcl]]
     set result [list]
-    foreach variable {block_name die_area core_area row_orientations routing_layers} {
+    foreach variable {block_name die_area core_area row_orientations routing_layers track_pitch} {
         lappend result [interp eval $child [list set $variable]]
     }
     foreach variable {cells placements pins supply_pins abutted} {
@@ -286,4 +286,4 @@ test block-floorplan-file "the floorplan file sets every variable that the route
     lappend result [file exists [file join $folder foxtdc_monitor.v]]
 } -cleanup {
     removeDirectory block_out
-} -result {foxtdc_monitor {0.000 0.000 182.240 20.400} {5.440 4.080 182.240 16.320} {R0 MX R0} {met1 met2} 5 53 19 4 34 1}
+} -result {foxtdc_monitor {0.000 0.000 182.240 20.400} {5.440 4.080 182.240 16.320} {R0 MX R0} {met1 met2} 0.340 5 53 19 4 34 1}
