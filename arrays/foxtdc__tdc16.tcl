@@ -19,7 +19,8 @@ namespace eval tdc16 {
 
 # tap i drives tap i + 1 and flop i; STOP clocks every flop; flop i's Q is
 # T of one-hot slice i and TN of slice i - 1; the last TN is the tie's LO.
-# The welltaps hold no device and are left out.
+# Tap 16 is a dummy load on tap 15, and its output tail drives nothing. The
+# welltaps hold no device and are left out.
 proc tdc16::instances {} {
     variable bits
     set instances {}
@@ -30,6 +31,7 @@ proc tdc16::instances {} {
         lappend instances [list flop$i foxtdc__sampff_1 [list STOP arrival$i RESET_B sampled$i]]
         lappend instances [list onehot$i foxtdc__th2oh_1 [list sampled$i $next H\[$i\]]]
     }
+    lappend instances [list tap$bits foxtdc__dlytap_1 [list arrival[expr {$bits - 1}] tail]]
     lappend instances [list tie0 foxtdc__tie {HI LO}]
     return $instances
 }
@@ -78,7 +80,7 @@ proc tdc16::verilog {} {
     append text "module $name (START, STOP, RESET_B, H\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n`endif\n);\n"
     append text "    input START;\n    input STOP;\n    input RESET_B;\n    output \[$top:0\] H;\n"
     append text "`ifdef USE_POWER_PINS\n    inout VPWR;\n    inout VGND;\n`endif\n\n"
-    append text "    wire \[$top:0\] arrival;\n    wire \[$top:0\] sampled;\n    wire HI;\n    wire LO;\n\n"
+    append text "    wire \[$top:0\] arrival;\n    wire \[$top:0\] sampled;\n    wire tail;\n    wire HI;\n    wire LO;\n\n"
     foreach instance [instances] {
         lassign $instance instance_name cell nets
         set connections {}

@@ -33,8 +33,9 @@ the TDC column's table reads:
    2 0 tap0 foxtdc__dlytap_1 R0
    repeat 15 0 0
    0 16 tie0 foxtdc__tie R0
-   1 16 welltap0 foxtdc__welltap MX
-   1 17 welltap1 foxtdc__welltap MX
+   0 17 welltap0 foxtdc__welltap R0
+   1 16 welltap6 foxtdc__welltap MX
+   2 16 tap16 foxtdc__dlytap_1 R0
    port START tap0 A
    port H[0] onehot0 H
 
@@ -101,8 +102,14 @@ written as ``build/gds/NAME.gds`` with its slices as subcells.
 
 The slices are painted in the tiling session because Magic 8.3.629 drops
 mask hints from a saved .mag, and the implant bands of every slice live in
-those hints. The macro is never committed, and ``make`` tiles it again from
-the table on every clean build.
+those hints. In one session, Magic 8.3.629 also dropped the pfet-row psdm
+hint of a slice painted right after a slice with hvt devices (the tie after
+the one-hot slice), which left a 0.175 um psdm gap to the welltap beside the
+tie and failed psdm.1 in signoff drc. The tiler therefore sets the hints of
+every slice again once all of them are painted. After this change a KLayout
+XOR of each slice in the macro's GDS against the slice's own GDS showed no
+difference on any layer. The macro is never committed, and ``make`` tiles it
+again from the table on every clean build.
 
 The recorder writes the array's LEF (``tclsh tcl/lef.tcl -array TABLE OUT``)
 from the same table: CLASS BLOCK, the table's outline as its size, each port
@@ -114,7 +121,7 @@ The TDC column
 --------------
 
 foxtdc__tdc16 holds three rows of 16 bit columns, 10.88 um each, and a last
-column 8 P wide.
+column of the same width.
 
 .. list-table::
    :header-rows: 1
@@ -127,15 +134,22 @@ column 8 P wide.
    * - 2
      - foxtdc__dlytap_1
      - R0
-     - two foxtdc__welltap
+     - foxtdc__dlytap_1 (tap16), a dummy tap whose output drives nothing
    * - 1
      - foxtdc__sampff_1
      - MX
-     - two foxtdc__welltap
+     - eight foxtdc__welltap
    * - 0
      - foxtdc__th2oh_1
      - R0
-     - foxtdc__tie, whose LO is the last slice's TN
+     - foxtdc__tie, whose LO is the last slice's TN, then six foxtdc__welltap
+
+Each tap is loaded by the A pin of the next tap and the D pin of its flop.
+Without the dummy tap, tap 15 would drive flop 15 alone, so its delay would be
+shorter than that of the other taps and the last bin narrower. Tap 16 gives
+tap 15 the same load as every other tap. Its output (net tail) reaches no
+other pin, because its Y stub faces a welltap across VGND and its right-edge
+shape ends on the edge of the array.
 
 Because rows alternate, the tap and the flop meet across VGND with their
 bottom edges facing, and the flop and the one-hot slice meet across VPWR with
@@ -174,7 +188,9 @@ and VGND. ``arrays/foxtdc__tdc16.tcl`` writes the netlist and the structural
 Verilog into build/arrays from the function: tap i drives tap i + 1 and flop
 i's D, STOP clocks every flop, RESET_B clears every flop, flop i's Q is one-hot
 slice i's T, TN of slice i is flop i + 1's Q, and the last TN is the tie's LO.
-The welltaps hold no device and are not in the netlist. The Verilog model is
+Tap 15 also drives tap 16, whose output tail is a net of one pin. In Verilog
+tail is a scalar wire beside the vectors arrival[15:0] and sampled[15:0]. The
+welltaps hold no device and are not in the netlist. The Verilog model is
 run under Icarus with the slices' models in tests/arrays.test, for a STOP
 before START, after every tap, and midway between the capture points of bits
 0 and 1 and of bits 4 and 5.
@@ -182,14 +198,17 @@ before START, after every tap, and midway between the capture points of bits
 Area
 ----
 
-The macro is 176.8 um by 12.24 um, 2164.0 um², as the recorder's LEF gives it
-and signoff's lef check reads it (item foxtdc__tdc16/size). signoff's figure
-foxtdc__tdc16.area_um2 is 2268.5 um², the extent of every layer, which adds
-the n-well beyond both sides and the top (0.18 um and 0.31 um) and the VGND
-implant band below the bottom edge (0.255 um), 177.16 um by 12.805 um. Both
-come from ``signoff run signoff/foxtdc.toml``, run by ``.ci/run`` on a clean
-clone at commit 97361689dc44, and both agree with the products above. The
-kit's areas are the SIZE lines of sky130_fd_sc_hd.lef in the PDK.
+The macro is 184.96 um by 12.24 um, 2263.9 um², as the recorder's LEF gives
+it and signoff's lef check reads it (item foxtdc__tdc16/size). signoff's
+figure foxtdc__tdc16.area_um2 is 2373.0 um², the extent of every layer, which
+adds the n-well beyond both sides and the top (0.18 um and 0.31 um) and the
+VGND implant band below the bottom edge (0.255 um), 185.32 um by 12.805 um.
+Both come from ``signoff run signoff/foxtdc.toml --only
+drc,abutment,lvs,pex,lef,routed``, run after ``make arrays block`` in a
+working copy of commit b4ec325 that holds the table above, and both agree
+with the products above. In the same run the column passed DRC and LVS
+(614 devices). The kit's areas are the SIZE lines of sky130_fd_sc_hd.lef in
+the PDK.
 
 .. list-table::
    :header-rows: 1
@@ -200,21 +219,21 @@ kit's areas are the SIZE lines of sky130_fd_sc_hd.lef in the PDK.
      - 16 bits (um²)
      - foxtdc__tdc16 against it
    * - foxtdc__tdc16 (outline, with the last column)
-     - 135.3
-     - 2164.0
+     - 141.5
+     - 2263.9
      - 1
    * - foxtdc__dlytap_1, foxtdc__sampff_1 and foxtdc__th2oh_1
      - 133.2
      - 2130.7
-     - 1.02
+     - 1.06
    * - 2 sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__dfrtp_1 and
        sky130_fd_sc_hd__nor2b_1 (H = T AND NOT TN in one cell)
      - 38.8
      - 620.6
-     - 3.5 times
+     - 3.6 times
 
 The kit's rows add tap cells and leave the wiring to a router, and neither is
-counted in its figures. The column is about 3.5 times the area of the kit's
-nearest cells, the price of a tap strip in every slice, W of at least 0.42 um
-and one bit pitch for all three slices, which leaves the tap and the one-hot
-slice mostly empty.
+counted in its figures. The column is about 3.6 times the area of the kit's
+nearest cells, the price of a tap strip in every slice, W of at least 0.42 um,
+one bit pitch for all three slices, which leaves the tap and the one-hot
+slice mostly empty, and a last column as wide as a bit.

@@ -30,9 +30,9 @@ Floorplan
    * - Item
      - Value
    * - die
-     - 182.24 um by 20.40 um, 3717.7 um²
+     - 190.40 um by 20.40 um, 3884.2 um²
    * - core (the column)
-     - from (5.44, 4.08) to (182.24, 16.32), 176.8 um by 12.24 um, 2164.0 um²
+     - from (5.44, 4.08) to (190.40, 16.32), 184.96 um by 12.24 um, 2263.9 um²
    * - rows
      - three rows of the site foxtdc_slice, R0, MX and R0 from the bottom
    * - left channel
@@ -161,16 +161,19 @@ placed. A via2 cannot land on a met2 track inside a slice without breaking
 m2 spacing to a strap (finding 21), and the block needs no third layer in
 Release 1.
 
-Every net that abutment joins and that has no block pin (arrival i,
-sampled i, HI and LO) is marked special before routing, so neither router
+Every net that abutment joins and that has no block pin (arrival i, sampled
+i, HI, LO and tail) is marked special before routing, so neither router
 touches it. These are the nets inside an array that are no port of it. The
-ports that reach a block pin (START, STOP, RESET_B and H[15:0]) stay
-ordinary. OpenROAD does not take abutted CLASS CORE pins as joined, so on
-STOP and RESET_B it still lays a 0.34 um met1 segment over the pin metal at
-each of the 15 abutments between flops (finding 20). These segments lie
-wholly inside the feed-through pins and add no shape that DRC or LVS can see
-apart from the pins. ``global_route`` and ``detailed_route`` then run, and
-the script fails if the detailed router leaves a violation. It writes
+net tail, the output of the dummy tap tap16, has no pin other than that
+output and is left alone like the others. Its right-edge shape ends on the
+right edge of the die beside the rail ends. The ports that reach a block pin
+(START, STOP, RESET_B and H[15:0]) stay ordinary. OpenROAD does not take
+abutted CLASS CORE pins as joined, so on STOP and RESET_B it still lays a
+0.34 um met1 segment over the pin metal at each of the 15 abutments between
+flops (finding 20). These segments lie wholly inside the feed-through pins
+and add no shape that DRC or LVS can see apart from the pins.
+``global_route`` and ``detailed_route`` then run, and the script fails if
+the detailed router leaves a violation. It writes
 build/block/foxtdc_monitor.odb, foxtdc_monitor.def and route.txt (die,
 instances, violations and the wire length by layer).
 
@@ -197,15 +200,16 @@ Results
    * - Figure
      - Value
    * - die area
-     - 3717.7 um²
+     - 3884.2 um²
    * - core area (the column)
-     - 2164.0 um², 58 % of the die
+     - 2263.9 um², 58 % of the die
    * - instances
-     - 53 (16 taps, 16 flops, 16 one-hot slices, the tie and 4 welltaps)
+     - 64 (16 taps and the dummy tap, 16 flops, 16 one-hot slices, the tie
+       and 14 welltaps)
    * - routed nets
      - 19 (START, STOP, RESET_B and H[15:0])
    * - nets left to abutment
-     - 34
+     - 35
    * - wire length
      - 89.0 um: 24.2 um of met1 and 64.9 um of met2
    * - vias
@@ -213,22 +217,27 @@ Results
    * - detailed router violations
      - 0
    * - signoff routed
-     - passed: the five row cells as drawn, LVS (610 devices), Magic DRC and
+     - passed: the five row cells as drawn, LVS (614 devices), Magic DRC and
        the kit's KLayout DRC with no violation
    * - run time
-     - about 23 s for OpenROAD and 1 s for Magic, on one core
+     - 16.9 s for OpenROAD and 0.7 s for Magic, on one core
 
 The met1 length includes the 30 segments of 0.34 um that the router lays
-over the STOP and RESET_B pins at the 15 abutments between flops. The
-figures are from ``make block`` (build/block/route.txt and the routed DEF)
-and ``signoff run signoff/foxtdc.toml``, both run by ``.ci/run`` on a clean
-clone at commit 891e589, which passed in 13 min 56 s on 8 cores. The run
-times are from the OpenROAD and Magic logs of the same build.
+over the STOP and RESET_B pins at the 15 abutments between flops. Because
+tail is not routed, the wire length and the vias are the same as those of
+the column without the dummy tap. The figures are from
+``make arrays block`` (build/block/route.txt and the routed DEF) and
+``signoff run signoff/foxtdc.toml --only drc,abutment,lvs,pex,lef,routed``,
+run in a working copy of commit b4ec325 that holds the TDC table with the
+dummy tap. The run times were taken with time(1) on the OpenROAD and Magic
+steps of ``make block`` in the same working copy, each pinned to one core.
+The pictures above were drawn from that block by ``make picture``.
 
-The block adds about 1 processor minute to CI: 25 s for ``make block``,
+In the ``.ci/run`` of commit 891e589 on a clean clone, before the dummy tap,
+the block added about 1 processor minute to CI: 25 s for ``make block``,
 13 s for signoff routed, and 11 s for the fault block_slices_from_mag (1 s
 to assemble the patched block and 10 s for signoff routed on it), each
-taken from the logs of that run.
+taken from the logs of that run. That run passed in 13 min 56 s on 8 cores.
 A ``make -j8`` from a clean build folder on an idle 8-core machine took
 9 min 59 s and 75 processor minutes, almost all of it characterisation.
 

@@ -25,6 +25,7 @@ proc tile_array {table gds_dir mag_dir} {
     set labels [dict create]
     set ports [dict create]
     set bounds [dict create]
+    set hints [dict create]
     foreach slice [dict get $placement slices] {
         set cell [dict get $slice cell]
         if {[dict exists $labels $cell]} {
@@ -33,8 +34,21 @@ proc tile_array {table gds_dir mag_dir} {
         tile::paint_slice $cell
         dict set labels $cell $draw::labels
         dict set ports $cell $draw::ports
+        dict set hints $cell $backend::hints
         select top cell
         dict set bounds $cell [box values]
+    }
+
+    # Magic 8.3.629 dropped the pfet-row psdm hint of a slice painted right
+    # after one with hvt devices (the tie after the one-hot slice). Setting
+    # every slice's hints again once all are painted keeps them.
+    dict for {cell masks} $hints {
+        load $cell
+        foreach mask {hvtp nsdm psdm} {
+            if {[dict exists $masks $mask]} {
+                property MASKHINTS_[string toupper $mask] [join [dict get $masks $mask] " "]
+            }
+        }
     }
 
     cellname create $name

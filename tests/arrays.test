@@ -17,9 +17,9 @@ proc netlist_instances {} {
     return $instances
 }
 
-test tdc16-count "16 taps, flops and one-hot slices and a tie" -body {
+test tdc16-count "16 taps, flops and one-hot slices, the dummy tap and a tie" -body {
     llength [dict keys [netlist_instances]]
-} -result 49
+} -result 50
 
 test tdc16-chain "tap i feeds tap i + 1 and flop i" -body {
     set instances [netlist_instances]
@@ -32,6 +32,24 @@ test tdc16-chain "tap i feeds tap i + 1 and flop i" -body {
     }
     set wrong
 } -result {}
+
+# every pin on a net of the netlist, as instance/position
+proc net_users {instances net} {
+    set users {}
+    dict for {instance nets} $instances {
+        foreach position [lsearch -all -exact $nets $net] {
+            lappend users $instance/$position
+        }
+    }
+    return $users
+}
+
+test tdc16-dummy "tap 15 drives tap 16 and flop 15, and tap 16's output reaches no other pin" -body {
+    set instances [netlist_instances]
+    set arrival [lindex [dict get $instances xtap15] 1]
+    set tail [lindex [dict get $instances xtap16] 1]
+    list $arrival [lsort [net_users $instances $arrival]] $tail [net_users $instances $tail]
+} -result {arrival15 {xflop15/1 xtap15/1 xtap16/0} tail xtap16/1}
 
 test tdc16-encoder "one-hot slice i reads flop i and flop i + 1, the last one the tie's LO" -body {
     set instances [netlist_instances]

@@ -79,17 +79,17 @@ test block-read-pin-twice "a pin given twice fails" -body {
 } -result {tests/cases/block/tdc_pin_twice.block:10: pin STOP is already given at line 9}
 
 # placement
-test block-place-column "the column sits on the channels, bit 3's slices at 3 bit pitches" -body {
+test block-place-column "the column sits on the channels, bit 3's slices at 3 bit pitches, the tie under the dummy tap" -body {
     set placed [placement block/foxtdc_monitor.block]
     set bit3 {}
     foreach slice [dict get $placed slices] {
-        if {[dict get $slice instance] in {onehot3 flop3 tap3 tie0}} {
+        if {[dict get $slice instance] in {onehot3 flop3 tap3 tie0 tap16}} {
             lappend bit3 [dict get $slice instance] [dict get $slice x] [dict get $slice y] [dict get $slice orientation]
         }
     }
     list [dict get $placed die] [dict get $placed core] [dict get $placed rows] $bit3
-} -result {{0 0 182.24 20.4} {5.44 4.08 182.24 16.32} {R0 MX R0}\
-    {onehot3 38.08 4.08 R0 tie0 179.52 4.08 R0 flop3 38.08 8.16 MX tap3 38.08 12.24 R0}}
+} -result {{0 0 190.4 20.4} {5.44 4.08 190.4 16.32} {R0 MX R0}\
+    {onehot3 38.08 4.08 R0 tie0 179.52 4.08 R0 flop3 38.08 8.16 MX tap3 38.08 12.24 R0 tap16 179.52 12.24 R0}}
 
 test block-place-stacked "two tables of three rows alternate from the bottom; the upper one is mirrored" -body {
     set placed [placement stacked.block]
@@ -132,19 +132,20 @@ test block-netlist-column "every slice with pins is an instance, with the functi
     set netlist [block::netlist $read [block::place $read $::root] $::root]
     set found {}
     foreach instance [dict get $netlist instances] {
-        if {[dict get $instance instance] in {tap0 flop7 onehot15 tie0 welltap3}} {
+        if {[dict get $instance instance] in {tap0 flop7 onehot15 tap16 tie0 welltap3}} {
             lappend found [dict get $instance instance] [dict get $instance nets]
         }
     }
     list [llength [dict get $netlist instances]] [dict get $netlist ports] $found
-} -result {53 {START STOP RESET_B {H[0]} {H[1]} {H[2]} {H[3]} {H[4]} {H[5]} {H[6]} {H[7]} {H[8]} {H[9]} {H[10]} {H[11]} {H[12]} {H[13]} {H[14]} {H[15]}}\
-    {tap0 {START arrival0} flop7 {STOP arrival7 RESET_B sampled7} onehot15 {sampled15 LO {H[15]}} tie0 {HI LO} welltap3 {}}}
+} -result {64 {START STOP RESET_B {H[0]} {H[1]} {H[2]} {H[3]} {H[4]} {H[5]} {H[6]} {H[7]} {H[8]} {H[9]} {H[10]} {H[11]} {H[12]} {H[13]} {H[14]} {H[15]}}\
+    {tap0 {START arrival0} flop7 {STOP arrival7 RESET_B sampled7} onehot15 {sampled15 LO {H[15]}} tap16 {arrival15 tail} tie0 {HI LO} welltap3 {}}}
 
-test block-netlist-abutted "the nets inside the column are left to abutment; its ports are routed" -body {
+test block-netlist-abutted "the nets inside the column, the dummy tap's output among them, are left to abutment; its ports are routed" -body {
     set read [description block/foxtdc_monitor.block]
     set internal [dict get [block::netlist $read [block::place $read $::root] $::root] internal]
-    list [llength $internal] [lrange $internal 0 3] [lsearch -inline -all -regexp $internal {^(START|STOP|RESET_B|H\[)}]
-} -result {34 {HI LO arrival0 arrival1} {}}
+    list [llength $internal] [lrange $internal 0 3] [lsearch -inline -exact $internal tail] \
+        [lsearch -inline -all -regexp $internal {^(START|STOP|RESET_B|H\[)}]
+} -result {35 {HI LO arrival0 arrival1} tail {}}
 
 test block-netlist-missing "a slice of the table that the function leaves out fails" -body {
     set read [description missing.block]
@@ -201,7 +202,7 @@ test block-pins-mirrored "in a mirrored column START faces the left edge from th
     set placed [block::place $read $::root]
     set pins [block::pins $read $placed $::root]
     list [lrange [dict get $placed rows] 3 5] [lindex $pins 0] [lindex $pins 3] [dict get $placed die]
-} -result {{MX R0 MX} {tdc_START met2 0.0 14.38 0.5 14.52} {{tdc_H[0]} met2 12.34 28.06 12.48 28.56} {0 0 182.24 28.56}}
+} -result {{MX R0 MX} {tdc_START met2 0.0 14.38 0.5 14.52} {{tdc_H[0]} met2 12.34 28.06 12.48 28.56} {0 0 190.4 28.56}}
 
 test block-pins-tracks "every pin centre lies on the 0.34 um track grid, half a pitch from the die origin" -body {
     set read [description block/foxtdc_monitor.block]
@@ -241,8 +242,8 @@ test block-pins-nearest-other-edges "right, bottom and top each take their own n
 test block-supplies-column "each of the column's four rails has a pin at the right edge" -body {
     set read [description block/foxtdc_monitor.block]
     block::supply_pins $read [block::place $read $::root]
-} -result {{VGND met1 181.76 3.84 182.24 4.32} {VPWR met1 181.76 7.92 182.24 8.4}\
-    {VGND met1 181.76 12.0 182.24 12.48} {VPWR met1 181.76 16.08 182.24 16.56}}
+} -result {{VGND met1 189.92 3.84 190.4 4.32} {VPWR met1 189.92 7.92 190.4 8.4}\
+    {VGND met1 189.92 12.0 190.4 12.48} {VPWR met1 189.92 16.08 190.4 16.56}}
 
 test block-supplies-wide-below "a narrow table above a wide one leaves its top rail short of the right edge" -body {
     set read [description wide_narrow.block]
@@ -266,8 +267,10 @@ test block-verilog-column "the block netlist declares H as a bus and every slice
     set netlist [block::netlist $read $placed $::root]
     set text [block::verilog foxtdc_monitor $netlist [block::directions $placed $netlist $::root]]
     list [lindex [split $text \n] 2] [regexp -all -line {^    output \[15:0\] H;$} $text] \
-        [regexp -all -line {^    foxtdc__} $text] [regexp -inline -line {^    foxtdc__welltap welltap0.*$} $text]
-} -result {{module foxtdc_monitor (START, STOP, RESET_B, H);} 1 53 {{    foxtdc__welltap welltap0 ();}}}
+        [regexp -all -line {^    foxtdc__} $text] [regexp -inline -line {^    foxtdc__welltap welltap0.*$} $text] \
+        [regexp -all -line {^    wire tail;$} $text] [regexp -inline -line {^    foxtdc__dlytap_1 tap16 .*$} $text]
+} -result {{module foxtdc_monitor (START, STOP, RESET_B, H);} 1 64 {{    foxtdc__welltap welltap0 ();}}\
+    1 {{    foxtdc__dlytap_1 tap16 (.A(arrival15), .Y(tail));}}}
 
 test block-floorplan-file "the floorplan file sets every variable that the route script reads" -setup {
     set folder [makeDirectory block_out]
@@ -286,4 +289,4 @@ test block-floorplan-file "the floorplan file sets every variable that the route
     lappend result [file exists [file join $folder foxtdc_monitor.v]]
 } -cleanup {
     removeDirectory block_out
-} -result {foxtdc_monitor {0.000 0.000 182.240 20.400} {5.440 4.080 182.240 16.320} {R0 MX R0} {met1 met2} 0.340 5 53 19 4 34 1}
+} -result {foxtdc_monitor {0.000 0.000 190.400 20.400} {5.440 4.080 190.400 16.320} {R0 MX R0} {met1 met2} 0.340 5 64 19 4 35 1}

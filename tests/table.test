@@ -46,20 +46,28 @@ test table-normal-ports "ports come in file order" -body {
 } -result {{line 2 port START instance tap0 pin A} {line 18 port {H[0]} instance flop0 pin Q}\
     {line 19 port {H[1]} instance flop1 pin Q}}
 
-test table-tdc-outline "16 taps over 16 flops end in a tie and in two welltaps at the same x" -body {
+test table-tdc-outline "every row of the TDC outline starts its last column at 174.08 um and ends at 184.96 um" -body {
     set read [table_of tdc.place]
-    set last {}
-    foreach slice [dict get $read slices] {
-        if {[dict get $slice column] >= 15} {
-            lappend last [dict get $slice instance] [dict get $slice column] [dict get $slice x]
+    set ends {}
+    foreach wanted {0 1 2} {
+        set first ""
+        foreach slice [dict get $read slices] {
+            if {[dict get $slice row] != $wanted || [dict get $slice column] < 16} {
+                continue
+            }
+            if {$first eq ""} {
+                set first [list [dict get $slice instance] [dict get $slice x]]
+            }
+            set last [list [dict get $slice instance] [format %.2f [expr {[dict get $slice x] + [dict get $slice width]}]]]
         }
+        lappend ends $first $last
     }
-    list [dict get $read width] [llength [dict get $read slices]] $last
-} -result {176.8 35 {tap15 15 163.2 tie0 16 174.08 flop15 15 163.2 well0 16 174.08 well1 17 175.44}}
+    list [dict get $read width] [llength [dict get $read slices]] $ends
+} -result {184.96 64 {{tie0 174.08} {well5 184.96} {well6 174.08} {well13 184.96} {tap16 174.08} {tap16 184.96}}}
 
 test table-tdc-ports "a port line above the repeat names an instance the repeat makes" -body {
     dict get [table_of tdc.place] ports
-} -result {{line 2 port START instance tap0 pin A} {line 3 port {H[15]} instance flop15 pin Q}}
+} -result {{line 3 port START instance tap0 pin A} {line 4 port {H[15]} instance onehot15 pin H}}
 
 # repeats
 test table-repeat-sixteen "a repeat of 15 makes tap0 to tap15, one a column" -body {

@@ -26,7 +26,7 @@ proc tile {table} {
 
 test tile-column "two bits tile with no Magic DRC error" -body {
     tile [file join $cases column2.place]
-} -result {0 {{tiled column2: 11 slices, build/gds/column2.gds, magic drc 0}}}
+} -result {0 {{tiled column2: 22 slices, build/gds/column2.gds, magic drc 0}}}
 
 test tile-missing "a missing table stops the tiler" -body {
     tile [file join $cases absent.place]
@@ -59,7 +59,7 @@ proc pin_rects {text pin layer} {
 test lef-array-outline "a block of the table's outline" -body {
     set text [array_lef]
     list [regexp -inline {CLASS \S+ ;} $text] [regexp -inline {SIZE [^;]* ;} $text]
-} -result {{{CLASS BLOCK ;}} {{SIZE 24.480 BY 12.240 ;}}}
+} -result {{{CLASS BLOCK ;}} {{SIZE 32.640 BY 12.240 ;}}}
 
 test lef-array-pins "the table's ports in order, then the supplies" -body {
     regexp -all -inline {PIN \S+} [array_lef]

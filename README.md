@@ -46,11 +46,11 @@ signoff/pending, which also lists the parts of the plan not built yet.
 
 | array | function | size (um) | state |
 |---|---|---|---|
-| foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps, STOP samples them, H[15:0] is one-hot | 176.8 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench is not written yet |
+| foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps (a dummy tap loads the last), STOP samples them, H[15:0] is one-hot | 184.96 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench is not written yet |
 
 | block | contents | size (um) | state |
 |---|---|---|---|
-| foxtdc_monitor | foxtdc__tdc16's slices placed from its table, with block pins START, STOP, RESET_B and H[15:0] on met2 and VPWR and VGND on the rail ends | 182.24 x 20.40 | routed by OpenROAD with no violation, DRC and LVS clean in signoff routed |
+| foxtdc_monitor | foxtdc__tdc16's slices placed from its table, with block pins START, STOP, RESET_B and H[15:0] on met2 and VPWR and VGND on the rail ends | 190.40 x 20.40 | routed by OpenROAD with no violation, DRC and LVS clean in signoff routed |
 
 doc/arrays.rst describes the placement tables, the tiler and the TDC column,
 and doc/block.rst the routed block. `make picture` draws the block into
