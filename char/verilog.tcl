@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
-# Verilog models from the Liberty of the typical corner:
-#   tclsh char/verilog.tcl LIB OUT_DIR
+# Verilog models from the Liberty of the typical corner, or of the corner
+# that a bench runs:
+#   tclsh char/verilog.tcl [-corner NAME] LIB OUT_DIR
 
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
 namespace eval verilog {
     variable corner tt_027C_1v80
+    # delays add up along sixteen chained taps, so they are kept to the
+    # femtosecond rather than rounded to the picosecond
+    variable timescale "1ns / 1fs"
     # slews, ns, at which a flop's constraints are read: D comes from a tap
     # output (the tap's own model slew) and CLK is STOP along sixteen flops
     variable array_slews {data 0.05313 clock 0.1225}
@@ -150,7 +154,7 @@ proc verilog::pins {cell_group} {
 proc verilog::header {name inputs outputs} {
     set ports [concat $inputs $outputs]
     set text "// written by char/verilog.tcl from the Liberty of $verilog::corner\n"
-    append text "`timescale 1ns / 1ps\n"
+    append text "`timescale $verilog::timescale\n"
     append text "`celldefine\n"
     append text "module $name ("
     append text [join $ports ", "]
@@ -276,8 +280,11 @@ proc verilog::module {cell_group {tree ""}} {
     return $text
 }
 
-proc verilog::write_all {lib folder} {
+proc verilog::write_all {lib folder {corner_name ""}} {
     variable corner
+    if {$corner_name ne ""} {
+        set corner $corner_name
+    }
     set tree [libread::read_file $lib]
     if {[lindex [dict get $tree args] 0] ne "foxtdc__$corner"} {
         fail "[file tail $lib] is library [lindex [dict get $tree args] 0], the models come from foxtdc__$corner"
@@ -298,11 +305,16 @@ proc verilog::write_all {lib folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set corner_name ""
+    if {[lindex $argv 0] eq "-corner"} {
+        set corner_name [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh char/verilog.tcl LIB OUT_DIR"
+        puts stderr "usage: tclsh char/verilog.tcl \[-corner NAME\] LIB OUT_DIR"
         exit 2
     }
-    if {[catch {verilog::write_all {*}$argv} message]} {
+    if {[catch {verilog::write_all {*}$argv $corner_name} message]} {
         puts stderr "verilog: $message"
         exit 1
     }

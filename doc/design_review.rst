@@ -41,8 +41,11 @@ Findings
      - Capture offset characterised and carried in the Verilog model, cases
        midway between capture points, tap-shaped input edge, SDF with each
        tap's own load, 17 cases.
-     - tdc_onehot_match and tdc_decode_rate at four corners, with
-       foxtdc__sampff_1, foxtdc__tdc16 and the function bench. Not built yet.
+     - tdc_onehot_match, tdc_onehot_cases and tdc_decode_rate at four
+       corners, run by benches/tdc_function.tcl on the extracted column and
+       its Verilog model with an SDF and a flop model of each corner, RUN.
+       tdc_decode_rate is not met at every corner (doc/tdc.rst), because the
+       model's taps are still slower than the column's.
    * - 3
      - A TP pin on the same wire as T is dropped by Magic, and a .subckt
        cannot put two ports on one net, so a correct th2oh fails LVS.
@@ -356,11 +359,11 @@ are listed below the table.
        in place of 53 ps moved it by 22 ps there. A function bench that drives STOP with another shape
        than Liberty's would add that to every case.
      - minor
-     - None yet. The function bench must drive START and STOP with the
-       library's edge shapes, or find the flip point with STOP as it
-       arrives in the extracted column, at the slews of the array.
-     - tdc_onehot_match with foxtdc__sampff_1 and the function bench. Not
-       built yet.
+     - The function bench drives START with the corner's tap edges and STOP
+       with the corner's rising tap shape at the 122.5 ps slew at which the
+       model reads its sampling delay, and finds the flip point with that
+       STOP edge (finding 23).
+     - tdc_onehot_match and ``stop_slew_ps`` at the four corners, RUN.
 
 Four cases held:
 
@@ -401,3 +404,87 @@ was released with CLK high.
        inverter. The slave keeps its forward NAND.
      - signoff logic of foxtdc__sampff_1 at the five corners, and its
        recovery and removal arcs.
+
+Function proof review
+---------------------
+
+Findings 22 to 26 came from one reviewer who was given the requirements, the
+plan and the work item of the TDC function proof, and who worked the bench's
+cases through the built column, its Liberty and its Verilog model by reading,
+with small interpolations of the Liberty tables. Finding 27 was found
+afterwards by reading the extracted column beside the Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The flop model delays D by a constant read from the tt_027C_1v80
+       Liberty (61.4 ps for a rising D), outside its specify block, so no
+       SDF changes it. At ss_125C_1v60 the flop's flip point is about
+       115 ps, so every capture point of the model would lie about 50 ps
+       early against a bin of about 125 ps.
+     - major
+     - ``char/verilog.tcl -corner NAME`` writes the models from any
+       corner's Liberty, and the bench writes the models of its own corner
+       into its run folder.
+     - Test ``tdc-model-corner`` (the ss_125C_1v60 model samples later than
+       61.4 ps), and model_offset_max_ps and tdc_decode_rate at the four
+       corners, RUN.
+   * - 23
+     - The model reads its sampling delay at a CLK slew of 122.5 ps, but a
+       tap-shaped STOP at tt_n40C_1v80 rises in 36 ps, where the window
+       centre lies 23 ps from the one at 122.5 ps. This is C5.
+     - major
+     - STOP is an ideal source with the corner's rising tap shape scaled to
+       122.5 ps, in the arrival run, the flip-point search and every case.
+       doc/tdc.rst states the STOP slew that the model assumes.
+     - ``stop_slew_ps`` of 122.5 ps and tdc_onehot_match at the four
+       corners, RUN.
+   * - 24
+     - (17 + 48) cases at four corners are 260 transients of the column, at
+       26 s to 39 s each about 140 core-minutes, which would take a 2-core
+       machine past the 120 minutes after which a run does not land.
+     - critical
+     - Six cases run in one transient (RESET_B low and START and STOP
+       pulsed again between them), each read once its H have settled,
+       sessions spread over the cores with one thread each, and the cases
+       integrated with trapezoidal integration, which the arrival run
+       compares with the characteriser's settings
+       (``case_integration_ps``).
+     - The bench's core-minutes in doc/tdc.rst, RUN. They are past the 60
+       of the budget table; see doc/tdc.rst.
+   * - 25
+     - At tt_125C_1v80 a flip point found with a falling D moves bit 8's
+       capture point by 10.2 ps, inside a tolerance of a tenth of a bin, so
+       a second simulation there cannot catch a swapped D edge.
+     - major
+     - The bisection of STOP on the whole column runs at ss_n40C_1v60,
+       where the two edges' flip points lie about 55 ps apart, with its
+       probes spread over the cores.
+     - The spec row tdc_capture_bisection of signoff/foxtdc.toml, RUN.
+   * - 26
+     - signoff counts a fault command as caught only when it exits non-zero,
+       and the bench exits 0 with mismatches printed. Making the bench exit
+       on mismatches would make it the judge of its own row.
+     - major
+     - The short case list is its own [[bench]] (tdc_encoder) with its own
+       spec row (tdc_encoder_match, no mismatch), and the [[fault]]
+       encoder_inputs_swapped names that row.
+     - signoff faults, RUN.
+   * - 27
+     - The tap output net arrival5 carries 3.1 fF of capacitors in the
+       extracted column, the slices' own wiring, which the Liberty pin
+       capacitances (A 3.63 fF, D 2.39 fF) already hold because they were
+       measured on extracted slices. Adding both would put about 12 ps on
+       every tap and fail every upper midpoint.
+     - major
+     - OpenSTA writes the SDF from the column's structural netlist and the
+       corner's Liberty, with no parasitics, so a net's load is the pin
+       capacitances on it.
+     - model_offset_max_ps at the four corners, RUN.

@@ -373,7 +373,7 @@ proc capture {lib offsets} {
     files::write [file join $folder foxtdc__sampff_1.v] [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
     lassign $offsets rise_early rise_late fall_early fall_late
     set lines {
-        "`timescale 1ns / 1ps"
+        "`timescale 1ns / 1fs"
         "module bench;"
         "    reg clk = 0, reset_b = 0, early = 0, late = 0;"
         "    wire q_early, q_late;"

@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from the Liberty of tt_027C_1v80
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 `celldefine
 module foxtdc__welltap (
 `ifdef USE_POWER_PINS

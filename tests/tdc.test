@@ -1,0 +1,366 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+
+source [file join [file dirname [info script]] .. benches tdc_function.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases tdc]
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [string map [list $::root/ ""] $message]
+    }
+    return "no error"
+}
+
+proc picoseconds {values} {
+    return [lmap value $values {format %.2f [expr {$value * 1e12}]}]
+}
+
+# sixteen capture points 100 ps apart from 150 ps, in s
+proc even_points {} {
+    set points {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend points [expr {150e-12 + $i * 100e-12}]
+    }
+    return $points
+}
+
+# case placement
+
+test tdc-midpoints "underflow, 15 midpoints and overflow, half an LSB outside the ends" -body {
+    set placed [tdc::midpoint_cases [even_points]]
+    list [llength $placed] [lindex $placed 0 0] [picoseconds [lindex $placed 0 1]] \
+        [lindex $placed 1 0] [picoseconds [lindex $placed 1 1]] \
+        [lindex $placed end 0] [picoseconds [lindex $placed end 1]]
+} -result {17 underflow 100.00 midpoint0 200.00 overflow 1700.00}
+
+test tdc-midpoints-uneven "a midpoint follows its own pair of capture points" -body {
+    set placed [tdc::midpoint_cases {100e-12 180e-12 300e-12} {1}]
+    picoseconds [lmap case $placed {lindex $case 1}]
+} -result {50.00 240.00 350.00}
+
+test tdc-midpoints-short "the short list of the encoder bench" -body {
+    lmap case [tdc::midpoint_cases [even_points] {0 7 14}] {lindex $case 0}
+} -result {underflow midpoint0 midpoint7 midpoint14 overflow}
+
+test tdc-midpoints-past-end "no midpoint after the last bit" -body {
+    failure {tdc::midpoint_cases [even_points] {15}}
+} -result {no midpoint after bit 15}
+
+test tdc-generated-line "48 spacings inside the line, the same from the same seed" -body {
+    set first [tdc::generated_cases [even_points] 1414 48]
+    set second [tdc::generated_cases [even_points] 1414 48]
+    set spacings [lmap case $first {lindex $case 1}]
+    list [llength $first] [expr {$first eq $second}] \
+        [expr {[tcl::mathfunc::min {*}$spacings] >= 100e-12}] [expr {[tcl::mathfunc::max {*}$spacings] < 1700e-12}]
+} -result {48 1 1 1}
+
+test tdc-generated-seed "another seed draws other spacings" -body {
+    expr {[tdc::generated_cases [even_points] 1414 4] ne [tdc::generated_cases [even_points] 1415 4]}
+} -result 1
+
+test tdc-lsb-falling "capture points that do not rise along the line fail" -body {
+    failure {tdc::lsb {300e-12 200e-12}}
+} -result {the capture points do not rise along the line (300.00 to 200.00 ps)}
+
+test tdc-capture "a capture point is D's arrival plus the flip point less STOP's delay" -body {
+    picoseconds [tdc::capture_points {100e-12 190e-12} 60e-12 {0 5e-12}]
+} -result {160.00 245.00}
+
+test tdc-capture-count "arrivals and clock delays of different counts fail" -body {
+    failure {tdc::capture_points {100e-12 190e-12} 60e-12 {0}}
+} -result {2 arrivals against 1 clock delays}
+
+# figures
+
+test tdc-linearity "DNL and INL of one wide bin, in LSB" -body {
+    # the ends give an LSB of 100 ps; bin 1 is 150 ps and bin 2 is 50 ps
+    lmap value [tdc::linearity {0 100e-12 250e-12 300e-12}] {format %.3f $value}
+} -result {0.500 0.500}
+
+test tdc-offset-later "the largest model offset, found at the later bit" -body {
+    lassign [tdc::model_offset {100e-12 210e-12 330e-12} {100e-12 200e-12 300e-12}] worst bit
+    list [picoseconds $worst] $bit
+} -result {30.00 2}
+
+test tdc-offset-earlier "the largest model offset, found at the earlier bit and of either sign" -body {
+    lassign [tdc::model_offset {70e-12 210e-12 310e-12} {100e-12 200e-12 300e-12}] worst bit
+    list [picoseconds $worst] $bit
+} -result {30.00 0}
+
+test tdc-offset-count "model and column of different lengths fail" -body {
+    failure {tdc::model_offset {1 2} {1}}
+} -result {2 model capture points against 1 of the column}
+
+# the code of a case
+
+proc rails {code vdd} {
+    set values {}
+    foreach bit [lreverse [split $code ""]] {
+        lappend values [expr {$bit ? $vdd : 0.0}]
+    }
+    return $values
+}
+
+test tdc-code "settled H read as the one-hot code, H\[15\] first" -body {
+    set values [rails 0000000000010000 1.8]
+    tdc::code_of $values $values 1.8 "case"
+} -result 0000000000010000
+
+test tdc-code-near-rail "an H within 10 % of its rail reads as that rail" -body {
+    set lows [rails 0000000000000001 1.8]
+    set highs $lows
+    lset lows 0 1.63
+    lset highs 1 0.17
+    tdc::code_of $lows $highs 1.8 "case"
+} -result 0000000000000001
+
+test tdc-code-unsettled "an H just past 10 % of a rail fails the run" -body {
+    set lows [rails 0000000000000001 1.8]
+    set highs $lows
+    lset highs 3 0.19
+    failure {tdc::code_of $lows $highs 1.8 "midpoint2"}
+} -result {midpoint2: H[3] lies between 0.000 V and 0.190 V, so it has not settled}
+
+test tdc-code-moving "an H that crosses from one rail to the other in the window fails" -body {
+    set lows [rails 0000000000000000 1.8]
+    set highs [rails 0000000000000100 1.8]
+    failure {tdc::code_of $lows $highs 1.8 "midpoint2"}
+} -result {midpoint2: H[2] lies between 0.000 V and 1.800 V, so it has not settled}
+
+test tdc-code-missing "fifteen H values fail" -body {
+    set values [lrange [rails 0000000000000000 1.8] 1 end]
+    failure {tdc::code_of $values $values 1.8 "overflow"}
+} -result {overflow: 15 and 15 H values, not 16}
+
+test tdc-code-garbled "an H that is no number fails" -body {
+    set values [rails 0000000000000000 1.8]
+    lset values 5 nan(0x8000)
+    failure {tdc::code_of $values $values 1.8 "overflow"}
+} -result {overflow: H[5] reads 'nan(0x8000)'}
+
+test tdc-stored-between "a flop's Q between the rails fails the bisection" -body {
+    failure {tdc::stored_bit 0.5 0.9 1.6 "probe"}
+} -result {probe: Q lies between 0.500 V and 0.900 V, so it has not settled}
+
+# the ngspice measures of the arrival run
+
+proc arrival_text {} {
+    return [files::read [file join $::cases arrival.txt] "arrival measures"]
+}
+
+test tdc-arrival-figures "arrivals from START's 50 % point, and the overflow code" -body {
+    set figures [tdc::arrival_figures [arrival_text] 1.8]
+    list [llength [dict get $figures arrivals]] [dict get $figures code] \
+        [expr {[lindex [dict get $figures arrivals] 1] > [lindex [dict get $figures arrivals] 0]}]
+} -result {16 1000000000000000 1}
+
+test tdc-arrival-missing "a missing measure line fails" -body {
+    set text [regsub -line {^a7_mid\s*=.*$} [arrival_text] ""]
+    failure {tdc::arrival_figures $text 1.8}
+} -result {no value of a7_mid in the log}
+
+test tdc-arrival-garbled "a garbled measure value fails" -body {
+    set text [regsub -line {^(f3\s*=\s*)\S+} [arrival_text] {\1failed}]
+    failure {tdc::arrival_figures $text 1.8}
+} -result {f3 = 'failed' is not a finite number}
+
+test tdc-log-error "an ngspice error in a log fails it" -body {
+    set folder [file join $root build test tdc log]
+    file mkdir $folder
+    files::write [file join $folder run.log] "[arrival_text]\nError: measure  a3_mid  :  out of interval\nfoxtdc run complete\n"
+    failure {spice::check_log [file join $folder run.log]}
+} -result {tdc/log/run.log: Error: measure  a3_mid  :  out of interval}
+
+# schedule
+
+test tdc-schedule-line "the next STOP waits until START's fall has left the line" -body {
+    set planned [tdc::schedule {100e-12 100e-12} [dict create settle 0.5e-9 line 1.5e-9]]
+    lassign $planned first second
+    picoseconds [expr {[dict get $second stop] - [dict get $first fall]}]
+} -result 1500.00
+
+test tdc-schedule-reset "a long spacing waits for RESET_B's release and recovery" -body {
+    set planned [tdc::schedule {100e-12 1400e-12} [dict create settle 0.5e-9 line 1.5e-9]]
+    lassign $planned first second
+    list [picoseconds [expr {[dict get $second start] - [dict get $first fall]}]] \
+        [picoseconds [expr {[dict get $second stop] - [dict get $first release]}]]
+} -result {300.00 1000.00}
+
+test tdc-schedule-negative "a spacing that is not positive fails" -body {
+    failure {tdc::schedule {100e-12 -5e-12} [dict create settle 0.5e-9 line 1.5e-9]}
+} -result {spacing '-5e-12' is not a positive time}
+
+test tdc-schedule-settle "a schedule without a settle time fails" -body {
+    failure {tdc::schedule {100e-12} [dict create line 1.5e-9]}
+} -result {the schedule needs a positive settle}
+
+# the model's views
+
+test tdc-sdf-taps "rising tap delays in tap order, whatever the SDF's order" -body {
+    set saved $tdc::bits
+    set tdc::bits 2
+    set found [picoseconds [tdc::sdf_taps [files::read [file join $cases column.sdf] SDF]]]
+    set tdc::bits $saved
+    set found
+} -result {90.00 91.00}
+
+test tdc-sdf-missing "an SDF without a tap's delay fails" -body {
+    failure {tdc::sdf_taps [files::read [file join $cases column.sdf] SDF]}
+} -result {the SDF has no delay of tap2}
+
+test tdc-sdf-icarus "the header entries that Icarus cannot read are dropped" -body {
+    set text [tdc::sdf_for_icarus [files::read [file join $cases column.sdf] SDF]]
+    list [regexp {VOLTAGE|PROCESS|TEMPERATURE} $text] [regexp {TIMESCALE 1ns} $text]
+} -result {0 1}
+
+test tdc-sampling "the flop model samples D its rise delay less the clock's lag after the edge" -body {
+    picoseconds [list [tdc::model_sampling "assign #(0.061358, 0.037887) sampled = D;"] \
+        [tdc::model_sampling "assign #(0.071358, 0.0) sampled = D;\nassign #0.010000 sampling = CLK;"]]
+} -result {61.36 61.36}
+
+test tdc-sampling-missing "a flop model without a sampling delay fails" -body {
+    failure {tdc::model_sampling "assign sampled = D;"}
+} -result {the flop model has no sampling delay of D}
+
+test tdc-model-points "model capture points add the taps and the sampling delay" -body {
+    picoseconds [tdc::model_points {90e-12 91e-12 92e-12} 60e-12]
+} -result {150.00 241.00 333.00}
+
+test tdc-plain-netlist "the power pins and directives leave the column's Verilog" -body {
+    tdc::plain_netlist "`timescale 1ns / 1ps\nmodule a (X\n`ifdef USE_POWER_PINS\n    , VPWR\n`endif\n);\nendmodule"
+} -result "module a (X\n);\nendmodule"
+
+test tdc-plain-netlist-open "an ifdef without its endif fails" -body {
+    failure {tdc::plain_netlist "module a (X\n`ifdef USE_POWER_PINS\n    , VPWR\n);"}
+} -result {the column's Verilog has an `ifdef without its `endif}
+
+# the model under Icarus: a spacing just past a model capture point stores
+# that bit, and one just short of it does not
+
+proc model_run {corner spacings} {
+    set folder [file join $::root build test tdc $corner]
+    file mkdir $folder
+    set context [dict create corner $corner dir $folder vdd 1.8]
+    set shapes [waveform::shapes [file join $::root char edges $corner.data]]
+    set named {}
+    set index 0
+    foreach spacing $spacings {
+        lappend named [list case$index $spacing]
+        incr index
+    }
+    return [tdc::model $context [tdc::slews $shapes] $named [dict create settle 1e-9 line 1.8e-9]]
+}
+
+test tdc-model-capture "the Icarus model flips within 0.02 ps of its own capture points" -body {
+    set points [dict get [model_run tt_125C_1v80 {1e-9}] points]
+    set spacings {}
+    foreach bit {0 8 15} {
+        lappend spacings [expr {[lindex $points $bit] - 0.02e-12}] [expr {[lindex $points $bit] + 0.02e-12}]
+    }
+    dict get [model_run tt_125C_1v80 $spacings] codes
+} -result {0000000000000000 0000000000000001 0000000010000000 0000000100000000 0100000000000000 1000000000000000}
+
+test tdc-model-corner "the model of each corner carries that corner's sampling delay" -body {
+    set folder [file join $root build test tdc ss_125C_1v60]
+    model_run ss_125C_1v60 {1e-9}
+    set text [files::read [file join $folder model foxtdc__sampff_1.v] "flop model"]
+    list [regexp {Liberty of ss_125C_1v60} $text] [expr {[tdc::model_sampling $text] > 61.4e-12}]
+} -result {1 1}
+
+# misses file
+
+test tdc-misses-replace "a corner's run replaces its own lines and keeps the others'" -body {
+    set path [file join $root build test tdc misses.txt]
+    file delete $path
+    tdc::write_misses $path tt_125C_1v80 {{generated3 500e-12 0000000000000100 0000000000001000}}
+    tdc::write_misses $path ss_125C_1v60 {{generated9 700e-12 0000000000010000 0000000000001000}}
+    tdc::write_misses $path tt_125C_1v80 {}
+    lmap line [split [string trim [files::read $path misses]] \n] {
+        if {[string match "#*" $line]} continue
+        lrange $line 0 2
+    }
+} -result {{ss_125C_1v60 generated9 700.00}}
+
+test tdc-misses-columns "a miss names its corner, case, spacing and both codes" -body {
+    tdc::miss_lines tt_n40C_1v80 {{generated0 123.456e-12 0000000000000010 0000000000000001}}
+} -result {{tt_n40C_1v80   generated0      123.46 0000000000000010 0000000000000001}}
+
+test tdc-misses-locked "a misses file whose lock stays taken fails" -body {
+    set path [file join $root build test tdc locked.txt]
+    close [open $path.lock w]
+    set message [failure {tdc::write_misses $path tt_125C_1v80 {} 3}]
+    file delete $path.lock
+    set message
+} -result {build/test/tdc/locked.txt.lock stays taken after 3 tries}
+
+# bisection of STOP on the column, with a stand-in for the column runs
+
+proc bisect_with {threshold {flaky ""}} {
+    rename tdc::column_cases tdc::real_column_cases
+    proc tdc::column_cases {context shapes timing cases check per_session} [string map [list THRESHOLD $threshold FLAKY [list $flaky]] {
+        set results [dict create]
+        foreach case $cases {
+            lassign $case name spacing
+            set stored [expr {$spacing >= THRESHOLD}]
+            if {FLAKY ne "" && $spacing > FLAKY} {
+                set stored 0
+            }
+            dict set results $name [dict create code "" stored $stored]
+        }
+        return $results
+    }]
+    set status [catch {tdc::bisect_column {dir /tmp} {} {} 8 0 100e-12} result]
+    rename tdc::column_cases ""
+    rename tdc::real_column_cases tdc::column_cases
+    if {$status} {
+        return [string map [list $::root/ ""] $result]
+    }
+    lassign $result low high
+    return [list [picoseconds $low] [picoseconds $high] [expr {$high - $low <= 0.5e-12}]]
+}
+
+test tdc-bisect-low "the bisection closes on a point near the bracket's low end" -body {
+    bisect_with 3.3e-12
+} -result {3.29 3.70 1}
+
+test tdc-bisect-high "the bisection closes on a point near the bracket's high end" -body {
+    bisect_with 96.7e-12
+} -result {96.30 96.71 1}
+
+test tdc-bisect-inconsistent "a bit stored early and lost later fails" -body {
+    bisect_with 30e-12 60e-12
+} -result {bit 8 is stored at one spacing and lost at a later one, between 33.33 and 66.67 ps}
+
+test tdc-environment "a run outside signoff fails" -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set message [failure {tdc::environment}]
+    array set env $saved
+    set message
+} -result {SIGNOFF_CORNER is not set; signoff runs this bench}
+
+test tdc-schedule-stop-low "STOP stays low long enough for its edges not to overlap" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set timing [dict create settle 1.1e-9 line 1.44e-9 stop_low [tdc::stop_low $shapes]]
+    set planned [tdc::schedule {100e-12 195e-12 1500e-12 150e-12} $timing]
+    set edges [tdc::edges $planned [tdc::slews $shapes]]
+    string length [waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]]
+} -match regexp -result {^[0-9]+$}
+
+test tdc-schedule-stop-overlap "without that wait STOP's edges overlap" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set planned [tdc::schedule {100e-12 195e-12} [dict create settle 1.1e-9 line 1.44e-9]]
+    set edges [tdc::edges $planned [tdc::slews $shapes]]
+    string range [failure {waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]}] 0 12
+} -result {edges overlap}
+
+test tdc-schedule-near "a case within a tenth of an LSB of a capture point waits longer for its read" -body {
+    set timing [dict create settle 1e-9 line 1.5e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
+    lmap case [tdc::schedule {209e-12 211e-12 291e-12 250e-12} $timing] {
+        picoseconds [expr {[dict get $case read] - [dict get $case stop]}]
+    }
+} -result {6000.00 1000.00 6000.00 1000.00}

@@ -46,14 +46,16 @@ signoff/pending, which also lists the parts of the plan not built yet.
 
 | array | function | size (um) | state |
 |---|---|---|---|
-| foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps (a dummy tap loads the last), STOP samples them, H[15:0] is one-hot | 184.96 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench is not written yet |
+| foxtdc__tdc16 | 16-tap delay-line TDC column: START runs down the taps (a dummy tap loads the last), STOP samples them, H[15:0] is one-hot | 184.96 x 12.24 | tiled from arrays/foxtdc__tdc16.place, LVS and DRC clean against the netlist written from its function; the function bench runs it against its Verilog model at four corners |
 
 | block | contents | size (um) | state |
 |---|---|---|---|
 | foxtdc_monitor | foxtdc__tdc16's slices placed from its table, with block pins START, STOP, RESET_B and H[15:0] on met2 and VPWR and VGND on the rail ends | 190.40 x 20.40 | routed by OpenROAD with no violation, DRC and LVS clean in signoff routed |
 
 doc/arrays.rst describes the placement tables, the tiler and the TDC column,
-and doc/block.rst the routed block. `make picture` draws the block into
+doc/tdc.rst the column's operation and its function bench
+(benches/tdc_function.tcl, which signoff runs), and doc/block.rst the routed
+block. `make picture` draws the block into
 doc/block.png with KLayout. The remaining cells, arrays, benches and faults
 are listed in signoff/pending.
 
@@ -69,7 +71,8 @@ machine, and the sky130A PDK in `$PDK_ROOT`.
 | ngspice | 45 | characterisation and benches |
 | KLayout | 0.30.8 | the PDK's DRC deck (through signoff); its Python module ($PYTHON_EXE) draws the block's picture |
 | OpenROAD | 26Q2 | routing of the block |
-| Icarus Verilog | 13.0 | Verilog models |
+| OpenSTA | 3.1.0 | the function bench's SDF |
+| Icarus Verilog | 13.0 | Verilog models and the function bench |
 | tclsh | 8.6.16, with tcltest 2.5.9 | view writers and tests |
 | GNU Make | 4.4.1 | build |
 | signoff | 1.6c | sign-off |
@@ -89,6 +92,7 @@ Debian packages make, tcl8.6, patch and git.
 | char/ | characteriser, tap edge data, Liberty and Verilog writers, per-tap drift check |
 | lib/ | Liberty, one file a corner |
 | cells/NAME/ | cell script, schematic, LEF and Verilog model |
+| benches/ | proof benches, run by signoff at their corners |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
 | doc/ | slice template, arrays, routed block, characterisation and design review |
