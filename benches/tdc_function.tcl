@@ -4,7 +4,6 @@
 
 set bench_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $bench_root char aperture.tcl]
-source [file join $bench_root arrays foxtdc__tdc16.tcl]
 
 namespace eval tdc {
     variable root $::bench_root
@@ -30,12 +29,17 @@ namespace eval tdc {
     variable hold 0.1e-9
     variable start_low 0.3e-9
     variable reset_width 0.3e-9
-    variable recovery 0.1e-9
     variable margin 0.1e-9
+    # A flop's master that held a 1 needs STOP low for about 1.2 ns at
+    # ss_n40C_1v60 before it captures as it does alone, and a RESET_B
+    # released 0.1 ns before STOP moved the flip point by 6 ps there (flop
+    # alone, D rising at the column's slew).
+    variable recovery 0.6e-9
+    variable stop_low_least 1.2e-9
     # every H must stand within band of one rail over the window before the read
     variable band 0.1
     variable window 50e-12
-    variable settle_factor 2.0
+    variable settle_factor 1.5
     # A case this share of an LSB from a capture point may leave a flop
     # near its balance point for nanoseconds, so it waits near_settle
     # before its read.
@@ -369,13 +373,15 @@ proc tdc::read_measures {index case vdd {check ""}} {
     return $lines
 }
 
-# STOP's falling edge must end before its next rising edge begins
+# STOP's falling edge must end before its next rising edge begins, and the
+# flops' masters must have settled
 proc tdc::stop_low {shapes} {
     variable stop_slew
     variable margin
+    variable stop_low_least
     set tail [lindex [waveform::lead [dict get $shapes fall] $stop_slew] 1]
     set lead [lindex [waveform::lead [dict get $shapes rise] $stop_slew] 0]
-    return [expr {$tail + $lead + $margin}]
+    return [expr {max($stop_low_least, $tail + $lead + $margin)}]
 }
 
 proc tdc::slews {shapes} {
@@ -586,6 +592,7 @@ proc tdc::flip_point {context shapes data_slew lib} {
 # cases on the column, split into sessions of a fixed count
 
 proc tdc::column_cases {context shapes timing cases {check ""} {per_session ""}} {
+    variable bits
     variable cases_per_session
     variable case_options
     if {$per_session eq ""} {
@@ -595,8 +602,12 @@ proc tdc::column_cases {context shapes timing cases {check ""} {per_session ""}}
     set slews [slews $shapes]
     set jobs {}
     set sessions {}
-    for {set first 0} {$first < [llength $cases]} {incr first $per_session} {
-        set part [lrange $cases $first [expr {$first + $per_session - 1}]]
+
+    # Rising spacings within a session leave the flop nearest its capture
+    # point holding a 0 from the case before, as in the flip-point search.
+    set cases [lsort -real -index 1 $cases]
+    for {set from 0} {$from < [llength $cases]} {incr from $per_session} {
+        set part [lrange $cases $from [expr {$from + $per_session - 1}]]
         set planned [schedule [lmap case $part {lindex $case 1}] $timing]
         set measures {}
         set index 0
@@ -618,7 +629,7 @@ proc tdc::column_cases {context shapes timing cases {check ""} {per_session ""}}
         foreach case $part {
             lassign $case case_name spacing
             set names {}
-            for {set i 0} {$i < 16} {incr i} {
+            for {set i 0} {$i < $bits} {incr i} {
                 lappend names c${index}_lo$i c${index}_hi$i
             }
             if {$check ne ""} {
@@ -627,7 +638,7 @@ proc tdc::column_cases {context shapes timing cases {check ""} {per_session ""}}
             set values [spice::values [dict get $texts $name] $names]
             set lows {}
             set highs {}
-            for {set i 0} {$i < 16} {incr i} {
+            for {set i 0} {$i < $bits} {incr i} {
                 lappend lows [dict get $values c${index}_lo$i]
                 lappend highs [dict get $values c${index}_hi$i]
             }
@@ -937,6 +948,18 @@ proc tdc::bisect_column {context shapes timing bit low high} {
     return [list $low $high $check_rounds]
 }
 
+# processor time of this process and of every child it has waited for
+# (ngspice, OpenSTA, Icarus), in minutes, from /proc/self/stat
+proc tdc::cpu_minutes {} {
+    set text [files::read /proc/self/stat "process status"]
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4 || ![string is integer -strict [join $ticks ""]] || [catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate]} {
+        fail "cannot read the processor time from /proc/self/stat"
+    }
+    return [expr {([tcl::mathop::+ {*}$ticks]) / double($rate) / 60.0}]
+}
+
 # one corner
 
 proc tdc::run {short} {
@@ -1047,6 +1070,7 @@ proc tdc::run {short} {
     puts "flip_ps = [ps $flip]"
     puts "stop_slew_ps = [ps [dict get $arrival stop_slew]]"
     puts "case_integration_ps = [format %.3f [expr {[dict get $arrival integration] * 1e12}]]"
+    puts "cpu_minutes = [format %.2f [cpu_minutes]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -81,16 +81,18 @@ netlist (arrival3, sampled8). At one corner the bench does the following.
    after the last, and 48 spacings drawn uniformly from half an LSB before
    the first capture point to half an LSB after the last, with Tcl's own
    generator from the seed 1414.
-6. Every case is simulated on the extracted column. The cases run six to a
-   transient, in sessions spread over the cores with one thread each. The
-   schedule of a case is set by the arrival run: START falls 0.1 ns after
-   STOP, H is read twice the measured settling time after STOP, STOP falls
-   and RESET_B is low for 0.3 ns from the read, and the next STOP rises only
-   once START's falling edge has left the line. A case within a tenth of an
-   LSB of a capture point waits 6 ns for its read, because its flop may
-   stay near balance for nanoseconds. An H is read from its least and
-   greatest value over the 50 ps before the read. Both must lie within 10 %
-   of one rail, or the run fails.
+6. Every case is simulated on the extracted column. The cases are sorted
+   by spacing and run six to a transient, in sessions spread over the cores
+   with one thread each. START falls 0.1 ns after STOP. H is read 1.5 times
+   the settling time after STOP, which is the time flop 15 took in the
+   arrival run to reach 90 % of its swing plus the one-hot slice's delay
+   from the Liberty. A case within a tenth of an LSB of a capture point
+   waits 6 ns for its read, because its flop may stay near balance for
+   nanoseconds. STOP falls and RESET_B is low for 0.3 ns from the read. The
+   next STOP rises only once START's falling edge has left the line, once
+   RESET_B has been high for 0.6 ns, and once STOP has been low for 1.2 ns.
+   An H is read from its least and greatest value over the 50 ps before the
+   read. Both must lie within 10 % of one rail, or the run fails.
 7. The same cases run in Icarus on the column's structural Verilog, with the
    corner's cell models and an SDF of the corner. char/verilog.tcl writes the
    models from the corner's Liberty into the bench's run folder, so the
@@ -102,6 +104,18 @@ netlist (arrival3, sampled8). At one corner the bench does the following.
    slices. The cell models keep their delays to 1 fs, so that sixteen
    chained taps are not rounded to the picosecond.
 8. The codes of the column and of the model are compared case by case.
+
+The waits after the read were set with the flop alone at ss_n40C_1v60,
+with D rising at the column's slew. There a flop whose master held a 1 from
+the case before captured a D that rose 7 ps after CLK when STOP had been low
+for 0.4 ns, and its flip point came within 2.7 ps of the flop's own (110.9 ps
+against 113.7 ps) once STOP had been low for 1.2 ns or more. A RESET_B
+released 0.1 ns before CLK moved the flip point by 6 ps, 0.3 ns before by
+0.4 ps, and 0.6 ns before by nothing. Within a session the cases rise in
+spacing, so the flop nearest its capture point has held a 0 in the case
+before, as in the flip-point search. A first version of the bench, with
+0.4 ns of STOP low and RESET_B released 0.1 ns before STOP, read one case at
+ss_n40C_1v60 a bin high, 47 ps before the capture point.
 
 The cases use trapezoidal integration at ngspice's default truncation
 tolerance, which takes less than half the time points of the characteriser's
@@ -170,3 +184,141 @@ foxtdc__th2oh_1, with its schematic and LEF to match, so that the column
 computes T(i + 1) AND NOT T(i), which is zero for every thermometer code.
 LVS and DRC pass on that copy, and signoff judges the patched column by
 that row.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/foxtdc.toml`` in the
+clean-clone run of ``.ci/run`` at commit 6cf0b5b. The capture points are
+evenly spaced at every corner, because every tap carries the same load, so
+the DNL and INL are below 0.001 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - LSB (ps)
+     - Flip point (ps)
+     - Model offset (ps)
+     - Mismatches of 17
+     - Decode rate (%)
+     - Misses of 48
+   * - tt_n40C_1v80
+     - 87.70
+     - 57.96
+     - 40.71
+     - 0
+     - 72.92
+     - 13
+   * - tt_125C_1v80
+     - 89.06
+     - 65.26
+     - 32.38
+     - 0
+     - 91.67
+     - 4
+   * - ss_n40C_1v60
+     - 137.74
+     - 113.50
+     - 51.10
+     - 0
+     - 60.42
+     - 19
+   * - ss_125C_1v60
+     - 126.94
+     - 119.85
+     - 32.72
+     - 0
+     - 89.58
+     - 5
+
+Every midpoint, underflow and overflow case reads the same code on the column
+and on the model at the four corners, so tdc_onehot_match and
+tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met only at
+tt_125C_1v80, and stands in signoff/pending with these figures. Every miss
+reads one bin higher on the column than on the model, because every model
+capture point beyond bit 0 lies later than the column's.
+
+The bisection of STOP on the column at ss_n40C_1v60 put bit 8's capture point
+at 1342.60 ps against 1344.61 ps from the arrival run and the flip point,
+0.015 LSB apart, within the tenth of an LSB of tdc_capture_bisection.
+
+Where the model offset comes from
+---------------------------------
+
+A model capture point is the sum of the SDF's rising tap delays up to that
+bit plus the flop model's sampling delay. Its distance from the column's
+grows along the line with the error of the tap delay, on top of the errors
+of the first tap and of the flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Tap, column (ps)
+     - Tap, SDF (ps)
+     - Tap 0, column (ps)
+     - Tap 0, SDF (ps)
+     - Flip point (ps)
+     - Model sampling (ps)
+   * - tt_n40C_1v80
+     - 87.70
+     - 90.19
+     - 82.94
+     - 84.57
+     - 57.96
+     - 59.02
+   * - tt_125C_1v80
+     - 89.06
+     - 91.27
+     - 84.91
+     - 86.68
+     - 65.26
+     - 61.54
+   * - ss_n40C_1v60
+     - 137.74
+     - 141.89
+     - 129.18
+     - 132.30
+     - 113.50
+     - 98.47
+   * - ss_125C_1v60
+     - 126.94
+     - 129.89
+     - 120.40
+     - 122.91
+     - 119.85
+     - 104.35
+
+The SDF puts every tap 2.3 % to 3.0 % slower than the column, the same sense
+at every corner, so 16 taps add 35 ps to 66 ps. The Liberty tables were
+measured on a tap loaded by lumped pin capacitances, and the column's tap
+drives the next tap and a flop's D, whose charge up to the switching point is
+less than over the whole swing. Tap 0 is faster than the others in both,
+because START comes from an ideal source with the slew of a tap loaded by a
+tap alone. The flop model's sampling delay is the centre of the setup and
+hold window read at a D slew of 53.13 ps. At the ss corners it lies 15 ps
+before the flip point found at the column's D slew (62 ps to 72 ps), which
+pulls the early capture points of the model ahead of the column's. The two
+errors have opposite signs at three corners, so the model offset is smallest
+near bit 0 and largest at bit 15. A uniform spacing misses when it falls
+between the two capture points of its bin, so the share of misses follows the
+mean offset over one LSB.
+
+Run time
+--------
+
+The bench's ngspice processes took about 23 minutes of processor time at
+tt_n40C_1v80, 21 at tt_125C_1v80, 31 at ss_n40C_1v60 (of which 11 for the
+second simulation) and 21 at ss_125C_1v60, 96 minutes in all, measured as
+the summed wall time of its processes in a run of the four corners side by
+side on the 8 cores of this machine. A case of the column takes about 19 s
+to 21 s, and one transient holds six. The budget table of the architecture
+gives the bench 60 processor minutes, so the bench is past it by about 36.
+Cases cannot be shortened much further: the next STOP must wait until
+START's falling edge has left the line, so every case simulates at least the
+line's length (1.4 ns to 2.1 ns) with an edge moving through it, at about
+600 time points a nanosecond. The tdc_encoder bench takes about 4 minutes at
+tt_n40C_1v80.

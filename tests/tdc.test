@@ -182,11 +182,11 @@ test tdc-schedule-line "the next STOP waits until START's fall has left the line
 } -result 1500.00
 
 test tdc-schedule-reset "a long spacing waits for RESET_B's release and recovery" -body {
-    set planned [tdc::schedule {100e-12 1400e-12} [dict create settle 0.5e-9 line 1.5e-9]]
+    set planned [tdc::schedule {100e-12 1400e-12} [dict create settle 1.5e-9 line 1.5e-9]]
     lassign $planned first second
     list [picoseconds [expr {[dict get $second start] - [dict get $first fall]}]] \
         [picoseconds [expr {[dict get $second stop] - [dict get $first release]}]]
-} -result {300.00 1000.00}
+} -result {900.00 600.00}
 
 test tdc-schedule-negative "a spacing that is not positive fails" -body {
     failure {tdc::schedule {100e-12 -5e-12} [dict create settle 0.5e-9 line 1.5e-9]}
@@ -351,12 +351,22 @@ test tdc-schedule-stop-low "STOP stays low long enough for its edges not to over
     string length [waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]]
 } -match regexp -result {^[0-9]+$}
 
-test tdc-schedule-stop-overlap "without that wait STOP's edges overlap" -body {
+test tdc-schedule-stop-overlap "without that wait, and with a short recovery, STOP's edges overlap" -body {
     set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set saved $tdc::recovery
+    set tdc::recovery 0.1e-9
     set planned [tdc::schedule {100e-12 195e-12} [dict create settle 1.1e-9 line 1.44e-9]]
+    set tdc::recovery $saved
     set edges [tdc::edges $planned [tdc::slews $shapes]]
     string range [failure {waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]}] 0 12
 } -result {edges overlap}
+
+test tdc-schedule-stop-least "STOP stays low for at least 1.2 ns before the next case" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set planned [tdc::schedule {100e-12 1500e-12} [dict create settle 1.1e-9 line 1.44e-9 stop_low [tdc::stop_low $shapes]]]
+    lassign $planned first second
+    picoseconds [expr {[dict get $second stop] - [dict get $first read]}]
+} -result 1200.00
 
 test tdc-schedule-near "a case within a tenth of an LSB of a capture point waits longer for its read" -body {
     set timing [dict create settle 1e-9 line 1.5e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
@@ -364,3 +374,9 @@ test tdc-schedule-near "a case within a tenth of an LSB of a capture point waits
         picoseconds [expr {[dict get $case read] - [dict get $case stop]}]
     }
 } -result {6000.00 1000.00 6000.00 1000.00}
+
+test tdc-cpu-minutes "the processor time counts a child that has ended" -body {
+    set before [tdc::cpu_minutes]
+    exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
+    expr {[tdc::cpu_minutes] > $before}
+} -result 1
