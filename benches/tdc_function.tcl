@@ -951,11 +951,24 @@ proc tdc::bisect_column {context shapes timing bit low high} {
 # processor time of this process and of every child it has waited for
 # (ngspice, OpenSTA, Icarus), in minutes, from /proc/self/stat
 proc tdc::cpu_minutes {} {
-    set text [files::read /proc/self/stat "process status"]
+    if {[catch {exec getconf CLK_TCK} rate]} {
+        fail "cannot read the clock tick rate: $rate"
+    }
+    return [stat_minutes [files::read /proc/self/stat "process status"] $rate]
+}
+
+# utime, stime, cutime and cstime are fields 14 to 17 of a stat line, after
+# the command name in parentheses
+proc tdc::stat_minutes {text rate} {
     set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
     set ticks [lrange $fields 11 14]
-    if {[llength $ticks] != 4 || ![string is integer -strict [join $ticks ""]] || [catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate]} {
-        fail "cannot read the processor time from /proc/self/stat"
+    if {[llength $ticks] != 4 || ![string is entier -strict $rate] || $rate <= 0} {
+        fail "cannot read the processor time from '[string range $text 0 60]'"
+    }
+    foreach tick $ticks {
+        if {![string is entier -strict $tick]} {
+            fail "cannot read the processor time from '[string range $text 0 60]'"
+        }
     }
     return [expr {([tcl::mathop::+ {*}$ticks]) / double($rate) / 60.0}]
 }

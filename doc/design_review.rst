@@ -43,9 +43,12 @@ Findings
        tap's own load, 17 cases.
      - tdc_onehot_match, tdc_onehot_cases and tdc_decode_rate at four
        corners, run by benches/tdc_function.tcl on the extracted column and
-       its Verilog model with an SDF and a flop model of each corner, RUN.
-       tdc_decode_rate is not met at every corner (doc/tdc.rst), because the
-       model's taps are still slower than the column's.
+       its Verilog model with an SDF and a flop model of each corner. The
+       figures in TDC column and its function bench come from the clean-clone run of .ci/run at
+       7721cba.
+       tdc_decode_rate is not met at every corner (TDC column and its
+       function bench, section Results), because the model's taps are still
+       slower than the column's.
    * - 3
      - A TP pin on the same wire as T is dropped by Magic, and a .subckt
        cannot put two ports on one net, so a correct th2oh fails LVS.
@@ -363,7 +366,8 @@ are listed below the table.
        with the corner's rising tap shape at the 122.5 ps slew at which the
        model reads its sampling delay, and finds the flip point with that
        STOP edge (finding 23).
-     - tdc_onehot_match and ``stop_slew_ps`` at the four corners, RUN.
+     - tdc_onehot_match and ``stop_slew_ps`` at the four corners, printed
+       by the bench in the clean-clone run of .ci/run at 7721cba.
 
 Four cases held:
 
@@ -435,7 +439,8 @@ afterwards by reading the extracted column beside the Liberty.
        into its run folder.
      - Test ``tdc-model-corner`` (the ss_125C_1v60 model samples later than
        61.4 ps), and model_offset_max_ps and tdc_decode_rate at the four
-       corners, RUN.
+       corners, printed by the bench in the clean-clone run of .ci/run at
+       7721cba.
    * - 23
      - The model reads its sampling delay at a CLK slew of 122.5 ps, but a
        tap-shaped STOP at tt_n40C_1v80 rises in 36 ps, where the window
@@ -443,9 +448,11 @@ afterwards by reading the extracted column beside the Liberty.
      - major
      - STOP is an ideal source with the corner's rising tap shape scaled to
        122.5 ps, in the arrival run, the flip-point search and every case.
-       doc/tdc.rst states the STOP slew that the model assumes.
+       TDC column and its function bench, section Operation, states the STOP
+       slew that the model assumes.
      - ``stop_slew_ps`` of 122.5 ps and tdc_onehot_match at the four
-       corners, RUN.
+       corners, printed by the bench in the clean-clone run of .ci/run at
+       7721cba.
    * - 24
      - (17 + 48) cases at four corners are 260 transients of the column, at
        26 s to 39 s each about 140 core-minutes, which would take a 2-core
@@ -457,8 +464,10 @@ afterwards by reading the extracted column beside the Liberty.
        integrated with trapezoidal integration, which the arrival run
        compares with the characteriser's settings
        (``case_integration_ps``).
-     - The bench's core-minutes in doc/tdc.rst, RUN. They are past the 60
-       of the budget table; see doc/tdc.rst.
+     - The bench's processor time, given in TDC column and its function
+       bench, section Run time, from the clean-clone run of .ci/run at
+       7721cba. It is past the 60 core-minutes of the architecture's budget
+       table.
    * - 25
      - At tt_125C_1v80 a flip point found with a falling D moves bit 8's
        capture point by 10.2 ps, inside a tolerance of a tenth of a bin, so
@@ -467,7 +476,8 @@ afterwards by reading the extracted column beside the Liberty.
      - The bisection of STOP on the whole column runs at ss_n40C_1v60,
        where the two edges' flip points lie about 55 ps apart, with its
        probes spread over the cores.
-     - The spec row tdc_capture_bisection of signoff/foxtdc.toml, RUN.
+     - The spec row tdc_capture_bisection of signoff/foxtdc.toml, met with
+       0.014 LSB in the clean-clone run of .ci/run at 6cf0b5b.
    * - 26
      - signoff counts a fault command as caught only when it exits non-zero,
        and the bench exits 0 with mismatches printed. Making the bench exit
@@ -476,7 +486,9 @@ afterwards by reading the extracted column beside the Liberty.
      - The short case list is its own [[bench]] (tdc_encoder) with its own
        spec row (tdc_encoder_match, no mismatch), and the [[fault]]
        encoder_inputs_swapped names that row.
-     - signoff faults, RUN.
+     - signoff faults, which caught it in the clean-clone run of .ci/run at
+       6cf0b5b. In a ``signoff sim`` of tdc_encoder on a patched working
+       copy, 4 of its 5 cases differed.
    * - 27
      - The tap output net arrival5 carries 3.1 fF of capacitors in the
        extracted column, the slices' own wiring, which the Liberty pin
@@ -487,4 +499,5 @@ afterwards by reading the extracted column beside the Liberty.
      - OpenSTA writes the SDF from the column's structural netlist and the
        corner's Liberty, with no parasitics, so a net's load is the pin
        capacitances on it.
-     - model_offset_max_ps at the four corners, RUN.
+     - model_offset_max_ps at the four corners, printed by the bench in the
+       clean-clone run of .ci/run at 7721cba.

@@ -6,7 +6,8 @@ steps of one tap delay. START runs down a chain of 16 foxtdc__dlytap_1 (a
 dummy seventeenth tap loads the last one), and STOP clocks 16
 foxtdc__sampff_1 whose D pins are the tap outputs. Once STOP has risen, the
 flops hold a thermometer code, and 16 foxtdc__th2oh_1 slices turn it into a
-one-hot code on H[15:0]. doc/arrays.rst gives the placement of the slices.
+one-hot code on H[15:0]. Arrays, section The TDC column, gives the
+placement of the slices.
 
 Operation
 ---------
@@ -49,7 +50,8 @@ reads the flop's sampling delay at a CLK slew of 122.5 ps (20 % to 80 %),
 with the rising shape of a tap output, because STOP reaches sixteen CLK pins.
 A STOP driven with another slew moves every capture point: at ss_n40C_1v60 a
 CLK slew of 150 ps in place of 53 ps moved the flip point by 22 ps (finding
-C5 of doc/design_review.rst). The bench below drives STOP with that edge.
+C5 in Design review, section Characterisation review). The bench below
+drives STOP with that edge.
 
 Function bench
 --------------
@@ -108,8 +110,9 @@ netlist (arrival3, sampled8). At one corner the bench does the following.
 The waits after the read were set with the flop alone at ss_n40C_1v60,
 with D rising at the column's slew. There a flop whose master held a 1 from
 the case before captured a D that rose 7 ps after CLK when STOP had been low
-for 0.4 ns, and its flip point came within 2.7 ps of the flop's own (110.9 ps
-against 113.7 ps) once STOP had been low for 1.2 ns or more. A RESET_B
+for 0.4 ns and RESET_B had been released 0.1 ns before CLK. With RESET_B
+released 0.9 ns or more before CLK and STOP low for 1.2 ns or more, its flip
+point came within 2.7 ps of the flop's own (110.9 ps against 113.7 ps). A RESET_B
 released 0.1 ns before CLK moved the flip point by 6 ps, 0.3 ns before by
 0.4 ps, and 0.6 ns before by nothing. Within a session the cases rise in
 spacing, so the flop nearest its capture point has held a 0 in the case
@@ -183,15 +186,19 @@ overflow, and its spec row tdc_encoder_match allows no mismatch. The
 foxtdc__th2oh_1, with its schematic and LEF to match, so that the column
 computes T(i + 1) AND NOT T(i), which is zero for every thermometer code.
 LVS and DRC pass on that copy, and signoff judges the patched column by
-that row.
+that row. In a ``signoff sim`` of tdc_encoder on a patched working copy, the
+column read every case as underflow, so 4 of the 5 cases differed from the
+model.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/foxtdc.toml`` in the
-clean-clone run of ``.ci/run`` at commit 6cf0b5b. The capture points are
-evenly spaced at every corner, because every tap carries the same load, so
-the DNL and INL are below 0.001 LSB.
+The figures below were printed by the bench in the clean-clone run of
+``.ci/run`` at commit 7721cba. That run ended in an error after the figures,
+because the bench's last line (its processor time) could not be read, which
+was mended in the next commit. The capture points are evenly spaced at every
+corner, because every tap carries the same load, so the DNL and INL are below
+0.001 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -216,33 +223,37 @@ the DNL and INL are below 0.001 LSB.
      - 65.26
      - 32.38
      - 0
-     - 91.67
-     - 4
+     - 87.50
+     - 6
    * - ss_n40C_1v60
      - 137.74
      - 113.50
      - 51.10
      - 0
-     - 60.42
-     - 19
+     - 91.67
+     - 4
    * - ss_125C_1v60
      - 126.94
      - 119.85
      - 32.72
      - 0
-     - 89.58
-     - 5
+     - 93.75
+     - 3
 
 Every midpoint, underflow and overflow case reads the same code on the column
 and on the model at the four corners, so tdc_onehot_match and
-tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met only at
-tt_125C_1v80, and stands in signoff/pending with these figures. Every miss
-reads one bin higher on the column than on the model, because every model
-capture point beyond bit 0 lies later than the column's.
+tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met at the two
+ss corners and not at tt_n40C_1v80 or tt_125C_1v80, and stands in
+signoff/pending with these figures. Every miss of this run reads one bin
+higher on the column than on the model, at spacings where the model's
+capture point lies later than the column's. The share of misses follows the
+mean distance between the two sets of capture points over one LSB (25 %,
+17 %, 16 % and 11 % at the four corners in the order of the table), within
+the scatter of 48 draws.
 
 The bisection of STOP on the column at ss_n40C_1v60 put bit 8's capture point
-at 1342.60 ps against 1344.61 ps from the arrival run and the flip point,
-0.015 LSB apart, within the tenth of an LSB of tdc_capture_bisection.
+at 1342.63 ps against 1344.61 ps from the arrival run and the flip point,
+0.014 LSB apart, within the tenth of an LSB of tdc_capture_bisection.
 
 Where the model offset comes from
 ---------------------------------
@@ -310,15 +321,16 @@ mean offset over one LSB.
 Run time
 --------
 
-The bench's ngspice processes took about 23 minutes of processor time at
-tt_n40C_1v80, 21 at tt_125C_1v80, 31 at ss_n40C_1v60 (of which 11 for the
-second simulation) and 21 at ss_125C_1v60, 96 minutes in all, measured as
-the summed wall time of its processes in a run of the four corners side by
-side on the 8 cores of this machine. A case of the column takes about 19 s
-to 21 s, and one transient holds six. The budget table of the architecture
-gives the bench 60 processor minutes, so the bench is past it by about 36.
-Cases cannot be shortened much further: the next STOP must wait until
-START's falling edge has left the line, so every case simulates at least the
-line's length (1.4 ns to 2.1 ns) with an edge moving through it, at about
-600 time points a nanosecond. The tdc_encoder bench takes about 4 minutes at
-tt_n40C_1v80.
+In the run at 7721cba the bench's ngspice processes ran for 28 minutes at
+tt_n40C_1v80, 26 at tt_125C_1v80, 30 at ss_n40C_1v60 (6 of them for the
+second simulation) and 24 at ss_125C_1v60, 108 minutes in all, and the
+tdc_encoder bench's for 5. These are summed wall times with every core of the
+machine busy, so they bound the processor time from above. The bench now
+prints its own processor time, with that of every process it started, as
+``cpu_minutes``. A case of the column takes about 21 s. The budget table of
+the architecture gives the bench 60 processor minutes, so the bench is past
+it by about 45 with all 48 generated spacings at each corner. Cases cannot be
+shortened much further: the next STOP must wait until START's falling edge
+has left the line and until STOP has been low for 1.2 ns, so every case
+simulates at least the line's length (1.4 ns to 2.1 ns) with an edge moving
+through it, at about 600 time points a nanosecond.

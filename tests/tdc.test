@@ -380,3 +380,12 @@ test tdc-cpu-minutes "the processor time counts a child that has ended" -body {
     exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done}
     expr {[tdc::cpu_minutes] > $before}
 } -result 1
+
+test tdc-stat-minutes "processor ticks of this process and its children, past 32 bits when joined" -body {
+    set line "4242 (tclsh) S 1 4242 4242 0 -1 4194304 900 0 0 0 1234 56 300000 4000 20 0 1 0 100 10000 500"
+    format %.4f [tdc::stat_minutes $line 100]
+} -result 50.8817
+
+test tdc-stat-garbled "a stat line cut short fails" -body {
+    failure {tdc::stat_minutes "4242 (tclsh) S 1 4242" 100}
+} -result {cannot read the processor time from '4242 (tclsh) S 1 4242'}
