@@ -24,8 +24,9 @@ namespace eval tdc {
     # Verilog writer reads the flop's sampling delay
     variable stop_slew [expr {[dict get $verilog::array_slews clock] * 1e-9}]
 
-    # schedule, s
-    variable first 0.4e-9
+    # schedule, s; RESET_B is released at reset_release, and the first
+    # START waits the recovery time after it
+    variable reset_release 0.2e-9
     variable hold 0.1e-9
     variable start_low 0.3e-9
     variable reset_width 0.3e-9
@@ -36,6 +37,7 @@ namespace eval tdc {
     # alone, D rising at the column's slew).
     variable recovery 0.6e-9
     variable stop_low_least 1.2e-9
+    variable first [expr {$reset_release + $recovery}]
     # every H must stand within band of one rail over the window before the read
     variable band 0.1
     variable window 50e-12
@@ -296,12 +298,11 @@ proc tdc::end_time {cases {line 0}} {
 # the edges {sense middle slew} of START, STOP and RESET_B over the cases;
 # RESET_B starts low and is released before the first START
 proc tdc::edges {cases slews} {
-    variable first
-    variable start_low
+    variable reset_release
     dict with slews {}
     set start_edges {}
     set stop_edges {}
-    set reset_edges [list [list rise [expr {0.5 * $first}] $reset]]
+    set reset_edges [list [list rise $reset_release $reset]]
     set count [llength $cases]
     set index 0
     foreach case $cases {
@@ -769,9 +770,9 @@ proc tdc::model_points {taps sampling} {
 # The model starts with every net at x, so its cases begin once START's low
 # level has run down the line; ngspice starts from an operating point.
 proc tdc::verilog_bench {cases {lead_in 20e-9}} {
+    variable reset_release
     set events {}
-    set first [dict get [lindex $cases 0] start]
-    lappend events [list [expr {0.5 * $first}] "RESET_B = 1'b1;"]
+    lappend events [list $reset_release "RESET_B = 1'b1;"]
     set index 0
     set count [llength $cases]
     foreach case $cases {

@@ -389,3 +389,8 @@ test tdc-stat-minutes "processor ticks of this process and its children, past 32
 test tdc-stat-garbled "a stat line cut short fails" -body {
     failure {tdc::stat_minutes "4242 (tclsh) S 1 4242" 100}
 } -result {cannot read the processor time from '4242 (tclsh) S 1 4242'}
+
+test tdc-schedule-first "the first STOP of a session comes the recovery time after RESET_B's release" -body {
+    set planned [tdc::schedule {50e-12} [dict create settle 1e-9 line 1.5e-9]]
+    picoseconds [expr {[dict get [lindex $planned 0] stop] - $tdc::reset_release}]
+} -result 650.00
