@@ -464,10 +464,10 @@ afterwards by reading the extracted column beside the Liberty.
        integrated with trapezoidal integration, which the arrival run
        compares with the characteriser's settings
        (``case_integration_ps``).
-     - The bench's processor time, given in TDC column and its function
-       bench, section Run time, from the clean-clone run of .ci/run at
-       7721cba. It is past the 60 core-minutes of the architecture's budget
-       table.
+     - The bench's processor time, 95.3 minutes at the four corners in the
+       clean-clone run of .ci/run at 58c725e (TDC column and its function
+       bench, section Run time). It is past the 60 core-minutes of the
+       architecture's budget table, and that run took 26 minutes on 8 cores.
    * - 25
      - At tt_125C_1v80 a flip point found with a falling D moves bit 8's
        capture point by 10.2 ps, inside a tolerance of a tenth of a bin, so

@@ -321,16 +321,16 @@ mean offset over one LSB.
 Run time
 --------
 
-In the run at 7721cba the bench's ngspice processes ran for 28 minutes at
-tt_n40C_1v80, 26 at tt_125C_1v80, 30 at ss_n40C_1v60 (6 of them for the
-second simulation) and 24 at ss_125C_1v60, 108 minutes in all, and the
-tdc_encoder bench's for 5. These are summed wall times with every core of the
-machine busy, so they bound the processor time from above. The bench now
-prints its own processor time, with that of every process it started, as
-``cpu_minutes``. A case of the column takes about 21 s. The budget table of
-the architecture gives the bench 60 processor minutes, so the bench is past
-it by about 45 with all 48 generated spacings at each corner. Cases cannot be
-shortened much further: the next STOP must wait until START's falling edge
-has left the line and until STOP has been low for 1.2 ns, so every case
-simulates at least the line's length (1.4 ns to 2.1 ns) with an edge moving
-through it, at about 600 time points a nanosecond.
+The bench prints its processor time, with that of every process it started,
+as ``cpu_minutes``. In the clean-clone run of ``.ci/run`` at commit 58c725e,
+which printed the same figures as the table above, it took 24.1 minutes at
+tt_n40C_1v80, 22.6 at tt_125C_1v80, 27.6 at ss_n40C_1v60 (with the second
+simulation) and 21.0 at ss_125C_1v60, 95.3 minutes in all, and the
+tdc_encoder bench took 3.2. A case of the column takes about 20 s. The
+budget table of the architecture gives the bench 60 processor minutes, so the
+bench is past it by about 35 with all 48 generated spacings at each corner.
+Cases cannot be shortened much further: the next STOP must wait until
+START's falling edge has left the line and until STOP has been low for
+1.2 ns, so every case simulates at least the line's length (1.4 ns to 2.1 ns)
+with an edge moving through it, at about 600 time points a nanosecond. That
+run of ``.ci/run`` took 26 minutes on the 8 cores of this machine.
