@@ -60,9 +60,7 @@ proc tdc::fail {message} {
     return -code error -errorcode {TDC} $message
 }
 
-proc tdc::ps {seconds} {
-    return [format %.2f [expr {$seconds * 1e12}]]
-}
+interp alias {} tdc::ps {} aperture::ps
 
 proc tdc::environment {} {
     global env
@@ -520,8 +518,7 @@ proc tdc::arrival_figures {text vdd} {
 # the one-hot slice's rising delay from T, at its model point, from the
 # corner's Liberty; the arrival run times the flops, and an encoder that does
 # not work must still give a schedule
-proc tdc::onehot_delay {lib} {
-    set tree [libread::read_file $lib]
+proc tdc::onehot_delay {tree} {
     set cell [libread::child $tree cell foxtdc__th2oh_1]
     set timing [verilog::timing_of [libread::child $cell pin H] T combinational]
     set point [dict get [cells::get foxtdc__th2oh_1] model_point]
@@ -531,14 +528,13 @@ proc tdc::onehot_delay {lib} {
 # flip point of the extracted flop alone, by the search of char/aperture.tcl
 # at the column's D slew and STOP's edge
 
-proc tdc::q_load {lib} {
-    set tree [libread::read_file $lib]
+proc tdc::q_load {tree} {
     set cell [libread::child $tree cell foxtdc__th2oh_1]
     set total 0.0
     foreach pin {T TN} {
         set value [libread::attribute [libread::child $cell pin $pin] capacitance]
         if {![string is double -strict $value]} {
-            fail "[file tail $lib]: foxtdc__th2oh_1 $pin has no capacitance"
+            fail "[lindex [dict get $tree args] 0]: foxtdc__th2oh_1 $pin has no capacitance"
         }
         set total [expr {$total + $value}]
     }
@@ -572,14 +568,14 @@ proc tdc::flip_probe {session folder shapes vdd lead} {
     return $stored
 }
 
-proc tdc::flip_point {context shapes data_slew lib} {
+proc tdc::flip_point {context shapes data_slew tree} {
     variable resolution
     variable stop_slew
     set aperture::data_slew $data_slew
     set aperture::clock_slew $stop_slew
     set folder [file join [dict get $context dir] flip]
     file mkdir $folder
-    set session [spice::open_session $folder [flip_deck $context $shapes [q_load $lib]]]
+    set session [spice::open_session $folder [flip_deck $context $shapes [q_load $tree]]]
     lassign $aperture::bracket low high
     set probe [list tdc::flip_probe $session $folder $shapes [dict get $context vdd]]
     if {[catch {constraint::bisect $probe $low $high "flip point of foxtdc__sampff_1" $resolution 16} flip options]} {
@@ -993,7 +989,7 @@ proc tdc::run {short} {
     set corner [dict get $context corner]
     set vdd [dict get $context vdd]
     set shapes [waveform::shapes [file join $root char edges $corner.data]]
-    set lib [file join $root lib foxtdc__$corner.lib]
+    set tree [libread::read_file [file join $root lib foxtdc__$corner.lib]]
     set slews [slews $shapes]
 
     # arrivals with STOP well after the line
@@ -1001,10 +997,10 @@ proc tdc::run {short} {
     set arrival [arrivals $context $shapes $guess]
     set data_slews [lsort -real [dict get $arrival data_slews]]
     set data_slew [lindex $data_slews [expr {[llength $data_slews] / 2}]]
-    set flip [flip_point $context $shapes $data_slew $lib]
+    set flip [flip_point $context $shapes $data_slew $tree]
     set points [capture_points [dict get $arrival arrivals] $flip [dict get $arrival clocks]]
     set lsb [lsb $points]
-    set settle [expr {$settle_factor * ([dict get $arrival settle] + [onehot_delay $lib])}]
+    set settle [expr {$settle_factor * ([dict get $arrival settle] + [onehot_delay $tree])}]
     set timing [dict create settle $settle \
         line [expr {[lindex [dict get $arrival falls] end] + $margin}] stop_low [stop_low $shapes] \
         points $points near [expr {$near_share * $lsb}] near_settle $near_settle]

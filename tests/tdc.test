@@ -394,3 +394,20 @@ test tdc-schedule-first "the first STOP of a session comes the recovery time aft
     set planned [tdc::schedule {50e-12} [dict create settle 1e-9 line 1.5e-9]]
     picoseconds [expr {[dict get [lindex $planned 0] stop] - $tdc::reset_release}]
 } -result 650.00
+
+test tdc-onehot-delay "the one-hot delay of the schedule is the T to H rise of the slice's model" -body {
+    set tree [libread::read_file [file join $root lib foxtdc__tt_027C_1v80.lib]]
+    set model [files::read [file join $root cells foxtdc__th2oh_1 foxtdc__th2oh_1.v] "one-hot model"]
+    regexp {\(T \+=> H\) = \(([0-9.]+),} $model -> rise
+    expr {abs([tdc::onehot_delay $tree] - $rise * 1e-9) < 1e-15}
+} -result 1
+
+test tdc-q-load "Q's load is the T and TN capacitances of the one-hot slice" -body {
+    set tree [libread::parse "library (small) { cell (foxtdc__th2oh_1) { pin (T) { capacitance : 0.0025 ; } pin (TN) { capacitance : 0.0035 ; } } }"]
+    format %.2e [tdc::q_load $tree]
+} -result 6.00e-15
+
+test tdc-q-load-missing "a one-hot pin without a capacitance fails" -body {
+    set tree [libread::parse "library (small) { cell (foxtdc__th2oh_1) { pin (T) { capacitance : 0.0025 ; } pin (TN) { direction : input ; } } }"]
+    failure {tdc::q_load $tree}
+} -result {pin (TN) has no capacitance}
