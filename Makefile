@@ -22,7 +22,7 @@ EDGES := $(CORNERS:%=build/edges/%.data)
 RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))
 LIBERTY := $(CORNERS:%=build/lib/foxtdc__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt)
+REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt) $(CORNERS:%=build/reports/tap_column_%.txt)
 APERTURE := $(CORNERS:%=build/reports/aperture_%.txt)
 REPORTS += build/reports/aperture.txt
 
@@ -117,8 +117,19 @@ reports: $(REPORTS)
 build/reports/tap_drift_%.txt: build/lib/foxtdc__%.lib char/drift.tcl char/libread.tcl $(CHAR)
 	tclsh char/drift.tcl $* $< $@ > /dev/null
 
-# the built tables against a chained tap, within 5 %
-check-drift: build/lib/foxtdc__$(MODEL_CORNER).lib
+# a tap of the column against its model, the tap's own slew and A plus D
+build/reports/tap_column_%.txt: build/lib/foxtdc__%.lib char/column.tcl char/verilog.tcl char/libread.tcl $(CHAR)
+	tclsh char/column.tcl $* $< $@ > /dev/null
+
+# the tap's tables alone against a chained tap, within 5 %
+TAP_LIB := build/lib/tap/foxtdc__$(MODEL_CORNER).lib
+TAP_JOBS := $(addprefix build/char/$(MODEL_CORNER)/,foxtdc__dlytap_1.delay foxtdc__dlytap_1.leakage)
+
+$(TAP_LIB): $(TAP_JOBS) build/edges/$(MODEL_CORNER).data char/liberty.tcl char/libread.tcl $(CHAR) $(DRAW) cells/foxtdc__dlytap_1/foxtdc__dlytap_1.tcl
+	@mkdir -p $(dir $@)
+	tclsh char/liberty.tcl -cells foxtdc__dlytap_1 $(MODEL_CORNER) build/char/$(MODEL_CORNER) $@
+
+check-drift: $(TAP_LIB)
 	tclsh char/drift.tcl $(MODEL_CORNER) $< build/reports/check_drift.txt 0.05
 
 # the flop's aperture and capture offset next to the kit's flop, one job a corner

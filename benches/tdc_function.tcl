@@ -160,6 +160,36 @@ proc tdc::model_offset {model extracted} {
     return [list $worst $at]
 }
 
+# the model's capture points against the column's, as shares of the LSB,
+# and the two errors that make them apart: the SDF's tap delays against the
+# column's arrivals (taps after the first, whose input is START's ideal
+# edge), and the flop model's sampling delay against the flip point
+proc tdc::offset_figures {model extracted taps arrivals sampling flip} {
+    lassign [model_offset $model $extracted] worst
+    set lsb [lsb $extracted]
+    set sum 0.0
+    foreach a $model b $extracted {
+        set sum [expr {$sum + abs($a - $b)}]
+    }
+    if {[llength $taps] != [llength $arrivals] || [llength $taps] < 2} {
+        fail "[llength $taps] model taps against [llength $arrivals] arrivals"
+    }
+    set errors {}
+    for {set i 1} {$i < [llength $taps]} {incr i} {
+        set column [expr {[lindex $arrivals $i] - [lindex $arrivals [expr {$i - 1}]]}]
+        if {$column <= 0} {
+            fail "the column's tap $i has a delay of [ps $column] ps"
+        }
+        lappend errors [expr {([lindex $taps $i] - $column) / $column}]
+    }
+    set tap_error [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+    return [dict create \
+        mean_pct [expr {100.0 * $sum / [llength $model] / $lsb}] \
+        max_pct [expr {100.0 * $worst / $lsb}] \
+        tap_error_pct [expr {100.0 * $tap_error}] \
+        flop_error [expr {$sampling - $flip}]]
+}
+
 # underflow half an LSB before the first capture point, the midpoints
 # between neighbours, overflow half an LSB after the last
 proc tdc::midpoint_cases {points {midpoints ""}} {
@@ -856,8 +886,9 @@ proc tdc::model {context slews cases timing} {
     }
     set taps [sdf_taps $sdf]
     set flop [files::read [file join $folder foxtdc__sampff_1.v] "flop model"]
+    set sampling [model_sampling $flop]
     return [dict create codes [model_codes $folder $output [llength $cases]] \
-        points [model_points $taps [model_sampling $flop]] taps $taps]
+        points [model_points $taps $sampling] taps $taps sampling $sampling]
 }
 
 # misses
@@ -1077,6 +1108,12 @@ proc tdc::run {short} {
     puts "dnl_max_lsb = [format %.4f $dnl]"
     puts "inl_max_lsb = [format %.4f $inl]"
     puts "model_offset_max_ps = [ps $offset]"
+    set figures [offset_figures [dict get $model points] $points [dict get $model taps] \
+        [dict get $arrival arrivals] [dict get $model sampling] $flip]
+    puts "model_offset_max_pct = [format %.2f [dict get $figures max_pct]]"
+    puts "model_offset_mean_pct = [format %.2f [dict get $figures mean_pct]]"
+    puts "tap_error_pct = [format %.3f [dict get $figures tap_error_pct]]"
+    puts "flop_offset_error_ps = [ps [dict get $figures flop_error]]"
     puts "flip_ps = [ps $flip]"
     puts "stop_slew_ps = [ps [dict get $arrival stop_slew]]"
     puts "case_integration_ps = [format %.3f [expr {[dict get $arrival integration] * 1e12}]]"

@@ -22,9 +22,9 @@ namespace eval aperture {
         sky130_fd_sc_hd__dfrtp_1 dfrtp
     }
 
-    # both flops see the slews at which the Verilog model reads its
-    # sampling delay, so the flip point and that delay share one edge
-    variable data_slew [expr {[dict get $verilog::array_slews data] * 1e-9}]
+    # D is a tap's output at the tap's model point and CLK the slew at
+    # which the Verilog model reads its sampling delay
+    variable data_slew [expr {[lindex $cells::slews [lindex [dict get [cells::get foxtdc__dlytap_1] model_point] 0]] * 1e-9}]
     variable clock_slew [expr {[dict get $verilog::array_slews clock] * 1e-9}]
 
     # Q of flop i drives T of one-hot slice i and TN of slice i - 1
@@ -45,7 +45,7 @@ namespace eval aperture {
 
     variable figures {clock_to_q_rise clock_to_q_fall setup_rise hold_rise flip_rise setup_fall hold_fall flip_fall}
 
-    # The Liberty's centre may lie this share of the flip point from it. It
+    # The Liberty's offset may lie this share of the flip point from it. It
     # must stay below a half, so that a halved, doubled or negated offset fails.
     variable tolerance 0.25
     variable compare_corner tt_027C_1v80
@@ -601,7 +601,7 @@ proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
     }
     set array $verilog::array_slews
     set verilog::array_slews [dict create data [expr {$data_slew * 1e9}] clock [expr {$clock_slew * 1e9}]]
-    set status [catch {verilog::centres $tree $pin CLK} delays]
+    set status [catch {verilog::offsets $tree $pin CLK} delays]
     set verilog::array_slews $array
     if {$status} {
         fail "$where: $cell: $delays"
@@ -638,7 +638,7 @@ proc aperture::compare {offsets flips {tolerance ""}} {
 
 proc aperture::comparison_text {corner_name lib comparison} {
     variable cell
-    set lines [list "capture offset of $cell at $corner_name: centre of the setup and hold window from [file tail $lib] against the flip point, in ps"]
+    set lines [list "capture offset of $cell at $corner_name: the Verilog model's offset from [file tail $lib] against the flip point, in ps"]
     lappend lines [format "%-6s %10s %10s %12s %10s %7s" "D edge" Liberty flip difference allowed inside]
     dict for {sense row} [dict get $comparison rows] {
         lappend lines [format "%-6s %10s %10s %12s %10s %7s" $sense [ps [dict get $row liberty]] [ps [dict get $row flip]] \

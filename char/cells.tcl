@@ -4,6 +4,12 @@ namespace eval cells {
     # input slew, ns: geometric from 0.01 to 1.5
     variable slews {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
 
+    # pin capacitance is the charge up to the input's 50 % point over half
+    # the swing, at this entry of the slew index (a tap's own edge) into the
+    # lightest load; the receiving stage starts to switch before its input
+    # reaches half swing, so the charge grows with the edge time
+    variable capacitance_slew 2
+
     # data and clock slew of the constraint tables, ns: three of the index
     # that bracket the edges of the TDC array, about 50 to 150 ps
     variable constraint_slews {0.02305 0.1225 0.2823}

@@ -312,8 +312,9 @@ proc flop::constraint_group {cell group corner folder} {
 }
 
 # the runs of the delay groups: from the start levels, edges {pin sense
-# slew settle}, where slew is "table" for the slew of the point and "fast"
-# for the least of the index, and settle is "output" after an edge that
+# slew settle}, where slew is "table" for the slew of the point, "fast"
+# for the least of the index and "pin" for the slew at which a pin's
+# capacitance is taken, and settle is "output" after an edge that
 # switches Q; levels gives Q once each edge has settled, arcs the edges
 # that are timed and charges the edges whose charge gives a capacitance.
 # The clock's arc and the clear's each need two edges of Q, so they run as
@@ -325,10 +326,10 @@ namespace eval flop {
             edges {
                 {RESET_B rise fast short}
                 {CLK rise table output}
-                {CLK fall fast short}
-                {D fall fast short}
+                {CLK fall pin short}
+                {D fall pin short}
                 {CLK rise table output}
-                {D rise fast short}
+                {D rise pin short}
             }
             levels {0 1 1 1 0 0}
             arcs {1 rise 4 fall}
@@ -339,7 +340,7 @@ namespace eval flop {
             edges {
                 {CLK rise fast output}
                 {RESET_B fall table output}
-                {RESET_B rise fast short}
+                {RESET_B rise pin short}
             }
             levels {1 0 0}
             arcs {1 fall}
@@ -368,7 +369,11 @@ proc flop::delay_layout {group shapes ohms slew load} {
     set windows {}
     foreach edge [dict get [run_of $group] edges] {
         lassign $edge pin sense kind after
-        set edge_slew [expr {$kind eq "table" ? $slew : $fast}]
+        switch -- $kind {
+            table { set edge_slew $slew }
+            pin { set edge_slew [expr {[lindex $cells::slews $cells::capacitance_slew] * 1e-9}] }
+            default { set edge_slew $fast }
+        }
         lassign [waveform::lead [dict get $shapes $sense] $edge_slew] lead tail
         set start [expr {$time + $gap}]
         set middle [expr {round(($start + $lead) * 1e15) * 1e-15}]
@@ -468,8 +473,8 @@ proc flop::delay_point {group folder run inputs vdd} {
     }
     foreach {index pin sense} [dict get $description charges] {
         lassign [lindex $windows $index] start middle end
-        set charge [expr {-[measure::integral $time [dict get $sources $pin] $start $end]}]
-        dict set result ${pin}_$sense [expr {($sense eq "rise" ? $charge : -$charge) / $vdd}]
+        set charge [expr {-[measure::integral $time [dict get $sources $pin] $start $middle]}]
+        dict set result ${pin}_$sense [expr {($sense eq "rise" ? $charge : -$charge) / (0.5 * $vdd)}]
     }
     return $result
 }
@@ -510,10 +515,9 @@ proc flop::delay_tables {cell group corner folder plan} {
         dict set arc ${sense}_power [char::scale [dict get $tables ${sense}_energy] 1e12]
     }
 
-    # pin capacitance from the fastest edge into the lightest load
     set pins {}
     foreach {index pin sense} [dict get [run_of $group] charges] {
-        dict set pins $pin $sense [expr {[lindex [dict get $tables ${pin}_$sense] 0 0] * 1e12}]
+        dict set pins $pin $sense [expr {[lindex [dict get $tables ${pin}_$sense] $cells::capacitance_slew 0] * 1e12}]
     }
     return [dict create cell $cell corner [dict get $corner name] group $group slews $cells::slews \
         arcs [list $arc] pins $pins]

@@ -484,10 +484,19 @@ proc liberty::unknown_waveforms {tree} {
     return $unknown
 }
 
-proc liberty::library {corner_name folder} {
+proc liberty::library {corner_name folder {only ""}} {
     set corner [corners::get $corner_name]
     set text [header $corner [waveform::shapes [waveform::built $corner_name]]]
-    foreach cell [cells::names] {
+    set names [cells::names]
+    foreach cell $only {
+        if {$cell ni $names} {
+            fail "no cell $cell to write"
+        }
+    }
+    foreach cell $names {
+        if {[llength $only] && $cell ni $only} {
+            continue
+        }
         set results {}
         foreach group [dict get [cells::get $cell] groups] {
             dict set results $group [read_result [file join $folder $cell.$group]]
@@ -503,12 +512,17 @@ proc liberty::library {corner_name folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set only {}
+    if {[lindex $argv 0] eq "-cells"} {
+        set only [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh char/liberty.tcl CORNER RESULT_DIR OUT.lib"
+        puts stderr "usage: tclsh char/liberty.tcl ?-cells LIST? CORNER RESULT_DIR OUT.lib"
         exit 2
     }
     lassign $argv corner folder out
-    if {[catch {liberty::library $corner $folder} text]} {
+    if {[catch {liberty::library $corner $folder $only} text]} {
         puts stderr "liberty: $text"
         exit 1
     }

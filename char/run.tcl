@@ -147,12 +147,12 @@ proc char::delay_point {folder run sense vdd} {
     set window_two [list $end_first $stop]
     set energy {}
     set charge {}
-    foreach window [list $window_one $window_two] {
+    foreach window [list $window_one $window_two] middle [list $in_rise $in_fall] {
         lassign $window t1 t2
         set standing [measure::at $time $supply $t2]
         set drawn [expr {-$vdd * ([measure::integral $time $supply $t1 $t2] - $standing * ($t2 - $t1))}]
         lappend energy $drawn
-        lappend charge [expr {-[measure::integral $time $source $t1 $t2]}]
+        lappend charge [expr {-[measure::integral $time $source $t1 $middle]}]
     }
     set load_energy [expr {$load_f * $vdd * $vdd}]
     if {$out_first eq "rise"} {
@@ -169,8 +169,8 @@ proc char::delay_point {folder run sense vdd} {
     dict set result [expr {$out_second eq "rise" ? "rise_transition" : "fall_transition"}] [dict get $two transition]
     dict set result rise_power $rise_energy
     dict set result fall_power $fall_energy
-    dict set result rise_capacitance [expr {[lindex $charge 0] / $vdd}]
-    dict set result fall_capacitance [expr {-[lindex $charge 1] / $vdd}]
+    dict set result rise_capacitance [expr {[lindex $charge 0] / (0.5 * $vdd)}]
+    dict set result fall_capacitance [expr {-[lindex $charge 1] / (0.5 * $vdd)}]
     return $result
 }
 
@@ -273,9 +273,8 @@ proc char::delay_tables {cell corner folder arcs plans} {
         foreach name {rise_power fall_power} {
             dict set arc_result $name [scale [dict get $chosen $name] 1e12]
         }
-        # pin capacitance from the fastest edge into the lightest load
         foreach name {rise_capacitance fall_capacitance} {
-            dict set arc_result $name [expr {[lindex [dict get $chosen $name] 0 0] * 1e12}]
+            dict set arc_result $name [expr {[lindex [dict get $chosen $name] $cells::capacitance_slew 0] * 1e12}]
         }
         dict lappend result arcs $arc_result
     }

@@ -11,9 +11,13 @@ namespace eval verilog {
     # delays add up along sixteen chained taps, so they are kept to the
     # femtosecond rather than rounded to the picosecond
     variable timescale "1ns / 1fs"
-    # slews, ns, at which a flop's constraints are read: D comes from a tap
-    # output (the tap's own model slew) and CLK is STOP along sixteen flops
-    variable array_slews {data 0.05313 clock 0.1225}
+    # slews, ns, at which a flop's constraints are read: CLK is STOP along
+    # sixteen flops, and D is a tap's output in the column ("column"), a tap
+    # loaded by the next tap and the flop's D, each edge at the slew where
+    # the tap's own transition table repeats itself
+    variable array_slews {data column clock 0.1225}
+    variable column_tap {cell foxtdc__dlytap_1 input A output Y}
+    variable column_steps 50
 }
 
 proc verilog::fail {message} {
@@ -47,7 +51,7 @@ proc verilog::delays {timing point} {
 
 # a constraint table read at the slews of the array; its template must put
 # the constrained pin's slew first
-proc verilog::constraint {tree timing kind} {
+proc verilog::constraint {tree timing kind data_slew} {
     set groups [libread::children $timing $kind]
     set type [libread::attribute $timing timing_type]
     if {[llength $groups] != 1} {
@@ -60,7 +64,7 @@ proc verilog::constraint {tree timing kind} {
             fail "the $kind of $type has $variable [libread::attribute $template $variable], not $wanted"
         }
     }
-    if {[catch {libread::interpolate [libread::table $group] [dict get $verilog::array_slews data] [dict get $verilog::array_slews clock]} value]} {
+    if {[catch {libread::interpolate [libread::table $group] $data_slew [dict get $verilog::array_slews clock]} value]} {
         fail "the $kind of $type: $value"
     }
     return $value
@@ -80,36 +84,92 @@ proc verilog::timing_of {pin related type} {
     return [lindex $found 0]
 }
 
-# how far the centre of the setup and hold window, (setup - hold) / 2,
-# lies before the clock edge, for a D rise and a D fall
-proc verilog::centres {tree data clock} {
+# how far before the clock edge a D rise and a D fall are just taken.
+# Where the master's decision bounds both sides of a window, that point is
+# the window's centre. A late-closing master stretches the hold side of
+# the other edge's window instead (a falling D here), so each edge is
+# placed half the narrower window behind its own setup.
+proc verilog::offsets {tree data clock} {
     set setup [timing_of $data $clock setup_rising]
     set hold [timing_of $data $clock hold_rising]
-    set found {}
+    set setups {}
+    set apertures {}
     foreach edge {rise fall} {
-        lappend found [expr {0.5 * ([constraint $tree $setup ${edge}_constraint] - [constraint $tree $hold ${edge}_constraint])}]
+        set slew [data_slew $tree $data $edge]
+        set before [constraint $tree $setup ${edge}_constraint $slew]
+        set after [constraint $tree $hold ${edge}_constraint $slew]
+        if {$before + $after <= 0} {
+            fail "the window of a D $edge is empty (setup [format %.6f $before], hold [format %.6f $after])"
+        }
+        lappend setups $before
+        lappend apertures [expr {$before + $after}]
     }
-    return $found
+    set half [expr {0.5 * min([lindex $apertures 0], [lindex $apertures 1])}]
+    return [lmap before $setups {expr {$before - $half}}]
 }
 
-# the delays of D (rise, fall) and of the clock to the sampling point; a
-# centre after the clock edge, which late clock buffers give, is reached by
+# the slew, ns, of a D edge at which the window is read
+proc verilog::data_slew {tree data edge} {
+    set wanted [dict get $verilog::array_slews data]
+    if {$wanted ne "column"} {
+        return $wanted
+    }
+    return [column_slew $tree $data $edge]
+}
+
+# a tap's output edge in the column: the tap drives the next tap's input
+# and the flop's D, and the slew is iterated through the tap's transition
+# table until it repeats
+proc verilog::column_slew {tree data edge} {
+    variable column_tap
+    variable column_steps
+    dict with column_tap {}
+    if {[catch {libread::child $tree cell $cell} tap]} {
+        fail "no cell $cell to drive D"
+    }
+    set load 0.0
+    foreach pin [list [libread::child $tap pin $input] $data] {
+        set value [libread::attribute $pin ${edge}_capacitance]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "pin [lindex [dict get $pin args] 0] has a $edge capacitance of '$value'"
+        }
+        set load [expr {$load + $value}]
+    }
+    set timing [timing_of [libread::child $tap pin $output] $input combinational]
+    set groups [libread::children $timing ${edge}_transition]
+    if {[llength $groups] != 1} {
+        fail "$cell has [llength $groups] ${edge}_transition tables"
+    }
+    set table [libread::table [lindex $groups 0]]
+    set slew [lindex $cells::slews [lindex [dict get [cells::get $cell] model_point] 0]]
+    for {set step 0} {$step < $column_steps} {incr step} {
+        set next [libread::interpolate $table $slew $load]
+        if {abs($next - $slew) < 1e-7} {
+            return $next
+        }
+        set slew $next
+    }
+    fail "the $edge slew of $cell into [format %.4g $load] pF has not settled in $column_steps steps"
+}
+
+# the delays of D (rise, fall) and of the clock to the sampling point; an
+# offset after the clock edge, which late clock buffers give, is reached by
 # delaying the clock as well
-proc verilog::sampling_delays {centres} {
-    set lag [expr {max(0.0, -min([lindex $centres 0], [lindex $centres 1]))}]
+proc verilog::sampling_delays {offsets} {
+    set lag [expr {max(0.0, -min([lindex $offsets 0], [lindex $offsets 1]))}]
     set found {}
-    foreach centre $centres {
-        lappend found [format %.6f [expr {$centre + $lag}]]
+    foreach offset $offsets {
+        lappend found [format %.6f [expr {$offset + $lag}]]
     }
     lappend found [format %.6f $lag]
     return $found
 }
 
 # the greatest of a constraint's rise and fall, for $setuphold
-proc verilog::limit {tree timing} {
+proc verilog::limit {tree timing data} {
     set values {}
     foreach edge {rise fall} {
-        lappend values [constraint $tree $timing ${edge}_constraint]
+        lappend values [constraint $tree $timing ${edge}_constraint [data_slew $tree $data $edge]]
     }
     return [format %.6f [tcl::mathfunc::max {*}$values]]
 }
@@ -203,15 +263,17 @@ proc verilog::flop {cell_group tree} {
         lappend paths "        ($clear => $pin_name) = ($fall, $fall);"
     }
     set data_pin [libread::child $cell_group pin $data]
-    lassign [sampling_delays [centres $tree $data_pin $clock]] rise fall lag
-    set setup [limit $tree [timing_of $data_pin $clock setup_rising]]
-    set hold [limit $tree [timing_of $data_pin $clock hold_rising]]
+    lassign [sampling_delays [offsets $tree $data_pin $clock]] rise fall lag
+    set setup [limit $tree [timing_of $data_pin $clock setup_rising] $data_pin]
+    set hold [limit $tree [timing_of $data_pin $clock hold_rising] $data_pin]
     lappend paths "        \$setuphold(posedge $clock, $data, $setup, $hold);"
 
     set text [header $name $inputs $outputs]
     append text "\n"
-    append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point at the centre\n"
-    append text "    // of its setup and hold window, read at $data slew [dict get $verilog::array_slews data] ns and $clock slew [dict get $verilog::array_slews clock] ns\n"
+    set slews [lmap edge {rise fall} {format %.5f [data_slew $tree $data_pin $edge]}]
+    append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point half the\n"
+    append text "    // narrower setup and hold window behind its setup, read at $data slews\n"
+    append text "    // [join $slews { and }] ns (rise, fall) and $clock slew [dict get $verilog::array_slews clock] ns\n"
     append text "    wire sampled;\n"
     set sampling $clock
     if {$lag > 0} {

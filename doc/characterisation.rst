@@ -165,9 +165,9 @@ Measurements
        flowing at the window's end times its length; the rising edge also
        less the load's C V²
    * - rise_capacitance, fall_capacitance
-     - charge delivered by the input source over the edge, over the swing,
-       at the fastest slew into the lightest load; ``capacitance`` is the
-       greater of the two
+     - charge delivered by the input source from the start of the edge to
+       its 50 % point, over half the swing, at a slew of 53.13 ps (index 2)
+       into the lightest load; ``capacitance`` is the greater of the two
    * - leakage_power
      - static power from VPWR at the operating point of each input state,
        with ``gmin`` 1e-15 S and ``abstol`` 1e-18 A;
@@ -180,6 +180,94 @@ current, and its operating point is started from the levels of its function
 because its outputs are held by feedback. Where an input sees several side
 states, each table entry is taken from the slowest of them, with the
 transition and energy of that same state.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+A driver's 50 % delay is set by the charge that its load takes up to half
+the swing, so the pin capacitance is measured over that part of the edge.
+The receiving stage starts to switch before its input reaches half swing,
+and the charge through its gate-drain overlap grows as its output moves, so
+the charge over the whole swing overstates the load that sets the delay.
+The charge up to the 50 % point also grows with the edge time, because the
+receiving stage moves further before its input reaches half swing. It is
+taken at 53.13 ps, the entry of the slew index nearest a tap's own edge
+(36 ps rising and 23 ps falling alone, 46 ps to 70 ps rising in the
+column). At tt_027C_1v80 the input of foxtdc__dlytap_1 takes 3.22 fF at a
+10 ps edge and 3.30 fF at 53 ps on a rise. The flop's D, CLK fall and
+RESET_B rise edges of the delay groups run at that slew for the same
+reason.
+
+In a chain of extracted taps, each loaded by the next tap and a flop's D,
+the charge that the loads took up to the output's 50 % point matched these
+figures within 0.03 fF, and a lone tap driving a capacitor of that value
+gave the chained tap's delay within 0.05 ps at tt_027C_1v80 (a study run on
+2026-12-20 at commit ab49717, not kept). With the charge over the whole
+swing, the capacitor was 0.6 fF larger and the delay 2.3 ps longer.
+
+.. list-table:: Pin capacitance, rise and fall (fF), before (commit ab49717) and after (this measurement)
+   :header-rows: 1
+
+   * - Corner
+     - dlytap A, before
+     - dlytap A, after
+     - sampff D, before
+     - sampff D, after
+     - th2oh T, before
+     - th2oh T, after
+     - th2oh TN, before
+     - th2oh TN, after
+   * - tt_027C_1v80
+     - 3.63, 3.62
+     - 3.30, 3.27
+     - 2.39, 2.39
+     - 2.10, 2.07
+     - 3.18, 3.18
+     - 2.92, 2.79
+     - 2.86, 2.86
+     - 2.50, 2.32
+   * - tt_n40C_1v80
+     - 3.57, 3.56
+     - 3.27, 3.20
+     - 2.35, 2.35
+     - 2.07, 2.03
+     - 3.14, 3.14
+     - 2.90, 2.76
+     - 2.81, 2.81
+     - 2.47, 2.28
+   * - tt_125C_1v80
+     - 3.70, 3.70
+     - 3.34, 3.36
+     - 2.44, 2.44
+     - 2.13, 2.13
+     - 3.23, 3.23
+     - 2.95, 2.85
+     - 2.93, 2.93
+     - 2.52, 2.38
+   * - ss_n40C_1v60
+     - 3.44, 3.44
+     - 3.15, 3.05
+     - 2.27, 2.26
+     - 1.98, 1.94
+     - 3.05, 3.05
+     - 2.79, 2.70
+     - 2.71, 2.71
+     - 2.37, 2.23
+   * - ss_125C_1v60
+     - 3.61, 3.61
+     - 3.25, 3.22
+     - 2.37, 2.37
+     - 2.05, 2.05
+     - 3.15, 3.15
+     - 2.87, 2.77
+     - 2.83, 2.83
+     - 2.44, 2.29
+
+The CLK of foxtdc__sampff_1 takes 4.58 fF to 4.87 fF and RESET_B 5.29 fF to
+5.66 fF. signoff's arcs check compares each pin capacitance with the charge
+over the whole swing within a factor of 1.35. Against the whole-swing
+figures of the table, the greatest ratio is 1.24, for a falling TN of
+foxtdc__th2oh_1 at ss_125C_1v60.
 
 A missing or cut-short log, an error line in it, a missing or garbled value,
 a NaN, a missing crossing, an output that has not settled and an index that
@@ -203,7 +291,8 @@ foxtdc__dlytap_1 at its model point
 -----------------------------------
 
 From the Liberty files written by ``make -j8 liberty`` on 2026-12-19 on the
-8-core build machine.
+8-core build machine, with the A capacitance of the measurement under "Pin
+capacitance" (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -220,35 +309,35 @@ From the Liberty files written by ``make -j8 liberty`` on 2026-12-19 on the
      - 88.7
      - 38.8
      - 25.1
-     - 3.63
+     - 3.30
      - 0.614
    * - tt_n40C_1v80
      - 83.1
      - 91.1
      - 39.7
      - 23.4
-     - 3.57
+     - 3.27
      - 0.0041
    * - tt_125C_1v80
      - 84.8
      - 86.0
      - 38.6
      - 28.0
-     - 3.70
+     - 3.36
      - 58.3
    * - ss_n40C_1v60
      - 121.3
      - 133.3
      - 60.1
      - 32.1
-     - 3.44
+     - 3.15
      - 0.00036
    * - ss_125C_1v60
      - 116.0
      - 118.8
      - 51.0
      - 37.5
-     - 3.61
+     - 3.25
      - 8.79
 
 The leakage comes from the pfet_01v8 of the timing path, which the
@@ -259,7 +348,8 @@ foxtdc__th2oh_1 at its model point
 ----------------------------------
 
 From the Liberty files written by ``make -j8 liberty`` at commit 5739b3c2b324 on the
-8-core build machine. T rises with TN low, and TN falls with T high, for a
+8-core build machine, with the T and TN capacitances of the measurement under
+"Pin capacitance" (2026-12-20). T rises with TN low, and TN falls with T high, for a
 rising H.
 
 .. list-table::
@@ -279,7 +369,7 @@ rising H.
      - 117.8
      - 54.7
      - 117.8
-     - 3.18, 2.86
+     - 2.92, 2.50
      - 0.0027
    * - tt_n40C_1v80
      - 172.1
@@ -287,7 +377,7 @@ rising H.
      - 129.5
      - 52.3
      - 126.1
-     - 3.14, 2.81
+     - 2.90, 2.47
      - 0.0027
    * - tt_125C_1v80
      - 155.6
@@ -295,7 +385,7 @@ rising H.
      - 104.9
      - 57.8
      - 110.4
-     - 3.23, 2.93
+     - 2.95, 2.52
      - 0.117
    * - ss_n40C_1v60
      - 306.2
@@ -303,7 +393,7 @@ rising H.
      - 233.2
      - 75.4
      - 228.4
-     - 3.05, 2.71
+     - 2.79, 2.37
      - 0.00051
    * - ss_125C_1v60
      - 243.2
@@ -311,7 +401,7 @@ rising H.
      - 161.7
      - 84.0
      - 166.2
-     - 3.15, 2.83
+     - 2.87, 2.44
      - 0.041
 
 The path from T runs through the inverter before the NOR, so it is the slower
@@ -356,8 +446,10 @@ characterise it at each corner.
 The delay and clear groups each run one transient for each of the 49
 points. In the delay group Q rises and falls from CLK at the point's slew. In
 the clear group a fast clock edge sets Q, which then falls from RESET_B at
-the point's slew, with CLK high. The other edges run at the least slew of the
-index, and their charges give the pin capacitances. Q is given 1 ns plus six
+the point's slew, with CLK high. The edges of D, the falling CLK and the
+rising RESET_B of the clear group run at 53.13 ps, and the charges of the
+edges at that slew give the pin capacitances. The first RESET_B rise of the
+delay group runs at the least slew of the index. Q is given 1 ns plus six
 times 12 kohm times the load to settle after each of its edges, because the
 drawn flop's clock-to-Q alone reaches 0.5 ns at ss_n40C_1v60. The two arcs
 are two jobs because each takes two edges of Q at every point, and one job
@@ -469,14 +561,28 @@ Verilog model
 
 The model stores D on the rising CLK and clears on RESET_B low. Icarus
 ignores ``$setuphold``, so D reaches the sampling point through a delay equal
-to the centre of its setup and hold window, (setup - hold) / 2, read from the
-Liberty of tt_027C_1v80 at a D slew of 0.05313 ns (a tap's output) and a CLK
-slew of 0.1225 ns. A D rise and a D fall have their own delay
-(``assign #(rise, fall)``), so a D edge that leads CLK by more than the
-centre of its window is taken. The master closes only once the clock buffers
-have switched, so a window can be centred after the clock edge, as that of a
-D fall was (by 13 ps) before the buffers were widened. The model then delays
-CLK by the later centre and D by its own centre plus that amount.
+to the lead over CLK at which the flop just takes it, its capture offset. A
+D rise and a D fall have their own delay (``assign #(rise, fall)``), so a D
+edge that leads CLK by more than its offset is taken.
+
+The offset comes from the setup and hold tables. Where the master's decision
+bounds both sides of a window, the flip point lies at the window's centre,
+(setup - hold) / 2. That holds for a rising D, whose centre lies within
+7.2 ps of the flip point at every corner. For a falling D the master closes
+only once CLKP has risen after two buffer delays, which stretches the hold
+side of its window (its hold is positive), while the setup side is still set
+by the decision. Each edge is therefore placed half the narrower window
+behind its own setup, setup - min(setup + hold) / 2 over both edges. For
+the narrower window, a rising D at every corner, this is its centre.
+
+The tables are read at a CLK slew of 0.1225 ns and at the slew of a tap's
+output in the column, a tap loaded by the next tap and by the flop's D. That
+slew is where the tap's transition table into the two pin capacitances
+repeats itself, found by iteration (at most 50 steps, to 0.1 fs), for each
+edge from that library. At tt_027C_1v80 it is 46.44 ps on a rise and
+28.14 ps on a fall. A window can lie after the clock edge, as that of a D
+fall did (by 13 ps) before the clock buffers were widened. The model then
+delays CLK by the later offset and D by its own offset plus that amount.
 The specify block carries CLK to Q, RESET_B to Q and a ``$setuphold`` whose
 limits are the greater of the rise and fall entries at the same slews.
 
@@ -569,24 +675,25 @@ slews 122.5 ps) and a centre is positive before the clock edge.
      - 221.7
      - 431.6
      - 322.3
-   * - centre, D rise, at the model's slews
-     - 61.4
+   * - capture offset, D rise, at the model's slews
+     - 58.9
+     - 56.9
      - 59.0
-     - 61.5
-     - 98.5
-     - 104.4
-   * - centre, D fall, at the model's slews
-     - 37.9
-     - 44.1
-     - 29.1
-     - 101.1
-     - 61.4
+     - 108.2
+     - 107.9
+   * - capture offset, D fall, at the model's slews
+     - 51.8
+     - 57.3
+     - 42.6
+     - 148.9
+     - 96.5
 
 The recovery is negative because the master is reset only through its
 clocked feedback NAND, which acts once CLK is high, so RESET_B may rise well
 after CLK and Q still takes D. The removal is correspondingly long. The
-windows of a D rise and a D fall are centred 23 ps apart at tt_027C_1v80,
-about a third of a tap.
+capture offsets are those of the Verilog model of each corner, read at the
+column's D slews (46.4 ps and 28.1 ps at tt_027C_1v80, 70.2 ps and 35.1 ps
+at ss_n40C_1v60) from the Liberty files of 2026-12-20.
 
 Tap in a chain
 --------------
@@ -598,7 +705,9 @@ difference, table less chain, is the per-tap drift that the TDC function proof
 must stay within. Sixteen taps of it must stay under half a tap, so the budget
 is the tap delay over 32. ``make`` writes the report of every corner into
 build/reports/tap_drift_CORNER.txt. The figures below are from
-``make -j8 reports`` on 2026-12-19.
+``make -j6 all`` on 2026-12-20, with the pin capacitance over half the
+swing. Before that change (``make -j8 reports`` on 2026-12-19), the drifts
+were 0.95 ps to 2.42 ps, all positive.
 
 .. list-table::
    :header-rows: 1
@@ -608,28 +717,28 @@ build/reports/tap_drift_CORNER.txt. The figures below are from
      - Fall drift (ps)
      - Budget (ps)
    * - tt_027C_1v80
-     - 1.21
-     - 1.13
+     - -0.09
+     - 0.06
      - 2.33
    * - tt_n40C_1v80
-     - 1.15
-     - 0.95
+     - -0.11
+     - -0.08
      - 2.32
    * - tt_125C_1v80
-     - 1.33
-     - 1.29
+     - -0.11
+     - 0.15
      - 2.37
    * - ss_n40C_1v60
-     - 2.42
-     - 1.13
+     - 0.53
+     - -0.34
      - 3.63
    * - ss_125C_1v60
-     - 2.02
-     - 1.83
+     - 0.16
+     - 0.14
      - 3.39
 
-Every drift is positive, so the tables are slow against the chain, and most of
-it comes from the lumped pin capacitance. A tap loaded by a 3.6256 fF
+With the charge over the whole swing, every drift was positive and most of
+it came from the lumped pin capacitance. A tap loaded by a 3.6256 fF
 capacitor in place of the next tap was 1.6 ps slower on the rise and 1.4 ps on
 the fall at tt_027C_1v80 (one run, not kept). With the falling shape mirrored
 from the rising one, as a single ``[models] waveform`` would give, the fall
@@ -641,8 +750,117 @@ when a report of ``make`` is past its budget or missing. ``chain-against-table``
 repeats the comparison at tt_027C_1v80 and fails if any delay or transition
 lies more than 5 % from the chain, which a doubled table, swapped edges or a
 mirrored falling shape (the planted fault ``fall_edge_from_rise_shape``)
-exceeds. ``chain-against-edges`` checks that the stored typical edges are
-the chained tap's own transitions within 0.5 ps.
+exceeds. ``make check-drift`` makes the same comparison on a Liberty file of
+the tap alone (build/lib/tap), so the fault's build runs only the tap's two
+jobs of tt_027C_1v80. ``chain-against-edges`` checks that the stored typical
+edges are the chained tap's own transitions within 0.5 ps.
+
+Tap in the column
+-----------------
+
+In the TDC column each tap drives the next tap and a flop's D, and the
+Verilog model carries the slew from tap to tap through the tap's transition
+table. ``tclsh char/column.tcl CORNER LIB REPORT`` runs eight extracted taps,
+each with an extracted foxtdc__sampff_1 on its output (STOP low, RESET_B
+high), and compares the fourth tap's delay with the Liberty table read where
+the model reads it: at A plus D of that edge and at the slew where the
+tap's transition table into that load repeats itself
+(``verilog::column_slew``). Sixteen taps may drift a tenth of a bin, so the
+bound is 0.6 %. ``make`` writes build/reports/tap_column_CORNER.txt, and
+``column-CORNER`` in tests/column.test fails when a report is past the
+bound or missing. The figures below are the rising edge, the one the TDC
+samples, from ``make -j6 all`` on 2026-12-20 (after) and from the Liberty
+files of commit ab49717 against the same column run (before).
+
+.. list-table:: Tap delay in the column, rising edge
+   :header-rows: 1
+
+   * - Corner
+     - Column (ps)
+     - Model before (ps)
+     - Error before
+     - Model after (ps)
+     - Error after
+     - Fall error after
+   * - tt_027C_1v80
+     - 87.97
+     - 90.42
+     - +2.78 %
+     - 86.80
+     - -1.34 %
+     - -0.76 %
+   * - tt_n40C_1v80
+     - 87.64
+     - 90.24
+     - +2.97 %
+     - 86.59
+     - -1.20 %
+     - -0.85 %
+   * - tt_125C_1v80
+     - 89.00
+     - 91.35
+     - +2.64 %
+     - 87.64
+     - -1.53 %
+     - -0.66 %
+   * - ss_n40C_1v60
+     - 137.63
+     - 141.94
+     - +3.13 %
+     - 136.01
+     - -1.18 %
+     - -0.86 %
+   * - ss_125C_1v60
+     - 126.86
+     - 130.00
+     - +2.48 %
+     - 125.00
+     - -1.47 %
+     - -0.71 %
+
+The error is now of the other sign and about half as large, and it is past
+0.6 % at every corner, so the five ``column-CORNER`` cases stand as listed
+misses. A study at each corner (2026-12-20, not kept) split the rising error
+by simulating a lone tap with the corner's tap-shaped edge into a capacitor
+of A plus D, once at the model's slew and once at the column's.
+
+.. list-table:: Parts of the rising error in the column
+   :header-rows: 1
+
+   * - Corner
+     - Table interpolation
+     - Model slew short
+     - Load and edge shape
+   * - tt_027C_1v80
+     - -0.42 %
+     - -0.83 % (46.44 against 48.60 ps)
+     - -0.10 %
+   * - tt_n40C_1v80
+     - -0.36 %
+     - -0.75 % (47.59 against 49.49 ps)
+     - -0.09 %
+   * - tt_125C_1v80
+     - -0.47 %
+     - -0.95 % (45.92 against 48.49 ps)
+     - -0.11 %
+   * - ss_n40C_1v60
+     - -0.61 %
+     - -0.41 % (70.15 against 71.40 ps)
+     - -0.15 %
+   * - ss_125C_1v60
+     - -0.46 %
+     - -0.84 % (59.88 against 62.35 ps)
+     - -0.17 %
+
+One pin capacitance cannot serve both the delay and the slew. The charge up
+to half the swing sets the driver's delay, but the upper half of the edge
+carries more charge, because the receiving stages switch then, so the real
+edge is slower than the table's into the same capacitor and the next tap
+starts later. The interpolation error comes from the 7 by 7 tables, whose
+load entries 3.97 fF and 11.2 fF and slew entries 23 ps, 53 ps and 122 ps
+straddle the column's 5.2 fF to 5.5 fF and 26 ps to 71 ps. Delay is concave
+in load there, so the tables read short. A load entry at the column's load
+would remove most of it.
 
 Run count and time
 ------------------
@@ -782,7 +1000,7 @@ between the rails at the end fails the job.
      - setup plus hold of the same D edge
    * - window centre
      - (setup - hold) / 2, the capture offset that the Verilog model
-       carries
+       carries for the narrower window
    * - flip point
      - the least lead of a D edge over CLK for which Q ends at the new
        value, judged on the stored value alone. Q must stand within 10 % of
@@ -946,27 +1164,67 @@ For a rising D the window centre of foxtdc__sampff_1 lies within 7.18 ps
 1.07 ps (2.4 %), so the capture offset that the Verilog model carries is
 close to the simulated one on the edge that the TDC samples. For a falling D
 the centre of foxtdc__sampff_1 lies 26.5 ps to 55.1 ps short of the flip
-point (35 % to 47 %), and that of the kit's flop 13.2 ps to 30.4 ps short.
+point (35 % to 47 %), and that of the kit's flop 13.2 ps to 30.4 ps short,
+which is why the model places a falling D from its setup instead.
 
 Capture offset from Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-aperture`` takes the window centre of foxtdc__sampff_1 from
+``make check-aperture`` takes the capture offset of foxtdc__sampff_1 from
 build/lib/foxtdc__tt_027C_1v80.lib through the Verilog writer's own
-``verilog::centres``, read at the slews above, and compares it with the flip
-point of the run above at that corner, for each D edge. The centre must lie
+``verilog::offsets``, read at the slews above, and compares it with the flip
+point of the run above at that corner, for each D edge. The offset must lie
 within 25 % of the flip point. A halved offset lies 50 % from the true one,
 a doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
 50 % fails all three. 25 % leaves room for the interpolation of the 3 by 3
 constraint tables, and 15.9 ps (a quarter of the rising flip point at tt)
 is about a fifth of a tap.
 
-At commit c95ce58bbdc0 the Liberty gives 61.36 ps for a rising D against a
-flip point of 63.67 ps, 2.31 ps short and inside the tolerance. For a
-falling D it gives 37.89 ps against 66.21 ps, 28.32 ps short and outside, so
-``make check-aperture`` fails. The test ``liberty-live-fall`` of
-tests/aperture.test is listed as a miss in tests/misses, and
-``liberty-live-rise`` passes.
+With the window centre for both edges, the Liberty of commit c95ce58bbdc0
+gave 61.36 ps for a rising D against a flip point of 63.67 ps, and 37.89 ps
+for a falling D against 66.21 ps, 28.32 ps short and outside, so the test
+``liberty-live-fall`` was a listed miss. With the offset above, each corner's
+Liberty of 2026-12-20 against the aperture figures of that corner gives the
+table below (``tclsh char/aperture.tcl -liberty`` at each corner). Both
+edges now lie inside 25 % at every corner, and ``liberty-live-rise`` and
+``liberty-live-fall`` of tests/aperture.test both pass.
+
+.. list-table:: Capture offset from Liberty against the flip point (ps)
+   :header-rows: 1
+
+   * - Corner
+     - D rise, Liberty
+     - D rise, flip point
+     - D fall, Liberty
+     - D fall, flip point
+   * - tt_027C_1v80
+     - 61.36
+     - 63.67
+     - 62.02
+     - 66.21
+   * - tt_n40C_1v80
+     - 59.02
+     - 59.23
+     - 70.02
+     - 73.19
+   * - tt_125C_1v80
+     - 61.54
+     - 66.85
+     - 49.66
+     - 56.69
+   * - ss_n40C_1v60
+     - 98.47
+     - 102.39
+     - 159.55
+     - 156.98
+   * - ss_125C_1v60
+     - 104.35
+     - 115.09
+     - 101.25
+     - 103.66
+
+A falling D is placed within 7.03 ps (12.4 %) of its flip point, at
+tt_125C_1v80, and a rising D within 10.74 ps (9.3 %), at ss_125C_1v60.
 
 The comparison itself is tested on the Liberty fixtures of
 tests/cases/aperture, and with synthetic offsets just inside and just

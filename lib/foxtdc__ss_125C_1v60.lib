@@ -111,9 +111,9 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003606373;
-            rise_capacitance : 0.003606373;
-            fall_capacitance : 0.00360537;
+            capacitance : 0.003250046;
+            rise_capacitance : 0.003250046;
+            fall_capacitance : 0.003222105;
             max_transition : 1.5;
         }
         pin (Y) {
@@ -269,9 +269,9 @@ library ("foxtdc__ss_125C_1v60") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00508363;
-            rise_capacitance : 0.004800069;
-            fall_capacitance : 0.00508363;
+            capacitance : 0.004715988;
+            rise_capacitance : 0.004678089;
+            fall_capacitance : 0.004715988;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -290,9 +290,9 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002372477;
-            rise_capacitance : 0.002372477;
-            fall_capacitance : 0.002370186;
+            capacitance : 0.00205068;
+            rise_capacitance : 0.00205068;
+            fall_capacitance : 0.002048691;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -335,9 +335,9 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005729884;
-            rise_capacitance : 0.005492911;
-            fall_capacitance : 0.005729884;
+            capacitance : 0.005576251;
+            rise_capacitance : 0.005576251;
+            fall_capacitance : 0.005478735;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -405,24 +405,24 @@ library ("foxtdc__ss_125C_1v60") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.4469495, 0.4572405, 0.4792193, 0.5249084, 0.6241967, 0.858581, 1.430873", \
-                        "0.4550588, 0.465326, 0.4873229, 0.533002, 0.632291, 0.8666707, 1.438969", \
-                        "0.4721179, 0.4824068, 0.5043904, 0.5500681, 0.649353, 0.8837218, 1.456045", \
-                        "0.5036182, 0.5138955, 0.5358815, 0.5815739, 0.6808368, 0.9151937, 1.487546", \
-                        "0.5565315, 0.5668105, 0.5888185, 0.6345115, 0.7337711, 0.9680717, 1.540454", \
-                        "0.6402799, 0.6505693, 0.6725843, 0.7182981, 0.8175306, 1.051747, 1.624179", \
-                        "0.7687533, 0.7790475, 0.8010666, 0.8467693, 0.9459563, 1.180077, 1.752519");
+                    values("0.4469353, 0.4572241, 0.4792059, 0.5248931, 0.624186, 0.8585846, 1.430969", \
+                        "0.4550395, 0.4653196, 0.4873048, 0.5329898, 0.6322766, 0.8666723, 1.439063", \
+                        "0.4721077, 0.4823932, 0.5043727, 0.5500603, 0.6493338, 0.8837231, 1.456133", \
+                        "0.5035941, 0.5138846, 0.5358752, 0.581564, 0.6808308, 0.9151944, 1.487625", \
+                        "0.5565149, 0.5668055, 0.588813, 0.6345056, 0.7337672, 0.9680739, 1.540518", \
+                        "0.6402726, 0.6505703, 0.6725846, 0.7183013, 0.8175338, 1.051753, 1.624224", \
+                        "0.7687544, 0.7790501, 0.8010688, 0.8467716, 0.9459586, 1.18008, 1.752537");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04917053, 0.05760453, 0.07744823, 0.1248418, 0.2447699, 0.5519549, 1.316828", \
-                        "0.0491735, 0.05763309, 0.07742436, 0.1248445, 0.2447729, 0.5519556, 1.316828", \
-                        "0.04917139, 0.05760343, 0.07741159, 0.1248159, 0.244779, 0.5519559, 1.316828", \
-                        "0.04916327, 0.05762913, 0.07744353, 0.1248242, 0.2447809, 0.5519563, 1.316828", \
-                        "0.04917559, 0.05760867, 0.07743036, 0.1248742, 0.2448184, 0.5519736, 1.31683", \
-                        "0.04918633, 0.05763748, 0.07744675, 0.1249168, 0.2448712, 0.5520434, 1.316893", \
-                        "0.04920671, 0.05767369, 0.07747417, 0.1248893, 0.2448909, 0.5521155, 1.317007");
+                    values("0.04916387, 0.05760778, 0.07745489, 0.1248626, 0.2447788, 0.5519552, 1.316828", \
+                        "0.04916529, 0.05760776, 0.07744815, 0.124867, 0.2447801, 0.5519554, 1.316828", \
+                        "0.04916486, 0.05760793, 0.07745155, 0.1248165, 0.2447835, 0.5519552, 1.316827", \
+                        "0.04917477, 0.05760766, 0.07740513, 0.1248633, 0.2447871, 0.5519562, 1.316828", \
+                        "0.04919453, 0.05761335, 0.07743154, 0.1248807, 0.2448078, 0.5519708, 1.31683", \
+                        "0.04918446, 0.05762969, 0.07746635, 0.1248703, 0.2448716, 0.5520433, 1.316893", \
+                        "0.04920853, 0.0576757, 0.07747364, 0.1248897, 0.2448865, 0.5521155, 1.317007");
                 }
             }
             internal_power () {
@@ -441,13 +441,13 @@ library ("foxtdc__ss_125C_1v60") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04005543, 0.04011668, 0.0402324, 0.04040505, 0.04062286, 0.04086769, 0.04110448", \
-                        "0.03987433, 0.03993513, 0.04005075, 0.04022316, 0.04044047, 0.04068328, 0.04092212", \
-                        "0.03956462, 0.03962255, 0.03973486, 0.03990461, 0.04011644, 0.04035876, 0.04060064", \
-                        "0.03919989, 0.0392569, 0.03936248, 0.03952767, 0.03973071, 0.03996741, 0.04021068", \
-                        "0.03910282, 0.0391551, 0.03925706, 0.03941306, 0.03960114, 0.03981808, 0.04005937", \
-                        "0.03991282, 0.03996329, 0.04005895, 0.04020285, 0.04036766, 0.04054977, 0.04077775", \
-                        "0.04309875, 0.04314689, 0.04323778, 0.04336886, 0.04350806, 0.04364892, 0.04384844");
+                    values("0.04001028, 0.04007226, 0.04018685, 0.04036223, 0.04058231, 0.04082251, 0.04105803", \
+                        "0.0398307, 0.0398926, 0.04000549, 0.04018056, 0.0403949, 0.04063706, 0.04087245", \
+                        "0.03952004, 0.03957947, 0.03969045, 0.03986124, 0.04007113, 0.04031049, 0.04054958", \
+                        "0.03915632, 0.03921191, 0.03931945, 0.03948458, 0.03968865, 0.03992026, 0.0401591", \
+                        "0.03906045, 0.03911245, 0.03921448, 0.03937079, 0.0395594, 0.0397707, 0.0400048", \
+                        "0.03987174, 0.03992211, 0.04001781, 0.04016163, 0.04032681, 0.04050352, 0.04072158", \
+                        "0.04305668, 0.04310487, 0.04319564, 0.04332675, 0.04346602, 0.04360124, 0.0437872");
                 }
             }
             timing () {
@@ -526,18 +526,18 @@ library ("foxtdc__ss_125C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003148365;
-            rise_capacitance : 0.003148365;
-            fall_capacitance : 0.003146972;
+            capacitance : 0.002870904;
+            rise_capacitance : 0.002870904;
+            fall_capacitance : 0.002770902;
             max_transition : 1.5;
         }
         pin (TN) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002834477;
-            rise_capacitance : 0.002834477;
-            fall_capacitance : 0.002833253;
+            capacitance : 0.002435164;
+            rise_capacitance : 0.002435164;
+            fall_capacitance : 0.002294679;
             max_transition : 1.5;
         }
         pin (H) {

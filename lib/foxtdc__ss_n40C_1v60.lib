@@ -111,9 +111,9 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003443343;
-            rise_capacitance : 0.003443343;
-            fall_capacitance : 0.003441139;
+            capacitance : 0.0031482;
+            rise_capacitance : 0.0031482;
+            fall_capacitance : 0.003049513;
             max_transition : 1.5;
         }
         pin (Y) {
@@ -269,9 +269,9 @@ library ("foxtdc__ss_n40C_1v60") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.004912415;
-            rise_capacitance : 0.004608955;
-            fall_capacitance : 0.004912415;
+            capacitance : 0.004579982;
+            rise_capacitance : 0.004579982;
+            fall_capacitance : 0.004549623;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -290,9 +290,9 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002273291;
-            rise_capacitance : 0.002273291;
-            fall_capacitance : 0.002262635;
+            capacitance : 0.001978;
+            rise_capacitance : 0.001978;
+            fall_capacitance : 0.001943799;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -335,9 +335,9 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005513131;
-            rise_capacitance : 0.005305168;
-            fall_capacitance : 0.005513131;
+            capacitance : 0.005513474;
+            rise_capacitance : 0.005513474;
+            fall_capacitance : 0.00528963;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -405,24 +405,24 @@ library ("foxtdc__ss_n40C_1v60") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.4939763, 0.5032044, 0.5226181, 0.5619799, 0.6446527, 0.8350192, 1.297908", \
-                        "0.5025849, 0.5118145, 0.5312298, 0.5705841, 0.6532607, 0.8436232, 1.306528", \
-                        "0.5212288, 0.5304575, 0.5498694, 0.5892223, 0.6718955, 0.8622513, 1.325197", \
-                        "0.5558591, 0.5650868, 0.5844986, 0.6238526, 0.7065127, 0.8968506, 1.359859", \
-                        "0.6173342, 0.6265648, 0.6459881, 0.6853517, 0.7679829, 0.9582842, 1.421375", \
-                        "0.7231934, 0.7324429, 0.7518616, 0.791231, 0.8738394, 1.064071, 1.527262", \
-                        "0.8999593, 0.909193, 0.9286256, 0.9679866, 1.050568, 1.240715, 1.703924");
+                    values("0.4939996, 0.5032279, 0.5226464, 0.5620009, 0.6446844, 0.8350523, 1.29804", \
+                        "0.502594, 0.5118244, 0.531243, 0.5705986, 0.6532738, 0.8436483, 1.306652", \
+                        "0.5212286, 0.5304544, 0.5498706, 0.5892217, 0.6718911, 0.8622659, 1.325292", \
+                        "0.5558385, 0.5650634, 0.5844795, 0.6238339, 0.7064888, 0.8968471, 1.359923", \
+                        "0.6173125, 0.6265457, 0.6459672, 0.6853287, 0.7679618, 0.9582692, 1.421414", \
+                        "0.7231873, 0.7324255, 0.7518575, 0.7912258, 0.8738347, 1.064069, 1.52729", \
+                        "0.8999563, 0.9091931, 0.9286262, 0.9679871, 1.050569, 1.240716, 1.703936");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04427539, 0.05141564, 0.06781981, 0.1057121, 0.1988897, 0.438811, 1.042464", \
-                        "0.04427641, 0.05141906, 0.06781587, 0.1057044, 0.1988912, 0.4388199, 1.042464", \
-                        "0.04427854, 0.05142257, 0.06781903, 0.1057048, 0.1988937, 0.4388147, 1.042465", \
-                        "0.0442829, 0.05142064, 0.06781647, 0.1057152, 0.1988936, 0.4388203, 1.042464", \
-                        "0.04427653, 0.05141584, 0.06781905, 0.1057094, 0.1988866, 0.4388257, 1.042466", \
-                        "0.04428851, 0.0514321, 0.06781439, 0.1057205, 0.198915, 0.4388682, 1.042499", \
-                        "0.04429534, 0.05143002, 0.06781747, 0.105736, 0.1989417, 0.4389022, 1.042555");
+                    values("0.04428043, 0.05142437, 0.06782272, 0.1056923, 0.198871, 0.438818, 1.042464", \
+                        "0.04428157, 0.05142344, 0.06781233, 0.1057032, 0.1988919, 0.4388118, 1.042465", \
+                        "0.04428308, 0.05142482, 0.06780802, 0.105708, 0.1988944, 0.4388146, 1.042464", \
+                        "0.04428676, 0.05142429, 0.06781059, 0.1057166, 0.1988951, 0.4388203, 1.042464", \
+                        "0.04427977, 0.05142133, 0.0678208, 0.105701, 0.1988911, 0.4388245, 1.042467", \
+                        "0.04429144, 0.05142553, 0.06781859, 0.1057233, 0.1989156, 0.4388683, 1.042499", \
+                        "0.04429903, 0.05143144, 0.06781748, 0.1057368, 0.1989434, 0.4389016, 1.042555");
                 }
             }
             internal_power () {
@@ -441,13 +441,13 @@ library ("foxtdc__ss_n40C_1v60") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03812048, 0.03818217, 0.03828158, 0.03840642, 0.03854119, 0.03870041, 0.03886269", \
-                        "0.03796112, 0.03802112, 0.03812015, 0.03824256, 0.03837671, 0.03853491, 0.03869926", \
-                        "0.03769286, 0.03775242, 0.03784895, 0.03796842, 0.03809897, 0.0382554, 0.03842322", \
-                        "0.03734484, 0.03740151, 0.03749411, 0.03760876, 0.03773328, 0.03788368, 0.03805558", \
-                        "0.03698913, 0.03704309, 0.03713141, 0.03723957, 0.03735067, 0.03748735, 0.03765965", \
-                        "0.03674422, 0.03679648, 0.03688028, 0.0369799, 0.03707383, 0.03718445, 0.03734678", \
-                        "0.03668688, 0.03673722, 0.03681735, 0.03690847, 0.0369856, 0.03706595, 0.03720752");
+                    values("0.0380555, 0.03811742, 0.03821776, 0.0383379, 0.03847501, 0.03862921, 0.03878202", \
+                        "0.03789399, 0.0379551, 0.03805316, 0.03817249, 0.03830688, 0.03846213, 0.03862105", \
+                        "0.03762045, 0.03768022, 0.0377758, 0.03789536, 0.03802478, 0.03817746, 0.03833924", \
+                        "0.03726954, 0.03732629, 0.0374181, 0.03753394, 0.03765647, 0.03780429, 0.03796948", \
+                        "0.03691621, 0.03696998, 0.03705823, 0.03716672, 0.03727778, 0.03740961, 0.03757447", \
+                        "0.03667604, 0.03672824, 0.03681198, 0.03691201, 0.0370058, 0.03711095, 0.03726547", \
+                        "0.0366198, 0.03667004, 0.03675027, 0.03684156, 0.0369184, 0.03699269, 0.03712626");
                 }
             }
             timing () {
@@ -526,18 +526,18 @@ library ("foxtdc__ss_n40C_1v60") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003049601;
-            rise_capacitance : 0.003049601;
-            fall_capacitance : 0.003047826;
+            capacitance : 0.002794469;
+            rise_capacitance : 0.002794469;
+            fall_capacitance : 0.002702159;
             max_transition : 1.5;
         }
         pin (TN) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002711079;
-            rise_capacitance : 0.002711079;
-            fall_capacitance : 0.002710895;
+            capacitance : 0.002373365;
+            rise_capacitance : 0.002373365;
+            fall_capacitance : 0.002230204;
             max_transition : 1.5;
         }
         pin (H) {

@@ -111,9 +111,9 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003625095;
-            rise_capacitance : 0.003625095;
-            fall_capacitance : 0.003624854;
+            capacitance : 0.003302584;
+            rise_capacitance : 0.003302584;
+            fall_capacitance : 0.003267165;
             max_transition : 1.5;
         }
         pin (Y) {
@@ -269,9 +269,9 @@ library ("foxtdc__tt_027C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005109432;
-            rise_capacitance : 0.004826063;
-            fall_capacitance : 0.005109432;
+            capacitance : 0.004779467;
+            rise_capacitance : 0.004743033;
+            fall_capacitance : 0.004779467;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -290,9 +290,9 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002392257;
-            rise_capacitance : 0.002390844;
-            fall_capacitance : 0.002392257;
+            capacitance : 0.002100094;
+            rise_capacitance : 0.002100094;
+            fall_capacitance : 0.002073744;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -335,9 +335,9 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005762907;
-            rise_capacitance : 0.00549121;
-            fall_capacitance : 0.005762907;
+            capacitance : 0.005648296;
+            rise_capacitance : 0.005648296;
+            fall_capacitance : 0.00553777;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -405,24 +405,24 @@ library ("foxtdc__tt_027C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.291224, 0.2979114, 0.3119871, 0.3404619, 0.4002806, 0.5382948, 0.8742243", \
-                        "0.2983141, 0.3049808, 0.3190589, 0.3475451, 0.4073629, 0.5453714, 0.8813085", \
-                        "0.3117933, 0.318468, 0.3325551, 0.361029, 0.4208429, 0.5588467, 0.8947929", \
-                        "0.3345138, 0.3412015, 0.3552905, 0.3837773, 0.4435785, 0.5815618, 0.9175112", \
-                        "0.3688554, 0.3755493, 0.3896402, 0.4181273, 0.4779058, 0.615858, 0.9518204", \
-                        "0.4159208, 0.4226238, 0.4367082, 0.4651955, 0.5249511, 0.6628418, 0.998816", \
-                        "0.4716348, 0.4783351, 0.492422, 0.5208801, 0.5806102, 0.7184358, 1.054389");
+                    values("0.291217, 0.2978987, 0.3119828, 0.3404667, 0.4002887, 0.5383027, 0.8742672", \
+                        "0.2983075, 0.304983, 0.3190628, 0.3475511, 0.4073669, 0.545379, 0.8813506", \
+                        "0.3117967, 0.3184893, 0.3325521, 0.3610326, 0.4208445, 0.5588532, 0.8948316", \
+                        "0.3345151, 0.3412176, 0.3552878, 0.3837812, 0.4435809, 0.5815676, 0.9175478", \
+                        "0.3688592, 0.3755505, 0.3896442, 0.4181292, 0.4779078, 0.6158615, 0.9518479", \
+                        "0.4159214, 0.4226291, 0.4367074, 0.4651976, 0.5249533, 0.6628443, 0.9988337", \
+                        "0.4716324, 0.478338, 0.4924228, 0.5208833, 0.5806119, 0.7184374, 1.054396");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.0309378, 0.03608247, 0.0478861, 0.07546961, 0.1436929, 0.3194305, 0.7609083", \
-                        "0.03093564, 0.03608979, 0.04789695, 0.07547033, 0.1437109, 0.3194309, 0.7609068", \
-                        "0.03093928, 0.0360896, 0.04789472, 0.07542572, 0.1437215, 0.3194325, 0.760904", \
-                        "0.03092141, 0.03607415, 0.04788031, 0.07546041, 0.1436965, 0.3194386, 0.7609075", \
-                        "0.03095162, 0.0360942, 0.04790279, 0.07545561, 0.1437558, 0.3194817, 0.7609186", \
-                        "0.0309482, 0.03609427, 0.04787946, 0.07545947, 0.1437758, 0.319521, 0.7609851", \
-                        "0.03094954, 0.03608669, 0.04789637, 0.07545695, 0.1437641, 0.3195257, 0.7610433");
+                    values("0.03093283, 0.03609272, 0.04790501, 0.07546599, 0.1437154, 0.3194318, 0.7609048", \
+                        "0.03094177, 0.0360918, 0.04788861, 0.07547132, 0.1437169, 0.3194327, 0.7609086", \
+                        "0.03094076, 0.03608338, 0.0478882, 0.07546395, 0.1437123, 0.3194385, 0.7609087", \
+                        "0.03092168, 0.03606896, 0.04789266, 0.07545938, 0.1437257, 0.3194361, 0.7609075", \
+                        "0.03095306, 0.03609591, 0.04790035, 0.07545855, 0.1437564, 0.3194807, 0.7609238", \
+                        "0.03095012, 0.03609403, 0.04789919, 0.07545969, 0.1437776, 0.3195203, 0.7609851", \
+                        "0.03095361, 0.03609775, 0.04789678, 0.07548112, 0.1437647, 0.3195259, 0.7610432");
                 }
             }
             internal_power () {
@@ -441,13 +441,13 @@ library ("foxtdc__tt_027C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04941122, 0.0494771, 0.04960106, 0.04977691, 0.0499827, 0.05021002, 0.05042774", \
-                        "0.04910064, 0.04916584, 0.04928913, 0.04946095, 0.049673, 0.04989754, 0.05011508", \
-                        "0.04864619, 0.04871185, 0.04883115, 0.04900352, 0.04920869, 0.04943475, 0.0496526", \
-                        "0.04818223, 0.04824711, 0.04836517, 0.04853887, 0.0487357, 0.04895083, 0.04917147", \
-                        "0.04813593, 0.04819939, 0.04831541, 0.04848183, 0.04866506, 0.04885835, 0.04907626", \
-                        "0.04948646, 0.04954869, 0.04966258, 0.04981987, 0.04998064, 0.05013907, 0.05034569", \
-                        "0.05484715, 0.05490769, 0.05501742, 0.05516635, 0.05530817, 0.05543112, 0.05561262");
+                    values("0.04941075, 0.04947592, 0.04959621, 0.0497744, 0.04998022, 0.05020794, 0.05042104", \
+                        "0.04909795, 0.04916324, 0.04928416, 0.04945798, 0.04966489, 0.04989171, 0.05010594", \
+                        "0.04864299, 0.04870818, 0.04882662, 0.04899796, 0.04920272, 0.04942718, 0.04964278", \
+                        "0.04817805, 0.04824329, 0.04836226, 0.04853207, 0.04873109, 0.04894512, 0.04916044", \
+                        "0.04813091, 0.04819417, 0.04831031, 0.04847684, 0.04865972, 0.0488512, 0.04906121", \
+                        "0.04948101, 0.04954284, 0.04965647, 0.04981347, 0.04997536, 0.05013084, 0.05032692", \
+                        "0.05484089, 0.05490145, 0.05501135, 0.05516042, 0.055302, 0.05542208, 0.05558959");
                 }
             }
             timing () {
@@ -526,18 +526,18 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003178129;
-            rise_capacitance : 0.003178129;
-            fall_capacitance : 0.003176888;
+            capacitance : 0.002922456;
+            rise_capacitance : 0.002922456;
+            fall_capacitance : 0.002792904;
             max_transition : 1.5;
         }
         pin (TN) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002860135;
-            rise_capacitance : 0.002859116;
-            fall_capacitance : 0.002860135;
+            capacitance : 0.002496626;
+            rise_capacitance : 0.002496626;
+            fall_capacitance : 0.002316383;
             max_transition : 1.5;
         }
         pin (H) {

@@ -111,9 +111,9 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003704767;
-            rise_capacitance : 0.003704767;
-            fall_capacitance : 0.00370326;
+            capacitance : 0.003358796;
+            rise_capacitance : 0.003335477;
+            fall_capacitance : 0.003358796;
             max_transition : 1.5;
         }
         pin (Y) {
@@ -269,9 +269,9 @@ library ("foxtdc__tt_125C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005193885;
-            rise_capacitance : 0.004912901;
-            fall_capacitance : 0.005193885;
+            capacitance : 0.004866916;
+            rise_capacitance : 0.004775422;
+            fall_capacitance : 0.004866916;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -290,9 +290,9 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002444112;
-            rise_capacitance : 0.002440947;
-            fall_capacitance : 0.002444112;
+            capacitance : 0.002134975;
+            rise_capacitance : 0.002128171;
+            fall_capacitance : 0.002134975;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -335,9 +335,9 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005874286;
-            rise_capacitance : 0.005587759;
-            fall_capacitance : 0.005874286;
+            capacitance : 0.005660929;
+            rise_capacitance : 0.005660929;
+            fall_capacitance : 0.005648316;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -405,24 +405,24 @@ library ("foxtdc__tt_125C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.2886406, 0.2957174, 0.3108118, 0.3419072, 0.4082794, 0.5631161, 0.9406879", \
-                        "0.2954114, 0.3024731, 0.317588, 0.3486825, 0.41505, 0.569887, 0.9474604", \
-                        "0.3085534, 0.3156213, 0.3307292, 0.3618124, 0.4281768, 0.5830034, 0.9605894", \
-                        "0.330828, 0.337903, 0.3529886, 0.3840959, 0.4504551, 0.6052587, 0.98285", \
-                        "0.3649509, 0.3720078, 0.3871422, 0.4182365, 0.4845775, 0.6393481, 1.016952", \
-                        "0.4142906, 0.4213767, 0.4364986, 0.4675932, 0.5338991, 0.6886062, 1.066228", \
-                        "0.4795895, 0.4866574, 0.5017774, 0.5328441, 0.5991264, 0.7537687, 1.131379");
+                    values("0.288642, 0.2957054, 0.3108203, 0.3419121, 0.4082848, 0.5631258, 0.9407428", \
+                        "0.2954116, 0.3024993, 0.3175907, 0.3486826, 0.4150512, 0.5698932, 0.9475149", \
+                        "0.3085486, 0.3156244, 0.3307267, 0.3618176, 0.4281794, 0.5830095, 0.9606402", \
+                        "0.3308226, 0.3379052, 0.3529893, 0.3840986, 0.45046, 0.6052648, 0.9828933", \
+                        "0.3649381, 0.3720299, 0.3871461, 0.4182409, 0.4845809, 0.6393532, 1.016988", \
+                        "0.414287, 0.4213806, 0.4365038, 0.4675966, 0.5339041, 0.6886117, 1.066252", \
+                        "0.4795869, 0.4866485, 0.5017745, 0.5328465, 0.5991291, 0.7537713, 1.131388");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.03357583, 0.03934586, 0.05269245, 0.08410413, 0.1625702, 0.3645186, 0.8697925", \
-                        "0.03355843, 0.03935152, 0.05270452, 0.08410531, 0.1625711, 0.364518, 0.869796", \
-                        "0.03356964, 0.03934402, 0.05271914, 0.08407283, 0.162558, 0.3645089, 0.8697952", \
-                        "0.03356489, 0.03932106, 0.0527112, 0.08407968, 0.1625715, 0.3645223, 0.869796", \
-                        "0.03358802, 0.03937505, 0.0527099, 0.08409644, 0.1626067, 0.3645605, 0.8698155", \
-                        "0.03357748, 0.03936466, 0.0527425, 0.08414445, 0.1626648, 0.364629, 0.8698901", \
-                        "0.03358853, 0.03936191, 0.05270923, 0.0841138, 0.162676, 0.3646571, 0.8699746");
+                    values("0.0335622, 0.03936106, 0.05269494, 0.08407737, 0.1625578, 0.364517, 0.8697933", \
+                        "0.03356288, 0.03934822, 0.05269819, 0.08407572, 0.1625699, 0.3645196, 0.8697964", \
+                        "0.03356979, 0.03934642, 0.05271485, 0.08407778, 0.1625707, 0.3645073, 0.8697966", \
+                        "0.03354987, 0.03932043, 0.0526968, 0.08408632, 0.1625555, 0.364515, 0.8697949", \
+                        "0.03359166, 0.03936559, 0.0527092, 0.0841049, 0.1626001, 0.3645605, 0.8698149", \
+                        "0.03358792, 0.0393653, 0.05274201, 0.08411592, 0.1626653, 0.3646289, 0.8698902", \
+                        "0.03358856, 0.03937199, 0.05270845, 0.08412877, 0.1626763, 0.3646571, 0.8699746");
                 }
             }
             internal_power () {
@@ -441,13 +441,13 @@ library ("foxtdc__tt_125C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.05132574, 0.05136285, 0.05145394, 0.05162383, 0.05187784, 0.0521676, 0.05242931", \
-                        "0.05104486, 0.05108256, 0.05117227, 0.05134302, 0.05159449, 0.05188316, 0.05214696", \
-                        "0.05069067, 0.05072415, 0.05081409, 0.05097964, 0.05122514, 0.05151108, 0.05177819", \
-                        "0.05063983, 0.05067312, 0.05075695, 0.05092226, 0.05115554, 0.05142842, 0.0516937", \
-                        "0.05206832, 0.05209859, 0.05217654, 0.05232968, 0.05254093, 0.05278287, 0.0530413", \
-                        "0.05779707, 0.05782414, 0.05789504, 0.05803031, 0.05821096, 0.05839894, 0.058638", \
-                        "0.07402063, 0.07404415, 0.07410757, 0.07422517, 0.07436841, 0.07451252, 0.07471323");
+                    values("0.05132008, 0.0513571, 0.05144604, 0.05161666, 0.05187198, 0.05215738, 0.05241353", \
+                        "0.05103979, 0.0510773, 0.05116596, 0.05133628, 0.05158746, 0.05187548, 0.05213273", \
+                        "0.05068413, 0.05071894, 0.0508071, 0.05097386, 0.05121961, 0.05150368, 0.05176336", \
+                        "0.05063434, 0.05066688, 0.05075352, 0.05091549, 0.0511503, 0.05142007, 0.05167912", \
+                        "0.05206216, 0.0520921, 0.05216971, 0.05232353, 0.05253571, 0.05277377, 0.05302195", \
+                        "0.05779029, 0.05781704, 0.05788837, 0.05802296, 0.05820383, 0.05838894, 0.05861414", \
+                        "0.07401178, 0.07403547, 0.07409874, 0.07421636, 0.07436015, 0.07450123, 0.07468412");
                 }
             }
             timing () {
@@ -526,18 +526,18 @@ library ("foxtdc__tt_125C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003231282;
-            rise_capacitance : 0.003231282;
-            fall_capacitance : 0.003230931;
+            capacitance : 0.002947981;
+            rise_capacitance : 0.002947981;
+            fall_capacitance : 0.002854862;
             max_transition : 1.5;
         }
         pin (TN) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002928715;
-            rise_capacitance : 0.002928715;
-            fall_capacitance : 0.002927764;
+            capacitance : 0.002519016;
+            rise_capacitance : 0.002519016;
+            fall_capacitance : 0.002382347;
             max_transition : 1.5;
         }
         pin (H) {

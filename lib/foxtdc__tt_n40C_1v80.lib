@@ -111,9 +111,9 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003565147;
-            rise_capacitance : 0.003565147;
-            fall_capacitance : 0.003563205;
+            capacitance : 0.00326943;
+            rise_capacitance : 0.00326943;
+            fall_capacitance : 0.003197218;
             max_transition : 1.5;
         }
         pin (Y) {
@@ -269,9 +269,9 @@ library ("foxtdc__tt_n40C_1v80") {
             clock : true;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005048519;
-            rise_capacitance : 0.004758178;
-            fall_capacitance : 0.005048519;
+            capacitance : 0.00471391;
+            rise_capacitance : 0.004712907;
+            fall_capacitance : 0.00471391;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -290,9 +290,9 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002354428;
-            rise_capacitance : 0.002353395;
-            fall_capacitance : 0.002354428;
+            capacitance : 0.002072929;
+            rise_capacitance : 0.002072929;
+            fall_capacitance : 0.002030606;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -335,9 +335,9 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.005681411;
-            rise_capacitance : 0.005420486;
-            fall_capacitance : 0.005681411;
+            capacitance : 0.005635418;
+            rise_capacitance : 0.005635418;
+            fall_capacitance : 0.00545764;
             max_transition : 1.5;
             timing () {
                 related_pin : "CLK";
@@ -405,24 +405,24 @@ library ("foxtdc__tt_n40C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.2932115, 0.2995408, 0.3127421, 0.3392798, 0.3944049, 0.5203404, 0.8262416", \
-                        "0.3003924, 0.3067241, 0.3199222, 0.3464512, 0.4015721, 0.5275088, 0.8334188", \
-                        "0.3140152, 0.3203461, 0.3335394, 0.360079, 0.4151917, 0.5411273, 0.8470421", \
-                        "0.3371935, 0.3435045, 0.3567267, 0.3832634, 0.4383678, 0.5642753, 0.8702032", \
-                        "0.3730421, 0.3793827, 0.3925861, 0.4191253, 0.4742078, 0.6000915, 0.9060245", \
-                        "0.4234743, 0.4298061, 0.4430258, 0.4695652, 0.5246189, 0.650444, 0.9563861", \
-                        "0.4824929, 0.4887945, 0.5020202, 0.528534, 0.5835741, 0.7093354, 1.015257");
+                    values("0.2932126, 0.2995291, 0.3127453, 0.3392809, 0.3944045, 0.5203496, 0.8262793", \
+                        "0.3003892, 0.3067238, 0.3199187, 0.3464553, 0.401577, 0.5275185, 0.8334593", \
+                        "0.3140198, 0.3203543, 0.3335446, 0.3600816, 0.415195, 0.5411307, 0.8470785", \
+                        "0.3371931, 0.34351, 0.3567359, 0.3832654, 0.4383687, 0.5642835, 0.8702333", \
+                        "0.3730404, 0.3793789, 0.3925839, 0.4191249, 0.4742081, 0.600093, 0.9060451", \
+                        "0.4234763, 0.4298072, 0.4430346, 0.4695668, 0.5246203, 0.6504458, 0.9564013", \
+                        "0.4824846, 0.4888114, 0.5020208, 0.5285349, 0.5835752, 0.7093365, 1.015263");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.02902491, 0.0337573, 0.04460792, 0.06958688, 0.1308142, 0.2882865, 0.6854214", \
-                        "0.02902517, 0.03375868, 0.04460551, 0.06959572, 0.1308121, 0.2882874, 0.6854214", \
-                        "0.02902354, 0.03375938, 0.04460818, 0.06959655, 0.1308173, 0.2882782, 0.6854213", \
-                        "0.02902536, 0.03374322, 0.04459745, 0.06959638, 0.1308087, 0.2882785, 0.6854263", \
-                        "0.02903173, 0.03376534, 0.04461298, 0.06958171, 0.1308418, 0.2883147, 0.6854365", \
-                        "0.02903143, 0.03376984, 0.04460577, 0.0696009, 0.1308668, 0.2883496, 0.6854898", \
-                        "0.02903671, 0.0337691, 0.04460513, 0.06958993, 0.1308501, 0.2883554, 0.6855247");
+                    values("0.02902721, 0.03375012, 0.04460942, 0.06959655, 0.1308083, 0.2882865, 0.6854221", \
+                        "0.02902765, 0.03376098, 0.04460929, 0.06959743, 0.1308084, 0.2882752, 0.6854203", \
+                        "0.02902668, 0.03376111, 0.0446093, 0.069582, 0.1308077, 0.2882874, 0.6854208", \
+                        "0.02902472, 0.03374561, 0.04458593, 0.06959905, 0.1308082, 0.2882806, 0.685426", \
+                        "0.02903407, 0.03376736, 0.044615, 0.0695889, 0.1308391, 0.2883149, 0.6854365", \
+                        "0.02903277, 0.0337711, 0.04459505, 0.06960309, 0.1308682, 0.2883498, 0.6854896", \
+                        "0.02903989, 0.03377425, 0.04460589, 0.06959133, 0.1308503, 0.2883555, 0.6855247");
                 }
             }
             internal_power () {
@@ -441,13 +441,13 @@ library ("foxtdc__tt_n40C_1v80") {
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
                     index_2("0.0005, 0.001228, 0.003018, 0.007416, 0.01822, 0.04477, 0.11");
-                    values("0.04833188, 0.04840776, 0.04853198, 0.04869702, 0.04888041, 0.04906906, 0.04923493", \
-                        "0.04802073, 0.04809494, 0.04822316, 0.04838487, 0.04856603, 0.04875458, 0.04892451", \
-                        "0.04757162, 0.04764407, 0.04777074, 0.04793282, 0.04810937, 0.04829738, 0.04846681", \
-                        "0.04704383, 0.04711615, 0.04724225, 0.04740466, 0.04757383, 0.04774907, 0.04792405", \
-                        "0.04665268, 0.04672376, 0.04684756, 0.04700448, 0.04715847, 0.04731423, 0.0474844", \
-                        "0.04670578, 0.04677621, 0.04689661, 0.04704577, 0.0471799, 0.04730164, 0.04746291", \
-                        "0.04782936, 0.04789882, 0.04801582, 0.04815692, 0.04827385, 0.04836356, 0.04850481");
+                    values("0.04832125, 0.04839569, 0.04852432, 0.04869099, 0.04887568, 0.04906457, 0.04922223", \
+                        "0.04801467, 0.04808828, 0.04821601, 0.04837866, 0.04856037, 0.04875027, 0.04891525", \
+                        "0.04756476, 0.04764054, 0.04776544, 0.04792799, 0.04810387, 0.0482902, 0.04845614", \
+                        "0.04703865, 0.04711106, 0.04723662, 0.0473983, 0.04756626, 0.04774236, 0.04791074", \
+                        "0.0466473, 0.0467188, 0.04684151, 0.04699911, 0.04715351, 0.04730717, 0.04747078", \
+                        "0.04670005, 0.04677084, 0.04689108, 0.04704021, 0.04717427, 0.04729296, 0.0474451", \
+                        "0.04782343, 0.0478927, 0.04800968, 0.04815095, 0.04826785, 0.04835445, 0.04848302");
                 }
             }
             timing () {
@@ -526,18 +526,18 @@ library ("foxtdc__tt_n40C_1v80") {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.003142151;
-            rise_capacitance : 0.003142151;
-            fall_capacitance : 0.003140396;
+            capacitance : 0.00289655;
+            rise_capacitance : 0.00289655;
+            fall_capacitance : 0.002757099;
             max_transition : 1.5;
         }
         pin (TN) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.002812988;
-            rise_capacitance : 0.002812886;
-            fall_capacitance : 0.002812988;
+            capacitance : 0.00247457;
+            rise_capacitance : 0.00247457;
+            fall_capacitance : 0.002281563;
             max_transition : 1.5;
         }
         pin (H) {

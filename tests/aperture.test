@@ -171,30 +171,32 @@ test liberty-loose "a tolerance of half the flip point is refused" -body {
     failure {aperture::compare [offsets 40 60] [dict create rise 40e-12 fall 60e-12] 0.5}
 } -result {a tolerance of 50.0 % of the flip point cannot tell a factor of 2}
 
-# the centre of the window that the Verilog writer reads from the Liberty
-# fixtures; their constraints are linear in the slews, so at 53.13 ps each
-# is exact
+# the offsets that the Verilog writer reads from the Liberty fixtures; their
+# constraints are linear in the slews, so at 53.13 ps each is exact. The
+# window of a D rise is the narrower, so a D rise sits at its centre and a
+# D fall half that window behind its own setup.
 proc centre {name {data 53.13e-12} {clock 53.13e-12}} {
     set offsets [aperture::liberty_offset [file join $::cases $name] $data $clock]
     return [lmap sense {rise fall} {format %.2f [expr {[dict get $offsets $sense offset] * 1e12}]}]
 }
 
 set expected_rise [expr {0.5 * ((0.060 + 0.3 * 0.05313) - (-0.030 + 0.05 * 0.05313)) * 1e3}]
-set expected_fall [expr {0.5 * ((0.050 + 0.4 * 0.05313) - 0.020) * 1e3}]
+set expected_fall [expr {((0.050 + 0.4 * 0.05313) - 0.5 * ((0.060 + 0.3 * 0.05313) + (-0.030 + 0.05 * 0.05313))) * 1e3}]
 
-test liberty-centre "the centre is half of setup less hold at the run's slews" -body {
+test liberty-centre "a D rise at its window's centre, a D fall half that window behind its setup" -body {
     centre sampff.lib
 } -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
 
-# a clock slew of 0.2 ns moves the rise centre by (0.1 + 0.05) / 2 of its change
+# a clock slew of 0.2 ns moves the rise centre by (0.1 + 0.05) / 2 of its
+# change, and the fall offset by 0.1 less (0.1 - 0.05) / 2
 test liberty-centre-clock "the clock slew is taken from the clock index" -body {
     centre sampff.lib 53.13e-12 0.2e-9
-} -result [list [format %.2f [expr {$expected_rise + 0.075 * (200 - 53.13)}]] [format %.2f [expr {$expected_fall + 0.1 * (200 - 53.13)}]]]
+} -result [list [format %.2f [expr {$expected_rise + 0.075 * (200 - 53.13)}]] [format %.2f [expr {$expected_fall + 0.075 * (200 - 53.13)}]]]
 
 test liberty-array-slews "the writer's own slews are left as they were" -body {
     centre sampff.lib 53.13e-12 0.2e-9
     set verilog::array_slews
-} -result {data 0.05313 clock 0.1225}
+} -result {data column clock 0.1225}
 
 test liberty-clock-first "a template that indexes the clock slew first is refused, as the writer refuses it" -body {
     failure {centre sampff_clock_first.lib}

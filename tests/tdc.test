@@ -93,6 +93,43 @@ test tdc-offset-count "model and column of different lengths fail" -body {
     failure {tdc::model_offset {1 2} {1}}
 } -result {2 model capture points against 1 of the column}
 
+# capture points 100 ps apart and taps that are 100 ps in the column
+proc offset_case {taps sampling flip} {
+    set arrivals {}
+    set extracted {}
+    set model {}
+    set sum 0.0
+    for {set i 0} {$i < 3} {incr i} {
+        lappend arrivals [expr {100e-12 * ($i + 1)}]
+        lappend extracted [expr {100e-12 * ($i + 1) + $flip}]
+        set sum [expr {$sum + [lindex $taps $i]}]
+        lappend model [expr {$sum + $sampling}]
+    }
+    set figures [tdc::offset_figures $model $extracted $taps $arrivals $sampling $flip]
+    return [lmap key {mean_pct max_pct tap_error_pct} {format %.3f [dict get $figures $key]}]
+}
+
+test tdc-offset-slow-taps "model taps 1 % slow: offsets of 0, 1 and 2 ps" -body {
+    offset_case {100e-12 101e-12 101e-12} 50e-12 50e-12
+} -result {1.000 2.000 1.000}
+
+test tdc-offset-fast-taps "model taps 1 % fast read as a negative tap error and the same offsets" -body {
+    offset_case {100e-12 99e-12 99e-12} 50e-12 50e-12
+} -result {1.000 2.000 -1.000}
+
+test tdc-offset-flop "a flop model that samples 5 ps late moves every point and no tap" -body {
+    set figures [offset_case {100e-12 100e-12 100e-12} 55e-12 50e-12]
+    lappend figures [picoseconds [dict get [tdc::offset_figures {0 1e-10} {0 1e-10} {5e-11 5e-11} {5e-11 1e-10} 55e-12 50e-12] flop_error]]
+} -result {5.000 5.000 0.000 5.00}
+
+test tdc-offset-taps-count "model taps against a different number of arrivals fail" -body {
+    failure {tdc::offset_figures {1e-10 2e-10} {1e-10 2e-10} {1e-10} {1e-10 2e-10} 0 0}
+} -result {1 model taps against 2 arrivals}
+
+test tdc-offset-column-tap "a column tap that does not advance fails" -body {
+    failure {tdc::offset_figures {1e-10 2e-10} {1e-10 2e-10} {1e-10 1e-10} {1e-10 1e-10} 0 0}
+} -result {the column's tap 1 has a delay of 0.00 ps}
+
 # the code of a case
 
 proc rails {code vdd} {

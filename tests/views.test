@@ -303,35 +303,84 @@ test liberty-flop-no-capacitance "an input with no capacitance fails" -setup dra
     failure {flop_cell $results}
 } -result {foxtdc__sampff_1 at tt_027C_1v80: D has a rise capacitance of '0'}
 
-# the flop's model from tests/cases/char/sampff.tcl: windows centred 30 ps
-# (D rise) and 22 ps (D fall) before the clock
-test verilog-flop-delay "D reaches the sampling point through the centre of each window" -body {
+# the flop fixtures have no tap, so D is read at the tap's model slew
+proc data_slew_fixed {} {
+    set ::saved_slews $verilog::array_slews
+    dict set verilog::array_slews data 0.05313
+}
+
+proc data_slew_restored {} {
+    set verilog::array_slews $::saved_slews
+}
+
+test verilog-column-slew "D's slew is where the tap's transition into A and D repeats, each edge its own" -body {
+    set tree [libread::read_file [file join $cases column.lib]]
+    set data [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D]
+    lmap edge {rise fall} {format %.6f [verilog::column_slew $tree $data $edge]}
+} -result {0.060000 0.034667}
+
+test verilog-column-centres "the windows are read at the column's slews" -body {
+    set tree [libread::read_file [file join $cases column.lib]]
+    set text [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
+    # setup and hold move by 0.010 and -0.010 ns (rise), 0.020 and -0.020 ns
+    # (fall) per unit of the index step from 0.05313 ns, so both windows keep
+    # their widths (0.022 and 0.060 ns)
+    set rise [expr {(0.060 - 0.05313) / (0.2823 - 0.05313)}]
+    set fall [expr {(0.034667 - 0.05313) / (0.05313 - 0.02305)}]
+    list [lrange [regexp -inline {D slews\s+// ([^ ]+) and ([^ ]+) ns} $text] 1 end] [regexp -inline {assign #\([^)]*\) sampled = D;} $text] \
+        [format "%.6f %.6f" [expr {0.030 + 0.010 * $rise}] [expr {0.052 + 0.020 * $fall - 0.011}]]
+} -result {{0.06000 0.03467} {{assign #(0.030300, 0.028724) sampled = D;}} {0.030300 0.028724}}
+
+test verilog-column-no-tap "a library without the tap cannot give D's slew" -body {
+    set tree [libread::read_file [file join $cases sampff.lib]]
+    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
+} -result {no cell foxtdc__dlytap_1 to drive D}
+
+test verilog-column-no-capacitance "a D without its capacitance fails" -body {
+    set text [files::read [file join $cases column.lib] "test library"]
+    set path [file join build test column_no_capacitance.lib]
+    file mkdir [file dirname $path]
+    files::write $path [string map {"rise_capacitance : 0.002;" ""} $text]
+    set tree [libread::read_file $path]
+    failure {verilog::column_slew $tree [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D] rise}
+} -result {*rise_capacitance*} -match glob
+
+test verilog-column-swing "a slew that never repeats fails after its count of steps" -body {
+    set tree [libread::read_file [file join $cases column_swing.lib]]
+    failure {verilog::column_slew $tree [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D] rise}
+} -result {the rise slew of foxtdc__dlytap_1 into 0.005 pF has not settled in 50 steps}
+
+# the flop's model from tests/cases/char/sampff.tcl: the window of a D rise
+# (setup 41 ps, hold -19 ps) is the narrower, so a D rise is taken 30 ps
+# before the clock and a D fall (setup 52 ps) 11 ps behind its setup
+test verilog-flop-delay "D reaches the sampling point half the narrower window behind its setup" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     regexp -inline {assign #\([^)]*\) sampled = D;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-} -result {{assign #(0.030000, 0.022000) sampled = D;}}
+} -result {{assign #(0.030000, 0.041000) sampled = D;}}
 
-test verilog-flop-specify "the clock and clear paths and the limits come from Liberty" -body {
+test verilog-flop-specify "the clock and clear paths and the limits come from Liberty" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     set text [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
     regexp -all -inline {\([A-Z_]+ => Q\) = \([^)]*\);|\$setuphold\([^;]*;} $text
 } -result {{(CLK => Q) = (0.132000, 0.232000);} {(RESET_B => Q) = (0.332000, 0.332000);} {$setuphold(posedge CLK, D, 0.052000, 0.008000);}}
 
-test verilog-flop-axes "a constraint template with exchanged axes fails" -body {
+test verilog-flop-axes "a constraint template with exchanged axes fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff_axes.lib]]
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
 } -result {the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
 
-# sampff_late.lib centres the window of a D fall 1 ps after the clock, so
-# the clock is delayed 1 ps and D 31 ps (rise) and 0 ps (fall)
-test verilog-flop-late "a window centred after the clock delays the clock as well" -body {
+# sampff_late.lib gives a D fall the narrower window (setup 6 ps, hold
+# 8 ps), centred 1 ps after the clock, so the clock is delayed 1 ps, a D
+# rise 7 ps behind its 41 ps setup and 1 ps more (35 ps), and a D fall 0 ps
+test verilog-flop-late "a window centred after the clock delays the clock as well" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff_late.lib]]
     regexp -all -inline {assign #[^;]*;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-} -result {{assign #(0.031000, 0.000000) sampled = D;} {assign #0.001000 sampling = CLK;}}
+} -result {{assign #(0.035000, 0.000000) sampled = D;} {assign #0.001000 sampling = CLK;}}
 
 # sampff.lib has the greater setup and hold on the D fall, sampff_late.lib
 # the greater setup on the D rise, and sampff_hold.lib the greater hold on
 # the D rise
-test verilog-flop-limits-order "each limit of \$setuphold is the greater of rise and fall" -body {
+test verilog-flop-limits-order "each limit of \$setuphold is the greater of rise and fall" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set found {}
     foreach lib {sampff.lib sampff_late.lib sampff_hold.lib} {
         set tree [libread::read_file [file join $cases $lib]]
@@ -340,10 +389,10 @@ test verilog-flop-limits-order "each limit of \$setuphold is the greater of rise
     set found
 } -result {{$setuphold(posedge CLK, D, 0.052000, 0.008000);} {$setuphold(posedge CLK, D, 0.041000, 0.008000);} {$setuphold(posedge CLK, D, 0.052000, -0.019000);}}
 
-test verilog-flop-lag "no clock delay is written where both windows lie before the clock" -body {
+test verilog-flop-lag "no clock delay is written where both windows lie before the clock" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     regexp -all -inline {assign #[^;]*;|@\(posedge [A-Za-z]+} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-} -result {{assign #(0.030000, 0.022000) sampled = D;} {@(posedge CLK}}
+} -result {{assign #(0.030000, 0.041000) sampled = D;} {@(posedge CLK}}
 
 test verilog-flop-lag-order "the clock delay covers the later window, rise or fall" -body {
     list [verilog::sampling_delays {-0.004 0.010}] [verilog::sampling_delays {0.010 -0.004}]
@@ -391,10 +440,10 @@ proc capture {lib offsets} {
     return [regexp -all -inline -line {^(?:rise|fall) [01x] [01x]$} [exec vvp -n [file join $folder bench.vvp]]]
 }
 
-test verilog-flop-capture "the model takes D just inside its delay and not just outside" -body {
-    capture [file join $cases sampff.lib] {-0.031 -0.029 -0.023 -0.021}
+test verilog-flop-capture "the model takes D just inside its delay and not just outside" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    capture [file join $cases sampff.lib] {-0.031 -0.029 -0.042 -0.040}
 } -result {{rise 1 0} {fall 0 1}}
 
-test verilog-flop-capture-late "a D fall up to 1 ps after the clock is taken" -body {
-    capture [file join $cases sampff_late.lib] {-0.031 -0.029 0.0 0.002}
+test verilog-flop-capture-late "a D fall up to 1 ps after the clock is taken" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    capture [file join $cases sampff_late.lib] {-0.035 -0.033 0.0 0.002}
 } -result {{rise 1 0} {fall 0 1}}

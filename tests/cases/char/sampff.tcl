@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# writes the test Liberty files of the flop in this folder (sampff*.lib):
+# writes the test Liberty files of the flop in this folder (sampff*.lib,
+# column*.lib):
 # tclsh sampff.tcl
 #
 # The constraint index holds the slews of the array (0.05313 ns of data,
@@ -43,7 +44,43 @@ proc delay {kind base} {
     return $text
 }
 
-proc library {comment variables {setup_fall 0.052} {hold_fall 0.008}} {
+# entry (i, j) is base + slope times the slew plus 2 ns/pF times the load
+proc linear {kind base slope} {
+    set slews {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
+    set loads {0.0005 0.001321 0.00349 0.00922 0.02436 0.06435 0.17}
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            lappend row [format %.7f [expr {$base + $slope * $slew + 2.0 * $load}]]
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    set text "                $kind (\"delay_7x7\") \{\n"
+    append text "                    index_1(\"[join $slews {, }]\");\n"
+    append text "                    index_2(\"[join $loads {, }]\");\n"
+    append text "                    values([join $rows ", \\\n                        "]);\n"
+    append text "                \}\n"
+    return $text
+}
+
+# a tap whose transitions into A plus D (5 fF rise, 3 fF fall) repeat at
+# 0.060 ns (rise) and 0.034667 ns (fall), where its delays are 0.072 ns
+# and 0.052933 ns; with rise slope -1 a rise never settles
+proc tap {rise_slope} {
+    set text "    cell (\"foxtdc__dlytap_1\") \{\n"
+    append text "        pin (A) \{\n            direction : input;\n"
+    append text "            rise_capacitance : 0.003;\n            fall_capacitance : 0.002;\n        \}\n"
+    append text "        pin (Y) \{\n            direction : output;\n            function : \"A\";\n"
+    append text "            timing () \{\n                related_pin : \"A\";\n                timing_sense : positive_unate;\n                timing_type : combinational;\n"
+    set base [expr {$rise_slope < 0 ? 0.1 : 0.02}]
+    append text [linear cell_rise 0.05 0.2] [linear rise_transition $base $rise_slope]
+    append text [linear cell_fall 0.04 0.2] [linear fall_transition 0.02 0.25]
+    append text "            \}\n        \}\n    \}\n"
+    return $text
+}
+
+proc library {comment variables {setup_fall 0.052} {hold_fall 0.008} {rise_slope ""}} {
     lassign $variables first second
     set text "/* written by sampff.tcl, $comment */\n"
     append text "library (\"foxtdc__tt_027C_1v80\") \{\n    time_unit : \"1ns\";\n"
@@ -54,6 +91,9 @@ proc library {comment variables {setup_fall 0.052} {hold_fall 0.008}} {
     append text "        ff (IQ, IQN) \{\n            clocked_on : \"CLK\";\n            next_state : \"D\";\n            clear : \"!RESET_B\";\n        \}\n"
     append text "        pin (CLK) \{\n            direction : input;\n            clock : true;\n        \}\n"
     append text "        pin (D) \{\n            direction : input;\n"
+    if {$rise_slope ne ""} {
+        append text "            rise_capacitance : 0.002;\n            fall_capacitance : 0.001;\n"
+    }
     append text "            timing () \{\n                related_pin : \"CLK\";\n                timing_type : setup_rising;\n"
     append text [constraint rise_constraint constraint_3x3 0.041 0.010 0.001]
     append text [constraint fall_constraint constraint_3x3 $setup_fall 0.020 0.002]
@@ -69,7 +109,11 @@ proc library {comment variables {setup_fall 0.052} {hold_fall 0.008}} {
     append text "            \}\n"
     append text "            timing () \{\n                related_pin : \"RESET_B\";\n                timing_sense : positive_unate;\n                timing_type : clear;\n"
     append text [delay cell_fall 0.3]
-    append text "            \}\n        \}\n    \}\n\}\n"
+    append text "            \}\n        \}\n    \}\n"
+    if {$rise_slope ne ""} {
+        append text [tap $rise_slope]
+    }
+    append text "\}\n"
     return $text
 }
 
@@ -84,3 +128,5 @@ write sampff.lib [library "windows centred 0.030 ns (D rise) and 0.022 ns (D fal
 write sampff_axes.lib [library "the same with the axes of the constraint template exchanged" [lreverse $axes]]
 write sampff_late.lib [library "a D fall window centred 0.001 ns after the clock" $axes 0.006]
 write sampff_hold.lib [library "a D fall hold of -0.030 ns, below that of a D rise" $axes 0.052 -0.030]
+write column.lib [library "with a tap that drives D at 0.060 ns (rise) and 0.034667 ns (fall)" $axes 0.052 0.008 0.5]
+write column_swing.lib [library "with a tap whose rising slew swings and never settles" $axes 0.052 0.008 -1]
