@@ -146,10 +146,21 @@ Figures
        tdc_decode_rate
    * - lsb_ps, dnl_max_lsb, inl_max_lsb
      - from the column's capture points
-   * - model_offset_max_ps
+   * - model_offset_max_ps, model_offset_max_pct
      - the largest distance between a capture point of the model (the SDF's
        rising tap delays summed, plus the flop model's sampling delay) and
-       one of the column
+       one of the column, in ps and as a share of the LSB;
+       tdc_model_offset_max (at most 10 %)
+   * - model_offset_mean_pct
+     - the mean of those distances over the 16 bits, as a share of the LSB,
+       which is the expected share of misses among uniform spacings;
+       tdc_model_offset_mean (at most 5 %)
+   * - tap_error_pct
+     - the SDF's rising delay of taps 1 to 15 against the column's (the
+       difference of neighbouring arrivals), the mean of model less column
+       over column
+   * - flop_offset_error_ps
+     - the flop model's sampling delay for a rising D less the flip point
    * - flip_ps, stop_slew_ps
      - the flop's flip point and STOP's slew
    * - case_integration_ps
@@ -193,12 +204,13 @@ model.
 Results
 -------
 
-The figures below were printed by the bench in the clean-clone run of
-``.ci/run`` at commit 7721cba. That run ended in an error after the figures,
-because the bench's last line (its processor time) could not be read, which
-was mended in the next commit. The capture points are evenly spaced at every
-corner, because every tap carries the same load, so the DNL and INL are below
-0.001 LSB.
+The figures below were printed by ``signoff sim signoff/foxtdc.toml
+tdc_function`` on 2026-12-20 at commit dbe5488, with the Liberty files of
+that commit, whose pin capacitances are measured over half the swing
+(Characterisation, section Pin capacitance). The figures before that change
+are those of the clean-clone run of ``.ci/run`` at commit 7721cba. The
+capture points are evenly spaced at every corner, because every tap carries
+the same load, so the DNL and INL are below 0.001 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -214,109 +226,116 @@ corner, because every tap carries the same load, so the DNL and INL are below
    * - tt_n40C_1v80
      - 87.70
      - 57.96
-     - 40.71
-     - 0
-     - 72.92
-     - 13
-   * - tt_125C_1v80
-     - 89.06
-     - 65.26
-     - 32.38
-     - 0
-     - 87.50
-     - 6
-   * - ss_n40C_1v60
-     - 137.74
-     - 113.50
-     - 51.10
+     - 18.53
      - 0
      - 91.67
      - 4
+   * - tt_125C_1v80
+     - 89.06
+     - 65.26
+     - 28.33
+     - 0
+     - 85.42
+     - 7
+   * - ss_n40C_1v60
+     - 137.74
+     - 113.50
+     - 31.82
+     - 0
+     - 87.50
+     - 6
    * - ss_125C_1v60
      - 126.94
      - 119.85
-     - 32.72
+     - 41.87
      - 0
+     - 77.08
+     - 11
+
+.. list-table:: Model offset before and after
+   :header-rows: 1
+
+   * - Corner
+     - Offset, greatest, before (ps)
+     - Decode rate before (%)
+     - Offset, mean, after (% of LSB)
+     - Offset, greatest, after (% of LSB)
+     - Tap error after (%)
+     - Flop offset error after (ps)
+   * - tt_n40C_1v80
+     - 40.71
+     - 72.92
+     - 11.62
+     - 21.13
+     - -1.274
+     - -1.04
+   * - tt_125C_1v80
+     - 32.38
+     - 87.50
+     - 19.87
+     - 31.81
+     - -1.599
+     - -6.27
+   * - ss_n40C_1v60
+     - 51.10
+     - 91.67
+     - 13.72
+     - 23.10
+     - -1.255
+     - -5.32
+   * - ss_125C_1v60
+     - 32.72
      - 93.75
-     - 3
+     - 21.54
+     - 32.98
+     - -1.531
+     - -11.97
 
 Every midpoint, underflow and overflow case reads the same code on the column
 and on the model at the four corners, so tdc_onehot_match and
-tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met at the two
-ss corners and not at tt_n40C_1v80 or tt_125C_1v80, and stands in
-signoff/pending with these figures. Every miss of this run reads one bin
-higher on the column than on the model, at spacings where the model's
-capture point lies later than the column's. The share of misses follows the
-mean distance between the two sets of capture points over one LSB (25 %,
-17 %, 16 % and 11 % at the four corners in the order of the table), within
-the scatter of 48 draws.
+tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met at
+tt_n40C_1v80 and not at the other three corners, and tdc_model_offset_mean
+and tdc_model_offset_max are not met at any corner. They stand in
+signoff/pending with these figures. Every miss reads one bin higher on the
+model than on the column, at spacings where the model's capture point lies
+earlier than the column's.
+
+Before the change the SDF's taps were 2.3 % to 3.0 % slow and the flop
+model sampled up to 15 ps early, so the two errors partly cancelled, and
+the decode rate held at the ss corners although the greatest offset was
+larger everywhere. Now both errors have the same sign. The greatest offset
+fell at three corners and rose at ss_125C_1v60, where the flop's error is
+largest, and the decode rate rose at tt_n40C_1v80 and fell at the other
+three.
 
 The bisection of STOP on the column at ss_n40C_1v60 put bit 8's capture point
-at 1342.63 ps against 1344.61 ps from the arrival run and the flip point,
+at 1342.6 ps against 1344.6 ps from the arrival run and the flip point,
 0.014 LSB apart, within the tenth of an LSB of tdc_capture_bisection.
 
 Where the model offset comes from
 ---------------------------------
 
 A model capture point is the sum of the SDF's rising tap delays up to that
-bit plus the flop model's sampling delay. Its distance from the column's
-grows along the line with the error of the tap delay, on top of the errors
-of the first tap and of the flop.
+bit plus the flop model's sampling delay, so its distance from the column's
+grows along the line with the tap error, on top of the flop's error. Both
+are measured by the bench and split further in Characterisation.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+The tap error (-1.3 % to -1.6 %) is that of the Liberty model in the column
+(Characterisation, section Tap in the column): the model's slew is 1 ps to
+2.6 ps short of the column's, because a single pin capacitance cannot serve
+both the delay and the upper half of the edge, and the 7 by 7 tables read
+0.4 % to 0.6 % short between their entries. Tap 0 is faster than the others
+in both, because START comes from an ideal source with the slew of a tap
+loaded by a tap alone.
 
-   * - Corner
-     - Tap, column (ps)
-     - Tap, SDF (ps)
-     - Tap 0, column (ps)
-     - Tap 0, SDF (ps)
-     - Flip point (ps)
-     - Model sampling (ps)
-   * - tt_n40C_1v80
-     - 87.70
-     - 90.19
-     - 82.94
-     - 84.57
-     - 57.96
-     - 59.02
-   * - tt_125C_1v80
-     - 89.06
-     - 91.27
-     - 84.91
-     - 86.68
-     - 65.26
-     - 61.54
-   * - ss_n40C_1v60
-     - 137.74
-     - 141.89
-     - 129.18
-     - 132.30
-     - 113.50
-     - 98.47
-   * - ss_125C_1v60
-     - 126.94
-     - 129.89
-     - 120.40
-     - 122.91
-     - 119.85
-     - 104.35
-
-The SDF puts every tap 2.3 % to 3.0 % slower than the column, the same sense
-at every corner, so 16 taps add 35 ps to 66 ps. The Liberty tables were
-measured on a tap loaded by lumped pin capacitances, and the column's tap
-drives the next tap and a flop's D, whose charge up to the switching point is
-less than over the whole swing. Tap 0 is faster than the others in both,
-because START comes from an ideal source with the slew of a tap loaded by a
-tap alone. The flop model's sampling delay is the centre of the setup and
-hold window read at a D slew of 53.13 ps. At the ss corners it lies 15 ps
-before the flip point found at the column's D slew (62 ps to 72 ps), which
-pulls the early capture points of the model ahead of the column's. The two
-errors have opposite signs at three corners, so the model offset is smallest
-near bit 0 and largest at bit 15. A uniform spacing misses when it falls
-between the two capture points of its bin, so the share of misses follows the
-mean offset over one LSB.
+The flop's error has three parts. The model reads its window at the model's
+D slew, 1 ps to 2.6 ps short of the column's. The 3 by 3 constraint tables,
+whose D slew entries are 23 ps and 122.5 ps, read the window centre about
+2 ps early at 53 ps (a study at tt_125C_1v80 and ss_125C_1v60 that ran the
+setup and hold searches at exactly 53.13 ps, 2026-12-20, not kept). And at
+125 C the centre of a rising D's window lies before the flip point even in
+the aperture runs, by 3.7 ps at tt_125C_1v80 and 7.2 ps at ss_125C_1v60
+(Characterisation, section Aperture and capture offset).
 
 Run time
 --------
