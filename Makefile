@@ -18,6 +18,7 @@ CORES := $(shell nproc)
 CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
 	char/constraint.tcl char/flop.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
+MODELS := build/models/foxtdc.lib.spice
 EDGES := $(CORNERS:%=build/edges/%.data)
 RESULTS := $(foreach corner,$(CORNERS),$(JOBS:%=build/char/$(corner)/%))
 LIBERTY := $(CORNERS:%=build/lib/foxtdc__%.lib)
@@ -101,7 +102,11 @@ verilog: $(VERILOG)
 $(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl tcl/files.tcl $(EXTRACTED)
 	tclsh char/waveform.tcl $* $@
 
-$(RESULTS): build/char/%: $(CHAR) $(EXTRACTED) build/edges/$$(firstword $$(subst /, ,$$*)).data
+# the kit's model library holding only the devices that the slices call
+$(MODELS): char/models.tcl char/spice.tcl tech/corners.tcl tcl/files.tcl signoff/foxtdc.limits.toml $(EXTRACTED)
+	tclsh char/models.tcl $@ $(EXTRACTED)
+
+$(RESULTS): build/char/%: $(CHAR) $(MODELS) $(EXTRACTED) build/edges/$$(firstword $$(subst /, ,$$*)).data
 	tclsh char/run.tcl $(basename $(notdir $@)) $(subst .,,$(suffix $@)) $(notdir $(patsubst %/,%,$(dir $@))) $@
 
 build/lib/foxtdc__%.lib: $$(addprefix build/char/$$*/,$(JOBS)) build/edges/%.data char/liberty.tcl char/libread.tcl $(CHAR) $(DRAW) \

@@ -584,7 +584,7 @@ proc flop::leakage_group {cell corner folder} {
     }
     set load [constraint_load $cell]
     foreach phase {transient point} {
-        set lines [list "* foxtdc characterisation: $cell leakage $phase at [dict get $corner name]" [spice::header $corner]]
+        set lines [list "* foxtdc characterisation: $cell leakage $phase at [dict get $corner name]" [spice::header $corner [spice::models]]]
         lappend lines ".include $netlist"
         set index 0
         set stop 0

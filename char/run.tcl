@@ -52,7 +52,7 @@ proc char::circuit {cell corner title} {
     if {[llength $ports] != [llength [dict get $description inputs]] + [dict size [dict get $description outputs]] + 2} {
         fail "$cell: the extracted netlist has ports [join $ports { }], the characteriser knows others"
     }
-    set lines [list "* $title" [spice::header $corner] ".include [spice::netlist $cell]"]
+    set lines [list "* $title" [spice::header $corner [spice::models]] ".include [spice::netlist $cell]"]
     lappend lines "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
     foreach input [dict get $description inputs] {
         lappend lines "v[node $input] [node $input] 0 pwl(0 0 1 0)"

@@ -44,10 +44,13 @@ proc spice::pdk_root {} {
     return $env(PDK_ROOT)
 }
 
-# model library, temperature and supply of a corner
-proc spice::header {corner} {
+# model library, temperature and supply of a corner; the kit's own library
+# unless another is named
+proc spice::header {corner {models ""}} {
     variable options
-    set models [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    if {$models eq ""} {
+        set models [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
+    }
     if {![file readable $models]} {
         fail "no model library $models"
     }
@@ -57,6 +60,16 @@ proc spice::header {corner} {
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]
+}
+
+# the kit's library cut down to the slices' devices, written by char/models.tcl
+proc spice::models {} {
+    variable root
+    set path [file join $root build models foxtdc.lib.spice]
+    if {![file readable $path]} {
+        fail "no model library $path (run make build/models/foxtdc.lib.spice)"
+    }
+    return $path
 }
 
 proc spice::netlist {cell} {
