@@ -10,6 +10,10 @@ namespace eval constraint {
     variable band 0.1
     variable resolution 1e-12
     variable steps 16
+    # a search from a guess starts this many grid steps wide, and may widen
+    # its bracket this many times
+    variable span 8
+    variable widenings 10
 }
 
 proc constraint::fail {message} {
@@ -53,6 +57,119 @@ proc constraint::bisect {probe low high where {resolution ""} {steps ""}} {
         }
     }
     return $high
+}
+
+# the count of grid steps across a bracket: bisect halves low to high down
+# to one of them, so every value it probes lies on the grid
+proc constraint::grid {low high resolution} {
+    set count 1
+    while {($high - $low) / $count > $resolution} {
+        set count [expr {2 * $count}]
+    }
+    return $count
+}
+
+# the value at a step of the grid, reached by the halvings that bisect would
+# make, so that both give the same number to the last bit
+proc constraint::at {low high count step} {
+    set bottom 0
+    set top $count
+    while {1} {
+        if {$step == $bottom} {
+            return $low
+        }
+        if {$step == $top} {
+            return $high
+        }
+        set middle [expr {($bottom + $top) / 2}]
+        set value [expr {0.5 * ($low + $high)}]
+        if {$step == $middle} {
+            return $value
+        }
+        if {$step < $middle} {
+            set top $middle
+            set high $value
+        } else {
+            set bottom $middle
+            set low $value
+        }
+    }
+}
+
+# the value that bisect finds between low and high, searched from a guess.
+# The bracket starts span grid steps wide around the guess. An end that does
+# not hold is a known pass or fail, so it becomes the other end of a bracket
+# twice as wide beyond it, up to low or high. Since every probe lies on
+# bisect's grid, both searches end on the same value where Q worsens steadily.
+proc constraint::search {probe low high guess where {resolution ""} {steps ""}} {
+    variable span
+    variable widenings
+    if {$resolution eq ""} {
+        set resolution $constraint::resolution
+    }
+    if {$guess eq ""} {
+        return [bisect $probe $low $high $where $resolution $steps]
+    }
+    if {$steps eq ""} {
+        set steps $constraint::steps
+    }
+    if {$low >= $high} {
+        fail "$where: the bracket [ps $low] to [ps $high] is empty"
+    }
+    if {![string is double -strict $guess]} {
+        fail "$where: the guess '$guess' is no time"
+    }
+    set count [grid $low $high $resolution]
+    set spacing [expr {($high - $low) / $count}]
+    set width [expr {min($span, $count)}]
+    set centre [expr {round(($guess - $low) / $spacing)}]
+    set bottom [expr {max(0, min($centre - $width / 2, $count - $width))}]
+    set top [expr {$bottom + $width}]
+
+    # move up until the upper end passes, then down until the lower end fails
+    set widened 0
+    set failing 0
+    while {![verdict $probe [at $low $high $count $top] $where]} {
+        if {$top == $count} {
+            fail "$where: the bracket [ps $low] to [ps $high] holds no pass, since its upper end fails"
+        }
+        if {$widened >= $widenings} {
+            fail "$where: no pass in $widenings widenings from [ps $guess], the last bracket ending at [ps [at $low $high $count $top]]"
+        }
+        incr widened
+        set failing 1
+        set bottom $top
+        set width [expr {2 * $width}]
+        set top [expr {min($bottom + $width, $count)}]
+    }
+    while {!$failing && [verdict $probe [at $low $high $count $bottom] $where]} {
+        if {$bottom == 0} {
+            fail "$where: the bracket [ps $low] to [ps $high] holds no fail, since its lower end passes"
+        }
+        if {$widened >= $widenings} {
+            fail "$where: no fail in $widenings widenings from [ps $guess], the last bracket starting at [ps [at $low $high $count $bottom]]"
+        }
+        incr widened
+        set top $bottom
+        set width [expr {2 * $width}]
+        set bottom [expr {max($top - $width, 0)}]
+    }
+
+    set halvings 0
+    while {$top - $bottom > 1} {
+        if {$halvings >= $steps} {
+            fail "$where: no convergence to [ps $resolution] in $steps steps, still between\
+                [ps [at $low $high $count $bottom]] and [ps [at $low $high $count $top]]"
+        }
+        incr halvings
+        set middle [expr {($bottom + $top) / 2}]
+        if {[verdict $probe [at $low $high $count $middle] $where]} {
+            set top $middle
+        } else {
+            set bottom $middle
+        }
+    }
+    return [at $low $high $count $top]
 }
 
 proc constraint::verdict {probe value where} {

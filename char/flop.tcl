@@ -231,6 +231,34 @@ proc flop::points {group} {
     return $points
 }
 
+# the place of a search in its table as {case row column}: a table's entries
+# by constrained and related slew, a pulse's by slew and case
+proc flop::entry {group point case} {
+    if {[is_pulse $group]} {
+        return [list 0 $point $case]
+    }
+    set count [llength $cells::constraint_slews]
+    return [list $case [expr {$point / $count}] [expr {$point % $count}]]
+}
+
+# the value that a search starts from: the plane through the three
+# neighbours found before it, else the one neighbour in its row or column
+proc flop::guess {searched entry} {
+    lassign $entry case row column
+    set left [list $case $row [expr {$column - 1}]]
+    set up [list $case [expr {$row - 1}] $column]
+    set diagonal [list $case [expr {$row - 1}] [expr {$column - 1}]]
+    if {[dict exists $searched $left] && [dict exists $searched $up] && [dict exists $searched $diagonal]} {
+        return [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}]
+    }
+    foreach neighbour [list $left $up] {
+        if {[dict exists $searched $neighbour]} {
+            return [dict get $searched $neighbour]
+        }
+    }
+    return ""
+}
+
 proc flop::constraint_group {cell group corner folder} {
     variable far
     set kind [kind $group]
@@ -247,6 +275,8 @@ proc flop::constraint_group {cell group corner folder} {
         spice::ask $session [list "alter c$output = $load"]
         set values {}
         set details {}
+        set searched {}
+        set index 0
         foreach point [points $group] {
             lassign $point constrained related
             set slews [dict create constrained [expr {$constrained * 1e-9}] related [expr {$related * 1e-9}]]
@@ -259,6 +289,7 @@ proc flop::constraint_group {cell group corner folder} {
                 append place "$constrained_pin slew $constrained ns, $related_pin slew $related ns"
             }
             set found_by_case {}
+            set number 0
             foreach case [dict get $kind cases] {
                 set where $place
                 if {[dict exists $case name]} {
@@ -275,17 +306,21 @@ proc flop::constraint_group {cell group corner folder} {
                     set settled [dict get $reference delay]
                 }
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
-                if {[catch {constraint::bisect [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
-                        {*}$bracket $where} found]} {
+                set entry [entry $group $index $number]
+                if {[catch {constraint::search [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
+                        {*}$bracket [guess $searched $entry] $where} found]} {
                     if {[string match "$where*" $found]} {
                         fail $found
                     }
                     fail "$where: $found"
                 }
+                dict set searched $entry $found
                 lappend details [dict create point $point expected [dict get $case expected] settled $settled value $found]
                 lappend found_by_case $found
+                incr number
             }
             lappend values [expr {[greatest $found_by_case] * 1e9}]
+            incr index
         }
     } message options]
     set closed [catch {spice::close_session $session} closing]
