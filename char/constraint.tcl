@@ -10,9 +10,7 @@ namespace eval constraint {
     variable band 0.1
     variable resolution 1e-12
     variable steps 16
-    # a search from a guess starts this many grid steps wide, and may widen
-    # its bracket this many times
-    variable span 8
+    # a search from a guess may widen its bracket this many times
     variable widenings 10
 }
 
@@ -97,18 +95,17 @@ proc constraint::at {low high count step} {
 }
 
 # the value that bisect finds between low and high, searched from a guess.
-# The bracket starts span grid steps wide around the guess. An end that does
-# not hold is a known pass or fail, so it becomes the other end of a bracket
-# twice as wide beyond it, up to low or high. Since every probe lies on
-# bisect's grid, both searches end on the same value where Q worsens steadily.
-proc constraint::search {probe low high guess where {resolution ""} {steps ""}} {
-    variable span
+# The bracket starts span grid steps wide around the guess, or is low to high
+# where there is no guess. An end that does not hold is a known pass or
+# fail, so it becomes the other end of a bracket twice as wide beyond it, up
+# to low or high. The bracket is then narrowed to one grid step, at the
+# point where the margins of its ends put the criterion where both are known
+# and at the middle otherwise. Since every probe lies on bisect's grid, both
+# searches end on the same value where Q worsens steadily.
+proc constraint::search {probe low high guess span where {resolution ""} {steps ""}} {
     variable widenings
     if {$resolution eq ""} {
         set resolution $constraint::resolution
-    }
-    if {$guess eq ""} {
-        return [bisect $probe $low $high $where $resolution $steps]
     }
     if {$steps eq ""} {
         set steps $constraint::steps
@@ -116,20 +113,32 @@ proc constraint::search {probe low high guess where {resolution ""} {steps ""}} 
     if {$low >= $high} {
         fail "$where: the bracket [ps $low] to [ps $high] is empty"
     }
-    if {![string is double -strict $guess]} {
-        fail "$where: the guess '$guess' is no time"
-    }
     set count [grid $low $high $resolution]
-    set spacing [expr {($high - $low) / $count}]
-    set width [expr {min($span, $count)}]
-    set centre [expr {round(($guess - $low) / $spacing)}]
-    set bottom [expr {max(0, min($centre - $width / 2, $count - $width))}]
-    set top [expr {$bottom + $width}]
+    if {$guess eq ""} {
+        set bottom 0
+        set top $count
+        set width $count
+    } else {
+        if {![string is double -strict $guess]} {
+            fail "$where: the guess '$guess' is no time"
+        }
+        if {![string is integer -strict $span] || $span < 1} {
+            fail "$where: the span '$span' is not a count of grid steps"
+        }
+        set width [expr {min($span, $count)}]
+        set centre [expr {round(($guess - $low) * $count / ($high - $low))}]
+        set bottom [expr {max(0, min($centre - $width / 2, $count - $width))}]
+        set top [expr {$bottom + $width}]
+    }
 
     # move up until the upper end passes, then down until the lower end fails
     set widened 0
     set failing 0
-    while {![verdict $probe [at $low $high $count $top] $where]} {
+    while {1} {
+        lassign [reading $probe [at $low $high $count $top] $where] pass top_margin
+        if {$pass} {
+            break
+        }
         if {$top == $count} {
             fail "$where: the bracket [ps $low] to [ps $high] holds no pass, since its upper end fails"
         }
@@ -139,10 +148,15 @@ proc constraint::search {probe low high guess where {resolution ""} {steps ""}} 
         incr widened
         set failing 1
         set bottom $top
+        set bottom_margin $top_margin
         set width [expr {2 * $width}]
         set top [expr {min($bottom + $width, $count)}]
     }
-    while {!$failing && [verdict $probe [at $low $high $count $bottom] $where]} {
+    while {!$failing} {
+        lassign [reading $probe [at $low $high $count $bottom] $where] pass bottom_margin
+        if {!$pass} {
+            break
+        }
         if {$bottom == 0} {
             fail "$where: the bracket [ps $low] to [ps $high] holds no fail, since its lower end passes"
         }
@@ -151,25 +165,113 @@ proc constraint::search {probe low high guess where {resolution ""} {steps ""}} 
         }
         incr widened
         set top $bottom
+        set top_margin $bottom_margin
         set width [expr {2 * $width}]
         set bottom [expr {max($top - $width, 0)}]
     }
 
-    set halvings 0
+    # The line through the last two margins, or else through those of the
+    # ends, sets the next point. It is not taken where two steps running
+    # have not halved the bracket, and only while halving could still finish
+    # within steps, so the search converges wherever bisect does.
+    set taken 0
+    set widths [lrepeat 2 [expr {2 * ($top - $bottom)}]]
+    set recent {}
+    foreach {step margin} [list $bottom $bottom_margin $top $top_margin] {
+        if {$margin ne ""} {
+            lappend recent [list $step $margin]
+        }
+    }
     while {$top - $bottom > 1} {
-        if {$halvings >= $steps} {
+        if {$taken >= $steps} {
             fail "$where: no convergence to [ps $resolution] in $steps steps, still between\
                 [ps [at $low $high $count $bottom]] and [ps [at $low $high $count $top]]"
         }
-        incr halvings
-        set middle [expr {($bottom + $top) / 2}]
-        if {[verdict $probe [at $low $high $count $middle] $where]} {
-            set top $middle
-        } else {
-            set bottom $middle
+        incr taken
+        set width [expr {$top - $bottom}]
+        set point [expr {($bottom + $top) / 2}]
+        if {2 * $width <= [lindex $widths end-1] && $taken + [halvings [expr {$width - 1}]] <= $steps} {
+            set lines [list [lrange $recent end-1 end]]
+            if {$bottom_margin ne "" && $top_margin ne ""} {
+                lappend lines [list [list $bottom $bottom_margin] [list $top $top_margin]]
+            }
+            foreach line $lines {
+                set zero [zero {*}$line]
+                if {$zero ne "" && $zero > $bottom && $zero <= $top} {
+                    set point [expr {min(max(round($zero), $bottom + 1), $top - 1)}]
+                    break
+                }
+            }
         }
+        lassign [reading $probe [at $low $high $count $point] $where] pass margin
+        if {$pass} {
+            set top $point
+            set top_margin $margin
+        } else {
+            set bottom $point
+            set bottom_margin $margin
+        }
+        if {$margin ne ""} {
+            lappend recent [list $point $margin]
+        }
+        lappend widths $width
     }
     return [at $low $high $count $top]
+}
+
+# where the line through two readings {step margin} crosses zero; empty
+# where there are fewer than two or the line is flat
+proc constraint::zero {args} {
+    if {[llength $args] != 2} {
+        return ""
+    }
+    lassign $args one two
+    lassign $one first first_margin
+    lassign $two second second_margin
+    if {$first == $second || $first_margin == $second_margin} {
+        return ""
+    }
+    return [expr {$first + ($second - $first) * $first_margin / double($first_margin - $second_margin)}]
+}
+
+# halvings that take a bracket of count grid steps down to one
+proc constraint::halvings {count} {
+    set found 0
+    while {$count > 1} {
+        set count [expr {($count + 1) / 2}]
+        incr found
+    }
+    return $found
+}
+
+# a probe's verdict and its margin, how far the trial lies from the
+# criterion (below zero for a pass); a margin whose sign disagrees with the
+# verdict, or none, is given as empty
+proc constraint::reading {probe value where} {
+    set result [{*}$probe $value]
+    lassign $result pass margin
+    if {[llength $result] ni {1 2} || $pass ni {0 1}} {
+        fail "$where: the probe at [ps $value] gave '$result', neither a pass nor a fail"
+    }
+    if {$margin ne "" && ![string is double -strict $margin]} {
+        fail "$where: the probe at [ps $value] gave the margin '$margin', which is no number"
+    }
+    if {$margin ne "" && ($pass ? $margin > 0 : $margin <= 0)} {
+        set margin ""
+    }
+    return [list $pass $margin]
+}
+
+# how far a judged trial lies from the criterion, below zero where it
+# passes: the delay's share of the settled delay less 1 + push_out. A Q that
+# did not cross has none. Nor has a standing Q, because its glitch jumps
+# from nothing to the whole swing within a picosecond or two.
+proc constraint::margin {judged settled} {
+    variable push_out
+    if {[dict exists $judged glitch] || [dict get $judged delay] eq "" || $settled eq ""} {
+        return ""
+    }
+    return [expr {[dict get $judged delay] / $settled - 1 - $push_out}]
 }
 
 proc constraint::verdict {probe value where} {

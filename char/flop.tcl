@@ -26,6 +26,11 @@ namespace eval flop {
     variable far 2e-9
     variable bracket {-0.5e-9 1e-9}
     variable pulse_bracket {0 1e-9}
+    # grid steps across the first bracket of a search from the plane through
+    # three neighbours, and from a lone neighbour; these cost the fewest
+    # trials over the tables of the five corners
+    variable plane_span 2
+    variable neighbour_span 32
 
     # Each group names its two edges, the second the constraint after the
     # first. A trial starts from the levels given and takes the set-up edges
@@ -210,8 +215,10 @@ proc flop::run_trial {session folder cell corner shapes case edges slews value s
     return [constraint::judge $time $wave $vdd [dict get $case expected] [dict get $trial watch] [dict get $trial timed] $settled]
 }
 
+# a trial's verdict and its margin
 proc flop::probe {session folder cell corner shapes case edges slews settled value} {
-    return [dict get [run_trial $session $folder $cell $corner $shapes $case $edges $slews $value $settled] pass]
+    set judged [run_trial $session $folder $cell $corner $shapes $case $edges $slews $value $settled]
+    return [list [dict get $judged pass] [constraint::margin $judged $settled]]
 }
 
 # the points of a group: {constrained related} slews in ns, or related only
@@ -241,22 +248,25 @@ proc flop::entry {group point case} {
     return [list $case [expr {$point / $count}] [expr {$point % $count}]]
 }
 
-# the value that a search starts from: the plane through the three
-# neighbours found before it, else the one neighbour in its row or column
+# the value that a search starts from and the span of its first bracket:
+# the plane through the three neighbours found before it, else the one
+# neighbour in its row or column; empty where none is found yet
 proc flop::guess {searched entry} {
+    variable plane_span
+    variable neighbour_span
     lassign $entry case row column
     set left [list $case $row [expr {$column - 1}]]
     set up [list $case [expr {$row - 1}] $column]
     set diagonal [list $case [expr {$row - 1}] [expr {$column - 1}]]
     if {[dict exists $searched $left] && [dict exists $searched $up] && [dict exists $searched $diagonal]} {
-        return [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}]
+        return [list [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}] $plane_span]
     }
     foreach neighbour [list $left $up] {
         if {[dict exists $searched $neighbour]} {
-            return [dict get $searched $neighbour]
+            return [list [dict get $searched $neighbour] $neighbour_span]
         }
     }
-    return ""
+    return [list "" ""]
 }
 
 proc flop::constraint_group {cell group corner folder} {
@@ -308,7 +318,7 @@ proc flop::constraint_group {cell group corner folder} {
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
                 set entry [entry $group $index $number]
                 if {[catch {constraint::search [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
-                        {*}$bracket [guess $searched $entry] $where} found]} {
+                        {*}$bracket {*}[guess $searched $entry] $where} found]} {
                     if {[string match "$where*" $found]} {
                         fail $found
                     }

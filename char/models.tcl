@@ -16,7 +16,7 @@ proc models::fail {message} {
 # statements with their continuation lines, as a flat list of line number,
 # statement joined into one line, and its text as it stands; a comment may
 # stand between a statement and its continuation, so comments are left out
-proc models::statements {text} {
+proc models::statements {text where} {
     set result {}
     set number 0
     foreach line [split $text \n] {
@@ -27,7 +27,7 @@ proc models::statements {text} {
         }
         if {[regexp {^\s*\+(.*)$} $line -> rest]} {
             if {![llength $result]} {
-                fail "line $number continues no statement"
+                fail "$where:$number: a continuation with no statement before it"
             }
             lset result end-1 "[lindex $result end-1] $rest"
             lset result end "[lindex $result end]\n$line"
@@ -45,7 +45,7 @@ proc models::devices {netlists} {
     set defined {}
     foreach path $netlists {
         set text [files::read $path "extracted netlist"]
-        foreach {number line -} [statements $text] {
+        foreach {number line -} [statements $text [file tail $path]] {
             set words [regexp -all -inline {\S+} $line]
             set first [string tolower [lindex $words 0]]
             if {$first eq ".subckt"} {
@@ -76,7 +76,7 @@ proc models::devices {netlists} {
 proc models::section {text process path} {
     set lines {}
     set inside 0
-    foreach {number line original} [statements $text] {
+    foreach {number line original} [statements $text [file tail $path]] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {!$inside} {
             if {[lindex $words 0] eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $process} {
@@ -96,13 +96,13 @@ proc models::section {text process path} {
 }
 
 # the file that an .include line names, from the folder of the file it is in
-proc models::included {line folder} {
+proc models::included {line folder place} {
     if {![regexp -nocase {^\s*\.inc(lude)?\s+"?([^"\s]+)"?\s*$} $line -> - name]} {
-        fail "unreadable include '$line'"
+        fail "$place: unreadable include '$line'"
     }
     set path [file normalize [file join $folder $name]]
     if {![file readable $path]} {
-        fail "no kit file $path"
+        fail "$place: no kit file $path"
     }
     return $path
 }
@@ -141,10 +141,10 @@ proc models::trim {lines folder where wanted foundName} {
                 lappend kept $original
             }
             .inc - .include {
-                set path [included $line $folder]
+                set path [included $line $folder $place]
                 set text [files::read $path "kit file"]
                 lappend kept "* [file tail $path]"
-                lappend kept {*}[trim [statements $text] [file dirname $path] [file tail $path] $wanted found]
+                lappend kept {*}[trim [statements $text [file tail $path]] [file dirname $path] [file tail $path] $wanted found]
             }
             .subckt - .model {
                 set name [lindex $words 1]

@@ -64,6 +64,188 @@ test bisect-empty "a bracket whose ends are exchanged fails" -body {
     failure {constraint::bisect {above 37.4e-12} 1000e-12 -500e-12 $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket 1000.0 ps to -500.0 ps is empty}
 
+# searches from a guess, against bisect over the same bracket
+proc searched {step guess span} {
+    set ::probes 0
+    set found [constraint::search [list counted $step] -500e-12 1000e-12 $guess $span $::where]
+    return [list [expr {$found == [constraint::bisect [list above $step] -500e-12 1000e-12 $::where]}] $::probes]
+}
+
+test search-no-guess "with no guess the search is bisect's" -body {
+    searched 37.4e-12 "" ""
+} -result {1 13}
+
+test search-holds "a bracket of 2 steps around the step probes its ends and halves once" -body {
+    searched 37.4e-12 37.0e-12 2
+} -result {1 3}
+
+# the grid steps are 0.732 ps; from 30 ps the first bracket ends at 33.2 ps
+test search-upper-fails "an upper end that fails becomes the lower end of a bracket twice as wide" -body {
+    searched 37.4e-12 30e-12 8
+} -result {1 6}
+
+# from 45 ps the first bracket starts at 42.0 ps, and the upper end is
+# probed first
+test search-lower-passes "a lower end that passes becomes the upper end of a bracket twice as wide" -body {
+    searched 37.4e-12 45e-12 8
+} -result {1 7}
+
+test search-far "a guess 600 ps off widens step by step and ends on bisect's value" -body {
+    searched 637.4e-12 37.4e-12 8
+} -result {1 16}
+
+test search-every-step "steps across the bracket give bisect's value to the last bit" -body {
+    set differ 0
+    for {set i 0} {$i < 150} {incr i} {
+        set step [expr {-499e-12 + $i * 9.97e-12}]
+        foreach offset {-203e-12 -9e-12 0 4e-12 77e-12} {
+            set found [constraint::search [list above $step] -500e-12 1000e-12 [expr {$step + $offset}] 8 $where]
+            if {$found != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
+                incr differ
+            }
+        }
+    }
+    set differ
+} -result 0
+
+test search-no-pass "a widened bracket that reaches a failing upper end holds no pass" -body {
+    failure {constraint::search {above 2e-9} -500e-12 1000e-12 900e-12 8 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no pass, since its upper end fails}
+
+test search-no-fail "a widened bracket that reaches a passing lower end holds no fail" -body {
+    failure {constraint::search {above -1e-9} -500e-12 1000e-12 -400e-12 8 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no fail, since its lower end passes}
+
+# from a guess at 0 with a span of 2 steps, upper ends at 1.0, 3.9, 9.8,
+# 21.5 and 44.9 ps take 4 widenings to pass a step at 40 ps
+test search-widenings-enough "4 widenings are enough to reach a step 40 ps above the guess" -body {
+    set constraint::widenings 4
+    set found [constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where]
+    expr {$found == [constraint::bisect {above 40e-12} -500e-12 1000e-12 $where]}
+} -cleanup {
+    set constraint::widenings 10
+} -result 1
+
+test search-widenings-past "3 widenings are not, and the last bracket is named" -body {
+    set constraint::widenings 3
+    failure {constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where}
+} -cleanup {
+    set constraint::widenings 10
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no pass in 3 widenings from 0.0 ps, the last bracket ending at 21.5 ps}
+
+test search-widenings-past-down "the limit holds for a lower end that keeps passing" -body {
+    set constraint::widenings 3
+    failure {constraint::search {above -40e-12} -500e-12 1000e-12 0 2 $where}
+} -cleanup {
+    set constraint::widenings 10
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no fail in 3 widenings from 0.0 ps, the last bracket starting at -21.0 ps}
+
+test search-just-enough "the bracket of 32 steps that it widens to needs 5 halvings" -body {
+    set found [constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where 1e-12 5]
+    expr {$found == [constraint::bisect {above 40e-12} -500e-12 1000e-12 $where]}
+} -result 1
+
+test search-too-few "and 4 are not enough" -body {
+    failure {constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where 1e-12 4}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no convergence to 1.0 ps in 4 steps, still between 39.1 ps and 40.5 ps}
+
+test search-garbled-guess "a guess that is no time fails" -body {
+    failure {constraint::search {above 0} -500e-12 1000e-12 37ps 8 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the guess '37ps' is no time}
+
+test search-garbled-span "a span that is no count of steps fails" -body {
+    failure {constraint::search {above 0} -500e-12 1000e-12 0 0 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the span '0' is not a count of grid steps}
+
+test search-empty "a search whose bracket ends are exchanged fails" -body {
+    failure {constraint::search {above 0} 1000e-12 -500e-12 0 8 $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket 1000.0 ps to -500.0 ps is empty}
+
+# probes that give a margin as well: one that falls 0.01 for each ps
+# above the step, and one that is flat far above the step and gives no
+# margin well below it, as the flop's delay does
+proc sloped {step value} {
+    incr ::probes
+    return [list [expr {$value >= $step}] [expr {($step - $value) / 100e-12}]]
+}
+
+proc bent {step value} {
+    incr ::probes
+    set above [expr {($value - $step) / 1e-12}]
+    if {$above >= 0} {
+        return [list 1 [expr {-0.1 * (1 - exp(-$above / 40.0))}]]
+    }
+    if {$above < -60} {
+        return 0
+    }
+    return [list 0 [expr {-0.003 * $above + 2e-5 * $above * $above}]]
+}
+
+# from -500 ps (margin 5.374) and 1000 ps (-9.626) the line through the
+# margins puts the criterion at step 733.7, and 734 passes; the next line
+# puts it at 733.7 again, so its lower neighbour 733 is taken and fails
+test search-margins "margins on a line give the step in 4 probes" -body {
+    set ::probes 0
+    set found [constraint::search {sloped 37.4e-12} -500e-12 1000e-12 "" "" $where]
+    list [expr {$found == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]}] $::probes
+} -result {1 4}
+
+test search-margins-wrong "margins whose sign disagrees with the verdict are not used" -body {
+    set ::probes 0
+    set found [constraint::search {apply {{value} {incr ::probes; list [expr {$value >= 37.4e-12}] [expr {($value - 37.4e-12) / 100e-12}]}}} \
+        -500e-12 1000e-12 "" "" $where]
+    list [expr {$found == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]}] $::probes
+} -result {1 13}
+
+test search-margins-bent "bent margins, with none well below the step, give bisect's value at every step" -body {
+    set differ 0
+    set most 0
+    for {set i 0} {$i < 150} {incr i} {
+        set step [expr {-499e-12 + $i * 9.97e-12}]
+        foreach guess [list "" [expr {$step - 51e-12}] [expr {$step + 3e-12}] [expr {$step + 88e-12}]] {
+            set ::probes 0
+            set found [constraint::search [list bent $step] -500e-12 1000e-12 $guess 32 $where]
+            if {$found != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
+                incr differ
+            }
+            set most [expr {max($most, $::probes)}]
+        }
+    }
+    list $differ [expr {$most <= 2 + 16}]
+} -result {0 1}
+
+test search-margin-garbled "a margin that is no number fails" -body {
+    failure {constraint::search {apply {{value} {list [expr {$value >= 0}] 0.1x}}} -500e-12 1000e-12 "" "" $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the probe at 1000.0 ps gave the margin '0.1x', which is no number}
+
+test search-reading-garbled "a probe that gives three words fails" -body {
+    failure {constraint::search {apply {{value} {list 1 -0.1 late}}} -500e-12 1000e-12 "" "" $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the probe at 1000.0 ps gave '1 -0.1 late', neither a pass nor a fail}
+
+test margin-late "a Q 5 % later than the settled delay plus 10 % lies 0.05 past the criterion" -body {
+    format %.4f [constraint::margin {pass 0 delay 115e-12 end 1.8} 100e-12]
+} -result 0.0500
+
+test margin-early "a Q within the settled delay lies below zero" -body {
+    format %.4f [constraint::margin {pass 1 delay 100e-12 end 1.8} 100e-12]
+} -result -0.1000
+
+test margin-glitch "a standing Q has no margin" -body {
+    list [constraint::margin {pass 0 glitch 0.35 end 0} ""] [constraint::margin {pass 1 glitch 0.02 end 0} ""]
+} -result {{} {}}
+
+test margin-no-crossing "a Q that never crossed has no margin" -body {
+    constraint::margin {pass 0 delay {} end 0} 100e-12
+} -result {}
+
+test halvings-count "brackets of 1, 2, 3, 32 and 33 steps take 0, 1, 2, 5 and 6 halvings" -body {
+    lmap count {1 2 3 32 33} {constraint::halvings $count}
+} -result {0 1 2 5 6}
+
+test grid-count "1.5 ns is 2048 steps of 1 ps or less, and 1 ns 1024" -body {
+    list [constraint::grid -500e-12 1000e-12 1e-12] [constraint::grid 0 1e-9 1e-12]
+} -result {2048 1024}
+
 proc undecided {value} {
     return ""
 }
@@ -353,6 +535,45 @@ test kind-unknown "an unknown constraint group fails" -body {
 test run-unknown-group "a group that the cell does not have fails" -body {
     failure {char::run_group foxtdc__sampff_1 setup_sideways tt_027C_1v80 build/test/none}
 } -result {foxtdc__sampff_1 has no group 'setup_sideways'}
+
+# where each search lies, and the guess it starts from
+test entry-table "a table's entries lie by data slew, then clock slew" -body {
+    lmap point {0 2 3 8} {flop::entry setup_rise $point 0}
+} -result {{0 0 0} {0 0 2} {0 1 0} {0 2 2}}
+
+test entry-pulse "a pulse's entries lie by slew and case" -body {
+    list [flop::entry clock_high 0 1] [flop::entry clock_high 2 0]
+} -result {{0 0 1} {0 2 0}}
+
+test guess-none "the first entry has no guess" -body {
+    flop::guess {} {0 0 0}
+} -result {{} {}}
+
+test guess-plane "three neighbours give the plane through them" -body {
+    set searched {{0 0 0} 100e-12 {0 0 1} 70e-12 {0 1 0} 140e-12}
+    lassign [flop::guess $searched {0 1 1}] value span
+    list [format %.1f [expr {$value * 1e12}]] $span
+} -result {110.0 2}
+
+test guess-left "a lone neighbour in the row is taken" -body {
+    flop::guess {{0 0 0} 100e-12} {0 0 1}
+} -result {100e-12 32}
+
+test guess-up "a lone neighbour in the column is taken" -body {
+    flop::guess {{0 0 0} 100e-12} {0 1 0}
+} -result {100e-12 32}
+
+test guess-left-first "with no diagonal the neighbour in the row wins over the one above" -body {
+    flop::guess {{0 1 0} 60e-12 {0 0 1} 90e-12} {0 1 1}
+} -result {60e-12 32}
+
+test guess-left-first-other "and so it does with the two values the other way round" -body {
+    flop::guess {{0 1 0} 90e-12 {0 0 1} 60e-12} {0 1 1}
+} -result {90e-12 32}
+
+test guess-other-case "a neighbour of another case of a table is not taken" -body {
+    flop::guess {{0 0 0} 100e-12} {1 0 1}
+} -result {{} {}}
 
 test constraint-load "constraints are found at the least load of Q's index" -body {
     format %.3g [flop::constraint_load foxtdc__sampff_1]
