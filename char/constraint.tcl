@@ -94,15 +94,18 @@ proc constraint::at {low high count step} {
     }
 }
 
-# the value that bisect finds between low and high, searched from a guess.
-# The bracket starts span grid steps wide around the guess, or is low to high
-# where there is no guess. An end that does not hold is a known pass or
-# fail, so it becomes the other end of a bracket twice as wide beyond it, up
-# to low or high. The bracket is then narrowed to one grid step, at the
-# point where the margins of its ends put the criterion where both are known
-# and at the middle otherwise. Since every probe lies on bisect's grid, both
-# searches end on the same value where Q worsens steadily.
-proc constraint::search {probe low high guess span where {resolution ""} {steps ""}} {
+# the value that bisect finds between low and high, and the slope of the
+# margin there, searched from a start. With no start value the first bracket
+# is low to high, and with no slope it is span grid steps wide around the
+# start value. Otherwise the start's own grid step is probed first, and the
+# other end of the bracket is placed where the line through its margin with
+# the start's slope (margin lost per second) crosses zero, or half the span
+# away where the margin is unknown. An end that does not hold is a known
+# pass or fail, so it becomes the other end of a bracket twice as wide
+# beyond it, up to low or high. The bracket is then narrowed to one grid
+# step. Since every probe lies on bisect's grid, both searches end on the
+# same value where Q worsens steadily.
+proc constraint::search {probe low high start where {resolution ""} {steps ""}} {
     variable widenings
     if {$resolution eq ""} {
         set resolution $constraint::resolution
@@ -113,7 +116,24 @@ proc constraint::search {probe low high guess span where {resolution ""} {steps 
     if {$low >= $high} {
         fail "$where: the bracket [ps $low] to [ps $high] is empty"
     }
+    if {[catch {dict size $start}]} {
+        fail "$where: the start '$start' is no dictionary"
+    }
+    set guess ""
+    set span ""
+    set slope ""
+    foreach {key name} {value guess span span slope slope} {
+        if {[dict exists $start $key]} {
+            set $name [dict get $start $key]
+        }
+    }
     set count [grid $low $high $resolution]
+    set spacing [expr {($high - $low) / $count}]
+    set top_known 0
+    set bottom_known 0
+    set top_margin ""
+    set bottom_margin ""
+    set widened 0
     if {$guess eq ""} {
         set bottom 0
         set top $count
@@ -125,16 +145,47 @@ proc constraint::search {probe low high guess span where {resolution ""} {steps 
         if {![string is integer -strict $span] || $span < 1} {
             fail "$where: the span '$span' is not a count of grid steps"
         }
-        set width [expr {min($span, $count)}]
-        set centre [expr {round(($guess - $low) * $count / ($high - $low))}]
-        set bottom [expr {max(0, min($centre - $width / 2, $count - $width))}]
-        set top [expr {$bottom + $width}]
+        if {$slope ne "" && (![string is double -strict $slope] || $slope <= 0)} {
+            fail "$where: the slope '$slope' is not a margin lost per second"
+        }
+        set centre [expr {min(max(round(($guess - $low) / $spacing), 0), $count)}]
+        if {$slope eq ""} {
+            set width [expr {min($span, $count)}]
+            set bottom [expr {max(0, min($centre - $width / 2, $count - $width))}]
+            set top [expr {$bottom + $width}]
+        } else {
+            lassign [reading $probe [at $low $high $count $centre] $where] pass margin
+            set width [expr {max(1, $span / 2)}]
+            if {$margin ne ""} {
+                set zero [expr {$centre + $margin / ($slope * $spacing)}]
+                set width [expr {$pass ? $centre - int(ceil($zero)) + 1 : int(ceil($zero)) - $centre}]
+                set width [expr {min(max($width, 1), $count)}]
+            }
+            if {$pass} {
+                if {$centre == 0} {
+                    fail "$where: the bracket [ps $low] to [ps $high] holds no fail, since its lower end passes"
+                }
+                set top $centre
+                set top_margin $margin
+                set top_known 1
+                set bottom [expr {max($top - $width, 0)}]
+            } else {
+                if {$centre == $count} {
+                    fail "$where: the bracket [ps $low] to [ps $high] holds no pass, since its upper end fails"
+                }
+                set bottom $centre
+                set bottom_margin $margin
+                set bottom_known 1
+                set top [expr {min($bottom + $width, $count)}]
+            }
+        }
     }
 
-    # move up until the upper end passes, then down until the lower end fails
-    set widened 0
-    set failing 0
-    while {1} {
+    # Move up until the upper end passes, then down until the lower end
+    # fails. The first move goes to just past where the line through the
+    # two margins crosses zero, where that lies beyond the end, and every
+    # other doubles the bracket.
+    while {!$top_known} {
         lassign [reading $probe [at $low $high $count $top] $where] pass top_margin
         if {$pass} {
             break
@@ -146,13 +197,18 @@ proc constraint::search {probe low high guess span where {resolution ""} {steps 
             fail "$where: no pass in $widenings widenings from [ps $guess], the last bracket ending at [ps [at $low $high $count $top]]"
         }
         incr widened
-        set failing 1
+        set next [expr {min($top + 2 * $width, $count)}]
+        set zero [zero [list $bottom $bottom_margin] [list $top $top_margin]]
+        if {$widened == 1 && $zero ne "" && $zero > $top} {
+            set next [expr {min(int(ceil($zero)) + 1, $count)}]
+        }
+        set bottom_known 1
         set bottom $top
         set bottom_margin $top_margin
-        set width [expr {2 * $width}]
-        set top [expr {min($bottom + $width, $count)}]
+        set width [expr {$next - $bottom}]
+        set top $next
     }
-    while {!$failing} {
+    while {!$bottom_known} {
         lassign [reading $probe [at $low $high $count $bottom] $where] pass bottom_margin
         if {!$pass} {
             break
@@ -164,10 +220,15 @@ proc constraint::search {probe low high guess span where {resolution ""} {steps 
             fail "$where: no fail in $widenings widenings from [ps $guess], the last bracket starting at [ps [at $low $high $count $bottom]]"
         }
         incr widened
+        set next [expr {max($bottom - 2 * $width, 0)}]
+        set zero [zero [list $top $top_margin] [list $bottom $bottom_margin]]
+        if {$widened == 1 && $zero ne "" && $zero < $bottom - 1} {
+            set next [expr {max(int(ceil($zero)) - 2, 0)}]
+        }
         set top $bottom
         set top_margin $bottom_margin
-        set width [expr {2 * $width}]
-        set bottom [expr {max($top - $width, 0)}]
+        set width [expr {$top - $next}]
+        set bottom $next
     }
 
     # The line through the last two margins, or else through those of the
@@ -216,11 +277,16 @@ proc constraint::search {probe low high guess span where {resolution ""} {steps 
         }
         lappend widths $width
     }
-    return [at $low $high $count $top]
+
+    set slope ""
+    if {$bottom_margin ne "" && $top_margin ne ""} {
+        set slope [expr {($bottom_margin - $top_margin) / $spacing}]
+    }
+    return [dict create value [at $low $high $count $top] slope $slope]
 }
 
 # where the line through two readings {step margin} crosses zero; empty
-# where there are fewer than two or the line is flat
+# where there are fewer than two, a margin is unknown or the line is flat
 proc constraint::zero {args} {
     if {[llength $args] != 2} {
         return ""
@@ -228,7 +294,7 @@ proc constraint::zero {args} {
     lassign $args one two
     lassign $one first first_margin
     lassign $two second second_margin
-    if {$first == $second || $first_margin == $second_margin} {
+    if {$first_margin eq "" || $second_margin eq "" || $first == $second || $first_margin == $second_margin} {
         return ""
     }
     return [expr {$first + ($second - $first) * $first_margin / double($first_margin - $second_margin)}]
@@ -263,15 +329,22 @@ proc constraint::reading {probe value where} {
 }
 
 # how far a judged trial lies from the criterion, below zero where it
-# passes: the delay's share of the settled delay less 1 + push_out. A Q that
-# did not cross has none. Nor has a standing Q, because its glitch jumps
-# from nothing to the whole swing within a picosecond or two.
+# passes: the log of Q's push-out over push_out. The push-out grows about
+# exponentially as a constraint shrinks towards the flop's window, so the
+# log runs nearly straight against the constraint. A Q no later than the
+# settled delay, or one that did not cross, has no margin. Nor has a
+# standing Q, because its glitch jumps from nothing to the whole swing
+# within a picosecond or two.
 proc constraint::margin {judged settled} {
     variable push_out
     if {[dict exists $judged glitch] || [dict get $judged delay] eq "" || $settled eq ""} {
         return ""
     }
-    return [expr {[dict get $judged delay] / $settled - 1 - $push_out}]
+    set pushed [expr {[dict get $judged delay] / $settled - 1}]
+    if {$pushed <= 0} {
+        return ""
+    }
+    return [expr {log($pushed / $push_out)}]
 }
 
 proc constraint::verdict {probe value where} {

@@ -26,9 +26,9 @@ namespace eval flop {
     variable far 2e-9
     variable bracket {-0.5e-9 1e-9}
     variable pulse_bracket {0 1e-9}
-    # grid steps across the first bracket of a search from the plane through
-    # three neighbours, and from a lone neighbour; these cost the fewest
-    # trials over the tables of the five corners
+    # grid steps from a search's start to the other end of its first bracket,
+    # where no margin places it, from the plane through three neighbours and
+    # from a lone neighbour
     variable plane_span 2
     variable neighbour_span 32
 
@@ -259,14 +259,15 @@ proc flop::guess {searched entry} {
     set up [list $case [expr {$row - 1}] $column]
     set diagonal [list $case [expr {$row - 1}] [expr {$column - 1}]]
     if {[dict exists $searched $left] && [dict exists $searched $up] && [dict exists $searched $diagonal]} {
-        return [list [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}] $plane_span]
+        return [dict create value [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}] \
+            span $plane_span]
     }
     foreach neighbour [list $left $up] {
         if {[dict exists $searched $neighbour]} {
-            return [list [dict get $searched $neighbour] $neighbour_span]
+            return [dict create value [dict get $searched $neighbour] span $neighbour_span]
         }
     }
-    return [list "" ""]
+    return {}
 }
 
 proc flop::constraint_group {cell group corner folder} {
@@ -286,6 +287,7 @@ proc flop::constraint_group {cell group corner folder} {
         set values {}
         set details {}
         set searched {}
+        set slope ""
         set index 0
         foreach point [points $group] {
             lassign $point constrained related
@@ -317,12 +319,20 @@ proc flop::constraint_group {cell group corner folder} {
                 }
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
                 set entry [entry $group $index $number]
+                set start [guess $searched $entry]
+                if {[dict size $start] && $slope ne ""} {
+                    dict set start slope $slope
+                }
                 if {[catch {constraint::search [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
-                        {*}$bracket {*}[guess $searched $entry] $where} found]} {
-                    if {[string match "$where*" $found]} {
-                        fail $found
+                        {*}$bracket $start $where} result]} {
+                    if {[string match "$where*" $result]} {
+                        fail $result
                     }
-                    fail "$where: $found"
+                    fail "$where: $result"
+                }
+                set found [dict get $result value]
+                if {[dict get $result slope] ne ""} {
+                    set slope [dict get $result slope]
                 }
                 dict set searched $entry $found
                 lappend details [dict create point $point expected [dict get $case expected] settled $settled value $found]

@@ -64,34 +64,46 @@ test bisect-empty "a bracket whose ends are exchanged fails" -body {
     failure {constraint::bisect {above 37.4e-12} 1000e-12 -500e-12 $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket 1000.0 ps to -500.0 ps is empty}
 
-# searches from a guess, against bisect over the same bracket
-proc searched {step guess span} {
+# searches from a start, against bisect over the same bracket; the grid
+# steps of -500 to 1000 ps are 0.732 ps
+proc start {guess span {slope ""}} {
+    set start [dict create value $guess span $span]
+    if {$slope ne ""} {
+        dict set start slope $slope
+    }
+    return $start
+}
+
+proc searched {step start} {
     set ::probes 0
-    set found [constraint::search [list counted $step] -500e-12 1000e-12 $guess $span $::where]
+    set found [dict get [constraint::search [list counted $step] -500e-12 1000e-12 $start $::where] value]
     return [list [expr {$found == [constraint::bisect [list above $step] -500e-12 1000e-12 $::where]}] $::probes]
 }
 
-test search-no-guess "with no guess the search is bisect's" -body {
-    searched 37.4e-12 "" ""
+test search-no-start "with no start the search is bisect's" -body {
+    searched 37.4e-12 {}
 } -result {1 13}
 
+# the bracket of 2 steps around 37.0 ps runs from 36.1 ps (fails) to
+# 37.6 ps (passes), and its middle 36.9 ps fails
 test search-holds "a bracket of 2 steps around the step probes its ends and halves once" -body {
-    searched 37.4e-12 37.0e-12 2
+    searched 37.4e-12 [start 37.0e-12 2]
 } -result {1 3}
 
-# the grid steps are 0.732 ps; from 30 ps the first bracket ends at 33.2 ps
+# around 30 ps the bracket runs from 27.3 to 33.2 ps; 33.2 ps fails, so
+# the next runs to 44.9 ps, which passes, and 16 steps remain
 test search-upper-fails "an upper end that fails becomes the lower end of a bracket twice as wide" -body {
-    searched 37.4e-12 30e-12 8
+    searched 37.4e-12 [start 30e-12 8]
 } -result {1 6}
 
-# from 45 ps the first bracket starts at 42.0 ps, and the upper end is
-# probed first
+# around 45 ps the bracket runs from 42.0 to 47.9 ps; both pass, so the
+# next starts at 30.3 ps, which fails, and 16 steps remain
 test search-lower-passes "a lower end that passes becomes the upper end of a bracket twice as wide" -body {
-    searched 37.4e-12 45e-12 8
+    searched 37.4e-12 [start 45e-12 8]
 } -result {1 7}
 
-test search-far "a guess 600 ps off widens step by step and ends on bisect's value" -body {
-    searched 637.4e-12 37.4e-12 8
+test search-far "a start 600 ps off widens step by step and ends on bisect's value" -body {
+    searched 637.4e-12 [start 37.4e-12 8]
 } -result {1 16}
 
 test search-every-step "steps across the bracket give bisect's value to the last bit" -body {
@@ -99,8 +111,8 @@ test search-every-step "steps across the bracket give bisect's value to the last
     for {set i 0} {$i < 150} {incr i} {
         set step [expr {-499e-12 + $i * 9.97e-12}]
         foreach offset {-203e-12 -9e-12 0 4e-12 77e-12} {
-            set found [constraint::search [list above $step] -500e-12 1000e-12 [expr {$step + $offset}] 8 $where]
-            if {$found != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
+            set found [constraint::search [list above $step] -500e-12 1000e-12 [start [expr {$step + $offset}] 8] $where]
+            if {[dict get $found value] != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
                 incr differ
             }
         }
@@ -109,56 +121,75 @@ test search-every-step "steps across the bracket give bisect's value to the last
 } -result 0
 
 test search-no-pass "a widened bracket that reaches a failing upper end holds no pass" -body {
-    failure {constraint::search {above 2e-9} -500e-12 1000e-12 900e-12 8 $where}
+    failure {constraint::search {above 2e-9} -500e-12 1000e-12 [start 900e-12 8] $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no pass, since its upper end fails}
 
 test search-no-fail "a widened bracket that reaches a passing lower end holds no fail" -body {
-    failure {constraint::search {above -1e-9} -500e-12 1000e-12 -400e-12 8 $where}
+    failure {constraint::search {above -1e-9} -500e-12 1000e-12 [start -400e-12 8] $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no fail, since its lower end passes}
 
-# from a guess at 0 with a span of 2 steps, upper ends at 1.0, 3.9, 9.8,
-# 21.5 and 44.9 ps take 4 widenings to pass a step at 40 ps
-test search-widenings-enough "4 widenings are enough to reach a step 40 ps above the guess" -body {
+test search-start-at-end "a start at the upper end that fails holds no pass" -body {
+    failure {constraint::search {above 2e-9} -500e-12 1000e-12 [start 1200e-12 8] $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket -500.0 ps to 1000.0 ps holds no pass, since its upper end fails}
+
+# around 0 with a span of 2 steps, upper ends at 1.0, 3.9, 9.8, 21.5 and
+# 44.9 ps take 4 widenings to pass a step at 40 ps
+test search-widenings-enough "4 widenings are enough to reach a step 40 ps above the start" -body {
     set constraint::widenings 4
-    set found [constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where]
-    expr {$found == [constraint::bisect {above 40e-12} -500e-12 1000e-12 $where]}
+    lindex [searched 40e-12 [start 0 2]] 0
 } -cleanup {
     set constraint::widenings 10
 } -result 1
 
 test search-widenings-past "3 widenings are not, and the last bracket is named" -body {
     set constraint::widenings 3
-    failure {constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where}
+    failure {constraint::search {above 40e-12} -500e-12 1000e-12 [start 0 2] $where}
 } -cleanup {
     set constraint::widenings 10
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no pass in 3 widenings from 0.0 ps, the last bracket ending at 21.5 ps}
 
-test search-widenings-past-down "the limit holds for a lower end that keeps passing" -body {
+test search-widenings-down "4 widenings are enough for a lower end that keeps passing" -body {
+    set constraint::widenings 4
+    lindex [searched -40e-12 [start 0 2]] 0
+} -cleanup {
+    set constraint::widenings 10
+} -result 1
+
+test search-widenings-past-down "and 3 are not" -body {
     set constraint::widenings 3
-    failure {constraint::search {above -40e-12} -500e-12 1000e-12 0 2 $where}
+    failure {constraint::search {above -40e-12} -500e-12 1000e-12 [start 0 2] $where}
 } -cleanup {
     set constraint::widenings 10
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no fail in 3 widenings from 0.0 ps, the last bracket starting at -21.0 ps}
 
 test search-just-enough "the bracket of 32 steps that it widens to needs 5 halvings" -body {
-    set found [constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where 1e-12 5]
-    expr {$found == [constraint::bisect {above 40e-12} -500e-12 1000e-12 $where]}
+    set found [constraint::search {above 40e-12} -500e-12 1000e-12 [start 0 2] $where 1e-12 5]
+    expr {[dict get $found value] == [constraint::bisect {above 40e-12} -500e-12 1000e-12 $where]}
 } -result 1
 
 test search-too-few "and 4 are not enough" -body {
-    failure {constraint::search {above 40e-12} -500e-12 1000e-12 0 2 $where 1e-12 4}
+    failure {constraint::search {above 40e-12} -500e-12 1000e-12 [start 0 2] $where 1e-12 4}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: no convergence to 1.0 ps in 4 steps, still between 39.1 ps and 40.5 ps}
 
+test search-garbled-start "a start that is no dictionary fails" -body {
+    failure {constraint::search {above 0} -500e-12 1000e-12 37ps $where}
+} -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the start '37ps' is no dictionary}
+
 test search-garbled-guess "a guess that is no time fails" -body {
-    failure {constraint::search {above 0} -500e-12 1000e-12 37ps 8 $where}
+    failure {constraint::search {above 0} -500e-12 1000e-12 [start 37ps 8] $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the guess '37ps' is no time}
 
 test search-garbled-span "a span that is no count of steps fails" -body {
-    failure {constraint::search {above 0} -500e-12 1000e-12 0 0 $where}
+    failure {constraint::search {above 0} -500e-12 1000e-12 [start 0 0] $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the span '0' is not a count of grid steps}
 
+test search-garbled-slope "a slope that is not above zero fails" -body {
+    list [failure {constraint::search {above 0} -500e-12 1000e-12 [start 0 8 steep] $where}] \
+        [failure {constraint::search {above 0} -500e-12 1000e-12 [start 0 8 -1e10] $where}]
+} -result {{foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the slope 'steep' is not a margin lost per second} {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the slope '-1e10' is not a margin lost per second}}
+
 test search-empty "a search whose bracket ends are exchanged fails" -body {
-    failure {constraint::search {above 0} 1000e-12 -500e-12 0 8 $where}
+    failure {constraint::search {above 0} 1000e-12 -500e-12 [start 0 8] $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the bracket 1000.0 ps to -500.0 ps is empty}
 
 # probes that give a margin as well: one that falls 0.01 for each ps
@@ -181,31 +212,56 @@ proc bent {step value} {
     return [list 0 [expr {-0.003 * $above + 2e-5 * $above * $above}]]
 }
 
+proc sloped_search {start} {
+    set ::probes 0
+    set found [constraint::search {sloped 37.4e-12} -500e-12 1000e-12 $start $::where]
+    list [expr {[dict get $found value] == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $::where]}] $::probes \
+        [format %.4g [dict get $found slope]]
+}
+
 # from -500 ps (margin 5.374) and 1000 ps (-9.626) the line through the
 # margins puts the criterion at step 733.7, and 734 passes; the next line
 # puts it at 733.7 again, so its lower neighbour 733 is taken and fails
-test search-margins "margins on a line give the step in 4 probes" -body {
-    set ::probes 0
-    set found [constraint::search {sloped 37.4e-12} -500e-12 1000e-12 "" "" $where]
-    list [expr {$found == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]}] $::probes
-} -result {1 4}
+test search-margins "margins on a line give the step in 4 probes, and their slope" -body {
+    sloped_search {}
+} -result {1 4 1e+10}
+
+# with a slope the start's own step is probed first: 20.0 ps fails by
+# 0.174, which the slope of 0.01 a ps puts 23.7 steps short of the
+# criterion, so 734 is probed next and passes
+test search-slope "a start's margin and slope place the other end, and 3 probes do" -body {
+    sloped_search [start 20e-12 8 1e10]
+} -result {1 3 1e+10}
+
+# a slope four times too steep puts the other end 6 steps away, at 24.4 ps,
+# which fails; the line through the two margins puts the criterion at step
+# 733.7, so 735 is probed and passes, and two probes close the bracket
+test search-slope-short "an end that a wrong slope places short is moved by the line through both margins" -body {
+    sloped_search [start 20e-12 8 4e10]
+} -result {1 5 1e+10}
+
+# with no slope the bracket runs from 17.1 to 23.0 ps; 23.0 ps and 34.7 ps
+# fail, 58.1 ps passes, and the line through the margins closes it in two
+test search-no-slope "with no slope the margins narrow the bracket" -body {
+    sloped_search [start 20e-12 8]
+} -result {1 5 1e+10}
 
 test search-margins-wrong "margins whose sign disagrees with the verdict are not used" -body {
     set ::probes 0
     set found [constraint::search {apply {{value} {incr ::probes; list [expr {$value >= 37.4e-12}] [expr {($value - 37.4e-12) / 100e-12}]}}} \
-        -500e-12 1000e-12 "" "" $where]
-    list [expr {$found == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]}] $::probes
-} -result {1 13}
+        -500e-12 1000e-12 {} $where]
+    list [expr {[dict get $found value] == [constraint::bisect {above 37.4e-12} -500e-12 1000e-12 $where]}] $::probes [dict get $found slope]
+} -result {1 13 {}}
 
 test search-margins-bent "bent margins, with none well below the step, give bisect's value at every step" -body {
     set differ 0
     set most 0
     for {set i 0} {$i < 150} {incr i} {
         set step [expr {-499e-12 + $i * 9.97e-12}]
-        foreach guess [list "" [expr {$step - 51e-12}] [expr {$step + 3e-12}] [expr {$step + 88e-12}]] {
+        foreach start [list {} [start [expr {$step - 51e-12}] 16 3e9] [start [expr {$step + 3e-12}] 2 3e9] [start [expr {$step + 88e-12}] 16]] {
             set ::probes 0
-            set found [constraint::search [list bent $step] -500e-12 1000e-12 $guess 32 $where]
-            if {$found != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
+            set found [constraint::search [list bent $step] -500e-12 1000e-12 $start $where]
+            if {[dict get $found value] != [constraint::bisect [list above $step] -500e-12 1000e-12 $where]} {
                 incr differ
             }
             set most [expr {max($most, $::probes)}]
@@ -215,20 +271,24 @@ test search-margins-bent "bent margins, with none well below the step, give bise
 } -result {0 1}
 
 test search-margin-garbled "a margin that is no number fails" -body {
-    failure {constraint::search {apply {{value} {list [expr {$value >= 0}] 0.1x}}} -500e-12 1000e-12 "" "" $where}
+    failure {constraint::search {apply {{value} {list [expr {$value >= 0}] 0.1x}}} -500e-12 1000e-12 {} $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the probe at 1000.0 ps gave the margin '0.1x', which is no number}
 
 test search-reading-garbled "a probe that gives three words fails" -body {
-    failure {constraint::search {apply {{value} {list 1 -0.1 late}}} -500e-12 1000e-12 "" "" $where}
+    failure {constraint::search {apply {{value} {list 1 -0.1 late}}} -500e-12 1000e-12 {} $where}
 } -result {foxtdc__sampff_1 setup_rise at tt_027C_1v80, D slew 0.1225 ns, CLK slew 0.02305 ns: the probe at 1000.0 ps gave '1 -0.1 late', neither a pass nor a fail}
 
-test margin-late "a Q 5 % later than the settled delay plus 10 % lies 0.05 past the criterion" -body {
+test margin-late "a Q pushed out 15 % against 10 % allowed lies log 1.5 past the criterion" -body {
     format %.4f [constraint::margin {pass 0 delay 115e-12 end 1.8} 100e-12]
-} -result 0.0500
+} -result 0.4055
 
-test margin-early "a Q within the settled delay lies below zero" -body {
-    format %.4f [constraint::margin {pass 1 delay 100e-12 end 1.8} 100e-12]
-} -result -0.1000
+test margin-early "a Q pushed out 5 % lies log 0.5 short of it" -body {
+    format %.4f [constraint::margin {pass 1 delay 105e-12 end 1.8} 100e-12]
+} -result -0.6931
+
+test margin-settled "a Q no later than the settled delay has no margin" -body {
+    list [constraint::margin {pass 1 delay 100e-12 end 1.8} 100e-12] [constraint::margin {pass 1 delay 99.9e-12 end 1.8} 100e-12]
+} -result {{} {}}
 
 test margin-glitch "a standing Q has no margin" -body {
     list [constraint::margin {pass 0 glitch 0.35 end 0} ""] [constraint::margin {pass 1 glitch 0.02 end 0} ""]
@@ -547,33 +607,33 @@ test entry-pulse "a pulse's entries lie by slew and case" -body {
 
 test guess-none "the first entry has no guess" -body {
     flop::guess {} {0 0 0}
-} -result {{} {}}
+} -result {}
 
 test guess-plane "three neighbours give the plane through them" -body {
     set searched {{0 0 0} 100e-12 {0 0 1} 70e-12 {0 1 0} 140e-12}
-    lassign [flop::guess $searched {0 1 1}] value span
-    list [format %.1f [expr {$value * 1e12}]] $span
+    set start [flop::guess $searched {0 1 1}]
+    list [format %.1f [expr {[dict get $start value] * 1e12}]] [dict get $start span]
 } -result {110.0 2}
 
 test guess-left "a lone neighbour in the row is taken" -body {
     flop::guess {{0 0 0} 100e-12} {0 0 1}
-} -result {100e-12 32}
+} -result {value 100e-12 span 32}
 
 test guess-up "a lone neighbour in the column is taken" -body {
     flop::guess {{0 0 0} 100e-12} {0 1 0}
-} -result {100e-12 32}
+} -result {value 100e-12 span 32}
 
 test guess-left-first "with no diagonal the neighbour in the row wins over the one above" -body {
     flop::guess {{0 1 0} 60e-12 {0 0 1} 90e-12} {0 1 1}
-} -result {60e-12 32}
+} -result {value 60e-12 span 32}
 
 test guess-left-first-other "and so it does with the two values the other way round" -body {
     flop::guess {{0 1 0} 90e-12 {0 0 1} 60e-12} {0 1 1}
-} -result {90e-12 32}
+} -result {value 90e-12 span 32}
 
 test guess-other-case "a neighbour of another case of a table is not taken" -body {
     flop::guess {{0 0 0} 100e-12} {1 0 1}
-} -result {{} {}}
+} -result {}
 
 test constraint-load "constraints are found at the least load of Q's index" -body {
     format %.3g [flop::constraint_load foxtdc__sampff_1]
