@@ -250,7 +250,8 @@ proc flop::entry {group point case} {
 
 # the value that a search starts from and the span of its first bracket:
 # the plane through the three neighbours found before it, else the one
-# neighbour in its row or column; empty where none is found yet
+# neighbour in its row or column, else zero, within 0.6 ns of which every
+# constraint of the flop lies
 proc flop::guess {searched entry} {
     variable plane_span
     variable neighbour_span
@@ -267,7 +268,7 @@ proc flop::guess {searched entry} {
             return [dict create value [dict get $searched $neighbour] span $neighbour_span]
         }
     }
-    return {}
+    return [dict create value 0 span $neighbour_span]
 }
 
 proc flop::constraint_group {cell group corner folder} {

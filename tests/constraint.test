@@ -605,9 +605,9 @@ test entry-pulse "a pulse's entries lie by slew and case" -body {
     list [flop::entry clock_high 0 1] [flop::entry clock_high 2 0]
 } -result {{0 0 1} {0 2 0}}
 
-test guess-none "the first entry has no guess" -body {
+test guess-none "the first entry starts from zero" -body {
     flop::guess {} {0 0 0}
-} -result {}
+} -result {value 0 span 32}
 
 test guess-plane "three neighbours give the plane through them" -body {
     set searched {{0 0 0} 100e-12 {0 0 1} 70e-12 {0 1 0} 140e-12}
@@ -633,7 +633,7 @@ test guess-left-first-other "and so it does with the two values the other way ro
 
 test guess-other-case "a neighbour of another case of a table is not taken" -body {
     flop::guess {{0 0 0} 100e-12} {1 0 1}
-} -result {}
+} -result {value 0 span 32}
 
 test constraint-load "constraints are found at the least load of Q's index" -body {
     format %.3g [flop::constraint_load foxtdc__sampff_1]
