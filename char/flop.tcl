@@ -26,9 +26,9 @@ namespace eval flop {
     variable far 2e-9
     variable bracket {-0.5e-9 1e-9}
     variable pulse_bracket {0 1e-9}
-    # grid steps from a search's start to the other end of its first bracket,
-    # where no margin places it, from the plane through three neighbours and
-    # from a lone neighbour
+    # grid steps across the first bracket of a search that starts from the
+    # plane through three neighbours, and of one that starts from a lone
+    # neighbour or from zero
     variable plane_span 2
     variable neighbour_span 32
 
@@ -321,7 +321,7 @@ proc flop::constraint_group {cell group corner folder} {
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
                 set entry [entry $group $index $number]
                 set start [guess $searched $entry]
-                if {[dict size $start] && $slope ne ""} {
+                if {$slope ne ""} {
                     dict set start slope $slope
                 }
                 if {[catch {constraint::search [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
