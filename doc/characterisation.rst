@@ -15,6 +15,20 @@ The corners are those of the locked limits file (signoff/foxtdc.limits.toml),
 read by tech/corners.tcl. Models come from
 ``libs.tech/combined/sky130.lib.spice`` at the corner's process section.
 
+The characterisation jobs read that library cut down to the devices of the
+slices, build/models/foxtdc.lib.spice, which ``tclsh char/models.tcl OUT
+NETLIST...`` writes from the kit's own files before any job runs. It is never
+committed. For each process of the corners it holds the kit's section with
+every parameter and option of the section and of the files that it
+includes, and of the device definitions only the subcircuits that the
+extracted netlists call (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8
+and sky130_fd_pr__pfet_01v8_hvt). ngspice loads it in about 0.15 s, against
+about 6 s for the whole library. A missing kit file, a device that the
+section does not define or defines twice, an unparsed line and an unclosed
+subcircuit or section each stop the writer. The tap edges, the aperture job
+and the benches read the kit's whole library, and so does the arcs check of
+signoff, which would show any difference between the two.
+
 .. list-table::
    :header-rows: 1
 
@@ -449,20 +463,59 @@ table entry is the greater of the two. Edges are the tap-shaped edges of the
 corner. Where a pulse is shorter than its
 edges, the two edges are added, as signoff does.
 
-Each entry is found by bisection to 1 ps. The search starts from -0.5 to 1 ns
-(0 to 1 ns for a pulse), whose upper end must pass and lower end must fail,
-and may halve the bracket 16 times. A bracket of 1.5 ns reaches 1 ps in 11.
-A bracket that does not hold a pass and a fail, or a search that has not
-converged in its count of steps, fails the job with the group, the table
-point and the corner named. The table value is the passing end of the last bracket.
+Each entry is the value that a bisection to 1 ps of the bracket -0.5 to
+1 ns (0 to 1 ns for a pulse) gives. That bisection halves the bracket 11
+times (10 for a pulse), so its values lie on a grid of 2048 steps of
+0.732 ps (1024 steps of 0.977 ps). The search probes only points of that
+grid, each computed by the same halvings, and stops at a failing step next to
+a passing one. The table value is the passing step. Where Q worsens steadily
+as the constraint shrinks, it is the value of the bisection to the last bit.
+
+Each search starts from a value and a first bracket around it. The plane
+through the three neighbours found before the entry (the entry before it in
+its row, the one above and the one diagonally between) gives a bracket of 2
+steps. Where the three are not all found, the one neighbour in its row, or
+else in its column, gives a bracket of 32 steps, and the first entry of a
+table starts from zero with 32 steps, since every constraint of the flop
+lies within 0.6 ns of it. Rows are the constrained pin's slew and columns
+the related pin's, and for a pulse rows are the slew and columns the case.
+Where the slope of the margin is known from the entry searched before, the
+start's own step is probed first, and the other end of the bracket is
+placed where the line through the start's margin with that slope crosses
+zero.
+
+An end that does not hold is a known pass or fail, so it becomes the other
+end of the next bracket. The first such move goes to just past where the
+line through the two margins crosses zero, or doubles the bracket where that
+line is unknown, and every later move doubles it, up to the ends of the
+whole bracket, where the upper end must pass and the lower end must fail.
+The bracket is then narrowed to one step. Each probe goes where the line
+through the last two margins crosses zero, and to the middle where the
+margins are unknown, where two steps running have not halved the bracket, or
+where halving could not finish within the count.
+
+The margin of a trial is the log of Q's push-out over the 10 % allowed, so
+it is below zero for a pass. Push-out grows about exponentially as a
+constraint shrinks towards the flop's window, so the margin runs nearly
+straight against the constraint. A Q no later than the settled delay, a Q
+that did not cross and a standing Q (removal), whose glitch jumps from nothing
+to the whole swing within a picosecond or two, give no margin, and neither
+does a margin whose sign disagrees with the verdict. Margins only choose the
+next probe. Every verdict is the criterion's.
+
+A bracket that reaches an end of the whole bracket that does not hold, a
+search that has moved its bracket 10 times, and a search that has not
+converged in 16 narrowing steps each fail the job with the group, the table
+point and the corner named.
 
 One ngspice process runs the whole search of a job. It is started in pipe
 mode (``ngspice -p``), loads the models and the netlist once, and then takes
 each trial as commands on its input: the new sources (``alter``), a
 transient, ``wrdata`` of Q and ``destroy all``, then an ``echo`` of a
 marker. Every line it prints up to the marker is checked as a log is, and
-output that ends before a line holding only the marker fails the job. A
-trial takes 0.15 s to 0.3 s, against 4 s to 6 s to load the models.
+output that ends before a line holding only the marker fails the job. In
+the run under "Run count and time" a trial took 0.3 s to 0.7 s at
+tt_027C_1v80, against about 0.15 s to load the cut-down models.
 
 Verilog model
 ~~~~~~~~~~~~~
@@ -653,72 +706,128 @@ Run count and time
    * - Group
      - ngspice processes a corner
      - Analyses a corner
-     - Time a corner (s)
    * - tap edges
      - 1
      - 1 transient
-     - 3.5
    * - foxtdc__dlytap_1 delay
      - 1
      - 49 transients
-     - 6.1
    * - foxtdc__dlytap_1 leakage
      - 1
      - 2 operating points
-     - 3.3
+   * - foxtdc__th2oh_1 delay
+     - 1
+     - 98 transients
+   * - foxtdc__th2oh_1 leakage
+     - 1
+     - 4 operating points
    * - foxtdc__tie leakage
      - 1
      - 1 operating point
-     - 2.9
-   * - foxtdc__sampff_1 delay
-     - 1
-     - 49 transients
-     - 30 to 36
-   * - foxtdc__sampff_1 clear
-     - 1
-     - 49 transients
-     - 20 to 27
+   * - foxtdc__sampff_1 delay, clear
+     - 1 each
+     - 49 transients each
    * - foxtdc__sampff_1 leakage
      - 2
      - 1 transient, 1 operating point
-     - 15 to 20
-   * - foxtdc__sampff_1 setup_rise, setup_fall
+   * - foxtdc__sampff_1 setup_rise, setup_fall, hold_rise, hold_fall, recovery
      - 1 each
-     - 126 transients each
-     - 27 to 48
-   * - foxtdc__sampff_1 hold_rise, hold_fall
-     - 1 each
-     - 126 transients each
-     - 23 to 57
-   * - foxtdc__sampff_1 recovery
-     - 1
-     - 126 transients
-     - 21 to 27
+     - 44 to 59 transients each
    * - foxtdc__sampff_1 removal
      - 1
-     - 117 transients
-     - 21 to 26
+     - 58 to 60 transients
    * - foxtdc__sampff_1 clock_high, clock_low, reset_low
      - 1 each
-     - 78 transients each
-     - 22 to 30
+     - 43 to 66 transients each
 
-The times of the first four rows are those of single jobs at tt_027C_1v80 run
-one at a time on 2026-12-19, the edge job from an earlier run of the same
-chain. Most of a short job is the loading of the model library. Without the
-flop, the five corners take about 1.3 core-minutes, and ``make -j8`` after
-``signoff extract``, from an empty build/char, build/edges, build/lib and
-build/reports, took 22 s on 8 cores.
+The counts of the flop's constraint jobs are the least and the greatest over
+the five corners of ``make -j3 liberty`` at 2ea7fc2 on 2026-12-20. A
+constraint job runs one settled trial at each point and case (removal none)
+and the trials of its searches. At tt_027C_1v80 the nine jobs ran 463
+transients, where the bisection before them ran 981 (126 in each of the
+first five, 117 in removal and 78 in each pulse width). The flop's leakage
+runs two ngspice processes one after the other, the transient and the
+operating point. The cut-down model library is written once for every
+corner, in about 2 s of tclsh.
 
-The flop's times are the least and the greatest over the five corners of
-``make -j4 char`` on 2026-12-20, four jobs at a time while other work shared
-the machine, which took 7 min 45 s. A constraint job runs 1 settled trial, 2
-trials at the ends of the bracket and 11 halvings at each of its 9 points
-(removal needs no settled trial), or at each case of its 3 points for a
-pulse, whose 1 ns bracket reaches 1 ps in 10. The flop's leakage runs two
-ngspice processes one after the other, the transient and the operating
-point. The flop takes about 28 of the 30.3 core-minutes that the five
-corners took in that run.
+The processor time of each job at tt_027C_1v80 is the user and system time
+of tclsh and its ngspice processes, from ``/usr/bin/time``. Both columns come
+from one run on 2026-12-20 on a shared machine with 8 cores (Intel Xeon at
+2.0 GHz), one job at a time, in which each job ran at ab49717 and then at
+2ea7fc2, so that both saw the same load. Other work shared the machine, and
+the same job took up to 1.6 times as long in one such run as in another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - ab49717, 2026-12-20, one job at a time (s)
+     - 2ea7fc2, 2026-12-20, one job at a time (s)
+   * - foxtdc__dlytap_1.delay
+     - 11.9
+     - 6.1
+   * - foxtdc__dlytap_1.leakage
+     - 5.7
+     - 0.3
+   * - foxtdc__sampff_1.delay
+     - 66.8
+     - 54.5
+   * - foxtdc__sampff_1.clear
+     - 42.8
+     - 40.9
+   * - foxtdc__sampff_1.leakage
+     - 31.2
+     - 13.3
+   * - foxtdc__sampff_1.setup_rise
+     - 63.1
+     - 21.2
+   * - foxtdc__sampff_1.setup_fall
+     - 83.4
+     - 27.0
+   * - foxtdc__sampff_1.hold_rise
+     - 86.8
+     - 34.5
+   * - foxtdc__sampff_1.hold_fall
+     - 48.7
+     - 15.3
+   * - foxtdc__sampff_1.recovery
+     - 43.4
+     - 15.4
+   * - foxtdc__sampff_1.removal
+     - 35.2
+     - 19.7
+   * - foxtdc__sampff_1.clock_high
+     - 43.8
+     - 23.3
+   * - foxtdc__sampff_1.clock_low
+     - 54.5
+     - 24.7
+   * - foxtdc__sampff_1.reset_low
+     - 46.6
+     - 31.8
+   * - foxtdc__th2oh_1.delay
+     - 29.9
+     - 28.9
+   * - foxtdc__th2oh_1.leakage
+     - 8.4
+     - 0.3
+   * - foxtdc__tie.leakage
+     - 9.1
+     - 0.3
+   * - foxtdc__sampff_1, twelve jobs
+     - 646.0
+     - 321.6
+   * - the other five jobs
+     - 65.0
+     - 35.8
+
+The cut-down model library saves about 6 s of each ngspice process, which
+the leakage jobs show almost alone. The delay and clear jobs of the flop and
+the delay jobs of the other cells gain little more, since their transients
+are those of before. The searches make the rest of the flop's saving. They
+run about half the trials of the bisection, and those trials lie near the
+criterion, so they are also shorter than the trials at the ends of the
+bracket.
 
 Aperture and capture offset
 ---------------------------
