@@ -26,6 +26,11 @@ namespace eval flop {
     variable far 2e-9
     variable bracket {-0.5e-9 1e-9}
     variable pulse_bracket {0 1e-9}
+    # grid steps across the first bracket of a search that starts from the
+    # plane through three neighbours, and of one that starts from a lone
+    # neighbour or from zero
+    variable plane_span 2
+    variable neighbour_span 32
 
     # Each group names its two edges, the second the constraint after the
     # first. A trial starts from the levels given and takes the set-up edges
@@ -210,8 +215,10 @@ proc flop::run_trial {session folder cell corner shapes case edges slews value s
     return [constraint::judge $time $wave $vdd [dict get $case expected] [dict get $trial watch] [dict get $trial timed] $settled]
 }
 
+# a trial's verdict and its margin
 proc flop::probe {session folder cell corner shapes case edges slews settled value} {
-    return [dict get [run_trial $session $folder $cell $corner $shapes $case $edges $slews $value $settled] pass]
+    set judged [run_trial $session $folder $cell $corner $shapes $case $edges $slews $value $settled]
+    return [list [dict get $judged pass] [constraint::margin $judged $settled]]
 }
 
 # the points of a group: {constrained related} slews in ns, or related only
@@ -231,6 +238,39 @@ proc flop::points {group} {
     return $points
 }
 
+# the place of a search in its table as {case row column}: a table's entries
+# by constrained and related slew, a pulse's by slew and case
+proc flop::entry {group point case} {
+    if {[is_pulse $group]} {
+        return [list 0 $point $case]
+    }
+    set count [llength $cells::constraint_slews]
+    return [list $case [expr {$point / $count}] [expr {$point % $count}]]
+}
+
+# the value that a search starts from and the span of its first bracket:
+# the plane through the three neighbours found before it, else the one
+# neighbour in its row or column, else zero, within 0.6 ns of which every
+# constraint of the flop lies
+proc flop::guess {searched entry} {
+    variable plane_span
+    variable neighbour_span
+    lassign $entry case row column
+    set left [list $case $row [expr {$column - 1}]]
+    set up [list $case [expr {$row - 1}] $column]
+    set diagonal [list $case [expr {$row - 1}] [expr {$column - 1}]]
+    if {[dict exists $searched $left] && [dict exists $searched $up] && [dict exists $searched $diagonal]} {
+        return [dict create value [expr {[dict get $searched $left] + [dict get $searched $up] - [dict get $searched $diagonal]}] \
+            span $plane_span]
+    }
+    foreach neighbour [list $left $up] {
+        if {[dict exists $searched $neighbour]} {
+            return [dict create value [dict get $searched $neighbour] span $neighbour_span]
+        }
+    }
+    return [dict create value 0 span $neighbour_span]
+}
+
 proc flop::constraint_group {cell group corner folder} {
     variable far
     set kind [kind $group]
@@ -247,6 +287,9 @@ proc flop::constraint_group {cell group corner folder} {
         spice::ask $session [list "alter c$output = $load"]
         set values {}
         set details {}
+        set searched {}
+        set slope ""
+        set index 0
         foreach point [points $group] {
             lassign $point constrained related
             set slews [dict create constrained [expr {$constrained * 1e-9}] related [expr {$related * 1e-9}]]
@@ -259,6 +302,7 @@ proc flop::constraint_group {cell group corner folder} {
                 append place "$constrained_pin slew $constrained ns, $related_pin slew $related ns"
             }
             set found_by_case {}
+            set number 0
             foreach case [dict get $kind cases] {
                 set where $place
                 if {[dict exists $case name]} {
@@ -275,17 +319,29 @@ proc flop::constraint_group {cell group corner folder} {
                     set settled [dict get $reference delay]
                 }
                 set bracket [expr {$pulse ? $flop::pulse_bracket : $flop::bracket}]
-                if {[catch {constraint::bisect [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
-                        {*}$bracket $where} found]} {
-                    if {[string match "$where*" $found]} {
-                        fail $found
-                    }
-                    fail "$where: $found"
+                set entry [entry $group $index $number]
+                set start [guess $searched $entry]
+                if {$slope ne ""} {
+                    dict set start slope $slope
                 }
+                if {[catch {constraint::search [list flop::probe $session $folder $cell $corner $shapes $case $edges $slews $settled] \
+                        {*}$bracket $start $where} result]} {
+                    if {[string match "$where*" $result]} {
+                        fail $result
+                    }
+                    fail "$where: $result"
+                }
+                set found [dict get $result value]
+                if {[dict get $result slope] ne ""} {
+                    set slope [dict get $result slope]
+                }
+                dict set searched $entry $found
                 lappend details [dict create point $point expected [dict get $case expected] settled $settled value $found]
                 lappend found_by_case $found
+                incr number
             }
             lappend values [expr {[greatest $found_by_case] * 1e9}]
+            incr index
         }
     } message options]
     set closed [catch {spice::close_session $session} closing]
@@ -588,7 +644,7 @@ proc flop::leakage_group {cell corner folder} {
     }
     set load [constraint_load $cell]
     foreach phase {transient point} {
-        set lines [list "* foxtdc characterisation: $cell leakage $phase at [dict get $corner name]" [spice::header $corner]]
+        set lines [list "* foxtdc characterisation: $cell leakage $phase at [dict get $corner name]" [spice::header $corner [spice::models]]]
         lappend lines ".include $netlist"
         set index 0
         set stop 0
