@@ -974,6 +974,10 @@ from one run on 2026-12-20 on a shared machine with 8 cores (Intel Xeon at
 2.0 GHz), one job at a time, in which each job ran at ab49717 and then at
 2ea7fc2, so that both saw the same load. Other work shared the machine, and
 the same job took up to 1.6 times as long in one such run as in another.
+The third column is a later run of the same kind at 23fef37, which also
+measures pin capacitance over half the swing, with nothing else running
+(load average 0.5). Its results were identical to those of ``make`` to the
+last digit.
 
 .. list-table::
    :header-rows: 1
@@ -981,63 +985,83 @@ the same job took up to 1.6 times as long in one such run as in another.
    * - Job
      - ab49717, 2026-12-20, one job at a time (s)
      - 2ea7fc2, 2026-12-20, one job at a time (s)
+     - 23fef37, 2026-12-20, one job at a time, idle machine (s)
    * - foxtdc__dlytap_1.delay
      - 11.9
      - 6.1
+     - 9.2
    * - foxtdc__dlytap_1.leakage
      - 5.7
      - 0.3
+     - 0.4
    * - foxtdc__sampff_1.delay
      - 66.8
      - 54.5
+     - 53.9
    * - foxtdc__sampff_1.clear
      - 42.8
      - 40.9
+     - 31.1
    * - foxtdc__sampff_1.leakage
      - 31.2
      - 13.3
+     - 9.9
    * - foxtdc__sampff_1.setup_rise
      - 63.1
      - 21.2
+     - 16.6
    * - foxtdc__sampff_1.setup_fall
      - 83.4
      - 27.0
+     - 23.9
    * - foxtdc__sampff_1.hold_rise
      - 86.8
      - 34.5
+     - 27.8
    * - foxtdc__sampff_1.hold_fall
      - 48.7
      - 15.3
+     - 15.6
    * - foxtdc__sampff_1.recovery
      - 43.4
      - 15.4
+     - 13.3
    * - foxtdc__sampff_1.removal
      - 35.2
      - 19.7
+     - 14.8
    * - foxtdc__sampff_1.clock_high
      - 43.8
      - 23.3
+     - 21.0
    * - foxtdc__sampff_1.clock_low
      - 54.5
      - 24.7
+     - 19.3
    * - foxtdc__sampff_1.reset_low
      - 46.6
      - 31.8
+     - 24.5
    * - foxtdc__th2oh_1.delay
      - 29.9
      - 28.9
+     - 28.1
    * - foxtdc__th2oh_1.leakage
      - 8.4
      - 0.3
+     - 0.4
    * - foxtdc__tie.leakage
      - 9.1
      - 0.3
+     - 0.2
    * - foxtdc__sampff_1, twelve jobs
      - 646.0
      - 321.6
+     - 271.7
    * - the other five jobs
      - 65.0
      - 35.8
+     - 38.3
 
 The cut-down model library saves about 6 s of each ngspice process, which
 the leakage jobs show almost alone. The delay and clear jobs of the flop and
