@@ -905,6 +905,13 @@ of A plus D, once at the model's slew and once at the column's.
      - -0.84 % (59.88 against 62.35 ps)
      - -0.17 %
 
+The model's figures were checked at tt_027C_1v80 by a second simulation, a
+lone tap with the tap-shaped edge driving a 5.403 fF capacitor (A plus D of
+a rise), its output slew fed back as its input four times (2026-12-20, not
+kept). It settled at a slew of 46.3 ps and a delay of 87.13 ps, against
+46.44 ps and 86.80 ps from the table, so the table's own error there is
+0.33 ps and the remaining 0.84 ps against the column is the capacitor's.
+
 One pin capacitance cannot serve both the delay and the slew. The charge up
 to half the swing sets the driver's delay, but the upper half of the edge
 carries more charge, because the receiving stages switch then, so the real

@@ -328,6 +328,13 @@ both the delay and the upper half of the edge, and the 7 by 7 tables read
 in both, because START comes from an ideal source with the slew of a tap
 loaded by a tap alone.
 
+The two errors were compared at tt_n40C_1v80 with figures found apart from
+the bench. The column check gives the tap's rising model 1.20 % short at
+that corner, against ``tap_error_pct`` -1.274 from the SDF, and the corner's
+Liberty gives a capture offset of 56.9 ps for a rising D at the model's D
+slew, 1.06 ps less than the bench's flip point, against
+``flop_offset_error_ps`` -1.04.
+
 The flop's error has three parts. The model reads its window at the model's
 D slew, 1 ps to 2.6 ps short of the column's. The 3 by 3 constraint tables,
 whose D slew entries are 23 ps and 122.5 ps, read the window centre about

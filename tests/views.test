@@ -313,6 +313,11 @@ proc data_slew_restored {} {
     set verilog::array_slews $::saved_slews
 }
 
+test verilog-flop-empty "a window whose hold undercuts its setup fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    set tree [libread::read_file [file join $cases sampff_empty.lib]]
+    failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
+} -result {the window of a D fall is empty (setup 0.030000, hold -0.040000)}
+
 test verilog-column-slew "D's slew is where the tap's transition into A and D repeats, each edge its own" -body {
     set tree [libread::read_file [file join $cases column.lib]]
     set data [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D]

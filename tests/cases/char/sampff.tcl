@@ -128,5 +128,6 @@ write sampff.lib [library "windows centred 0.030 ns (D rise) and 0.022 ns (D fal
 write sampff_axes.lib [library "the same with the axes of the constraint template exchanged" [lreverse $axes]]
 write sampff_late.lib [library "a D fall window centred 0.001 ns after the clock" $axes 0.006]
 write sampff_hold.lib [library "a D fall hold of -0.030 ns, below that of a D rise" $axes 0.052 -0.030]
+write sampff_empty.lib [library "a D fall window of no width, setup 0.030 ns and hold -0.040 ns" $axes 0.030 -0.040]
 write column.lib [library "with a tap that drives D at 0.060 ns (rise) and 0.034667 ns (fall)" $axes 0.052 0.008 0.5]
 write column_swing.lib [library "with a tap whose rising slew swings and never settles" $axes 0.052 0.008 -1]

@@ -1,0 +1,111 @@
+/* written by sampff.tcl, a D fall window of no width, setup 0.030 ns and hold -0.040 ns */
+library ("foxtdc__tt_027C_1v80") {
+    time_unit : "1ns";
+    lu_table_template ("constraint_3x3") {
+        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    cell ("foxtdc__sampff_1") {
+        area : 44.3904;
+        ff (IQ, IQN) {
+            clocked_on : "CLK";
+            next_state : "D";
+            clear : "!RESET_B";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+        }
+        pin (D) {
+            direction : input;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.05313, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.0300, 0.0310, 0.0320", \
+                        "0.0400, 0.0410, 0.0420", \
+                        "0.0500, 0.0510, 0.0520");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.05313, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("0.0080, 0.0100, 0.0120", \
+                        "0.0280, 0.0300, 0.0320", \
+                        "0.0480, 0.0500, 0.0520");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.05313, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.0100, -0.0090, -0.0080", \
+                        "-0.0200, -0.0190, -0.0180", \
+                        "-0.0300, -0.0290, -0.0280");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.02305, 0.05313, 0.2823");
+                    index_2("0.02305, 0.1225, 0.2823");
+                    values("-0.0220, -0.0200, -0.0180", \
+                        "-0.0420, -0.0400, -0.0380", \
+                        "-0.0620, -0.0600, -0.0580");
+                }
+            }
+        }
+        pin (RESET_B) {
+            direction : input;
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001321, 0.00349, 0.00922, 0.02436, 0.06435, 0.17");
+                    values("0.100, 0.101, 0.102, 0.103, 0.104, 0.105, 0.106", \
+                        "0.110, 0.111, 0.112, 0.113, 0.114, 0.115, 0.116", \
+                        "0.120, 0.121, 0.122, 0.123, 0.124, 0.125, 0.126", \
+                        "0.130, 0.131, 0.132, 0.133, 0.134, 0.135, 0.136", \
+                        "0.140, 0.141, 0.142, 0.143, 0.144, 0.145, 0.146", \
+                        "0.150, 0.151, 0.152, 0.153, 0.154, 0.155, 0.156", \
+                        "0.160, 0.161, 0.162, 0.163, 0.164, 0.165, 0.166");
+                }
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001321, 0.00349, 0.00922, 0.02436, 0.06435, 0.17");
+                    values("0.200, 0.201, 0.202, 0.203, 0.204, 0.205, 0.206", \
+                        "0.210, 0.211, 0.212, 0.213, 0.214, 0.215, 0.216", \
+                        "0.220, 0.221, 0.222, 0.223, 0.224, 0.225, 0.226", \
+                        "0.230, 0.231, 0.232, 0.233, 0.234, 0.235, 0.236", \
+                        "0.240, 0.241, 0.242, 0.243, 0.244, 0.245, 0.246", \
+                        "0.250, 0.251, 0.252, 0.253, 0.254, 0.255, 0.256", \
+                        "0.260, 0.261, 0.262, 0.263, 0.264, 0.265, 0.266");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5");
+                    index_2("0.0005, 0.001321, 0.00349, 0.00922, 0.02436, 0.06435, 0.17");
+                    values("0.300, 0.301, 0.302, 0.303, 0.304, 0.305, 0.306", \
+                        "0.310, 0.311, 0.312, 0.313, 0.314, 0.315, 0.316", \
+                        "0.320, 0.321, 0.322, 0.323, 0.324, 0.325, 0.326", \
+                        "0.330, 0.331, 0.332, 0.333, 0.334, 0.335, 0.336", \
+                        "0.340, 0.341, 0.342, 0.343, 0.344, 0.345, 0.346", \
+                        "0.350, 0.351, 0.352, 0.353, 0.354, 0.355, 0.356", \
+                        "0.360, 0.361, 0.362, 0.363, 0.364, 0.365, 0.366");
+                }
+            }
+        }
+    }
+}
