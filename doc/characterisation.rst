@@ -1070,6 +1070,11 @@ last digit.
      - 35.8
      - 38.3
 
+After the merge at 23fef37, ``make -j8 all`` rebuilt every characterisation
+job of the five corners, the tap edges, the Liberty files, the drift and
+column reports and the five aperture runs in 5.8 minutes and 44.7 processor
+minutes on the idle machine.
+
 The cut-down model library saves about 6 s of each ngspice process, which
 the leakage jobs show almost alone. The delay and clear jobs of the flop and
 the delay jobs of the other cells gain little more, since their transients

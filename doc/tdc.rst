@@ -205,8 +205,9 @@ Results
 -------
 
 The figures below were printed by ``signoff sim signoff/foxtdc.toml
-tdc_function`` on 2026-12-20 at commit dbe5488, with the Liberty files of
-that commit, whose pin capacitances are measured over half the swing
+tdc_function`` on 2026-12-20 at commit dbe5488 and again by the clean-clone
+run of ``.ci/run`` at commit 28a3ffb, with the Liberty files of those
+commits, whose pin capacitances are measured over half the swing
 (Characterisation, section Pin capacitance). The figures before that change
 are those of the clean-clone run of ``.ci/run`` at commit 7721cba. The
 capture points are evenly spaced at every corner, because every tap carries
@@ -348,15 +349,20 @@ Run time
 --------
 
 The bench prints its processor time, with that of every process it started,
-as ``cpu_minutes``. In the clean-clone run of ``.ci/run`` at commit 58c725e,
-which printed the same figures as the table above, it took 24.1 minutes at
-tt_n40C_1v80, 22.6 at tt_125C_1v80, 27.6 at ss_n40C_1v60 (with the second
-simulation) and 21.0 at ss_125C_1v60, 95.3 minutes in all, and the
-tdc_encoder bench took 3.2. A case of the column takes about 20 s. The
-budget table of the architecture gives the bench 60 processor minutes, so the
-bench is past it by about 35 with all 48 generated spacings at each corner.
-Cases cannot be shortened much further: the next STOP must wait until
-START's falling edge has left the line and until STOP has been low for
-1.2 ns, so every case simulates at least the line's length (1.4 ns to 2.1 ns)
-with an edge moving through it, at about 600 time points a nanosecond. That
-run of ``.ci/run`` took 26 minutes on the 8 cores of this machine.
+as ``cpu_minutes``. In the clean-clone run of ``.ci/run`` at commit 28a3ffb,
+which printed the same figures as the tables above, it took 29.2 minutes at
+tt_n40C_1v80, 27.5 at tt_125C_1v80, 33.3 at ss_n40C_1v60 (with the second
+simulation) and 25.3 at ss_125C_1v60, 115.3 minutes in all. The four
+corners ran beside the other checks of signoff, and in a ``signoff sim`` of
+the bench alone on the same day they took 101.3 minutes. A case of the
+column takes about 20 s. The budget table of the architecture gives the
+bench 60 processor minutes, so the bench is past it by 40 to 55 with all 48
+generated spacings at each corner. Cases cannot be shortened much further:
+the next STOP must wait until START's falling edge has left the line and
+until STOP has been low for 1.2 ns, so every case simulates at least the
+line's length (1.4 ns to 2.1 ns) with an edge moving through it, at about
+600 time points a nanosecond.
+
+That run of ``.ci/run`` took 28.8 minutes on the 8 cores of this machine and
+170.1 processor minutes (user and system time of the whole run, from
+``/usr/bin/time``). A machine with 2 cores would need about 85 minutes.
