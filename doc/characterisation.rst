@@ -206,7 +206,7 @@ the charge over the whole swing overstates the load that sets the delay.
 The charge up to the 50 % point also grows with the edge time, because the
 receiving stage moves further before its input reaches half swing. It is
 taken at 53.13 ps, the entry of the slew index nearest a tap's own edge
-(36 ps rising and 23 ps falling alone, 46 ps to 70 ps rising in the
+(36 ps rising and 23 ps falling alone, 48 ps to 71 ps rising in the
 column). At tt_027C_1v80 the input of foxtdc__dlytap_1 takes 3.22 fF at a
 10 ps edge and 3.30 fF at 53 ps on a rise. The flop's D, CLK fall and
 RESET_B rise edges of the delay groups run at that slew for the same
@@ -215,7 +215,7 @@ reason.
 In a chain of extracted taps, each loaded by the next tap and a flop's D,
 the charge that the loads took up to the output's 50 % point matched these
 figures within 0.03 fF, and a lone tap driving a capacitor of that value
-gave the chained tap's delay within 0.05 ps at tt_027C_1v80 (a study run on
+gave the chained tap's delay within 0.06 ps at tt_027C_1v80 (a study run on
 2026-12-20 at commit ab49717, not kept). With the charge over the whole
 swing, the capacitor was 0.6 fF larger and the delay 2.3 ps longer.
 
@@ -918,9 +918,12 @@ carries more charge, because the receiving stages switch then, so the real
 edge is slower than the table's into the same capacitor and the next tap
 starts later. The interpolation error comes from the 7 by 7 tables, whose
 load entries 3.97 fF and 11.2 fF and slew entries 23 ps, 53 ps and 122 ps
-straddle the column's 5.2 fF to 5.5 fF and 26 ps to 71 ps. Delay is concave
-in load there, so the tables read short. A load entry at the column's load
-would remove most of it.
+straddle the column's 5.0 fF to 5.5 fF and 26 ps to 71 ps. At the slew
+entry 53.13 ps and 6.0 fF, the table read 0.11 ps short of a lone tap on a
+rise and 0.40 ps short on a fall at tt_027C_1v80 (same study), so on a rise
+most of the error lies between slew entries, and on a fall between load
+entries. Closer entries in both would remove most of it, at the price of
+more points in every delay job.
 
 Run count and time
 ------------------
