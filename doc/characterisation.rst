@@ -918,9 +918,10 @@ carries more charge, because the receiving stages switch then, so the real
 edge is slower than the table's into the same capacitor and the next tap
 starts later. The interpolation error comes from the 7 by 7 tables, whose
 load entries 3.97 fF and 11.2 fF and slew entries 23 ps, 53 ps and 122 ps
-straddle the column's 5.0 fF to 5.5 fF and 26 ps to 71 ps. At the slew
-entry 53.13 ps and 6.0 fF, the table read 0.11 ps short of a lone tap on a
-rise and 0.40 ps short on a fall at tt_027C_1v80 (same study), so on a rise
+straddle the column's 5.0 fF to 5.5 fF and 26 ps to 71 ps. At a slew
+entry and 6.0 fF, the table read 0.11 ps short of a lone tap on a rise
+(53.13 ps) and 0.40 ps short on a fall (23.05 ps) at tt_027C_1v80 (same
+study), so on a rise
 most of the error lies between slew entries, and on a fall between load
 entries. Closer entries in both would remove most of it, at the price of
 more points in every delay job.
