@@ -71,8 +71,7 @@ proc column::model {lib} {
     set timing [verilog::timing_of [libread::child $cell pin Y] A combinational]
     set found {}
     foreach edge {rise fall} {
-        set load [expr {[libread::attribute [libread::child $cell pin A] ${edge}_capacitance] \
-            + [libread::attribute $data ${edge}_capacitance]}]
+        set load [verilog::column_load $tree $data $edge]
         set slew [verilog::column_slew $tree $data $edge]
         set groups [libread::children $timing cell_$edge]
         if {[llength $groups] != 1} {

@@ -117,12 +117,9 @@ proc verilog::data_slew {tree data edge} {
     return [column_slew $tree $data $edge]
 }
 
-# a tap's output edge in the column: the tap drives the next tap's input
-# and the flop's D, and the slew is iterated through the tap's transition
-# table until it repeats
-proc verilog::column_slew {tree data edge} {
+# the load of a tap in the column, pF: the next tap's input and the flop's D
+proc verilog::column_load {tree data edge} {
     variable column_tap
-    variable column_steps
     dict with column_tap {}
     if {[catch {libread::child $tree cell $cell} tap]} {
         fail "no cell $cell to drive D"
@@ -135,6 +132,18 @@ proc verilog::column_slew {tree data edge} {
         }
         set load [expr {$load + $value}]
     }
+    return $load
+}
+
+# a tap's output edge in the column: the tap drives the next tap's input
+# and the flop's D, and the slew is iterated through the tap's transition
+# table until it repeats
+proc verilog::column_slew {tree data edge} {
+    variable column_tap
+    variable column_steps
+    dict with column_tap {}
+    set load [column_load $tree $data $edge]
+    set tap [libread::child $tree cell $cell]
     set timing [timing_of [libread::child $tap pin $output] $input combinational]
     set groups [libread::children $timing ${edge}_transition]
     if {[llength $groups] != 1} {
