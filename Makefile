@@ -27,7 +27,7 @@ REPORTS := $(CORNERS:%=build/reports/tap_drift_%.txt) $(CORNERS:%=build/reports/
 APERTURE := $(CORNERS:%=build/reports/aperture_%.txt)
 REPORTS += build/reports/aperture.txt
 
-.PHONY: all gds lef extract arrays block char liberty verilog reports check-drift views test unit signoff clean
+.PHONY: all gds lef extract arrays block char liberty verilog reports check-drift views test unit signoff clean FORCE
 .SECONDEXPANSION:
 
 all: gds lef extract arrays block liberty verilog reports
@@ -48,8 +48,16 @@ build/site/foxtdc_slice.lef: tcl/lef.tcl tcl/files.tcl $(DRAW)
 build/lef/%.lef: cells/$$*/$$*.tcl tcl/lef.tcl tcl/files.tcl $(DRAW)
 	tclsh tcl/lef.tcl $< $@
 
-# one extraction for every cell, so make -j runs it once
-$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIG)
+# one extraction for every cell, so make -j runs it once. It depends only on
+# the part of the configuration that signoff extract reads, which is
+# rewritten when its content changes, so that a new bench or spec row does
+# not recharacterise every corner.
+EXTRACTION := build/extraction.toml
+
+$(EXTRACTION): FORCE
+	tclsh tcl/extraction.tcl $(CONFIG) $@
+
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(EXTRACTION)
 	signoff extract $(CONFIG) $(CELLS)
 
 # arrays: the macro tiled from its table, its LEF from the same table, and
@@ -99,7 +107,7 @@ liberty: $(LIBERTY)
 verilog: $(VERILOG)
 
 # the tap's own output edges at each corner, input edges of that corner's decks
-$(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl tcl/files.tcl $(EXTRACTED)
+$(EDGES): build/edges/%.data: char/waveform.tcl char/spice.tcl char/measure.tcl tech/corners.tcl tcl/files.tcl $(EXTRACTED) $(MODELS)
 	tclsh char/waveform.tcl $* $@
 
 # the kit's model library holding only the devices that the slices call
@@ -119,11 +127,11 @@ $(VERILOG) &: build/lib/foxtdc__$(MODEL_CORNER).lib char/verilog.tcl char/librea
 # a tap in a chain against its own table, at every corner
 reports: $(REPORTS)
 
-build/reports/tap_drift_%.txt: build/lib/foxtdc__%.lib char/drift.tcl char/libread.tcl $(CHAR)
+build/reports/tap_drift_%.txt: build/lib/foxtdc__%.lib char/drift.tcl char/libread.tcl $(CHAR) $(MODELS)
 	tclsh char/drift.tcl $* $< $@ > /dev/null
 
 # a tap of the column against its model, the tap's own slew and A plus D
-build/reports/tap_column_%.txt: build/lib/foxtdc__%.lib char/column.tcl char/verilog.tcl char/libread.tcl $(CHAR)
+build/reports/tap_column_%.txt: build/lib/foxtdc__%.lib char/column.tcl char/verilog.tcl char/libread.tcl $(CHAR) $(MODELS)
 	tclsh char/column.tcl $* $< $@ > /dev/null
 
 # the tap's tables alone against a chained tap, within 5 %
@@ -174,3 +182,5 @@ test:
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -29,7 +29,7 @@ proc column::deck {corner} {
     variable probe
     set vdd [dict get $corner vdd]
     set lines [list "* foxtdc column of $length delay taps, each with a sampling flop, at [dict get $corner name]" \
-        [spice::header $corner] ".include [spice::netlist $tap]" ".include [spice::netlist $flop]"]
+        [spice::header $corner [spice::models]] ".include [spice::netlist $tap]" ".include [spice::netlist $flop]"]
     lappend lines "vpwr vpwr 0 $vdd" "vstop stop 0 0" "vreset reset_b 0 $vdd"
     lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"
     for {set i 1} {$i <= $length} {incr i} {

@@ -263,7 +263,7 @@ proc waveform::measure_chain {corner folder} {
 # fast fall at 3 ns; returns the time and the waves at the given tap outputs
 proc waveform::tap_chain {corner folder length outputs max_step} {
     set vdd [dict get $corner vdd]
-    set lines [list "* foxtdc chain of $length delay taps at [dict get $corner name]" [spice::header $corner]]
+    set lines [list "* foxtdc chain of $length delay taps at [dict get $corner name]" [spice::header $corner [spice::models]]]
     lappend lines ".include [spice::netlist foxtdc__dlytap_1]"
     lappend lines "vpwr vpwr 0 $vdd"
     lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"

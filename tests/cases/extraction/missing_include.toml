@@ -1,0 +1,4 @@
+include = "tests/cases/extraction/absent.toml"
+
+[library]
+cells = ["foxtdc__dlytap_1"]

@@ -23,7 +23,11 @@ capture offset next to the kit's sky130_fd_sc_hd__dfrtp_1, which `make`
 writes into build/reports/aperture.txt. `make check-aperture` compares the
 capture offset that the flop's Liberty implies with its flip point in that
 run. Test cases that fail and stay in are listed in tests/misses, and the
-tcltest run prints them apart.
+tcltest run prints them apart. `.ci/run` ends by printing its processor and
+wall minutes, and doc/ci.rst gives the processor time of every stage of CI.
+The extraction depends only on the part of signoff/foxtdc.toml that `signoff
+extract` reads (build/extraction.toml, rewritten by tcl/extraction.tcl when
+it changes), so a new bench or spec row does not recharacterise the library.
 
 ## Sign-off
 
@@ -86,7 +90,7 @@ Debian packages make, tcl8.6, patch and git.
 | path | holds |
 |---|---|
 | tech/ | slice template (slice.tcl), the site LEF, and corners.tcl, which reads the corners of the locked limits file |
-| tcl/ | drawing procedures, Magic painter, LEF recorder, placement table reader, Magic tiler |
+| tcl/ | drawing procedures, Magic painter, LEF recorder, placement table reader, Magic tiler, the extraction part of the sign-off configuration |
 | arrays/ | placement tables, and the scripts that write each array's netlist and Verilog from its function |
 | block/ | the block file of foxtdc_monitor, its floorplan writer (tclsh), route script (OpenROAD), GDS assembly (Magic) and picture script |
 | char/ | characteriser, tap edge data, Liberty and Verilog writers, per-tap drift check |
@@ -95,4 +99,4 @@ Debian packages make, tcl8.6, patch and git.
 | benches/ | proof benches, run by signoff at their corners |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest files, fault patches (tests/faults), own inputs (tests/cases) and files taken from elsewhere (tests/fixtures) |
-| doc/ | slice template, arrays, routed block, characterisation and design review |
+| doc/ | slice template, arrays, routed block, characterisation, CI run time and design review |
