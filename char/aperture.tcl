@@ -49,6 +49,16 @@ namespace eval aperture {
     # must stay below a half, so that a halved, doubled or negated offset fails.
     variable tolerance 0.25
     variable compare_corner tt_027C_1v80
+
+    # grid steps across the first bracket of a search: near a value read from
+    # the Liberty or placed from the flop's own figures, and far where the
+    # value is zero or the setup of the other D edge, which can lie 80 ps off
+    variable near_span 16
+    variable far_span 128
+    variable remembered_span 64
+
+    # Q of every trial run in the searches of a corner, by flop, kind, D edge and lead
+    variable trials {}
 }
 
 proc aperture::fail {message} {
@@ -179,13 +189,24 @@ proc aperture::trial {shapes kind sense value} {
     return [dict create start $start edges $edges expected $expected watch $watch]
 }
 
-# Q of one trial from the driver of the searches, from begin to the end
-proc aperture::wave {kind sense value} {
-    variable begin
+# Q of one trial from the driver of the searches, from begin to the end. A
+# trial that the flop has already run is taken from memory; a setup trial
+# and a flip trial at the same lead are the same transient.
+proc aperture::wave {context kind sense value} {
+    variable trials
     if {[info coroutine] eq ""} {
         fail "a trial runs only inside a search"
     }
-    lassign [yield [list $kind $sense $value]] time q
+    set key [list [dict get $context cell] [expr {$kind eq "flip" ? "setup" : $kind}] $sense $value]
+    if {![dict exists $trials $key]} {
+        dict set trials $key [yield [list $kind $sense $value]]
+    }
+    return [watched [dict get $trials $key]]
+}
+
+proc aperture::watched {wave} {
+    variable begin
+    lassign $wave time q
     set first [lsearch -sorted -real -bisect $time $begin]
     if {$first < 0 || $first >= [llength $time] - 1} {
         fail "the run does not reach [ps $begin] ps"
@@ -196,30 +217,65 @@ proc aperture::wave {kind sense value} {
 proc aperture::judged {context kind sense value settled} {
     variable sample
     set plan [trial [dict get $context shapes] $kind $sense $value]
-    lassign [wave $kind $sense $value] time q
+    lassign [wave $context $kind $sense $value] time q
     if {[catch {constraint::judge $time $q [dict get $context vdd] [dict get $plan expected] [dict get $plan watch] $sample $settled} result]} {
         fail "[dict get $context where], $kind, D $sense at [ps $value] ps: $result"
     }
     return $result
 }
 
-# setup or hold probe on the criterion of constraint::judge
+# setup or hold probe on the criterion of constraint::judge, with its margin
 proc aperture::meets {context kind sense settled value} {
-    return [dict get [judged $context $kind $sense $value $settled] pass]
+    set judged [judged $context $kind $sense $value $settled]
+    return [list [dict get $judged pass] [constraint::margin $judged $settled]]
 }
 
 # flip probe: 1 when Q ends at the new value, 0 when it keeps the old
 proc aperture::takes {context sense value} {
-    variable sample
-    set plan [trial [dict get $context shapes] flip $sense $value]
-    lassign [wave flip $sense $value] time q
-    if {[catch {
-        constraint::judge $time $q [dict get $context vdd] [dict get $plan expected] [dict get $plan watch] $sample
-        stored $time $q [dict get $context vdd] [dict get $plan expected]
-    } result]} {
+    lassign [wave $context flip $sense $value] time q
+    if {[catch {taken $context $sense $value $time $q} result]} {
         fail "[dict get $context where], flip point, D $sense at [ps $value] ps: $result"
     }
     return $result
+}
+
+proc aperture::taken {context sense value time q} {
+    variable sample
+    set plan [trial [dict get $context shapes] flip $sense $value]
+    constraint::judge $time $q [dict get $context vdd] [dict get $plan expected] [dict get $plan watch] $sample
+    return [stored $time $q [dict get $context vdd] [dict get $plan expected]]
+}
+
+# the greatest lead at which Q kept the old value and the least at which it
+# took the new, over the trials of a D edge that the flop has run; empty
+# where either is missing or they do not bracket
+proc aperture::remembered {context sense} {
+    variable trials
+    set old ""
+    set new ""
+    dict for {key wave} $trials {
+        lassign $key cell kind edge value
+        if {$cell ne [dict get $context cell] || $kind ne "setup" || $edge ne $sense} {
+            continue
+        }
+
+        # an undecided Q bounds nothing, and fails the flip search if it comes there
+        lassign [watched $wave] time q
+        if {[catch {taken $context $sense $value $time $q} result]} {
+            continue
+        }
+        if {$result} {
+            if {$new eq "" || $value < $new} {
+                set new $value
+            }
+        } elseif {$old eq "" || $value > $old} {
+            set old $value
+        }
+    }
+    if {$old eq "" || $new eq "" || $old >= $new} {
+        return ""
+    }
+    return [list $old $new]
 }
 
 # the level that Q holds over the last stable time of the run: 1 for the
@@ -268,20 +324,117 @@ proc aperture::search {cell context} {
     lassign $bracket low high
     set where "$cell at [dict get $context corner]"
     dict set context where $where
+    dict set context cell $cell
+    set liberty {}
+    if {[dict exists $context starts $cell]} {
+        set liberty [dict get $context starts $cell]
+    }
+
+    # Settled runs first, in one order for both flops, so that each shares
+    # its transient with the other flop's settled run of the same kind and
+    # edge. The time steps follow both flops, and next to another trial a
+    # clock-to-Q delay can move by 0.05 ps.
+    set settled [dict create]
     set found [dict create]
     foreach sense {rise fall} {
         foreach kind {setup hold} {
-            set settled [settled $context $kind $sense]
-            if {$kind eq "setup"} {
-                dict set found clock_to_q_$sense $settled
-            }
-            dict set found ${kind}_$sense [constraint::bisect \
-                [list aperture::meets $context $kind $sense $settled] $low $high "$where, $kind, D $sense"]
+            dict set settled $kind $sense [settled $context $kind $sense]
         }
-        dict set found flip_$sense [constraint::bisect \
-            [list aperture::takes $context $sense] $low $high "$where, flip point, D $sense"]
+        dict set found clock_to_q_$sense [dict get $settled setup $sense]
+    }
+
+    # setup and hold before the flip points, which start from them
+    set slope ""
+    foreach figure {setup_rise hold_rise setup_fall hold_fall flip_rise flip_fall} {
+        lassign [split $figure _] kind sense
+        if {$kind eq "flip"} {
+            set start [start flip $sense $found $liberty [remembered $context $sense]]
+            set probe [list aperture::takes $context $sense]
+            set name "$where, flip point, D $sense"
+        } else {
+            set start [start $kind $sense $found $liberty]
+            if {$slope ne ""} {
+                dict set start slope $slope
+            }
+            set probe [list aperture::meets $context $kind $sense [dict get $settled $kind $sense]]
+            set name "$where, $kind, D $sense"
+        }
+        set result [constraint::search $probe $low $high $start $name]
+        dict set found $figure [dict get $result value]
+        if {$kind ne "flip" && [dict get $result slope] ne ""} {
+            set slope [dict get $result slope]
+        }
     }
     return $found
+}
+
+# the value and span that a search starts from; a value outside the
+# bracket is dropped for the far span around zero
+proc aperture::start {kind sense found liberty {remembered ""}} {
+    variable bracket
+    lassign $bracket low high
+    set start [placed $kind $sense $found $liberty $remembered]
+    set value [dict get $start value]
+    if {$value < $low || $value > $high} {
+        return [dict create value 0 span $aperture::far_span]
+    }
+    return $start
+}
+
+proc aperture::placed {kind sense found liberty remembered} {
+    variable bracket
+    variable near_span
+    variable far_span
+    variable remembered_span
+    lassign $bracket low high
+    set spacing [expr {($high - $low) / [constraint::grid $low $high $constraint::resolution]}]
+    set other [expr {$sense eq "rise" ? "fall" : "rise"}]
+    switch -- $kind {
+        setup - hold {
+            if {[dict exists $liberty ${kind}_$sense]} {
+                return [dict create value [dict get $liberty ${kind}_$sense] span $near_span]
+            }
+            if {$kind eq "setup" && [dict exists $found setup_$other]} {
+                return [dict create value [dict get $found setup_$other] span $far_span]
+            }
+            if {$kind eq "hold" && [dict exists $found hold_$other]} {
+                return [dict create value [dict get $found hold_$other] span $near_span]
+            }
+
+            # the window is never empty, so hold lies above minus the setup
+            if {$kind eq "hold" && [dict exists $found setup_$sense]} {
+                return [dict create value [expr {0.5 * $far_span * $spacing - [dict get $found setup_$sense]}] span $far_span]
+            }
+        }
+        flip {
+            # The ends of a bracket between trials already run cost no
+            # transient, so it is taken up to remembered_span steps wide.
+            if {[llength $remembered] == 2} {
+                lassign [lmap value $remembered {expr {round(($value - $low) / $spacing)}}] bottom top
+                if {$top > $bottom && $top - $bottom <= $remembered_span} {
+                    set middle [expr {$bottom + ($top - $bottom) / 2}]
+                    return [dict create value [expr {$low + $middle * $spacing}] span [expr {$top - $bottom}]]
+                }
+            }
+
+            # half the narrower window behind the setup, as the Verilog model places D
+            set complete 1
+            foreach figure {setup_rise hold_rise setup_fall hold_fall} {
+                if {![dict exists $found $figure]} {
+                    set complete 0
+                }
+            }
+            if {$complete} {
+                set narrower [expr {min([dict get $found setup_rise] + [dict get $found hold_rise], \
+                    [dict get $found setup_fall] + [dict get $found hold_fall])}]
+                return [dict create value [expr {[dict get $found setup_$sense] - 0.5 * $narrower}] span $near_span]
+            }
+        }
+        default {
+            fail "no search of '$kind'"
+        }
+    }
+    return [dict create value 0 span $far_span]
 }
 
 # run the searches of every flop in lockstep, so that one transient
@@ -289,9 +442,11 @@ proc aperture::search {cell context} {
 # trials {CELL {KIND SENSE VALUE}} and returns Q {CELL {TIME WAVE}}
 proc aperture::lockstep {runner context} {
     variable cells
+    variable trials
     set pending [dict create]
     set names [dict create]
     set found [dict create]
+    set trials [dict create]
     set status [catch {
         foreach cell [dict keys $cells] {
             set name [namespace current]::search_[dict get $cells $cell]
@@ -311,6 +466,7 @@ proc aperture::lockstep {runner context} {
             }
         }
     } message options]
+    set trials [dict create]
     dict for {cell name} $names {
         if {[llength [info commands $name]]} {
             rename $name ""
@@ -363,6 +519,7 @@ proc aperture::commit {} {
 }
 
 proc aperture::run_corner {corner_name out} {
+    variable cell
     set corner [corners::get $corner_name]
     set folder [file join $spice::root build char run $corner_name aperture]
     file delete -force $folder
@@ -370,6 +527,11 @@ proc aperture::run_corner {corner_name out} {
     set shapes [waveform::shapes [waveform::built $corner_name]]
     kit_subckt $folder
     set context [dict create corner $corner_name vdd [dict get $corner vdd] shapes $shapes]
+
+    # The committed Liberty is read, not the one that make builds, so that
+    # the corners need not wait for the characterisation. A stale one costs
+    # trials but moves no figure, so make does not track it.
+    dict set context starts $cell [liberty_constraints [file join $spice::root lib foxtdc__$corner_name.lib]]
     set session [spice::open_session $folder [deck $corner $shapes $folder]]
     if {[catch {lockstep [list aperture::simulate $session $folder $context] $context} found options]} {
         catch {spice::close_session $session}
@@ -582,12 +744,8 @@ proc aperture::report {by_corner} {
     return [join $lines \n]\n
 }
 
-# the capture offset that the Verilog writer takes from a Liberty for each
-# D edge, read at the given slews in s in place of the array's
-proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
-    if {$cell eq ""} {
-        set cell $aperture::cell
-    }
+# the D pin of a cell in a Liberty, as {tree pin}
+proc aperture::liberty_pin {lib cell} {
     set tree [libread::read_file $lib]
     set where [file tail $lib]
     if {[catch {libread::attribute $tree time_unit} unit] || $unit ne "1ns"} {
@@ -599,16 +757,57 @@ proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
     if {[catch {libread::child $group pin D} pin]} {
         fail "$where: $cell has no pin D"
     }
+    return [list $tree $pin]
+}
+
+# evaluate a script with the Verilog writer's slews set to those given in s
+proc aperture::at_slews {data_slew clock_slew script} {
     set array $verilog::array_slews
     set verilog::array_slews [dict create data [expr {$data_slew * 1e9}] clock [expr {$clock_slew * 1e9}]]
-    set status [catch {verilog::offsets $tree $pin CLK} delays]
+    set status [catch {uplevel 1 $script} result]
     set verilog::array_slews $array
     if {$status} {
-        fail "$where: $cell: $delays"
+        fail $result
+    }
+    return $result
+}
+
+# the capture offset that the Verilog writer takes from a Liberty for each
+# D edge, read at the given slews in s in place of the array's
+proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
+    if {$cell eq ""} {
+        set cell $aperture::cell
+    }
+    lassign [liberty_pin $lib $cell] tree pin
+    if {[catch {at_slews $data_slew $clock_slew {verilog::offsets $tree $pin CLK}} delays]} {
+        fail "[file tail $lib]: $cell: $delays"
     }
     set found [dict create]
     foreach sense {rise fall} delay $delays {
         dict set found $sense offset [expr {$delay * 1e-9}]
+    }
+    return $found
+}
+
+# setup and hold of each D edge from a Liberty, in s, at the slews of the
+# runs here
+proc aperture::liberty_constraints {lib {cell ""}} {
+    variable data_slew
+    variable clock_slew
+    if {$cell eq ""} {
+        set cell $aperture::cell
+    }
+    lassign [liberty_pin $lib $cell] tree pin
+    set found [dict create]
+    foreach {kind type} {setup setup_rising hold hold_rising} {
+        foreach sense {rise fall} {
+            if {[catch {at_slews $data_slew $clock_slew {
+                verilog::constraint $tree [verilog::timing_of $pin CLK $type] ${sense}_constraint [expr {$data_slew * 1e9}]
+            }} value]} {
+                fail "[file tail $lib]: $cell: $value"
+            }
+            dict set found ${kind}_$sense [expr {$value * 1e-9}]
+        }
     }
     return $found
 }

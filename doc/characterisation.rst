@@ -1087,6 +1087,11 @@ run about half the trials of the bisection, and those trials lie near the
 criterion, so they are also shorter than the trials at the ends of the
 bracket.
 
+The aperture job of a corner runs 34 to 40 transients in one ngspice process,
+where bisection ran 82, and took 74 s to 90 s of processor time against 160 s
+to 180 s with bisection in the runs of 2026-12-20 that the section Aperture
+and capture offset describes.
+
 Aperture and capture offset
 ---------------------------
 
@@ -1155,13 +1160,131 @@ between the rails at the end fails the job.
        value, judged on the stored value alone. Q must stand within 10 % of
        one rail over the last 0.5 ns of the run.
 
-Every search is ``constraint::bisect`` from -0.5 ns to 0.8 ns, which takes 13
-transients and resolves 0.63 ps. One flop at one corner needs four settled
-runs and six searches, 82 transients. The searches of the two flops run in
-lockstep as Tcl coroutines, so one transient serves a trial of each and a
-corner takes 82 transients in one ngspice process. A rising D is the edge
-that the TDC samples, because the flops are cleared and START rises through
-non-inverting taps.
+Every search is ``constraint::search`` from -0.5 ns to 0.8 ns. Its trials
+lie on the grid of ``constraint::bisect`` over the same bracket, 0.63 ps, so
+where Q worsens steadily with the lead it ends on the value that bisection
+gives. The searches of the two flops run in lockstep as Tcl coroutines, so one
+transient serves a trial of each, and a corner runs as many transients as the
+flop with the more trials needs, in one ngspice process. The deck loads the
+kit's full model library, because the kit's flop also uses
+sky130_fd_pr__special_nfet_01v8, which the cut-down library does not hold. A
+rising D is the edge that the TDC samples, because the flops are cleared and
+START rises through non-inverting taps.
+
+Each flop first runs its four settled trials, in one order for both flops, so
+that a settled trial always shares its transient with the other flop's
+settled trial of the same kind and edge. The time steps of a transient follow
+both flops, and next to another trial the clock-to-Q delay of
+foxtdc__sampff_1 moved by up to 0.05 ps at tt_027C_1v80. Setup and hold of a
+rising and then a falling D follow, and the two flip points come last. A
+search starts from the first entry of the table below that is known, with a
+first bracket of the given number of grid steps around it. A setup or hold
+search also takes the slope of the margin that the search before it found, as
+the constraint jobs do. A trial that a flop has already run is not run again.
+A setup trial and a flip trial at the same lead are the same transient, so a
+flip search that starts between setup trials runs no transient at either end
+of its bracket.
+
+.. list-table:: Start of each search
+   :header-rows: 1
+
+   * - Search
+     - Start
+     - Grid steps
+   * - setup, hold
+     - for foxtdc__sampff_1, the committed Liberty of the corner
+       (lib/foxtdc__CORNER.lib), read at the slews above
+     - 16
+   * - setup
+     - the setup of the other D edge
+     - 128
+   * - hold
+     - the hold of the other D edge
+     - 16
+   * - hold
+     - minus the setup of the same edge as the lower end, since the window is
+       never empty
+     - 128
+   * - flip point
+     - the greatest lead at which Q kept the old value and the least at
+       which it took the new, over the setup trials of the same edge, where
+       they lie at most 64 steps apart
+     - their distance
+   * - flip point
+     - the setup less half the narrower window of the two edges, where the
+       Verilog model places D
+     - 16
+   * - every search
+     - zero
+     - 128
+
+A start outside the bracket is replaced by zero. The committed Liberty is
+read rather than build/lib, so that the aperture jobs need not wait for the
+characterisation. A stale Liberty costs trials but moves no figure, and make
+does not track it. A missing Liberty, one without foxtdc__sampff_1 or its pin
+D, or a table that cannot be read fails the job. A flip trial whose Q is
+undecided gives no bound to a start, and fails the job if the search comes to
+it.
+
+The table below compares ``tclsh char/aperture.tcl CORNER OUT`` with
+bisection at 52b3109 and with the searches on the working tree of 52b3109
+(figures files marked 52b3109ad97a-dirty), both on 2026-12-20. The processor
+time is the user and system time of tclsh and its ngspice process, from
+``/usr/bin/time``. The runs shared the machine with 8 cores with each other,
+up to five at a time, and with other work (load average 4 to 11). The
+figures files of all five corners were identical to those of bisection apart
+from the commit line, and so was the report that ``-report`` gathers from
+them. A second pair of runs at tt_027C_1v80 and ss_n40C_1v60, with both
+versions running side by side, took 164.0 s and 160.2 s with bisection and
+87.4 s and 82.7 s with the searches, with identical figures again.
+
+.. list-table:: Aperture runs with bisection and with searches
+   :header-rows: 1
+
+   * - Corner
+     - Transients, bisection
+     - Transients, searches
+     - Processor time, bisection (s)
+     - Processor time, searches (s)
+   * - tt_027C_1v80
+     - 82
+     - 40
+     - 171.2
+     - 85.2
+   * - tt_n40C_1v80
+     - 82
+     - 40
+     - 179.6
+     - 90.1
+   * - tt_125C_1v80
+     - 82
+     - 34
+     - 174.6
+     - 74.3
+   * - ss_n40C_1v60
+     - 82
+     - 39
+     - 168.2
+     - 82.3
+   * - ss_125C_1v60
+     - 82
+     - 39
+     - 163.5
+     - 87.4
+   * - five corners
+     - 410
+     - 192
+     - 857.1
+     - 419.3
+
+Note that a flip point can lie within the numerical noise of a grid step. At
+tt_n40C_1v80 the flip trial of foxtdc__sampff_1 at 59.23 ps kept the old
+value next to 4 of 10 trials of the kit's flop and took the new next to the
+other 6, so that flip point (59.23 ps in both runs above) can move by one
+grid step, 0.63 ps, whenever the order of trials changes. ``make all`` was
+not run with the searches. tests/aperture.test passed on their figures
+files, with the committed Liberty of tt_027C_1v80 in place of the one that
+make builds.
 
 The figures below are from ``make -j8 aperture`` at commit c95ce58bbdc0 on
 2026-12-20 (build/reports/aperture.txt), which took 1 min 43 s and 8.3

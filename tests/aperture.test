@@ -283,15 +283,35 @@ proc synthetic_wave {model kind sense value} {
 proc synthetic_runner {models requests} {
     set waves [dict create]
     dict for {cell request} $requests {
+        lappend ::requests $cell $request
         dict set waves $cell [synthetic_wave [dict get $models $cell] {*}$request]
     }
     return $waves
 }
 
-proc synthetic_search {models} {
+proc synthetic_context {} {
     set shapes [waveform::shapes [file join $::cases .. setup edges_knee.data]]
-    set context [dict create corner tt_027C_1v80 vdd 1.8 shapes $shapes]
+    return [dict create corner tt_027C_1v80 vdd 1.8 shapes $shapes]
+}
+
+# starts, as read from a Liberty, are given in ps for the flop
+proc synthetic_search {models {starts {}}} {
+    set ::requests {}
+    set context [synthetic_context]
+    if {[dict size $starts]} {
+        dict set context starts foxtdc__sampff_1 [dict map {figure value} $starts {expr {$value * 1e-12}}]
+    }
     return [aperture::lockstep [list synthetic_runner $models] $context]
+}
+
+proc trials_of {cell} {
+    set count 0
+    foreach {name request} $::requests {
+        if {$name eq $cell} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # a found value must lie on the passing side of the step, within 1 ps
@@ -331,6 +351,227 @@ test search-no-pass "a flop that never stores fails, naming the search" -body {
 test stored-moving "a Q that changes rail at the end of the run is no stored value" -body {
     failure {aperture::stored {0 5.0e-9 5.2e-9 5.21e-9 5.5e-9} {0 0 0 1.8 1.8} 1.8 1}
 } -result {Q moves from one rail to the other in the last 500.00 ps of the run}
+
+# searches from starts end where a search from none ends, on bisect's grid
+proc figures_ps {found cell} {
+    return [lmap figure $aperture::figures {format %.2f [expr {[dict get $found $cell $figure] * 1e12}]}]
+}
+
+test search-liberty-start "a search from Liberty values near the flop's own finds the same figures in fewer trials" -body {
+    set open [synthetic_search $synthetic]
+    set trials [trials_of foxtdc__sampff_1]
+    set started [synthetic_search $synthetic {setup_rise 53 hold_rise -16 setup_fall 49 hold_fall -19}]
+    list [expr {[figures_ps $open foxtdc__sampff_1] eq [figures_ps $started foxtdc__sampff_1]}] [expr {[trials_of foxtdc__sampff_1] < $trials}]
+} -result {1 1}
+
+test search-stale-start "a start 300 ps from the flop's own figures moves none of them" -body {
+    set open [synthetic_search $synthetic]
+    set stale [synthetic_search $synthetic {setup_rise 351 hold_rise 282 setup_fall -250 hold_fall -318}]
+    expr {[figures_ps $open foxtdc__sampff_1] eq [figures_ps $stale foxtdc__sampff_1]}
+} -result 1
+
+test search-bisect-value "setup and flip point are the values that bisect finds on the same flop" -body {
+    set found [synthetic_search $synthetic {setup_rise 53 hold_rise -16 setup_fall 49 hold_fall -19}]
+    set flip [constraint::bisect {apply {{value} {expr {$value >= 41.3e-12}}}} {*}$aperture::bracket flip]
+    set setup [constraint::bisect {apply {{value} {expr {$value >= 51.3e-12}}}} {*}$aperture::bracket setup]
+    list [expr {[dict get $found foxtdc__sampff_1 flip_rise] == $flip}] [expr {[dict get $found foxtdc__sampff_1 setup_rise] == $setup}]
+} -result {1 1}
+
+test search-once "no trial of a flop runs twice, and a flip trial at a setup trial's lead is not run again" -body {
+    synthetic_search $synthetic {setup_rise 53 hold_rise -16 setup_fall 49 hold_fall -19}
+    set seen {}
+    set repeated 0
+    foreach {cell request} $::requests {
+        lassign $request kind sense value
+        set key [list $cell [expr {$kind eq "flip" ? "setup" : $kind}] $sense $value]
+        if {$key in $seen} {
+            incr repeated
+        }
+        lappend seen $key
+    }
+    set repeated
+} -result 0
+
+test search-memory-cleared "the trials of a corner are forgotten when its searches end" -body {
+    synthetic_search $synthetic
+    dict size $aperture::trials
+} -result 0
+
+# setup and hold read from a Liberty at the slews here: 53.13 ps data and
+# 122.5 ps clock, exact on the linear tables of the fixtures
+proc constraints_ps {name} {
+    set read [aperture::liberty_constraints [file join $::cases $name]]
+    return [lmap figure {setup_rise setup_fall hold_rise hold_fall} {format %.4f [expr {[dict get $read $figure] * 1e12}]}]
+}
+
+test starts-liberty "setup and hold of each D edge are read at the slews of the runs" -body {
+    constraints_ps sampff.lib
+} -result {82.8760 78.1890 -30.8120 13.0630}
+
+test starts-missing "a missing Liberty fails" -body {
+    failure {constraints_ps absent.lib}
+} -match glob -result {no Liberty file *absent.lib}
+
+test starts-no-cell "a Liberty without the flop fails" -body {
+    failure {constraints_ps ../char/entries.lib}
+} -result {entries.lib has no cell foxtdc__sampff_1}
+
+test starts-no-pin "a Liberty whose flop has no pin D fails" -body {
+    failure {constraints_ps sampff_no_pin.lib}
+} -result {sampff_no_pin.lib: foxtdc__sampff_1 has no pin D}
+
+test starts-no-hold "a Liberty with no hold of D fails" -body {
+    failure {constraints_ps sampff_no_hold.lib}
+} -result {sampff_no_hold.lib: foxtdc__sampff_1: pin D has 0 hold_rising timing groups from CLK}
+
+test starts-garbled "a table value that is no number fails" -body {
+    failure {constraints_ps sampff_garbled.lib}
+} -result {sampff_garbled.lib: foxtdc__sampff_1: the rise_constraint of setup_rising: rise_constraint table values holds 'O.081000'}
+
+test starts-clock-first "a template that indexes the clock slew first is refused" -body {
+    failure {constraints_ps sampff_clock_first.lib}
+} -result {sampff_clock_first.lib: foxtdc__sampff_1: the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
+
+test starts-array-slews "the writer's own slews are left as they were, after a failure too" -body {
+    catch {constraints_ps sampff_garbled.lib}
+    constraints_ps sampff.lib
+    set verilog::array_slews
+} -result {data column clock 0.1225}
+
+# the start of each search, as {value in ps, span in grid steps}
+proc started {kind sense found liberty {remembered ""}} {
+    set start [aperture::start $kind $sense [ps_to_s $found] [ps_to_s $liberty] [lmap value $remembered {expr {$value * 1e-12}}]]
+    return [list [format %.2f [expr {[dict get $start value] * 1e12}]] [dict get $start span]]
+}
+
+proc ps_to_s {figures} {
+    return [dict map {figure value} $figures {expr {$value * 1e-12}}]
+}
+
+test start-liberty-top-inside "a Liberty setup at the top of the bracket is kept" -body {
+    started setup rise {} {setup_rise 800}
+} -result {800.00 16}
+
+test start-liberty-top-outside "a Liberty setup just past the top of the bracket is dropped" -body {
+    started setup rise {} {setup_rise 800.001}
+} -result {0.00 128}
+
+test start-liberty-bottom-inside "a Liberty hold at the bottom of the bracket is kept" -body {
+    started hold fall {} {hold_fall -500}
+} -result {-500.00 16}
+
+test start-liberty-bottom-outside "a Liberty hold just below the bottom of the bracket is dropped" -body {
+    started hold fall {} {hold_fall -500.001}
+} -result {0.00 128}
+
+test start-liberty-first "a Liberty value comes before the flop's own figures" -body {
+    started setup fall {setup_rise 35} {setup_fall 80}
+} -result {80.00 16}
+
+test start-open "a setup with nothing known starts far around zero" -body {
+    started setup rise {} {}
+} -result {0.00 128}
+
+test start-setup-other "a setup starts far around the setup of the other D edge" -body {
+    started setup fall {setup_rise 35} {}
+} -result {35.00 128}
+
+test start-hold-other "a hold starts near the hold of the other D edge" -body {
+    started hold fall {setup_rise 35 hold_rise -24 setup_fall 73} {}
+} -result {-24.00 16}
+
+test start-hold-setup "a first hold starts from minus the setup up to 128 steps above it" -body {
+    set start [aperture::start hold rise {setup_rise 35e-12} {}]
+    set step [expr {1.3e-9 / 2048}]
+    list [format %.2f [expr {([dict get $start value] + 35e-12) / $step}]] [dict get $start span]
+} -result {64.00 128}
+
+# the flip point half the narrower window behind the setup, in both orders
+test start-flip-rise-narrower "the flip point starts half the narrower rising window behind each setup" -body {
+    set found {setup_rise 80 hold_rise -20 setup_fall 90 hold_fall 10}
+    list [started flip rise $found {}] [started flip fall $found {}]
+} -result {{50.00 16} {60.00 16}}
+
+test start-flip-fall-narrower "the flip point starts half the narrower falling window behind each setup" -body {
+    set found {setup_rise 80 hold_rise 40 setup_fall 90 hold_fall -10}
+    list [started flip rise $found {}] [started flip fall $found {}]
+} -result {{40.00 16} {50.00 16}}
+
+test start-flip-incomplete "a flip point with a window missing starts far around zero" -body {
+    started flip rise {setup_rise 80 hold_rise -20 setup_fall 90} {}
+} -result {0.00 128}
+
+# a bracket between trials already run, at most 64 grid steps wide
+proc remembered_start {bottom top} {
+    set found [ps_to_s {setup_rise 80 hold_rise -20 setup_fall 90 hold_fall 10}]
+    set values [lmap step [list $bottom $top] {constraint::at -0.5e-9 0.8e-9 2048 $step}]
+    set start [aperture::start flip rise $found {} $values]
+    return [list [expr {round(([dict get $start value] + 0.5e-9) / (1.3e-9 / 2048))}] [dict get $start span]]
+}
+
+test start-remembered-inside "a remembered bracket 64 steps wide is searched between its own ends" -body {
+    remembered_start 900 964
+} -result {932 64}
+
+test start-remembered-outside "one 65 steps wide gives way to the window" -body {
+    remembered_start 900 965
+} -result {866 16}
+
+test start-remembered-inverted "a kept value above a taken one is no bracket" -body {
+    remembered_start 964 900
+} -result {866 16}
+
+test start-unknown "a search of an unknown kind fails" -body {
+    failure {aperture::start width rise {} {}}
+} -result {no search of 'width'}
+
+# the bracket that trials already run give the flip point: the greatest lead
+# that kept the old value and the least that took the new, in both orders; a
+# setup trial is remembered as the flip trial it also is
+proc remember {models cell values {kind setup} {sense rise}} {
+    foreach value $values {
+        set wave [synthetic_wave [dict get $models $cell] [expr {$kind eq "setup" ? "flip" : $kind}] $sense $value]
+        dict set aperture::trials [list $cell $kind $sense $value] $wave
+    }
+}
+
+proc remembered {values {models ""} {kind setup} {sense rise}} {
+    if {$models eq ""} {
+        set models $::synthetic
+    }
+    set aperture::trials {}
+    remember $models foxtdc__sampff_1 $values $kind $sense
+    set context [dict merge [synthetic_context] {cell foxtdc__sampff_1 where test}]
+    set known [aperture::remembered $context rise]
+    set aperture::trials {}
+    return [lmap value $known {format %.1f [expr {$value * 1e12}]}]
+}
+
+test remembered-rising "the greatest kept and least taken lead are found when the leads rise" -body {
+    remembered {10e-12 30e-12 40e-12 45e-12 60e-12 90e-12}
+} -result {40.0 45.0}
+
+test remembered-falling "and when they fall" -body {
+    remembered {90e-12 60e-12 45e-12 40e-12 30e-12 10e-12}
+} -result {40.0 45.0}
+
+test remembered-undecided "a trial whose Q stands between the rails gives no bound" -body {
+    set models $synthetic
+    dict set models foxtdc__sampff_1 stuck 1
+    remembered {10e-12 38e-12 45e-12 60e-12} $models
+} -result {10.0 60.0}
+
+test remembered-hold "hold trials give no bound" -body {
+    remembered {10e-12 60e-12} "" hold
+} -result {}
+
+test remembered-other-edge "trials of the other D edge give no bound" -body {
+    remembered {10e-12 60e-12} "" setup fall
+} -result {}
+
+test remembered-one-side "taken leads alone give no bracket" -body {
+    remembered {45e-12 60e-12}
+} -result {}
 
 # every corner's figures from make, and the Liberty of the typical corner
 # against the flip point there; the flop's Liberty comes from sampff-char

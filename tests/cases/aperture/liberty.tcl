@@ -7,7 +7,8 @@
 #   setup fall 0.050 + 0.3 data + 0.1 clock, hold fall 0.020 + 0.1 data - 0.10 clock
 # sampff.lib indexes the data slew first, as the Verilog writer asks;
 # sampff_clock_first.lib indexes the clock slew first, as the kit does;
-# sampff_no_hold.lib has no hold_rising group.
+# sampff_no_hold.lib has no hold_rising group; sampff_no_pin.lib names the
+# data pin DATA; sampff_garbled.lib has a letter O for the first 0 of a value.
 
 set here [file dirname [file normalize [info script]]]
 set slews {0.01 0.1 0.5}
@@ -44,7 +45,7 @@ proc table {kind terms data_first} {
     return $text
 }
 
-proc library {name data_first types} {
+proc library {name data_first types {pin D} {garble ""}} {
     global constraints
     set variables [expr {$data_first ? {constrained_pin_transition related_pin_transition} : {related_pin_transition constrained_pin_transition}}]
     set text "/* written by tests/cases/aperture/liberty.tcl */\n"
@@ -57,7 +58,7 @@ proc library {name data_first types} {
     append text "        index_2 (\"1, 2, 3\");\n"
     append text "    \}\n"
     append text "    cell (\"foxtdc__sampff_1\") \{\n"
-    append text "        pin (\"D\") \{\n"
+    append text "        pin (\"$pin\") \{\n"
     append text "            direction : input;\n"
     foreach type $types {
         append text "            timing () \{\n"
@@ -71,6 +72,11 @@ proc library {name data_first types} {
     append text "        \}\n"
     append text "    \}\n"
     append text "\}\n"
+    if {$garble ne ""} {
+        lassign $garble from to
+        set at [string first $from $text]
+        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    }
     set channel [open [file join $::here $name] w]
     puts -nonewline $channel $text
     close $channel
@@ -79,3 +85,5 @@ proc library {name data_first types} {
 library sampff.lib 1 {setup_rising hold_rising}
 library sampff_clock_first.lib 0 {setup_rising hold_rising}
 library sampff_no_hold.lib 1 {setup_rising}
+library sampff_no_pin.lib 1 {setup_rising hold_rising} DATA
+library sampff_garbled.lib 1 {setup_rising hold_rising} D {0.081000 O.081000}
