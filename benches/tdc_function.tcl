@@ -13,12 +13,24 @@ namespace eval tdc {
     # the encoder fault's bench: underflow, three midpoints and overflow
     variable short_midpoints {0 7 14}
     variable cases_per_session 6
+    variable cases_per_batch 3
 
-    # The cases use trapezoidal integration at ngspice's default truncation
-    # tolerance, which takes under half the time points of the
-    # characteriser's settings. The arrival run is made with both, and the
-    # largest difference of an arrival is printed.
-    variable case_options "klu method=trap reltol=1e-4 chgtol=1e-16"
+    # Cases within near_share of an LSB of a capture point are near. Each
+    # runs alone from the operating point at the near settings and waits
+    # near_settle before its read, because its flop may stay near its balance
+    # point for nanoseconds and the case before it can move the capture
+    # point by a few ps. Far cases run in sessions at looser settings,
+    # trapezoidal at reltol 5e-4 with device bypass and a 7 ps step, whose
+    # error on the arrival run (case_integration_ps) must stay under a third
+    # of that distance. The arrival run itself uses the characteriser's
+    # settings.
+    variable near_options "klu method=trap reltol=1e-4 chgtol=1e-16"
+    variable near_step 5e-12
+    variable far_options "klu method=trap reltol=5e-4 chgtol=1e-16 bypass=1"
+    variable far_step 7e-12
+    # processor time of a simulated second at the near settings against the
+    # far ones, for ordering the jobs only
+    variable near_cost 1.8
 
     # STOP is the corner's rising tap edge at the CLK slew at which the
     # Verilog writer reads the flop's sampling delay
@@ -257,11 +269,23 @@ proc tdc::code_of {lows highs vdd where} {
 
 # schedule
 
+# whether a spacing lies nearer than near to a capture point
+proc tdc::near_case {spacing points near} {
+    foreach point $points {
+        if {abs($spacing - $point) < $near} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # times of each case: START rises at start, STOP at stop, every H is read
-# at read, when STOP falls, START falls at fall, RESET_B is low from read to
-# release. The next STOP waits until START's fall has left the line, until
-# RESET_B has been released for the recovery time, and until STOP has been
-# low for stop_low.
+# at read, STOP falls at clock_fall, START falls at fall, RESET_B is low from
+# read to release. The next STOP waits until START's fall has left the line,
+# until RESET_B has been released for the recovery time, and until STOP has
+# been low for stop_low. A far case lowers STOP stop_high after its rise,
+# once every Q has settled, and a near case at its read, because its flop
+# may still be resolving.
 proc tdc::schedule {spacings timing} {
     variable first
     variable hold
@@ -279,7 +303,13 @@ proc tdc::schedule {spacings timing} {
     if {[dict exists $timing stop_low]} {
         set stop_low [dict get $timing stop_low]
     }
+    set stop_high ""
+    if {[dict exists $timing stop_high]} {
+        set stop_high [dict get $timing stop_high]
+    }
     set points {}
+    set near 0.0
+    set near_settle 0.0
     if {[dict exists $timing points]} {
         set points [dict get $timing points]
         set near [dict get $timing near]
@@ -296,17 +326,20 @@ proc tdc::schedule {spacings timing} {
             set start [expr {max([dict get $previous fall] + $start_low,
                 [dict get $previous fall] + $line - $spacing,
                 [dict get $previous release] + $recovery - $spacing,
-                [dict get $previous read] + $stop_low - $spacing)}]
+                [dict get $previous clock_fall] + $stop_low - $spacing)}]
         }
         set stop [expr {$start + $spacing}]
         set wait $settle
-        foreach point $points {
-            if {abs($spacing - $point) < $near} {
-                set wait [expr {max($settle, $near_settle)}]
-            }
+        set near_flop [near_case $spacing $points $near]
+        if {$near_flop} {
+            set wait [expr {max($settle, $near_settle)}]
         }
         set read [expr {$stop + $wait}]
-        set case [dict create spacing $spacing start $start stop $stop read $read \
+        set clock_fall $read
+        if {$stop_high ne "" && !$near_flop} {
+            set clock_fall [expr {min($read, $stop + $stop_high)}]
+        }
+        set case [dict create spacing $spacing start $start stop $stop read $read clock_fall $clock_fall \
             fall [expr {$stop + $hold}] release [expr {$read + $reset_width}]]
         lappend cases $case
         set previous $case
@@ -317,10 +350,11 @@ proc tdc::schedule {spacings timing} {
     return $cases
 }
 
-# the end of a run; the arrival run waits for START's fall to leave the line
+# the end of a run, at the last read; the arrival run waits for START's
+# fall to leave the line
 proc tdc::end_time {cases {line 0}} {
     set last [lindex $cases end]
-    return [expr {max([dict get $last release], [dict get $last fall] + $line)}]
+    return [expr {max([dict get $last read], [dict get $last fall] + $line)}]
 }
 
 # the edges {sense middle slew} of START, STOP and RESET_B over the cases;
@@ -336,7 +370,7 @@ proc tdc::edges {cases slews} {
     foreach case $cases {
         dict with case {}
         lappend start_edges [list rise $start $start_rise] [list fall $fall $start_fall]
-        lappend stop_edges [list rise $stop $stop_rise] [list fall $read $stop_fall]
+        lappend stop_edges [list rise $stop $stop_rise] [list fall $clock_fall $stop_fall]
         lappend reset_edges [list fall $read $reset]
         incr index
         if {$index < $count} {
@@ -368,17 +402,31 @@ proc tdc::column_instance {netlist} {
     return "$line foxtdc__tdc16"
 }
 
-proc tdc::column_deck {context title shapes edges measures stop_time options} {
+# a deck of runs {EDGES MEASURES STOP_TIME}, each a transient from the
+# operating point; the sources of every run after the first are altered
+proc tdc::column_deck {context title shapes runs options step} {
     set vdd [dict get $context vdd]
     set lines [list "* foxtdc tdc_function [dict get $context corner]: $title" \
         ".include [dict get $context header]" ".include [dict get $context netlist]" \
         ".option $options" "vvpwr vpwr 0 $vdd"]
+    set edges [lindex $runs 0 0]
     foreach {source node} {start start stop stop reset reset_b} {
         lappend lines "v$source $node 0 [waveform::pwl $shapes 0 $vdd 0 [dict get $edges $source]]"
     }
-    lappend lines [column_instance [dict get $context netlist]]
-    lappend lines ".control" "tran 1p [format %.6g $stop_time] 0 [format %.6g $spice::max_step]"
-    lappend lines {*}$measures
+    lappend lines [column_instance [dict get $context netlist]] ".control"
+    set index 0
+    foreach run $runs {
+        lassign $run edges measures stop_time
+        if {$index} {
+            lappend lines "destroy all"
+            foreach source {start stop reset} {
+                lappend lines "alter @v$source\[pwl\] = \[ [waveform::pairs $shapes 0 $vdd 0 [dict get $edges $source]] \]"
+            }
+        }
+        lappend lines "tran 1p [format %.6g $stop_time] 0 [format %.6g $step]"
+        lappend lines {*}$measures
+        incr index
+    }
     lappend lines "echo foxtdc run complete" ".endc" ".end"
     return [join $lines \n]
 }
@@ -494,29 +542,38 @@ proc tdc::arrival_measures {vdd start fall stop} {
 }
 
 proc tdc::arrivals {context shapes timing} {
-    variable case_options
+    variable far_options
+    variable far_step
     set vdd [dict get $context vdd]
     set cases [schedule [list [dict get $timing probe]] $timing]
     set case [lindex $cases 0]
     set edges [edges $cases [slews $shapes]]
     set measures [arrival_measures $vdd [dict get $case start] [dict get $case fall] [dict get $case stop]]
     lappend measures {*}[read_measures 0 $case $vdd]
+    set run [list $edges $measures [end_time $cases [dict get $timing line]]]
     set jobs {}
-    foreach {name options} [list arrival $spice::options arrival_cases $case_options] {
-        set deck [column_deck $context "arrival run" $shapes $edges $measures [end_time $cases [dict get $timing line]] $options]
+    foreach {name options step} [list arrival $spice::options $spice::max_step arrival_far $far_options $far_step] {
+        set deck [column_deck $context "arrival run" $shapes [list $run] $options $step]
         lappend jobs [list $name [file join [dict get $context dir] $name] $deck]
     }
     set texts [run_jobs $jobs [workers]]
     set result [arrival_figures [dict get $texts arrival] $vdd]
-    set other [arrival_figures [dict get $texts arrival_cases] $vdd]
+    dict set result integration [integration_error $result [arrival_figures [dict get $texts arrival_far] $vdd]]
+    return $result
+}
+
+# the largest difference of a rising or falling arrival between two runs
+proc tdc::integration_error {reference other} {
     set worst 0.0
     foreach key {arrivals falls} {
-        foreach a [dict get $result $key] b [dict get $other $key] {
+        if {[llength [dict get $reference $key]] != [llength [dict get $other $key]]} {
+            fail "the arrival runs give [llength [dict get $reference $key]] and [llength [dict get $other $key]] $key"
+        }
+        foreach a [dict get $reference $key] b [dict get $other $key] {
             set worst [expr {max($worst, abs($a - $b))}]
         }
     }
-    dict set result integration $worst
-    return $result
+    return $worst
 }
 
 proc tdc::arrival_figures {text vdd} {
@@ -616,69 +673,183 @@ proc tdc::flip_point {context shapes data_slew tree} {
     return $flip
 }
 
-# cases on the column, split into sessions of a fixed count
+# cases on the column
 
-proc tdc::column_cases {context shapes timing cases {check ""} {per_session ""}} {
-    variable bits
-    variable cases_per_session
-    variable case_options
-    if {$per_session eq ""} {
-        set per_session $cases_per_session
+# the far and the near cases, each in rising spacing
+proc tdc::classify {cases timing} {
+    set points {}
+    set near 0.0
+    if {[dict exists $timing points]} {
+        set points [dict get $timing points]
+        set near [dict get $timing near]
+    }
+    set far_cases {}
+    set near_cases {}
+    foreach case [lsort -real -index 1 $cases] {
+        if {[near_case [lindex $case 1] $points $near]} {
+            lappend near_cases $case
+        } else {
+            lappend far_cases $case
+        }
+    }
+    return [list $far_cases $near_cases]
+}
+
+# consecutive parts of a list, each at most size long
+proc tdc::parts {items size} {
+    if {$size < 1} {
+        fail "parts of $size items"
+    }
+    set found {}
+    for {set from 0} {$from < [llength $items]} {incr from $size} {
+        lappend found [lrange $items $from [expr {$from + $size - 1}]]
+    }
+    return $found
+}
+
+# A job of the column. A session runs its cases one after the other in one
+# transient; a batch runs each of its cases alone, a transient from the
+# operating point each. Case k of a job is read as c<k>.
+proc tdc::case_job {context shapes timing name kind cases options step check} {
+    variable near_options
+    variable near_cost
+    if {$kind ni {session batch}} {
+        fail "unknown job kind '$kind'"
     }
     set vdd [dict get $context vdd]
     set slews [slews $shapes]
-    set jobs {}
-    set sessions {}
+    set runs {}
+    switch -- $kind {
+        session {
+            set planned [schedule [lmap case $cases {lindex $case 1}] $timing]
+            set measures {}
+            set index 0
+            foreach case $planned {
+                lappend measures {*}[read_measures $index $case $vdd $check]
+                incr index
+            }
+            lappend runs [list [edges $planned $slews] $measures [end_time $planned]]
+        }
+        batch {
+            set index 0
+            foreach case $cases {
+                set planned [schedule [list [lindex $case 1]] $timing]
+                lappend runs [list [edges $planned $slews] [read_measures $index [lindex $planned 0] $vdd $check] \
+                    [end_time $planned]]
+                incr index
+            }
+        }
+    }
+    set weight [expr {$options eq $near_options ? $near_cost : 1.0}]
+    set cost 0.0
+    foreach run $runs {
+        set cost [expr {$cost + $weight * [lindex $run 2]}]
+    }
+    set deck [column_deck $context "$kind of [lindex $cases 0 0] to [lindex $cases end 0]" $shapes $runs $options $step]
+    return [dict create name $name folder [file join [dict get $context dir] $name] deck $deck \
+        kind $kind cases $cases cost $cost]
+}
 
-    # Rising spacings within a session leave the flop nearest its capture
-    # point holding a 0 from the case before, as in the flip-point search.
-    set cases [lsort -real -index 1 $cases]
-    for {set from 0} {$from < [llength $cases]} {incr from $per_session} {
-        set part [lrange $cases $from [expr {$from + $per_session - 1}]]
-        set planned [schedule [lmap case $part {lindex $case 1}] $timing]
-        set measures {}
-        set index 0
-        foreach case $planned {
-            lappend measures {*}[read_measures $index $case $vdd $check]
-            incr index
+# the longest jobs first, so that the last ones to start are short
+proc tdc::by_cost {jobs} {
+    return [lsort -real -decreasing -command {apply {{a b} {
+        expr {[dict get $a cost] < [dict get $b cost] ? -1 : [dict get $a cost] > [dict get $b cost]}
+    }}} $jobs]
+}
+
+# Each case's code on the extracted column, with flop check's stored bit
+# where asked. Far cases run in sessions of rising spacing, which leave the
+# flop nearest its capture point holding a 0 from the case before, as in
+# the flip-point search. Near cases, and every case where alone is set, run
+# alone. With history set, the near cases also run in the far sessions in
+# their place by spacing, and their codes there are returned apart, each
+# with the case before it in its session.
+proc tdc::column_cases {context shapes timing cases {settings {}}} {
+    variable cases_per_session
+    variable cases_per_batch
+    variable near_options
+    variable near_step
+    variable far_options
+    variable far_step
+    set check ""
+    set alone 0
+    set history 0
+    foreach key {check alone history} {
+        if {[dict exists $settings $key]} {
+            set $key [dict get $settings $key]
         }
-        set name session[llength $sessions]
-        set deck [column_deck $context "cases [lindex $part 0 0] to [lindex $part end 0]" $shapes \
-            [edges $planned $slews] $measures [end_time $planned] $case_options]
-        lappend jobs [list $name [file join [dict get $context dir] $name] $deck]
-        lappend sessions [list $name $part]
     }
-    set texts [run_jobs $jobs [workers]]
+    lassign [classify $cases $timing] far_cases near_cases
+
+    # batches small enough to spread over the workers
+    set lone [expr {$alone ? [concat $far_cases $near_cases] : $near_cases}]
+    set size [expr {max(1, min($cases_per_batch, int(ceil([llength $lone] / double([workers])))))}]
+
+    set jobs {}
+    if {$alone} {
+        foreach part [parts $far_cases $size] {
+            lappend jobs [case_job $context $shapes $timing far[llength $jobs] batch $part $far_options $far_step $check]
+        }
+    } else {
+        set in_sessions $far_cases
+        if {$history} {
+            set in_sessions [lsort -real -index 1 [concat $far_cases $near_cases]]
+        }
+        foreach part [parts $in_sessions $cases_per_session] {
+            lappend jobs [case_job $context $shapes $timing session[llength $jobs] session $part $far_options $far_step $check]
+        }
+    }
+    foreach part [parts $near_cases $size] {
+        lappend jobs [case_job $context $shapes $timing near[llength $jobs] batch $part $near_options $near_step $check]
+    }
+    set jobs [by_cost $jobs]
+    set texts [run_jobs [lmap job $jobs {list [dict get $job name] [dict get $job folder] [dict get $job deck]}] [workers]]
+
+    set near_names [lmap case $near_cases {lindex $case 0}]
     set codes [dict create]
-    foreach session $sessions {
-        lassign $session name part
+    set readings [dict create]
+    foreach job $jobs {
+        set text [dict get $texts [dict get $job name]]
         set index 0
-        foreach case $part {
-            lassign $case case_name spacing
-            set names {}
-            for {set i 0} {$i < $bits} {incr i} {
-                lappend names c${index}_lo$i c${index}_hi$i
+        set before ""
+        foreach case [dict get $job cases] {
+            set result [case_result $text $index $case [dict get $context vdd] $check]
+            if {[dict get $job kind] eq "session" && [lindex $case 0] in $near_names} {
+                dict set readings [lindex $case 0] [dict merge $result [dict create before $before spacing [lindex $case 1]]]
+            } else {
+                dict set codes [lindex $case 0] $result
             }
-            if {$check ne ""} {
-                lappend names c${index}_qlo c${index}_qhi
-            }
-            set values [spice::values [dict get $texts $name] $names]
-            set lows {}
-            set highs {}
-            for {set i 0} {$i < $bits} {incr i} {
-                lappend lows [dict get $values c${index}_lo$i]
-                lappend highs [dict get $values c${index}_hi$i]
-            }
-            set result [dict create code [code_of $lows $highs $vdd "$case_name at [ps $spacing] ps"]]
-            if {$check ne ""} {
-                dict set result stored [stored_bit [dict get $values c${index}_qlo] [dict get $values c${index}_qhi] $vdd \
-                    "flop $check, $case_name at [ps $spacing] ps"]
-            }
-            dict set codes $case_name $result
+            set before $case
             incr index
         }
     }
-    return $codes
+    return [dict create cases $codes history $readings]
+}
+
+# the code of case index of a job's log, and flop check's stored bit
+proc tdc::case_result {text index case vdd check} {
+    variable bits
+    lassign $case name spacing
+    set names {}
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend names c${index}_lo$i c${index}_hi$i
+    }
+    if {$check ne ""} {
+        lappend names c${index}_qlo c${index}_qhi
+    }
+    set values [spice::values $text $names]
+    set lows {}
+    set highs {}
+    for {set i 0} {$i < $bits} {incr i} {
+        lappend lows [dict get $values c${index}_lo$i]
+        lappend highs [dict get $values c${index}_hi$i]
+    }
+    set result [dict create code [code_of $lows $highs $vdd "$name at [ps $spacing] ps"]]
+    if {$check ne ""} {
+        dict set result stored [stored_bit [dict get $values c${index}_qlo] [dict get $values c${index}_qhi] $vdd \
+            "flop $check, $name at [ps $spacing] ps"]
+    }
+    return $result
 }
 
 proc tdc::stored_bit {low high vdd where} {
@@ -803,8 +974,12 @@ proc tdc::verilog_bench {cases {lead_in 20e-9}} {
     set count [llength $cases]
     foreach case $cases {
         dict with case {}
-        lappend events [list $start "START = 1'b1;"] [list $stop "STOP = 1'b1;"] \
-            [list $fall "START = 1'b0;"] [list $read "\$display(\"case $index %b\", H); STOP = 1'b0; RESET_B = 1'b0;"]
+        lappend events [list $start "START = 1'b1;"] [list $stop "STOP = 1'b1;"] [list $fall "START = 1'b0;"]
+        if {$clock_fall < $read} {
+            lappend events [list $clock_fall "STOP = 1'b0;"] [list $read "\$display(\"case $index %b\", H); RESET_B = 1'b0;"]
+        } else {
+            lappend events [list $read "\$display(\"case $index %b\", H); STOP = 1'b0; RESET_B = 1'b0;"]
+        }
         incr index
         if {$index < $count} {
             lappend events [list $release "RESET_B = 1'b1;"]
@@ -957,7 +1132,7 @@ proc tdc::bisect_column {context shapes timing bit low high} {
             lappend cases [list probe${round}_$k [expr {$low + $k * ($high - $low) / ($check_probes + 1)}]]
         }
         set round_context [dict replace $context dir [file join [dict get $context dir] bisect$round]]
-        set results [column_cases $round_context $shapes $timing $cases $bit 1]
+        set results [dict get [column_cases $round_context $shapes $timing $cases [dict create check $bit alone 1]] cases]
         foreach case $cases {
             lassign $case name spacing
             if {[dict get $results $name stored]} {
@@ -974,6 +1149,65 @@ proc tdc::bisect_column {context shapes timing bit low high} {
         fail "bit $bit is not bracketed to [ps $resolution] ps in $check_rounds rounds"
     }
     return [list $low $high $check_rounds]
+}
+
+# readings of a near case in its session against alone
+
+# the bin of a one-hot code, H[15] down to H[0], -1 where no H is high
+proc tdc::bin_of {code} {
+    variable bits
+    if {![regexp "^\[01\]{$bits}\$" $code]} {
+        fail "'$code' is no code of $bits H"
+    }
+    set high [lsearch -all [split $code ""] 1]
+    if {[llength $high] > 1} {
+        fail "the code $code is not one-hot"
+    }
+    if {![llength $high]} {
+        return -1
+    }
+    return [expr {$bits - 1 - [lindex $high 0]}]
+}
+
+# the largest difference in bins between a near case read in its session
+# and alone, and the case where it lies; of cases with equal differences
+# the one nearest a capture point is named
+proc tdc::history_difference {readings codes points} {
+    if {![dict size $readings]} {
+        fail "no near case was read in a session"
+    }
+    set worst ""
+    dict for {name reading} $readings {
+        if {![dict exists $codes $name]} {
+            fail "$name was read in a session and not alone"
+        }
+        set bins [expr {abs([bin_of [dict get $reading code]] - [bin_of [dict get $codes $name code]])}]
+        set spacing [dict get $reading spacing]
+        set distance [tcl::mathfunc::min {*}[lmap point $points {expr {abs($spacing - $point)}}]]
+        set candidate [dict create name $name bins $bins distance $distance spacing $spacing]
+        if {$worst eq "" || $bins > [dict get $worst bins]
+                || ($bins == [dict get $worst bins] && $distance < [dict get $worst distance])} {
+            set worst $candidate
+        }
+    }
+    return $worst
+}
+
+# second simulation: the named case read again after the case before it
+# in its session, the two alone in a session of their own
+proc tdc::history_check {context shapes timing name readings} {
+    variable far_options
+    variable far_step
+    set reading [dict get $readings $name]
+    set cases [list [list $name [dict get $reading spacing]]]
+    if {[dict get $reading before] ne ""} {
+        set cases [linsert $cases 0 [dict get $reading before]]
+    }
+    set check_context [dict replace $context dir [file join [dict get $context dir] history]]
+    set job [case_job $check_context $shapes $timing history session $cases $far_options $far_step ""]
+    set texts [run_jobs [list [list history [dict get $job folder] [dict get $job deck]]] 1]
+    set result [case_result [dict get $texts history] [expr {[llength $cases] - 1}] [lindex $cases end] [dict get $context vdd] ""]
+    return [expr {abs([bin_of [dict get $result code]] - [bin_of [dict get $reading code]])}]
 }
 
 # processor time of this process and of every child it has waited for
@@ -1032,7 +1266,7 @@ proc tdc::run {short} {
     set points [capture_points [dict get $arrival arrivals] $flip [dict get $arrival clocks]]
     set lsb [lsb $points]
     set settle [expr {$settle_factor * ([dict get $arrival settle] + [onehot_delay $tree])}]
-    set timing [dict create settle $settle \
+    set timing [dict create settle $settle stop_high [expr {$settle_factor * [dict get $arrival settle]}] \
         line [expr {[lindex [dict get $arrival falls] end] + $margin}] stop_low [stop_low $shapes] \
         points $points near [expr {$near_share * $lsb}] near_settle $near_settle]
 
@@ -1040,7 +1274,7 @@ proc tdc::run {short} {
     puts "flip point of foxtdc__sampff_1 alone at D slew [ps $data_slew] ps: D [ps $flip] ps before CLK"
     puts "capture points (ps): [lmap point $points {ps $point}]"
     puts "the arrival run reads H [dict get $arrival code]"
-    puts "each case reads H [ps [dict get $timing settle]] ps after STOP; START's fall leaves the line in [ps [dict get $timing line]] ps"
+    puts "each case reads H [ps [dict get $timing settle]] ps after STOP, and a far case lowers STOP [ps [dict get $timing stop_high]] ps after its rise; START's fall leaves the line in [ps [dict get $timing line]] ps"
 
     if {$short} {
         set cases [midpoint_cases $points $short_midpoints]
@@ -1052,8 +1286,12 @@ proc tdc::run {short} {
     }
     set all [concat $cases $draws]
 
-    set extracted [column_cases $context $shapes $timing $all]
+    set history [expr {!$short && $corner eq $check_corner}]
+    set runs [column_cases $context $shapes $timing $all [dict create history $history]]
+    set extracted [dict get $runs cases]
     set model [model $context $slews $all $timing]
+    lassign [classify $all $timing] far_cases near_cases
+    puts "near cases, each run alone: [lmap case $near_cases {lindex $case 0}]"
 
     set mismatches 0
     set misses {}
@@ -1095,6 +1333,17 @@ proc tdc::run {short} {
         puts "check_capture_ps = [ps [lindex $points $check_bit]]"
         puts "check_bisection_ps = [ps $high]"
         puts "check_distance_lsb = [format %.4f $distance]"
+
+        set readings [dict get $runs history]
+        dict for {name reading} $readings {
+            puts [format "%-12s %9.2f ps  in its session %s  alone %s" $name [expr {[dict get $reading spacing] * 1e12}] \
+                [dict get $reading code] [dict get $extracted $name code]]
+        }
+        set worst [history_difference $readings $extracted $points]
+        set again [history_check $context $shapes $timing [dict get $worst name] $readings]
+        puts "history_bins_max = [dict get $worst bins]"
+        puts "history case: [dict get $worst name]"
+        puts "history_check_bins = $again"
     }
 
     puts "mismatches = $mismatches"
@@ -1116,7 +1365,11 @@ proc tdc::run {short} {
     puts "flop_offset_error_ps = [ps [dict get $figures flop_error]]"
     puts "flip_ps = [ps $flip]"
     puts "stop_slew_ps = [ps [dict get $arrival stop_slew]]"
+    set near_distance [dict get $timing near]
+    puts "near_cases = [llength $near_cases]"
+    puts "near_distance_ps = [ps $near_distance]"
     puts "case_integration_ps = [format %.3f [expr {[dict get $arrival integration] * 1e12}]]"
+    puts "integration_share = [format %.4f [expr {[dict get $arrival integration] / $near_distance}]]"
     puts "cpu_minutes = [format %.2f [cpu_minutes]]"
 }
 

@@ -336,7 +336,10 @@ test tdc-misses-locked "a misses file whose lock stays taken fails" -body {
 
 proc bisect_with {threshold {flaky ""}} {
     rename tdc::column_cases tdc::real_column_cases
-    proc tdc::column_cases {context shapes timing cases check per_session} [string map [list THRESHOLD $threshold FLAKY [list $flaky]] {
+    proc tdc::column_cases {context shapes timing cases settings} [string map [list THRESHOLD $threshold FLAKY [list $flaky]] {
+        if {![dict get $settings alone] || [dict get $settings check] != 8} {
+            error "the probes must run alone and read flop 8"
+        }
         set results [dict create]
         foreach case $cases {
             lassign $case name spacing
@@ -346,7 +349,7 @@ proc bisect_with {threshold {flaky ""}} {
             }
             dict set results $name [dict create code "" stored $stored]
         }
-        return $results
+        return [dict create cases $results history {}]
     }]
     set status [catch {tdc::bisect_column {dir /tmp} {} {} 8 0 100e-12} result]
     rename tdc::column_cases ""
@@ -448,3 +451,204 @@ test tdc-q-load-missing "a one-hot pin without a capacitance fails" -body {
     set tree [libread::parse "library (small) { cell (foxtdc__th2oh_1) { pin (T) { capacitance : 0.0025 ; } pin (TN) { direction : input ; } } }"]
     failure {tdc::q_load $tree}
 } -result {pin (TN) has no capacitance}
+
+# near and far cases
+
+test tdc-near-inside "a spacing just inside the near distance of a capture point is near" -body {
+    list [tdc::near_case 209.99e-12 {200e-12 300e-12} 10e-12] [tdc::near_case 290.01e-12 {200e-12 300e-12} 10e-12]
+} -result {1 1}
+
+test tdc-near-outside "a spacing just outside the near distance is far" -body {
+    list [tdc::near_case 210.01e-12 {200e-12 300e-12} 10e-12] [tdc::near_case 289.99e-12 {200e-12 300e-12} 10e-12]
+} -result {0 0}
+
+test tdc-classify "cases split into far and near, each in rising spacing" -body {
+    set timing [dict create points {200e-12 300e-12} near 10e-12]
+    lassign [tdc::classify {{c 305e-12} {a 250e-12} {b 195e-12} {d 100e-12}} $timing] far near
+    list [lmap case $far {lindex $case 0}] [lmap case $near {lindex $case 0}]
+} -result {{d a} {b c}}
+
+test tdc-classify-no-points "without capture points every case is far" -body {
+    lassign [tdc::classify {{a 250e-12} {b 195e-12}} [dict create settle 1e-9 line 1.5e-9]] far near
+    list [llength $far] [llength $near]
+} -result {2 0}
+
+test tdc-parts "a list cut into parts of at most a size" -body {
+    list [tdc::parts {a b c d e} 2] [tdc::parts {} 3] [failure {tdc::parts {a} 0}]
+} -result {{{a b} {c d} e} {} {parts of 0 items}}
+
+# the integration error of the far settings
+
+proc arrival_pair {arrivals falls} {
+    return [dict create arrivals $arrivals falls $falls]
+}
+
+test tdc-integration-worst "the largest difference is found in either run and either edge" -body {
+    set reference [arrival_pair {100e-12 200e-12} {110e-12 210e-12}]
+    list [picoseconds [tdc::integration_error $reference [arrival_pair {100.5e-12 201e-12} {110e-12 210e-12}]]] \
+        [picoseconds [tdc::integration_error $reference [arrival_pair {101e-12 200.5e-12} {110e-12 210e-12}]]] \
+        [picoseconds [tdc::integration_error $reference [arrival_pair {100e-12 200e-12} {112e-12 210e-12}]]] \
+        [picoseconds [tdc::integration_error [arrival_pair {100e-12 200e-12} {112e-12 210e-12}] $reference]]
+} -result {1.00 1.00 2.00 2.00}
+
+test tdc-integration-short "runs with unequal counts of arrivals fail" -body {
+    failure {tdc::integration_error [arrival_pair {1 2} {1 2}] [arrival_pair {1} {1 2}]}
+} -result {the arrival runs give 2 and 1 arrivals}
+
+# readings of near cases in a session and alone
+
+test tdc-bin "the bin of a one-hot code, and -1 below the first capture point" -body {
+    list [tdc::bin_of 0000000000000001] [tdc::bin_of 1000000000000000] [tdc::bin_of 0000000000000000] [tdc::bin_of 0000000100000000]
+} -result {0 15 -1 8}
+
+test tdc-bin-bubble "a code with two H high has no bin" -body {
+    failure {tdc::bin_of 0000000110000000}
+} -result {the code 0000000110000000 is not one-hot}
+
+test tdc-bin-garbled "a code of fifteen H fails" -body {
+    failure {tdc::bin_of 000000010000000}
+} -result {'000000010000000' is no code of 16 H}
+
+proc reading {code spacing} {
+    return [dict create code $code spacing $spacing before ""]
+}
+
+test tdc-history-worst "the largest difference in bins is found whichever case comes first" -body {
+    set points {200e-12 300e-12 400e-12}
+    set alone [dict create a {code 0000000000000010} b {code 0000000000000100}]
+    set first [dict create a [reading 0000000000000001 295e-12] b [reading 0000000000000100 395e-12]]
+    set second [dict create b [reading 0000000000000100 395e-12] a [reading 0000000000000001 295e-12]]
+    set worst [tdc::history_difference $first $alone $points]
+    list [dict get $worst name] [dict get $worst bins] [picoseconds [dict get $worst distance]] \
+        [dict get [tdc::history_difference $second $alone $points] name]
+} -result {a 1 5.00 a}
+
+test tdc-history-nearest "with equal differences the case nearest a capture point is named, in either order" -body {
+    set points {200e-12 300e-12}
+    set alone [dict create a {code 0000000000000010} b {code 0000000000000001}]
+    set first [dict create a [reading 0000000000000010 296e-12] b [reading 0000000000000001 201e-12]]
+    set second [dict create b [reading 0000000000000001 201e-12] a [reading 0000000000000010 296e-12]]
+    list [dict get [tdc::history_difference $first $alone $points] name] [dict get [tdc::history_difference $second $alone $points] name]
+} -result {b b}
+
+test tdc-history-none "no near case read in a session fails" -body {
+    failure {tdc::history_difference {} {} {200e-12}}
+} -result {no near case was read in a session}
+
+test tdc-history-not-alone "a near case read in a session and not alone fails" -body {
+    failure {tdc::history_difference [dict create a [reading 0000000000000010 296e-12]] {} {300e-12}}
+} -result {a was read in a session and not alone}
+
+# decks and jobs of the column
+
+proc deck_context {} {
+    set netlist [file join $::cases column_ports.spice]
+    return [dict create corner tt_125C_1v80 dir [file join $::root build test tdc jobs] header header.spice \
+        netlist $netlist vdd 1.8]
+}
+
+proc job_timing {} {
+    return [dict create settle 1e-9 line 1.5e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
+}
+
+test tdc-deck-batch "a batch runs each case from the operating point, its sources altered" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set job [tdc::case_job [deck_context] $shapes [job_timing] near0 batch {{a 205e-12} {b 296e-12}} \
+        $tdc::near_options $tdc::near_step ""]
+    set deck [dict get $job deck]
+    list [regexp -all -line {^tran 1p } $deck] [regexp -all -line {^alter @vstart\[pwl\] = \[ } $deck] \
+        [regexp -all -line {^destroy all$} $deck] [regexp -line {^\.option klu method=trap reltol=1e-4 } $deck] \
+        [regexp -all -line {^meas tran c1_lo0 } $deck] [regexp -line {^tran 1p \S+ 0 5e-12$} $deck]
+} -result {2 1 1 1 1 1}
+
+test tdc-deck-session "a session runs its cases in one transient at the far settings" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set job [tdc::case_job [deck_context] $shapes [job_timing] session0 session {{a 150e-12} {b 250e-12}} \
+        $tdc::far_options $tdc::far_step ""]
+    set deck [dict get $job deck]
+    list [regexp -all -line {^tran 1p } $deck] [regexp -all -line {^alter } $deck] \
+        [regexp -line {bypass=1$} $deck] [regexp -line {^tran 1p \S+ 0 7e-12$} $deck]
+} -result {1 0 1 1}
+
+test tdc-deck-kind "an unknown kind of job fails" -body {
+    failure {tdc::case_job [deck_context] {} [job_timing] x0 pair {{a 150e-12}} $tdc::far_options $tdc::far_step ""}
+} -result {unknown job kind 'pair'}
+
+test tdc-job-cost "a near batch weighs more than a far session of the same simulated time" -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set near [tdc::case_job [deck_context] $shapes [job_timing] n batch {{a 205e-12}} $tdc::near_options $tdc::near_step ""]
+    set far [tdc::case_job [deck_context] $shapes [job_timing] f batch {{a 205e-12}} $tdc::far_options $tdc::far_step ""]
+    format %.2f [expr {[dict get $near cost] / [dict get $far cost]}]
+} -result 1.80
+
+test tdc-jobs-by-cost "jobs run longest first, whichever order they come in" -body {
+    set jobs [list [dict create name a cost 2.0] [dict create name b cost 5.0] [dict create name c cost 1.0]]
+    list [lmap job [tdc::by_cost $jobs] {dict get $job name}] [lmap job [tdc::by_cost [lreverse $jobs]] {dict get $job name}]
+} -result {{b a c} {b a c}}
+
+# the bookkeeping of the column runs, with a stand-in for ngspice whose
+# batches read H[0] high and whose sessions read H[1] high
+
+test tdc-column-bookkeeping "far cases in sessions, near cases alone, and near cases read again in the sessions" -setup {
+    rename tdc::run_jobs tdc::real_run_jobs
+    proc tdc::run_jobs {jobs workers} {
+        set texts [dict create]
+        foreach job $jobs {
+            lassign $job name folder deck
+            set text ""
+            foreach {- index} [regexp -all -inline -line {^meas tran c(\d+)_lo0 } $deck] {
+                # every H low but H[0] in a batch, H[1] in a session
+                for {set i 0} {$i < 16} {incr i} {
+                    set high [expr {($i == 0 && [string match near* $name]) || ($i == 1 && [string match session* $name])}]
+                    set level [expr {$high ? 1.8 : 0.0}]
+                    append text "c${index}_lo$i = $level\nc${index}_hi$i = $level\n"
+                }
+            }
+            dict set texts $name $text
+        }
+        return $texts
+    }
+} -body {
+    set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
+    set planned {{far1 150e-12} {near1 205e-12} {far2 250e-12} {near2 296e-12}}
+    set result [tdc::column_cases [deck_context] $shapes [job_timing] $planned [dict create history 1]]
+    set codes [dict get $result cases]
+    set readings [dict get $result history]
+    list [lsort [dict keys $codes]] [dict get $codes near1 code] [dict get $codes far2 code] \
+        [lsort [dict keys $readings]] [dict get $readings near2 code] [dict get $readings near2 before]
+} -cleanup {
+    rename tdc::run_jobs ""
+    rename tdc::real_run_jobs tdc::run_jobs
+} -result {{far1 far2 near1 near2} 0000000000000001 0000000000000010 {near1 near2} 0000000000000010 {far2 250e-12}}
+
+# STOP's fall in a far case
+
+test tdc-schedule-stop-high "a far case lowers STOP once every Q has settled, a near case at its read" -body {
+    set timing [dict create settle 1e-9 line 1.5e-9 stop_high 0.6e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
+    lmap case [tdc::schedule {250e-12 295e-12} $timing] {
+        picoseconds [list [expr {[dict get $case clock_fall] - [dict get $case stop]}] [expr {[dict get $case read] - [dict get $case stop]}]]
+    }
+} -result {{600.00 1000.00} {6000.00 6000.00}}
+
+test tdc-schedule-stop-high-long "a stop_high past the read leaves STOP high until the read" -body {
+    set planned [tdc::schedule {250e-12} [dict create settle 1e-9 line 1.5e-9 stop_high 1.2e-9]]
+    picoseconds [expr {[dict get [lindex $planned 0] clock_fall] - [dict get [lindex $planned 0] read]}]
+} -result 0.00
+
+test tdc-schedule-stop-low-early "the next STOP counts its low time from the early fall" -body {
+    set timing [dict create settle 0.5e-9 line 0.5e-9 stop_low 1.2e-9 stop_high 0.4e-9]
+    lassign [tdc::schedule {100e-12 100e-12} $timing] first second
+    list [picoseconds [expr {[dict get $second stop] - [dict get $first clock_fall]}]] \
+        [picoseconds [expr {[dict get $second stop] - [dict get $first release]}]]
+} -result {1200.00 800.00}
+
+test tdc-verilog-stop-early "the model's bench lowers STOP at the early fall and reads at the read" -body {
+    set planned [tdc::schedule {250e-12} [dict create settle 1e-9 line 1.5e-9 stop_high 0.6e-9]]
+    set text [tdc::verilog_bench $planned]
+    list [regexp -line {^\s+#[0-9.]+ STOP = 1'b0;$} $text] [regexp -line {display\("case 0 %b", H\); RESET_B = 1'b0;$} $text]
+} -result {1 1}
+
+test tdc-verilog-stop-at-read "without an early fall STOP falls with the read, as before" -body {
+    set planned [tdc::schedule {250e-12} [dict create settle 1e-9 line 1.5e-9]]
+    regexp -line {display\("case 0 %b", H\); STOP = 1'b0; RESET_B = 1'b0;$} [tdc::verilog_bench $planned]
+} -result 1
