@@ -501,3 +501,74 @@ afterwards by reading the extracted column beside the Liberty.
        capacitances on it.
      - model_offset_max_ps at the four corners, printed by the bench in the
        clean-clone run of .ci/run at 7721cba.
+
+Review of the accuracy and cost repairs
+---------------------------------------
+
+Findings 28 to 32 came from one reviewer who was given the requirements, the
+plan and the two repair work items that followed the function proof (the
+bench's cost and the model's accuracy), and who worked them through the
+built column, its runs and its Liberty by reading, with small runs of
+ngspice and OpenSTA on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A session loads the model header and the column's operating point in
+       about 3.5 s, so fewer sessions save under a minute, and a case read
+       at its normal time costs about 22 s. 260 cases cost about 96
+       processor minutes at the settings of the arrival run, past the 60 of
+       the budget table.
+     - critical
+     - The bench's budget is 75 processor minutes. Cases farther than a
+       tenth of an LSB from every capture point run at looser integration
+       settings, whose error on the arrival run must stay under a third of
+       that distance, and a far case lowers STOP once every Q has settled.
+       CI prints its own processor minutes.
+     - The spec row tdc_case_integration at the four corners, the bench's
+       ``cpu_minutes`` and the last line of .ci/run (CI run time, and TDC
+       column and its function bench, section Run time), in the clean-clone
+       run of .ci/run at 2464ba1.
+   * - 29
+     - At ss_n40C_1v60 a flop alone, with D 0.5 ps past its flip point,
+       shows Q at -0.011 V at the normal read and ends at 1.6 V, so a case
+       re-read only when its H is unsettled would read one bin low.
+     - major
+     - The 6 ns read stays triggered by the distance from a capture point
+       (a tenth of an LSB), never by an unsettled H.
+     - Tests ``tdc-schedule-near``, ``tdc-near-inside`` and
+       ``tdc-near-outside``.
+   * - 30
+     - At ss_n40C_1v60 generated2, 0.05 ps past bit 8's capture point, read
+       bin 7 after generated7 in its session and bin 8 alone.
+     - major
+     - Every near case, every bisection probe and the flip-point search run
+       from the operating point, alone. At ss_n40C_1v60 the near cases are
+       also read in their sessions, and the largest difference is printed
+       (``history_bins_max``) and checked once by a second simulation.
+     - The spec row tdc_history_check, and tests ``tdc-column-bookkeeping``,
+       ``tdc-history-worst`` and ``tdc-history-nearest``. In the
+       clean-clone run of .ci/run at 2464ba1 three near cases read one bin
+       apart in their sessions and alone.
+   * - 31
+     - A CCS view does not move OpenSTA 3.1.0's SDF, so it cannot bring the
+       model's capture points within 5 % of a bin.
+     - major
+     - The slew part is solved in the NLDM view.
+     - Not covered yet. It belongs to the repair of the model's accuracy,
+       and tdc_model_offset_mean stands in signoff/pending.
+   * - 32
+     - A D slew entry at the column's slew would put the Verilog writer's
+       falling read points below the constraint tables' index and stop
+       ``make``.
+     - major
+     - The D constraint tables get their own index from the writer's read
+       slews.
+     - Not covered yet. It belongs to the repair of the model's accuracy.

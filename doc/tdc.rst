@@ -83,18 +83,25 @@ netlist (arrival3, sampled8). At one corner the bench does the following.
    after the last, and 48 spacings drawn uniformly from half an LSB before
    the first capture point to half an LSB after the last, with Tcl's own
    generator from the seed 1414.
-6. Every case is simulated on the extracted column. The cases are sorted
-   by spacing and run six to a transient, in sessions spread over the cores
-   with one thread each. START falls 0.1 ns after STOP. H is read 1.5 times
-   the settling time after STOP, which is the time flop 15 took in the
-   arrival run to reach 90 % of its swing plus the one-hot slice's delay
-   from the Liberty. A case within a tenth of an LSB of a capture point
-   waits 6 ns for its read, because its flop may stay near balance for
-   nanoseconds. STOP falls and RESET_B is low for 0.3 ns from the read. The
-   next STOP rises only once START's falling edge has left the line, once
-   RESET_B has been high for 0.6 ns, and once STOP has been low for 1.2 ns.
-   An H is read from its least and greatest value over the 50 ps before the
-   read. Both must lie within 10 % of one rail, or the run fails.
+6. Every case is simulated on the extracted column. A case within a tenth
+   of an LSB of a capture point is near, and every other case is far. The
+   far cases are sorted by spacing and run six to a transient, in sessions
+   spread over the cores with one thread each. Each near case runs alone,
+   as a transient of its own from the operating point, so that every near
+   case starts from the same state (three such transients to an ngspice
+   process). START falls 0.1 ns after STOP. H is read 1.5 times the
+   settling time after STOP, which is the time flop 15 took in the arrival
+   run to reach 90 % of its swing plus the one-hot slice's delay from the
+   Liberty. A near case waits 6 ns for its read, because its flop may stay
+   near balance for nanoseconds. RESET_B is low for 0.3 ns from the read.
+   STOP falls at the read in a near case, and in a far case once every Q
+   has settled (1.5 times the time flop 15 took to reach 90 % of its swing
+   after STOP), because a far case's flops have decided by then. The next
+   STOP rises only once START's falling edge has left the line, once
+   RESET_B has been high for 0.6 ns, and once STOP has been low for 1.2 ns. An H is read from its least and greatest value over
+   the 50 ps before the read. Both must lie within 10 % of one rail, or the
+   run fails. The jobs start longest first, so that the cores finish
+   together.
 7. The same cases run in Icarus on the column's structural Verilog, with the
    corner's cell models and an SDF of the corner. char/verilog.tcl writes the
    models from the corner's Liberty into the bench's run folder, so the
@@ -120,12 +127,18 @@ before, as in the flip-point search. A first version of the bench, with
 0.4 ns of STOP low and RESET_B released 0.1 ns before STOP, read one case at
 ss_n40C_1v60 a bin high, 47 ps before the capture point.
 
-The cases use trapezoidal integration at ngspice's default truncation
-tolerance, which takes less than half the time points of the characteriser's
-settings (gear integration with trtol = 1). The arrival run is made with both
-settings, and ``case_integration_ps`` is the largest difference between
-them over every rising and falling arrival. The capture points come from the
-characteriser's settings.
+The arrival run and the flip-point search use the characteriser's settings
+(gear integration, trtol = 1, reltol = 1e-4, a 5 ps step limit). The near
+cases use trapezoidal integration at reltol 1e-4 with the 5 ps step limit,
+the settings with which every case ran before. The far cases use trapezoidal
+integration at reltol 5e-4 with device bypass and a 7 ps step limit, which
+takes about 40 % less processor time. A far case lies at least a tenth of an
+LSB (8.8 ps to 13.8 ps) from every capture point, so its code cannot change
+while its settings move the arrivals by less than that. The arrival run is
+made again at the far settings, and ``case_integration_ps`` is the largest
+difference between the two over every rising and falling arrival. The spec
+row tdc_case_integration of signoff/foxtdc.toml holds it under a third of
+the near distance (``integration_share`` at most 0.333).
 
 Figures
 -------
@@ -163,10 +176,16 @@ Figures
      - the flop model's sampling delay for a rising D less the flip point
    * - flip_ps, stop_slew_ps
      - the flop's flip point and STOP's slew
-   * - case_integration_ps
-     - see above
+   * - near_cases, near_distance_ps
+     - the count of near cases, and the distance (a tenth of the LSB) within
+       which a case is near
+   * - case_integration_ps, integration_share
+     - the far settings' largest error on the arrival run, in ps and as a
+       share of the near distance; tdc_case_integration (at most 0.333)
    * - check_distance_lsb
      - at ss_n40C_1v60 only, see Second simulation
+   * - history_bins_max, history_check_bins
+     - at ss_n40C_1v60 only, see History of a near case
 
 Every generated spacing whose codes differ is a miss. The bench prints each
 miss with its corner, spacing, the column's code and the model's code, and
@@ -185,7 +204,37 @@ point waits 6 ns for it. The spec row tdc_capture_bisection of signoff/foxtdc.to
 the distance between the bisection's result and the bench's capture point
 to a tenth of an LSB (``check_distance_lsb``). At that corner a falling D's
 flip point lies about 55 ps from a rising D's, so a falling D taken for a
-rising one, a missing flip point or a doubled tap would fail it.
+rising one, a missing flip point or a doubled tap would fail it. Every probe
+runs alone from the operating point, at the near settings where it lies
+within a tenth of an LSB of the capture point and at the far settings
+otherwise.
+
+History of a near case
+----------------------
+
+A flop near its capture point remembers the case before it. In a session of
+cases sorted by spacing, generated2 at ss_n40C_1v60, 0.05 ps past bit 8's
+capture point, read bin 7 after the case before it and bin 8 alone (finding
+30 in Design review). The bench therefore judges every near case from its
+run alone, the same start as the flip-point search and the bisection. At
+ss_n40C_1v60 the near cases also run in the far sessions, in their place by
+spacing, as every case ran before, and the bench prints both readings of
+each. ``history_bins_max`` is the largest difference in bins between them.
+
+This figure is checked once by a second simulation. The near case with the
+largest difference (of equal differences, the one nearest a capture point)
+runs again in a session of its own, after the case that came before it in
+its far session. ``history_check_bins`` is the difference in bins between
+that reading and its reading in the far session, and the spec row
+tdc_history_check allows none. A reading taken in the wrong session, or a
+case read alone where it should follow another, would fail it.
+
+The in-session readings run at the far settings, as the sessions do, and the
+second simulation does too. A difference between a case's two readings
+therefore holds the far settings' error (``case_integration_ps``, 0.8 ps at
+ss_n40C_1v60) as well as the history. The in-session readings are taken at
+one corner only, because at every corner they would cost about 15 processor
+minutes.
 
 Encoder fault
 -------------
@@ -204,14 +253,14 @@ model.
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/foxtdc.toml
-tdc_function`` on 2026-12-20 at commit dbe5488 and again by the clean-clone
-run of ``.ci/run`` at commit 28a3ffb, with the Liberty files of those
-commits, whose pin capacitances are measured over half the swing
-(Characterisation, section Pin capacitance). The figures before that change
-are those of the clean-clone run of ``.ci/run`` at commit 7721cba. The
-capture points are evenly spaced at every corner, because every tap carries
-the same load, so the DNL and INL are below 0.001 LSB.
+The figures below were printed by the clean-clone run of ``.ci/run`` at
+commit 2464ba1 on 2026-12-20, with Liberty files whose pin capacitances are
+measured over half the swing (Characterisation, section Pin capacitance).
+The capture points are evenly spaced at every corner, because every tap
+carries the same load, so the DNL and INL are below 0.001 LSB. The columns
+before and after of the second table compare the pin capacitance of before
+that change (the clean-clone run at 7721cba) with the one of now (``signoff
+sim`` at dbe5488 and the clean-clone run at 28a3ffb).
 
 .. list-table::
    :header-rows: 1
@@ -243,15 +292,15 @@ the same load, so the DNL and INL are below 0.001 LSB.
      - 113.50
      - 31.82
      - 0
-     - 87.50
-     - 6
+     - 91.67
+     - 4
    * - ss_125C_1v60
      - 126.94
      - 119.85
      - 41.87
      - 0
-     - 77.08
-     - 11
+     - 81.25
+     - 9
 
 .. list-table:: Model offset before and after
    :header-rows: 1
@@ -295,11 +344,20 @@ the same load, so the DNL and INL are below 0.001 LSB.
 Every midpoint, underflow and overflow case reads the same code on the column
 and on the model at the four corners, so tdc_onehot_match and
 tdc_onehot_cases are met. tdc_decode_rate (at least 90 %) is met at
-tt_n40C_1v80 and not at the other three corners, and tdc_model_offset_mean
-and tdc_model_offset_max are not met at any corner. They stand in
-signoff/pending with these figures. Every miss reads one bin higher on the
-model than on the column, at spacings where the model's capture point lies
-earlier than the column's.
+tt_n40C_1v80 and ss_n40C_1v60 and not at tt_125C_1v80 and ss_125C_1v60, and
+tdc_model_offset_mean and tdc_model_offset_max are not met at any corner.
+They stand in signoff/pending with these figures. Every miss reads one bin
+higher on the model than on the column, at spacings where the model's
+capture point lies earlier than the column's.
+
+Two cases moved from miss to match at each ss corner when the near cases
+began to run alone: generated2 (1344.66 ps at ss_n40C_1v60, 0.05 ps past bit
+8's capture point, and 1255.86 ps at ss_125C_1v60) and generated8 (1618.96
+ps and 1508.66 ps, about 1 ps past bit 10's). In their sessions, after a
+case of smaller spacing, both read a bin low, because the case before moved
+their flop's capture point later by more than their distance from it. Alone
+they read the bin of the capture point that the flip-point search gives,
+which is also the model's. No other case changed its code at any corner.
 
 Before the change the SDF's taps were 2.3 % to 3.0 % slow and the flop
 model sampled up to 15 ps early, so the two errors partly cancelled, and
@@ -312,6 +370,19 @@ three.
 The bisection of STOP on the column at ss_n40C_1v60 put bit 8's capture point
 at 1342.6 ps against 1344.6 ps from the arrival run and the flip point,
 0.014 LSB apart, within the tenth of an LSB of tdc_capture_bisection.
+
+At ss_n40C_1v60 three of the nine near cases read one bin lower in their
+sessions than alone: generated2 (0.05 ps past bit 8's capture point),
+generated8 (1.1 ps past bit 10's) and generated13 (2.2 ps past bit 9's), so
+``history_bins_max`` is 1. Read again after the case before it, generated2
+gave the reading of its session (``history_check_bins`` 0). Before the change
+generated13 read the bin of its run alone in its session at the near
+settings, so at 2.2 ps the far settings and the history together decide its
+reading in a session. The far settings moved no arrival by more than 0.83 ps
+and no flip point of the flop alone by 0.5 ps or more (a search at the far
+settings at three corners, 2026-12-20), which puts their part in the state
+that the case before leaves in the flop. Every far case lies at least
+13.8 ps from a capture point at that corner.
 
 Where the model offset comes from
 ---------------------------------
@@ -349,20 +420,140 @@ Run time
 --------
 
 The bench prints its processor time, with that of every process it started,
-as ``cpu_minutes``. In the clean-clone run of ``.ci/run`` at commit 28a3ffb,
-which printed the same figures as the tables above, it took 29.2 minutes at
-tt_n40C_1v80, 27.5 at tt_125C_1v80, 33.3 at ss_n40C_1v60 (with the second
-simulation) and 25.3 at ss_125C_1v60, 115.3 minutes in all. The four
-corners ran beside the other checks of signoff, and in a ``signoff sim`` of
-the bench alone on the same day they took 101.3 minutes. A case of the
-column takes about 20 s. The budget table of the architecture gives the
-bench 60 processor minutes, so the bench is past it by 40 to 55 with all 48
-generated spacings at each corner. Cases cannot be shortened much further:
-the next STOP must wait until START's falling edge has left the line and
-until STOP has been low for 1.2 ns, so every case simulates at least the
-line's length (1.4 ns to 2.1 ns) with an edge moving through it, at about
-600 time points a nanosecond.
+as ``cpu_minutes``. The architecture gives it 75 processor minutes over its
+four corners.
 
-That run of ``.ci/run`` took 28.8 minutes on the 8 cores of this machine and
-170.1 processor minutes (user and system time of the whole run, from
-``/usr/bin/time``). A machine with 2 cores would need about 85 minutes.
+Before the near and far cases were split, every case ran in a session of six
+at the near settings. The session profile below comes from the decks of the
+clean-clone run at 52b3109 on 2026-12-20 (doc/ci.rst), the session holding
+generated28 to generated2 at each corner, run again alone with ``rusage``
+and the time of every point written out. Each took two near cases, with their
+6 ns reads, and four normal ones.
+
+.. list-table:: One session of six cases at the near settings
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v60
+     - tt_125C_1v80
+   * - simulated time
+     - 26.9 ns
+     - 23.6 ns
+   * - accepted time points (a simulated ns)
+     - 7988 (297)
+     - 8199 (348)
+   * - rejected time points
+     - 754
+     - 1424
+   * - Newton iterations (a simulated ns)
+     - 27023 (1006)
+     - 29321 (1243)
+   * - time points of a normal case, and its length
+     - about 1000 over 2.83 ns
+     - about 1000 over 2.12 ns
+   * - time points from STOP to the read, normal and near case
+     - 570 and 1470
+     - 450 and 1500
+   * - share of the session's points in the two long reads
+     - 35.8 %
+     - 36.6 %
+   * - processor time, of which device evaluation
+     - 149 s, 106 s
+     - 165 s, not read
+
+The evaluation of about 600 transistors at each Newton iteration takes about
+three quarters of the time, at 5 ms to 6 ms an iteration. The 5 ps step
+limit sets most of the time points, because START's rising and falling edges
+are in the line for most of every case: 2000 points of the 7.7 ns arrival run
+at ss_n40C_1v60 took at least the 1540 that the limit forces. Over a corner's
+65 cases the nine long reads held about 18 % of the time points.
+
+Tried on the decks of that run, one at a time (ss_n40C_1v60 unless named):
+
+.. list-table:: Integration settings against the characteriser's on the arrival run
+   :header-rows: 1
+
+   * - Settings
+     - Largest arrival error (ps)
+     - Processor time
+   * - trapezoidal, reltol 1e-4, 5 ps (the near settings)
+     - 0.18, 0.18 at tt_n40C_1v80
+     - 42 s, 52 s at tt_n40C_1v80
+   * - trapezoidal, reltol 1e-3, 5 ps
+     - 0.22
+     - 36 s
+   * - the same with device bypass
+     - 0.24, 0.92 at tt_n40C_1v80
+     - 33 s, 32 s at tt_n40C_1v80
+   * - trapezoidal, reltol 1e-3, bypass, 7 ps
+     - 0.84, 2.18 at tt_n40C_1v80
+     - 24 s
+   * - trapezoidal, reltol 5e-4, bypass, 7 ps (the far settings)
+     - 1.09 at tt_n40C_1v80
+     - 30 s at tt_n40C_1v80
+   * - trapezoidal, reltol 1e-3, 20 ps
+     - 8.59
+     - 22 s
+   * - trapezoidal, reltol 1e-3, trtol 1, 20 ps
+     - 0.74
+     - 33 s
+   * - gear, reltol 1e-3, trtol 1, 20 ps
+     - 2.26
+     - 41 s
+
+A session of six far cases at ss_n40C_1v60 took 126 s at the near settings
+and 72 s at reltol 1e-3 with bypass and a 7 ps step. The far settings were
+chosen for the least error at tt_n40C_1v80 and tt_125C_1v80, where a 7 ps
+step at reltol 1e-3 came within a quarter of the near distance.
+
+The table gives ``cpu_minutes`` in the two clean-clone runs of CI run time
+(doc/ci.rst): at 52b3109, where every case ran in sessions at the near
+settings, and at 2464ba1.
+
+.. list-table:: Processor minutes of the bench
+   :header-rows: 1
+
+   * - Corner
+     - 52b3109
+     - 2464ba1
+   * - tt_n40C_1v80
+     - 32.00
+     - 19.90
+   * - tt_125C_1v80
+     - 31.02
+     - 18.49
+   * - ss_n40C_1v60
+     - 35.99
+     - 30.41
+   * - ss_125C_1v60
+     - 28.48
+     - 18.33
+   * - four corners
+     - 127.49
+     - 87.13
+   * - tdc_encoder at tt_n40C_1v80
+     - 4.89
+     - 3.17
+
+The bench is 12 processor minutes past its 75. Its floor at the settings,
+reads and case list of today was read from jobs of the run at 2464ba1 at
+ss_125C_1v60, run again one at a time on the idle machine: a session of six
+far cases took 72 s (12 s a case) and a batch of three near cases 118 s
+(39 s a case). A corner therefore needs about 11 minutes for its 56 far
+cases, 6 for its 9 near cases and 2 for its two arrival runs, 19 in all, and
+ss_n40C_1v60 adds about 7 for the bisection (12 probes, 10 of them near) and
+4 for the near cases read in their sessions. Under the load of CI that is
+the 87 above. What would lower the floor:
+
+* The near cases cost a quarter of the bench, at the settings of before and
+  with their 6 ns reads. Device bypass at those settings gave the same
+  arrivals to 0.03 ps at ss_n40C_1v60 and took 12 % less time, but it is a
+  change of the near settings. A shorter read needs a study of how long a
+  flop at a given distance from its flip point takes to resolve.
+* The second simulations at ss_n40C_1v60 cost 11 minutes. A bisection
+  bracket of 0.14 LSB each side, which still holds every result that the
+  tenth of an LSB of tdc_capture_bisection can pass, would take four rounds
+  in place of six.
+* The far cases cost half the bench. Their 7 ps step already puts
+  ``integration_share`` at 0.23 at tt_125C_1v80, so a larger step would
+  need a second kind of integration, not a looser one.
