@@ -174,9 +174,12 @@ takes longer under that load than alone (a session deck of the bench took
 therefore good to about 15 %.
 
 Release 1 came to 139.2 processor minutes, within the 140 that leave 60 for
-Release 2. The function bench is still past its 75 minutes, by 12. TDC column
-and its function bench, section Run time, gives its profile and what sets
-its floor.
+Release 2. A second clean-clone run of ``.ci/run`` at commit 83f86ba, whose
+bench printed the same figures, took 142.4 processor minutes and 29.7 wall
+minutes, so the 140 is met in one run and missed by 2.4 in the other, well
+inside the scatter above. The function bench is still past its 75 minutes,
+by 12 in both runs (87.1 and 87.5). TDC column and its function bench,
+section Run time, gives its profile and what sets its floor.
 
 Where the time went
 -------------------
