@@ -752,9 +752,8 @@ proc tdc::case_job {context shapes timing name kind cases options step check} {
 
 # the longest jobs first, so that the last ones to start are short
 proc tdc::by_cost {jobs} {
-    return [lsort -real -decreasing -command {apply {{a b} {
-        expr {[dict get $a cost] < [dict get $b cost] ? -1 : [dict get $a cost] > [dict get $b cost]}
-    }}} $jobs]
+    set pairs [lsort -real -decreasing -index 0 [lmap job $jobs {list [dict get $job cost] $job}]]
+    return [lmap pair $pairs {lindex $pair 1}]
 }
 
 # Each case's code on the extracted column, with flop check's stored bit
