@@ -16,7 +16,7 @@ JOBS := $(shell tclsh char/cells.tcl)
 MODEL_CORNER := tt_027C_1v80
 CORES := $(shell nproc)
 CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
-	char/constraint.tcl char/flop.tcl \
+	char/constraint.tcl char/flop.tcl char/point.tcl char/libread.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
 MODELS := build/models/foxtdc.lib.spice
 EDGES := $(CORNERS:%=build/edges/%.data)
@@ -117,6 +117,15 @@ $(MODELS): char/models.tcl char/spice.tcl tech/corners.tcl tcl/files.tcl signoff
 $(RESULTS): build/char/%: $(CHAR) $(MODELS) $(EXTRACTED) build/edges/$$(firstword $$(subst /, ,$$*)).data
 	tclsh char/run.tcl $(basename $(notdir $@)) $(subst .,,$(suffix $@)) $(notdir $(patsubst %/,%,$(dir $@))) $@
 
+# The tap's delay tables take an entry at the point where the column reads
+# them, whose load holds the flop's D; the flop's D constraints take their
+# slews from the tap's tables there.
+$(foreach corner,$(CORNERS),$(eval build/char/$(corner)/foxtdc__dlytap_1.delay: build/char/$(corner)/foxtdc__sampff_1.delay))
+$(foreach corner,$(CORNERS),$(foreach group,setup_rise setup_fall hold_rise hold_fall capture,\
+	$(eval build/char/$(corner)/foxtdc__sampff_1.$(group): build/char/$(corner)/foxtdc__dlytap_1.delay)))
+$(foreach corner,$(CORNERS),$(eval build/char/$(corner)/foxtdc__sampff_1.capture: char/capture.tcl char/aperture.tcl char/verilog.tcl \
+	$(foreach group,setup_rise setup_fall hold_rise hold_fall,build/char/$(corner)/foxtdc__sampff_1.$(group))))
+
 build/lib/foxtdc__%.lib: $$(addprefix build/char/$$*/,$(JOBS)) build/edges/%.data char/liberty.tcl char/libread.tcl $(CHAR) $(DRAW) \
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).tcl)
 	tclsh char/liberty.tcl $* build/char/$* $@
@@ -149,7 +158,8 @@ check-drift: $(TAP_LIB)
 .PHONY: aperture check-aperture
 aperture: build/reports/aperture.txt
 
-$(APERTURE): build/reports/aperture_%.txt: char/aperture.tcl char/constraint.tcl char/libread.tcl $(CHAR) $(EXTRACTED) build/edges/%.data
+$(APERTURE): build/reports/aperture_%.txt: char/aperture.tcl char/constraint.tcl char/libread.tcl $(CHAR) $(EXTRACTED) build/edges/%.data \
+		build/char/%/foxtdc__dlytap_1.delay build/char/%/foxtdc__sampff_1.delay
 	tclsh char/aperture.tcl $* $@
 
 build/reports/aperture.txt: $(APERTURE) char/aperture.tcl

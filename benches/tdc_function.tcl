@@ -461,12 +461,23 @@ proc tdc::stop_low {shapes} {
     return [expr {max($stop_low_least, $tail + $lead + $margin)}]
 }
 
+# a far case lowers STOP once every Q has settled, but never before STOP's
+# rise has ended and its fall can begin
+proc tdc::stop_high {shapes settle} {
+    variable stop_slew
+    variable margin
+    variable settle_factor
+    set tail [lindex [waveform::lead [dict get $shapes rise] $stop_slew] 1]
+    set lead [lindex [waveform::lead [dict get $shapes fall] $stop_slew] 0]
+    return [expr {max($settle_factor * $settle, $tail + $lead + $margin)}]
+}
+
 proc tdc::slews {shapes} {
     variable stop_slew
     set found [dict create stop_rise $stop_slew stop_fall $stop_slew]
     foreach sense {rise fall} {
         set points [dict get $shapes $sense]
-        dict set found start_$sense [expr {([waveform::time_of $points 0.8] - [waveform::time_of $points 0.2]) * 1e-12}]
+        dict set found start_$sense [expr {[waveform::transition $points] * 1e-12}]
     }
     dict set found reset [dict get $found start_rise]
     return $found
@@ -523,7 +534,8 @@ proc tdc::job_done {channel} {
 proc tdc::arrival_measures {vdd start fall stop} {
     variable bits
     set lines {}
-    foreach {name share} {lo 0.2 mid 0.5 hi 0.8} {
+    lassign $measure::slew_shares first last
+    foreach {name share} [list lo $first mid 0.5 hi $last] {
         set level [format %.6g [expr {$share * $vdd}]]
         lappend lines "meas tran start_$name when v(start)=$level rise=1"
         lappend lines "meas tran stop_$name when v(stop)=$level rise=1"
@@ -658,7 +670,8 @@ proc tdc::flip_probe {session folder shapes vdd lead} {
 proc tdc::flip_point {context shapes data_slew tree} {
     variable resolution
     variable stop_slew
-    set aperture::data_slew $data_slew
+    # only a rising D is searched here
+    set aperture::data_slews [dict create rise $data_slew fall $data_slew]
     set aperture::clock_slew $stop_slew
     set folder [file join [dict get $context dir] flip]
     file mkdir $folder
@@ -1265,7 +1278,7 @@ proc tdc::run {short} {
     set points [capture_points [dict get $arrival arrivals] $flip [dict get $arrival clocks]]
     set lsb [lsb $points]
     set settle [expr {$settle_factor * ([dict get $arrival settle] + [onehot_delay $tree])}]
-    set timing [dict create settle $settle stop_high [expr {$settle_factor * [dict get $arrival settle]}] \
+    set timing [dict create settle $settle stop_high [stop_high $shapes [dict get $arrival settle]] \
         line [expr {[lindex [dict get $arrival falls] end] + $margin}] stop_low [stop_low $shapes] \
         points $points near [expr {$near_share * $lsb}] near_settle $near_settle]
 

@@ -10,6 +10,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] constraint.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
+source [file join [file dirname [info script]] point.tcl]
 
 namespace eval aperture {
     variable cell foxtdc__sampff_1
@@ -22,9 +23,10 @@ namespace eval aperture {
         sky130_fd_sc_hd__dfrtp_1 dfrtp
     }
 
-    # D is a tap's output at the tap's model point and CLK the slew at
-    # which the Verilog model reads its sampling delay
-    variable data_slew [expr {[lindex $cells::slews [lindex [dict get [cells::get foxtdc__dlytap_1] model_point] 0]] * 1e-9}]
+    # D slew of each edge, {rise S fall S} in s, as a tap in the column
+    # drives D at the corner (run_corner), and CLK the slew at which the
+    # Verilog model reads its sampling delay
+    variable data_slews {}
     variable clock_slew [expr {[dict get $verilog::array_slews clock] * 1e-9}]
 
     # Q of flop i drives T of one-hot slice i and TN of slice i - 1
@@ -160,33 +162,41 @@ proc aperture::deck {corner shapes folder} {
 # and the time from which Q is watched
 proc aperture::trial {shapes kind sense value} {
     variable sample
-    variable data_slew
     variable clock_slew
     variable early
     if {$sense ni {rise fall}} {
         fail "D edge '$sense' is neither rise nor fall"
     }
     set rise [expr {$sense eq "rise"}]
+    set other [expr {$rise ? "fall" : "rise"}]
     switch -- $kind {
         setup - flip {
             set start [expr {!$rise}]
             set moving [expr {$sample - $value}]
-            set edges [list [list $sense $moving $data_slew]]
+            set edges [list [list $sense $moving [slew_of $sense]]]
             set expected $rise
         }
         hold {
             set start $rise
             set moving [expr {$sample + $value}]
-            set edges [list [list [expr {$rise ? "fall" : "rise"}] [expr {$sample - $early}] $data_slew] \
-                [list $sense $moving $data_slew]]
+            set edges [list [list $other [expr {$sample - $early}] [slew_of $other]] \
+                [list $sense $moving [slew_of $sense]]]
             set expected [expr {!$rise}]
         }
         default { fail "unknown trial '$kind'" }
     }
-    set lead [lindex [waveform::lead [dict get $shapes $sense] $data_slew] 0]
+    set lead [lindex [waveform::lead [dict get $shapes $sense] [slew_of $sense]] 0]
     set clock_lead [lindex [waveform::lead [dict get $shapes rise] $clock_slew] 0]
     set watch [expr {min($moving - $lead, $sample - $clock_lead)}]
     return [dict create start $start edges $edges expected $expected watch $watch]
+}
+
+proc aperture::slew_of {sense} {
+    variable data_slews
+    if {![dict exists $data_slews $sense]} {
+        fail "no D slew of a $sense edge"
+    }
+    return [dict get $data_slews $sense]
 }
 
 # Q of one trial from the driver of the searches, from begin to the end. A
@@ -417,7 +427,7 @@ proc aperture::placed {kind sense found liberty remembered} {
                 }
             }
 
-            # half the narrower window behind the setup, as the Verilog model places D
+            # start half the narrower window behind the setup
             set complete 1
             foreach figure {setup_rise hold_rise setup_fall hold_fall} {
                 if {![dict exists $found $figure]} {
@@ -520,7 +530,10 @@ proc aperture::commit {} {
 
 proc aperture::run_corner {corner_name out} {
     variable cell
+    variable data_slews
     set corner [corners::get $corner_name]
+    set slews [point::data_slews [file join $spice::root build char $corner_name] foxtdc__dlytap_1]
+    set data_slews [dict map {sense slew} $slews {expr {$slew * 1e-9}}]
     set folder [file join $spice::root build char run $corner_name aperture]
     file delete -force $folder
     file mkdir $folder
@@ -546,13 +559,16 @@ proc aperture::run_corner {corner_name out} {
 proc aperture::figures_text {corner_name found} {
     variable cells
     variable figures
-    variable data_slew
     variable clock_slew
     variable load
-    set text "# written by tclsh char/aperture.tcl $corner_name: figures in ps\n"
+    lassign $measure::slew_shares first last
+    set text "# written by tclsh char/aperture.tcl $corner_name: figures in ps, slews from\
+        [format %g [expr {100 * $first}]] % to [format %g [expr {100 * $last}]] % of the swing\n"
     append text "corner $corner_name\n"
     append text "commit [commit]\n"
-    append text "data_slew [ps $data_slew]\n"
+    foreach sense {rise fall} {
+        append text "data_slew_$sense [ps [slew_of $sense]]\n"
+    }
     append text "clock_slew [ps $clock_slew]\n"
     append text "load_fF [format %.2f [expr {$load * 1e15}]]\n"
     foreach cell [dict keys $cells] {
@@ -584,7 +600,7 @@ proc aperture::read_figures {path} {
                 }
                 dict set found $key [lindex $words 1]
             }
-            data_slew - clock_slew - load_fF {
+            data_slew_rise - data_slew_fall - clock_slew - load_fF {
                 set key [lindex $words 0]
                 if {[llength $words] != 2 || ![number [lindex $words 1]]} {
                     fail "$name:$number: cannot read '$line'"
@@ -611,7 +627,7 @@ proc aperture::read_figures {path} {
             fail "$name has no $key"
         }
     }
-    foreach key {data_slew clock_slew load_fF} {
+    foreach key {data_slew_rise data_slew_fall clock_slew load_fF} {
         if {![dict exists $found conditions $key]} {
             fail "$name has no $key"
         }
@@ -670,7 +686,8 @@ proc aperture::worst {by_corner cell figure} {
     return $worst
 }
 
-# every corner's figures, in the order given; the conditions must agree
+# every corner's figures, in the order given; the clock slew and the load
+# must agree, while each corner drives D at its own column's slews
 proc aperture::gather {paths} {
     set by_corner [dict create]
     set conditions ""
@@ -680,10 +697,11 @@ proc aperture::gather {paths} {
         if {[dict exists $by_corner $corner]} {
             fail "[file tail $path] repeats corner $corner"
         }
-        if {$conditions ne "" && [dict get $read conditions] ne $conditions} {
-            fail "[file tail $path] was run at other slews or load than the corners before it"
+        set shared [dict remove [dict get $read conditions] data_slew_rise data_slew_fall]
+        if {$conditions ne "" && $shared ne $conditions} {
+            fail "[file tail $path] was run at another clock slew or load than the corners before it"
         }
-        set conditions [dict get $read conditions]
+        set conditions $shared
         dict set by_corner $corner $read
     }
     if {![dict size $by_corner]} {
@@ -700,8 +718,11 @@ proc aperture::report {by_corner} {
     set first [lindex [dict values $by_corner] 0]
     set lines {}
     lappend lines "aperture and capture offset of $cell next to $kit_cell, in ps"
-    lappend lines [format "data slew %s ps, clock slew %s ps, Q load %s fF, both flops in one ngspice run a corner" \
-        [dict get $first conditions data_slew] [dict get $first conditions clock_slew] [dict get $first conditions load_fF]]
+    set conditions [dict get $first conditions]
+    lassign $measure::slew_shares low high
+    lappend lines [format "D at the column's slews of each corner, clock slew %s ps, from %g %% to %g %% of the swing" \
+        [dict get $conditions clock_slew] [expr {100 * $low}] [expr {100 * $high}]]
+    lappend lines [format "Q load %s fF, both flops in one ngspice run a corner" [dict get $conditions load_fF]]
     set rows {
         {clock to Q, Q rise} clock_to_q_rise
         {clock to Q, Q fall} clock_to_q_fall
@@ -717,7 +738,8 @@ proc aperture::report {by_corner} {
         {flip point, D fall} {fall flip}
     }
     dict for {corner read} $by_corner {
-        lappend lines "" "$corner (commit [dict get $read commit])"
+        lappend lines "" "$corner (commit [dict get $read commit]), D slew [dict get $read conditions data_slew_rise] ps (rise) and\
+            [dict get $read conditions data_slew_fall] ps (fall)"
         lappend lines [format "%-24s %24s %26s" figure {*}$names]
         foreach {label key} $rows {
             set values {}
@@ -773,26 +795,49 @@ proc aperture::at_slews {data_slew clock_slew script} {
 }
 
 # the capture offset that the Verilog writer takes from a Liberty for each
-# D edge, read at the given slews in s in place of the array's
-proc aperture::liberty_offset {lib data_slew clock_slew {cell ""}} {
+# D edge, read at that edge's own D slew, {rise S fall S}, and the clock
+# slew, in s, in place of the array's
+proc aperture::liberty_offset {lib data_slews clock_slew {cell ""}} {
     if {$cell eq ""} {
         set cell $aperture::cell
     }
     lassign [liberty_pin $lib $cell] tree pin
-    if {[catch {at_slews $data_slew $clock_slew {verilog::offsets $tree $pin CLK}} delays]} {
-        fail "[file tail $lib]: $cell: $delays"
-    }
     set found [dict create]
-    foreach sense {rise fall} delay $delays {
-        dict set found $sense offset [expr {$delay * 1e-9}]
+    foreach sense {rise fall} {
+        if {![dict exists $data_slews $sense]} {
+            fail "no D slew of a $sense edge to read [file tail $lib] at"
+        }
+        set slew [dict get $data_slews $sense]
+        if {[catch {at_slews $slew $clock_slew [list aperture::edge_offset $tree $pin $sense $slew]} offset]} {
+            fail "[file tail $lib]: $cell: $offset"
+        }
+        dict set found $sense offset [expr {$offset * 1e-9}]
     }
     return $found
 }
 
-# setup and hold of each D edge from a Liberty, in s, at the slews of the
-# runs here
+# One edge's offset, ns, as verilog::offsets reads and bounds it. That proc
+# reads the window of both edges at the one data slew of the array, so it
+# is not called here, where the two edges have slews of their own.
+proc aperture::edge_offset {tree pin sense slew} {
+    set name foxtdc_capture_offset_$sense
+    set value [libread::attribute $pin $name]
+    if {![string is double -strict $value]} {
+        fail "pin [lindex [dict get $pin args] 0] has a $name of '$value'"
+    }
+    set data [expr {$slew * 1e9}]
+    set latest [verilog::constraint $tree [verilog::timing_of $pin CLK setup_rising] ${sense}_constraint $data]
+    set earliest [expr {-[verilog::constraint $tree [verilog::timing_of $pin CLK hold_rising] ${sense}_constraint $data]}]
+    if {$value < $earliest || $value > $latest} {
+        fail "the capture offset of a D $sense, [format %.6f $value] ns, lies outside its window\
+            [format %.6f $earliest] to [format %.6f $latest] ns"
+    }
+    return $value
+}
+
+# setup and hold of each D edge from a Liberty, in s, at that edge's D slew
+# and the clock slew of the runs here
 proc aperture::liberty_constraints {lib {cell ""}} {
-    variable data_slew
     variable clock_slew
     if {$cell eq ""} {
         set cell $aperture::cell
@@ -801,8 +846,9 @@ proc aperture::liberty_constraints {lib {cell ""}} {
     set found [dict create]
     foreach {kind type} {setup setup_rising hold hold_rising} {
         foreach sense {rise fall} {
-            if {[catch {at_slews $data_slew $clock_slew {
-                verilog::constraint $tree [verilog::timing_of $pin CLK $type] ${sense}_constraint [expr {$data_slew * 1e9}]
+            set slew [slew_of $sense]
+            if {[catch {at_slews $slew $clock_slew {
+                verilog::constraint $tree [verilog::timing_of $pin CLK $type] ${sense}_constraint [expr {$slew * 1e9}]
             }} value]} {
                 fail "[file tail $lib]: $cell: $value"
             }
@@ -847,13 +893,17 @@ proc aperture::comparison_text {corner_name lib comparison} {
     return [join $lines \n]
 }
 
-# the Liberty of a figures file's corner against its flip points, at its slews
+# the Liberty of a figures file's corner against its flip points, each D
+# edge at its own slew
 proc aperture::check_liberty {lib path} {
     variable cell
     set read [read_figures $path]
     set conditions [dict get $read conditions]
-    set offsets [liberty_offset $lib [expr {[dict get $conditions data_slew] * 1e-12}] \
-        [expr {[dict get $conditions clock_slew] * 1e-12}]]
+    set data_slews [dict create]
+    foreach sense {rise fall} {
+        dict set data_slews $sense [expr {[dict get $conditions data_slew_$sense] * 1e-12}]
+    }
+    set offsets [liberty_offset $lib $data_slews [expr {[dict get $conditions clock_slew] * 1e-12}]]
     set flips [dict create]
     foreach sense {rise fall} {
         dict set flips $sense [expr {[dict get $read cells $cell flip_$sense] * 1e-12}]

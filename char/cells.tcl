@@ -1,19 +1,34 @@
 # cells that the characteriser knows, their functions and table indexes
 
 namespace eval cells {
-    # input slew, ns: geometric from 0.01 to 1.5
-    variable slews {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
+    # input slew, ns, from 20 % to 50 % of the swing: geometric from 0.005
+    # to 0.75, which spans the same edges as 0.01 to 1.5 from 20 % to 80 %
+    variable slews {0.005 0.01152 0.02656 0.06124 0.1411 0.3254 0.75}
 
     # pin capacitance is the charge up to the input's 50 % point over half
-    # the swing, at this entry of the slew index (a tap's own edge) into the
-    # lightest load; the receiving stage starts to switch before its input
-    # reaches half swing, so the charge grows with the edge time
+    # the swing, at this entry of the slew index (a tap's own edge in the
+    # column takes 13 ps to 31 ps) into the lightest load; the receiving
+    # stage starts to switch before its input reaches half swing, so the
+    # charge grows with the edge time
     variable capacitance_slew 2
 
-    # data and clock slew of the constraint tables, ns: three of the index
-    # that bracket the edges of the TDC array, about 50 to 150 ps
-    variable constraint_slews {0.02305 0.1225 0.2823}
+    # data and clock slew of the constraint tables, ns: three of the index;
+    # 0.06124 is STOP's edge as the model takes it, about 150 ps from 20 %
+    # to 80 %
+    variable constraint_slews {0.01152 0.06124 0.1411}
 
+    # the slews of a D edge in the setup and hold tables of a flop whose D
+    # a tap drives in the column: these, and the tap's output edge in the
+    # column, where the Verilog writer reads them
+    variable data_slews {0.005 0.1411}
+
+    # column: a cell that the TDC column chains names the receivers that
+    # each of its outputs drives there (the next tap's A and a flop's D),
+    # and its delay tables carry an entry at that load and at the slews
+    # where its transition table into it repeats; a flop names the cell
+    # that drives its D there, and its D setup and hold tables take those
+    # slews (cells::data_slews)
+    #
     # loads are geometric from 0.5 fF to the greatest load of each output,
     # which is set from its drive; ohms is a rough output resistance that
     # sizes the time left for the output to settle
@@ -25,6 +40,7 @@ namespace eval cells {
             }
             groups {delay leakage}
             model_point {2 2}
+            column {receivers {foxtdc__dlytap_1 A foxtdc__sampff_1 D}}
         }
         foxtdc__sampff_1 {
             inputs {CLK D RESET_B}
@@ -34,9 +50,10 @@ namespace eval cells {
             storage {clock CLK data D clear RESET_B output Q}
             groups {
                 delay clear leakage setup_rise setup_fall hold_rise hold_fall
-                recovery removal clock_high clock_low reset_low
+                recovery removal clock_high clock_low reset_low capture
             }
             model_point {3 2}
+            column {driver foxtdc__dlytap_1}
         }
         foxtdc__th2oh_1 {
             inputs {T TN}

@@ -51,8 +51,15 @@ proc drift::table {lib measured} {
     foreach edge {rise fall} {
         set load [libread::attribute $input ${edge}_capacitance]
         set slew [expr {[dict get $measured $edge slew] * 1e9}]
-        set delay [libread::interpolate [libread::table [libread::child $timing cell_$edge delay_7x7]] $slew $load]
-        set transition [libread::interpolate [libread::table [libread::child $timing ${edge}_transition delay_7x7]] $slew $load]
+        foreach kind [list cell_$edge ${edge}_transition] {
+            set groups [libread::children $timing $kind]
+            if {[llength $groups] != 1} {
+                fail "$cell has [llength $groups] $kind tables in [file tail $lib]"
+            }
+            set $kind [libread::interpolate [libread::table [lindex $groups 0]] $slew $load]
+        }
+        set delay [set cell_$edge]
+        set transition [set ${edge}_transition]
         dict set found $edge [dict create load $load delay [expr {$delay * 1e-9}] transition [expr {$transition * 1e-9}]]
     }
     return $found

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] constraint.tcl]
+source [file join [file dirname [info script]] point.tcl]
 
 namespace eval flop {
     # edges that set a state up, and the time after each: an edge of the
@@ -221,8 +222,35 @@ proc flop::probe {session folder cell corner shapes case edges slews settled val
     return [list [dict get $judged pass] [constraint::margin $judged $settled]]
 }
 
+# the slews of the constrained edge of a group, ns: a D edge of a flop whose
+# D a tap drives in the column takes its index from the slew of that edge
+# in the column, read from the delay results of the corner's folder, where
+# the Verilog writer reads the table; every other edge the constraint slews
+proc flop::constrained_slews {cell group folder} {
+    set description [cells::get $cell]
+    set constrained [lsearch -inline -index 2 [dict get [kind $group] edges] constrained]
+    if {$constrained eq "" || ![dict exists $description column driver]} {
+        return $cells::constraint_slews
+    }
+    lassign $constrained pin sense
+    if {$pin ne [dict get $description storage data]} {
+        return $cells::constraint_slews
+    }
+    set slews [point::data_slews $folder [dict get $description column driver]]
+    set slew [format %.5g [dict get $slews $sense]]
+    set least [lindex $cells::data_slews 0]
+    set greatest [lindex $cells::data_slews end]
+    if {$slew <= $least || $slew >= $greatest} {
+        fail "the column's D $sense slew $slew ns lies outside $least to $greatest ns"
+    }
+    return [point::with $cells::data_slews [list $slew]]
+}
+
 # the points of a group: {constrained related} slews in ns, or related only
-proc flop::points {group} {
+proc flop::points {group {constrained_slews ""}} {
+    if {$constrained_slews eq ""} {
+        set constrained_slews $cells::constraint_slews
+    }
     set points {}
     if {[is_pulse $group]} {
         foreach related $cells::constraint_slews {
@@ -230,7 +258,7 @@ proc flop::points {group} {
         }
         return $points
     }
-    foreach constrained $cells::constraint_slews {
+    foreach constrained $constrained_slews {
         foreach related $cells::constraint_slews {
             lappend points [list $constrained $related]
         }
@@ -277,6 +305,7 @@ proc flop::constraint_group {cell group corner folder} {
     set pulse [is_pulse $group]
     set edges [dict get $kind edges]
     set shapes [waveform::shapes [waveform::built [dict get $corner name]]]
+    set constrained_slews [constrained_slews $cell $group [file join $spice::root build char [dict get $corner name]]]
     set load [constraint_load $cell]
     set output [string tolower [dict get [cells::get $cell] storage output]]
     set lines [char::circuit $cell $corner "foxtdc characterisation: $cell $group at [dict get $corner name]"]
@@ -290,7 +319,7 @@ proc flop::constraint_group {cell group corner folder} {
         set searched {}
         set slope ""
         set index 0
-        foreach point [points $group] {
+        foreach point [points $group $constrained_slews] {
             lassign $point constrained related
             set slews [dict create constrained [expr {$constrained * 1e-9}] related [expr {$related * 1e-9}]]
             set related_pin [lindex [lsearch -inline -index 2 $edges related] 0]
@@ -357,9 +386,10 @@ proc flop::constraint_group {cell group corner folder} {
     if {$pulse} {
         dict set result values $values
     } else {
+        dict set result constrained_slews $constrained_slews
         set rows {}
         set count [llength $cells::constraint_slews]
-        for {set i 0} {$i < $count} {incr i} {
+        for {set i 0} {$i < [llength $constrained_slews]} {incr i} {
             lappend rows [lrange $values [expr {$count * $i}] [expr {$count * $i + $count - 1}]]
         }
         dict set result values $rows

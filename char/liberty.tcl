@@ -10,6 +10,10 @@ source [file join [file dirname [info script]] libread.tcl]
 
 namespace eval liberty {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # user attributes of a flop's D pin: the lead over CLK, ns, at which a D
+    # edge at the column's slew is just stored with CLK at the model's slew
+    variable capture_names {rise foxtdc_capture_offset_rise fall foxtdc_capture_offset_fall}
 }
 
 proc liberty::fail {message} {
@@ -120,11 +124,72 @@ proc liberty::read_result {path} {
     return $text
 }
 
-proc liberty::header {corner shapes} {
+# the delay and energy templates of every size "SLEWSxLOADS" that the cells use
+proc liberty::templates {sizes {constraint_sizes {}}} {
+    set text ""
+    foreach size [lsort -unique $constraint_sizes] {
+        if {![regexp {^([0-9]+)x([0-9]+)$} $size -> first_count second_count] || $first_count < 2 || $second_count < 2} {
+            fail "table size '$size' is not two counts of at least 2"
+        }
+        set first {}
+        for {set i 1} {$i <= $first_count} {incr i} { lappend first $i }
+        set second {}
+        for {set i 1} {$i <= $second_count} {incr i} { lappend second $i }
+        append text "    lu_table_template (\"constraint_$size\") \{\n"
+        append text "        variable_1 : constrained_pin_transition;\n"
+        append text "        variable_2 : related_pin_transition;\n"
+        append text "        index_1 (\"[join $first {, }]\");\n"
+        append text "        index_2 (\"[join $second {, }]\");\n"
+        append text "    \}\n"
+    }
+    foreach size [lsort -unique $sizes] {
+        if {![regexp {^([0-9]+)x([0-9]+)$} $size -> slews loads] || $slews < 2 || $loads < 2} {
+            fail "table size '$size' is not two counts of at least 2"
+        }
+        set first {}
+        for {set i 1} {$i <= $slews} {incr i} { lappend first $i }
+        set second {}
+        for {set i 1} {$i <= $loads} {incr i} { lappend second $i }
+        foreach {group name variable} [list lu_table_template delay_$size input_net_transition \
+                power_lut_template energy_$size input_transition_time] {
+            append text "    $group (\"$name\") \{\n"
+            append text "        variable_1 : $variable;\n"
+            append text "        variable_2 : total_output_net_capacitance;\n"
+            append text "        index_1 (\"[join $first {, }]\");\n"
+            append text "        index_2 (\"[join $second {, }]\");\n"
+            append text "    \}\n"
+        }
+    }
+    return $text
+}
+
+# a table's size as a template takes it
+proc liberty::size {slews loads} {
+    return "[llength $slews]x[llength $loads]"
+}
+
+# the slew thresholds, in per cent of the supply, from the shares of the
+# swing that a transition spans (measure::slew_shares): a rise from the
+# first share to the second, a fall from one less the first to one less
+# the second
+proc liberty::thresholds {} {
+    lassign $measure::slew_shares first last
+    set text ""
+    append text "    slew_lower_threshold_pct_rise : [format %g [expr {100 * $first}]];\n"
+    append text "    slew_lower_threshold_pct_fall : [format %g [expr {100 * (1 - $last)}]];\n"
+    append text "    slew_upper_threshold_pct_rise : [format %g [expr {100 * $last}]];\n"
+    append text "    slew_upper_threshold_pct_fall : [format %g [expr {100 * (1 - $first)}]];\n"
+    return $text
+}
+
+proc liberty::header {corner shapes sizes {constraint_sizes {}}} {
     set name [dict get $corner name]
     set text "/* written by char/liberty.tcl from ngspice runs on the netlists of signoff extract */\n"
     append text "library (\"foxtdc__$name\") \{\n"
     append text "    technology (cmos);\n"
+    foreach attribute [dict values $liberty::capture_names] {
+        append text "    define ($attribute, pin, float);\n"
+    }
     append text "    delay_model : table_lookup;\n"
     append text "    time_unit : \"1ns\";\n"
     append text "    voltage_unit : \"1V\";\n"
@@ -132,7 +197,7 @@ proc liberty::header {corner shapes} {
     append text "    leakage_power_unit : \"1nW\";\n"
     append text "    pulling_resistance_unit : \"1kohm\";\n"
     append text "    capacitive_load_unit (1, pf);\n"
-    append text "    default_max_transition : 1.5;\n"
+    append text "    default_max_transition : [lindex $cells::slews end];\n"
     append text "    default_cell_leakage_power : 0;\n"
     append text "    default_inout_pin_cap : 0;\n"
     append text "    default_input_pin_cap : 0;\n"
@@ -142,10 +207,7 @@ proc liberty::header {corner shapes} {
     append text "    input_threshold_pct_fall : 50;\n"
     append text "    output_threshold_pct_rise : 50;\n"
     append text "    output_threshold_pct_fall : 50;\n"
-    append text "    slew_lower_threshold_pct_rise : 20;\n"
-    append text "    slew_lower_threshold_pct_fall : 20;\n"
-    append text "    slew_upper_threshold_pct_rise : 80;\n"
-    append text "    slew_upper_threshold_pct_fall : 80;\n"
+    append text [thresholds]
     append text "    slew_derate_from_library : 1;\n"
     append text "    nom_process : 1;\n"
     append text "    nom_voltage : [dict get $corner vdd];\n"
@@ -158,33 +220,16 @@ proc liberty::header {corner shapes} {
     append text "    default_operating_conditions : \"$name\";\n"
     append text "    voltage_map (VPWR, [dict get $corner vdd]);\n"
     append text "    voltage_map (VGND, 0);\n"
-    append text "    lu_table_template (\"delay_7x7\") \{\n"
-    append text "        variable_1 : input_net_transition;\n"
-    append text "        variable_2 : total_output_net_capacitance;\n"
-    append text "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n"
-    append text "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n"
-    append text "    \}\n"
+    append text [templates $sizes $constraint_sizes]
     append text "    lu_table_template (\"driver_waveform_template\") \{\n"
     append text "        variable_1 : input_net_transition;\n"
     append text "        variable_2 : normalized_voltage;\n"
     append text "        index_1 (\"1, 2\");\n"
     append text "        index_2 (\"1, 2\");\n"
     append text "    \}\n"
-    append text "    lu_table_template (\"constraint_3x3\") \{\n"
-    append text "        variable_1 : constrained_pin_transition;\n"
-    append text "        variable_2 : related_pin_transition;\n"
-    append text "        index_1 (\"1, 2, 3\");\n"
-    append text "        index_2 (\"1, 2, 3\");\n"
-    append text "    \}\n"
     append text "    lu_table_template (\"pulse_3\") \{\n"
     append text "        variable_1 : related_pin_transition;\n"
     append text "        index_1 (\"1, 2, 3\");\n"
-    append text "    \}\n"
-    append text "    power_lut_template (\"energy_7x7\") \{\n"
-    append text "        variable_1 : input_transition_time;\n"
-    append text "        variable_2 : total_output_net_capacitance;\n"
-    append text "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n"
-    append text "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n"
     append text "    \}\n"
     append text [driver_waveforms $shapes]
     return $text
@@ -344,19 +389,37 @@ proc liberty::cell {cell corner results} {
             append text "                timing_sense : [dict get $arc sense];\n"
             append text "                timing_type : combinational;\n"
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                append text [table "                " $kind delay_7x7 $slews $loads [dict get $arc $kind] $label]
+                append text [table "                " $kind delay_[size $slews $loads] $slews $loads [dict get $arc $kind] $label]
             }
             append text "            \}\n"
             append text "            internal_power () \{\n"
             append text "                related_pin : \"[dict get $arc input]\";\n"
             foreach kind {rise_power fall_power} {
-                append text [table "                " $kind energy_7x7 $slews $loads [dict get $arc $kind] $label]
+                append text [table "                " $kind energy_[size $slews $loads] $slews $loads [dict get $arc $kind] $label]
             }
             append text "            \}\n"
         }
         append text "        \}\n"
     }
     append text "    \}\n"
+    return $text
+}
+
+# the capture offset of each D edge, ns, as the library's own attributes
+# (liberty::defines); the Verilog model samples D there
+proc liberty::capture_attributes {capture where} {
+    variable capture_names
+    set text ""
+    foreach edge {rise fall} {
+        if {![dict exists $capture offsets $edge]} {
+            fail "$where the capture result has no $edge offset"
+        }
+        set value [dict get $capture offsets $edge]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$where the capture offset of a D $edge is '$value'"
+        }
+        append text "            [dict get $capture_names $edge] : [number $value];\n"
+    }
     return $text
 }
 
@@ -405,6 +468,12 @@ proc liberty::storage {cell description results where} {
             }
         }
         append text [input_pin $input $rise $fall [expr {$input eq $clock}]]
+        if {$input eq $data && "capture" in [dict get $description groups]} {
+            if {![dict exists $results capture]} {
+                fail "$where no result of capture"
+            }
+            append text [capture_attributes [dict get $results capture] $where]
+        }
         foreach check $checks {
             lassign $check pin related type tables
             if {$pin ne $input} {
@@ -422,7 +491,12 @@ proc liberty::storage {cell description results where} {
                 if {$type eq "min_pulse_width"} {
                     append text [vector "                " $kind pulse_3 [dict get $found slews] [dict get $found values] $label]
                 } else {
-                    append text [table "                " $kind constraint_3x3 [dict get $found slews] [dict get $found slews] [dict get $found values] $label]
+                    set constrained [dict get $found slews]
+                    if {[dict exists $found constrained_slews]} {
+                        set constrained [dict get $found constrained_slews]
+                    }
+                    append text [table "                " $kind constraint_[size $constrained [dict get $found slews]] \
+                        $constrained [dict get $found slews] [dict get $found values] $label]
                 }
             }
             append text "            \}\n"
@@ -446,7 +520,7 @@ proc liberty::storage {cell description results where} {
         append text "                timing_type : [dict get $arc type];\n"
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
             if {[dict exists $arc $kind]} {
-                append text [table "                " $kind delay_7x7 $slews $loads [dict get $arc $kind] $label]
+                append text [table "                " $kind delay_[size $slews $loads] $slews $loads [dict get $arc $kind] $label]
             }
         }
         append text "            \}\n"
@@ -454,7 +528,7 @@ proc liberty::storage {cell description results where} {
         append text "                related_pin : \"[dict get $arc input]\";\n"
         foreach kind {rise_power fall_power} {
             if {[dict exists $arc $kind]} {
-                append text [table "                " $kind energy_7x7 $slews $loads [dict get $arc $kind] $label]
+                append text [table "                " $kind energy_[size $slews $loads] $slews $loads [dict get $arc $kind] $label]
             }
         }
         append text "            \}\n"
@@ -486,7 +560,7 @@ proc liberty::unknown_waveforms {tree} {
 
 proc liberty::library {corner_name folder {only ""}} {
     set corner [corners::get $corner_name]
-    set text [header $corner [waveform::shapes [waveform::built $corner_name]]]
+    set text ""
     set names [cells::names]
     foreach cell $only {
         if {$cell ni $names} {
@@ -503,6 +577,11 @@ proc liberty::library {corner_name folder {only ""}} {
         }
         append text [cell $cell $corner $results]
     }
+    set sizes [lsort -unique [regexp -all -inline {(?:delay|energy)_[0-9]+x[0-9]+} $text]]
+    set sizes [lsort -unique [lmap name $sizes {lindex [split $name _] end}]]
+    set constraint_sizes [regexp -all -inline {constraint_[0-9]+x[0-9]+} $text]
+    set constraint_sizes [lsort -unique [lmap name $constraint_sizes {lindex [split $name _] end}]]
+    set text [header $corner [waveform::shapes [waveform::built $corner_name]] $sizes $constraint_sizes]$text
     append text "\}\n"
     set unknown [unknown_waveforms [libread::parse $text]]
     if {[llength $unknown]} {

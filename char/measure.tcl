@@ -2,7 +2,12 @@
 
 source [file join [file dirname [info script]] .. tcl files.tcl]
 
-namespace eval measure {}
+namespace eval measure {
+    # a transition runs from 20 % to 50 % of its edge's swing: the first
+    # half, whose charge the pin capacitances hold, so that a capacitor of
+    # those capacitances and the real receivers give the same transition
+    variable slew_shares {0.2 0.5}
+}
 
 proc measure::fail {message} {
     return -code error -errorcode {MEASURE} $message
@@ -107,22 +112,35 @@ proc measure::cross_before {time wave level sense stop} {
     return $found
 }
 
-# one edge of an output: the 50 % crossing after start and the 20 to 80 %
-# transition around it, in the units of time
-proc measure::edge {time wave low high sense start {lower 0.2} {middle 0.5} {upper 0.8}} {
+# one edge of an output: the 50 % crossing after start and the transition
+# around it, from the first to the second of shares of the swing completed
+# (measure::slew_shares unless given), in the units of time
+proc measure::edge {time wave low high sense start {shares ""}} {
+    variable slew_shares
+    if {$shares eq ""} {
+        set shares $slew_shares
+    }
     set swing [expr {$high - $low}]
     if {$swing <= 0} {
         fail "rails [list $low $high] give no swing"
     }
-    set mid [cross $time $wave [expr {$low + $middle * $swing}] $sense $start]
-    if {$sense eq "rise"} {
-        set first [cross_before $time $wave [expr {$low + $lower * $swing}] rise $mid]
-        set last [cross $time $wave [expr {$low + $upper * $swing}] rise $mid]
-    } else {
-        set first [cross_before $time $wave [expr {$low + $upper * $swing}] fall $mid]
-        set last [cross $time $wave [expr {$low + $lower * $swing}] fall $mid]
+    lassign $shares first_share last_share
+    if {!($first_share > 0 && $first_share < $last_share && $last_share < 1)} {
+        fail "transition shares [list $first_share $last_share] do not rise inside the swing"
     }
-    return [dict create middle $mid transition [expr {$last - $first}]]
+    set mid [cross $time $wave [expr {$low + 0.5 * $swing}] $sense $start]
+    set times {}
+    foreach share [list $first_share $last_share] {
+        set level [expr {$sense eq "rise" ? $low + $share * $swing : $high - $share * $swing}]
+        if {$share < 0.5} {
+            lappend times [cross_before $time $wave $level $sense $mid]
+        } elseif {$share == 0.5} {
+            lappend times $mid
+        } else {
+            lappend times [cross $time $wave $level $sense $mid]
+        }
+    }
+    return [dict create middle $mid transition [expr {[lindex $times 1] - [lindex $times 0]}]]
 }
 
 # trapezoidal integral of wave from t1 to t2

@@ -6,8 +6,10 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] flop.tcl]
+source [file join [file dirname [info script]] point.tcl]
 
 namespace eval char {
+    variable here [file dirname [file normalize [info script]]]
     variable gap 50e-12
     variable settle_floor 0.5e-9
     variable settle_time_constants 6
@@ -68,9 +70,10 @@ proc char::circuit {cell corner title} {
     return $lines
 }
 
-# the runs of one arc and side state: input up then down, at every slew
-# and load; returns {runs plan} where plan says what each run file holds
-proc char::delay_runs {cell corner shapes arc side prefix} {
+# the runs of one arc and side state: input up then down, at each point
+# {slew load} (ns, pF); returns {runs plan} where plan says what each run
+# file holds
+proc char::delay_runs {cell corner shapes arc side prefix points} {
     variable gap
     variable settle_floor
     variable settle_time_constants
@@ -79,19 +82,18 @@ proc char::delay_runs {cell corner shapes arc side prefix} {
     set input [dict get $arc input]
     set output [dict get $arc output]
     set properties [dict get $description outputs $output]
-    set loads [cells::loads [dict get $properties max_load]]
     set commands {}
     set plan {}
     foreach pin [dict keys $side] {
         lappend commands [hold $pin [expr {[dict get $side $pin] ? $vdd : 0}]]
     }
-    set s 0
-    foreach slew $cells::slews {
+    set number 0
+    foreach point $points {
+        lassign $point slew load
         set slew_s [expr {$slew * 1e-9}]
         lassign [waveform::lead [dict get $shapes rise] $slew_s] lead_rise tail_rise
         lassign [waveform::lead [dict get $shapes fall] $slew_s] lead_fall tail_fall
-        set l 0
-        foreach load $loads {
+        if {1} {
             set load_f [expr {$load * 1e-12}]
             set settle [expr {$settle_floor + $settle_time_constants * [dict get $properties ohms] * $load_f}]
             set first [expr {$gap + $lead_rise}]
@@ -101,7 +103,7 @@ proc char::delay_runs {cell corner shapes arc side prefix} {
                 set $name [expr {round([set $name] * 1e15) * 1e-15}]
             }
             set pairs [waveform::pairs $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
-            set file "${prefix}_${s}_${l}.txt"
+            set file "${prefix}_$number.txt"
             lappend commands "alter @v[node $input]\[pwl\] = \[ $pairs \]"
             foreach other [dict keys [dict get $description outputs]] {
                 lappend commands "alter c[node $other] = $load_f"
@@ -109,11 +111,10 @@ proc char::delay_runs {cell corner shapes arc side prefix} {
             lappend commands "tran 1p [format %.15g $stop] 0 [format %.6g $spice::max_step]"
             lappend commands "wrdata $file v([node $input]) v([node $output]) i(vvpwr) i(v[node $input])"
             lappend commands "destroy all"
-            lappend plan [dict create file $file slew $s load $l first $first second $second stop $stop \
+            lappend plan [dict create file $file slew $slew load $load first $first second $second stop $stop \
                 lead_rise $lead_rise lead_fall $lead_fall load_f $load_f]
-            incr l
+            incr number
         }
-        incr s
     }
     return [list $commands $plan]
 }
@@ -202,19 +203,76 @@ proc char::slowest {by_side} {
 }
 
 proc char::delay_group {cell corner folder} {
-    set vdd [dict get $corner vdd]
-    set shapes [waveform::shapes [waveform::built [dict get $corner name]]]
-    set lines [circuit $cell $corner "foxtdc characterisation: $cell delay at [dict get $corner name]"]
     set arcs [cells::arcs $cell]
     if {![llength $arcs]} {
         fail "$cell has no arc for a delay group"
     }
+    set slews $cells::slews
+    set loads [output_loads $cell]
+    set result [delay_pass $cell $corner [file join $folder grid] $arcs [grid $slews $loads] $slews $loads]
+    set description [cells::get $cell]
+    if {![dict exists $description column receivers]} {
+        return [dict remove $result runs]
+    }
+    # the entries at the column's point, from the grid's tables
+    set receivers [dict get $description column receivers]
+    set results [dict create $cell $result]
+    foreach {other pin} $receivers {
+        if {$other ne $cell} {
+            dict set results $other [point::result [file join $spice::root build char [dict get $corner name] $other.delay]]
+        }
+    }
+    set column [point::column $result $receivers $results]
+    set added_slews [lmap edge {rise fall} {format %.5g [dict get $column $edge slew]}]
+    set added_load [format %.5g [expr {0.5 * ([dict get $column rise load] + [dict get $column fall load])}]]
+    set all_slews [point::with $slews $added_slews]
+    set all_loads [point::with $loads [list $added_load]]
+    set extra {}
+    foreach point [grid $all_slews $all_loads] {
+        lassign $point slew load
+        if {[lsearch -exact -real $slews $slew] < 0 || [lsearch -exact -real $loads $load] < 0} {
+            lappend extra $point
+        }
+    }
+    set runs [concat [dict get $result runs] [dict get [delay_pass $cell $corner [file join $folder column] $arcs $extra $all_slews $all_loads] runs]]
+    return [delay_tables $cell $corner $arcs $runs $all_slews $all_loads]
+}
+
+# the loads of a cell's one output, pF
+proc char::output_loads {cell} {
+    set outputs [dict get [cells::get $cell] outputs]
+    set loads {}
+    dict for {output properties} $outputs {
+        lappend loads [cells::loads [dict get $properties max_load]]
+    }
+    if {[llength [lsort -unique $loads]] != 1} {
+        fail "$cell has outputs with different loads, which the delay group does not handle"
+    }
+    return [lindex $loads 0]
+}
+
+# every point {slew load} of an index, slew by slew
+proc char::grid {slews loads} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    return $points
+}
+
+# one ngspice run of points of every arc and side state; its tables over
+# the index, where every point of the index has been run
+proc char::delay_pass {cell corner folder arcs points slews loads} {
+    set shapes [waveform::shapes [waveform::built [dict get $corner name]]]
+    set lines [circuit $cell $corner "foxtdc characterisation: $cell delay at [dict get $corner name]"]
     set plans {}
     lappend lines ".control"
     set index 0
     foreach arc $arcs {
         foreach side [dict get $arc sides] {
-            lassign [delay_runs $cell $corner $shapes $arc $side arc$index] commands plan
+            lassign [delay_runs $cell $corner $shapes $arc $side arc$index $points] commands plan
             lappend lines {*}$commands
             lappend plans [list $arc $side $plan]
             incr index
@@ -222,59 +280,78 @@ proc char::delay_group {cell corner folder} {
     }
     lappend lines "echo foxtdc run complete" ".endc" ".end"
     spice::run $folder [join $lines \n]
-    return [delay_tables $cell $corner $folder $arcs $plans]
+    set runs [delay_points $cell $corner $folder $plans]
+    if {[llength $points] != [llength $slews] * [llength $loads]} {
+        return [dict create runs $runs]
+    }
+    return [dict merge [delay_tables $cell $corner $arcs $runs $slews $loads] [dict create runs $runs]]
 }
 
-# tables of every arc from the run files; plans are {arc side runs}
-proc char::delay_tables {cell corner folder arcs plans} {
+# the measures of every run: {key side slew load point}
+proc char::delay_points {cell corner folder plans} {
     set vdd [dict get $corner vdd]
-    set result [dict create cell $cell corner [dict get $corner name] group delay slews $cells::slews arcs {}]
-    set tables_of {}
+    set found {}
     foreach entry $plans {
         lassign $entry arc side plan
         set key [list [dict get $arc input] [dict get $arc output]]
-        set tables [dict create]
         foreach run $plan {
             if {[catch {delay_point $folder $run [dict get $arc sense] $vdd} point]} {
                 fail "$cell [dict get $corner name] [dict get $arc input] to [dict get $arc output] ([cells::when $side]),\
-                    slew [lindex $cells::slews [dict get $run slew]] ns, load index [dict get $run load]: $point"
+                    slew [dict get $run slew] ns, load [dict get $run load] pF: $point"
             }
-            dict for {name value} $point {
-                dict lappend tables $name $value
-            }
+            lappend found [list $key [cells::when $side] [dict get $run slew] [dict get $run load] $point]
         }
-        dict lappend tables_of $key $tables
     }
-    dict for {key list_of_tables} $tables_of {
-        lassign $key input output
+    return $found
+}
+
+# tables of every arc over slews and loads from the measures of its runs;
+# every point of the index must have been run for every side state
+proc char::delay_tables {cell corner arcs runs slews loads} {
+    set result [dict create cell $cell corner [dict get $corner name] group delay slews $slews arcs {}]
+    set measured [dict create]
+    foreach run $runs {
+        lassign $run key side slew load point
+        dict set measured $key $side [list $slew $load] $point
+    }
+    foreach arc $arcs {
+        set input [dict get $arc input]
+        set output [dict get $arc output]
+        set key [list $input $output]
         set shaped {}
-        foreach tables $list_of_tables {
+        foreach side [dict get $arc sides] {
+            set when [cells::when $side]
             set square [dict create]
-            dict for {name values} $tables {
-                set rows {}
-                for {set i 0} {$i < 7} {incr i} {
-                    lappend rows [lrange $values [expr {7 * $i}] [expr {7 * $i + 6}]]
+            foreach slew $slews {
+                set row [dict create]
+                foreach load $loads {
+                    if {![dict exists $measured $key $when [list $slew $load]]} {
+                        fail "$cell [dict get $corner name] $input to $output ($when): no run at slew $slew ns, load $load pF"
+                    }
+                    dict for {name value} [dict get $measured $key $when [list $slew $load]] {
+                        dict lappend row $name $value
+                    }
                 }
-                dict set square $name $rows
+                dict for {name values} $row {
+                    dict lappend square $name $values
+                }
             }
             lappend shaped $square
         }
         set chosen [slowest $shaped]
-        set arc_result [dict create input $input output $output]
-        foreach arc $arcs {
-            if {[dict get $arc input] eq $input && [dict get $arc output] eq $output} {
-                dict set arc_result sense [dict get $arc sense]
-            }
-        }
-        dict set arc_result loads [cells::loads [dict get [cells::get $cell] outputs $output max_load]]
+        set arc_result [dict create input $input output $output sense [dict get $arc sense] loads $loads]
         foreach name {cell_rise cell_fall rise_transition fall_transition} {
             dict set arc_result $name [scale [dict get $chosen $name] 1e9]
         }
         foreach name {rise_power fall_power} {
             dict set arc_result $name [scale [dict get $chosen $name] 1e12]
         }
+        set at [lsearch -exact -real $slews [lindex $cells::slews $cells::capacitance_slew]]
+        if {$at < 0} {
+            fail "$cell [dict get $corner name]: the slew index lacks [lindex $cells::slews $cells::capacitance_slew] ns, where capacitance is taken"
+        }
         foreach name {rise_capacitance fall_capacitance} {
-            dict set arc_result $name [expr {[lindex [dict get $chosen $name] $cells::capacitance_slew 0] * 1e12}]
+            dict set arc_result $name [expr {[lindex [dict get $chosen $name] $at 0] * 1e12}]
         }
         dict lappend result arcs $arc_result
     }
@@ -396,6 +473,10 @@ proc char::run_group {cell group corner_name out} {
         switch -- $group {
             delay - clear { set result [flop::delay_group $cell $group $corner $folder] }
             leakage { set result [flop::leakage_group $cell $corner $folder] }
+            capture {
+                uplevel #0 [list source [file join $char::here capture.tcl]]
+                set result [capture::group $cell $corner $folder]
+            }
             default { set result [flop::constraint_group $cell $group $corner $folder] }
         }
     } else {

@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] point.tcl]
 
 namespace eval verilog {
     variable corner tt_027C_1v80
@@ -15,9 +16,8 @@ namespace eval verilog {
     # sixteen flops, and D is a tap's output in the column ("column"), a tap
     # loaded by the next tap and the flop's D, each edge at the slew where
     # the tap's own transition table repeats itself
-    variable array_slews {data column clock 0.1225}
+    variable array_slews {data column clock 0.06124}
     variable column_tap {cell foxtdc__dlytap_1 input A output Y}
-    variable column_steps 50
 }
 
 proc verilog::fail {message} {
@@ -84,28 +84,32 @@ proc verilog::timing_of {pin related type} {
     return [lindex $found 0]
 }
 
-# how far before the clock edge a D rise and a D fall are just taken.
-# Where the master's decision bounds both sides of a window, that point is
-# the window's centre. A late-closing master stretches the hold side of
-# the other edge's window instead (a falling D here), so each edge is
-# placed half the narrower window behind its own setup.
+# how far before the clock edge a D rise and a D fall are just stored: the
+# capture offsets that characterisation measured at the column's slews and
+# wrote on the D pin (liberty::capture_names). Each must lie inside its
+# edge's setup and hold window at the same slews, which catches an offset
+# of the wrong unit or sign; the two windows overlap at some corners, so
+# swapped edges can pass there.
 proc verilog::offsets {tree data clock} {
     set setup [timing_of $data $clock setup_rising]
     set hold [timing_of $data $clock hold_rising]
-    set setups {}
-    set apertures {}
+    set found {}
     foreach edge {rise fall} {
-        set slew [data_slew $tree $data $edge]
-        set before [constraint $tree $setup ${edge}_constraint $slew]
-        set after [constraint $tree $hold ${edge}_constraint $slew]
-        if {$before + $after <= 0} {
-            fail "the window of a D $edge is empty (setup [format %.6f $before], hold [format %.6f $after])"
+        set name foxtdc_capture_offset_$edge
+        set value [libread::attribute $data $name]
+        if {![string is double -strict $value]} {
+            fail "pin [lindex [dict get $data args] 0] has a $name of '$value'"
         }
-        lappend setups $before
-        lappend apertures [expr {$before + $after}]
+        set slew [data_slew $tree $data $edge]
+        set latest [constraint $tree $setup ${edge}_constraint $slew]
+        set earliest [expr {-[constraint $tree $hold ${edge}_constraint $slew]}]
+        if {$value < $earliest || $value > $latest} {
+            fail "the capture offset of a D $edge, [format %.6f $value] ns, lies outside its window\
+                [format %.6f $earliest] to [format %.6f $latest] ns"
+        }
+        lappend found $value
     }
-    set half [expr {0.5 * min([lindex $apertures 0], [lindex $apertures 1])}]
-    return [lmap before $setups {expr {$before - $half}}]
+    return $found
 }
 
 # the slew, ns, of a D edge at which the window is read
@@ -140,7 +144,6 @@ proc verilog::column_load {tree data edge} {
 # table until it repeats
 proc verilog::column_slew {tree data edge} {
     variable column_tap
-    variable column_steps
     dict with column_tap {}
     set load [column_load $tree $data $edge]
     set tap [libread::child $tree cell $cell]
@@ -150,15 +153,11 @@ proc verilog::column_slew {tree data edge} {
         fail "$cell has [llength $groups] ${edge}_transition tables"
     }
     set table [libread::table [lindex $groups 0]]
-    set slew [lindex $cells::slews [lindex [dict get [cells::get $cell] model_point] 0]]
-    for {set step 0} {$step < $column_steps} {incr step} {
-        set next [libread::interpolate $table $slew $load]
-        if {abs($next - $slew) < 1e-7} {
-            return $next
-        }
-        set slew $next
+    set slew [lindex $cells::slews $cells::capacitance_slew]
+    if {[catch {point::fixed $table $slew $load} found]} {
+        fail "the $edge slew of $cell: $found"
     }
-    fail "the $edge slew of $cell into [format %.4g $load] pF has not settled in $column_steps steps"
+    return $found
 }
 
 # the delays of D (rise, fall) and of the clock to the sampling point; an
@@ -181,6 +180,38 @@ proc verilog::limit {tree timing data} {
         lappend values [constraint $tree $timing ${edge}_constraint [data_slew $tree $data $edge]]
     }
     return [format %.6f [tcl::mathfunc::max {*}$values]]
+}
+
+# the delays of a tap's arc (rise, fall) at the column's point: the next
+# tap's A and the flop's D as load, at the slew where the transition table
+# into it repeats
+proc verilog::column_delays {tree timing description} {
+    set receivers [dict get $description column receivers]
+    set data ""
+    foreach {cell pin} $receivers {
+        if {$cell ne [dict get $verilog::column_tap cell]} {
+            if {$data ne ""} {
+                fail "the column names more than one flop among its receivers"
+            }
+            if {[catch {libread::child [libread::child $tree cell $cell] pin $pin} data]} {
+                fail "no pin $pin of $cell to load the column"
+            }
+        }
+    }
+    if {$data eq ""} {
+        fail "the column names no flop among its receivers"
+    }
+    set found {}
+    foreach edge {rise fall} {
+        set groups [libread::children $timing cell_$edge]
+        if {[llength $groups] != 1} {
+            fail "timing from [libread::attribute $timing related_pin] has [llength $groups] cell_$edge tables"
+        }
+        set slew [column_slew $tree $data $edge]
+        set load [column_load $tree $data $edge]
+        lappend found [format %.6f [libread::interpolate [libread::table [lindex $groups 0]] $slew $load]]
+    }
+    return $found
 }
 
 proc verilog::cell_delay {timing kind point} {
@@ -280,9 +311,9 @@ proc verilog::flop {cell_group tree} {
     set text [header $name $inputs $outputs]
     append text "\n"
     set slews [lmap edge {rise fall} {format %.5f [data_slew $tree $data_pin $edge]}]
-    append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point half the\n"
-    append text "    // narrower setup and hold window behind its setup, read at $data slews\n"
-    append text "    // [join $slews { and }] ns (rise, fall) and $clock slew [dict get $verilog::array_slews clock] ns\n"
+    append text "    // Icarus ignores \$setuphold, so $data reaches the sampling point through its\n"
+    append text "    // capture offset, measured at $data slews [join $slews { and }] ns (rise, fall)\n"
+    append text "    // and $clock slew [dict get $verilog::array_slews clock] ns\n"
     append text "    wire sampled;\n"
     set sampling $clock
     if {$lag > 0} {
@@ -322,6 +353,7 @@ proc verilog::module {cell_group {tree ""}} {
     if {[dict exists $description model_point]} {
         set point [dict get $description model_point]
     }
+    set column [dict exists $description column receivers]
     lassign [pins $cell_group] inputs outputs assigns output_pins
     set paths {}
     foreach pin $output_pins pin_name $outputs {
@@ -332,10 +364,13 @@ proc verilog::module {cell_group {tree ""}} {
                 negative_unate { set polarity "-" }
                 default { set polarity "" }
             }
-            if {$point eq ""} {
+            if {$column} {
+                lassign [column_delays $tree $timing $description] rise fall
+            } elseif {$point eq ""} {
                 fail "$name has an arc but no model point"
+            } else {
+                lassign [delays $timing $point] rise fall
             }
-            lassign [delays $timing $point] rise fall
             lappend paths "        ($related ${polarity}=> $pin_name) = ($rise, $fall);"
         }
     }
@@ -343,7 +378,10 @@ proc verilog::module {cell_group {tree ""}} {
     if {[llength $assigns]} {
         append text "\n[join $assigns \n]\n"
     }
-    if {[llength $paths]} {
+    if {[llength $paths] && $column} {
+        append text "\n    // cell_rise and cell_fall of $verilog::corner where the TDC column reads them\n"
+        append text "    specify\n[join $paths \n]\n    endspecify\n"
+    } elseif {[llength $paths]} {
         append text "\n    // cell_rise and cell_fall of $verilog::corner at slew index [lindex $point 0], load index [lindex $point 1], counted from 0\n"
         append text "    specify\n[join $paths \n]\n    endspecify\n"
     }

@@ -83,21 +83,25 @@ proc waveform::time_of {points share} {
     fail "waveform never reaches share $share"
 }
 
-# times of the shape scaled so that 20 to 80 % takes slew, with the 50 %
-# point at middle
+# times of the shape scaled so that its transition (measure::slew_shares,
+# 20 % to 50 % of the swing) takes slew, with the 50 % point at middle
 proc waveform::scaled {points slew middle} {
     if {$slew <= 0} {
         fail "slew $slew is not positive"
     }
-    set t20 [time_of $points 0.2]
+    set scale [expr {$slew / [transition $points]}]
     set t50 [time_of $points 0.5]
-    set t80 [time_of $points 0.8]
-    set scale [expr {$slew / ($t80 - $t20)}]
     set times {}
     foreach point $points {
         lappend times [expr {$middle + ([lindex $point 0] - $t50) * $scale}]
     }
     return $times
+}
+
+# the time that a shape takes over its transition, in its own units
+proc waveform::transition {points} {
+    lassign $measure::slew_shares first last
+    return [expr {[time_of $points $last] - [time_of $points $first]}]
 }
 
 # PWL pairs {time volts} of one edge; a falling edge completes its share
@@ -238,14 +242,15 @@ proc waveform::built {corner_name} {
     return [file join $spice::root build edges $corner_name.data]
 }
 
-# chain of six taps; the output of the third tap, which drives a tap that
-# drives a tap, gives both edges
+# chain of five taps as in the TDC column, each tap's output also on a
+# flop's D (STOP low, RESET_B high); the output of the third tap, which
+# drives a tap and a flop as every tap of the column does, gives both edges
 proc waveform::measure_chain {corner folder} {
     set vdd [dict get $corner vdd]
-    lassign [tap_chain $corner $folder 6 {3} 1e-12] time wave
+    lassign [tap_chain $corner $folder 5 {3} 1e-12 1 4.5e-9] time wave
 
     set shapes {}
-    foreach {sense from to} {rise 0 2.9e-9 fall 2.9e-9 6e-9} {
+    foreach {sense from to} {rise 0 2.9e-9 fall 2.9e-9 4.5e-9} {
         set part_time {}
         set part {}
         foreach t $time v $wave {
@@ -260,26 +265,34 @@ proc waveform::measure_chain {corner folder} {
 }
 
 # extracted delay taps in a chain, driven by a fast rise at 0.5 ns and a
-# fast fall at 3 ns; returns the time and the waves at the given tap outputs
-proc waveform::tap_chain {corner folder length outputs max_step} {
+# fast fall at 3 ns, with a foxtdc__sampff_1 on every tap output where flops
+# is true; returns the time and the waves at the given tap outputs
+proc waveform::tap_chain {corner folder length outputs max_step {flops 0} {stop 6e-9}} {
     set vdd [dict get $corner vdd]
     set lines [list "* foxtdc chain of $length delay taps at [dict get $corner name]" [spice::header $corner [spice::models]]]
     lappend lines ".include [spice::netlist foxtdc__dlytap_1]"
+    if {$flops} {
+        lappend lines ".include [spice::netlist foxtdc__sampff_1]" "vstop stop 0 0" "vreset reset_b 0 $vdd"
+    }
     lappend lines "vpwr vpwr 0 $vdd"
     lappend lines "vin n0 0 pwl(0 0 0.5n 0 0.52n $vdd 3n $vdd 3.02n 0)"
     for {set i 1} {$i <= $length} {incr i} {
         lappend lines "x$i n[expr {$i - 1}] n$i vpwr 0 foxtdc__dlytap_1"
+        if {$flops} {
+            lappend lines "xflop$i stop n$i reset_b q$i vpwr 0 foxtdc__sampff_1"
+        }
     }
     set probes [lmap output $outputs {string cat v(n $output )}]
-    lappend lines ".control" "tran 1p 6n 0 $max_step" "wrdata chain.txt [join $probes]" \
+    lappend lines ".control" "tran 1p [format %.6g $stop] 0 $max_step" "wrdata chain.txt [join $probes]" \
         "echo foxtdc run complete" ".endc" ".end"
     spice::run $folder [join $lines \n]
     return [measure::read_wrdata [file join $folder chain.txt] [llength $outputs]]
 }
 
 proc waveform::data_text {corner_name shapes} {
-    set text "# written by tclsh char/waveform.tcl: the output edges of the third of six chained\n"
-    append text "# foxtdc__dlytap_1 at $corner_name, in ps from 0.5 % to 99.5 % of the transition\n"
+    set text "# written by tclsh char/waveform.tcl: the output edges of the third of five chained\n"
+    append text "# foxtdc__dlytap_1, each with a foxtdc__sampff_1 on its output as in the TDC column,\n"
+    append text "# at $corner_name, in ps from 0.5 % to 99.5 % of the transition\n"
     foreach sense {rise fall} {
         append text "$sense [list [dict get $shapes $sense]]\n"
     }

@@ -60,44 +60,77 @@ signoff, which would show any difference between the two.
 Thresholds and input edges
 --------------------------
 
-Delays are taken at 50 % of the swing and transitions from 20 % to 80 %, with
-``slew_derate_from_library`` 1.0, as in the kit's Liberty.
+Delays are taken at 50 % of the swing. Transitions are taken over the first
+half of each edge, from 20 % to 50 % of its swing (Liberty
+``slew_lower_threshold_pct_rise`` 20 and ``slew_upper_threshold_pct_rise``
+50, ``slew_lower_threshold_pct_fall`` 50 and ``slew_upper_threshold_pct_fall``
+80), with ``slew_derate_from_library`` 1.0. Pin capacitance is the charge up to
+the input's 50 % point (see "Measurements"), so a capacitor of the receivers'
+pin capacitances and the receivers themselves take the same charge over that
+half, and the driver's edge into either is the same there. Over the upper
+half the receiving stages switch and take more charge, so a real edge is
+slower there than the edge into a capacitor, and a transition measured to
+80 % would put the next stage's input edge short. Every slew of this manual
+is a 20 % to 50 % time unless it says otherwise.
 
-No input edge is a straight ramp. Each has the shape of a delay tap's own
-output at the same corner. ``tclsh char/waveform.tcl CORNER OUT`` runs six
-chained extracted foxtdc__dlytap_1, takes the rising and the falling output
-edge of the third, and writes them as the fraction of the transition
-completed against time, from 0.5 % to 99.5 %, into build/edges/CORNER.data.
-``make`` does this for every corner before any deck of that corner runs, so a
-redrawn tap changes its own edges, and ``make views`` copies them into
-char/edges, where the [[rebuilt]] entry holds them. A rising input takes the
-shape of the tap's rising output and a falling input that of its falling
-output, each scaled so that its 20 % to 80 % time equals the table's slew and
-its 50 % point falls on the edge's time. A tap's falling output is not the
-mirror image of its rising one, because the pfet leaves a long upper tail, so
-the two edges are stated apart.
+The kit's Liberty measures from 20 % to 80 %. OpenSTA converts a slew from
+one library to the other as a straight ramp, a factor of 2, where a tap's
+rising edge takes 2.4 times as long from 20 % to 80 % as from 20 % to 50 %
+and an inv_1 of the kit 2.5 times. A kit cell driving a slice, or a slice
+driving a kit cell, is therefore timed a few picoseconds off (3 ps too slow
+for an inv_1 driving a tap at tt_125C_1v80, review finding R24-3 in
+doc/design_review.rst). A port's ``set_input_transition`` is read in the
+units of the first library that OpenSTA reads.
+
+No input edge is a straight ramp. Each has the shape of a delay tap's output
+in the TDC column at the same corner. ``tclsh char/waveform.tcl CORNER OUT``
+runs six chained extracted foxtdc__dlytap_1, each with an extracted
+foxtdc__sampff_1 on its output (STOP low, RESET_B high), takes the rising and
+the falling output edge of the third, and writes them as the fraction of the
+transition completed against time, from 0.5 % to 99.5 %, into
+build/edges/CORNER.data. ``make`` does this for every corner before any deck
+of that corner runs, so a redrawn tap or flop changes the edges, and ``make
+views`` copies them into char/edges, where the [[rebuilt]] entry holds them.
+A rising input takes the shape of the tap's rising output and a falling
+input that of its falling output, each scaled so that its 20 % to 50 % time
+equals the table's slew and its 50 % point falls on the edge's time. A tap's
+falling output is not the mirror image of its rising one, because the pfet
+leaves a long upper tail, so the two edges are stated apart. The figures
+below are from build/edges of ``make -j8 all`` on 2026-12-21 (RUNREF).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rising tap output, 20 % to 80 % (ps)
-     - Falling tap output, 20 % to 80 % (ps)
+     - Rising tap output, 20 % to 50 % (ps)
+     - Same, 20 % to 80 % (ps)
+     - Falling tap output, 20 % to 50 % (ps)
+     - Same, 20 % to 80 % (ps)
    * - tt_027C_1v80
-     - 35.95
-     - 23.30
+     - 20.12
+     - 48.58
+     - 14.78
+     - 28.75
    * - tt_n40C_1v80
-     - 36.25
-     - 21.61
+     - 20.74
+     - 49.49
+     - 13.68
+     - 26.45
    * - tt_125C_1v80
-     - 36.45
-     - 25.87
+     - 19.81
+     - 48.45
+     - 16.34
+     - 32.34
    * - ss_n40C_1v60
-     - 53.16
-     - 29.43
+     - 31.03
+     - 71.39
+     - 18.32
+     - 35.65
    * - ss_125C_1v60
-     - 47.49
-     - 34.70
+     - 26.17
+     - 62.32
+     - 21.68
+     - 43.10
 
 Every Liberty file carries the two shapes of its corner as
 ``normalized_driver_waveform`` groups (``foxtdc_tap_rise`` and ``foxtdc_tap_fall``, one row for each slew
@@ -113,10 +146,17 @@ Table indexes
 -------------
 
 Delay, transition and internal power tables are 7 by 7, input slew by output
-load. The slew index is geometric from 0.01 ns to 1.5 ns (0.01, 0.02305,
-0.05313, 0.1225, 0.2823, 0.6507 and 1.5 ns). The load index of each output is
-geometric from 0.5 fF to a greatest load set from its drive, which is also its
-``max_capacitance``.
+load. The slew index is geometric from 0.005 ns to 0.75 ns (0.005, 0.01152,
+0.02656, 0.06124, 0.1411, 0.3254 and 0.75 ns), and ``max_transition`` of
+every input is 0.75 ns, both as 20 % to 50 % times. Those edges take about
+2.4 times as long from 20 % to 80 %, so the index spans about the edges of
+the index 0.01 ns to 1.5 ns that the tables had from 20 % to 80 %. A slower
+index would lengthen every run of the slowest entries, and the kit's own
+limit of 1.5 ns from 20 % to 80 % lies near its top. The load index of each output
+is geometric from 0.5 fF to a greatest load set from its drive, which is
+also its ``max_capacitance``. The reasons in the table below quote the
+transition from 20 % to 80 %, from the runs that set the loads before the
+thresholds moved.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +176,47 @@ geometric from 0.5 fF to a greatest load set from its drive, which is also its
      - 0.055 pF
      - The two pfet_01v8_hvt in series (W = 0.84 um) reach a 1.4 ns rise
        transition there at tt_027C_1v80, and 2.8 ns at ss_n40C_1v60.
+
+foxtdc__dlytap_1 has 9 by 8 tables. Each carries three more entries at the
+point where the TDC column reads them (see "Tap in the column"): a load
+entry at the load of the next tap's A and the flop's D (the mean of their
+rise and fall capacitances), and a slew entry at each edge's slew in the
+column, where the tap's transition table into that load gives back its input
+slew. ``char/point.tcl`` finds that point from the tables of the 7 by 7 pass
+and the two pin capacitances, and the delay job then runs the 23 points that
+the new entries add. It therefore waits for the delay job of
+foxtdc__sampff_1, which measures D. An added entry within 0.5 ps or 0.5 fF of
+another is left out, because two runs that close would put a slope of
+numerical noise between them. The entries of ``make -j8 all`` on 2026-12-21
+(RUNREF) are below.
+
+.. list-table:: Entries at the column's point
+   :header-rows: 1
+
+   * - Corner
+     - Rising slew (ps)
+     - Falling slew (ps)
+     - Load (fF)
+   * - tt_027C_1v80
+     - 19.914
+     - 14.411
+     - 5.3836
+   * - tt_n40C_1v80
+     - 20.553
+     - 13.373
+     - 5.2949
+   * - tt_125C_1v80
+     - 19.597
+     - 16.040
+     - 5.4907
+   * - ss_n40C_1v60
+     - 30.982
+     - 18.114
+     - 5.0629
+   * - ss_125C_1v60
+     - 25.966
+     - 21.252
+     - 5.2943
 
 The tie and the well tap have no arcs. The tie's outputs are constants, and
 the well tap has no device and no signal pin, so it is written with its area
@@ -173,15 +254,16 @@ Measurements
      - input 50 % to output 50 %, on the output's first crossing after the
        input edge starts
    * - rise_transition, fall_transition
-     - the output's 20 % to 80 % time around that crossing
+     - the output's 20 % to 50 % time of its swing around that crossing
    * - rise_power, fall_power
      - energy from VPWR over the window of each edge, less the current still
        flowing at the window's end times its length; the rising edge also
        less the load's C V²
    * - rise_capacitance, fall_capacitance
      - charge delivered by the input source from the start of the edge to
-       its 50 % point, over half the swing, at a slew of 53.13 ps (index 2)
-       into the lightest load; ``capacitance`` is the greater of the two
+       its 50 % point, over half the swing, at a slew of 26.56 ps (index 2,
+       nearest a tap's own edge) into the lightest load; ``capacitance`` is
+       the greater of the two
    * - leakage_power
      - static power from VPWR at the operating point of each input state,
        with ``gmin`` 1e-15 S and ``abstol`` 1e-18 A;
@@ -205,12 +287,13 @@ and the charge through its gate-drain overlap grows as its output moves, so
 the charge over the whole swing overstates the load that sets the delay.
 The charge up to the 50 % point also grows with the edge time, because the
 receiving stage moves further before its input reaches half swing. It is
-taken at 53.13 ps, the entry of the slew index nearest a tap's own edge
-(36 ps rising and 23 ps falling alone, 48 ps to 71 ps rising in the
-column). At tt_027C_1v80 the input of foxtdc__dlytap_1 takes 3.22 fF at a
-10 ps edge and 3.30 fF at 53 ps on a rise. The flop's D, CLK fall and
-RESET_B rise edges of the delay groups run at that slew for the same
-reason.
+taken at 26.56 ps from 20 % to 50 %, the entry of the slew index nearest a
+tap's own edge in the column (20 ps to 31 ps rising and 13 ps to 22 ps
+falling). Until the thresholds moved to 20 % and 50 % it was taken at the
+entry 53.13 ps, then a 20 % to 80 % time. At tt_027C_1v80 the input of
+foxtdc__dlytap_1 took 3.22 fF at a 10 ps edge and 3.30 fF at 53 ps (20 % to
+80 %) on a rise. The flop's D, CLK fall and RESET_B rise edges of the delay
+groups run at the same entry for the same reason.
 
 In a chain of extracted taps, each loaded by the next tap and a flop's D,
 the charge that the loads took up to the output's 50 % point matched these
@@ -293,20 +376,62 @@ Verilog models
 ``char/verilog.tcl`` writes cells/CELL/CELL.v from lib/foxtdc__tt_027C_1v80.lib.
 Each model assigns its outputs from the Liberty function and carries one
 specify path for each arc, whose rise and fall delays are cell_rise and
-cell_fall at the cell's model point. For foxtdc__dlytap_1 the model point is
-slew index 2 and load index 2 (53 ps and 4.0 fF, counted from 0), the entries
-nearest a tap that drives the next tap. For foxtdc__sampff_1 it is slew
-index 3 and load index 2 (122.5 ps and 3.0 fF), a clock edge of the array
-into one one-hot slice. For foxtdc__th2oh_1 it is slew index 2 and load index
-2 (53 ps and 2.4 fF), a flop's Q into the next slice. The flop's model is
+cell_fall at the cell's model point. foxtdc__dlytap_1 takes them where the
+TDC column reads its tables (see "Tap in the column"), each edge at its own
+slew in the column and the load of a tap's A and a flop's D. For
+foxtdc__sampff_1 the model point is slew index 3 and load index 2 (61.24 ps
+and 3.02 fF, counted from 0), STOP's edge as the model takes it into one
+one-hot slice. For foxtdc__th2oh_1 it is slew index 2 and load index 2
+(26.56 ps and 2.4 fF), a flop's Q into the next slice. The flop's model is
 described with its characterisation below.
 
 foxtdc__dlytap_1 at its model point
 -----------------------------------
 
-From the Liberty files written by ``make -j8 liberty`` on 2026-12-19 on the
-8-core build machine, with the A capacitance of the measurement under "Pin
-capacitance" (2026-12-20).
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+Each edge is read at the column's point, as the Verilog model reads it
+(``verilog::column_slew`` and ``verilog::column_load``). The load is the
+next tap's A and the flop's D at the capacitances of that edge, and the slew
+is the one at which the tap's transition table into that load gives back its
+input slew, so rise_transition and fall_transition repeat the slews of the
+point. Slews are 20 % to 50 % times. The point is found in the 9 by 8 tables
+with a load for each edge, so it lies up to 0.12 ps and 0.08 fF from the
+entries added for it (see "Table indexes"), and the figures are interpolated
+there.
+
+.. list-table:: Column's point of each edge
+   :header-rows: 1
+
+   * - Corner
+     - Rise slew (ps)
+     - Rise load (fF)
+     - Fall slew (ps)
+     - Fall load (fF)
+   * - tt_027C_1v80
+     - 19.820
+     - 5.4266
+     - 14.511
+     - 5.3406
+   * - tt_n40C_1v80
+     - 20.493
+     - 5.3627
+     - 13.429
+     - 5.2271
+   * - tt_125C_1v80
+     - 19.494
+     - 5.4913
+     - 16.097
+     - 5.4900
+   * - ss_n40C_1v60
+     - 30.930
+     - 5.1349
+     - 18.175
+     - 4.9909
+   * - ss_125C_1v60
+     - 25.853
+     - 5.3169
+     - 21.349
+     - 5.2718
 
 .. list-table::
    :header-rows: 1
@@ -316,54 +441,56 @@ capacitance" (2026-12-20).
      - cell_fall (ps)
      - rise_transition (ps)
      - fall_transition (ps)
-     - A capacitance (fF)
+     - A rise capacitance (fF)
      - Leakage (nW)
    * - tt_027C_1v80
-     - 83.8
-     - 88.7
-     - 38.8
-     - 25.1
-     - 3.30
+     - 88.1
+     - 82.9
+     - 19.8
+     - 14.5
+     - 3.31
      - 0.614
    * - tt_n40C_1v80
-     - 83.1
-     - 91.1
-     - 39.7
-     - 23.4
-     - 3.27
+     - 87.8
+     - 82.6
+     - 20.5
+     - 13.4
+     - 3.28
      - 0.0041
    * - tt_125C_1v80
-     - 84.8
-     - 86.0
-     - 38.6
-     - 28.0
-     - 3.36
+     - 89.1
+     - 83.9
+     - 19.5
+     - 16.1
+     - 3.35
      - 58.3
    * - ss_n40C_1v60
-     - 121.3
-     - 133.3
-     - 60.1
-     - 32.1
+     - 137.9
+     - 127.2
+     - 30.9
+     - 18.2
      - 3.15
      - 0.00036
    * - ss_125C_1v60
-     - 116.0
-     - 118.8
-     - 51.0
-     - 37.5
-     - 3.25
+     - 127.0
+     - 120.1
+     - 25.9
+     - 21.3
+     - 3.26
      - 8.79
 
-The leakage comes from the pfet_01v8 of the timing path, which the
-specification requires, and rises about 14,000 times from -40 C to 125 C at
-tt.
+At tt_027C_1v80 the two delays are those of the specify block of
+cells/foxtdc__dlytap_1/foxtdc__dlytap_1.v (88.004 ps and 82.855 ps). The
+leakage comes from the pfet_01v8 of the timing path, which the specification
+requires, and rises about 14,000 times from -40 C to 125 C at tt.
 
 foxtdc__th2oh_1 at its model point
 ----------------------------------
 
-From the Liberty files written by ``make -j8 liberty`` at commit 5739b3c2b324 on the
-8-core build machine, with the T and TN capacitances of the measurement under
-"Pin capacitance" (2026-12-20). T rises with TN low, and TN falls with T high, for a
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+The figures are the entries at slew index 2 and load index 2 of H (26.56 ps
+and 2.40 fF, counted from 0), a flop's Q driving the next slice, with slews
+as 20 % to 50 % times. T rises with TN low, and TN falls with T high, for a
 rising H.
 
 .. list-table::
@@ -374,54 +501,54 @@ rising H.
      - T to H fall (ps)
      - TN to H rise (ps)
      - TN to H fall (ps)
-     - H rise transition (ps)
-     - T, TN capacitance (fF)
+     - H rise transition from T (ps)
+     - T, TN rise capacitance (fF)
      - Leakage (nW)
    * - tt_027C_1v80
-     - 164.1
-     - 130.0
-     - 117.8
-     - 54.7
-     - 117.8
-     - 2.92, 2.50
+     - 167.8
+     - 129.9
+     - 118.1
+     - 58.6
+     - 50.1
+     - 2.93, 2.51
      - 0.0027
    * - tt_n40C_1v80
-     - 172.1
-     - 131.9
-     - 129.5
-     - 52.3
-     - 126.1
-     - 2.90, 2.47
+     - 175.8
+     - 131.8
+     - 130.1
+     - 56.0
+     - 55.4
+     - 2.90, 2.49
      - 0.0027
    * - tt_125C_1v80
-     - 155.6
-     - 128.8
-     - 104.9
-     - 57.8
-     - 110.4
-     - 2.95, 2.52
+     - 159.3
+     - 129.0
+     - 105.2
+     - 61.8
+     - 44.8
+     - 2.96, 2.54
      - 0.117
    * - ss_n40C_1v60
-     - 306.2
-     - 221.3
+     - 310.9
+     - 221.4
      - 233.2
-     - 75.4
-     - 228.4
-     - 2.79, 2.37
+     - 80.2
+     - 106.3
+     - 2.80, 2.38
      - 0.00051
    * - ss_125C_1v60
-     - 243.2
-     - 194.9
-     - 161.7
-     - 84.0
-     - 166.2
-     - 2.87, 2.44
+     - 248.7
+     - 195.4
+     - 162.2
+     - 89.7
+     - 71.0
+     - 2.88, 2.45
      - 0.041
 
 The path from T runs through the inverter before the NOR, so it is the slower
 one. H is read after STOP has sampled the line, so its delay adds to the
 time before the code is valid and not to the TDC's resolution. The
-pfet_01v8_hvt keep the slice's leakage about 200 times below the delay tap's
+pfet_01v8_hvt keep the slice's leakage about 230 times below the delay tap's
 at tt_027C_1v80.
 
 foxtdc__sampff_1
@@ -461,7 +588,7 @@ The delay and clear groups each run one transient for each of the 49
 points. In the delay group Q rises and falls from CLK at the point's slew. In
 the clear group a fast clock edge sets Q, which then falls from RESET_B at
 the point's slew, with CLK high. The edges of D, the falling CLK and the
-rising RESET_B of the clear group run at 53.13 ps, and the charges of the
+rising RESET_B of the clear group run at 26.56 ps, and the charges of the
 edges at that slew give the pin capacitances. The first RESET_B rise of the
 delay group runs at the least slew of the index. Q is given 1 ns plus six
 times 12 kohm times the load to settle after each of its edges, because the
@@ -485,13 +612,23 @@ as ``_h`` first.
 Constraints
 ~~~~~~~~~~~
 
-Setup, hold, recovery and removal tables are 3 by 3, with the constrained
-pin's slew as ``variable_1`` and the clock's slew as ``variable_2``. Pulse
-widths are tables of the pin's own slew. Both use the slews 0.02305, 0.1225
-and 0.2823 ns of the slew index, which bracket the edges expected in the
-TDC array, roughly 50 ps to 150 ps. Every constraint is found with 0.5 fF on
-Q, the least load of its index, which is also the load at which the arcs
-check of signoff tests it.
+Setup, hold, recovery and removal tables have the constrained pin's slew as
+``variable_1`` and the clock's slew as ``variable_2``, and pulse widths are
+tables of the pin's own slew. The clock index is 0.01152, 0.06124 and
+0.1411 ns, where 0.06124 ns is STOP's edge as the Verilog model takes it
+(about 150 ps from 20 % to 80 %). The D index of setup and hold is 0.005
+and 0.1411 ns with the slew of that D edge in the column between them, the
+point at which the Verilog writer reads them. Between that slew and
+0.1411 ns the table is linear, so a D much slower than a tap's is given a
+setup that can be some picoseconds short (review finding R24-5). A fourth
+entry would cost a third more of the four D jobs, which the budget of
+characterisation does not hold.
+``char/point.tcl`` finds that slew from the delay results of the tap and the
+flop before the flop's constraint jobs run (``make`` orders them so). The
+RESET_B index of recovery and removal is that of the clock, which holds a
+RESET_B driven by a tap (about 20 ps). Every
+constraint is found with 0.5 fF on Q, the least load of its index, which is
+also the load at which the arcs check of signoff tests it.
 
 A constraint is the time between the 50 % points of its two edges. It is met
 when Q reaches 50 % within the clock-to-Q delay plus 10 % and ends, 1 ns
@@ -618,34 +755,53 @@ to the lead over CLK at which the flop just takes it, its capture offset. A
 D rise and a D fall have their own delay (``assign #(rise, fall)``), so a D
 edge that leads CLK by more than its offset is taken.
 
-The offset comes from the setup and hold tables. Where the master's decision
-bounds both sides of a window, the flip point lies at the window's centre,
-(setup - hold) / 2. That holds for a rising D, whose centre lies within
-7.2 ps of the flip point at every corner. For a falling D the master closes
-only once CLKP has risen after two buffer delays, which stretches the hold
-side of its window (its hold is positive), while the setup side is still set
-by the decision. Each edge is therefore placed half the narrower window
-behind its own setup, setup - min(setup + hold) / 2 over both edges. For
-the narrower window, a rising D at every corner, this is its centre.
+The capture offset is characterised directly. The group ``capture``
+(char/capture.tcl) bisects, to 0.1 ps, the lead of D's 50 % point over CLK's
+at which the flop stores the new value, for a rising and a falling D, with D
+at that edge's slew in the column, CLK at 0.06124 ns and 5 fF on Q (the T
+and TN pins that Q drives). A trial runs 5 ns past the clock edge and Q must
+then stand within 10 % of a rail for its last 0.5 ns. A Q between the rails
+fails the job. The offsets are written on the D pin as the library's own
+attributes ``foxtdc_capture_offset_rise`` and ``foxtdc_capture_offset_fall``
+(in ns, declared with ``define``), which OpenSTA and Yosys read without a
+message and ignore. The writer refuses a missing or garbled offset, and one
+that lies outside its edge's window from minus the hold to the setup, read
+at the same slews, so that an offset of the wrong unit or sign stops the
+build. The two edges' windows overlap at tt_027C_1v80 and tt_125C_1v80, so
+offsets swapped between the edges pass there (the listed miss
+``verilog-offsets-committed-swapped``).
 
-The tables are read at a CLK slew of 0.1225 ns and at the slew of a tap's
-output in the column, a tap loaded by the next tap and by the flop's D. That
-slew is where the tap's transition table into the two pin capacitances
-repeats itself, found by iteration (at most 50 steps, to 0.1 fs), for each
-edge from that library. At tt_027C_1v80 it is 46.44 ps on a rise and
-28.14 ps on a fall. A window can lie after the clock edge, as that of a D
-fall did (by 13 ps) before the clock buffers were widened. The model then
-delays CLK by the later offset and D by its own offset plus that amount.
-The specify block carries CLK to Q, RESET_B to Q and a ``$setuphold`` whose
-limits are the greater of the rise and fall entries at the same slews.
+The window's centre, which the model carried before, lies up to 10.6 ps
+before the capture offset of a rising D at 125 C, because the hold side of
+the window is the wider there. With the tables read at the column's slews,
+the centre less the capture offset is -0.49, +1.15, -3.70, -6.06 and
+-10.55 ps at tt_027C_1v80, tt_n40C_1v80, tt_125C_1v80, ss_n40C_1v60 and
+ss_125C_1v60 (Liberty of RUNREF). A falling D's hold side is stretched
+further by the master, which closes only once CLKP has risen after two
+buffer delays.
+
+The setup and hold tables are read at a CLK slew of 0.06124 ns and at the
+slew of a tap's output in the column, a tap loaded by the next tap and by
+the flop's D. That slew is where the tap's transition table into the two pin
+capacitances repeats itself, found by iteration (at most 50 steps, to
+0.1 fs), for each edge from that library. At tt_027C_1v80 it is 19.82 ps on
+a rise and 14.51 ps on a fall. A capture offset can lie after the clock
+edge. The model then delays CLK by the later offset and D by its own offset
+plus that amount. The specify block carries CLK to Q, RESET_B to Q and a
+``$setuphold`` whose limits are the greater of the rise and fall entries at
+the same slews.
 
 Figures
 ~~~~~~~
 
-From the Liberty files written by ``make -j4 liberty`` on 2026-12-20 on the
-netlist that ``signoff extract`` wrote from the drawn flop. Clock-to-Q is at
-a CLK slew of 122.5 ps and 3.0 fF. Constraints are the middle entries (both
-slews 122.5 ps) and a centre is positive before the clock edge.
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+The delays to Q are at the model point, slew index 3 and load index 2
+(61.24 ps and 3.02 fF, counted from 0). Constraints are the middle entries.
+In the setup and hold tables of D these are the D slew S at index 1, the
+column's slew of that edge given under "foxtdc__dlytap_1 at its model
+point", and a CLK slew of 61.24 ps at index 1. The other constraints and the
+pulse widths are read at 61.24 ps, and every slew is a 20 % to 50 % time. A
+capture offset is D's lead over CLK and is positive before the clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -657,96 +813,99 @@ slews 122.5 ps) and a centre is positive before the clock edge.
      - ss_n40C_1v60
      - ss_125C_1v60
    * - CLK to Q rise
-     - 348.5
-     - 350.7
-     - 345.1
-     - 601.2
-     - 540.7
+     - 355.5
+     - 357.3
+     - 352.7
+     - 609.9
+     - 550.5
    * - CLK to Q fall
-     - 355.3
-     - 356.7
-     - 353.0
-     - 584.5
-     - 535.9
+     - 362.6
+     - 363.6
+     - 360.8
+     - 593.4
+     - 546.1
    * - RESET_B to Q fall
-     - 167.4
-     - 175.6
-     - 156.9
-     - 276.3
-     - 230.6
+     - 166.9
+     - 174.6
+     - 157.1
+     - 276.0
+     - 231.3
    * - setup, D rise
-     - 112.3
-     - 110.1
-     - 113.8
-     - 189.9
-     - 189.2
+     - 80.8
+     - 78.6
+     - 83.7
+     - 154.8
+     - 151.9
    * - setup, D fall
-     - 114.5
-     - 126.2
-     - 99.9
-     - 250.0
-     - 179.0
+     - 69.1
+     - 75.7
+     - 62.5
+     - 189.9
+     - 134.3
    * - hold, D rise
-     - -62.0
-     - -60.5
-     - -58.3
-     - -86.2
-     - -92.0
+     - -34.9
+     - -33.4
+     - -32.0
+     - -51.8
+     - -57.6
    * - hold, D fall
-     - -14.4
-     - -23.2
-     - -1.2
-     - -28.3
-     - 1.0
+     - 22.9
+     - 20.8
+     - 29.5
+     - 22.2
+     - 35.4
    * - recovery
-     - -163.1
-     - -168.2
-     - -157.2
-     - -271.5
+     - -158.0
+     - -164.6
+     - -150.6
+     - -279.5
      - -247.3
    * - removal
-     - 229.5
-     - 239.0
-     - 219.2
-     - 385.5
-     - 313.7
+     - 241.2
+     - 250.7
+     - 231.0
+     - 399.4
+     - 326.9
    * - CLK high pulse
-     - 182.6
-     - 181.6
-     - 184.6
-     - 291.0
-     - 252.9
+     - 190.4
+     - 189.5
+     - 194.3
+     - 299.8
+     - 263.7
    * - CLK low pulse
-     - 222.7
-     - 236.3
-     - 208.0
-     - 403.3
-     - 318.4
+     - 224.6
+     - 237.3
+     - 210.0
+     - 394.5
+     - 310.5
    * - RESET_B low pulse
-     - 247.1
-     - 267.6
-     - 221.7
-     - 431.6
-     - 322.3
-   * - capture offset, D rise, at the model's slews
-     - 58.9
-     - 56.9
-     - 59.0
-     - 108.2
-     - 107.9
-   * - capture offset, D fall, at the model's slews
-     - 51.8
-     - 57.3
-     - 42.6
-     - 148.9
-     - 96.5
+     - 251.0
+     - 272.5
+     - 225.6
+     - 434.6
+     - 324.2
+   * - capture offset, D rise
+     - 58.3
+     - 54.9
+     - 61.6
+     - 109.3
+     - 115.3
+   * - capture offset, D fall
+     - 49.7
+     - 55.1
+     - 42.3
+     - 137.6
+     - 89.4
 
 The recovery is negative because the master is reset only through its
 clocked feedback NAND, which acts once CLK is high, so RESET_B may rise well
 after CLK and Q still takes D. The removal is correspondingly long. The
-capture offsets are those of the Verilog model of each corner, read at the
-column's D slews (46.4 ps and 28.1 ps at tt_027C_1v80, 70.2 ps and 35.1 ps
-at ss_n40C_1v60) from the Liberty files of 2026-12-20.
+capture offsets are the ``foxtdc_capture_offset_rise`` and
+``foxtdc_capture_offset_fall`` attributes of D, measured with each D edge at
+the column's slew and CLK at 53.13 ps, and each lies between minus the hold
+and the setup of its edge in the table. The Verilog model now delays D by
+the capture offset in place of a point derived from the centre of the setup
+and hold window, so the table no longer gives that point.
 
 Tap in a chain
 --------------
@@ -758,9 +917,12 @@ difference, table less chain, is the per-tap drift that the TDC function proof
 must stay within. Sixteen taps of it must stay under half a tap, so the budget
 is the tap delay over 32. ``make`` writes the report of every corner into
 build/reports/tap_drift_CORNER.txt. The figures below are from
-``make -j6 all`` on 2026-12-20, with the pin capacitance over half the
-swing. Before that change (``make -j8 reports`` on 2026-12-19), the drifts
-were 0.95 ps to 2.42 ps, all positive.
+``make -j8 all`` on 2026-12-21 (RUNREF). The input edges are now those of a
+tap in the column, whose upper half is slower than that of a tap that drives
+a tap alone, so a chain without flops runs faster than its table by about
+1 % on a rise. With the edges of a chain without flops and the 20 % to 80 %
+thresholds (``make -j6 all`` on 2026-12-20) the drifts were -0.34 ps to
+0.53 ps.
 
 .. list-table::
    :header-rows: 1
@@ -770,24 +932,24 @@ were 0.95 ps to 2.42 ps, all positive.
      - Fall drift (ps)
      - Budget (ps)
    * - tt_027C_1v80
-     - -0.09
-     - 0.06
+     - 0.94
+     - 0.56
      - 2.33
    * - tt_n40C_1v80
-     - -0.11
-     - -0.08
+     - 0.79
+     - 0.56
      - 2.32
    * - tt_125C_1v80
-     - -0.11
-     - 0.15
+     - 1.00
+     - 0.52
      - 2.37
    * - ss_n40C_1v60
-     - 0.53
-     - -0.34
+     - 1.12
+     - 0.18
      - 3.63
    * - ss_125C_1v60
-     - 0.16
-     - 0.14
+     - 1.43
+     - 0.76
      - 3.39
 
 With the charge over the whole swing, every drift was positive and most of
@@ -806,7 +968,7 @@ mirrored falling shape (the planted fault ``fall_edge_from_rise_shape``)
 exceeds. ``make check-drift`` makes the same comparison on a Liberty file of
 the tap alone (build/lib/tap), so the fault's build runs only the tap's two
 jobs of tt_027C_1v80. ``chain-against-edges`` checks that the stored typical
-edges are the chained tap's own transitions within 0.5 ps.
+edges are the transitions of a tap in a chain with flops within 0.5 ps.
 
 Tap in the column
 -----------------
@@ -821,110 +983,215 @@ tap's transition table into that load repeats itself
 (``verilog::column_slew``). Sixteen taps may drift a tenth of a bin, so the
 bound is 0.6 %. ``make`` writes build/reports/tap_column_CORNER.txt, and
 ``column-CORNER`` in tests/column.test fails when a report is past the
-bound or missing. The figures below are the rising edge, the one the TDC
-samples, from ``make -j6 all`` on 2026-12-20 (after) and from the Liberty
-files of commit ab49717 against the same column run (before).
+bound or missing.
 
-.. list-table:: Tap delay in the column, rising edge
+Every table that the column's model reads is measured where the column
+reads it. Transitions are taken over the first half of each edge and input
+edges are a tap's edges in the column (see "Thresholds and input edges"), the
+tap's tables carry entries at the column's load and slews (see "Table
+indexes"), the flop's D setup and hold tables carry an entry at the column's
+D slews, and the flop model samples D at its capture offset measured at
+those slews (see "Verilog model" under foxtdc__sampff_1). The tables below
+are from the reports of ``make -j8 all`` on 2026-12-21 (RUNREF, after) and
+of the clean-clone run of .ci/run at 24f4245 (before), both against the
+same column.
+
+.. list-table:: Tap delay in the column
    :header-rows: 1
 
    * - Corner
-     - Column (ps)
-     - Model before (ps)
+     - Column rise (ps)
+     - Model rise before (ps)
      - Error before
-     - Model after (ps)
+     - Model rise after (ps)
      - Error after
+     - Fall error before
      - Fall error after
    * - tt_027C_1v80
      - 87.97
-     - 90.42
-     - +2.78 %
      - 86.80
      - -1.34 %
+     - 88.11
+     - +0.15 %
      - -0.76 %
+     - +0.21 %
    * - tt_n40C_1v80
      - 87.64
-     - 90.24
-     - +2.97 %
      - 86.59
      - -1.20 %
+     - 87.79
+     - +0.17 %
      - -0.85 %
+     - +0.26 %
    * - tt_125C_1v80
      - 89.00
-     - 91.35
-     - +2.64 %
      - 87.64
      - -1.53 %
+     - 89.15
+     - +0.16 %
      - -0.66 %
+     - +0.17 %
    * - ss_n40C_1v60
      - 137.63
-     - 141.94
-     - +3.13 %
      - 136.01
      - -1.18 %
+     - 137.92
+     - +0.21 %
      - -0.86 %
+     - -0.18 %
    * - ss_125C_1v60
      - 126.86
-     - 130.00
-     - +2.48 %
      - 125.00
      - -1.47 %
+     - 127.02
+     - +0.12 %
      - -0.71 %
+     - +0.12 %
 
-The error is now of the other sign and about half as large, and it is past
-0.6 % at every corner, so the five ``column-CORNER`` cases stand as listed
-misses. A study at each corner (2026-12-20, not kept) split the rising error
-by simulating a lone tap with the corner's tap-shaped edge into a capacitor
-of A plus D, once at the model's slew and once at the column's.
+Every corner now lies inside 0.6 %, and the five ``column-CORNER`` cases
+pass.
 
-.. list-table:: Parts of the rising error in the column
+Study of the levers
+~~~~~~~~~~~~~~~~~~~
+
+The rule above was chosen from a study of each lever alone and together,
+run on 2026-12-21 on the working tree of this change and not kept. A lone
+extracted tap was driven by a scaled edge and loaded as the lever says, and
+its output slew was fed back as its input until it repeated (1 to 5
+steps), which is where a table with an entry at that point is read, so the
+interpolation between entries is removed in every row. Its delay there is
+compared with the fourth tap of the column above. The capacitor is A plus
+D from the Liberty of 24f4245.
+
+.. list-table:: Rising tap delay at its own fixed point, against the column
    :header-rows: 1
 
-   * - Corner
-     - Table interpolation
-     - Model slew short
-     - Load and edge shape
-   * - tt_027C_1v80
-     - -0.42 %
-     - -0.83 % (46.44 against 48.60 ps)
-     - -0.10 %
-   * - tt_n40C_1v80
-     - -0.36 %
-     - -0.75 % (47.59 against 49.49 ps)
-     - -0.09 %
-   * - tt_125C_1v80
+   * - Lever
+     - tt_027C_1v80
+     - tt_n40C_1v80
+     - tt_125C_1v80
+     - ss_n40C_1v60
+     - ss_125C_1v60
+   * - none (table at 24f4245, interpolated)
+     - -1.34 %
+     - -1.20 %
+     - -1.53 %
+     - -1.18 %
+     - -1.47 %
+   * - entries at the column's point only: chained-tap edge, 20 % to 80 %,
+       capacitor
+     - -0.98 %
+     - -0.87 %
+     - -1.13 %
+     - -0.60 %
+     - -1.07 %
+   * - and (a) the edge of a tap in the column
+     - -0.54 %
      - -0.47 %
-     - -0.95 % (45.92 against 48.49 ps)
-     - -0.11 %
-   * - ss_n40C_1v60
-     - -0.61 %
-     - -0.41 % (70.15 against 71.40 ps)
+     - -0.68 %
+     - -0.19 %
+     - -0.56 %
+   * - and (c) transitions from 20 % to 50 %
+     - -0.79 %
+     - -0.70 %
+     - -0.90 %
+     - -0.51 %
+     - -0.95 %
+   * - and (a) with (c)
+     - -0.02 %
+     - +0.03 %
+     - -0.01 %
+     - +0.15 %
+     - -0.00 %
+   * - and (d) transition into one extracted tap and flop, delay into the
+       capacitor
+     - -0.10 %
+     - -0.09 %
+     - -0.12 %
      - -0.15 %
-   * - ss_125C_1v60
-     - -0.46 %
-     - -0.84 % (59.88 against 62.35 ps)
-     - -0.17 %
+     - -0.18 %
+   * - and (d) with (a)
+     - +0.33 %
+     - +0.31 %
+     - +0.34 %
+     - +0.26 %
+     - +0.33 %
 
-The model's figures were checked at tt_027C_1v80 by a second simulation, a
-lone tap with the tap-shaped edge driving a 5.403 fF capacitor (A plus D of
-a rise), its output slew fed back as its input four times (2026-12-20, not
-kept). It settled at a slew of 46.3 ps and a delay of 87.13 ps, against
-46.44 ps and 86.80 ps from the table, so the table's own error there is
-0.33 ps and the remaining 0.84 ps against the column is the capacitor's.
+Both (d) and (a) with (c) bring the tap inside 0.2 %. (d) was not taken,
+because its transition into the receivers lies 4 % to 5 % above the same
+cell driving a capacitor, within a hair of the 5 % at which signoff's arcs
+check, which re-simulates into a capacitor, would fail the table, and
+because a load entry below A plus D cannot hold a receiver. (a) with (c)
+keeps every table a capacitor's, so the arcs check and the tables see the
+same edges. Built with the entries and the halved slew index, the tables
+give +0.12 % to +0.21 % on a rise, against -0.02 % to +0.15 % in the study.
+The index halving moved them by about +0.1 %, from +0.03 % to +0.14 % with
+the index of before.
 
-One pin capacitance cannot serve both the delay and the slew. The charge up
-to half the swing sets the driver's delay, but the upper half of the edge
-carries more charge, because the receiving stages switch then, so the real
-edge is slower than the table's into the same capacitor and the next tap
-starts later. The interpolation error comes from the 7 by 7 tables, whose
-load entries 3.97 fF and 11.2 fF and slew entries 23 ps, 53 ps and 122 ps
-straddle the column's 5.0 fF to 5.5 fF and 26 ps to 71 ps. At a slew
-entry and 6.0 fF, the table read 0.11 ps short of a lone tap on a rise
-(53.13 ps) and 0.40 ps short on a fall (23.05 ps) at tt_027C_1v80 (same
-study), so on a rise
-most of the error lies between slew entries, and on a fall between load
-entries. Closer entries in both would remove most of it, at the price of
-more points in every delay job.
+The flop was studied from the setup and hold tables of RUNREF read at the
+column's D slew. The window's centre lay 1.2 ps after to 10.6 ps before the
+capture offset (see "Verilog model" under foxtdc__sampff_1), and the
+capture offset was taken. The model offsets that the function bench computes
+from its arrival run and flip point, for the Verilog model written from
+each Liberty, are below (study runs of the bench's arrival run, flip-point
+search and model on 2026-12-21, not kept, and the clean-clone run of
+.ci/run at 2464ba1 for before).
+
+.. list-table:: Model capture points against the column's, in share of an LSB
+   :header-rows: 1
+
+   * - Liberty
+     - tt_125C_1v80 mean
+     - tt_125C_1v80 greatest
+     - ss_125C_1v60 mean
+     - ss_125C_1v60 greatest
+   * - before (2464ba1)
+     - 19.87 %
+     - 31.81 %
+     - 21.54 %
+     - 32.98 %
+   * - tap levers, D tables at the column's slew, window centre (CLK at
+       0.1225 ns from 20 % to 50 %)
+     - 5.98 %
+     - 6.12 %
+     - 9.21 %
+     - 9.38 %
+   * - the same with the capture offset
+     - 1.00 %
+     - 1.13 %
+     - 0.72 %
+     - 0.88 %
+   * - the same with CLK at 0.05313 ns from 20 % to 50 %
+     - 0.82 %
+     - 0.96 %
+     - 1.03 %
+     - 1.20 %
+   * - RUNREF (slew index halved, CLK at 0.06124 ns)
+     - 0.40 %
+     - 0.88 %
+     - 0.24 %
+     - 0.54 %
+
+After the tap levers the tap's error in the bench is -0.02 % at both
+corners, and what remained was the flop's, -5.08 ps and -11.11 ps. The
+model's CLK slew then moved from 0.1225 ns to 0.06124 ns, because 0.1225 ns
+from 20 % to 50 % is a STOP of about 300 ps from 20 % to 80 %, 2.5 times
+slower than the 122.5 ps (20 % to 80 %) that the model had assumed, and
+because a trial of the kit's flop at that edge stood between the rails for
+4.5 ns at ss_n40C_1v60 in the aperture study. 0.06124 ns is about 150 ps
+from 20 % to 80 %, and the slew index was halved with it (see "Table
+indexes").
+
+A CCS view was not a lever. OpenSTA 3.1.0 ignores receiver capacitances and
+uses output currents only on nets with a resistive parasitic, and the
+column's SDF carries pin loads only (finding 27). Finding 31 of the design
+review ("Review of the accuracy and cost repairs") showed it with this
+experiment: a buffer library with ``output_current`` and ``receiver_capacitance1`` and
+``2`` tables, chained three deep with pin loads only, gave byte-identical
+SDFs under ``dmp_ceff_elmore``, ``ccs_ceff`` and ``prima`` with the receiver
+capacitances times 10 or the currents halved, and with a 50 ohm parasitic
+the currents were used and the receiver capacitances still were not. That
+experiment was not repeated here.
 
 Run count and time
 ------------------
@@ -939,8 +1206,8 @@ Run count and time
      - 1
      - 1 transient
    * - foxtdc__dlytap_1 delay
-     - 1
-     - 49 transients
+     - 2
+     - 49 transients, then 23 at the column's point
    * - foxtdc__dlytap_1 leakage
      - 1
      - 2 operating points
@@ -968,6 +1235,9 @@ Run count and time
    * - foxtdc__sampff_1 clock_high, clock_low, reset_low
      - 1 each
      - 43 to 66 transients each
+   * - foxtdc__sampff_1 capture
+     - 1
+     - 2 bisections of 10 to 12 transients each
 
 The counts of the flop's constraint jobs are the least and the greatest over
 the five corners of ``make -j3 liberty`` at 2ea7fc2 on 2026-12-20. A
@@ -1115,17 +1385,17 @@ builds.
      - Value
      - Reason
    * - D slew
-     - 53.13 ps
-     - the D slew at which the Verilog model reads its sampling delay
-       (``verilog::array_slews``), a tap's output in the line
+     - each edge's slew in the column, 13 ps to 31 ps
+     - the D slews at which the Verilog model reads the flop
+       (``point::data_slews`` from the corner's delay results)
    * - CLK slew
-     - 122.5 ps
+     - 61.24 ps
      - the CLK slew of the same model, STOP along sixteen flops
    * - Q load
      - 5 fF
      - Q of flop i drives T of one-hot slice i and TN of slice i - 1.
    * - Edge shape
-     - the tap's own edges of the corner
+     - the tap's edges in the column at the corner
      - as in every other deck
 
 A first rising CLK at 0.2 ns sets Q to the old value, the trial's rising CLK
@@ -1154,7 +1424,7 @@ between the rails at the end fails the job.
      - setup plus hold of the same D edge
    * - window centre
      - (setup - hold) / 2, the capture offset that the Verilog model
-       carries for the narrower window
+       carried until the capture job was added
    * - flip point
      - the least lead of a D edge over CLK for which Q ends at the new
        value, judged on the stored value alone. Q must stand within 10 % of
@@ -1286,9 +1556,8 @@ not run with the searches. tests/aperture.test passed on their figures
 files, with the committed Liberty of tt_027C_1v80 in place of the one that
 make builds.
 
-The figures below are from ``make -j8 aperture`` at commit c95ce58bbdc0 on
-2026-12-20 (build/reports/aperture.txt), which took 1 min 43 s and 8.3
-minutes of processor time for the five corners.
+The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
+2026-12-21 (RUNREF), all edges as 20 % to 50 % times.
 
 .. list-table:: Aperture and capture offset (ps)
    :header-rows: 1
@@ -1306,160 +1575,153 @@ minutes of processor time for the five corners.
      - Flip point, D fall
    * - tt_027C_1v80
      - foxtdc__sampff_1
-     - 368.29
-     - 85.25
-     - -41.06
-     - 44.19
-     - 63.67
-     - 84.62
-     - 6.54
-     - 91.16
-     - 66.21
+     - 375.37
+     - 78.91
+     - -35.99
+     - 42.92
+     - 58.59
+     - 68.12
+     - 21.78
+     - 89.90
+     - 49.71
    * - tt_027C_1v80
      - sky130_fd_sc_hd__dfrtp_1
-     - 242.59
-     - 35.11
-     - -23.93
-     - 11.18
-     - 30.03
-     - 73.19
-     - -31.54
-     - 41.65
-     - 65.58
-   * - tt_n40C_1v80
-     - foxtdc__sampff_1
-     - 369.34
-     - 82.08
-     - -39.16
-     - 42.92
-     - 59.23
-     - 92.24
-     - 1.46
-     - 93.70
-     - 73.19
-   * - tt_n40C_1v80
-     - sky130_fd_sc_hd__dfrtp_1
-     - 243.24
-     - 33.20
+     - 248.26
+     - 31.93
      - -20.75
-     - 12.45
+     - 11.18
      - 26.86
+     - 57.32
+     - -15.67
+     - 41.65
+     - 49.07
+   * - tt_n40C_1v80
+     - foxtdc__sampff_1
+     - 376.06
      - 76.37
-     - -32.18
-     - 44.19
-     - 67.48
+     - -34.72
+     - 41.65
+     - 55.42
+     - 73.83
+     - 18.60
+     - 92.43
+     - 55.42
+   * - tt_n40C_1v80
+     - sky130_fd_sc_hd__dfrtp_1
+     - 248.91
+     - 29.39
+     - -18.21
+     - 11.18
+     - 23.68
+     - 57.96
+     - -14.40
+     - 43.56
+     - 49.71
    * - tt_125C_1v80
      - foxtdc__sampff_1
-     - 363.57
-     - 87.79
-     - -38.53
-     - 49.26
-     - 66.85
-     - 75.10
-     - 14.79
-     - 89.89
-     - 56.69
+     - 371.16
+     - 81.45
+     - -33.45
+     - 48.00
+     - 61.77
+     - 60.50
+     - 28.12
+     - 88.62
+     - 42.72
    * - tt_125C_1v80
      - sky130_fd_sc_hd__dfrtp_1
-     - 241.88
-     - 36.38
-     - -25.83
-     - 10.55
-     - 31.30
-     - 68.75
-     - -29.00
+     - 247.52
+     - 33.20
+     - -22.66
+     - 10.54
+     - 28.76
+     - 55.42
+     - -15.67
      - 39.75
-     - 62.40
+     - 48.44
    * - ss_n40C_1v60
      - foxtdc__sampff_1
-     - 633.22
-     - 146.19
-     - -60.11
-     - 86.08
-     - 102.39
-     - 207.13
-     - 3.37
-     - 210.50
-     - 156.98
+     - 641.97
+     - 150.63
+     - -67.09
+     - 83.54
+     - 109.38
+     - 186.82
+     - 19.24
+     - 206.06
+     - 137.94
    * - ss_n40C_1v60
      - sky130_fd_sc_hd__dfrtp_1
-     - 413.18
-     - 61.13
-     - -30.27
-     - 30.86
-     - 44.63
-     - 140.48
-     - -31.54
-     - 108.94
-     - 116.36
+     - 421.58
+     - 65.58
+     - -35.35
+     - 30.23
+     - 49.71
+     - 120.80
+     - -15.04
+     - 105.76
+     - 97.95
    * - ss_125C_1v60
      - foxtdc__sampff_1
-     - 569.42
-     - 150.00
+     - 579.28
+     - 148.73
      - -65.82
-     - 84.18
-     - 115.09
-     - 146.83
-     - 20.51
-     - 167.34
-     - 103.66
+     - 82.91
+     - 115.72
+     - 130.96
+     - 32.57
+     - 163.53
+     - 89.70
    * - ss_125C_1v60
      - sky130_fd_sc_hd__dfrtp_1
-     - 388.88
+     - 397.93
      - 66.21
-     - -42.97
-     - 23.24
-     - 54.79
-     - 118.90
-     - -41.70
-     - 77.20
-     - 101.12
+     - -43.60
+     - 22.61
+     - 55.42
+     - 104.93
+     - -30.27
+     - 74.66
+     - 88.43
 
-The widest aperture of foxtdc__sampff_1 is 210.50 ps, for a falling D at
-ss_n40C_1v60. For a rising D it is 86.08 ps, at the same corner. The largest
-capture offset is 156.98 ps, for a falling D at ss_n40C_1v60, and 115.09 ps
+The widest aperture of foxtdc__sampff_1 is 206.06 ps, for a falling D at
+ss_n40C_1v60. For a rising D it is 83.54 ps, at the same corner. The largest
+capture offset is 137.94 ps, for a falling D at ss_n40C_1v60, and 115.72 ps
 for a rising D, at ss_125C_1v60.
 
-Against the kit's flop, foxtdc__sampff_1 has 1.5 times the clock-to-Q delay,
-2.8 to 4.7 times the aperture for a rising D and 1.9 to 2.3 times for a
-falling D. Its hold for a falling D is positive (1.46 ps to 20.51 ps) where
-the kit's is negative, because the master closes only when CLKP has risen
-after two buffer delays. Note that the comparison flatters the kit, because
+Against the kit's flop, foxtdc__sampff_1 has 1.4 to 1.5 times the
+clock-to-Q delay, 2.8 to 4.6 times the aperture for a rising D and 1.9 to
+2.2 times for a falling D. Its hold for a falling D is positive (18.60 ps to
+32.57 ps) where the kit's is negative, because the master closes only when
+CLKP has risen after two buffer delays. Note that the comparison flatters the kit, because
 its netlist carries no wiring capacitance while foxtdc__sampff_1 is
 extracted with it. At 10 ps slews and tt_027C_1v80 the kit's netlist gave a
 clock-to-Q delay of 206 ps for a rising Q, where the kit's own tt_025C_1v80
 Liberty gives about 317 ps at that slew and load (one run on the first
 drawing of the flop, not kept).
 
-For a rising D the window centre of foxtdc__sampff_1 lies within 7.18 ps
-(6.2 %) of the flip point at every corner, and that of the kit's flop within
-1.07 ps (2.4 %), so the capture offset that the Verilog model carries is
-close to the simulated one on the edge that the TDC samples. For a falling D
-the centre of foxtdc__sampff_1 lies 26.5 ps to 55.1 ps short of the flip
-point (35 % to 47 %), and that of the kit's flop 13.2 ps to 30.4 ps short,
-which is why the model places a falling D from its setup instead.
+For a rising D the window centre of foxtdc__sampff_1 lies within 8.45 ps
+(7.3 %) of the flip point at every corner, and that of the kit's flop within
+0.83 ps (2.9 %). For a falling D the centre of foxtdc__sampff_1 lies 26.5 ps
+to 54.2 ps short of the flip point, and that of the kit's flop 12.6 ps to
+30.0 ps short. The Verilog model therefore takes the capture offset
+measured by the capture job rather than a point of the window.
 
 Capture offset from Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make check-aperture`` takes the capture offset of foxtdc__sampff_1 from
-build/lib/foxtdc__tt_027C_1v80.lib through the Verilog writer's own
-``verilog::offsets``, read at the slews above, and compares it with the flip
+build/lib/foxtdc__tt_027C_1v80.lib as the Verilog writer does, each edge
+checked against its window at its own slew, and compares it with the flip
 point of the run above at that corner, for each D edge. The offset must lie
 within 25 % of the flip point. A halved offset lies 50 % from the true one,
 a doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
-50 % fails all three. 25 % leaves room for the interpolation of the 3 by 3
-constraint tables, and 15.9 ps (a quarter of the rising flip point at tt)
-is about a fifth of a tap.
+50 % fails all three.
 
-With the window centre for both edges, the Liberty of commit c95ce58bbdc0
-gave 61.36 ps for a rising D against a flip point of 63.67 ps, and 37.89 ps
-for a falling D against 66.21 ps, 28.32 ps short and outside, so the test
-``liberty-live-fall`` was a listed miss. With the offset above, each corner's
-Liberty of 2026-12-20 against the aperture figures of that corner gives the
-table below (``tclsh char/aperture.tcl -liberty`` at each corner). Both
-edges now lie inside 25 % at every corner, and ``liberty-live-rise`` and
-``liberty-live-fall`` of tests/aperture.test both pass.
+Each corner's Liberty of RUNREF against the aperture figures of that corner
+gives the table below (``tclsh char/aperture.tcl -liberty`` at each corner),
+and ``liberty-live-rise`` and ``liberty-live-fall`` of tests/aperture.test
+pass.
 
 .. list-table:: Capture offset from Liberty against the flip point (ps)
    :header-rows: 1
@@ -1470,33 +1732,39 @@ edges now lie inside 25 % at every corner, and ``liberty-live-rise`` and
      - D fall, Liberty
      - D fall, flip point
    * - tt_027C_1v80
-     - 61.36
-     - 63.67
-     - 62.02
-     - 66.21
+     - 58.35
+     - 58.59
+     - 49.71
+     - 49.71
    * - tt_n40C_1v80
-     - 59.02
-     - 59.23
-     - 70.02
-     - 73.19
+     - 54.88
+     - 55.42
+     - 55.12
+     - 55.42
    * - tt_125C_1v80
-     - 61.54
-     - 66.85
-     - 49.66
-     - 56.69
+     - 61.56
+     - 61.77
+     - 42.27
+     - 42.72
    * - ss_n40C_1v60
-     - 98.47
-     - 102.39
-     - 159.55
-     - 156.98
+     - 109.33
+     - 109.38
+     - 137.59
+     - 137.94
    * - ss_125C_1v60
-     - 104.35
-     - 115.09
-     - 101.25
-     - 103.66
+     - 115.29
+     - 115.72
+     - 89.38
+     - 89.70
 
-A falling D is placed within 7.03 ps (12.4 %) of its flip point, at
-tt_125C_1v80, and a rising D within 10.74 ps (9.3 %), at ss_125C_1v60.
+Every offset lies within 0.54 ps of the flip point (tt_n40C_1v80, D rise).
+The two are found by separate searches in separate decks (the capture job's
+bisection on the cut-down models, and the aperture study's search beside the
+kit's flop on the whole model library, on a grid of 0.63 ps), so the table
+is the second simulation of the capture offset. The two edges' offsets lie
+within 25 % of each other at tt_027C_1v80 and tt_n40C_1v80, so this check
+would pass a Liberty with the edges swapped there. The function bench's
+``flop_offset_error_ps`` would show such a swap at its four corners.
 
 The comparison itself is tested on the Liberty fixtures of
 tests/cases/aperture, and with synthetic offsets just inside and just

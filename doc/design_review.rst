@@ -562,8 +562,9 @@ ngspice and OpenSTA on one core.
        model's capture points within 5 % of a bin.
      - major
      - The slew part is solved in the NLDM view.
-     - Not covered yet. It belongs to the repair of the model's accuracy,
-       and tdc_model_offset_mean stands in signoff/pending.
+     - Transitions over the first half of each edge with the edges of a tap
+       in the column (Characterisation, section Tap in the column), the
+       column check at five corners and tdc_model_offset_mean at four.
    * - 32
      - A D slew entry at the column's slew would put the Verilog writer's
        falling read points below the constraint tables' index and stop
@@ -571,4 +572,139 @@ ngspice and OpenSTA on one core.
      - major
      - The D constraint tables get their own index from the writer's read
        slews.
-     - Not covered yet. It belongs to the repair of the model's accuracy.
+     - tests/readpoints.test, at every corner with a case just outside, and
+       ``make``.
+
+Review of the model's operating point
+-------------------------------------
+
+Findings R24-1 to R24-14 came from one reviewer with no part in the change,
+given the requirements, the plan, the design review and the change that
+brought the Verilog model's capture points within 5 % of a bin: slew
+thresholds of 20 % and 50 %, input edges of a tap in the column, tap table
+entries at the column's point, a D index at the column's slew and the
+flop's measured capture offset as a Liberty attribute. The reviewer read
+the change, the manuals and the parts of signoff that handle thresholds,
+driver waveforms and [[rebuilt]], and ran small ngspice, OpenSTA and Yosys
+experiments on a copy of the tree on two cores. signoff run, the function
+bench and the Release 2 cells were not part of the review. The review saw
+the tree before the model's CLK slew moved to 0.06124 ns and the slew index
+was halved. Each finding was
+handled as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24-1
+     - The aperture study drove D at 53.13 ps, now a 20 % to 50 % time, while
+       the capture offset is taken at the column's D slew of about 20 ps.
+       The flip point moves 0.79 ps a ps of D slew, so ``make
+       check-aperture`` failed by 27 ps to 31 ps.
+     - critical
+     - The aperture study takes each D edge at its slew in the column.
+     - ``make check-aperture`` and tests/aperture.test.
+   * - R24-2
+     - Test fixtures carried no capture offset, and the capture job and the
+       attribute writer had no test.
+     - major
+     - Fixtures and cases for a missing, garbled and out-of-window offset.
+     - tests/views.test, tests/capture.test.
+   * - R24-3
+     - OpenSTA converts slews between the kit's 20 % to 80 % and these
+       thresholds as a straight ramp, a factor of 2, where the real ratio is
+       2.4 to 2.5. An inv_1 of the kit driving a tap is timed 3.0 ps slow
+       at tt_125C_1v80, and a port's transition is read in the units of the
+       first library read.
+     - major
+     - Stated in Characterisation, section Thresholds and input edges, as a
+       limit of mixed-library timing.
+     - Not covered by a test. The routed block reads no Liberty.
+   * - R24-4
+     - With CLK at 0.1225 ns from 20 % to 50 % the model assumed a STOP of
+       about 300 ps from 20 % to 80 %, against the 122.5 ps of the manual.
+     - major
+     - The slew index is halved to 0.005 ns to 0.75 ns, so that it spans the
+       edges it spanned from 20 % to 80 %, and the model's CLK slew is its
+       entry 0.06124 ns (about 150 ps from 20 % to 80 %). The TDC manual
+       states it.
+     - ``stop_slew_ps`` of the function bench at four corners.
+   * - R24-5
+     - The D index 0.01, S, 0.2823 ns had no middle entry, so a setup at a
+       D of 0.1225 ns read 16 ps short.
+     - major
+     - Not taken. A fourth D entry would cost a third more of the four D
+       jobs, past the 3 processor minutes that the repair may add to
+       characterisation. The D index is 0.005 ns, S and 0.1411 ns, and the
+       limit is stated in Characterisation, section Constraints.
+     - Not covered.
+   * - R24-6
+     - The capture attribute bypassed every check that the setup and hold
+       tables had, so an offset in ps, of the wrong sign or of the other
+       edge would pass.
+     - major
+     - The writer refuses an offset outside its edge's window from minus
+       the hold to the setup, at the same slews.
+     - tests/views.test (doubled, negated and ps offsets). Swapped offsets
+       lie inside both windows at tt_125C_1v80, a listed miss.
+   * - R24-7
+     - The Verilog model points are table indexes, so the added entries and
+       the new thresholds changed what they mean.
+     - minor
+     - The tap's specify delays are taken at the column's point. The flop's
+       and the one-hot slice's model points are 61.24 ps and 26.56 ps.
+     - tests/views.test.
+   * - R24-8
+     - An added entry next to a grid entry can stop the slew iteration,
+       with a slope of noise between two close runs.
+     - minor
+     - An added entry within 0.5 ps or 0.5 fF of another is left out.
+     - tests/point.test.
+   * - R24-9
+     - RESET_B driven by a tap (about 20 ps) lies below the recovery and
+       removal index, so OpenSTA extrapolates.
+     - minor
+     - The halved slew index starts the constraint index at 11.52 ps,
+       below a tap's edge.
+     - Not covered by a test.
+   * - R24-10
+     - ``max_transition`` 1.5 ns now admits edges 2 to 2.45 times slower
+       than the kit's limit, and the greatest-load reasons quote 20 % to
+       80 % times.
+     - minor
+     - The slew index is halved, so ``max_transition`` is 0.75 ns from 20 %
+       to 50 %, about the kit's 1.5 ns from 20 % to 80 %.
+     - Not covered.
+   * - R24-11
+     - [[rebuilt]] compares the capture attribute within 1 %, finer than a
+       0.32 ps bisection step.
+     - minor
+     - The capture search bisects to 0.1 ps.
+     - The [[rebuilt]] entries of signoff.
+   * - R24-12
+     - Characterisation grows by the capture job and the tap's extra
+       points, in a stage already past its share of the budget.
+     - minor
+     - Measured one job at a time (Characterisation, section Run count and
+       time).
+     - doc/ci.rst.
+   * - R24-13
+     - The manuals described the old model.
+     - minor
+     - Rewritten for the new thresholds, with the study.
+     - This manual set. The plan's characterisation paragraph is not a
+       project file and still says that thresholds follow the kit.
+   * - R24-14
+     - Release 2 inherits the column's choices without the column: the
+       writer requires a capture offset of every flop, and ring stages get
+       no entries at their own operating point.
+     - minor
+     - Left to the review of Release 2, which must decide the model of a
+       flop with no column (foxtdc__div2_1) and the ring stages' entries.
+     - Not covered.
+

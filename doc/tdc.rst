@@ -46,8 +46,9 @@ with RESET_B low, and START's falling edge must have left the line before the
 next STOP rises.
 
 The capture points depend on the edge at the CLK pins. The Verilog model
-reads the flop's sampling delay at a CLK slew of 122.5 ps (20 % to 80 %),
-with the rising shape of a tap output, because STOP reaches sixteen CLK pins.
+takes the flop's capture offset at a CLK slew of 61.24 ps from 20 % to 50 %
+(about 150 ps from 20 % to 80 %), with the rising shape of a tap output in
+the column, because STOP reaches sixteen CLK pins.
 A STOP driven with another slew moves every capture point: at ss_n40C_1v60 a
 CLK slew of 150 ps in place of 53 ps moved the flip point by 22 ps (finding
 C5 in Design review, section Characterisation review). The bench below
@@ -64,9 +65,9 @@ netlist (arrival3, sampled8). At one corner the bench does the following.
 
 1. START is an ideal source with the corner's rising and falling tap edge
    from char/edges. STOP is an ideal source with the corner's rising tap
-   shape scaled to 122.5 ps, in every run of the bench.
+   shape scaled to 61.24 ps from 20 % to 50 %, in every run of the bench.
 2. The arrival run drives one rising START and a STOP after the whole
-   line, and measures at each flop's D the 50 % time and the 20 % to 80 %
+   line, and measures at each flop's D the 50 % time and the 20 % to 50 %
    slew of the tap output, the falling edge's arrival, STOP's 50 % time and
    slew (every CLK pin is on the STOP net), and the time by which H[15] has
    settled.
@@ -390,31 +391,69 @@ Where the model offset comes from
 A model capture point is the sum of the SDF's rising tap delays up to that
 bit plus the flop model's sampling delay, so its distance from the column's
 grows along the line with the tap error, on top of the flop's error. Both
-are measured by the bench and split further in Characterisation.
+are measured by the bench (``tap_error_pct`` and ``flop_offset_error_ps``)
+and split further in Characterisation, section Tap in the column.
 
-The tap error (-1.3 % to -1.6 %) is that of the Liberty model in the column
-(Characterisation, section Tap in the column): the model's slew is 1 ps to
-2.6 ps short of the column's, because a single pin capacitance cannot serve
-both the delay and the upper half of the edge, and the 7 by 7 tables read
-0.4 % to 0.6 % short between their entries. Tap 0 is faster than the others
-in both, because START comes from an ideal source with the slew of a tap
-loaded by a tap alone.
+Before the repair of the model's accuracy the tap model was 1.3 % to 1.6 %
+fast in the column, because the model's slew into a capacitor of the pin
+capacitances lacked the receivers' slower upper half and the 7 by 7 tables
+read short between their entries, and the flop model sampled 1 ps to 12 ps
+early, from the window's centre read between the constraint tables' D
+entries. Every table that the model reads is now measured where the column
+reads it, and the flop model samples D at its measured capture offset.
 
-The two errors were compared at tt_n40C_1v80 with figures found apart from
-the bench. The column check gives the tap's rising model 1.20 % short at
-that corner, against ``tap_error_pct`` -1.274 from the SDF, and the corner's
-Liberty gives a capture offset of 56.9 ps for a rising D at the model's D
-slew, 1.06 ps less than the bench's flip point, against
-``flop_offset_error_ps`` -1.04.
+.. list-table:: Model capture points against the column's
+   :header-rows: 1
 
-The flop's error has three parts. The model reads its window at the model's
-D slew, 1 ps to 2.6 ps short of the column's. The 3 by 3 constraint tables,
-whose D slew entries are 23 ps and 122.5 ps, read the window centre about
-2 ps early at 53 ps (a study at tt_125C_1v80 and ss_125C_1v60 that ran the
-setup and hold searches at exactly 53.13 ps, 2026-12-20, not kept). And at
-125 C the centre of a rising D's window lies before the flip point even in
-the aperture runs, by 3.7 ps at tt_125C_1v80 and 7.2 ps at ss_125C_1v60
-(Characterisation, section Aperture and capture offset).
+   * - Corner
+     - Mean before
+     - Greatest before
+     - Mean after
+     - Greatest after
+     - ``tap_error_pct`` after
+     - ``flop_offset_error_ps`` after
+   * - tt_n40C_1v80
+     - 11.62 %
+     - 21.13 %
+     - CI_TTN40_MEAN
+     - CI_TTN40_MAX
+     - CI_TTN40_TAP
+     - CI_TTN40_FLOP
+   * - tt_125C_1v80
+     - 19.87 %
+     - 31.81 %
+     - CI_TT125_MEAN
+     - CI_TT125_MAX
+     - CI_TT125_TAP
+     - CI_TT125_FLOP
+   * - ss_n40C_1v60
+     - 13.72 %
+     - 23.10 %
+     - CI_SSN40_MEAN
+     - CI_SSN40_MAX
+     - CI_SSN40_TAP
+     - CI_SSN40_FLOP
+   * - ss_125C_1v60
+     - 21.54 %
+     - 32.98 %
+     - CI_SS125_MEAN
+     - CI_SS125_MAX
+     - CI_SS125_TAP
+     - CI_SS125_FLOP
+
+Before is the clean-clone run of .ci/run at 2464ba1, after the clean-clone
+run at CIREF. The decode rate went from 91.67, 85.42, 91.67 and 81.25 % to
+CI_DECODE at the same corners.
+
+The two errors are compared with figures found apart from the bench. The
+tap's is the column check's (Characterisation, section Tap in the column),
++0.05 % on a rise at tt_n40C_1v80 against ``tap_error_pct`` CI_TTN40_TAP from
+the SDF. The flop's is the capture offset of the corner's Liberty, measured
+on the flop alone with 5 fF on Q at the model's D slew, against the bench's
+own flip point, searched on the flop alone with the T and TN capacitances
+on Q at the column's median D slew. Tap 0 is faster than the others in the
+column, because START comes from an ideal source with the slew of a tap
+loaded by a tap and a flop.
 
 Run time
 --------

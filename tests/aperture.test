@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] .. char aperture.tcl]
 
 set cases [file join [file dirname [info script]] cases aperture]
 
+# the column's D slews near tt_027C_1v80, s
+set column_slews {rise 19.78e-12 fall 14.50e-12}
+set aperture::data_slews $column_slews
+
 proc failure {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -18,7 +22,7 @@ proc corner {name args} {
     set values [dict create clock_to_q_rise 300 clock_to_q_fall 300 setup_rise 60 hold_rise -20 flip_rise 40 \
         setup_fall 60 hold_fall -20 flip_fall 40]
     set own [dict merge $values $args]
-    return [dict create corner $name commit test conditions {data_slew 53.13 clock_slew 53.13 load_fF 5.00} \
+    return [dict create corner $name commit test conditions {data_slew_rise 19.78 data_slew_fall 14.50 clock_slew 53.13 load_fF 5.00} \
         cells [dict create foxtdc__sampff_1 $own sky130_fd_sc_hd__dfrtp_1 $values]]
 }
 
@@ -86,6 +90,46 @@ test figures-read "a corner's file gives every figure of both flops" -body {
         [dict get $read cells foxtdc__sampff_1 hold_rise] [dict get $read cells sky130_fd_sc_hd__dfrtp_1 flip_fall]
 } -result {tt_027C_1v80 53.13 -39.79 78.91}
 
+test figures-slews "a corner's file gives the D slew of each edge" -body {
+    set read [aperture::read_figures [file join $cases figures_tt.txt]]
+    list [dict get $read conditions data_slew_rise] [dict get $read conditions data_slew_fall]
+} -result {19.78 14.50}
+
+test figures-no-fall-slew "a file without the D slew of a fall fails" -body {
+    failure {aperture::read_figures [file join $cases figures_no_fall_slew.txt]}
+} -result {figures_no_fall_slew.txt has no data_slew_fall}
+
+test figures-garbled-slew "a D slew that is no number fails with its line" -body {
+    failure {aperture::read_figures [file join $cases figures_garbled_slew.txt]}
+} -result {figures_garbled_slew.txt:4: cannot read 'data_slew_rise 19,78'}
+
+test figures-one-slew "a file with one D slew for both edges fails" -body {
+    failure {aperture::read_figures [file join $cases figures_one_slew.txt]}
+} -result {figures_one_slew.txt:4: cannot read 'data_slew 53.13'}
+
+# a file as run_corner writes it, read back
+proc written {} {
+    set found [dict create]
+    set value 1
+    foreach cell [dict keys $aperture::cells] {
+        foreach figure $aperture::figures {
+            dict set found $cell $figure [expr {$value * 1e-12}]
+            incr value
+        }
+    }
+    set path [file join build test aperture figures_written.txt]
+    file mkdir [file dirname $path]
+    files::write $path [aperture::figures_text tt_027C_1v80 $found]
+    return $path
+}
+
+test figures-written "a written file names its slews as 20 % to 50 % times and reads back at each edge's slew" -body {
+    set path [written]
+    set read [aperture::read_figures $path]
+    list [lindex [split [files::read $path "figures"] \n] 0] [dict get $read conditions] \
+        [dict get $read cells sky130_fd_sc_hd__dfrtp_1 flip_fall]
+} -result {{# written by tclsh char/aperture.tcl tt_027C_1v80: figures in ps, slews from 20 % to 50 % of the swing} {data_slew_rise 19.78 data_slew_fall 14.50 clock_slew 61.24 load_fF 5.00} 16.00}
+
 test figures-derived "aperture is setup plus hold and the centre half setup less hold" -body {
     set read [aperture::read_figures [file join $cases figures_tt.txt]]
     set rise [dict get [aperture::derived [dict get $read cells foxtdc__sampff_1]] rise]
@@ -98,7 +142,7 @@ test figures-missing-file "a missing corner file fails" -body {
 
 test figures-garbled "a figure that is no number fails with its line" -body {
     failure {aperture::read_figures [file join $cases figures_garbled.txt]}
-} -result {figures_garbled.txt:10: cannot read 'foxtdc__sampff_1 hold_rise -39,79'}
+} -result {figures_garbled.txt:11: cannot read 'foxtdc__sampff_1 hold_rise -39,79'}
 
 test figures-missing-field "a file without one figure fails" -body {
     failure {aperture::read_figures [file join $cases figures_missing.txt]}
@@ -106,11 +150,16 @@ test figures-missing-field "a file without one figure fails" -body {
 
 test figures-twice "a figure given twice fails" -body {
     failure {aperture::read_figures [file join $cases figures_twice.txt]}
-} -result {figures_twice.txt:14: a second flip_rise of foxtdc__sampff_1}
+} -result {figures_twice.txt:15: a second flip_rise of foxtdc__sampff_1}
 
 test gather-other-slew "corners run at other slews are not reported together" -body {
     failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_other_slew.txt]]}
-} -result {figures_other_slew.txt was run at other slews or load than the corners before it}
+} -result {figures_other_slew.txt was run at another clock slew or load than the corners before it}
+
+test gather-own-data-slews "corners whose D slews differ are reported together" -body {
+    set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_hot.txt]]]]
+    regexp -all -inline -line {^tt_.*D slew.*$} $text
+} -result {{tt_027C_1v80 (commit 0123456789ab), D slew 19.78 ps (rise) and 14.50 ps (fall)} {tt_125C_1v80 (commit 0123456789ab), D slew 19.45 ps (rise) and 16.09 ps (fall)}}
 
 test gather-repeated "a corner given twice fails" -body {
     failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_tt.txt]]}
@@ -119,6 +168,11 @@ test gather-repeated "a corner given twice fails" -body {
 test gather-missing "a missing corner among the files fails" -body {
     failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_absent.txt]]}
 } -match glob -result {no aperture figures *figures_absent.txt}
+
+test report-conditions "the report gives the clock slew and load, and each corner its D slews" -body {
+    set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt]]]]
+    concat [lrange [split $text \n] 1 2] [regexp -all -inline -line {^tt_027C.*$} $text]
+} -result {{D at the column's slews of each corner, clock slew 53.13 ps, from 20 % to 50 % of the swing} {Q load 5.00 fF, both flops in one ngspice run a corner} {tt_027C_1v80 (commit 0123456789ab), D slew 19.78 ps (rise) and 14.50 ps (fall)}}
 
 test report-lines "the report names the worst corner of each flop" -body {
     set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt]]]]
@@ -167,56 +221,118 @@ test liberty-half "a halved offset fails" -body {
     verdict 20 30
 } -result {0 0 0}
 
+test liberty-swapped "offsets of the two edges swapped fail" -body {
+    verdict 60 40
+} -result {0 0 0}
+
 test liberty-loose "a tolerance of half the flip point is refused" -body {
     failure {aperture::compare [offsets 40 60] [dict create rise 40e-12 fall 60e-12] 0.5}
 } -result {a tolerance of 50.0 % of the flip point cannot tell a factor of 2}
 
-# the offsets that the Verilog writer reads from the Liberty fixtures; their
-# constraints are linear in the slews, so at 53.13 ps each is exact. The
-# window of a D rise is the narrower, so a D rise sits at its centre and a
-# D fall half that window behind its own setup.
-proc centre {name {data 53.13e-12} {clock 53.13e-12}} {
-    set offsets [aperture::liberty_offset [file join $::cases $name] $data $clock]
+# the offsets that the Verilog writer reads from the D pin of the Liberty
+# fixtures, 52 ps for a rise and 35 ps for a fall, each bounded by its
+# window at its own D slew
+proc offsets_ps {name {slews ""} {clock 53.13e-12}} {
+    if {$slews eq ""} {
+        set slews $::column_slews
+    }
+    set offsets [aperture::liberty_offset [file join $::cases $name] $slews $clock]
     return [lmap sense {rise fall} {format %.2f [expr {[dict get $offsets $sense offset] * 1e12}]}]
 }
 
-set expected_rise [expr {0.5 * ((0.060 + 0.3 * 0.05313) - (-0.030 + 0.05 * 0.05313)) * 1e3}]
-set expected_fall [expr {((0.050 + 0.4 * 0.05313) - 0.5 * ((0.060 + 0.3 * 0.05313) + (-0.030 + 0.05 * 0.05313))) * 1e3}]
+test liberty-offsets "the offset of each D edge is read from its own attribute" -body {
+    offsets_ps sampff.lib
+} -result {52.00 35.00}
 
-test liberty-centre "a D rise at its window's centre, a D fall half that window behind its setup" -body {
-    centre sampff.lib
-} -result [list [format %.2f $expected_rise] [format %.2f $expected_fall]]
+test liberty-offsets-swapped "a Liberty with the two offsets swapped gives them swapped" -body {
+    offsets_ps sampff_swapped.lib
+} -result {35.00 52.00}
 
-# a clock slew of 0.2 ns moves the rise centre by (0.1 + 0.05) / 2 of its
-# change, and the fall offset by 0.1 less (0.1 - 0.05) / 2
-test liberty-centre-clock "the clock slew is taken from the clock index" -body {
-    centre sampff.lib 53.13e-12 0.2e-9
-} -result [list [format %.2f [expr {$expected_rise + 0.075 * (200 - 53.13)}]] [format %.2f [expr {$expected_fall + 0.075 * (200 - 53.13)}]]]
+# the slews at which each constraint table is read
+proc recording {script} {
+    set ::read_at {}
+    rename verilog::constraint verilog::constraint_unrecorded
+    proc verilog::constraint {tree timing kind data_slew} {
+        lappend ::read_at [list [libread::attribute $timing timing_type] $kind [format %.5f $data_slew] \
+            [format %.5f [dict get $verilog::array_slews clock]]]
+        verilog::constraint_unrecorded $tree $timing $kind $data_slew
+    }
+    set status [catch {uplevel 1 $script} result]
+    rename verilog::constraint ""
+    rename verilog::constraint_unrecorded verilog::constraint
+    if {$status} {
+        return -code error $result
+    }
+    return $::read_at
+}
+
+test liberty-own-slews "the comparison reads the window of each D edge at its own slew from the figures, and the clock slew" -body {
+    recording {aperture::check_liberty [file join $cases sampff.lib] [file join $cases figures_tt.txt]}
+} -result {{setup_rising rise_constraint 0.01978 0.05313} {hold_rising rise_constraint 0.01978 0.05313} {setup_rising fall_constraint 0.01450 0.05313} {hold_rising fall_constraint 0.01450 0.05313}}
+
+# a fall offset of 90 ps lies inside its window at a D slew of 200 ps and
+# outside it at 20 ps, the slew of the rise
+test liberty-own-slew-window "a fall offset inside its window only at the fall's own slew passes" -body {
+    lassign [aperture::check_liberty [file join $cases sampff_late_fall.lib] [file join $cases figures_far_slews.txt]] comparison
+    list [dict get $comparison within] [format %.2f [expr {[dict get $comparison rows fall liberty] * 1e12}]]
+} -result {1 90.00}
+
+test liberty-other-slew-window "the same offset read at the rise's slew is refused" -body {
+    failure {aperture::check_liberty [file join $cases sampff_late_fall.lib] [file join $cases figures_near_slews.txt]}
+} -result {sampff_late_fall.lib: foxtdc__sampff_1: the capture offset of a D fall, 0.090000 ns, lies outside its window -0.016687 to 0.061313 ns}
 
 test liberty-array-slews "the writer's own slews are left as they were" -body {
-    centre sampff.lib 53.13e-12 0.2e-9
-    set verilog::array_slews
-} -result {data column clock 0.1225}
+    set before $verilog::array_slews
+    offsets_ps sampff.lib {rise 20e-12 fall 200e-12} 0.2e-9
+    expr {$verilog::array_slews eq $before}
+} -result 1
+
+test liberty-no-offset "a Liberty without the offset of a fall fails" -body {
+    failure {offsets_ps sampff_no_offset.lib}
+} -result {sampff_no_offset.lib: foxtdc__sampff_1: pin (D) has no foxtdc_capture_offset_fall}
+
+test liberty-garbled-offset "an offset that is no number fails" -body {
+    failure {offsets_ps sampff_garbled_offset.lib}
+} -result {sampff_garbled_offset.lib: foxtdc__sampff_1: pin D has a foxtdc_capture_offset_fall of 'O.035000'}
 
 test liberty-clock-first "a template that indexes the clock slew first is refused, as the writer refuses it" -body {
-    failure {centre sampff_clock_first.lib}
+    failure {offsets_ps sampff_clock_first.lib}
 } -result {sampff_clock_first.lib: foxtdc__sampff_1: the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
 
 test liberty-no-hold "a Liberty with no hold of D fails" -body {
-    failure {centre sampff_no_hold.lib}
+    failure {offsets_ps sampff_no_hold.lib}
 } -result {sampff_no_hold.lib: foxtdc__sampff_1: pin D has 0 hold_rising timing groups from CLK}
 
-test liberty-outside-index "a slew past the index fails" -body {
-    failure {centre sampff.lib 0.6e-9}
+test liberty-outside-index "a D slew past the index fails" -body {
+    failure {offsets_ps sampff.lib {rise 0.6e-9 fall 20e-12}}
 } -result {sampff.lib: foxtdc__sampff_1: the rise_constraint of setup_rising: 0.6 lies outside the index 0.01 to 0.5}
 
+test liberty-no-slew "an offset with no D slew of its edge to read it at fails" -body {
+    failure {offsets_ps sampff.lib {rise 20e-12}}
+} -result {no D slew of a fall edge to read sampff.lib at}
+
 test liberty-no-cell "a Liberty without the flop fails" -body {
-    failure {centre ../char/entries.lib}
+    failure {offsets_ps ../char/entries.lib}
 } -result {entries.lib has no cell foxtdc__sampff_1}
 
 test liberty-missing "a missing Liberty fails" -body {
-    failure {centre absent.lib}
+    failure {offsets_ps absent.lib}
 } -match glob -result {no Liberty file *absent.lib}
+
+# the fixtures against the flip points of figures_tt.txt, 57.32 ps (rise)
+# and 38.92 ps (fall)
+proc checked {name} {
+    lassign [aperture::check_liberty [file join $::cases $name] [file join $::cases figures_tt.txt]] comparison
+    return [list [dict get $comparison rows rise inside] [dict get $comparison rows fall inside] [dict get $comparison within]]
+}
+
+test liberty-check "offsets within 25 % of the flip points pass" -body {
+    checked sampff.lib
+} -result {1 1 1}
+
+test liberty-check-swapped "the same offsets on the other edges fail" -body {
+    checked sampff_swapped.lib
+} -result {0 0 0}
 
 # the kit's subcircuit
 test kit-subckt "the kit's flop is copied from its netlist, .subckt to .ends" -body {
@@ -290,6 +406,7 @@ proc synthetic_runner {models requests} {
 }
 
 proc synthetic_context {} {
+    set aperture::data_slews $::column_slews
     set shapes [waveform::shapes [file join $::cases .. setup edges_knee.data]]
     return [dict create corner tt_027C_1v80 vdd 1.8 shapes $shapes]
 }
@@ -348,6 +465,30 @@ test search-no-pass "a flop that never stores fails, naming the search" -body {
     failure {synthetic_search $models}
 } -result {foxtdc__sampff_1 at tt_027C_1v80, setup, D rise: with D long settled Q does not reach its new level}
 
+# the D edges of a trial, as {sense time slew} in ps
+proc trial_edges {kind sense value} {
+    set plan [aperture::trial [dict get [synthetic_context] shapes] $kind $sense $value]
+    return [lmap edge [dict get $plan edges] {
+        lassign $edge edge_sense time slew
+        list $edge_sense [format %.2f [expr {$time * 1e12}]] [format %.2f [expr {$slew * 1e12}]]
+    }]
+}
+
+test trial-setup-slews "a setup trial moves D at its own edge's slew" -body {
+    list [trial_edges setup rise 40e-12] [trial_edges flip fall 40e-12]
+} -result {{{rise 2960.00 19.78}} {{fall 2960.00 14.50}}}
+
+test trial-hold-slews "a hold trial's first edge takes the slew of its own sense" -body {
+    list [trial_edges hold rise 10e-12] [trial_edges hold fall 10e-12]
+} -result {{{fall 2000.00 14.50} {rise 3010.00 19.78}} {{rise 2000.00 19.78} {fall 3010.00 14.50}}}
+
+test trial-no-slew "a trial of an edge without its D slew fails" -body {
+    set aperture::data_slews {rise 19.78e-12}
+    set message [failure {aperture::trial [waveform::shapes [file join $cases .. setup edges_knee.data]] hold rise 10e-12}]
+    set aperture::data_slews $column_slews
+    set message
+} -result {no D slew of a fall edge}
+
 test stored-moving "a Q that changes rail at the end of the run is no stored value" -body {
     failure {aperture::stored {0 5.0e-9 5.2e-9 5.21e-9 5.5e-9} {0 0 0 1.8 1.8} 1.8 1}
 } -result {Q moves from one rail to the other in the last 500.00 ps of the run}
@@ -397,16 +538,42 @@ test search-memory-cleared "the trials of a corner are forgotten when its search
     dict size $aperture::trials
 } -result 0
 
-# setup and hold read from a Liberty at the slews here: 53.13 ps data and
-# 122.5 ps clock, exact on the linear tables of the fixtures
-proc constraints_ps {name} {
-    set read [aperture::liberty_constraints [file join $::cases $name]]
+# setup and hold read from a Liberty at the slews here, exact on the linear
+# tables of the fixtures
+proc constraints_ps {name {slews ""}} {
+    if {$slews eq ""} {
+        set slews $::column_slews
+    }
+    set aperture::data_slews $slews
+    set status [catch {aperture::liberty_constraints [file join $::cases $name]} read]
+    set aperture::data_slews $::column_slews
+    if {$status} {
+        return -code error $read
+    }
     return [lmap figure {setup_rise setup_fall hold_rise hold_fall} {format %.4f [expr {[dict get $read $figure] * 1e12}]}]
 }
 
-test starts-liberty "setup and hold of each D edge are read at the slews of the runs" -body {
-    constraints_ps sampff.lib
-} -result {82.8760 78.1890 -30.8120 13.0630}
+# a linear table's value in ps, CLK at the model's slew of 0.06124 ns
+proc linear_ps {terms data} {
+    lassign $terms base per_data per_clock
+    return [format %.4f [expr {($base + $per_data * $data + $per_clock * 0.06124) * 1e3}]]
+}
+
+# D slews of 20 ps (rise) and 200 ps (fall), which the tables tell apart
+test starts-own-slews "setup and hold of each D edge are read at that edge's own slew" -body {
+    constraints_ps sampff.lib {rise 20e-12 fall 200e-12}
+} -result [list [linear_ps {0.060 0.2 0.1} 0.02] [linear_ps {0.050 0.3 0.1} 0.2] \
+    [linear_ps {-0.030 0.1 -0.05} 0.02] [linear_ps {0.020 0.1 -0.10} 0.2]]
+
+test starts-swapped-slews "swapping the two D slews moves every figure" -body {
+    set own [constraints_ps sampff.lib {rise 20e-12 fall 200e-12}]
+    set swapped [constraints_ps sampff.lib {rise 200e-12 fall 20e-12}]
+    lmap a $own b $swapped {expr {$a != $b}}
+} -result {1 1 1 1}
+
+test starts-outside-index "a D slew past the index fails" -body {
+    failure {constraints_ps sampff.lib {rise 20e-12 fall 0.6e-9}}
+} -result {sampff.lib: foxtdc__sampff_1: the fall_constraint of setup_rising: 0.6 lies outside the index 0.01 to 0.5}
 
 test starts-missing "a missing Liberty fails" -body {
     failure {constraints_ps absent.lib}
@@ -433,10 +600,11 @@ test starts-clock-first "a template that indexes the clock slew first is refused
 } -result {sampff_clock_first.lib: foxtdc__sampff_1: the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
 
 test starts-array-slews "the writer's own slews are left as they were, after a failure too" -body {
+    set before $verilog::array_slews
     catch {constraints_ps sampff_garbled.lib}
     constraints_ps sampff.lib
-    set verilog::array_slews
-} -result {data column clock 0.1225}
+    expr {$verilog::array_slews eq $before}
+} -result 1
 
 # the start of each search, as {value in ps, span in grid steps}
 proc started {kind sense found liberty {remembered ""}} {
@@ -578,7 +746,8 @@ test remembered-one-side "taken leads alone give no bracket" -body {
 test report-built "the report of make holds every corner and matches their figures" -body {
     set text [files::read build/reports/aperture.txt "aperture report"]
     set paths [lmap corner [corners::names] {file join build reports aperture_$corner.txt}]
-    list [regexp -all -line {^\S+ \(commit \S+\)$} $text] [regexp -all -line {^(widest|largest) } $text] \
+    list [regexp -all -line {^\S+ \(commit \S+\), D slew [0-9.]+ ps \(rise\) and [0-9.]+ ps \(fall\)$} $text] \
+        [regexp -all -line {^(widest|largest) } $text] \
         [expr {$text eq [aperture::report [aperture::gather $paths]]}]
 } -result {5 4 1}
 

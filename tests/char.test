@@ -56,33 +56,56 @@ test cross-after-start "a crossing before the start time is not taken" -body {
     failure {measure::cross $time $wave 0.9 rise 160e-12}
 } -result {no rising crossing of 0.9 after 1.6e-10}
 
-# an output that stops short of the 80 % point has no transition
-test edge-just-inside "an edge that reaches 81 % of the swing gives its slew" -body {
-    lassign [ramp 0 [expr {0.81 * 1.8}] 100 181 300] time wave
+# an output that stops short of the 50 % point has no transition; the ramps
+# move 1 % of the swing each ps from 100 ps, so 20 % falls at 120 ps, 50 %
+# at 150 ps and the slew is 30 ps
+test edge-just-inside "an edge that reaches 51 % of the swing gives its slew" -body {
+    lassign [ramp 0 [expr {0.51 * 1.8}] 100 151 300] time wave
     set edge [measure::edge $time $wave 0 1.8 rise 0]
-    list [near [dict get $edge middle] 150e-12 1e-16] [near [dict get $edge transition] 60e-12 1e-16]
+    list [near [dict get $edge middle] 150e-12 1e-16] [near [dict get $edge transition] 30e-12 1e-16]
 } -result {1 1}
 
-test edge-just-past "an edge that stops at 79 % of the swing fails" -body {
-    lassign [ramp 0 [expr {0.79 * 1.8}] 100 179 300] time wave
+test edge-just-past "an edge that stops at 49 % of the swing fails" -body {
+    lassign [ramp 0 [expr {0.49 * 1.8}] 100 149 300] time wave
     failure {measure::edge $time $wave 0 1.8 rise 0}
-} -result {no rising crossing of 1.44 after 1.5e-10}
+} -result {no rising crossing of 0.9 after 0}
 
-test edge-fall-just-inside "a falling edge that reaches 19 % of the swing gives its slew" -body {
-    lassign [ramp 1.8 [expr {0.19 * 1.8}] 100 181 300] time wave
+test edge-fall-just-inside "a falling edge that reaches 49 % of the swing gives its slew" -body {
+    lassign [ramp 1.8 [expr {0.49 * 1.8}] 100 151 300] time wave
     set edge [measure::edge $time $wave 0 1.8 fall 0]
-    list [near [dict get $edge middle] 150e-12 1e-16] [near [dict get $edge transition] 60e-12 1e-16]
+    list [near [dict get $edge middle] 150e-12 1e-16] [near [dict get $edge transition] 30e-12 1e-16]
 } -result {1 1}
 
-test edge-fall-just-past "a falling edge that stops at 21 % of the swing fails" -body {
-    lassign [ramp 1.8 [expr {0.21 * 1.8}] 100 179 300] time wave
+test edge-fall-just-past "a falling edge that stops at 51 % of the swing fails" -body {
+    lassign [ramp 1.8 [expr {0.51 * 1.8}] 100 149 300] time wave
     failure {measure::edge $time $wave 0 1.8 fall 0}
-} -result {no falling crossing of 0.36 after 1.5e-10}
+} -result {no falling crossing of 0.9 after 0}
 
 test edge-no-start "an edge that starts above 20 % fails" -body {
     lassign [ramp 0.4 1.8 100 200 300] time wave
     failure {measure::edge $time $wave 0 1.8 rise 0}
 } -result {no rising crossing of 0.36 before 1.357e-10}
+
+test edge-fall-no-start "a falling edge that starts below 80 % fails" -body {
+    lassign [ramp 1.4 0 100 200 300] time wave
+    failure {measure::edge $time $wave 0 1.8 fall 0}
+} -result {no falling crossing of 1.44 before 1.357e-10}
+
+# 20 to 80 % of the 81 % ramp is 60 ps
+test edge-shares-given "shares given to an edge replace the transition's own" -body {
+    lassign [ramp 0 [expr {0.81 * 1.8}] 100 181 300] time wave
+    near [dict get [measure::edge $time $wave 0 1.8 rise 0 {0.2 0.8}] transition] 60e-12 1e-16
+} -result 1
+
+test edge-shares-falling "shares that do not rise fail" -body {
+    lassign [ramp 0 1.8 100 200 300] time wave
+    failure {measure::edge $time $wave 0 1.8 rise 0 {0.5 0.2}}
+} -result {transition shares 0.5 0.2 do not rise inside the swing}
+
+test edge-shares-outside "shares that reach a rail fail" -body {
+    lassign [ramp 0 1.8 100 200 300] time wave
+    list [failure {measure::edge $time $wave 0 1.8 rise 0 {0 0.5}}] [failure {measure::edge $time $wave 0 1.8 rise 0 {0.2 1}}]
+} -result {{transition shares 0 0.5 do not rise inside the swing} {transition shares 0.2 1 do not rise inside the swing}}
 
 # integrals: hand values
 test integral-ramp "the integral of a 1 A ramp over 100 ps is 50 pC" -body {
@@ -163,18 +186,74 @@ test leakage-floor-past "leakage just past the floor below zero fails" -body {
     failure {char::leakage_value -1.1e-15 here}
 } -result {here: leakage is negative (-1.1e-15 W)}
 
-# delay tables from run files
-test delay-nan "a NaN in a run file fails with cell, corner and arc named" -body {
+# delay measures from run files
+test delay-nan "a NaN in a run file fails with cell, corner, arc, slew and load named" -body {
     set arc [lindex [cells::arcs foxtdc__dlytap_1] 0]
-    set run [dict create file nan.txt slew 0 load 0 first 1e-12 second 2e-12 stop 4e-12 lead 0 tail 0 load_f 1e-15]
-    failure {char::delay_tables foxtdc__dlytap_1 $tt $cases [list $arc] [list [list $arc {} [list $run]]]}
-} -result {foxtdc__dlytap_1 tt_027C_1v80 A to Y (), slew 0.01 ns, load index 0: nan.txt:4: 'nan' is not a finite number}
+    set run [dict create file nan.txt slew 0.01 load 0.0005 first 1e-12 second 2e-12 stop 4e-12 lead 0 tail 0 load_f 1e-15]
+    failure {char::delay_points foxtdc__dlytap_1 $tt $cases [list [list $arc {} [list $run]]]}
+} -result {foxtdc__dlytap_1 tt_027C_1v80 A to Y (), slew 0.01 ns, load 0.0005 pF: nan.txt:4: 'nan' is not a finite number}
 
-test delay-missing "a missing run file fails with cell, corner and arc named" -body {
+test delay-missing "a missing run file fails with cell, corner, arc, slew and load named" -body {
     set arc [lindex [cells::arcs foxtdc__dlytap_1] 0]
-    set run [dict create file absent.txt slew 3 load 2 first 1e-12 second 2e-12 stop 4e-12 lead 0 tail 0 load_f 1e-15]
-    failure {char::delay_tables foxtdc__dlytap_1 $tt $cases [list $arc] [list [list $arc {} [list $run]]]}
-} -match glob -result {foxtdc__dlytap_1 tt_027C_1v80 A to Y (), slew 0.1225 ns, load index 2: no wrdata file *absent.txt}
+    set run [dict create file absent.txt slew 0.1225 load 0.01118 first 1e-12 second 2e-12 stop 4e-12 lead 0 tail 0 load_f 1e-15]
+    failure {char::delay_points foxtdc__dlytap_1 $tt $cases [list [list $arc {} [list $run]]]}
+} -match glob -result {foxtdc__dlytap_1 tt_027C_1v80 A to Y (), slew 0.1225 ns, load 0.01118 pF: no wrdata file *absent.txt}
+
+# delay tables from the measures of the tap's runs; each entry is built
+# from its own slew and load (ns and pF), so its place in the table shows
+proc measured {slew load} {
+    set sum [expr {$slew + $load}]
+    return [dict create cell_rise [expr {$sum * 1e-9}] cell_fall [expr {($sum + 1) * 1e-9}] \
+        rise_transition [expr {$sum * 1e-9}] fall_transition [expr {$sum * 1e-9}] \
+        rise_power [expr {$sum * 1e-12}] fall_power [expr {$sum * 1e-12}] \
+        rise_capacitance [expr {$sum * 1e-12}] fall_capacitance [expr {$sum * 2e-12}]]
+}
+
+proc tap_runs {slews loads} {
+    set runs {}
+    foreach point [char::grid $slews $loads] {
+        lassign $point slew load
+        lappend runs [list {A Y} "" $slew $load [measured $slew $load]]
+    }
+    return $runs
+}
+
+proc tap_tables {slews loads runs} {
+    return [char::delay_tables foxtdc__dlytap_1 $::tt [cells::arcs foxtdc__dlytap_1] $runs $slews $loads]
+}
+
+test delay-tables-order "tables over 3 slews and 2 loads take each run at its own entry" -body {
+    set runs [lreverse [tap_runs {0.01 0.02656 0.2} {0.001 0.004}]]
+    set result [tap_tables {0.01 0.02656 0.2} {0.001 0.004} $runs]
+    set arc [lindex [dict get $result arcs] 0]
+    list [dict get $result slews] [dict get $arc loads] \
+        [lmap entries [dict get $arc cell_rise] {lmap value $entries {format %.4g $value}}]
+} -result {{0.01 0.02656 0.2} {0.001 0.004} {{0.011 0.014} {0.02756 0.03056} {0.201 0.204}}}
+
+test delay-tables-hole "an entry of the index with no run fails with its slew and load" -body {
+    set runs [lsearch -all -inline -not -exact [tap_runs {0.01 0.02656 0.2} {0.001 0.004}] [list {A Y} "" 0.2 0.001 [measured 0.2 0.001]]]
+    failure {tap_tables {0.01 0.02656 0.2} {0.001 0.004} $runs}
+} -result {foxtdc__dlytap_1 tt_027C_1v80 A to Y (): no run at slew 0.2 ns, load 0.001 pF}
+
+# capacitance is read at 0.02656 ns into the least load, 0.001 pF, so the
+# rise capacitance is 0.02756 pF and the fall twice that, wherever 0.02656
+# lies in the index
+test delay-tables-capacitance "capacitance is read at the capacitance slew, with slews added before it" -body {
+    set found {}
+    foreach index {{0.01 0.02656 0.05} {0.01 0.015 0.02656 0.05}} {
+        set arc [lindex [dict get [tap_tables $index {0.001 0.004} [tap_runs $index {0.001 0.004}]] arcs] 0]
+        lappend found [format "%.6g %.6g" [dict get $arc rise_capacitance] [dict get $arc fall_capacitance]]
+    }
+    set found
+} -result {{0.02756 0.05512} {0.02756 0.05512}}
+
+test delay-tables-no-capacitance-slew "an index without the capacitance slew fails" -body {
+    failure {tap_tables {0.01 0.05} {0.001 0.004} [tap_runs {0.01 0.05} {0.001 0.004}]}
+} -result {foxtdc__dlytap_1 tt_027C_1v80: the slew index lacks 0.02656 ns, where capacitance is taken}
+
+test grid-order "a grid runs load by load within each slew" -body {
+    char::grid {0.01 0.05} {0.001 0.004}
+} -result {{0.01 0.001} {0.01 0.004} {0.05 0.001} {0.05 0.004}}
 
 # slowest side state: each entry from whichever state is slower
 proc tables {delay slew} {

@@ -485,12 +485,13 @@ test summed-apart "edges far apart give the same source as pairs" -body {
     expr {[levels [waveform::summed $knee 0 1.8 0 $edges]] eq [levels [waveform::pairs $knee 0 1.8 0 $edges]]}
 } -result 1
 
-# at 18 ps the knee rise has its points at 90, 100 and 120 ps (shares 0,
-# 0.5 and 1) and the straight fall runs from 90 to 120 ps, so at 100 ps the
-# sum is 0.5 - 1/3
+# at 18 ps the knee rise has its points at 70, 100 and 160 ps (shares 0,
+# 0.5 and 1) and the straight fall runs from 75 to 135 ps, so at 75 ps the
+# sum is 1/12, at 100 ps 0.5 - 5/12, and from 135 ps on the fall has taken
+# more than the rise has made
 test summed-overlap "a pulse shorter than its edges is their sum" -body {
     levels [waveform::summed $knee 0 1 0 {{rise 100e-12 18e-12} {fall 105e-12 18e-12}}]
-} -result {0 0 9e-11 0 1e-10 0.1667 1.2e-10 0}
+} -result {0 0 7e-11 0 7.5e-11 0.08333 1e-10 0.08333 1.35e-10 0 1.6e-10 0}
 
 test summed-clipped "a sum is held between the rails" -body {
     set values [levels [waveform::summed $knee 0 1 1 {{fall 100e-12 18e-12} {rise 101e-12 18e-12}}]]
@@ -548,31 +549,37 @@ proc middles {pairs} {
     return $found
 }
 
+# the set-up edge at 0.4 ns puts the watch at 0.8 ns; at 18 ps the data's
+# knee rise begins 30 ps before its middle, and at 36 ps the clock's 60 ps
+# before its own, 50 ps later, so the data starts 20 ps first
 test trial-setup "a setup trial puts the clock the setup after the data, by their 50 % points" -body {
     set kind [flop::kind setup_rise]
-    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 30e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 50e-12]
     set d [middles [dict get $trial sources D]]
     set clk [middles [dict get $trial sources CLK]]
     list [format %.1f [expr {[lindex $clk 0] - [lindex $d 0]}]] [format %.1f [expr {1e12 * [dict get $trial timed]}]] $clk
-} -result {30.0 840.0 840.0}
+} -result {50.0 880.0 880.0}
 
 # the set-up edges at 0.4, 1.4 and 1.8 ns (1 ns after the clock's rise and
 # 0.4 ns after the others) put the watch at 2.2 ns; the data's knee rise
-# begins 10 ps before its middle at 18 ps, 40 ps before the clock's
+# begins 30 ps before its middle at 18 ps, 80 ps before the clock's, whose
+# own begins 60 ps before it
 test trial-hold-negative "a negative hold puts the data first, and the watch at its start" -body {
     set kind [flop::kind hold_rise]
-    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews -30e-12]
+    set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews -50e-12]
     set d [middles [dict get $trial sources D]]
     set clk [middles [dict get $trial sources CLK]]
     list [format %.1f [expr {[lindex $d end] - [lindex $clk end]}]] [format %.1f [expr {1e12 * [dict get $trial watch]}]] \
         [format %.1f [lindex $clk end]] [format %.1f [expr {1e12 * [dict get $trial timed]}]]
-} -result {-30.0 2200.0 2240.0 2240.0}
+} -result {-50.0 2200.0 2280.0 2280.0}
 
+# with no set-up edge the watch is at 0.4 ns, and the clock's rise at 36 ps
+# begins 60 ps before its middle
 test trial-removal "a removal trial watches a standing Q" -body {
     set kind [flop::kind removal]
     set trial [flop::trial foxtdc__sampff_1 $tt $knee [lindex [dict get $kind cases] 0] [dict get $kind edges] $slews 100e-12]
     list [middles [dict get $trial sources CLK]] [middles [dict get $trial sources RESET_B]] [dict get $trial timed]
-} -result {420.0 520.0 {}}
+} -result {460.0 560.0 {}}
 
 test trial-pulse "a pulse of 5 ps is the sum of its edges and never reaches 50 %" -body {
     set kind [flop::kind clock_high]
@@ -641,11 +648,88 @@ test constraint-load "constraints are found at the least load of Q's index" -bod
 
 test points-table "a 3 by 3 table runs over data slew, then clock slew" -body {
     lrange [flop::points setup_rise] 0 3
-} -result {{0.02305 0.02305} {0.02305 0.1225} {0.02305 0.2823} {0.1225 0.02305}}
+} -result {{0.01152 0.01152} {0.01152 0.06124} {0.01152 0.1411} {0.06124 0.01152}}
 
 test points-pulse "a pulse width runs over the slews of its own pin" -body {
     flop::points clock_low
-} -result {{0.02305 0.02305} {0.1225 0.1225} {0.2823 0.2823}}
+} -result {{0.01152 0.01152} {0.06124 0.06124} {0.1411 0.1411}}
+
+test points-constrained "a table runs over the constrained slews that it is given" -body {
+    set points [flop::points setup_rise {0.01 0.0528 0.1225 0.2823}]
+    list [llength $points] [lrange $points 2 3] [lindex $points end]
+} -result {12 {{0.01 0.1411} {0.0528 0.01152}} {0.2823 0.1411}}
+
+test points-pulse-constrained "a pulse width keeps the slews of its own pin" -body {
+    flop::points clock_low {0.01 0.0528 0.1225 0.2823}
+} -result {{0.01152 0.01152} {0.06124 0.06124} {0.1411 0.1411}}
+
+# the D slews of the column from delay results written here: the tap's
+# transition is B + 0.5 S + 2 L ns, B 0.02 ns on a rise and 0.01 ns on a
+# fall unless given, and the tap's A and the flop's D load it with
+# 0.0032 pF on a rise and 0.0025 pF on a fall, so the slews repeat at
+# 2 (B + 2 L): 0.0528 and 0.03 ns
+proc tap_transition {base} {
+    set rows {}
+    foreach slew {0.002 0.1 0.5} {
+        lappend rows [lmap load {0.001 0.01} {expr {$base + 0.5 * $slew + 2 * $load}}]
+    }
+    return $rows
+}
+
+proc column_results {folder {cells {foxtdc__dlytap_1 foxtdc__sampff_1}} {bases {0.02 0.01}}} {
+    file delete -force $folder
+    file mkdir $folder
+    lassign $bases rise fall
+    set arc [dict create input A output Y sense positive_unate loads {0.001 0.01} \
+        rise_transition [tap_transition $rise] fall_transition [tap_transition $fall] \
+        rise_capacitance 0.002 fall_capacitance 0.0015]
+    set results [dict create \
+        foxtdc__dlytap_1 [dict create cell foxtdc__dlytap_1 group delay slews {0.002 0.1 0.5} arcs [list $arc]] \
+        foxtdc__sampff_1 [dict create cell foxtdc__sampff_1 group delay slews $cells::slews arcs {} \
+            pins {CLK {rise 0.0014 fall 0.0013} D {rise 0.0012 fall 0.001}}]]
+    foreach cell $cells {
+        files::write [file join $folder $cell.delay] [dict get $results $cell]
+    }
+    return $folder
+}
+
+test constrained-slews-column "a D group of the flop takes the column's slew of its own D edge" -body {
+    set folder [column_results [file join build test constrained column]]
+    lmap group {setup_rise setup_fall hold_rise hold_fall} {flop::constrained_slews foxtdc__sampff_1 $group $folder}
+} -result {{0.005 0.0528 0.1411} {0.005 0.03 0.1411} {0.005 0.0528 0.1411} {0.005 0.03 0.1411}}
+
+# a rise base of 0.06415 ns repeats at 2 (0.06415 + 0.0064) = 0.1411 ns, the
+# top of cells::data_slews, and a fall base of -0.00255 ns at
+# 2 (-0.00255 + 0.005) = 0.0049 ns, 0.1 ps below its bottom; the iteration
+# comes down from 0.02656 ns and stops 1e-7 ns above it
+test constrained-slews-top "a column's slew at the top of the D slews fails" -body {
+    set folder [column_results [file join build test constrained top] {foxtdc__dlytap_1 foxtdc__sampff_1} {0.06415 0.01}]
+    list [failure {flop::constrained_slews foxtdc__sampff_1 setup_rise $folder}] [flop::constrained_slews foxtdc__sampff_1 hold_fall $folder]
+} -result {{the column's D rise slew 0.1411 ns lies outside 0.005 to 0.1411 ns} {0.005 0.03 0.1411}}
+
+test constrained-slews-below "a column's slew just below the D slews fails" -body {
+    set folder [column_results [file join build test constrained below] {foxtdc__dlytap_1 foxtdc__sampff_1} {0.02 -0.00255}]
+    list [failure {flop::constrained_slews foxtdc__sampff_1 hold_fall $folder}] [flop::constrained_slews foxtdc__sampff_1 hold_rise $folder]
+} -result {{the column's D fall slew 0.0049001 ns lies outside 0.005 to 0.1411 ns} {0.005 0.0528 0.1411}}
+
+test constrained-slews-other-pin "groups that constrain another pin, and pulses, keep the constraint slews" -body {
+    set folder [file join build test constrained absent]
+    lmap group {recovery removal clock_high reset_low} {flop::constrained_slews foxtdc__sampff_1 $group $folder}
+} -result {{0.01152 0.06124 0.1411} {0.01152 0.06124 0.1411} {0.01152 0.06124 0.1411} {0.01152 0.06124 0.1411}}
+
+test constrained-slews-no-driver "a flop that names no driver of D keeps the constraint slews" -setup {
+    set saved_cells $cells::table
+    dict unset cells::table foxtdc__sampff_1 column
+} -body {
+    flop::constrained_slews foxtdc__sampff_1 setup_rise [file join build test constrained absent]
+} -cleanup {
+    set cells::table $saved_cells
+} -result {0.01152 0.06124 0.1411}
+
+test constrained-slews-missing "a missing delay result of the flop fails" -body {
+    set folder [column_results [file join build test constrained missing] foxtdc__dlytap_1]
+    failure {flop::constrained_slews foxtdc__sampff_1 setup_rise $folder}
+} -match glob -result {no characterisation result *missing/foxtdc__sampff_1.delay}
 
 # leakage states and the edges that reach them
 test leakage-states "a clear that is asserted allows only Q at 0" -body {
@@ -694,7 +778,7 @@ test leakage-flop-level-inside "a Q 0.17 V off its rail is the state" -body {
 test delay-flop-missing "a missing run file of the flop fails with cell, group, corner, slew and load" -body {
     set run [dict create file absent.txt slew 2 load 4 layout {windows {} stop 1e-9} load_f 1e-15]
     failure {flop::delay_tables foxtdc__sampff_1 clear $tt $cases [list $run]}
-} -match glob -result {foxtdc__sampff_1 clear tt_027C_1v80, slew 0.05313 ns, load index 4: no wrdata file *absent.txt}
+} -match glob -result {foxtdc__sampff_1 clear tt_027C_1v80, slew 0.02656 ns, load index 4: no wrdata file *absent.txt}
 
 test delay-flop-unknown "an unknown delay group fails" -body {
     failure {flop::run_of preset}

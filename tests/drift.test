@@ -100,7 +100,6 @@ test table-missing "a missing Liberty file fails" -body {
 
 # second simulation: the fourth of eight chained extracted taps against the
 # committed table at the typical corner
-# one chain run serves both tests below
 proc typical_chain {} {
     global typical_comparison
     if {![info exists typical_comparison]} {
@@ -115,16 +114,17 @@ test chain-against-table "the tap in a chain lies within 5 % of its table" -body
     drift::outside $comparison 0.05
 } -result {}
 
-# the stored edges came from this chain at this corner, so their 20 to 80 %
-# times must be the chained tap's own transitions
-test chain-against-edges "each stored edge has the chained tap's transition within 0.5 ps" -body {
-    set comparison [typical_chain]
+# the stored edges come from the third of six chained taps, each with a
+# flop's D on its output, so their 20 to 50 % times must be that tap's own
+# transitions
+test chain-against-edges "each stored edge has the transition of the flop-loaded chain within 0.5 ps" -body {
+    set corner [corners::get tt_027C_1v80]
+    lassign [waveform::tap_chain $corner [file join build test edges_tt] 6 {3} 1e-12 1] time wave
     set shapes [waveform::shapes char/edges/tt_027C_1v80.data]
     set found {}
-    foreach sense {rise fall} {
-        set points [dict get $shapes $sense]
-        set stored [expr {([waveform::time_of $points 0.8] - [waveform::time_of $points 0.2]) * 1e-12}]
-        set chained [dict get $comparison rows $sense transition chain]
+    foreach {sense start} {rise 0 fall 2.9e-9} {
+        set stored [expr {[waveform::transition [dict get $shapes $sense]] * 1e-12}]
+        set chained [dict get [measure::edge $time $wave 0 [dict get $corner vdd] $sense $start] transition]
         lappend found [expr {abs($stored - $chained) < 0.5e-12}]
     }
     set found

@@ -84,33 +84,49 @@ test edges-missing "a missing data file fails" -body {
 } -match glob -result {no edge data *absent.data}
 
 # expected from the arithmetic of the knee: share 0.2 falls at 4, 0.5 at 10
-# and 0.8 at 22, so a 36 ps slew scales time by 2 and puts the points at
-# -20, 0 and +40 ps
+# and 1 at 30, so a 36 ps slew (20 to 50 %) scales time by 6 and puts the
+# points at -60, 0 and +120 ps
+test edge-knee-transition "the knee rises from 20 to 50 % in 6 units, the ramp falls in 3" -body {
+    set shapes [waveform::shapes [file join $cases edges_knee.data]]
+    lmap sense {rise fall} {waveform::transition [dict get $shapes $sense]}
+} -result {6.0 3.0}
+
 test edge-knee-rise "a rising edge is scaled to its slew around its middle" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
     rounded [waveform::edge [dict get $shapes rise] 36e-12 rise 100e-12 0 1.8]
-} -result {{80.0 0.000} {100.0 0.900} {140.0 1.800}}
+} -result {{40.0 0.000} {100.0 0.900} {220.0 1.800}}
 
-test edge-knee-lead "the knee starts 20 ps before its middle and ends 40 ps after" -body {
+test edge-knee-lead "the knee starts 60 ps before its middle and ends 120 ps after" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
     lmap value [waveform::lead [dict get $shapes rise] 36e-12] {format %.1f [expr {$value * 1e12}]}
-} -result {20.0 40.0}
+} -result {60.0 120.0}
 
-# the falling ramp makes 20 to 80 % in 6 units, so a 60 ps slew lasts 100 ps
+# the falling ramp makes 20 to 50 % in 3 units, so a 60 ps slew lasts 200 ps
 test edge-ramp-fall "a falling edge takes the fall shape and completes downwards" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
-    set text [waveform::pwl $shapes 0 1.8 1 {{fall 100e-12 60e-12}}]
-} -result {pwl(0 1.8 5e-11 1.8 1.5e-10 0)}
+    set text [waveform::pwl $shapes 0 1.8 1 {{fall 150e-12 60e-12}}]
+} -result {pwl(0 1.8 5e-11 1.8 2.5e-10 0)}
 
 test edge-pair "a rise then a fall each take their own shape" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
-    waveform::pwl $shapes 0 1.8 0 {{rise 100e-12 36e-12} {fall 300e-12 60e-12}}
-} -result {pwl(0 0 8e-11 0 1e-10 0.9 1.4e-10 1.8 2.5e-10 1.8 3.5e-10 0)}
+    waveform::pwl $shapes 0 1.8 0 {{rise 100e-12 36e-12} {fall 400e-12 60e-12}}
+} -result {pwl(0 0 4e-11 0 1e-10 0.9 2.2e-10 1.8 3e-10 1.8 5e-10 0)}
 
 test edge-overlap "edges that overlap fail" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]
     failure {waveform::pwl $shapes 0 1.8 0 {{rise 100e-12 36e-12} {fall 120e-12 36e-12}}}
-} -result {edges overlap at 9e-11}
+} -result {edges overlap at 6e-11}
+
+# the rise ends at 220 ps and the fall starts 100 ps before its middle
+test edge-just-apart "a fall that starts 1 ps after the rise ends is taken" -body {
+    set shapes [waveform::shapes [file join $cases edges_knee.data]]
+    waveform::pwl $shapes 0 1.8 0 {{rise 100e-12 36e-12} {fall 321e-12 60e-12}}
+} -result {pwl(0 0 4e-11 0 1e-10 0.9 2.2e-10 1.8 2.21e-10 1.8 4.21e-10 0)}
+
+test edge-just-touching "a fall that starts as the rise ends overlaps it" -body {
+    set shapes [waveform::shapes [file join $cases edges_knee.data]]
+    failure {waveform::pwl $shapes 0 1.8 0 {{rise 100e-12 36e-12} {fall 320e-12 60e-12}}}
+} -result {edges overlap at 2.2e-10}
 
 test edge-same-level "an edge that does not change the level fails" -body {
     set shapes [waveform::shapes [file join $cases edges_knee.data]]

@@ -183,6 +183,20 @@ test tdc-stored-between "a flop's Q between the rails fails the bisection" -body
 
 # the ngspice measures of the arrival run
 
+# the knee rises from 20 to 50 % in 6 ps and the ramp falls in 3 ps; STOP
+# takes the model's CLK slew of 61.24 ps
+test tdc-slews-start "START takes the transition of the stored edges, STOP the clock slew" -body {
+    set slews [tdc::slews [waveform::shapes [file join $root tests cases setup edges_knee.data]]]
+    picoseconds [lmap key {start_rise start_fall reset stop_rise stop_fall} {dict get $slews $key}]
+} -result {6.00 3.00 6.00 61.24 61.24}
+
+test tdc-arrival-levels "the arrival run times its slews from 20 to 50 % of the supply" -body {
+    set text [join [tdc::arrival_measures 1.8 1e-9 2e-9 3e-9] \n]
+    lmap name {start_lo start_mid start_hi stop_lo stop_hi a15_lo a15_hi} {
+        lindex [regexp -inline -line "^meas tran $name when \\S+=(\\S+) rise=1$" $text] 1
+    }
+} -result {0.36 0.9 0.9 0.36 0.9 0.36 0.9}
+
 proc arrival_text {} {
     return [files::read [file join $::cases arrival.txt] "arrival measures"]
 }
@@ -391,11 +405,14 @@ test tdc-schedule-stop-low "STOP stays low long enough for its edges not to over
     string length [waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]]
 } -match regexp -result {^[0-9]+$}
 
+# at tt_125C_1v80 STOP's fall at 61.24 ps ends 361 ps after its middle and
+# its rise starts 117 ps before its own; the line of 1.4 ns and a recovery
+# of 0.1 ns put the next rise 400 ps after the fall
 test tdc-schedule-stop-overlap "without that wait, and with a short recovery, STOP's edges overlap" -body {
     set shapes [waveform::shapes [file join $root char edges tt_125C_1v80.data]]
     set saved $tdc::recovery
     set tdc::recovery 0.1e-9
-    set planned [tdc::schedule {100e-12 195e-12} [dict create settle 1.1e-9 line 1.44e-9]]
+    set planned [tdc::schedule {100e-12 195e-12} [dict create settle 1.1e-9 line 1.4e-9]]
     set tdc::recovery $saved
     set edges [tdc::edges $planned [tdc::slews $shapes]]
     string range [failure {waveform::pairs $shapes 0 1.8 0 [dict get $edges stop]}] 0 12
@@ -547,8 +564,11 @@ proc deck_context {} {
         netlist $netlist vdd 1.8]
 }
 
+# at tt_125C_1v80 STOP's rise at 122.5 ps ends 856 ps after its middle and
+# its fall starts 238 ps before its own, so a case reads 1.2 ns after STOP
+# rises, and STOP stays low for 1.2 ns as tdc::stop_low gives
 proc job_timing {} {
-    return [dict create settle 1e-9 line 1.5e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
+    return [dict create settle 1.2e-9 line 1.5e-9 stop_low 1.2e-9 points {200e-12 300e-12} near 10e-12 near_settle 6e-9]
 }
 
 test tdc-deck-batch "a batch runs each case from the operating point, its sources altered" -body {

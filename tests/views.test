@@ -19,8 +19,18 @@ proc timing_of {path} {
     return [lindex [libread::children $pin timing] 0]
 }
 
-# which table entry each Verilog delay is
-test verilog-entry "the tap's delays are entry (2, 2) of cell_rise and cell_fall" -body {
+# which table entry each Verilog delay is; the tap is taken out of the
+# column here, where its model point applies as for any other cell
+proc tap_outside_column {} {
+    set ::saved_cells $cells::table
+    dict unset cells::table foxtdc__dlytap_1 column
+}
+
+proc cells_restored {} {
+    set cells::table $::saved_cells
+}
+
+test verilog-entry "a cell outside the column takes entry (2, 2) of cell_rise and cell_fall" -setup tap_outside_column -cleanup cells_restored -body {
     set tree [libread::read_file [file join $cases entries.lib]]
     set text [verilog::module [libread::child $tree cell foxtdc__dlytap_1]]
     regexp -inline {\(A \+=> Y\) = \([^)]*\);} $text
@@ -142,14 +152,62 @@ test tie-leakage "the tie leaks nothing at any corner" -body {
     lsort -unique $found
 } -result 0
 
-# expected from the arithmetic of the knee: its rise makes 20 to 80 % in
-# 18 units, so at 0.01 ns its three points lie at 0, 10 and 30 units of
-# 0.01 / 18 ns
+# expected from the arithmetic of the knee: its rise makes 20 to 50 % in
+# 6 units, so at 0.005 ns its three points lie at 0, 10 and 30 units of
+# 0.005 / 6 ns
 test driver-waveform-rows "a driver waveform row is the shape scaled to its slew" -body {
     set text [liberty::driver_waveforms [waveform::shapes tests/cases/setup/edges_knee.data]]
     regexp {driver_waveform_name : "foxtdc_tap_rise";\n\s*index_1\([^)]*\);\n\s*index_2\(("[^"]*")\);\n\s*values\(("[^"]*")} $text -> shares first
     list $shares $first
-} -result {{"0, 0.5, 1"} {"0, 0.005555556, 0.01666667"}}
+} -result {{"0, 0.5, 1"} {"0, 0.008333333, 0.025"}}
+
+# templates and thresholds of the header
+proc template_indexes {text} {
+    set tree [libread::parse "library (x) \{\n$text\}\n"]
+    set found {}
+    foreach group [dict get $tree groups] {
+        lappend found [dict get $group type] [dict get $group args] \
+            [llength [split [libread::attribute $group index_1] ,]] [llength [split [libread::attribute $group index_2] ,]]
+    }
+    return $found
+}
+
+test templates-sizes "each size gives a delay and an energy template of its own counts" -body {
+    template_indexes [liberty::templates {9x8 7x7 9x8}]
+} -result {lu_table_template delay_7x7 7 7 power_lut_template energy_7x7 7 7 lu_table_template delay_9x8 9 8 power_lut_template energy_9x8 9 8}
+
+test templates-garbled "a size that is not two counts of at least 2 fails" -body {
+    list [failure {liberty::templates {7x7 9by8}}] [failure {liberty::templates 1x7}]
+} -result {{table size '9by8' is not two counts of at least 2} {table size '1x7' is not two counts of at least 2}}
+
+test templates-constraint "constraint sizes give templates over the constrained pin's slew, then the related pin's" -body {
+    set text [liberty::templates {7x7} {4x3 3x3 4x3}]
+    set variables [regexp -all -inline {variable_[12] : \w+;} [lindex [regexp -inline {constraint_4x3[^\}]*\}} $text] 0]]
+    list [template_indexes $text] $variables
+} -result {{lu_table_template constraint_3x3 3 3 lu_table_template constraint_4x3 4 3 lu_table_template delay_7x7 7 7 power_lut_template energy_7x7 7 7} {{variable_1 : constrained_pin_transition;} {variable_2 : related_pin_transition;}}}
+
+test templates-constraint-garbled "a constraint size that is not two counts of at least 2 fails" -body {
+    list [failure {liberty::templates {7x7} {4x3 4by3}}] [failure {liberty::templates {7x7} {4x1}}]
+} -result {{table size '4by3' is not two counts of at least 2} {table size '4x1' is not two counts of at least 2}}
+
+test header-capture "the header declares both capture offsets as float attributes of a pin" -body {
+    set text [liberty::header [dict create name tt_027C_1v80 process tt vdd 1.8 temp 27] \
+        [waveform::shapes tests/cases/setup/edges_knee.data] {7x7} {4x3 3x3}]
+    list [regexp -all -inline {define \([^)]*\);} $text] [regexp -all -inline {lu_table_template \("constraint_\w+"\)} $text]
+} -result {{{define (foxtdc_capture_offset_rise, pin, float);} {define (foxtdc_capture_offset_fall, pin, float);}} {{lu_table_template ("constraint_3x3")} {lu_table_template ("constraint_4x3")}}}
+
+test templates-size "a table of 9 slews and 8 loads takes the 9x8 templates" -body {
+    liberty::size {0.01 0.02305 0.0301 0.0355 0.05313 0.1225 0.2823 0.6507 1.5} {0.0005 0.001409 0.003969 0.005 0.01118 0.0315 0.08874 0.25}
+} -result 9x8
+
+# a rise is timed from 20 to 50 % of the supply, a fall from 80 to 50 %
+test thresholds-slew "the slew thresholds are 20 and 50 % on a rise, 50 and 80 % on a fall" -body {
+    set found {}
+    foreach {- name value} [regexp -all -inline {(slew_\w+) : ([0-9.]+);} [liberty::thresholds]] {
+        lappend found $name $value
+    }
+    set found
+} -result {slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 50 slew_upper_threshold_pct_rise 50 slew_upper_threshold_pct_fall 80}
 
 # signoff falls back to a straight ramp where a cell names a waveform that
 # its library lacks, and nothing else reports it
@@ -191,7 +249,14 @@ proc flop_results {} {
     dict set results clear [dict create slews $cells::slews arcs [list $cleared] pins {RESET_B {rise 0.0023 fall 0.0024}}]
     dict set results leakage [dict create states {{when !CLK&!D&!RESET_B&!Q value 1.0} {when CLK&D&RESET_B&Q value 0.5}}]
     set base 0.01
-    foreach group {setup_rise setup_fall hold_rise hold_fall recovery removal} {
+    foreach group {setup_rise setup_fall hold_rise hold_fall} {
+        set column [dict get {rise 0.0528 fall 0.03} [lindex [split $group _] 1]]
+        dict set results $group [dict create slews $cells::constraint_slews \
+            constrained_slews [point::with $cells::data_slews [list $column]] \
+            values [list [list $base 0.02 0.03] {0.04 0.05 0.06} {0.07 0.08 0.09}]]
+        set base [expr {$base + 0.001}]
+    }
+    foreach group {recovery removal} {
         dict set results $group [dict create slews $cells::constraint_slews \
             values [list [list $base 0.02 0.03] {0.04 0.05 0.06} {0.07 0.08 0.09}]]
         set base [expr {$base + 0.001}]
@@ -199,6 +264,9 @@ proc flop_results {} {
     foreach group {clock_high clock_low reset_low} value {0.075 0.092 0.154} {
         dict set results $group [dict create slews $cells::constraint_slews values [list $value 0.15 0.3]]
     }
+    dict set results capture [dict create cell foxtdc__sampff_1 corner tt_027C_1v80 group capture \
+        offsets {rise 0.060498046874999996 fall 0.054150390624999996} data_slews {rise 0.0528 fall 0.03} \
+        clock_slew 0.06124 load 0.005]
     return $results
 }
 
@@ -242,16 +310,23 @@ test liberty-flop-types "every pin carries its timing types" -setup drawn_flop -
     set found
 } -result {CLK {{min_pulse_width CLK}} D {{setup_rising CLK} {hold_rising CLK}} RESET_B {{recovery_rising CLK} {removal_rising CLK} {min_pulse_width RESET_B}} Q {{rising_edge CLK} {clear RESET_B}}}
 
+# a D table takes the column's slew of its own edge between cells::data_slews
 test liberty-flop-tables "setup, hold, recovery and removal are 3 by 3, each from its own group" -setup drawn_flop -cleanup drawn_restored -body {
     set cell [flop_cell [flop_results]]
     set found {}
-    foreach {pin index kind} {D 0 rise_constraint D 0 fall_constraint D 1 rise_constraint D 1 fall_constraint RESET_B 0 rise_constraint RESET_B 1 rise_constraint} {
+    foreach {pin index kind template} {D 0 rise_constraint 3x3 D 0 fall_constraint 3x3 D 1 rise_constraint 3x3
+            D 1 fall_constraint 3x3 RESET_B 0 rise_constraint 3x3 RESET_B 1 rise_constraint 3x3} {
         set timing [lindex [libread::children [libread::child $cell pin $pin] timing] $index]
-        lassign [libread::table [libread::child $timing $kind constraint_3x3]] index_1 index_2 rows
-        lappend found [llength $index_1] [llength $index_2] [lindex $rows 0 0]
+        lassign [libread::table [libread::child $timing $kind constraint_$template]] index_1 index_2 rows
+        lappend found [list $index_1 $index_2 [lindex $rows 0 0]]
     }
-    set found
-} -result {3 3 0.01 3 3 0.011 3 3 0.012 3 3 0.013 3 3 0.014 3 3 0.015}
+    join $found \n
+} -result {{0.005 0.0528 0.1411} {0.01152 0.06124 0.1411} 0.01
+{0.005 0.03 0.1411} {0.01152 0.06124 0.1411} 0.011
+{0.005 0.0528 0.1411} {0.01152 0.06124 0.1411} 0.012
+{0.005 0.03 0.1411} {0.01152 0.06124 0.1411} 0.013
+{0.01152 0.06124 0.1411} {0.01152 0.06124 0.1411} 0.014
+{0.01152 0.06124 0.1411} {0.01152 0.06124 0.1411} 0.015}
 
 test liberty-flop-pulses "pulse widths are tables of the pin's own slew, high and low" -setup drawn_flop -cleanup drawn_restored -body {
     set cell [flop_cell [flop_results]]
@@ -265,7 +340,7 @@ test liberty-flop-pulses "pulse widths are tables of the pin's own slew, high an
         }
     }
     set found
-} -result {{0.02305, 0.1225, 0.2823} {0.075, 0.15, 0.3} {0.02305, 0.1225, 0.2823} {0.092, 0.15, 0.3} {0.02305, 0.1225, 0.2823} {0.154, 0.15, 0.3}}
+} -result {{0.01152, 0.06124, 0.1411} {0.075, 0.15, 0.3} {0.01152, 0.06124, 0.1411} {0.092, 0.15, 0.3} {0.01152, 0.06124, 0.1411} {0.154, 0.15, 0.3}}
 
 test liberty-flop-clear "the clear arc has falling tables only" -setup drawn_flop -cleanup drawn_restored -body {
     set timing [lindex [libread::children [libread::child [flop_cell [flop_results]] pin Q] timing] 1]
@@ -278,6 +353,12 @@ test liberty-flop-nan "a NaN in a constraint fails with the group named" -setup 
     failure {flop_cell $results}
 } -result {foxtdc__sampff_1 at tt_027C_1v80: hold_fall fall_constraint: 'NaN' is not a finite number}
 
+test liberty-flop-short-table "a D table of 2 rows for its 3 slews fails" -setup drawn_flop -cleanup drawn_restored -body {
+    set results [flop_results]
+    dict set results setup_rise values {{0.01 0.02 0.03} {0.04 0.05 0.06}}
+    failure {flop_cell $results}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: setup_rise rise_constraint has 2 rows for 3 slews}
+
 test liberty-flop-short-pulse "a pulse table of two values for three slews fails" -setup drawn_flop -cleanup drawn_restored -body {
     set results [flop_results]
     dict set results clock_low values {0.09 0.15}
@@ -287,6 +368,10 @@ test liberty-flop-short-pulse "a pulse table of two values for three slews fails
 test liberty-flop-missing "a constraint group with no result fails" -setup drawn_flop -cleanup drawn_restored -body {
     failure {flop_cell [dict remove [flop_results] removal]}
 } -result {foxtdc__sampff_1 at tt_027C_1v80: no result of removal}
+
+test liberty-flop-no-capture "a flop with a capture group and no capture result fails" -setup drawn_flop -cleanup drawn_restored -body {
+    failure {flop_cell [dict remove [flop_results] capture]}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: no result of capture}
 
 test liberty-flop-no-clear "a missing clear group fails" -setup drawn_flop -cleanup drawn_restored -body {
     failure {flop_cell [dict remove [flop_results] clear]}
@@ -303,7 +388,38 @@ test liberty-flop-no-capacitance "an input with no capacitance fails" -setup dra
     failure {flop_cell $results}
 } -result {foxtdc__sampff_1 at tt_027C_1v80: D has a rise capacitance of '0'}
 
-# the flop fixtures have no tap, so D is read at the tap's model slew
+# capture offsets on the D pin, written to 7 digits as every number
+test liberty-flop-capture "D carries the capture offset of each edge, and no other pin does" -setup drawn_flop -cleanup drawn_restored -body {
+    set cell [flop_cell [flop_results]]
+    set found {}
+    foreach pin [libread::children $cell pin] {
+        foreach edge {rise fall} {
+            if {![catch {libread::attribute $pin foxtdc_capture_offset_$edge} value]} {
+                lappend found [lindex [dict get $pin args] 0] $edge $value
+            }
+        }
+    }
+    set found
+} -result {D rise 0.06049805 D fall 0.05415039}
+
+test capture-attributes "a capture result gives both attributes" -body {
+    liberty::capture_attributes {offsets {rise 0.060498046874999996 fall -0.001}} "here:"
+} -result {            foxtdc_capture_offset_rise : 0.06049805;
+            foxtdc_capture_offset_fall : -0.001;
+}
+
+test capture-attributes-missing "a capture result without a fall offset fails" -body {
+    failure {liberty::capture_attributes {offsets {rise 0.0605}} "foxtdc__sampff_1 at tt_027C_1v80:"}
+} -result {foxtdc__sampff_1 at tt_027C_1v80: the capture result has no fall offset}
+
+test capture-attributes-garbled "an offset that is no number fails" -body {
+    list [failure {liberty::capture_attributes {offsets {rise 0.06O5 fall 0.0542}} "here:"}] \
+        [failure {liberty::capture_attributes {offsets {rise 0.0605 fall {}}} "here:"}] \
+        [failure {liberty::capture_attributes {offsets {rise 0.0605 fall NaN}} "here:"}]
+} -result {{here: the capture offset of a D rise is '0.06O5'} {here: the capture offset of a D fall is ''} {here: the capture offset of a D fall is 'NaN'}}
+
+# the flop fixtures have no tap, so D is read at 0.05313 ns, which with the
+# model's CLK slew is entry (1, 1) of their D tables
 proc data_slew_fixed {} {
     set ::saved_slews $verilog::array_slews
     dict set verilog::array_slews data 0.05313
@@ -313,10 +429,95 @@ proc data_slew_restored {} {
     set verilog::array_slews $::saved_slews
 }
 
-test verilog-flop-empty "a window whose hold undercuts its setup fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+# verilog::offsets on a fixture whose capture offsets are replaced
+proc offsets_of {lib rise fall} {
+    set text [files::read [file join $::cases $lib] "test library"]
+    set text [regsub {foxtdc_capture_offset_rise : [^;]*;} $text "foxtdc_capture_offset_rise : $rise;"]
+    set text [regsub {foxtdc_capture_offset_fall : [^;]*;} $text "foxtdc_capture_offset_fall : $fall;"]
+    set tree [libread::parse $text]
+    verilog::offsets $tree [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D] CLK
+}
+
+# sampff.lib puts a D rise's window at 0.019 to 0.041 ns and a D fall's at
+# -0.008 to 0.052 ns; 0.1 ps is the resolution of the capture search
+test verilog-offsets-rise-inside "a D rise offset 0.1 ps inside either end of its window is taken" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    list [offsets_of sampff.lib 0.0191 0.035] [offsets_of sampff.lib 0.0409 0.035]
+} -result {{0.0191 0.035} {0.0409 0.035}}
+
+test verilog-offsets-rise-outside "a D rise offset 0.1 ps past either end of its window fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    list [failure {offsets_of sampff.lib 0.0189 0.035}] [failure {offsets_of sampff.lib 0.0411 0.035}]
+} -result {{the capture offset of a D rise, 0.018900 ns, lies outside its window 0.019000 to 0.041000 ns} {the capture offset of a D rise, 0.041100 ns, lies outside its window 0.019000 to 0.041000 ns}}
+
+test verilog-offsets-fall-inside "a D fall offset 0.1 ps inside either end of its window is taken" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    list [offsets_of sampff.lib 0.027 -0.0079] [offsets_of sampff.lib 0.027 0.0519]
+} -result {{0.027 -0.0079} {0.027 0.0519}}
+
+test verilog-offsets-fall-outside "a D fall offset 0.1 ps past either end of its window fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    list [failure {offsets_of sampff.lib 0.027 -0.0081}] [failure {offsets_of sampff.lib 0.027 0.0521}]
+} -result {{the capture offset of a D fall, -0.008100 ns, lies outside its window -0.008000 to 0.052000 ns} {the capture offset of a D fall, 0.052100 ns, lies outside its window -0.008000 to 0.052000 ns}}
+
+test verilog-offsets-garbled "a capture offset that is no number fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    failure {offsets_of sampff.lib 0.027 0.O35}
+} -result {pin D has a foxtdc_capture_offset_fall of '0.O35'}
+
+test verilog-offsets-missing "a D pin without a capture offset fails" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    set text [files::read [file join $cases sampff.lib] "test library"]
+    set tree [libread::parse [regsub {foxtdc_capture_offset_rise : [^;]*;} $text ""]]
+    failure {verilog::offsets $tree [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D] CLK}
+} -result {pin (D) has no foxtdc_capture_offset_rise}
+
+# hold undercuts setup for a D fall in sampff_empty.lib (setup 0.030 ns,
+# hold -0.040 ns), so no offset lies inside its window
+test verilog-flop-empty "a window whose hold undercuts its setup takes no offset" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff_empty.lib]]
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
-} -result {the window of a D fall is empty (setup 0.030000, hold -0.040000)}
+} -result {the capture offset of a D fall, 0.035000 ns, lies outside its window 0.040000 to 0.030000 ns}
+
+# the committed library with its offsets changed as a writer could get
+# them wrong; every change must leave an offset outside its window
+proc committed_offsets {change} {
+    set path [file join lib foxtdc__tt_125C_1v80.lib]
+    set text [files::read $path "Liberty"]
+    set tree [libread::parse $text]
+    set data [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D]
+    set rise [libread::attribute $data foxtdc_capture_offset_rise]
+    set fall [libread::attribute $data foxtdc_capture_offset_fall]
+    lassign [apply [list {rise fall} $change] $rise $fall] new_rise new_fall
+    set text [string map [list "foxtdc_capture_offset_rise : $rise;" "foxtdc_capture_offset_rise : $new_rise;" \
+        "foxtdc_capture_offset_fall : $fall;" "foxtdc_capture_offset_fall : $new_fall;"] $text]
+    set tree [libread::parse $text]
+    set data [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D]
+    if {[libread::attribute $data foxtdc_capture_offset_rise] ne $new_rise || [libread::attribute $data foxtdc_capture_offset_fall] ne $new_fall} {
+        error "the offsets of $path were not replaced"
+    }
+    catch {verilog::offsets $tree $data CLK} found
+    list [list $rise $fall] $found
+}
+
+proc outside_window {message} {
+    string match "the capture offset of a D * lies outside its window *" $message
+}
+
+test verilog-offsets-committed "the committed offsets lie inside their windows" -body {
+    lassign [committed_offsets {list $rise $fall}] offsets found
+    expr {$found eq $offsets}
+} -result 1
+
+test verilog-offsets-committed-doubled "doubled offsets of the committed library fail" -body {
+    outside_window [lindex [committed_offsets {list [expr {2 * $rise}] [expr {2 * $fall}]}] 1]
+} -result 1
+
+test verilog-offsets-committed-negated "negated offsets of the committed library fail" -body {
+    outside_window [lindex [committed_offsets {list [expr {-$rise}] [expr {-$fall}]}] 1]
+} -result 1
+
+test verilog-offsets-committed-scaled "offsets of the committed library written in ps fail" -body {
+    outside_window [lindex [committed_offsets {list [expr {1000 * $rise}] [expr {1000 * $fall}]}] 1]
+} -result 1
+
+test verilog-offsets-committed-swapped "offsets of the committed library swapped between rise and fall fail" -body {
+    outside_window [lindex [committed_offsets {list $fall $rise}] 1]
+} -result 1
 
 test verilog-column-slew "D's slew is where the tap's transition into A and D repeats, each edge its own" -body {
     set tree [libread::read_file [file join $cases column.lib]]
@@ -324,17 +525,20 @@ test verilog-column-slew "D's slew is where the tap's transition into A and D re
     lmap edge {rise fall} {format %.6f [verilog::column_slew $tree $data $edge]}
 } -result {0.060000 0.034667}
 
-test verilog-column-centres "the windows are read at the column's slews" -body {
+# at the column's slews (0.060 and 0.034667 ns) the windows of column.lib
+# run from 0.019781 to 0.041781 ns (rise, 0.0781 of the way from 0.05313
+# to 0.1411 ns) and from -0.015672 to 0.044328 ns (fall, 0.6164 of the way
+# from 0.005 to 0.05313 ns); its offsets of 0.0415 and -0.012 ns lie inside
+# these and outside the windows at 0.05313 ns, and the fall's puts the
+# clock 12 ps late, so a D rise waits 53.5 ps
+test verilog-column-windows "the windows are read at the column's slews" -body {
     set tree [libread::read_file [file join $cases column.lib]]
     set text [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-    # setup and hold move by 0.010 and -0.010 ns (rise), 0.020 and -0.020 ns
-    # (fall) per unit of the index step from 0.05313 ns, so both windows keep
-    # their widths (0.022 and 0.060 ns)
-    set rise [expr {(0.060 - 0.05313) / (0.2823 - 0.05313)}]
-    set fall [expr {(0.034667 - 0.05313) / (0.05313 - 0.02305)}]
-    list [lrange [regexp -inline {D slews\s+// ([^ ]+) and ([^ ]+) ns} $text] 1 end] [regexp -inline {assign #\([^)]*\) sampled = D;} $text] \
-        [format "%.6f %.6f" [expr {0.030 + 0.010 * $rise}] [expr {0.052 + 0.020 * $fall - 0.011}]]
-} -result {{0.06000 0.03467} {{assign #(0.030300, 0.028724) sampled = D;}} {0.030300 0.028724}}
+    data_slew_fixed
+    set fixed [failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}]
+    data_slew_restored
+    list [lrange [regexp -inline {D slews ([^ ]+) and ([^ ]+) ns} $text] 1 end] [regexp -inline {assign #\([^)]*\) sampled = D;} $text] $fixed
+} -result {{0.06000 0.03467} {{assign #(0.053500, 0.000000) sampled = D;}} {the capture offset of a D rise, 0.041500 ns, lies outside its window 0.019000 to 0.041000 ns}}
 
 test verilog-column-no-tap "a library without the tap cannot give D's slew" -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
@@ -353,15 +557,47 @@ test verilog-column-no-capacitance "a D without its capacitance fails" -body {
 test verilog-column-swing "a slew that never repeats fails after its count of steps" -body {
     set tree [libread::read_file [file join $cases column_swing.lib]]
     failure {verilog::column_slew $tree [libread::child [libread::child $tree cell foxtdc__sampff_1] pin D] rise}
-} -result {the rise slew of foxtdc__dlytap_1 into 0.005 pF has not settled in 50 steps}
+} -result {the rise slew of foxtdc__dlytap_1: the slew into 0.005 pF has not settled in 50 steps}
 
-# the flop's model from tests/cases/char/sampff.tcl: the window of a D rise
-# (setup 41 ps, hold -19 ps) is the narrower, so a D rise is taken 30 ps
-# before the clock and a D fall (setup 52 ps) 11 ps behind its setup
-test verilog-flop-delay "D reaches the sampling point half the narrower window behind its setup" -setup data_slew_fixed -cleanup data_slew_restored -body {
+# the tap's delays where the column reads them: in column_entries.lib a
+# rise at 0.060 ns lies 0.0990 of the way from slew entry 2 to 3 and its
+# 0.005 pF 0.2635 of the way from load entry 2 to 3, so cell_rise is
+# 0.1 + 0.01 * 2.0990 + 0.001 * 2.2635; a fall at 0.034667 ns lies 0.3862
+# of the way from entry 1 to 2 and its 0.003 pF 0.7741, so cell_fall is
+# 0.2 + 0.01 * 1.3862 + 0.001 * 1.7741
+proc tap_timing {tree} {
+    lindex [libread::children [libread::child [libread::child $tree cell foxtdc__dlytap_1] pin Y] timing] 0
+}
+
+test verilog-column-delays "the tap's delays are cell_rise and cell_fall at the column's slew and load" -body {
+    set tree [libread::read_file [file join $cases column_entries.lib]]
+    verilog::column_delays $tree [tap_timing $tree] [cells::get foxtdc__dlytap_1]
+} -result {0.123254 0.215636}
+
+test verilog-column-model "the tap's model carries the delays of the column and says so" -body {
+    set tree [libread::read_file [file join $cases column_entries.lib]]
+    set text [verilog::module [libread::child $tree cell foxtdc__dlytap_1] $tree]
+    regexp -all -inline -line {^ *// cell_rise.*$|\(A \+=> Y\) = \([^)]*\);} $text
+} -result {{    // cell_rise and cell_fall of tt_027C_1v80 where the TDC column reads them} {(A +=> Y) = (0.123254, 0.215636);}}
+
+test verilog-column-no-flop "a library without the flop cannot load the tap" -body {
+    set tree [libread::read_file [file join $cases entries.lib]]
+    list [failure {verilog::column_delays $tree [tap_timing $tree] [cells::get foxtdc__dlytap_1]}] \
+        [failure {verilog::module [libread::child $tree cell foxtdc__dlytap_1] $tree}]
+} -result {{no pin D of foxtdc__sampff_1 to load the column} {no pin D of foxtdc__sampff_1 to load the column}}
+
+test verilog-column-no-receiver "a column that names no flop among the tap's receivers fails" -body {
+    set tree [libread::read_file [file join $cases column_entries.lib]]
+    failure {verilog::column_delays $tree [tap_timing $tree] {column {receivers {foxtdc__dlytap_1 A}}}}
+} -result {the column names no flop among its receivers}
+
+# the flop's model from tests/cases/char/sampff.tcl, whose D pin carries
+# capture offsets of 27 ps (rise) and 35 ps (fall); its delays are entry
+# (3, 2) of 0.1ij, 0.2ij and 0.3ij, the flop's model point
+test verilog-flop-delay "D reaches the sampling point through its capture offsets" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     regexp -inline {assign #\([^)]*\) sampled = D;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-} -result {{assign #(0.030000, 0.041000) sampled = D;}}
+} -result {{assign #(0.027000, 0.035000) sampled = D;}}
 
 test verilog-flop-specify "the clock and clear paths and the limits come from Liberty" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
@@ -374,10 +610,10 @@ test verilog-flop-axes "a constraint template with exchanged axes fails" -setup 
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}
 } -result {the rise_constraint of setup_rising has variable_1 related_pin_transition, not constrained_pin_transition}
 
-# sampff_late.lib gives a D fall the narrower window (setup 6 ps, hold
-# 8 ps), centred 1 ps after the clock, so the clock is delayed 1 ps, a D
-# rise 7 ps behind its 41 ps setup and 1 ps more (35 ps), and a D fall 0 ps
-test verilog-flop-late "a window centred after the clock delays the clock as well" -setup data_slew_fixed -cleanup data_slew_restored -body {
+# sampff_late.lib puts the capture offset of a D fall 1 ps after the clock,
+# inside its window of -8 to 6 ps, so the clock is delayed 1 ps, a D rise
+# its 34 ps offset and 1 ps more (35 ps), and a D fall 0 ps
+test verilog-flop-late "an offset after the clock delays the clock as well" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff_late.lib]]
     regexp -all -inline {assign #[^;]*;} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
 } -result {{assign #(0.035000, 0.000000) sampled = D;} {assign #0.001000 sampling = CLK;}}
@@ -394,32 +630,32 @@ test verilog-flop-limits-order "each limit of \$setuphold is the greater of rise
     set found
 } -result {{$setuphold(posedge CLK, D, 0.052000, 0.008000);} {$setuphold(posedge CLK, D, 0.041000, 0.008000);} {$setuphold(posedge CLK, D, 0.052000, -0.019000);}}
 
-test verilog-flop-lag "no clock delay is written where both windows lie before the clock" -setup data_slew_fixed -cleanup data_slew_restored -body {
+test verilog-flop-lag "no clock delay is written where both offsets lie before the clock" -setup data_slew_fixed -cleanup data_slew_restored -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     regexp -all -inline {assign #[^;]*;|@\(posedge [A-Za-z]+} [verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree]
-} -result {{assign #(0.030000, 0.041000) sampled = D;} {@(posedge CLK}}
+} -result {{assign #(0.027000, 0.035000) sampled = D;} {@(posedge CLK}}
 
-test verilog-flop-lag-order "the clock delay covers the later window, rise or fall" -body {
+test verilog-flop-lag-order "the clock delay covers the later offset, rise or fall" -body {
     list [verilog::sampling_delays {-0.004 0.010}] [verilog::sampling_delays {0.010 -0.004}]
 } -result {{0.000000 0.014000 0.004000} {0.014000 0.000000 0.004000}}
 
 test verilog-flop-outside "array slews outside the constraint index fail" -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     set saved $verilog::array_slews
-    set verilog::array_slews {data 0.3 clock 0.1225}
+    set verilog::array_slews {data 0.3 clock 0.06124}
     set message [failure {verilog::module [libread::child $tree cell foxtdc__sampff_1] $tree}]
     set verilog::array_slews $saved
     set message
-} -result {the rise_constraint of setup_rising: 0.3 lies outside the index 0.02305 to 0.2823}
+} -result {the rise_constraint of setup_rising: 0.3 lies outside the index 0.005 to 0.1411}
 
 test verilog-flop-no-library "a flop's model without its library fails" -body {
     set tree [libread::read_file [file join $cases sampff.lib]]
     failure {verilog::module [libread::child $tree cell foxtdc__sampff_1]}
 } -result {foxtdc__sampff_1: a flop's model needs its library's templates}
 
-# in Icarus a D edge 1 ps before the centre of its window is taken and one
-# 1 ps after it is not; offsets are D's time after CLK, in ns, of the early
-# and the late D rise and D fall
+# in Icarus a D edge 1 ps before its capture offset is taken and one 1 ps
+# after it is not; offsets are D's time after CLK, in ns, of the early and
+# the late D rise and D fall
 proc capture {lib offsets} {
     set tree [libread::read_file $lib]
     set folder [file join build test verilog]
@@ -445,8 +681,8 @@ proc capture {lib offsets} {
     return [regexp -all -inline -line {^(?:rise|fall) [01x] [01x]$} [exec vvp -n [file join $folder bench.vvp]]]
 }
 
-test verilog-flop-capture "the model takes D just inside its delay and not just outside" -setup data_slew_fixed -cleanup data_slew_restored -body {
-    capture [file join $cases sampff.lib] {-0.031 -0.029 -0.042 -0.040}
+test verilog-flop-capture "the model takes D just inside its offset and not just outside" -setup data_slew_fixed -cleanup data_slew_restored -body {
+    capture [file join $cases sampff.lib] {-0.028 -0.026 -0.036 -0.034}
 } -result {{rise 1 0} {fall 0 1}}
 
 test verilog-flop-capture-late "a D fall up to 1 ps after the clock is taken" -setup data_slew_fixed -cleanup data_slew_restored -body {

@@ -15,9 +15,9 @@ module foxtdc__dlytap_1 (A, Y
 
     assign Y = A;
 
-    // cell_rise and cell_fall of tt_027C_1v80 at slew index 2, load index 2, counted from 0
+    // cell_rise and cell_fall of tt_027C_1v80 where the TDC column reads them
     specify
-        (A +=> Y) = (0.083783, 0.088706);
+        (A +=> Y) = (0.088106, 0.082882);
     endspecify
 endmodule
 `endcelldefine

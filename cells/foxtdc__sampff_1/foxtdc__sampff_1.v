@@ -15,12 +15,12 @@ module foxtdc__sampff_1 (CLK, D, RESET_B, Q
     inout VGND;
 `endif
 
-    // Icarus ignores $setuphold, so D reaches the sampling point half the
-    // narrower setup and hold window behind its setup, read at D slews
-    // 0.04644 and 0.02814 ns (rise, fall) and CLK slew 0.1225 ns
+    // Icarus ignores $setuphold, so D reaches the sampling point through its
+    // capture offset, measured at D slews 0.01982 and 0.01451 ns (rise, fall)
+    // and CLK slew 0.06124 ns
     wire sampled;
     reg IQ;
-    assign #(0.058872, 0.051841) sampled = D;
+    assign #(0.058349, 0.049708) sampled = D;
 
     always @(posedge CLK or negedge RESET_B)
         if (!RESET_B)
@@ -32,9 +32,9 @@ module foxtdc__sampff_1 (CLK, D, RESET_B, Q
 
     // cell_rise and cell_fall of tt_027C_1v80 at slew index 3, load index 2, counted from 0
     specify
-        (CLK => Q) = (0.348471, 0.355288);
-        (RESET_B => Q) = (0.167436, 0.167436);
-        $setuphold(posedge CLK, D, 0.082618, 0.018951);
+        (CLK => Q) = (0.355505, 0.362577);
+        (RESET_B => Q) = (0.166878, 0.166878);
+        $setuphold(posedge CLK, D, 0.080811, 0.022949);
     endspecify
 endmodule
 `endcelldefine

@@ -18,8 +18,8 @@ module foxtdc__th2oh_1 (T, TN, H
 
     // cell_rise and cell_fall of tt_027C_1v80 at slew index 2, load index 2, counted from 0
     specify
-        (T +=> H) = (0.164073, 0.129972);
-        (TN -=> H) = (0.117786, 0.054673);
+        (T +=> H) = (0.167825, 0.129855);
+        (TN -=> H) = (0.118122, 0.058602);
     endspecify
 endmodule
 `endcelldefine

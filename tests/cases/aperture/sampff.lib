@@ -10,6 +10,8 @@ library ("foxtdc__tt_027C_1v80") {
     cell ("foxtdc__sampff_1") {
         pin ("D") {
             direction : input;
+            foxtdc_capture_offset_rise : 0.052000;
+            foxtdc_capture_offset_fall : 0.035000;
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;

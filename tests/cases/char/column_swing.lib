@@ -1,6 +1,8 @@
 /* written by sampff.tcl, with a tap whose rising slew swings and never settles */
 library ("foxtdc__tt_027C_1v80") {
     time_unit : "1ns";
+    define (foxtdc_capture_offset_rise, pin, float);
+    define (foxtdc_capture_offset_fall, pin, float);
     lu_table_template ("constraint_3x3") {
         variable_1 : constrained_pin_transition;
         variable_2 : related_pin_transition;
@@ -22,19 +24,21 @@ library ("foxtdc__tt_027C_1v80") {
             direction : input;
             rise_capacitance : 0.002;
             fall_capacitance : 0.001;
+            foxtdc_capture_offset_rise : 0.027;
+            foxtdc_capture_offset_fall : 0.035;
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
                 rise_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("0.0300, 0.0310, 0.0320", \
                         "0.0400, 0.0410, 0.0420", \
                         "0.0500, 0.0510, 0.0520");
                 }
                 fall_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("0.0300, 0.0320, 0.0340", \
                         "0.0500, 0.0520, 0.0540", \
                         "0.0700, 0.0720, 0.0740");
@@ -44,15 +48,15 @@ library ("foxtdc__tt_027C_1v80") {
                 related_pin : "CLK";
                 timing_type : hold_rising;
                 rise_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("-0.0100, -0.0090, -0.0080", \
                         "-0.0200, -0.0190, -0.0180", \
                         "-0.0300, -0.0290, -0.0280");
                 }
                 fall_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("0.0260, 0.0280, 0.0300", \
                         "0.0060, 0.0080, 0.0100", \
                         "-0.0140, -0.0120, -0.0100");

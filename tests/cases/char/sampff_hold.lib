@@ -1,6 +1,8 @@
 /* written by sampff.tcl, a D fall hold of -0.030 ns, below that of a D rise */
 library ("foxtdc__tt_027C_1v80") {
     time_unit : "1ns";
+    define (foxtdc_capture_offset_rise, pin, float);
+    define (foxtdc_capture_offset_fall, pin, float);
     lu_table_template ("constraint_3x3") {
         variable_1 : constrained_pin_transition;
         variable_2 : related_pin_transition;
@@ -20,19 +22,21 @@ library ("foxtdc__tt_027C_1v80") {
         }
         pin (D) {
             direction : input;
+            foxtdc_capture_offset_rise : 0.027;
+            foxtdc_capture_offset_fall : 0.035;
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
                 rise_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("0.0300, 0.0310, 0.0320", \
                         "0.0400, 0.0410, 0.0420", \
                         "0.0500, 0.0510, 0.0520");
                 }
                 fall_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("0.0300, 0.0320, 0.0340", \
                         "0.0500, 0.0520, 0.0540", \
                         "0.0700, 0.0720, 0.0740");
@@ -42,15 +46,15 @@ library ("foxtdc__tt_027C_1v80") {
                 related_pin : "CLK";
                 timing_type : hold_rising;
                 rise_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("-0.0100, -0.0090, -0.0080", \
                         "-0.0200, -0.0190, -0.0180", \
                         "-0.0300, -0.0290, -0.0280");
                 }
                 fall_constraint ("constraint_3x3") {
-                    index_1("0.02305, 0.05313, 0.2823");
-                    index_2("0.02305, 0.1225, 0.2823");
+                    index_1("0.005, 0.05313, 0.1411");
+                    index_2("0.01152, 0.06124, 0.1411");
                     values("-0.0120, -0.0100, -0.0080", \
                         "-0.0320, -0.0300, -0.0280", \
                         "-0.0520, -0.0500, -0.0480");
