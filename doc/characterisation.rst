@@ -96,7 +96,7 @@ input that of its falling output, each scaled so that its 20 % to 50 % time
 equals the table's slew and its 50 % point falls on the edge's time. A tap's
 falling output is not the mirror image of its rising one, because the pfet
 leaves a long upper tail, so the two edges are stated apart. The figures
-below are from build/edges of ``make -j8 all`` on 2026-12-21 (RUNREF).
+below are from build/edges of ``make -j8 all`` on 2026-12-21 (commit 3749c4d).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ the new entries add. It therefore waits for the delay job of
 foxtdc__sampff_1, which measures D. An added entry within 0.5 ps or 0.5 fF of
 another is left out, because two runs that close would put a slope of
 numerical noise between them. The entries of ``make -j8 all`` on 2026-12-21
-(RUNREF) are below.
+(commit 3749c4d) are below.
 
 .. list-table:: Entries at the column's point
    :header-rows: 1
@@ -388,7 +388,7 @@ described with its characterisation below.
 foxtdc__dlytap_1 at its model point
 -----------------------------------
 
-From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (commit 3749c4d).
 Each edge is read at the column's point, as the Verilog model reads it
 (``verilog::column_slew`` and ``verilog::column_load``). The load is the
 next tap's A and the flop's D at the capacitances of that edge, and the slew
@@ -487,7 +487,7 @@ requires, and rises about 14,000 times from -40 C to 125 C at tt.
 foxtdc__th2oh_1 at its model point
 ----------------------------------
 
-From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (commit 3749c4d).
 The figures are the entries at slew index 2 and load index 2 of H (26.56 ps
 and 2.40 fF, counted from 0), a flop's Q driving the next slice, with slews
 as 20 % to 50 % times. T rises with TN low, and TN falls with T high, for a
@@ -776,7 +776,7 @@ before the capture offset of a rising D at 125 C, because the hold side of
 the window is the wider there. With the tables read at the column's slews,
 the centre less the capture offset is -0.49, +1.15, -3.70, -6.06 and
 -10.55 ps at tt_027C_1v80, tt_n40C_1v80, tt_125C_1v80, ss_n40C_1v60 and
-ss_125C_1v60 (Liberty of RUNREF). A falling D's hold side is stretched
+ss_125C_1v60 (Liberty of commit 3749c4d). A falling D's hold side is stretched
 further by the master, which closes only once CLKP has risen after two
 buffer delays.
 
@@ -794,7 +794,7 @@ the same slews.
 Figures
 ~~~~~~~
 
-From the Liberty files written by ``make -j8 all`` on 2026-12-21 (RUNREF).
+From the Liberty files written by ``make -j8 all`` on 2026-12-21 (commit 3749c4d).
 The delays to Q are at the model point, slew index 3 and load index 2
 (61.24 ps and 3.02 fF, counted from 0). Constraints are the middle entries.
 In the setup and hold tables of D these are the D slew S at index 1, the
@@ -917,7 +917,7 @@ difference, table less chain, is the per-tap drift that the TDC function proof
 must stay within. Sixteen taps of it must stay under half a tap, so the budget
 is the tap delay over 32. ``make`` writes the report of every corner into
 build/reports/tap_drift_CORNER.txt. The figures below are from
-``make -j8 all`` on 2026-12-21 (RUNREF). The input edges are now those of a
+``make -j8 all`` on 2026-12-21 (commit 3749c4d). The input edges are now those of a
 tap in the column, whose upper half is slower than that of a tap that drives
 a tap alone, so a chain without flops runs faster than its table by about
 1 % on a rise. With the edges of a chain without flops and the 20 % to 80 %
@@ -992,7 +992,7 @@ tap's tables carry entries at the column's load and slews (see "Table
 indexes"), the flop's D setup and hold tables carry an entry at the column's
 D slews, and the flop model samples D at its capture offset measured at
 those slews (see "Verilog model" under foxtdc__sampff_1). The tables below
-are from the reports of ``make -j8 all`` on 2026-12-21 (RUNREF, after) and
+are from the reports of ``make -j8 all`` on 2026-12-21 (commit 3749c4d, after) and
 of the clean-clone run of .ci/run at 24f4245 (before), both against the
 same column.
 
@@ -1050,6 +1050,16 @@ same column.
 
 Every corner now lies inside 0.6 %, and the five ``column-CORNER`` cases
 pass.
+
+Two kinds of figure are new, and each was checked once by a second
+simulation. The table entry at the column's point was compared with a lone
+extracted tap at tt_027C_1v80, driven by one rising edge of the stored shape
+scaled to the entry's 19.914 ps and loaded by a 5.3836 fF capacitor, with a
+step of at most 1 ps (2026-12-21, commit 3749c4d, not kept). The lone tap gave
+88.000 ps and a 19.711 ps transition, against 88.023 ps and 19.726 ps in
+the table. A transition from 20 % to 50 % into a capacitor is compared with
+the column's own in every column report (``model slew`` against ``slew``),
+for instance 19.82 ps against 20.13 ps on a rise at tt_027C_1v80.
 
 Study of the levers
 ~~~~~~~~~~~~~~~~~~~
@@ -1128,7 +1138,7 @@ give +0.12 % to +0.21 % on a rise, against -0.02 % to +0.15 % in the study.
 The index halving moved them by about +0.1 %, from +0.03 % to +0.14 % with
 the index of before.
 
-The flop was studied from the setup and hold tables of RUNREF read at the
+The flop was studied from the setup and hold tables of commit 3749c4d read at the
 column's D slew. The window's centre lay 1.2 ps after to 10.6 ps before the
 capture offset (see "Verilog model" under foxtdc__sampff_1), and the
 capture offset was taken. The model offsets that the function bench computes
@@ -1166,7 +1176,7 @@ search and model on 2026-12-21, not kept, and the clean-clone run of
      - 0.96 %
      - 1.03 %
      - 1.20 %
-   * - RUNREF (slew index halved, CLK at 0.06124 ns)
+   * - 3749c4d (slew index halved, CLK at 0.06124 ns)
      - 0.40 %
      - 0.88 %
      - 0.24 %
@@ -1238,6 +1248,16 @@ Run count and time
    * - foxtdc__sampff_1 capture
      - 1
      - 2 bisections of 10 to 12 transients each
+
+The repair of the model's accuracy added the capture job, the tap's 23
+points at the column's point and a flop on each tap of the edge chain, and
+halved the slew index. Each job of tt_027C_1v80 was run one at a time on
+2026-12-21, first on a clean clone of 24f4245 and then on the tree of commit 3749c4d,
+job by job, so that both saw the same load, with ``/usr/bin/time``. The jobs
+took 345.1 s before and 369.4 s after, 24.3 s more (capture 13.6 s, tap
+edges 5.2 s, clear 5.1 s, reset_low 3.0 s, tap delay 1.7 s, the other jobs
+within a few seconds of before either way), which is about 2.0 processor
+minutes over the five corners.
 
 The counts of the flop's constraint jobs are the least and the greatest over
 the five corners of ``make -j3 liberty`` at 2ea7fc2 on 2026-12-20. A
@@ -1557,7 +1577,7 @@ files, with the committed Liberty of tt_027C_1v80 in place of the one that
 make builds.
 
 The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
-2026-12-21 (RUNREF), all edges as 20 % to 50 % times.
+2026-12-21 (commit 3749c4d), all edges as 20 % to 50 % times.
 
 .. list-table:: Aperture and capture offset (ps)
    :header-rows: 1
@@ -1718,7 +1738,7 @@ within 25 % of the flip point. A halved offset lies 50 % from the true one,
 a doubled one 100 % and one of the wrong sign 200 %, so any tolerance under
 50 % fails all three.
 
-Each corner's Liberty of RUNREF against the aperture figures of that corner
+Each corner's Liberty of commit 3749c4d against the aperture figures of that corner
 gives the table below (``tclsh char/aperture.tcl -liberty`` at each corner),
 and ``liberty-live-rise`` and ``liberty-live-fall`` of tests/aperture.test
 pass.

@@ -209,3 +209,22 @@ The extraction now depends on build/extraction.toml, which
 tcl/extraction.tcl writes from the parts of the configuration that
 ``signoff extract`` reads (the includes with their kind and kit, and the
 tables library, cell, vars and spice) and rewrites only when they change.
+
+After the repair of the model's accuracy
+----------------------------------------
+
+The clean-clone run of ``.ci/run`` at commit ab233a4 on 2026-12-21 ended
+with::
+
+    ci time: 127.8 processor minutes, 23.2 wall minutes
+
+The function bench took 74.7 processor minutes over its four corners (TDC
+column and its function bench, section Run time), 12.4 less than at 2464ba1
+with the same cases, because STOP is now the model's 61.24 ps edge from
+20 % to 50 % (about 150 ps from 20 % to 80 %) and every Q settles sooner.
+Characterisation grew by 24.3 s at tt_027C_1v80, one job at a time, about
+2.0 processor minutes over the five corners (Characterisation, section Run
+count and time). Release 1 is within its 140 in this run, and the bench
+within its 75 by 0.3, inside the scatter of one run. make's stages were not
+profiled again.
+

@@ -415,39 +415,50 @@ reads it, and the flop model samples D at its measured capture offset.
    * - tt_n40C_1v80
      - 11.62 %
      - 21.13 %
-     - CI_TTN40_MEAN
-     - CI_TTN40_MAX
-     - CI_TTN40_TAP
-     - CI_TTN40_FLOP
+     - 0.39 %
+     - 0.77 %
+     - +0.099
+     - -0.54
    * - tt_125C_1v80
      - 19.87 %
      - 31.81 %
-     - CI_TT125_MEAN
-     - CI_TT125_MAX
-     - CI_TT125_TAP
-     - CI_TT125_FLOP
+     - 0.40 %
+     - 0.88 %
+     - +0.101
+     - -0.52
    * - ss_n40C_1v60
      - 13.72 %
      - 23.10 %
-     - CI_SSN40_MEAN
-     - CI_SSN40_MAX
-     - CI_SSN40_TAP
-     - CI_SSN40_FLOP
+     - 0.60 %
+     - 1.41 %
+     - +0.133
+     - -0.36
    * - ss_125C_1v60
      - 21.54 %
      - 32.98 %
-     - CI_SS125_MEAN
-     - CI_SS125_MAX
-     - CI_SS125_TAP
-     - CI_SS125_FLOP
+     - 0.24 %
+     - 0.54 %
+     - +0.060
+     - -0.43
 
 Before is the clean-clone run of .ci/run at 2464ba1, after the clean-clone
-run at CIREF. The decode rate went from 91.67, 85.42, 91.67 and 81.25 % to
-CI_DECODE at the same corners.
+run at ab233a4. The decode rate went from 91.67, 85.42, 91.67 and 81.25 % to
+97.92, 95.83, 95.83 and 97.92 % at the same corners, and the bench took
+17.30, 16.17, 25.48 and 15.79 processor minutes, 74.7 in all.
+
+Six generated cases still read another bin than the model (build/reports/
+tdc_misses.txt of that run). generated2 lies 0.03 ps past bit 8's capture
+point at tt_125C_1v80 and 0.04 ps at ss_n40C_1v60, where the model's point
+lies 0.10 ps and 0.59 ps later. generated8 lies 0.72 ps to 1.13 ps before
+bit 10's capture point at every corner, and the column, run alone at the
+near settings, still takes bit 10, so at that bit the column captures about
+a picosecond before the point that the bench builds from its arrival run
+and the flop alone. That part lies in the bench's capture point, not in the
+model, which is within 0.04 ps to 0.99 ps of the bench's point there.
 
 The two errors are compared with figures found apart from the bench. The
 tap's is the column check's (Characterisation, section Tap in the column),
-+0.05 % on a rise at tt_n40C_1v80 against ``tap_error_pct`` CI_TTN40_TAP from
++0.17 % on a rise at tt_n40C_1v80 against ``tap_error_pct`` +0.099 from
 the SDF. The flop's is the capture offset of the corner's Liberty, measured
 on the flop alone with 5 fF on Q at the model's D slew, against the bench's
 own flip point, searched on the flop alone with the T and TN capacitances
@@ -574,7 +585,16 @@ settings, and at 2464ba1.
      - 4.89
      - 3.17
 
-The bench is 12 processor minutes past its 75. Its floor at the settings,
+After the repair of the model's accuracy, the clean-clone run of .ci/run
+at ab233a4 gave the bench 17.30, 16.17, 25.48 and 15.79 processor minutes at
+tt_n40C_1v80, tt_125C_1v80, ss_n40C_1v60 and ss_125C_1v60, 74.7 in all,
+within its 75 by 0.3. That run's STOP rose in 61.24 ps from 20 % to 50 %
+where it had risen in 122.5 ps from 20 % to 80 %, so Q settled sooner and
+far cases lowered STOP earlier. It is one run, and the scatter of one run
+is about 15 % (doc/ci.rst). The paragraph below describes the run at
+2464ba1.
+
+The bench was then 12 processor minutes past its 75. Its floor at the settings,
 reads and case list of today was read from jobs of the run at 2464ba1 at
 ss_125C_1v60, run again one at a time on the idle machine: a session of six
 far cases took 72 s (12 s a case) and a batch of three near cases 118 s
