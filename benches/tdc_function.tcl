@@ -4,6 +4,7 @@
 
 set bench_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $bench_root char aperture.tcl]
+source [file join $bench_root char capture.tcl]
 
 namespace eval tdc {
     variable root $::bench_root
@@ -652,17 +653,10 @@ proc tdc::flip_deck {context shapes load} {
     return [join $lines \n]
 }
 
+# the capture job's trial of a rising D
 proc tdc::flip_probe {session folder shapes vdd lead} {
-    set plan [aperture::trial $shapes flip rise $lead]
-    set pairs [waveform::pairs $shapes 0 $vdd [dict get $plan start] [dict get $plan edges]]
-    set file [file join $folder trial.txt]
-    file delete $file
-    spice::ask $session [list "alter @vsampff_d\[pwl\] = \[ $pairs \]" \
-        "tran 1p [format %.6g $aperture::stop] 0 [format %.6g $spice::max_step]" \
-        "wrdata trial.txt v(sampff_q)" "destroy all"]
-    lassign [measure::read_wrdata $file 1] time q
-    if {[catch {aperture::stored $time $q $vdd 1} stored]} {
-        fail "flip point, D [ps $lead] ps before CLK: $stored"
+    if {[catch {capture::probe $session $folder $shapes $vdd rise $lead} stored]} {
+        fail "flip point, $stored"
     }
     return $stored
 }

@@ -124,41 +124,34 @@ proc liberty::read_result {path} {
     return $text
 }
 
-# the delay and energy templates of every size "SLEWSxLOADS" that the cells use
+# one template of a size "COUNTxCOUNT", its indexes numbered from 1
+proc liberty::template {group name first_variable second_variable size} {
+    if {![regexp {^([0-9]+)x([0-9]+)$} $size -> first_count second_count] || $first_count < 2 || $second_count < 2} {
+        fail "table size '$size' is not two counts of at least 2"
+    }
+    set text "    $group (\"$name\") \{\n"
+    append text "        variable_1 : $first_variable;\n"
+    append text "        variable_2 : $second_variable;\n"
+    foreach variable {index_1 index_2} count [list $first_count $second_count] {
+        set numbers {}
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend numbers $i
+        }
+        append text "        $variable (\"[join $numbers {, }]\");\n"
+    }
+    append text "    \}\n"
+    return $text
+}
+
+# the constraint, delay and energy templates of every size that the cells use
 proc liberty::templates {sizes {constraint_sizes {}}} {
     set text ""
     foreach size [lsort -unique $constraint_sizes] {
-        if {![regexp {^([0-9]+)x([0-9]+)$} $size -> first_count second_count] || $first_count < 2 || $second_count < 2} {
-            fail "table size '$size' is not two counts of at least 2"
-        }
-        set first {}
-        for {set i 1} {$i <= $first_count} {incr i} { lappend first $i }
-        set second {}
-        for {set i 1} {$i <= $second_count} {incr i} { lappend second $i }
-        append text "    lu_table_template (\"constraint_$size\") \{\n"
-        append text "        variable_1 : constrained_pin_transition;\n"
-        append text "        variable_2 : related_pin_transition;\n"
-        append text "        index_1 (\"[join $first {, }]\");\n"
-        append text "        index_2 (\"[join $second {, }]\");\n"
-        append text "    \}\n"
+        append text [template lu_table_template constraint_$size constrained_pin_transition related_pin_transition $size]
     }
     foreach size [lsort -unique $sizes] {
-        if {![regexp {^([0-9]+)x([0-9]+)$} $size -> slews loads] || $slews < 2 || $loads < 2} {
-            fail "table size '$size' is not two counts of at least 2"
-        }
-        set first {}
-        for {set i 1} {$i <= $slews} {incr i} { lappend first $i }
-        set second {}
-        for {set i 1} {$i <= $loads} {incr i} { lappend second $i }
-        foreach {group name variable} [list lu_table_template delay_$size input_net_transition \
-                power_lut_template energy_$size input_transition_time] {
-            append text "    $group (\"$name\") \{\n"
-            append text "        variable_1 : $variable;\n"
-            append text "        variable_2 : total_output_net_capacitance;\n"
-            append text "        index_1 (\"[join $first {, }]\");\n"
-            append text "        index_2 (\"[join $second {, }]\");\n"
-            append text "    \}\n"
-        }
+        append text [template lu_table_template delay_$size input_net_transition total_output_net_capacitance $size]
+        append text [template power_lut_template energy_$size input_transition_time total_output_net_capacitance $size]
     }
     return $text
 }

@@ -93,28 +93,26 @@ proc char::delay_runs {cell corner shapes arc side prefix points} {
         set slew_s [expr {$slew * 1e-9}]
         lassign [waveform::lead [dict get $shapes rise] $slew_s] lead_rise tail_rise
         lassign [waveform::lead [dict get $shapes fall] $slew_s] lead_fall tail_fall
-        if {1} {
-            set load_f [expr {$load * 1e-12}]
-            set settle [expr {$settle_floor + $settle_time_constants * [dict get $properties ohms] * $load_f}]
-            set first [expr {$gap + $lead_rise}]
-            set second [expr {$first + $tail_rise + $settle + $gap + $lead_fall}]
-            set stop [expr {$second + $tail_fall + $settle}]
-            foreach name {first second stop} {
-                set $name [expr {round([set $name] * 1e15) * 1e-15}]
-            }
-            set pairs [waveform::pairs $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
-            set file "${prefix}_$number.txt"
-            lappend commands "alter @v[node $input]\[pwl\] = \[ $pairs \]"
-            foreach other [dict keys [dict get $description outputs]] {
-                lappend commands "alter c[node $other] = $load_f"
-            }
-            lappend commands "tran 1p [format %.15g $stop] 0 [format %.6g $spice::max_step]"
-            lappend commands "wrdata $file v([node $input]) v([node $output]) i(vvpwr) i(v[node $input])"
-            lappend commands "destroy all"
-            lappend plan [dict create file $file slew $slew load $load first $first second $second stop $stop \
-                lead_rise $lead_rise lead_fall $lead_fall load_f $load_f]
-            incr number
+        set load_f [expr {$load * 1e-12}]
+        set settle [expr {$settle_floor + $settle_time_constants * [dict get $properties ohms] * $load_f}]
+        set first [expr {$gap + $lead_rise}]
+        set second [expr {$first + $tail_rise + $settle + $gap + $lead_fall}]
+        set stop [expr {$second + $tail_fall + $settle}]
+        foreach name {first second stop} {
+            set $name [expr {round([set $name] * 1e15) * 1e-15}]
         }
+        set pairs [waveform::pairs $shapes 0 $vdd 0 [list [list rise $first $slew_s] [list fall $second $slew_s]]]
+        set file "${prefix}_$number.txt"
+        lappend commands "alter @v[node $input]\[pwl\] = \[ $pairs \]"
+        foreach other [dict keys [dict get $description outputs]] {
+            lappend commands "alter c[node $other] = $load_f"
+        }
+        lappend commands "tran 1p [format %.15g $stop] 0 [format %.6g $spice::max_step]"
+        lappend commands "wrdata $file v([node $input]) v([node $output]) i(vvpwr) i(v[node $input])"
+        lappend commands "destroy all"
+        lappend plan [dict create file $file slew $slew load $load first $first second $second stop $stop \
+            lead_rise $lead_rise lead_fall $lead_fall load_f $load_f]
+        incr number
     }
     return [list $commands $plan]
 }
