@@ -1065,7 +1065,7 @@ Study of the levers
 ~~~~~~~~~~~~~~~~~~~
 
 The rule above was chosen from a study of each lever alone and together,
-run on 2026-12-21 on the working tree of this change and not kept. A lone
+run on 2026-12-21 on the working tree before commit 3749c4d and not kept. A lone
 extracted tap was driven by a scaled edge and loaded as the lever says, and
 its output slew was fed back as its input until it repeated (1 to 5
 steps), which is where a table with an entry at that point is read, so the

@@ -21,7 +21,7 @@ characterisation jobs over the cores. doc/characterisation.rst describes the
 corners, input edges, tables and measurements, and the flop's aperture and
 capture offset next to the kit's sky130_fd_sc_hd__dfrtp_1, which `make`
 writes into build/reports/aperture.txt. `make check-aperture` compares the
-capture offset that the flop's Liberty implies with its flip point in that
+capture offset that the flop's Liberty carries with its flip point in that
 run. Test cases that fail and stay in are listed in tests/misses, and the
 tcltest run prints them apart. `.ci/run` ends by printing its processor and
 wall minutes, and doc/ci.rst gives the processor time of every stage of CI.
