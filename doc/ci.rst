@@ -224,7 +224,11 @@ with the same cases, because STOP is now the model's 61.24 ps edge from
 20 % to 50 % (about 150 ps from 20 % to 80 %) and every Q settles sooner.
 Characterisation grew by 24.3 s at tt_027C_1v80, one job at a time, about
 2.0 processor minutes over the five corners (Characterisation, section Run
-count and time). Release 1 is within its 140 in this run, and the bench
-within its 75 by 0.3, inside the scatter of one run. make's stages were not
-profiled again.
+count and time). A second clean-clone run at commit 784fbba, with the same
+figures, ended with 123.1 processor minutes and 22.8 wall minutes, and its
+bench took 76.3 processor minutes (17.69, 16.26, 25.86 and 16.45). Release 1
+is within its 140 in both runs. The bench is within its 75 by 0.3 in the
+first and past it by 1.3 in the second, inside the scatter of one run, so it
+stays in signoff/pending as a comment. make's stages were not profiled
+again.
 

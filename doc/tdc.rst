@@ -588,10 +588,12 @@ settings, and at 2464ba1.
 After the repair of the model's accuracy, the clean-clone run of .ci/run
 at ab233a4 gave the bench 17.30, 16.17, 25.48 and 15.79 processor minutes at
 tt_n40C_1v80, tt_125C_1v80, ss_n40C_1v60 and ss_125C_1v60, 74.7 in all,
-within its 75 by 0.3. That run's STOP rose in 61.24 ps from 20 % to 50 %
+within its 75 by 0.3, and a second clean-clone run at 784fbba gave it 76.3
+(17.69, 16.26, 25.86 and 16.45 at the same corners) with the same figures.
+In both runs STOP rose in 61.24 ps from 20 % to 50 %
 where it had risen in 122.5 ps from 20 % to 80 %, so Q settled sooner and
-far cases lowered STOP earlier. It is one run, and the scatter of one run
-is about 15 % (doc/ci.rst). The paragraph below describes the run at
+far cases lowered STOP earlier. The scatter of one run is about 15 %
+(doc/ci.rst). The paragraph below describes the run at
 2464ba1.
 
 The bench was then 12 processor minutes past its 75. Its floor at the settings,
