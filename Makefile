@@ -121,7 +121,7 @@ $(RESULTS): build/char/%: $(CHAR) $(MODELS) $(EXTRACTED) build/edges/$$(firstwor
 # them, whose load holds the flop's D; the flop's D constraints take their
 # slews from the tap's tables there.
 $(foreach corner,$(CORNERS),$(eval build/char/$(corner)/foxtdc__dlytap_1.delay: build/char/$(corner)/foxtdc__sampff_1.delay))
-$(foreach corner,$(CORNERS),$(foreach group,setup_rise setup_fall hold_rise hold_fall capture,\
+$(foreach corner,$(CORNERS),$(foreach group,setup_rise setup_fall hold_rise hold_fall,\
 	$(eval build/char/$(corner)/foxtdc__sampff_1.$(group): build/char/$(corner)/foxtdc__dlytap_1.delay)))
 $(foreach corner,$(CORNERS),$(eval build/char/$(corner)/foxtdc__sampff_1.capture: char/capture.tcl char/aperture.tcl char/verilog.tcl \
 	$(foreach group,setup_rise setup_fall hold_rise hold_fall,build/char/$(corner)/foxtdc__sampff_1.$(group))))

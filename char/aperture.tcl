@@ -808,31 +808,12 @@ proc aperture::liberty_offset {lib data_slews clock_slew {cell ""}} {
             fail "no D slew of a $sense edge to read [file tail $lib] at"
         }
         set slew [dict get $data_slews $sense]
-        if {[catch {at_slews $slew $clock_slew [list aperture::edge_offset $tree $pin $sense $slew]} offset]} {
+        if {[catch {at_slews $slew $clock_slew [list verilog::capture_offset $tree $pin CLK $sense [expr {$slew * 1e9}]]} offset]} {
             fail "[file tail $lib]: $cell: $offset"
         }
         dict set found $sense offset [expr {$offset * 1e-9}]
     }
     return $found
-}
-
-# One edge's offset, ns, as verilog::offsets reads and bounds it. That proc
-# reads the window of both edges at the one data slew of the array, so it
-# is not called here, where the two edges have slews of their own.
-proc aperture::edge_offset {tree pin sense slew} {
-    set name foxtdc_capture_offset_$sense
-    set value [libread::attribute $pin $name]
-    if {![string is double -strict $value]} {
-        fail "pin [lindex [dict get $pin args] 0] has a $name of '$value'"
-    }
-    set data [expr {$slew * 1e9}]
-    set latest [verilog::constraint $tree [verilog::timing_of $pin CLK setup_rising] ${sense}_constraint $data]
-    set earliest [expr {-[verilog::constraint $tree [verilog::timing_of $pin CLK hold_rising] ${sense}_constraint $data]}]
-    if {$value < $earliest || $value > $latest} {
-        fail "the capture offset of a D $sense, [format %.6f $value] ns, lies outside its window\
-            [format %.6f $earliest] to [format %.6f $latest] ns"
-    }
-    return $value
 }
 
 # setup and hold of each D edge from a Liberty, in s, at that edge's D slew

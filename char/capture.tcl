@@ -82,17 +82,13 @@ proc capture::group {cell corner folder} {
     set vdd [dict get $corner vdd]
     set clock [dict get $verilog::array_slews clock]
     set ::aperture::clock_slew [expr {$clock * 1e-9}]
-    set slews {}
-    dict for {sense slew} $data_slews {
-        dict set slews $sense [format %.5g $slew]
-    }
-    set ::aperture::data_slews [dict map {sense slew} $slews {expr {$slew * 1e-9}}]
+    set ::aperture::data_slews [dict map {sense slew} $data_slews {expr {$slew * 1e-9}}]
     file mkdir $folder
     set session [spice::open_session $folder [deck $cell $corner]]
     set offsets {}
     set status [catch {
         foreach sense {rise fall} {
-            set slew [dict get $slews $sense]
+            set slew [dict get $data_slews $sense]
             set where "$cell capture offset of a D $sense at [dict get $corner name], D slew $slew ns, CLK slew $clock ns"
             set results [file join $spice::root build char [dict get $corner name]]
             set low [expr {-[constraint $results $cell hold_$sense $slew $clock] - $margin}]
@@ -115,5 +111,5 @@ proc capture::group {cell corner folder} {
         fail "$cell capture at [dict get $corner name]: $closing"
     }
     return [dict create cell $cell corner [dict get $corner name] group capture offsets $offsets \
-        data_slews $slews clock_slew $clock load [expr {$aperture::load * 1e12}]]
+        data_slews $data_slews clock_slew $clock load [expr {$aperture::load * 1e12}]]
 }

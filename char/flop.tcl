@@ -237,7 +237,7 @@ proc flop::constrained_slews {cell group folder} {
         return $cells::constraint_slews
     }
     set slews [point::data_slews $folder [dict get $description column driver]]
-    set slew [format %.5g [dict get $slews $sense]]
+    set slew [dict get $slews $sense]
     set least [lindex $cells::data_slews 0]
     set greatest [lindex $cells::data_slews end]
     if {$slew <= $least || $slew >= $greatest} {

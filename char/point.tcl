@@ -112,9 +112,14 @@ proc point::result {path} {
     return $text
 }
 
+# a value as an index entry takes it, to five figures
+proc point::entry {value} {
+    return [format %.5g $value]
+}
+
 # the slews of the column's D edges, ns, {rise S fall S}, from the delay
-# results of a corner's folder: where the Verilog writer reads a flop's
-# constraints
+# results of a corner's folder, as index entries: where the Verilog writer
+# reads a flop's constraints
 proc point::data_slews {folder driver} {
     set description [cells::get $driver]
     set receivers [dict get $description column receivers]
@@ -124,7 +129,7 @@ proc point::data_slews {folder driver} {
     }
     set found {}
     dict for {edge entry} [column [dict get $results $driver] $receivers $results] {
-        dict set found $edge [dict get $entry slew]
+        dict set found $edge [entry [dict get $entry slew]]
     }
     return $found
 }

@@ -221,8 +221,8 @@ proc char::delay_group {cell corner folder} {
         }
     }
     set column [point::column $result $receivers $results]
-    set added_slews [lmap edge {rise fall} {format %.5g [dict get $column $edge slew]}]
-    set added_load [format %.5g [expr {0.5 * ([dict get $column rise load] + [dict get $column fall load])}]]
+    set added_slews [lmap edge {rise fall} {point::entry [dict get $column $edge slew]}]
+    set added_load [point::entry [expr {0.5 * ([dict get $column rise load] + [dict get $column fall load])}]]
     set all_slews [point::with $slews $added_slews]
     set all_loads [point::with $loads [list $added_load]]
     set extra {}

@@ -91,25 +91,27 @@ proc verilog::timing_of {pin related type} {
 # of the wrong unit or sign; the two windows overlap at some corners, so
 # swapped edges can pass there.
 proc verilog::offsets {tree data clock} {
-    set setup [timing_of $data $clock setup_rising]
-    set hold [timing_of $data $clock hold_rising]
     set found {}
     foreach edge {rise fall} {
-        set name foxtdc_capture_offset_$edge
-        set value [libread::attribute $data $name]
-        if {![string is double -strict $value]} {
-            fail "pin [lindex [dict get $data args] 0] has a $name of '$value'"
-        }
-        set slew [data_slew $tree $data $edge]
-        set latest [constraint $tree $setup ${edge}_constraint $slew]
-        set earliest [expr {-[constraint $tree $hold ${edge}_constraint $slew]}]
-        if {$value < $earliest || $value > $latest} {
-            fail "the capture offset of a D $edge, [format %.6f $value] ns, lies outside its window\
-                [format %.6f $earliest] to [format %.6f $latest] ns"
-        }
-        lappend found $value
+        lappend found [capture_offset $tree $data $clock $edge [data_slew $tree $data $edge]]
     }
     return $found
+}
+
+# one D edge's capture offset, ns, bounded by its window at a D slew in ns
+proc verilog::capture_offset {tree data clock edge slew} {
+    set name foxtdc_capture_offset_$edge
+    set value [libread::attribute $data $name]
+    if {![string is double -strict $value]} {
+        fail "pin [lindex [dict get $data args] 0] has a $name of '$value'"
+    }
+    set latest [constraint $tree [timing_of $data $clock setup_rising] ${edge}_constraint $slew]
+    set earliest [expr {-[constraint $tree [timing_of $data $clock hold_rising] ${edge}_constraint $slew]}]
+    if {$value < $earliest || $value > $latest} {
+        fail "the capture offset of a D $edge, [format %.6f $value] ns, lies outside its window\
+            [format %.6f $earliest] to [format %.6f $latest] ns"
+    }
+    return $value
 }
 
 # the slew, ns, of a D edge at which the window is read

@@ -178,3 +178,7 @@ test result-missing "a missing result file fails" -body {
 test result-cut "a result file cut short fails" -body {
     failure {point::result [file join $cases cut.delay]}
 } -result {cut.delay is not a result}
+
+test entry-five-figures "an added entry keeps five figures, so every job that reads it finds the same one" -body {
+    list [point::entry 0.0194541234] [point::entry 0.00538364]
+} -result {0.019454 0.0053836}
