@@ -9,12 +9,20 @@ TABLE := tcl/table.tcl tcl/lef.tcl tcl/files.tcl $(DRAW) $(foreach cell,$(CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/site/foxtdc_slice.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfrtp_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
 # characterisation: one job a group of arcs of a cell at a corner
 CORNERS := $(shell tclsh tech/corners.tcl)
 JOBS := $(shell tclsh char/cells.tcl)
 MODEL_CORNER := tt_027C_1v80
 CORES := $(shell nproc)
+
+# one job a core unless -j is given
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(CORES)
+endif
+
 CHAR := tcl/files.tcl char/spice.tcl char/measure.tcl char/waveform.tcl char/cells.tcl char/run.tcl \
 	char/constraint.tcl char/flop.tcl char/point.tcl char/libread.tcl \
 	tech/corners.tcl signoff/foxtdc.limits.toml
@@ -34,7 +42,7 @@ all: gds lef extract arrays block liberty verilog reports
 
 gds: $(GDS)
 lef: $(LEF)
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 build/gds/%.gds: cells/$$*/$$*.tcl $(DRAW) tcl/paint.tcl
 	@mkdir -p build/run/$*
@@ -59,6 +67,11 @@ $(EXTRACTION): FORCE
 
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(EXTRACTION)
 	signoff extract $(CONFIG) $(CELLS)
+
+# the kit's cells that the aperture study and the kit_delay bench run, from
+# the kit's GDS; after the slices, so that two extractions never share the folder
+$(KIT_EXTRACTED) &: $(EXTRACTION) | $(EXTRACTED)
+	signoff extract $(CONFIG) $(KIT_CELLS)
 
 # arrays: the macro tiled from its table, its LEF from the same table, and
 # its netlist and Verilog from the function
@@ -158,7 +171,8 @@ check-drift: $(TAP_LIB)
 .PHONY: aperture check-aperture
 aperture: build/reports/aperture.txt
 
-$(APERTURE): build/reports/aperture_%.txt: char/aperture.tcl char/constraint.tcl char/libread.tcl $(CHAR) $(EXTRACTED) build/edges/%.data \
+$(APERTURE): build/reports/aperture_%.txt: char/aperture.tcl char/kit.tcl char/constraint.tcl char/libread.tcl $(CHAR) $(EXTRACTED) \
+		build/extracted/sky130_fd_sc_hd__dfrtp_1.spice build/edges/%.data \
 		build/char/%/foxtdc__dlytap_1.delay build/char/%/foxtdc__sampff_1.delay
 	tclsh char/aperture.tcl $* $@
 
@@ -183,9 +197,8 @@ unit:
 signoff: all
 	signoff run $(CONFIG)
 
-# the characterisation jobs are spread over every core
 test:
-	$(MAKE) -j$(CORES) all
+	$(MAKE) all
 	tclsh tests/all.tcl
 	signoff run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

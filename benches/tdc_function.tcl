@@ -5,6 +5,7 @@
 set bench_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $bench_root char aperture.tcl]
 source [file join $bench_root char capture.tcl]
+source [file join $bench_root benches bench.tcl]
 
 namespace eval tdc {
     variable root $::bench_root
@@ -75,25 +76,7 @@ proc tdc::fail {message} {
 
 interp alias {} tdc::ps {} aperture::ps
 
-proc tdc::environment {} {
-    global env
-    set context [dict create]
-    foreach {key name} {corner SIGNOFF_CORNER dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            fail "$name is not set; signoff runs this bench"
-        }
-        dict set context $key $env($name)
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $context $key]]} {
-            fail "no $key file [dict get $context $key]"
-        }
-    }
-    if {![string is double -strict [dict get $context vdd]] || [dict get $context vdd] <= 0} {
-        fail "SIGNOFF_VDD '[dict get $context vdd]' is not a supply"
-    }
-    return $context
-}
+interp alias {} tdc::environment {} bench::environment
 
 # cores this process may use; signoff sets OMP_NUM_THREADS to 1 for the
 # simulator, which nproc would report
@@ -1218,28 +1201,8 @@ proc tdc::history_check {context shapes timing name readings} {
 
 # processor time of this process and of every child it has waited for
 # (ngspice, OpenSTA, Icarus), in minutes, from /proc/self/stat
-proc tdc::cpu_minutes {} {
-    if {[catch {exec getconf CLK_TCK} rate]} {
-        fail "cannot read the clock tick rate: $rate"
-    }
-    return [stat_minutes [files::read /proc/self/stat "process status"] $rate]
-}
-
-# utime, stime, cutime and cstime are fields 14 to 17 of a stat line, after
-# the command name in parentheses
-proc tdc::stat_minutes {text rate} {
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
-    set ticks [lrange $fields 11 14]
-    if {[llength $ticks] != 4 || ![string is entier -strict $rate] || $rate <= 0} {
-        fail "cannot read the processor time from '[string range $text 0 60]'"
-    }
-    foreach tick $ticks {
-        if {![string is entier -strict $tick]} {
-            fail "cannot read the processor time from '[string range $text 0 60]'"
-        }
-    }
-    return [expr {([tcl::mathop::+ {*}$ticks]) / double($rate) / 60.0}]
-}
+interp alias {} tdc::cpu_minutes {} bench::cpu_minutes
+interp alias {} tdc::stat_minutes {} bench::stat_minutes
 
 # one corner
 

@@ -11,11 +11,11 @@ source [file join [file dirname [info script]] constraint.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
 source [file join [file dirname [info script]] point.tcl]
+source [file join [file dirname [info script]] kit.tcl]
 
 namespace eval aperture {
     variable cell foxtdc__sampff_1
     variable kit_cell sky130_fd_sc_hd__dfrtp_1
-    variable kit_library sky130_fd_sc_hd
 
     # node prefix of each flop in the deck
     variable cells {
@@ -36,6 +36,7 @@ namespace eval aperture {
     variable clock_edges {{rise 0.2e-9} {fall 1.0e-9} {rise 3.0e-9}}
     variable sample 3.0e-9
     variable stop 8.0e-9
+    variable long_stop 20.0e-9
     # Q is judged from here on, once the first rise has set it
     variable begin 1.8e-9
     # a hold trial moves D to the captured level this long before the clock
@@ -71,43 +72,7 @@ proc aperture::ps {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
 
-# the kit's subcircuit, copied from the kit into the run folder
-proc aperture::kit_subckt {folder {library ""}} {
-    variable kit_cell
-    variable kit_library
-    if {$library eq ""} {
-        set library [file join [spice::pdk_root] sky130A libs.ref $kit_library spice $kit_library.spice]
-    }
-    set lines {}
-    set inside 0
-    foreach line [split [files::read $library "kit netlist"] \n] {
-        if {!$inside && [regexp -nocase "^\\.subckt\\s+$kit_cell\\s" $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend lines $line
-            if {[regexp -nocase {^\.ends\M} $line]} {
-                break
-            }
-        }
-    }
-    if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
-        fail "no subcircuit $kit_cell in [file tail $library]"
-    }
-    set subckt [join $lines \n]
-    set path [file join $folder $kit_cell.spice]
-    files::write $path "* $kit_cell, taken from [file tail $library] of the kit\n$subckt\n"
-    return $path
-}
-
-# port names of a subcircuit in a netlist
-proc aperture::ports {path cell} {
-    set text [files::read $path "netlist"]
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        fail "no .subckt line of $cell in [file tail $path]"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
+interp alias {} aperture::ports {} kit::ports
 
 # an instance line with every port on its node; wells and RESET_B are tied
 proc aperture::instance {cell prefix ports} {
@@ -141,7 +106,7 @@ proc aperture::deck {corner shapes folder} {
     variable kit_cell
     variable load
     set vdd [dict get $corner vdd]
-    set netlists [dict create $cell [spice::netlist $cell] $kit_cell [file join $folder $kit_cell.spice]]
+    set netlists [dict create $cell [spice::netlist $cell] $kit_cell [kit::extracted $kit_cell]]
     set lines [list "* foxtdc aperture of $cell and $kit_cell at [dict get $corner name]" [spice::header $corner]]
     dict for {name path} $netlists {
         lappend lines ".include $path"
@@ -488,22 +453,39 @@ proc aperture::lockstep {runner context} {
     return $found
 }
 
-# one transient holding the trial of every pending flop
+# one transient holding the trial of every pending flop. A flop near its
+# balance point can hold Q between the rails for nanoseconds (the kit's
+# extracted flop still did 5 ns after CLK at ss_n40C_1v60), so a transient
+# that leaves any Q undecided is run once more to long_stop.
 proc aperture::simulate {session folder context requests} {
     variable cells
     variable stop
+    variable long_stop
     set shapes [dict get $context shapes]
     set vdd [dict get $context vdd]
-    set commands {}
+    set sources {}
     dict for {cell request} $requests {
         lassign $request kind sense value
         set plan [trial $shapes $kind $sense $value]
         set pairs [waveform::pairs $shapes 0 $vdd [dict get $plan start] [dict get $plan edges]]
-        lappend commands "alter @v[dict get $cells $cell]_d\[pwl\] = \[ $pairs \]"
+        lappend sources "alter @v[dict get $cells $cell]_d\[pwl\] = \[ $pairs \]"
     }
+    set waves [transient $session $folder $sources $stop]
+    dict for {cell request} $requests {
+        if {[undecided {*}[dict get $waves $cell] $vdd]} {
+            puts "[dict get $context corner]: $cell undecided at [ps $stop] ps in the trial $request, run again to [ps $long_stop] ps"
+            return [transient $session $folder $sources $long_stop]
+        }
+    }
+    return $waves
+}
+
+proc aperture::transient {session folder sources stop} {
+    variable cells
     set file [file join $folder trial.txt]
     file delete $file
     set probes [lmap prefix [dict values $cells] {string cat v( $prefix _q)}]
+    set commands $sources
     lappend commands "tran 1p [format %.6g $stop] 0 [format %.6g $spice::max_step]" \
         "wrdata trial.txt [join $probes]" "destroy all"
     spice::ask $session $commands
@@ -519,6 +501,19 @@ proc aperture::simulate {session folder context requests} {
         incr index
     }
     return $waves
+}
+
+# 1 when Q lies between the rails anywhere in the last stable time of the run
+proc aperture::undecided {time q vdd} {
+    variable stable
+    set band [expr {$constraint::band * $vdd}]
+    set from [expr {[lindex $time end] - $stable}]
+    foreach t $time v $q {
+        if {$t >= $from && abs($v) > $band && abs($v - $vdd) > $band} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc aperture::commit {} {
@@ -538,7 +533,6 @@ proc aperture::run_corner {corner_name out} {
     file delete -force $folder
     file mkdir $folder
     set shapes [waveform::shapes [waveform::built $corner_name]]
-    kit_subckt $folder
     set context [dict create corner $corner_name vdd [dict get $corner vdd] shapes $shapes]
 
     # The committed Liberty is read, not the one that make builds, so that
@@ -718,6 +712,7 @@ proc aperture::report {by_corner} {
     set first [lindex [dict values $by_corner] 0]
     set lines {}
     lappend lines "aperture and capture offset of $cell next to $kit_cell, in ps"
+    lappend lines "both flops extracted from layout by signoff extract, $kit_cell from the kit's GDS"
     set conditions [dict get $first conditions]
     lassign $measure::slew_shares low high
     lappend lines [format "D at the column's slews of each corner, clock slew %s ps, from %g %% to %g %% of the swing" \

@@ -169,10 +169,10 @@ test gather-missing "a missing corner among the files fails" -body {
     failure {aperture::gather [list [file join $cases figures_tt.txt] [file join $cases figures_absent.txt]]}
 } -match glob -result {no aperture figures *figures_absent.txt}
 
-test report-conditions "the report gives the clock slew and load, and each corner its D slews" -body {
+test report-conditions "the report names the netlists, gives the clock slew and load, and each corner its D slews" -body {
     set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt]]]]
-    concat [lrange [split $text \n] 1 2] [regexp -all -inline -line {^tt_027C.*$} $text]
-} -result {{D at the column's slews of each corner, clock slew 53.13 ps, from 20 % to 50 % of the swing} {Q load 5.00 fF, both flops in one ngspice run a corner} {tt_027C_1v80 (commit 0123456789ab), D slew 19.78 ps (rise) and 14.50 ps (fall)}}
+    concat [lrange [split $text \n] 1 3] [regexp -all -inline -line {^tt_027C.*$} $text]
+} -result {{both flops extracted from layout by signoff extract, sky130_fd_sc_hd__dfrtp_1 from the kit's GDS} {D at the column's slews of each corner, clock slew 53.13 ps, from 20 % to 50 % of the swing} {Q load 5.00 fF, both flops in one ngspice run a corner} {tt_027C_1v80 (commit 0123456789ab), D slew 19.78 ps (rise) and 14.50 ps (fall)}}
 
 test report-lines "the report names the worst corner of each flop" -body {
     set text [aperture::report [aperture::gather [list [file join $cases figures_tt.txt]]]]
@@ -334,17 +334,19 @@ test liberty-check-swapped "the same offsets on the other edges fail" -body {
     checked sampff_swapped.lib
 } -result {0 0 0}
 
-# the kit's subcircuit
-test kit-subckt "the kit's flop is copied from its netlist, .subckt to .ends" -body {
-    set path [aperture::kit_subckt [file join build test aperture]]
+# the kit's flop, extracted from its layout
+test kit-flop-extracted "the study runs the kit's flop that make extracted" -body {
+    set path [kit::extracted sky130_fd_sc_hd__dfrtp_1]
+    list [lindex [file split $path] end-1] [kit::ports $path sky130_fd_sc_hd__dfrtp_1] \
+        [regexp {extracted by Magic} [files::read $path "netlist"]]
+} -result {extracted {CLK D RESET_B VGND VNB VPB VPWR Q} 1}
+
+test kit-flop-schematic "the kit's schematic flop is copied .subckt to .ends" -body {
+    set path [kit::schematic sky130_fd_sc_hd__dfrtp_1 [file join build test aperture]]
     set text [files::read $path "copy"]
     list [regexp -line {^\.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q$} $text] \
         [regexp {\n\.ends\s*$} $text] [regexp -all -line {^X} $text]
 } -result {1 1 28}
-
-test kit-nokit "a netlist without the kit's flop fails" -body {
-    failure {aperture::kit_subckt [file join build test aperture] [file join $cases nokit.spice]}
-} -result {no subcircuit sky130_fd_sc_hd__dfrtp_1 in nokit.spice}
 
 test instance-wells "the kit's wells go to the rails and RESET_B high" -body {
     aperture::instance sky130_fd_sc_hd__dfrtp_1 dfrtp {CLK D RESET_B VGND VNB VPB VPWR Q}
@@ -464,6 +466,58 @@ test search-no-pass "a flop that never stores fails, naming the search" -body {
     dict set models foxtdc__sampff_1 flip 0.9e-9
     failure {synthetic_search $models}
 } -result {foxtdc__sampff_1 at tt_027C_1v80, setup, D rise: with D long settled Q does not reach its new level}
+
+# a transient that leaves a Q between the rails is run once more, longer
+proc rerun_trials {ends} {
+    set ::transients {}
+    set ::ends $ends
+    rename aperture::transient saved_transient
+    proc aperture::transient {session folder sources stop} {
+        lappend ::transients [format %.1f [expr {$stop * 1e9}]]
+        set end [lindex $::ends [expr {[llength $::transients] - 1}]]
+        set time [list 0.0 [expr {$stop - 1e-9}] $stop]
+        return [dict create foxtdc__sampff_1 [list $time {0.0 0.0 0.0}] \
+            sky130_fd_sc_hd__dfrtp_1 [list $time [list 1.8 $end $end]]]
+    }
+    set status [catch {aperture::simulate session folder [synthetic_context] \
+        {sky130_fd_sc_hd__dfrtp_1 {flip fall 143.65e-12}}} waves]
+    rename aperture::transient ""
+    rename saved_transient aperture::transient
+    if {$status} {
+        return -code error $waves
+    }
+    list $::transients [lindex [dict get $waves sky130_fd_sc_hd__dfrtp_1] 1 end]
+}
+
+test rerun-undecided "an undecided Q is run again to 20 ns" -body {
+    rerun_trials {1.437 0.0}
+} -result {{8.0 20.0} 0.0}
+
+test rerun-decided "a Q within 10 % of a rail is not" -body {
+    rerun_trials {1.63 0.0}
+} -result {8.0 1.63}
+
+test rerun-just-outside "a Q just outside 10 % of the rail is" -body {
+    rerun_trials {1.61 0.0}
+} -result {{8.0 20.0} 0.0}
+
+test rerun-once "a Q still undecided after the second run is left to the judge" -body {
+    rerun_trials {0.9 0.9}
+} -result {{8.0 20.0} 0.9}
+
+test rerun-other-flop "only the flops with a trial in the transient are looked at" -body {
+    set ::transients {}
+    rename aperture::transient saved_transient
+    proc aperture::transient {session folder sources stop} {
+        lappend ::transients [format %.1f [expr {$stop * 1e9}]]
+        set time {0.0 7e-9 8e-9}
+        return [dict create foxtdc__sampff_1 [list $time {0.0 0.9 0.9}] sky130_fd_sc_hd__dfrtp_1 [list $time {0.0 0.0 0.0}]]
+    }
+    aperture::simulate session folder [synthetic_context] {sky130_fd_sc_hd__dfrtp_1 {flip fall 143.65e-12}}
+    rename aperture::transient ""
+    rename saved_transient aperture::transient
+    set ::transients
+} -result 8.0
 
 # the D edges of a trial, as {sense time slew} in ps
 proc trial_edges {kind sense value} {

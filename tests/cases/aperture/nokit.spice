@@ -1,3 +1,0 @@
-* nokit cells of tests/aperture.test: no sky130_fd_sc_hd__dfrtp_1 here
-.subckt nokit__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-.ends

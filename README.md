@@ -12,17 +12,24 @@ written from its circuit, apart from the layout.
 
 | command | does |
 |---|---|
-| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract`, tiles every array from its placement table into build/gds and writes its LEF, netlist and Verilog into build/arrays, places and routes the block foxtdc_monitor with OpenROAD and assembles its GDS into build/block, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
-| `make test` | runs `make` with one job a core, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
+| `make` | paints every slice into build/gds, writes the LEF views into build/lef and build/site, extracts build/extracted with `signoff extract` (the slices, and the kit's sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__dfrtp_1 from the kit's GDS), tiles every array from its placement table into build/gds and writes its LEF, netlist and Verilog into build/arrays, places and routes the block foxtdc_monitor with OpenROAD and assembles its GDS into build/block, characterises every slice at every corner into build/lib, writes the Verilog models into build/verilog and the per-tap drift reports into build/reports |
+| `make test` | runs `make`, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
+
+Both commands run one job a core unless `-j` is given. On the build machine
+(8 cores, Intel Xeon at 2.0 GHz) `make` takes TIME_MAKE minutes on a clean
+clone and `make test` TIME_TEST minutes, of which signoff takes most (RUN_NAME).
 
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
-after a layout or characterisation change. Run `make -j8` to spread the
-characterisation jobs over the cores. doc/characterisation.rst describes the
+after a layout or characterisation change. doc/characterisation.rst describes the
 corners, input edges, tables and measurements, and the flop's aperture and
-capture offset next to the kit's sky130_fd_sc_hd__dfrtp_1, which `make`
-writes into build/reports/aperture.txt. `make check-aperture` compares the
-capture offset that the flop's Liberty carries with its flip point in that
-run. Test cases that fail and stay in are listed in tests/misses, and the
+capture offset next to the kit's sky130_fd_sc_hd__dfrtp_1 extracted from its
+layout, which `make` writes into build/reports/aperture.txt. `make
+check-aperture` compares the capture offset that the flop's Liberty carries
+with its flip point in that run. The bench benches/kit_delay.tcl, which
+signoff runs at every corner, simulates the delay tap beside two
+sky130_fd_sc_hd__inv_1 and the flop beside sky130_fd_sc_hd__dfrtp_1, every
+netlist extracted from layout, for the stretch rows tap_vs_inv1_pair and
+clkq_vs_dfrtp (doc/characterisation.rst, section Delay beside the kit). Test cases that fail and stay in are listed in tests/misses, and the
 tcltest run prints them apart. `.ci/run` ends by printing its processor and
 wall minutes, and doc/ci.rst gives the processor time of every stage of CI.
 The extraction depends only on the part of signoff/foxtdc.toml that `signoff
