@@ -44,22 +44,7 @@ proc kit_delay::fail {message} {
     return -code error -errorcode {KIT_DELAY} $message
 }
 
-# an instance with its ports on the nodes named; wells follow the supply
-proc kit_delay::instance {name cell ports nodes} {
-    if {[dict exists $nodes VPWR] && ![dict exists $nodes VPB]} {
-        dict set nodes VPB [dict get $nodes VPWR]
-    }
-    dict set nodes VGND 0
-    dict set nodes VNB 0
-    set line $name
-    foreach port $ports {
-        if {![dict exists $nodes $port]} {
-            fail "$cell has a port $port that the bench does not drive"
-        }
-        append line " [dict get $nodes $port]"
-    }
-    return "$line $cell"
-}
+interp alias {} kit_delay::instance {} kit::instance
 
 # the deck
 

@@ -76,21 +76,13 @@ interp alias {} aperture::ports {} kit::ports
 
 # an instance line with every port on its node; wells and RESET_B are tied
 proc aperture::instance {cell prefix ports} {
-    set nodes [dict create CLK ${prefix}_clk D ${prefix}_d Q ${prefix}_q RESET_B vpwr \
-        VPWR vpwr VGND 0 VPB vpwr VNB 0]
     foreach port {CLK D RESET_B Q VPWR VGND} {
         if {$port ni $ports} {
             fail "$cell has no port $port"
         }
     }
-    set line "x$prefix"
-    foreach port $ports {
-        if {![dict exists $nodes $port]} {
-            fail "$cell has a port $port that the bench does not drive"
-        }
-        append line " [dict get $nodes $port]"
-    }
-    return "$line $cell"
+    return [kit::instance x$prefix $cell $ports \
+        [dict create CLK ${prefix}_clk D ${prefix}_d Q ${prefix}_q RESET_B vpwr VPWR vpwr]]
 }
 
 proc aperture::clock_pairs {shapes vdd} {

@@ -70,6 +70,23 @@ proc kit::ports {path cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
+# an instance with its ports on the nodes named; wells follow the supply and ground
+proc kit::instance {name cell ports nodes} {
+    if {[dict exists $nodes VPWR] && ![dict exists $nodes VPB]} {
+        dict set nodes VPB [dict get $nodes VPWR]
+    }
+    dict set nodes VGND 0
+    dict set nodes VNB 0
+    set line $name
+    foreach port $ports {
+        if {![dict exists $nodes $port]} {
+            fail "$cell has a port $port that the bench does not drive"
+        }
+        append line " [dict get $nodes $port]"
+    }
+    return "$line $cell"
+}
+
 # SIZE of a macro in a LEF, um^2
 proc kit::lef_area {path cell} {
     set text [files::read $path "LEF"]

@@ -24,16 +24,16 @@ proc typical_tree {} {
 # the log's measures
 
 test kit-read-log "every measure of the deck is read from the log" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     list [dict size $values] [dict get $values t3_rise_delay] [dict get $values clock_slew]
 } -result {29 8.728574e-11 2.224990e-11}
 
 test kit-read-log-missing "a log without one measure line fails" -body {
-    failure {case_values missing.log}
+    failure {case_values missing.meas}
 } -result {no value of t3_fall_delay in the log}
 
 test kit-read-log-garbled "a garbled value fails" -body {
-    failure {case_values garbled.log}
+    failure {case_values garbled.meas}
 } -result {s_clkq_rise = '3.49446.8e-10' is not a finite number}
 
 test kit-measures-named "the deck asks for every measure that the reader reads" -body {
@@ -48,7 +48,7 @@ test kit-slew-levels "a fall's transition runs from 80 % down to 50 % of the swi
 # figures from the log
 
 test kit-line-delays "each side's delay is the mean of its measured stages, rise and fall" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     lmap side {t p} {
         set delays [kit_delay::line_delays $values $side]
         lmap key {rise fall both} {kit_delay::ps [dict get $delays $key]}
@@ -56,29 +56,29 @@ test kit-line-delays "each side's delay is the mean of its measured stages, rise
 } -result {{87.29 82.66 84.98} {98.46 88.78 93.62}}
 
 test kit-line-delays-negative "a stage whose output crosses before its input fails" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     dict set values p4_fall_delay -1e-12
     failure {kit_delay::line_delays $values p}
 } -result {a fall delay of -1e-12 s on side p}
 
 test kit-clock-to-q "clock to Q of each flop, and its mean" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     lmap prefix {s k} {
         set delays [kit_delay::clock_to_q $values $prefix]
         lmap key {rise fall both} {kit_delay::ps [dict get $delays $key]}
     }
 } -result {{349.45 349.83 349.64} {372.38 408.59 390.48}}
 
-# by hand from the log: 1.8 V x (15.5327 fC - 0.3219 nA x 3.0 ns) = 27.957 fJ
+# from the log: 1.8 V x (15.5327 fC - 0.3219 nA x 3.0 ns) = 27.957 fJ
 # and 1.8 V x (11.2197 fC - 0.3678 nA x 3.1 ns) = 20.193 fJ
 test kit-energy "supply energy of the measured tap, less its leakage" -body {
-    lmap value [kit_delay::transition_energy [case_values tt_027C_1v80.log] t 1.8] {
+    lmap value [kit_delay::transition_energy [case_values tt_027C_1v80.meas] t 1.8] {
         format %.3f [expr {$value * 1e15}]
     }
 } -result {24.075 27.957 20.193}
 
 test kit-energy-none "a window in which the stage draws nothing fails" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     dict set values p_charge_fall 0
     failure {kit_delay::transition_energy $values p 1.8}
 } -result {side p draws no energy over its fall (-2.92e-20 J)}
@@ -191,21 +191,21 @@ proc checked {name values} {
 }
 
 test kit-check-tap "the bench's taps against the committed Liberty of tt_027C_1v80" -body {
-    checked tap [case_values tt_027C_1v80.log]
+    checked tap [case_values tt_027C_1v80.meas]
 } -result {1.027 {tap 3 rise}}
 
 test kit-check-clock "the bench's clock to Q against the same Liberty" -body {
-    checked clock [case_values tt_027C_1v80.log]
+    checked clock [case_values tt_027C_1v80.meas]
 } -result {0.384 {clock to Q fall}}
 
 test kit-check-energy "the bench's tap energy against internal power plus CV squared" -body {
-    checked energy [case_values tt_027C_1v80.log]
+    checked energy [case_values tt_027C_1v80.meas]
 } -result {2.209 {tap 3 rise and fall}}
 
 # swapped, the bench's fall lies 5.03 % from the table's and its rise 6.27 %,
 # both past the row's 5 %
 test kit-check-tap-swapped "the tap's edges swapped in the bench lie past 5 %" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     foreach stage {3 4} {
         set rise [dict get $values t${stage}_rise_delay]
         dict set values t${stage}_rise_delay [dict get $values t${stage}_fall_delay]
@@ -215,7 +215,7 @@ test kit-check-tap-swapped "the tap's edges swapped in the bench lie past 5 %" -
 } -result {6.271 {tap 3 rise}}
 
 test kit-check-tap-doubled "a doubled delay lies about 100 % from the table" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     foreach key {t3_rise_delay t3_fall_delay} {
         dict set values $key [expr {2 * [dict get $values $key]}]
     }
@@ -223,7 +223,7 @@ test kit-check-tap-doubled "a doubled delay lies about 100 % from the table" -bo
 } -result {98.922 {tap 3 fall}}
 
 test kit-check-energy-short "a supply charge cut by 40 % lies far from the table" -body {
-    set values [case_values tt_027C_1v80.log]
+    set values [case_values tt_027C_1v80.meas]
     foreach sense {rise fall} {
         dict set values t_charge_$sense [expr {0.6 * [dict get $values t_charge_$sense]}]
     }
