@@ -1380,7 +1380,12 @@ bracket.
 The aperture job of a corner runs 34 to 40 transients in one ngspice process,
 where bisection ran 82, and took 74 s to 90 s of processor time against 160 s
 to 180 s with bisection in the runs of 2026-12-20 that the section Aperture
-and capture offset describes.
+and capture offset describes. With the kit's flop extracted from its layout
+the job took 81.5 s of processor time at tt_027C_1v80 and 77.8 s at
+ss_n40C_1v60 (commit 8102a29), against 73.3 s and 72.1 s with its schematic
+netlist (commit 1034fe5), one run of each, one after another on the idle
+machine on 2026-12-21. The run at ss_n40C_1v60 includes one transient run
+again to 20 ns.
 
 Aperture and capture offset
 ---------------------------
@@ -1390,11 +1395,13 @@ the width of the window around the rising CLK in which a D edge makes Q late
 or wrong, and its capture offset is the lead of D over CLK at which Q just
 takes the new value. ``tclsh char/aperture.tcl CORNER OUT`` finds both for
 the extracted foxtdc__sampff_1 and, in the same ngspice session, for the
-kit's sky130_fd_sc_hd__dfrtp_1. The kit's subcircuit is copied at run time
-from the kit's sky130_fd_sc_hd.spice into the run folder
-build/char/run/CORNER/aperture, with VNB on VGND and VPB on VPWR. Each flop
-has its own D and CLK sources with equal edges and its own Q load, and
-RESET_B of both is held high. ``make aperture`` runs one job a corner and
+kit's sky130_fd_sc_hd__dfrtp_1. Both netlists are extracted from layout.
+``make`` runs ``signoff extract`` on the kit's two cells that the project
+compares with, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__dfrtp_1, which
+writes their netlists from the kit's GDS into build/extracted beside those
+of the slices. In the deck VNB is on VGND and VPB on VPWR. Each flop has its
+own D and CLK sources with equal edges and its own Q load, and RESET_B of
+both is held high. ``make aperture`` runs one job a corner and
 gathers the corners into build/reports/aperture.txt, which ``make`` also
 builds.
 
@@ -1422,8 +1429,13 @@ A first rising CLK at 0.2 ns sets Q to the old value, the trial's rising CLK
 comes at 3.0 ns, and the run ends at 8.0 ns. Q is judged from 1.8 ns on.
 Near its flip point Q can still lie between the rails 2 ns after CLK at
 ss_n40C_1v60 (a run at commit 42268e70e5cc that ended at 5.5 ns), so the run
-leaves 5 ns after CLK for the flop to decide. A trial whose Q still lies
-between the rails at the end fails the job.
+leaves 5 ns after CLK for the flop to decide. In its flip trial of a
+falling D at 143.65 ps at ss_n40C_1v60, the extracted kit's flop held Q at
+the old level until 7.96 ns, and Q was still falling through 1.36 V at the
+end of the run. A transient that leaves the Q of
+any flop with a trial in it between the rails over its last 0.5 ns is run
+once more to 20 ns. A trial whose Q still lies between the rails at the end
+of that run fails the job.
 
 .. list-table::
    :header-rows: 1
@@ -1576,8 +1588,9 @@ not run with the searches. tests/aperture.test passed on their figures
 files, with the committed Liberty of tt_027C_1v80 in place of the one that
 make builds.
 
-The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
-2026-12-21 (commit 3749c4d), all edges as 20 % to 50 % times.
+The figures below are from build/reports/aperture.txt of ``make`` on a
+clean clone at commit 8102a29 on 2026-12-21, all edges as 20 % to 50 %
+times. Both flops are extracted from layout.
 
 .. list-table:: Aperture and capture offset (ps)
    :header-rows: 1
@@ -1595,7 +1608,7 @@ The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
      - Flip point, D fall
    * - tt_027C_1v80
      - foxtdc__sampff_1
-     - 375.37
+     - 375.31
      - 78.91
      - -35.99
      - 42.92
@@ -1606,18 +1619,18 @@ The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
      - 49.71
    * - tt_027C_1v80
      - sky130_fd_sc_hd__dfrtp_1
-     - 248.26
+     - 402.68
+     - 48.44
+     - -23.93
+     - 24.51
      - 31.93
-     - -20.75
-     - 11.18
-     - 26.86
-     - 57.32
-     - -15.67
-     - 41.65
-     - 49.07
+     - 72.56
+     - 8.45
+     - 81.01
+     - 58.59
    * - tt_n40C_1v80
      - foxtdc__sampff_1
-     - 376.06
+     - 376.02
      - 76.37
      - -34.72
      - 41.65
@@ -1628,18 +1641,18 @@ The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
      - 55.42
    * - tt_n40C_1v80
      - sky130_fd_sc_hd__dfrtp_1
-     - 248.91
+     - 404.01
+     - 46.53
+     - -20.12
+     - 26.41
      - 29.39
-     - -18.21
-     - 11.18
-     - 23.68
-     - 57.96
-     - -14.40
-     - 43.56
-     - 49.71
+     - 77.00
+     - 10.35
+     - 87.35
+     - 63.04
    * - tt_125C_1v80
      - foxtdc__sampff_1
-     - 371.16
+     - 371.09
      - 81.45
      - -33.45
      - 48.00
@@ -1650,40 +1663,40 @@ The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
      - 42.72
    * - tt_125C_1v80
      - sky130_fd_sc_hd__dfrtp_1
-     - 247.52
-     - 33.20
-     - -22.66
-     - 10.54
-     - 28.76
-     - 55.42
-     - -15.67
-     - 39.75
-     - 48.44
+     - 399.59
+     - 50.98
+     - -26.46
+     - 24.52
+     - 35.11
+     - 66.21
+     - 10.99
+     - 77.20
+     - 54.15
    * - ss_n40C_1v60
      - foxtdc__sampff_1
-     - 641.97
+     - 639.19
      - 150.63
      - -67.09
      - 83.54
      - 109.38
-     - 186.82
+     - 187.45
      - 19.24
-     - 206.06
+     - 206.69
      - 137.94
    * - ss_n40C_1v60
      - sky130_fd_sc_hd__dfrtp_1
-     - 421.58
-     - 65.58
-     - -35.35
-     - 30.23
-     - 49.71
-     - 120.80
-     - -15.04
-     - 105.76
-     - 97.95
+     - 708.93
+     - 127.15
+     - -55.03
+     - 72.12
+     - 78.91
+     - 179.20
+     - 17.97
+     - 197.17
+     - 143.65
    * - ss_125C_1v60
      - foxtdc__sampff_1
-     - 579.28
+     - 579.25
      - 148.73
      - -65.82
      - 82.91
@@ -1694,37 +1707,99 @@ The figures below are from build/reports/aperture.txt of ``make -j8 all`` on
      - 89.70
    * - ss_125C_1v60
      - sky130_fd_sc_hd__dfrtp_1
-     - 397.93
-     - 66.21
-     - -43.60
-     - 22.61
-     - 55.42
-     - 104.93
-     - -30.27
-     - 74.66
-     - 88.43
+     - 661.02
+     - 114.45
+     - -64.55
+     - 49.90
+     - 83.35
+     - 143.65
+     - -1.71
+     - 141.94
+     - 115.09
 
-The widest aperture of foxtdc__sampff_1 is 206.06 ps, for a falling D at
+The widest aperture of foxtdc__sampff_1 is 206.69 ps, for a falling D at
 ss_n40C_1v60. For a rising D it is 83.54 ps, at the same corner. The largest
 capture offset is 137.94 ps, for a falling D at ss_n40C_1v60, and 115.72 ps
-for a rising D, at ss_125C_1v60.
+for a rising D, at ss_125C_1v60. The time steps of a transient follow both
+flops, so the figures of foxtdc__sampff_1 move a little with the kit's
+netlist beside it. In runs of ``tclsh char/aperture.tcl`` at 1034fe5 (the
+schematic netlist) and at 8102a29 on the same day, its setup, hold and flip
+points were the same to the last digit at tt_027C_1v80 and its clock-to-Q
+delays moved by 0.05 ps. At ss_n40C_1v60 its clock-to-Q delays moved by up
+to 2.78 ps (641.97 ps for a rising Q before) and its setup for a falling D
+by 0.63 ps, one grid step.
 
-Against the kit's flop, foxtdc__sampff_1 has 1.4 to 1.5 times the
-clock-to-Q delay, 2.8 to 4.6 times the aperture for a rising D and 1.9 to
-2.2 times for a falling D. Its hold for a falling D is positive (18.60 ps to
-32.57 ps) where the kit's is negative, because the master closes only when
-CLKP has risen after two buffer delays. Note that the comparison flatters the kit, because
-its netlist carries no wiring capacitance while foxtdc__sampff_1 is
-extracted with it. At 10 ps slews and tt_027C_1v80 the kit's netlist gave a
-clock-to-Q delay of 206 ps for a rising Q, where the kit's own tt_025C_1v80
-Liberty gives about 317 ps at that slew and load (one run on the first
-drawing of the flop, not kept).
+Against the kit's flop, foxtdc__sampff_1 has 0.88 to 0.93 times the
+clock-to-Q delay for a rising Q and 0.76 to 0.87 times for a falling Q. Its
+aperture is 1.16 to 1.96 times the kit's for a rising D and 1.05 to 1.15
+times for a falling D. The hold for a falling D is positive in both flops
+(18.60 ps to 32.57 ps in foxtdc__sampff_1, 8.45 ps to 17.97 ps in the kit's
+flop, which has -1.71 ps at ss_125C_1v60), because each master closes only
+after the clock has passed its own buffers.
+
+The kit's schematic netlist (sky130_fd_sc_hd.spice) holds no diffusion
+areas and no wiring, so it runs well ahead of the kit's layout. The table
+gives the kit's flop from both netlists, the schematic from the run at
+3749c4d and the extracted netlist from the run above.
+
+.. list-table:: sky130_fd_sc_hd__dfrtp_1 from its schematic and from its layout (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Clock to Q, Q rise, schematic
+     - Clock to Q, Q rise, extracted
+     - Aperture, D rise, schematic
+     - Aperture, D rise, extracted
+     - Aperture, D fall, schematic
+     - Aperture, D fall, extracted
+   * - tt_027C_1v80
+     - 248.26
+     - 402.68
+     - 11.18
+     - 24.51
+     - 41.65
+     - 81.01
+   * - tt_n40C_1v80
+     - 248.91
+     - 404.01
+     - 11.18
+     - 26.41
+     - 43.56
+     - 87.35
+   * - tt_125C_1v80
+     - 247.52
+     - 399.59
+     - 10.54
+     - 24.52
+     - 39.75
+     - 77.20
+   * - ss_n40C_1v60
+     - 421.58
+     - 708.93
+     - 30.23
+     - 72.12
+     - 105.76
+     - 197.17
+   * - ss_125C_1v60
+     - 397.93
+     - 661.02
+     - 22.61
+     - 49.90
+     - 74.66
+     - 141.94
+
+The extracted flop's clock-to-Q delay is 1.61 to 1.68 times that of its
+schematic at this clock slew. Against the
+schematic, foxtdc__sampff_1 had 1.4 to 1.5 times the kit's clock-to-Q delay
+and 2.8 to 4.6 times its aperture for a rising D, so that comparison
+flattered the kit. Every ratio in this section now compares one extracted
+netlist with another.
 
 For a rising D the window centre of foxtdc__sampff_1 lies within 8.45 ps
 (7.3 %) of the flip point at every corner, and that of the kit's flop within
-0.83 ps (2.9 %). For a falling D the centre of foxtdc__sampff_1 lies 26.5 ps
-to 54.2 ps short of the flip point, and that of the kit's flop 12.6 ps to
-30.0 ps short. The Verilog model therefore takes the capture offset
+12.18 ps (15.4 %). For a falling D the centre of foxtdc__sampff_1 lies 26.5 ps
+to 53.8 ps short of the flip point, and that of the kit's flop 26.5 ps to
+63.0 ps short. The Verilog model therefore takes the capture offset
 measured by the capture job rather than a point of the window.
 
 Capture offset from Liberty
@@ -1792,3 +1867,275 @@ outside 25 %, halved, doubled and negated. The searches are tested on
 synthetic flops whose flip point, setup and hold are known, including one
 that leaves Q between the rails, and the choice of the worst corner is
 tested with the worst corner read first and last.
+
+Delay beside the kit
+--------------------
+
+benches/kit_delay.tcl sets the delay tap and the sampling flop beside the
+kit's cells of the same job, sky130_fd_sc_hd__inv_1 (two in series make a
+non-inverting stage) and sky130_fd_sc_hd__dfrtp_1. signoff runs it at every
+corner as the bench ``kit_delay``, and its ratios are the stretch rows
+tap_vs_inv1_pair and clkq_vs_dfrtp. Every netlist in the comparison is
+extracted from layout: the tap is the netlist that signoff hands the bench,
+foxtdc__sampff_1 comes from build/extracted, and the two kit cells come from
+build/extracted as ``signoff extract`` writes them from the kit's GDS.
+
+One deck a corner holds both comparisons, in one transient with a step
+limit of 5 ps and the characteriser's options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Circuit
+   * - delay lines
+     - six foxtdc__dlytap_1 in series beside six pairs of inv_1, each line
+       ending in a seventh stage as a dummy load. One source with a 40 ps
+       ramp drives both lines, rising at 0.2 ns and falling at 3.2 ns.
+   * - stage load
+     - every stage output carries the next stage and a capacitor equal to
+       the D pin capacitance of foxtdc__sampff_1 in that corner's Liberty,
+       which is a tap's load in the TDC column (1.98 fF to 2.11 fF)
+   * - measured stages
+     - the third and fourth of each line, 50 % to 50 %, rise and fall. The
+       third stage of each line draws from its own supply source for its
+       energy.
+   * - flops
+     - two delay taps shape the clock onto one net that carries the CLK
+       pins of both flops, so that both see the same edge. D comes from an
+       ideal source and changes 1.5 ns before each rising edge of the clock
+       source, RESET_B is
+       high, and each Q carries the T and TN pin capacitances of
+       foxtdc__th2oh_1 from that corner's Liberty (5.17 fF to 5.44 fF),
+       which is Q's load in the column. Q falls at the second rising CLK
+       and rises at the third.
+
+The delay of a side is the mean of its two measured stages over rise and
+fall, and the clock-to-Q delay of a flop the mean of its rise and fall,
+each from the CLK pin's 50 % to Q's 50 %. The ratios are foxtdc's figure
+over the kit's. The energy of one transition is the supply energy that the
+third stage draws over its rising edge and over its falling edge, less
+the current it still draws at the end of each window times the window,
+averaged over the two edges. It includes the charge of the stage's load.
+Areas are the SIZE of each macro in the committed LEF of the slice and in
+the kit's sky130_fd_sc_hd.lef.
+
+With a pair of taps for each flop, as first built, the larger CLK pin of
+foxtdc__sampff_1 slowed its own edge to 18.40 ps from 20 % to 50 % against
+11.71 ps at the kit's flop (one run at tt_027C_1v80 before commit 8102a29,
+not kept), so the flops share the clock net. Each delay line carries its
+own edges, as it would in a TDC built from it, so the input slew of a
+measured stage differs between the lines (19.92 ps at the third tap against 26.69 ps at the third inv_1 pair,
+rising at tt_027C_1v80). The bench prints those slews.
+
+A second deck runs the same circuit with the kit's two cells taken from its
+schematic netlist, sky130_fd_sc_hd.spice, and gives inv1_pair_schematic_ps
+and dfrtp_schematic_clkq_ps. These are printed beside the extracted figures
+and enter no ratio.
+
+The figures below are from the clean-clone run of ``.ci/run`` at commit
+3a078f8 on 2026-12-21 (build/signoff/foxtdc/spec/kit_delay/CORNER/command.log).
+
+.. list-table:: kit_delay at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - tt_n40C_1v80
+     - tt_125C_1v80
+     - ss_n40C_1v60
+     - ss_125C_1v60
+   * - foxtdc__dlytap_1, rise (ps)
+     - 87.29
+     - 86.94
+     - 88.32
+     - 136.47
+     - 125.84
+   * - foxtdc__dlytap_1, fall (ps)
+     - 82.66
+     - 82.33
+     - 83.64
+     - 127.21
+     - 119.65
+   * - foxtdc__dlytap_1, mean (ps)
+     - 84.98
+     - 84.63
+     - 85.98
+     - 131.84
+     - 122.74
+   * - two inv_1, rise (ps)
+     - 98.46
+     - 101.73
+     - 95.97
+     - 174.56
+     - 146.01
+   * - two inv_1, fall (ps)
+     - 88.78
+     - 89.04
+     - 89.61
+     - 147.95
+     - 134.62
+   * - two inv_1, mean (ps)
+     - 93.62
+     - 95.38
+     - 92.79
+     - 161.26
+     - 140.32
+   * - tap_ratio
+     - 0.9076
+     - 0.8873
+     - 0.9266
+     - 0.8176
+     - 0.8748
+   * - foxtdc__sampff_1 clock to Q, rise (ps)
+     - 349.45
+     - 351.69
+     - 346.95
+     - 614.02
+     - 548.11
+   * - foxtdc__sampff_1 clock to Q, fall (ps)
+     - 349.83
+     - 349.89
+     - 349.92
+     - 585.42
+     - 538.17
+   * - foxtdc__sampff_1 clock to Q, mean (ps)
+     - 349.64
+     - 350.79
+     - 348.44
+     - 599.72
+     - 543.14
+   * - dfrtp_1 clock to Q, rise (ps)
+     - 372.38
+     - 373.16
+     - 371.01
+     - 677.16
+     - 624.34
+   * - dfrtp_1 clock to Q, fall (ps)
+     - 408.59
+     - 413.03
+     - 404.30
+     - 776.31
+     - 688.17
+   * - dfrtp_1 clock to Q, mean (ps)
+     - 390.48
+     - 393.10
+     - 387.65
+     - 726.73
+     - 656.25
+   * - clkq_ratio
+     - 0.8954
+     - 0.8924
+     - 0.8988
+     - 0.8252
+     - 0.8276
+   * - energy of a tap transition (fJ)
+     - 24.075
+     - 23.619
+     - 24.813
+     - 18.448
+     - 19.340
+   * - energy of an inv_1 pair transition (fJ)
+     - 17.384
+     - 17.047
+     - 17.903
+     - 13.210
+     - 13.904
+   * - input slew of the third tap, rise (ps)
+     - 19.92
+     - 20.55
+     - 19.61
+     - 30.83
+     - 25.93
+   * - input slew of the third tap, fall (ps)
+     - 14.67
+     - 13.62
+     - 16.21
+     - 18.35
+     - 21.50
+   * - input slew of the third inv_1 pair, rise (ps)
+     - 26.69
+     - 28.71
+     - 24.81
+     - 47.10
+     - 35.55
+   * - input slew of the third inv_1 pair, fall (ps)
+     - 14.94
+     - 13.73
+     - 16.89
+     - 19.30
+     - 22.47
+   * - CLK slew at both flops, rise (ps)
+     - 22.25
+     - 23.12
+     - 21.64
+     - 34.53
+     - 28.63
+   * - two inv_1 from the schematic netlist, mean (ps)
+     - 71.09
+     - 72.17
+     - 70.84
+     - 119.24
+     - 104.96
+   * - dfrtp_1 from the schematic netlist, clock to Q mean (ps)
+     - 230.75
+     - 229.97
+     - 232.04
+     - 403.10
+     - 376.93
+   * - processor minutes of the bench
+     - 0.414
+     - 0.425
+     - 0.390
+     - 0.337
+     - 0.366
+
+The areas are 44.39 um^2 for the tap against 7.51 um^2 for two inv_1
+(5.9 times), and 44.39 um^2 for foxtdc__sampff_1 against 25.02 um^2 for
+dfrtp_1 (1.8 times). Both slices are 32 tracks wide on the 12-track slice,
+the height of the TDC bit, where the kit's cells sit on its 2.72 um row.
+
+The tap's delay is 0.82 to 0.93 times that of two inv_1 under the same
+load, and it draws 1.39 to 1.40 times their energy a transition, because its
+devices are wider (1.46 um of pfet_01v8 and 1.0 um of nfet_01v8 in its output
+stage, against 1.0 um of pfet_01v8_hvt and 0.65 um of nfet_01v8 in inv_1).
+The flop's clock to Q is 0.83 to 0.90 times that of dfrtp_1, and its rise
+and fall lie within 29 ps of each other where those of dfrtp_1 differ by
+33 ps to 99 ps. Both ratios are under 1 at every corner, so both stretch rows are
+met. From its schematic netlist the kit's pair ran 1.31 to 1.35 times and its
+flop 1.67 to 1.80 times faster than from its layout, which is why no ratio
+is taken against the schematic.
+
+At tt_027C_1v80 the bench also compares its own figures with that corner's
+Liberty, each at the input slew and load that the bench measured, in three
+rows of the project's configuration with a limit of 5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Compared
+     - Worst difference
+   * - kit_delay_tap_liberty
+     - each of the two measured taps, rise and fall, with cell_rise and
+       cell_fall of foxtdc__dlytap_1 at A's capacitance plus the D
+       capacitor
+     - 1.03 % (tap 3, rise)
+   * - kit_delay_clkq_liberty
+     - the flop's clock to Q, rise and fall, with its CLK to Q tables at
+       the CLK slew and Q load of the bench
+     - 0.38 % (fall)
+   * - kit_delay_energy_liberty
+     - the third tap's supply energy over a rise and a fall with
+       rise_power plus fall_power plus the load's CV squared
+     - 2.21 %
+
+The tap's rise and fall differ by 6 % at that corner, so the tap's edges
+swapped lie 5.0 % and 6.3 % from the table and fail the row, and a doubled
+delay lies near 100 %. The flop's rise and fall differ by 0.4 ps, so its row
+cannot tell its edges apart and catches a factor of 2 only. Leaving out
+the load's CV squared moves the energy by over 30 %.
+
+A missing measure line, a garbled value, a kit cell that was not extracted,
+a kit library that is not on the machine (the made-up name nokit) and a
+ratio of unequal delays in both orders are tcltest cases of tests/kit.test.

@@ -232,3 +232,31 @@ first and past it by 1.3 in the second, inside the scatter of one run, so it
 stays in signoff/pending as a comment. make's stages were not profiled
 again.
 
+The kit comparison
+------------------
+
+The clean-clone run of ``.ci/run`` at commit 3a078f8 on 2026-12-21, which
+added the kit_delay bench and moved the aperture study to the kit's
+extracted flop, ended with::
+
+    ci time: 132.7 processor minutes, 23.8 wall minutes
+
+The kit_delay bench took 1.93 processor minutes over the five corners
+(0.41, 0.43, 0.39, 0.34 and 0.37 in the order of the limits file, as it
+prints them), of the 30 that the architecture's budget table gives the
+benches other than the function proof. The aperture study grew by about
+6 s a corner with the kit's extracted flop (Characterisation, section Run
+count and time), about 0.5 processor minutes over the five corners, and
+``make`` extracts the kit's two cells in about 3 s. A clean ``make`` at
+commit 8102a29 took 5.8 minutes of wall time and 40.2 processor minutes.
+
+The function bench took 83.2 processor minutes over its four corners in
+that run (19.21 at tt_n40C_1v80, 18.40 at tt_125C_1v80, 27.40 at
+ss_n40C_1v60 and 18.14 at ss_125C_1v60), with the same figures as at
+784fbba, against 74.7 and 76.3 in the two runs before. That is 11 % above
+the first, inside the scatter of one run, and the kit_delay bench ran beside
+it for about half a minute. The function bench stays past its 75 as a
+comment in signoff/pending. ``make`` runs one job a core by default now,
+which the recursive ``make`` of ``make test`` did before, so CI's
+processor time is not changed by it.
+

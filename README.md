@@ -16,8 +16,9 @@ written from its circuit, apart from the layout.
 | `make test` | runs `make`, the tcltest suite (`tclsh tests/all.tcl`) and `signoff run signoff/foxtdc.toml`, then prints signoff/pending |
 
 Both commands run one job a core unless `-j` is given. On the build machine
-(8 cores, Intel Xeon at 2.0 GHz) `make` takes TIME_MAKE minutes on a clean
-clone and `make test` TIME_TEST minutes, of which signoff takes most (RUN_NAME).
+(8 cores, Intel Xeon at 2.0 GHz) `make` took 5.8 minutes on a clean clone at
+commit 8102a29, and `.ci/run`, which is `make test` on a clean clone, took
+23.8 minutes at commit 3a078f8, of which `signoff run` took about 18.
 
 `make views` copies rebuilt LEF, Liberty and Verilog over the committed views
 after a layout or characterisation change. doc/characterisation.rst describes the
