@@ -147,12 +147,18 @@ proc kit_delay::slew_levels {vdd sense} {
     return [list [expr {(1 - $first) * $vdd}] [expr {(1 - $second) * $vdd}]]
 }
 
-proc kit_delay::measures {vdd} {
-    variable measured
-    variable supplied
+# the supply windows of the measured stages, {SENSE FROM TO ...}, s
+proc kit_delay::windows {} {
     variable line_rise
     variable line_fall
     variable line_end
+    variable lead
+    return [list rise [expr {$line_rise - $lead}] [expr {$line_fall - $lead}] \
+        fall [expr {$line_fall - $lead}] $line_end]
+}
+
+proc kit_delay::measures {vdd} {
+    variable measured
     variable clocks
     variable lead
     set half [expr {0.5 * $vdd}]
@@ -169,10 +175,8 @@ proc kit_delay::measures {vdd} {
     }
 
     # supply energy of the measured stage over each edge, less what it draws once settled
-    set windows [list rise [expr {$line_rise - $lead}] [expr {$line_fall - $lead}] \
-        fall [expr {$line_fall - $lead}] $line_end]
     foreach {side source} {t vvtap p vvpair} {
-        foreach {sense from to} $windows {
+        foreach {sense from to} [windows] {
             lappend lines [format "meas tran %s_charge_%s integ i(%s) from=%.6g to=%.6g" $side $sense $source $from $to]
             lappend lines [format "meas tran %s_standing_%s find i(%s) at=%.6g" $side $sense $source $to]
         }
@@ -259,16 +263,11 @@ proc kit_delay::line_delays {values side} {
 
 # energy of one transition of the measured stage: the mean of its rise and fall, J
 proc kit_delay::transition_energy {values side vdd} {
-    variable line_rise
-    variable line_fall
-    variable line_end
-    variable lead
-    set lengths [list rise [expr {$line_fall - $line_rise}] fall [expr {$line_end - $line_fall + $lead}]]
     set drawn {}
-    foreach sense {rise fall} {
+    foreach {sense from to} [windows] {
         set charge [dict get $values ${side}_charge_$sense]
         set standing [dict get $values ${side}_standing_$sense]
-        set energy [expr {-$vdd * ($charge - $standing * [dict get $lengths $sense])}]
+        set energy [expr {-$vdd * ($charge - $standing * ($to - $from))}]
         if {$energy <= 0} {
             fail "side $side draws no energy over its $sense ([format %.3g $energy] J)"
         }
