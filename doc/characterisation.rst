@@ -374,6 +374,10 @@ Verilog models
 --------------
 
 ``char/verilog.tcl`` writes cells/CELL/CELL.v from lib/foxtdc__tt_027C_1v80.lib.
+The flop model's sampling delay is the capture offset of that Liberty. It
+lies outside the specify block, so an SDF does not change it. For another
+corner, ``tclsh char/verilog.tcl -corner NAME LIB OUT_DIR`` writes the models
+from that corner's Liberty, as the function bench does.
 Each model assigns its outputs from the Liberty function and carries one
 specify path for each arc, whose rise and fall delays are cell_rise and
 cell_fall at the cell's model point. foxtdc__dlytap_1 takes them where the
@@ -902,7 +906,7 @@ clocked feedback NAND, which acts once CLK is high, so RESET_B may rise well
 after CLK and Q still takes D. The removal is correspondingly long. The
 capture offsets are the ``foxtdc_capture_offset_rise`` and
 ``foxtdc_capture_offset_fall`` attributes of D, measured with each D edge at
-the column's slew and CLK at 53.13 ps, and each lies between minus the hold
+the column's slew and CLK at 61.24 ps, and each lies between minus the hold
 and the setup of its edge in the table. The Verilog model now delays D by
 the capture offset in place of a point derived from the centre of the setup
 and hold window, so the table no longer gives that point.

@@ -501,6 +501,13 @@ afterwards by reading the extracted column beside the Liberty.
        capacitances on it.
      - model_offset_max_ps at the four corners, printed by the bench in the
        clean-clone run of .ci/run at 7721cba.
+   * - 33
+     - Found later: no section that a model user reads said that the committed
+       flop model keeps the typical capture offset under any SDF.
+     - major
+     - Characterisation (Verilog models) and TDC column (Operation) now say
+       so.
+     - Not covered.
 
 Review of the accuracy and cost repairs
 ---------------------------------------

@@ -49,6 +49,9 @@ The capture points depend on the edge at the CLK pins. The Verilog model
 takes the flop's capture offset at a CLK slew of 61.24 ps from 20 % to 50 %
 (about 150 ps from 20 % to 80 %), with the rising shape of a tap output in
 the column, because STOP reaches sixteen CLK pins.
+At any corner other than tt_027C_1v80, the models must be written from that
+corner's Liberty (Characterisation, section Verilog models). The committed
+models sample at the typical capture offset, whatever the SDF.
 A STOP driven with another slew moves every capture point: at ss_n40C_1v60 a
 CLK slew of 150 ps in place of 53 ps moved the flip point by 22 ps (finding
 C5 in Design review, section Characterisation review). The bench below
